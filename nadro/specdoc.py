@@ -1,0 +1,187 @@
+"""Read the specification (markdown) so that tests compare the code with its normative tables.
+
+The file is ``$NADRO_SPEC`` when that is set, else ``<repo>/../shared/spec/nadro-specification.md``
+found from this module's place.  Sections are the ``## N. Title`` headings; a table is a run of
+``| ... |`` lines whose second line is the ``|---|`` separator.  Each table is returned as a list
+of rows, each row a dict from header text to cell text (stripped, markdown left as written:
+backticks stay, see :func:`plain`).
+
+>>> rows = tables(section=11)[0]          # the SDC table of section 11
+>>> {r["SDC item"]: r["value"] for r in rows}["load"]
+'0.005 pF on all outputs'
+
+Every failure (no file, no such section, no table, a malformed table) raises
+:class:`nadro.errors.NadroError` naming the file, and the section and line where there is one.
+"""
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import NadroError
+
+SPEC_ENV = "NADRO_SPEC"
+SPEC_NAME = "nadro-specification.md"
+
+_HEADING = re.compile(r"^(#{1,6})\s+(.*?)\s*$")
+_SECTION = re.compile(r"^##\s+(\d+)\.\s+(.*?)\s*$")
+_SEPARATOR_CELL = re.compile(r"^:?-{3,}:?$")
+
+
+def spec_path() -> Path:
+    """The specification file: ``$NADRO_SPEC`` if set, else ``<repo>/../shared/spec/`` + name."""
+    env = os.environ.get(SPEC_ENV, "").strip()
+    if env:
+        return Path(env)
+    repo = Path(__file__).resolve().parent.parent
+    return repo.parent / "shared" / "spec" / SPEC_NAME
+
+
+def _read(path: str | os.PathLike | None) -> tuple[Path, list[str]]:
+    p = Path(path) if path is not None else spec_path()
+    if not p.is_file():
+        how = f" (from ${SPEC_ENV})" if path is None and os.environ.get(SPEC_ENV, "").strip() else ""
+        raise NadroError(f"{p}: specification file not found{how}")
+    try:
+        text = p.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise NadroError(f"{p}: cannot read the specification: {exc}") from exc
+    return p, text.splitlines()
+
+
+@dataclass(frozen=True)
+class Section:
+    """One ``## N. Title`` section: its number, title, first body line (1-based) and body lines."""
+
+    path: Path
+    number: int
+    title: str
+    first_line: int
+    lines: tuple[str, ...]
+
+    @property
+    def text(self) -> str:
+        return "\n".join(self.lines)
+
+
+def get_section(number: int, path: str | os.PathLike | None = None) -> Section:
+    """Section ``number`` of the specification (its lines up to the next heading of level 1 or 2)."""
+    p, lines = _read(path)
+    found: list[Section] = []
+    i = 0
+    while i < len(lines):
+        m = _SECTION.match(lines[i])
+        if m and int(m.group(1)) == number:
+            start = i + 1
+            j = start
+            while j < len(lines):
+                h = _HEADING.match(lines[j])
+                if h and len(h.group(1)) <= 2:
+                    break
+                j += 1
+            found.append(Section(p, number, m.group(2), start + 1, tuple(lines[start:j])))
+            i = j
+        else:
+            i += 1
+    if not found:
+        raise NadroError(f"{p}: no section {number} (no heading '## {number}. ...')")
+    if len(found) > 1:
+        raise NadroError(f"{p}: section {number} appears {len(found)} times")
+    return found[0]
+
+
+def section_text(number: int, path: str | os.PathLike | None = None) -> str:
+    """The body text of section ``number``, without its heading."""
+    return get_section(number, path).text
+
+
+def _split_row(line: str) -> list[str]:
+    body = line.strip()
+    if not (body.startswith("|") and body.endswith("|")) or len(body) < 2:
+        return []
+    body = body[1:-1]
+    cells: list[str] = []
+    cur: list[str] = []
+    k = 0
+    while k < len(body):
+        ch = body[k]
+        if ch == "\\" and k + 1 < len(body) and body[k + 1] == "|":
+            cur.append("|")
+            k += 2
+            continue
+        if ch == "|":
+            cells.append("".join(cur).strip())
+            cur = []
+        else:
+            cur.append(ch)
+        k += 1
+    cells.append("".join(cur).strip())
+    return cells
+
+
+def tables(section: int, path: str | os.PathLike | None = None) -> list[list[dict[str, str]]]:
+    """Every table of section ``section``, in order; each a list of {header: cell} rows."""
+    sec = get_section(section, path)
+    where = f"{sec.path}: section {sec.number}"
+    out: list[list[dict[str, str]]] = []
+    lines = sec.lines
+    i = 0
+    while i < len(lines):
+        if not lines[i].lstrip().startswith("|"):
+            i += 1
+            continue
+        lineno = sec.first_line + i
+        header = _split_row(lines[i])
+        sep = _split_row(lines[i + 1]) if i + 1 < len(lines) else []
+        if not header or not sep or not all(_SEPARATOR_CELL.match(c) for c in sep):
+            raise NadroError(f"{where}, line {lineno}: table line without a header and '|---|' separator")
+        if len(sep) != len(header):
+            raise NadroError(
+                f"{where}, line {lineno + 1}: separator has {len(sep)} cells, header has {len(header)}")
+        if any(not h for h in header) or len(set(header)) != len(header):
+            raise NadroError(f"{where}, line {lineno}: empty or repeated column header {header}")
+        rows: list[dict[str, str]] = []
+        j = i + 2
+        while j < len(lines) and lines[j].lstrip().startswith("|"):
+            cells = _split_row(lines[j])
+            if len(cells) != len(header):
+                raise NadroError(
+                    f"{where}, line {sec.first_line + j}: row has {len(cells)} cells, "
+                    f"header has {len(header)}: {lines[j].strip()}")
+            rows.append(dict(zip(header, cells)))
+            j += 1
+        if not rows:
+            raise NadroError(f"{where}, line {lineno}: table has a header but no rows")
+        out.append(rows)
+        i = j
+    if not out:
+        raise NadroError(f"{where} ({sec.title}): no table")
+    return out
+
+
+def table(section: int, columns: tuple[str, ...] | list[str] | None = None, *,
+          path: str | os.PathLike | None = None) -> list[dict[str, str]]:
+    """The one table of ``section`` whose headers include all of ``columns``.
+
+    With no ``columns`` the section must hold exactly one table.
+    """
+    all_tables = tables(section, path)
+    where = f"{spec_path() if path is None else Path(path)}: section {section}"
+    if not columns:
+        if len(all_tables) != 1:
+            raise NadroError(f"{where}: {len(all_tables)} tables; name the columns of the one wanted")
+        return all_tables[0]
+    wanted = list(columns)
+    hits = [t for t in all_tables if all(c in t[0] for c in wanted)]
+    if not hits:
+        raise NadroError(f"{where}: no table with columns {wanted}")
+    if len(hits) > 1:
+        raise NadroError(f"{where}: {len(hits)} tables with columns {wanted}")
+    return hits[0]
+
+
+def plain(cell: str) -> str:
+    """Cell text without markdown code marks: ``"`vclk`"`` -> ``"vclk"``."""
+    return cell.replace("`", "").strip()
