@@ -66,9 +66,28 @@ def _parser() -> Lark:
                 transformer=_TRANSFORMER)
 
 
-def _unclosed_group_line(text: str) -> int | None:
-    """Line of the innermost '{' left open at the end of ``text`` (strings and comments skipped)."""
-    stack: list[int] = []
+def _line_indent(text: str, pos: int) -> int:
+    start = text.rfind("\n", 0, pos) + 1
+    i = start
+    while i < len(text) and text[i] in " \t":
+        i += 1
+    return i - start
+
+
+def _line_head(text: str, pos: int) -> str:
+    start = text.rfind("\n", 0, pos) + 1
+    return text[start:pos].strip()
+
+
+def _unclosed_group(text: str) -> tuple[int, str] | None:
+    """Line and header of the group most likely left open at the end of ``text``.
+
+    Braces are matched with strings and comments skipped.  When a ``}`` closes a group at a
+    smaller indentation than the group's own line, that group is the likely culprit (its own
+    ``}`` is missing and a later one was taken for it); otherwise the innermost open group.
+    """
+    stack: list[tuple[int, int, str]] = []
+    suspect: tuple[int, str] | None = None
     line = 1
     i, n = 0, len(text)
     while i < n:
@@ -89,11 +108,18 @@ def _unclosed_group_line(text: str) -> int | None:
             line += text.count("\n", i, j)
             i = j
         elif ch == "{":
-            stack.append(line)
+            stack.append((line, _line_indent(text, i), _line_head(text, i)))
         elif ch == "}" and stack:
-            stack.pop()
+            opened, indent, head = stack.pop()
+            if suspect is None and _line_indent(text, i) < indent:
+                suspect = (opened, head)
         i += 1
-    return stack[-1] if stack else None
+    if not stack:
+        return None
+    if suspect is not None:
+        return suspect
+    opened, _, head = stack[-1]
+    return opened, head
 
 
 def parse_text(text: str, source: str = "<string>") -> Group:
@@ -120,11 +146,12 @@ def parse_text(text: str, source: str = "<string>") -> Group:
 
 
 def _eof_error(text: str, source: str) -> NadroError:
-    line = _unclosed_group_line(text)
+    found = _unclosed_group(text)
     last = text.count("\n") + 1
-    if line is not None:
-        return NadroError(f"{source}:{line}: unterminated group (opened at line {line}, "
-                          f"still open at end of file, line {last})")
+    if found is not None:
+        line, head = found
+        return NadroError(f"{source}:{line}: unterminated group {head} (still open at the end "
+                          f"of the file, line {last})")
     return NadroError(f"{source}:{last}: unexpected end of file")
 
 

@@ -1,0 +1,170 @@
+"""Round-trip and reader gates of the specification, section 9.
+
+- round-trip tree: parse -> write -> parse of a kit Liberty gives an identical tree;
+- round-trip timing: OpenSTA ``report_dcalc -digits 6`` on every arc of a small Yosys-mapped
+  design gives identical text with the kit library and with nadro's rewrite of it;
+- readers: a written library is read by OpenSTA ``read_liberty`` and Yosys
+  ``read_liberty -lib`` with no error and no warning.
+"""
+from __future__ import annotations
+
+import difflib
+import gzip
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from ..errors import NadroError
+from ..fileio import atomic_write_text
+from ..sta.runner import run_sta
+from .model import Attribute, Complex, Group
+from .parser import parse_file, parse_text
+from .writer import to_text
+
+HERE = Path(__file__).resolve().parent
+SMALL_RTL = HERE.parents[1] / "tests" / "fixtures" / "roundtrip" / "small.v"
+SMALL_SDC = HERE.parents[1] / "tests" / "fixtures" / "roundtrip" / "small.sdc"
+
+
+def first_difference(a, b, path: str = "") -> str | None:
+    """Where two trees first differ, as a readable path; None when they are identical."""
+    if type(a) is not type(b):
+        return f"{path}: {type(a).__name__} vs {type(b).__name__}"
+    if isinstance(a, Group):
+        here = f"{path}/{a.type}({','.join(v.text for v in a.args)})"
+        if a.type != b.type or a.args != b.args:
+            return f"{here}: group header differs from {b.type}({','.join(v.text for v in b.args)})"
+        for i, (x, y) in enumerate(zip(a.items, b.items)):
+            d = first_difference(x, y, f"{here}[{i}]")
+            if d:
+                return d
+        if len(a.items) != len(b.items):
+            return f"{here}: {len(a.items)} items vs {len(b.items)}"
+        return None
+    if isinstance(a, Attribute):
+        return None if a == b else f"{path}: {a.name} : {a.value} vs {b.name} : {b.value}"
+    if isinstance(a, Complex):
+        return None if a == b else f"{path}: {a.name}(...) differs"
+    return None if a == b else f"{path}: differs"
+
+
+@dataclass
+class TreeRoundTrip:
+    source: str
+    identical: bool
+    difference: str | None
+    cells: int
+
+
+def tree_roundtrip(path: str | Path) -> TreeRoundTrip:
+    first = parse_file(path)
+    second = parse_text(to_text(first), f"{path} (rewritten)")
+    diff = first_difference(first, second)
+    return TreeRoundTrip(str(path), diff is None, diff, sum(1 for _ in first.cells()))
+
+
+def _plain_copy(path: Path, folder: Path) -> Path:
+    """A plain (uncompressed) copy of a Liberty file for tools that want one, under ``folder``."""
+    if path.suffix != ".gz":
+        return path
+    out = folder / path.name[:-3]
+    with gzip.open(path, "rb") as src, open(out, "wb") as dst:
+        shutil.copyfileobj(src, dst)
+    return out
+
+
+def run_yosys(script_template: str, values: dict, workdir: Path, name: str) -> str:
+    """Run a package Yosys script template in ``workdir``; an error on failure or warning."""
+    exe = shutil.which("yosys")
+    if exe is None:
+        raise NadroError("yosys is not on PATH")
+    text = Template((HERE / script_template).read_text()).substitute(
+        {k: str(v) for k, v in values.items()})
+    script = workdir / f"{name}.ys"
+    script.write_text(text)
+    proc = subprocess.run([exe, "-q", "-l", f"{name}.log", "-s", script.name], cwd=workdir,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          errors="replace", stdin=subprocess.DEVNULL,
+                          env=_yosys_env())
+    log = (workdir / f"{name}.log").read_text(errors="replace") if (workdir / f"{name}.log").is_file() else ""
+    if proc.returncode != 0:
+        raise NadroError(f"{script}: yosys failed (exit {proc.returncode}): "
+                         f"{proc.stdout.strip()[-400:] or log.strip()[-400:]}")
+    return log
+
+
+def _yosys_env() -> dict:
+    import os
+    env = dict(os.environ)
+    env["TMPDIR"] = "/tmp"  # yosys-abc hangs with a long TMPDIR
+    return env
+
+
+def map_small_design(liberty: Path, tiecell: str, workdir: Path) -> Path:
+    workdir.mkdir(parents=True, exist_ok=True)
+    lib = _plain_copy(liberty, workdir)
+    mapped = workdir / "small_mapped.v"
+    run_yosys("yosys_map.ys", {"rtl": SMALL_RTL, "top": "small", "liberty": lib,
+                               "mapped": mapped, "tiecell": tiecell}, workdir, "map")
+    if not mapped.is_file():
+        raise NadroError(f"{workdir}: yosys wrote no mapped netlist")
+    return mapped
+
+
+@dataclass
+class TimingRoundTrip:
+    kit_report: Path
+    rewrite_report: Path
+    arcs: int
+    identical: bool
+    diff: str
+
+
+def dcalc_report(liberty: Path, netlist: Path, workdir: Path, name: str) -> tuple[Path, int]:
+    report = workdir / f"{name}.dcalc.txt"
+    run = run_sta("dcalc_every_arc", {"liberty": [liberty], "netlist": netlist, "top": "small",
+                                      "sdc": SMALL_SDC, "report": report}, workdir / name,
+                  name="dcalc")
+    text = run.stdout
+    marker = "nadro: dcalc arcs "
+    if marker not in text or not report.is_file():
+        raise NadroError(f"{workdir / name}: OpenSTA printed no arc count or wrote no report")
+    arcs = int(text.split(marker, 1)[1].split()[0])
+    if arcs == 0:
+        raise NadroError(f"{workdir / name}: no arcs reported")
+    return report, arcs
+
+
+def timing_roundtrip(liberty: Path, tiecell: str, workdir: Path) -> TimingRoundTrip:
+    """Kit library against nadro's rewrite of it, on every arc of the small mapped design."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    mapped = map_small_design(liberty, tiecell, workdir)
+    kit_plain = _plain_copy(Path(liberty), workdir)
+    rewrite = workdir / "rewrite" / kit_plain.name
+    atomic_write_text(rewrite, to_text(parse_file(liberty)))
+    return compare_dcalc(kit_plain, rewrite, mapped, workdir)
+
+
+def compare_dcalc(reference: Path, other: Path, mapped: Path, workdir: Path) -> TimingRoundTrip:
+    """report_dcalc -digits 6 on every arc of ``mapped`` with each library; identical text?"""
+    kit_report, n1 = dcalc_report(reference, mapped, workdir, "kit")
+    new_report, n2 = dcalc_report(other, mapped, workdir, "rewrite")
+    a = kit_report.read_text().splitlines()
+    b = new_report.read_text().splitlines()
+    diff = "\n".join(difflib.unified_diff(a, b, "kit", "rewrite", n=1, lineterm=""))
+    return TimingRoundTrip(kit_report, new_report, n1, n1 == n2 and a == b, diff[:4000])
+
+
+def check_readers(liberty: Path, workdir: Path) -> None:
+    """OpenSTA read_liberty and Yosys read_liberty -lib: no error and no warning, else an error."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    plain = _plain_copy(Path(liberty), workdir)
+    run_sta("read_liberty", {"liberty": [plain]}, workdir, warnings=False, name="sta_read")
+    log = run_yosys("yosys_read.ys", {"liberty": plain}, workdir, "yosys_read")
+    warnings = [ln for ln in log.splitlines() if "warning" in ln.lower()]
+    if warnings:
+        raise NadroError(f"{liberty}: yosys read_liberty warned: {'; '.join(warnings[:5])}")

@@ -1,0 +1,128 @@
+"""Gates of the specification, section 9: round-trip tree, round-trip timing, readers.
+
+The references are the kits' own files under $PDK_ROOT, read by nadro (tree) and by OpenSTA
+(report_dcalc text).  Each gate also gets a case that must fail: a changed value, a removed
+input, a library that a reader warns on.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+
+import pytest
+
+from nadro.errors import NadroError
+from nadro.kits import get_kit
+from nadro.liberty.roundtrip import (compare_dcalc, check_readers, map_small_design,
+                                     timing_roundtrip, tree_roundtrip, _plain_copy)
+
+from conftest import require_env
+
+CORNER = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _pdk():
+    require_env("PDK_ROOT")
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+def test_round_trip_tree_whole_kit_library(kit):
+    # The whole shipped tt library: parse, write, parse gives an identical tree.
+    r = tree_roundtrip(get_kit(kit).liberty(CORNER))
+    assert r.identical, r.difference
+    assert r.cells > 300  # hd 428 cells, hdll 324: the whole file was read
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+def test_round_trip_timing_identical(kit, tmp_path):
+    k = get_kit(kit)
+    r = timing_roundtrip(k.liberty(CORNER), k.cell("conb_1"), tmp_path)
+    assert r.identical, r.diff
+    assert r.arcs > 100  # hd 154, hdll 296 arcs on this design (OpenSTA count of the kit run)
+
+
+@pytest.fixture(scope="module")
+def hd_mapped(tmp_path_factory):
+    k = get_kit("hd")
+    work = tmp_path_factory.mktemp("hd_mapped")
+    return k, work, map_small_design(k.liberty(CORNER), k.cell("conb_1"), work)
+
+
+def test_round_trip_timing_sees_one_changed_value(hd_mapped, tmp_path):
+    # Plant the smallest change visible at print precision (-digits 6): +1e-6 on every entry of
+    # clkinv_1's first cell_rise table, a cell the mapped design uses.  The comparison must see it.
+    k, work, mapped = hd_mapped
+    text = k.liberty(CORNER).read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__clkinv_1")')
+    m = re.compile(r'cell_rise \("del_1_7_7"\) \{.*?(values\(.*?\);)', re.S).search(text, start)
+    bumped = re.sub(r"[0-9]+\.[0-9]+", lambda x: f"{float(x.group(0)) + 1e-6:.10f}", m.group(1))
+    other = tmp_path / "changed.lib"
+    other.write_text(text[:m.start(1)] + bumped + text[m.end(1):])
+    r = compare_dcalc(k.liberty(CORNER), other, mapped, tmp_path)
+    assert not r.identical
+    assert "clkinv_1" in r.kit_report.read_text()
+
+
+def test_round_trip_timing_missing_library_fails(hd_mapped, tmp_path):
+    k, work, mapped = hd_mapped
+    with pytest.raises(NadroError):
+        compare_dcalc(k.liberty(CORNER), tmp_path / "absent.lib", mapped, tmp_path)
+
+
+def test_round_trip_timing_missing_netlist_fails(hd_mapped, tmp_path):
+    k, work, mapped = hd_mapped
+    with pytest.raises(NadroError):
+        compare_dcalc(k.liberty(CORNER), k.liberty(CORNER), tmp_path / "absent.v", tmp_path)
+
+
+def test_round_trip_tree_garbled_input_fails(tmp_path):
+    # The first 200 kB of the hd library: cut inside a group, so the parse must fail.
+    text = get_kit("hd").liberty(CORNER).read_text()[:200_000]
+    p = tmp_path / "cut.lib"
+    p.write_text(text)
+    with pytest.raises(NadroError, match="unterminated|unexpected"):
+        tree_roundtrip(p)
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+def test_readers_accept_the_kit_library(kit, tmp_path):
+    check_readers(get_kit(kit).liberty(CORNER), tmp_path)
+
+
+def _one_cell_library(tmp_path):
+    from nadro.liberty.edit import subset
+    from nadro.liberty.parser import parse_file
+    from nadro.liberty.writer import write_file
+    lib = parse_file(get_kit("hd").liberty(CORNER))
+    one = subset(lib, ["nand3_4"])["sky130_fd_sc_hd__nand3_4"]
+    return one
+
+
+def test_readers_fail_on_a_warning(tmp_path):
+    # A timing table whose values have one column fewer than its index_2: OpenSTA must complain.
+    from nadro.liberty.writer import write_file
+    from nadro.liberty.model import Value
+    one = _one_cell_library(tmp_path)
+    timing = next(one.cell("sky130_fd_sc_hd__nand3_4").group("pin", "Y").groups("timing"))
+    values = timing.group("cell_rise").complex("values")
+    values.values[0] = Value(", ".join(values.values[0].text.split(", ")[:-1]), True)
+    bad = tmp_path / "bad.lib"
+    write_file(one, bad)
+    with pytest.raises(NadroError):
+        check_readers(bad, tmp_path / "read")
+
+
+def test_readers_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(NadroError):
+        check_readers(tmp_path / "absent.lib", tmp_path / "read")
+
+
+def test_readers_fail_without_the_tool(tmp_path, monkeypatch):
+    one = _one_cell_library(tmp_path)
+    from nadro.liberty.writer import write_file
+    good = tmp_path / "good.lib"
+    write_file(one, good)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty-path"))
+    with pytest.raises(NadroError, match="not on PATH"):
+        check_readers(good, tmp_path / "read")
