@@ -158,3 +158,18 @@ def _eof_error(text: str, source: str) -> NadroError:
 def parse_file(path: str | os.PathLike) -> Group:
     """Parse a Liberty file, plain or .gz."""
     return parse_text(read_text(path), str(path))
+
+
+def parse_header_file(path: str | os.PathLike) -> Group:
+    """Parse only the library header: the text before the first ``cell`` group, closed.
+
+    For reading thresholds, units and operating conditions without parsing every cell.
+    """
+    import re
+
+    text = read_text(path)
+    m = re.search(r"^\s*cell\s*\(", text, re.M)
+    head = text[: m.start()] if m else text
+    if m:
+        head += "\n}\n"
+    return parse_text(head, f"{path} (header)")
