@@ -8,7 +8,10 @@
 # rest of nadro reads are copied, each through a temporary name, to build/flow/chain5/out/:
 #   chain5.v     the final routed netlist (6_final.v, written by the flow's write_verilog)
 #   chain5.spef  the final SPEF (6_final.spef, OpenRCX at the nominal corner)
-#   chain5.odb   the final database (6_final.odb), for power-grid work
+#   chain5.odb   the final database (6_final.odb) and
+#   chain5.def   the final DEF (6_final.def), for power-grid work
+#   chain5.supply_pins.txt  every instance's VPWR/VPB/VGND/VNB net and dont_touch mark, read
+#                from chain5.odb by chain5/supply_pins.tcl (the run fails on an unconnected one)
 # Any change to the inputs below reruns the whole flow from an empty work folder; earlier
 # outputs stay in place until the new run has finished.
 
@@ -18,6 +21,7 @@ REPO_DIR := $(abspath $(FLOW_DIR)/..)
 # Where the work folders go (git-ignored) and how many threads OpenROAD may use.
 BUILD_FLOW ?= $(REPO_DIR)/build/flow
 NUM_CORES ?= 2
+OPENROAD ?= openroad
 
 ifeq ($(strip $(FLOW_HOME)),)
   $(error FLOW_HOME is not set: it must name the flow/ folder of the OpenROAD flow scripts)
@@ -47,34 +51,41 @@ xdg = XDG_STATE_HOME=$(1)/xdg/state XDG_CACHE_HOME=$(1)/xdg/cache XDG_RUNTIME_DI
 CHAIN5_WORK := $(BUILD_FLOW)/chain5
 CHAIN5_RESULTS := $(CHAIN5_WORK)/results/sky130hd/chain5/base
 CHAIN5_OUT := $(CHAIN5_WORK)/out
+CHAIN5_EXTS := v spef odb def
 CHAIN5_INPUTS := $(FLOW_DIR)/chain5/chain5.v $(FLOW_DIR)/chain5/constraint.sdc \
                  $(FLOW_DIR)/chain5/config.mk $(FLOW_DIR)/chain5/dont_touch.tcl \
-                 $(FLOW_DIR)/Makefile
+                 $(FLOW_DIR)/chain5/supply_pins.tcl $(FLOW_DIR)/Makefile
 CHAIN5_ORFS_VARS := DESIGN_CONFIG=$(FLOW_DIR)/chain5/config.mk WORK_HOME=$(CHAIN5_WORK) \
                     FLOW_VARIANT=base NUM_CORES=$(NUM_CORES)
 
 .PHONY: all chain5 clean-chain5 check-python
 all: chain5
 
-chain5: $(CHAIN5_OUT)/chain5.v $(CHAIN5_OUT)/chain5.spef $(CHAIN5_OUT)/chain5.odb
+chain5: $(foreach e,$(CHAIN5_EXTS),$(CHAIN5_OUT)/chain5.$(e)) $(CHAIN5_OUT)/chain5.supply_pins.txt
 
 check-python:
 	@python3 -c 'import yaml' || { echo "flow: python3 on PATH cannot import yaml," \
 	  "which the OpenROAD flow scripts need"; exit 1; }
 
-$(CHAIN5_OUT)/chain5.v $(CHAIN5_OUT)/chain5.spef $(CHAIN5_OUT)/chain5.odb &: $(CHAIN5_INPUTS) | check-python
+$(foreach e,$(CHAIN5_EXTS),$(CHAIN5_OUT)/chain5.$(e)) $(CHAIN5_OUT)/chain5.supply_pins.txt &: \
+    $(CHAIN5_INPUTS) | check-python
 	rm -rf $(CHAIN5_WORK)/results $(CHAIN5_WORK)/logs $(CHAIN5_WORK)/reports $(CHAIN5_WORK)/objects
 	rm -rf $(CHAIN5_WORK)/xdg
 	mkdir -p $(CHAIN5_WORK) $(CHAIN5_OUT) $(CHAIN5_WORK)/xdg/state $(CHAIN5_WORK)/xdg/cache
 	mkdir -m 700 $(CHAIN5_WORK)/xdg/runtime
 	cd $(CHAIN5_WORK) && $(call xdg,$(CHAIN5_WORK)) $(ORFS) $(CHAIN5_ORFS_VARS) $(CHAIN5_RESULTS)/6_final.v
-	for f in 6_final.v 6_final.spef 6_final.odb; do \
+	for f in $(foreach e,$(CHAIN5_EXTS),6_final.$(e)); do \
 	  test -s $(CHAIN5_RESULTS)/$$f || { echo "flow: chain5: $(CHAIN5_RESULTS)/$$f missing"; exit 1; }; \
 	done
-	for ext in v spef odb; do \
+	$(call xdg,$(CHAIN5_WORK)) CHAIN5_ODB=$(CHAIN5_RESULTS)/6_final.odb \
+	  CHAIN5_REPORT=$(CHAIN5_OUT)/.chain5.supply_pins.txt.part \
+	  $(OPENROAD) -no_init -no_splash -exit $(FLOW_DIR)/chain5/supply_pins.tcl \
+	  || { rm -f $(CHAIN5_OUT)/.chain5.supply_pins.txt.part; exit 1; }
+	for ext in $(CHAIN5_EXTS); do \
 	  cp $(CHAIN5_RESULTS)/6_final.$$ext $(CHAIN5_OUT)/.chain5.$$ext.part; \
 	  mv -f $(CHAIN5_OUT)/.chain5.$$ext.part $(CHAIN5_OUT)/chain5.$$ext; \
 	done
+	mv -f $(CHAIN5_OUT)/.chain5.supply_pins.txt.part $(CHAIN5_OUT)/chain5.supply_pins.txt
 	cd $(CHAIN5_WORK) && $(call xdg,$(CHAIN5_WORK)) $(ORFS) $(CHAIN5_ORFS_VARS) elapsed
 
 clean-chain5:

@@ -23,14 +23,16 @@ export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 
 # --- Keep the 25 nand3_4 as written --------------------------------------------------------
-# dont_touch.tcl runs before floorplan and marks every instance and every signal net
-# dont_touch; the mark is stored in the database and holds for every later stage, so no
-# repair_design, repair_timing (resize, pin swap, clone, buffer) or buffer_ports edits them.
-# The switches below also leave those steps out where ORFS has a switch for them.
-export PRE_FLOORPLAN_TCL = $(CHAIN5_DIR)/dont_touch.tcl
+# dont_touch.tcl runs after the PDN step has connected the supplies and marks the 25 nand3_4
+# and every signal net dont_touch; the mark is stored in the database and holds for every later
+# stage, so no repair_design, repair_timing (resize, pin swap, clone, buffer) or buffer_ports
+# edits them.  The switches below also leave those steps out where ORFS has a switch for them.
+# (Without DONT_BUFFER_PORTS the flow puts a clkdlybuf4s50_1 on each in<i> and out<i>.)
+export POST_PDN_TCL = $(CHAIN5_DIR)/dont_touch.tcl
 # no input/output port buffers (global_place.tcl: buffer_ports unless DONT_BUFFER_PORTS=1)
 export DONT_BUFFER_PORTS = 1
-# floorplan.tcl: remove_buffers (the netlist has none) instead of repair_timing
+# floorplan.tcl, before the dont_touch mark: remove_buffers (the netlist has none) instead of
+# repair_timing
 export REMOVE_ABC_BUFFERS = 1
 # repair_timing options, should it run anyway: no pin swap (B/C stay on en, A on the chain),
 # no gate cloning, no last gasp

@@ -1,0 +1,83 @@
+# nadro: the main job and the tests.  See README.md.
+#
+#   make main    characterise nand3_4 (hd, hdll, tt, six steps), lay out chain5, droop, correlate
+#   make test    the main job, the proof runs (unseen supplies, capacitance), then pytest
+#   make bench   the benchmarks of the specification, section 12 (not a test)
+#   make unmet   print the list of unmet figures
+SHELL := /usr/bin/env bash
+.SHELLFLAGS := -o pipefail -ec
+.DELETE_ON_ERROR:
+
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+NADRO := $(VENV)/bin/nadro
+B := build
+CELLS := cells.txt
+KITS := hd,hdll
+CORNER := tt_025C_1v80
+STEP := 40mV
+UNSEEN := 1.78,1.74,1.70,1.66,1.63
+JOBS ?= $(shell nproc)
+FLOW_CORES ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+CHAIN5 := $(B)/flow/chain5/out
+DESIGN := flow/chain5
+
+SRC := $(shell find nadro -name '*.py' -o -name '*.sp' -o -name '*.tcl' -o -name '*.lark' -o -name '*.ys') pyproject.toml
+
+.PHONY: setup main test char unseen cap flow droop correlate unmet bench clean
+
+setup: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11), sys.version'
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+# --- characterisation: one library per kit and step (section 5), and the unseen supplies ----
+char: $(B)/vdd/.done
+$(B)/vdd/.done: $(VENV)/.done $(CELLS) $(SRC)
+	$(NADRO) char --kit $(KITS) --cells $(CELLS) --corner $(CORNER) --vdd-steps $(STEP) --jobs $(JOBS) -o $(B)/vdd/
+	touch $@
+
+unseen: $(B)/unseen/.done
+$(B)/unseen/.done: $(VENV)/.done $(CELLS) $(SRC)
+	$(NADRO) char --kit $(KITS) --cells $(CELLS) --corner $(CORNER) --supplies $(UNSEEN) --jobs $(JOBS) -o $(B)/unseen/
+	touch $@
+
+cap: $(B)/cap/steps.json $(B)/cap/unseen.json
+$(B)/cap/steps.json: $(VENV)/.done $(CELLS) $(SRC)
+	$(NADRO) cap --kit hdll,hd --cells $(CELLS) --corner $(CORNER) --vdd-steps $(STEP) --jobs $(JOBS) -o $@
+$(B)/cap/unseen.json: $(VENV)/.done $(CELLS) $(SRC)
+	$(NADRO) cap --kit hdll,hd --cells $(CELLS) --corner $(CORNER) --supplies $(UNSEEN) --jobs $(JOBS) -o $@
+
+# --- layout of chain5 (section 11) ----------------------------------------------------------
+flow: $(CHAIN5)/chain5.spef
+$(CHAIN5)/chain5.spef $(CHAIN5)/chain5.v &: $(filter-out %.csv,$(wildcard flow/chain5/*)) flow/Makefile
+	$(MAKE) -C flow chain5 NUM_CORES=$(FLOW_CORES)
+
+# --- droop and correlation (sections 7 and 8) -----------------------------------------------
+droop: $(B)/droop/chain5.sdf
+$(B)/droop/chain5.sdf: $(B)/vdd/.done $(CHAIN5)/chain5.spef $(DESIGN)/drops.csv
+	$(NADRO) droop $(CHAIN5)/chain5.v $(DESIGN)/drops.csv --libs $(B)/vdd/ --sdc $(DESIGN)/constraint.sdc --spef $(CHAIN5)/chain5.spef --corner $(CORNER) -o $@
+
+correlate: $(B)/correlate/.done
+$(B)/correlate/.done: $(B)/droop/chain5.sdf
+	$(NADRO) correlate $(CHAIN5)/chain5.v $(DESIGN)/constraint.sdc --libs $(B)/vdd/ --drops $(DESIGN)/drops.csv --sdf $(B)/droop/chain5.sdf --spef $(CHAIN5)/chain5.spef --paths 5 --corner $(CORNER) -o $(B)/correlate/
+	touch $@
+
+main: char droop correlate
+
+# --- tests ----------------------------------------------------------------------------------
+test: main unseen cap
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+unmet: $(VENV)/.done
+	$(NADRO) unmet
+
+bench: $(VENV)/.done
+	$(VENV)/bin/pip install -q -e '.[bench]'
+	$(PY) -m nadro.bench --out bench/report.txt
+
+clean:
+	rm -rf $(B)
