@@ -1,0 +1,46 @@
+"""Supply steps, unseen supplies, names and the step an instance takes (sections 5 and 7)."""
+from __future__ import annotations
+
+import pytest
+
+from nadro import supply
+from nadro.errors import NadroError
+
+TT = [1.80, 1.76, 1.72, 1.68, 1.64, 1.62]
+
+
+def test_tt_steps_and_unseen():
+    assert supply.steps(1.80, 0.040) == TT
+    assert supply.unseen(1.80, 0.040) == [1.78, 1.74, 1.70, 1.66, 1.63]
+
+
+def test_floor_added_only_when_off_grid():
+    # 0.9 * 2.00 = 1.80 lies on the 40 mV grid from 2.00: not added twice.
+    assert supply.steps(2.00, 0.040) == [2.0, 1.96, 1.92, 1.88, 1.84, 1.80]
+    assert supply.steps(1.44, 0.040)[-1] == pytest.approx(1.296)
+
+
+def test_names():
+    assert supply.tag(1.76) == "1v76" and supply.tag(1.8) == "1v80" and supply.tag(1.625) == "1v625"
+    assert supply.parse_tag("1v625") == 1.625
+    assert supply.library_name("sky130_fd_sc_hdll", "tt_025C_1v80", 1.62) == "sky130_fd_sc_hdll__tt_025C_1v62"
+    assert supply.cell_suffix(1.76) == "_1v76"
+    assert supply.parse_step("40mV") == 0.04 and supply.parse_step("0.02V") == 0.02
+    with pytest.raises(NadroError):
+        supply.parse_step("forty")
+
+
+@pytest.mark.parametrize("v,step", [
+    (1.80, 1.80), (1.7999, 1.76), (1.7601, 1.76), (1.76, 1.76), (1.7599, 1.72),
+    (1.6201, 1.62), (1.62, 1.62), (1.63, 1.62), (1.6401, 1.64), (1.85, 1.80),
+    (1.8 - 0.040, 1.76),  # float noise: 1.7599999999999998 is the 1.76 V step
+])
+def test_step_at_or_below(v, step):
+    assert supply.step_at_or_below(v, TT) == step
+    # The order of the step list does not matter.
+    assert supply.step_at_or_below(v, list(reversed(TT))) == step
+
+
+def test_below_the_lowest_step_is_an_error():
+    with pytest.raises(NadroError, match="1.6199 V is below the lowest step 1.6200 V"):
+        supply.step_at_or_below(1.6199, TT)
