@@ -46,7 +46,49 @@ FEATURES = [
 ]
 
 # Rows for other parts not built yet: (item, reason).  Edited as parts land.
-NOT_BUILT: list[tuple[str, str]] = []
+NOT_BUILT: list[tuple[str, str]] = [
+    ("three_state_disable resistive load in the written library's report",
+     "section 6: no three-state cell is built yet"),
+]
+
+BENCH = REPO / "bench" / "report.json"
+
+
+def bench_rows(path: Path | None = None) -> list[Row]:
+    """Section 12: each performance figure from the committed benchmark report, or why not."""
+    path = Path(path) if path else BENCH
+    rows: list[Row] = []
+    if not path.is_file():
+        return [Row("performance", "section 12 benchmarks",
+                    f"no benchmark report at {path.relative_to(REPO) if path.is_relative_to(REPO) else path}: "
+                    "run make bench")]
+    try:
+        data = json.loads(path.read_text())
+        best = data["parse"]["best"]
+        ratio = best["nadro"]["wall"] / best["OpenSTA read_liberty"]["wall"]
+        rss = best["nadro"]["maxrss_kib"] / 1024 / 1024
+    except (ValueError, KeyError, TypeError, ZeroDivisionError) as e:
+        return [Row("unreadable", "section 12 benchmarks", f"unreadable {path.name}: {e}")]
+    if ratio > 2.0:
+        rows.append(Row("performance", "parse the hd tt library: at most 2x OpenSTA read_liberty",
+                        f"measured {ratio:.1f}x ({best['nadro']['wall']:.2f} s against "
+                        f"{best['OpenSTA read_liberty']['wall']:.2f} s, bench/report.txt)"))
+    if rss > 1.0:
+        rows.append(Row("performance", "parse peak memory at most 1 GiB", f"measured {rss:.2f} GiB"))
+    char = data.get("char")
+    if not char:
+        rows.append(Row("performance", "characterisation overhead, parallel efficiency",
+                        "not measured: bench/report.json has no char section"))
+    else:
+        if char.get("overhead") is None or char["overhead"] > 1.1:
+            rows.append(Row("performance", "characterisation overhead at most 1.1x",
+                            f"measured {char.get('overhead')}"))
+        if char.get("efficiency") is None or char["efficiency"] < 0.9:
+            rows.append(Row("performance", "parallel efficiency at least 90 %",
+                            f"measured {char.get('efficiency')}"))
+    rows.append(Row("performance", "whole cell list, both kits, tt, six steps in 10 min on 8 cores",
+                    "not measurable: seven of the eight cells are not built yet"))
+    return rows
 
 
 @dataclass
@@ -88,8 +130,9 @@ def record(name: str, rows: list[dict], results: Path | None = None) -> Path:
 def measured_rows(results: Path | None = None) -> list[Row]:
     folder = Path(results) if results else RESULTS
     if not folder.is_dir() or not any(folder.glob("*.json")):
+        shown = folder.relative_to(REPO) if folder.is_relative_to(REPO) else folder
         return [Row("measurement", "all measured checks",
-                    f"no results under {folder}: the checks have not run in this checkout")]
+                    f"no results under {shown}: the checks have not run in this checkout")]
     rows: list[Row] = []
     for path in sorted(folder.glob("*.json")):
         try:
@@ -98,12 +141,12 @@ def measured_rows(results: Path | None = None) -> list[Row]:
             for m in misses:
                 rows.append(Row(f"miss ({data['check']})", m["item"], m["reason"]))
         except (ValueError, KeyError, TypeError) as e:
-            rows.append(Row("measurement", path.name, f"unreadable results file: {e}"))
+            rows.append(Row("unreadable", path.name, f"unreadable results file: {e}"))
     return rows
 
 
 def all_rows(results: Path | None = None) -> list[Row]:
-    return static_rows() + measured_rows(results)
+    return static_rows() + bench_rows() + measured_rows(results)
 
 
 def format_rows(rows: list[Row]) -> str:
@@ -118,6 +161,9 @@ def format_rows(rows: list[Row]) -> str:
 
 
 def unmet_command(args) -> int:
+    """Print the list; exit 1 when a results or benchmark file could not be read (a check that
+    cannot be read is never taken as met)."""
     results = Path(args.results) if getattr(args, "results", None) else None
-    print(format_rows(all_rows(results)), end="")
-    return 0
+    rows = all_rows(results)
+    print(format_rows(rows), end="")
+    return 1 if any(r.kind == "unreadable" for r in rows) else 0
