@@ -63,7 +63,7 @@ $(B)/droop/chain5.sdf: $(B)/vdd/.done $(CHAIN5)/chain5.spef $(DESIGN)/drops.csv
 
 correlate: $(B)/correlate/.done
 $(B)/correlate/.done: $(B)/droop/chain5.sdf
-	$(NADRO) correlate $(CHAIN5)/chain5.v $(DESIGN)/constraint.sdc --libs $(B)/vdd/ --drops $(DESIGN)/drops.csv --sdf $(B)/droop/chain5.sdf --spef $(CHAIN5)/chain5.spef --paths 5 --corner $(CORNER) -o $(B)/correlate/
+	$(NADRO) correlate $(CHAIN5)/chain5.v $(DESIGN)/constraint.sdc --libs $(B)/vdd/ --drops $(DESIGN)/drops.csv --spef $(CHAIN5)/chain5.spef --paths 5 --corner $(CORNER) --jobs $(JOBS) -o $(B)/correlate/
 	touch $@
 
 main: char droop correlate

@@ -84,13 +84,27 @@ def _cmd_scale(a) -> int:
 
 
 def _cmd_droop(a) -> int:
-    from .droop.command import droop_command
-    return droop_command(a)
+    from .droop.sdf import write_droop_sdf
+    r = write_droop_sdf(a.netlist, a.drops, a.libs, a.output, sdc=a.sdc, spef=a.spef,
+                        corner=a.corner, run_dir=a.run_dir)
+    used = sorted(set(r.plan.step.values()), reverse=True)
+    print(f"{r.sdf}: {len(r.plan.step)} instances, every cell arc annotated; steps used: "
+          f"{', '.join(f'{v:.2f}' for v in used)} V")
+    return 0
 
 
 def _cmd_correlate(a) -> int:
-    from .sta.correlate import correlate_command
-    return correlate_command(a)
+    from .sta.correlate import run_correlate, write_json
+    out = Path(a.output)
+    r = run_correlate(a.netlist, a.sdc, a.drops, a.libs, paths=a.paths, spef=a.spef,
+                      corner=a.corner, run_dir=out, workers=a.jobs or 3)
+    write_json(r, out / "correlate.json")
+    print(r.table, end="")
+    print(f"report_dcalc: {r.dcalc_report}\nreport: {r.report}")
+    if not r.passed:
+        print("nadro correlate: a drooped path misses the 10 % limit", file=sys.stderr)
+        return 1
+    return 0
 
 
 def _cmd_unmet(a) -> int:
@@ -183,6 +197,7 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--sdc", help="SDC of the design")
     s.add_argument("--spef", help="SPEF of the design")
     s.add_argument("--corner", default="tt_025C_1v80")
+    s.add_argument("--run-dir", help="folder for the STA session (default: beside the output)")
     s.add_argument("-o", "--output", required=True)
     s.set_defaults(func=_cmd_droop)
 
@@ -193,10 +208,10 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("netlist")
     s.add_argument("sdc")
     s.add_argument("--libs", required=True)
-    s.add_argument("--drops", required=True)
-    s.add_argument("--sdf", help="droop SDF (default: written by droop into the output folder)")
+    s.add_argument("--drops", required=True, help="drops.csv (the droop SDF is made anew from it)")
     s.add_argument("--spef")
     s.add_argument("--paths", type=int, default=5)
+    s.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default 3)")
     s.add_argument("--corner", default="tt_025C_1v80")
     s.add_argument("-o", "--output", required=True, help="output folder for reports and decks")
     s.set_defaults(func=_cmd_correlate)

@@ -8,16 +8,16 @@ under the name ``nadro_link_<kit>`` to link the netlist, which uses the kit's na
 """
 from __future__ import annotations
 
-import gzip
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import NadroError
-from ..fileio import read_text
 from ..kits import Kit, check_corner
+from ..liberty import edit
+from ..liberty.header import read_header
+from ..liberty.parser import parse_file
+from ..liberty.writer import write_file
 from ..supply import cell_suffix, library_name, steps, vround
-from . import libtext
 
 
 @dataclass(frozen=True)
@@ -39,31 +39,10 @@ class StepLibrary:
         return cell + self.suffix
 
 
-def _header_text(path: Path, limit: int = 400_000) -> str:
-    """The library header (up to the first cell group) of a plain or gzipped Liberty file."""
-    opener = gzip.open if path.suffix == ".gz" else open
-    try:
-        with opener(path, "rt", encoding="utf-8", errors="replace") as fh:
-            head = fh.read(limit)
-    except OSError as exc:
-        raise NadroError(f"{path}: cannot read: {exc}") from None
-    m = re.search(r"^\s*cell\s*\(", head, re.M)
-    return head[: m.start()] if m else head
-
-
-def header_number(path: Path, attribute: str) -> float:
-    """A simple numeric attribute of a Liberty header, e.g. nom_voltage."""
-    head = _header_text(path)
-    m = re.search(rf"^\s*{attribute}\s*:\s*([-+0-9.eE]+)\s*;", head, re.M)
-    if not m:
-        raise NadroError(f"{path}: no {attribute} in the library header")
-    return float(m.group(1))
-
-
 def nominal_voltage(kit: Kit, corner: str) -> float:
     """nom_voltage of the kit's own Liberty for ``corner`` (read, never assumed)."""
     check_corner(corner)
-    return vround(header_number(kit.liberty(corner), "nom_voltage"))
+    return vround(read_header(kit, corner).nom_voltage)
 
 
 def corner_steps(kit: Kit, corner: str, step: float = 0.040) -> list[float]:
@@ -82,21 +61,17 @@ def find_step_library(libs_dir: str | Path, kit: Kit, corner: str, v: float) -> 
 
 def write_suffixed(lib: StepLibrary, out_dir: Path) -> Path:
     """A copy of ``lib`` whose cells carry the step's suffix; its library name is kept."""
-    text = read_text(lib.path)
-    found = libtext.library_name_of(text, str(lib.path))
-    if found != lib.name:
-        raise NadroError(f"{lib.path}: library is named {found}, expected {lib.name} (the file's stem)")
+    tree = parse_file(lib.path)
+    if tree.name != lib.name:
+        raise NadroError(f"{lib.path}: library is named {tree.name}, expected {lib.name} (the file's stem)")
     out = out_dir / f"{lib.name}{lib.suffix}.lib"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(libtext.suffix_cells(text, lib.suffix, str(lib.path)), encoding="utf-8")
+    write_file(edit.suffix_cells(tree, lib.suffix), out)
     return out
 
 
 def write_link(lib: StepLibrary, out_dir: Path) -> tuple[Path, str]:
     """A copy of ``lib`` under the library name ``nadro_link_<kit>``, cells under the kit's names."""
-    text = read_text(lib.path)
     name = f"nadro_link_{lib.kit.name}"
     out = out_dir / f"{name}.lib"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(libtext.rename_library(text, name, str(lib.path)), encoding="utf-8")
+    write_file(edit.rename_library(parse_file(lib.path), name), out)
     return out, name

@@ -1,5 +1,17 @@
 # Procedures shared by nadro's OpenSTA templates (the runner pastes this file into scripts that use it).
 
+# The multi-supply session: kit-named link libraries, supply libraries with step-suffixed cells,
+# the netlist linked and each instance moved onto its step's cell, then SDC and SPEF.
+proc nadro_multi_supply_session {link_libs step_libs netlist top assign sdc spef} {
+  foreach lib $link_libs { read_liberty $lib }
+  foreach lib $step_libs { read_liberty $lib }
+  read_verilog $netlist
+  link_design $top
+  nadro_assign_cells $assign
+  if {$sdc ne ""} { read_sdc $sdc }
+  if {$spef ne ""} { read_spef $spef }
+}
+
 # Read a tab-separated assignment file: instance, library, cell.  Replace each instance's cell by
 # the named library cell (the supply-suffixed twin of its kit cell).
 proc nadro_assign_cells {assign_file} {

@@ -11,13 +11,8 @@
 # Asynchronous preset/clear arcs take part like every other cell arc.
 set sta_preset_clear_arcs_enabled 1
 
-foreach lib $nadro_link_libs { read_liberty $lib }
-foreach lib $nadro_step_libs { read_liberty $lib }
-read_verilog $nadro_netlist
-link_design $nadro_top
-nadro_assign_cells $nadro_assign
-if {$nadro_sdc ne ""} { read_sdc $nadro_sdc }
-if {$nadro_spef ne ""} { read_spef $nadro_spef }
+nadro_multi_supply_session $nadro_link_libs $nadro_step_libs $nadro_netlist $nadro_top \
+  $nadro_assign $nadro_sdc $nadro_spef
 
 write_sdf -no_timestamp -no_version -digits 6 $nadro_sdf_raw
 nadro_dump_arcs $nadro_arcs

@@ -1,0 +1,524 @@
+"""nadro droop: per-instance SDF, each instance's delays from the library of its supply step.
+
+Method (section 7):
+1. drops.csv gives each instance's local supply; ``drops.step_for`` picks the step at or below.
+2. One OpenSTA session loads every needed step library with its cells suffixed by the step
+   (``sky130_fd_sc_hd__nand3_4_1v76``), links top.v with a kit-named copy, swaps each instance
+   onto its step's suffixed cell (replace_cell), reads the SDC and SPEF, computes the delays,
+   writes OpenSTA's own SDF and a dump of every cell arc's min/max delay.
+3. The SDF is rebuilt from those: INTERCONNECT and TIMINGCHECK entries as OpenSTA wrote them,
+   CELLTYPEs back to the kit's names, and IOPATHs written here from the arc dump, because
+   OpenSTA's write_sdf (a) writes the two timing groups of a non-unate pin pair as two
+   unqualified IOPATHs, which read_sdf then puts both on each arc (the last one wins),
+   (b) leaves three_state_disable arcs out and gives three_state_enable arcs only the 01/10
+   triples, which read_sdf does not map onto the Z1/Z0 arcs.  Here a pin pair whose rise or fall
+   output is reached from both input edges gets one IOPATH per input edge ((posedge A) /
+   (negedge A)); three-state pairs get the six triples 01 10 0Z Z1 1Z Z0.
+4. Check: the result is read with read_sdf onto the original top.v linked to a kit-named library;
+   report_annotated_delay and an arc-by-arc look must find every cell arc annotated.
+5. The SDF is written atomically under the output name only after the check passed.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import NadroError
+from ..fileio import atomic_write_text
+from ..kits import Kit, kit_of_cell
+from ..sta.runner import run_sta
+from ..supply import vround
+from . import sdfio
+from .drops import Drop, assign_steps, read_drops
+from .libs import StepLibrary, corner_steps, find_step_library, nominal_voltage, write_link, \
+    write_suffixed
+from .verilog import Netlist, read_netlist
+
+IOPATH_ROLES = ("combinational", "tristate enable", "tristate disable", "Reg Clk to Q",
+                "Reg Set/Clr", "Latch En to Q", "Latch D to Q")
+# Roles whose input edge is part of the arc's meaning: always written edge-qualified.
+EDGE_ROLES = ("Reg Clk to Q", "Reg Set/Clr", "Latch En to Q")
+SDF_EDGE = {"rise": "posedge", "fall": "negedge"}
+TRIPLE_NAMES = ("01", "10", "0Z", "Z1", "1Z", "Z0")
+
+
+# ---------------------------------------------------------------------------------------------
+# The plan: which library each instance takes.
+
+@dataclass
+class DroopPlan:
+    netlist: Netlist
+    drops_path: Path
+    drops: dict[str, Drop]
+    corner: str
+    nominal: float
+    steps: list[float]
+    step: dict[str, float]                      # instance -> supply step (V)
+    kit: dict[str, Kit]                         # instance -> kit
+    libraries: dict[tuple[str, float], StepLibrary] = field(default_factory=dict)
+
+    def library(self, instance: str) -> StepLibrary:
+        return self.libraries[(self.kit[instance].name, self.step[instance])]
+
+    def top_libraries(self) -> list[StepLibrary]:
+        """Per kit, the library of the highest step: kit cell names, to link top.v with."""
+        best: dict[str, StepLibrary] = {}
+        for (kit, v), lib in self.libraries.items():
+            if kit not in best or v > best[kit].v:
+                best[kit] = lib
+        return [best[k] for k in sorted(best)]
+
+
+def plan_droop(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
+               corner: str = "tt_025C_1v80", step: float = 0.040,
+               top: str | None = None) -> DroopPlan:
+    """Read top.v and drops.csv and pick each instance's library in ``libs_dir``."""
+    netlist = read_netlist(top_v, top)
+    if not netlist.instances:
+        raise NadroError(f"{top_v}: module {netlist.top} has no instances")
+    kit: dict[str, Kit] = {}
+    for inst in netlist.instances:
+        try:
+            kit[inst.name] = kit_of_cell(inst.cell)
+        except NadroError as exc:
+            raise NadroError(f"{top_v}:{inst.line}: instance {inst.name}: {exc}") from None
+    kits = {k.name: k for k in kit.values()}
+    nominals = {name: nominal_voltage(k, corner) for name, k in kits.items()}
+    if len(set(nominals.values())) != 1:
+        raise NadroError(f"kits {', '.join(nominals)} have different nominal supplies at {corner}: "
+                         f"{nominals}; drop_mV would be ambiguous")
+    nominal = next(iter(nominals.values()))
+    steps = corner_steps(next(iter(kits.values())), corner, step)
+    drops = read_drops(drops_csv, nominal)
+    chosen = assign_steps(drops, [i.name for i in netlist.instances], steps, drops_csv, top_v)
+    plan = DroopPlan(netlist=netlist, drops_path=Path(drops_csv), drops=drops, corner=corner,
+                     nominal=nominal, steps=steps, step=chosen, kit=kit)
+    for name, v in chosen.items():
+        key = (kit[name].name, v)
+        if key not in plan.libraries:
+            plan.libraries[key] = find_step_library(libs_dir, kit[name], corner, v)
+    return plan
+
+
+def assignment_text(plan: DroopPlan) -> str:
+    """instance <tab> library <tab> suffixed cell, for the Tcl session."""
+    cells = plan.netlist.cells()
+    lines = []
+    for name in cells:
+        lib = plan.library(name)
+        lines.append(f"{name}\t{lib.name}\t{lib.suffixed_cell(cells[name])}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------------------------
+# The arc dump written by nadro_dump_arcs (tcl/common.tcl).
+
+@dataclass
+class EdgeArcs:
+    from_pin: str
+    to_pin: str
+    role: str
+    sense: str
+    cond: str                                    # the timing group's sdf_cond ('' when none)
+    arcs: list[tuple[str, str, float, float]]    # (from edge, to edge, min s, max s)
+
+
+@dataclass
+class InstanceArcs:
+    name: str
+    lib_cell: str                                # library/cell as OpenSTA names it
+    edges: list[EdgeArcs]
+
+
+def read_arc_dump(path: str | Path) -> list[InstanceArcs]:
+    path = Path(path)
+    out: list[InstanceArcs] = []
+    for lineno, raw in enumerate(path.read_text(encoding="utf-8").splitlines(), 1):
+        if not raw:
+            continue
+        f = raw.split("\t")
+        try:
+            if f[0] == "I" and len(f) == 3:
+                out.append(InstanceArcs(f[1], f[2], []))
+            elif f[0] == "E" and len(f) == 6:
+                out[-1].edges.append(EdgeArcs(f[1], f[2], f[3], f[4], f[5], []))
+            elif f[0] == "A" and len(f) == 5:
+                out[-1].edges[-1].arcs.append((f[1], f[2], float(f[3]), float(f[4])))
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise NadroError(f"{path}:{lineno}: unparsed arc dump line {raw!r}") from None
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# IOPATH entries from arcs.
+
+def triple_index(role: str, to_edge: str) -> int:
+    """SDF delay triple index (01 10 0Z Z1 1Z Z0) of an arc's output transition."""
+    if to_edge not in ("rise", "fall"):
+        raise NadroError(f"unknown output edge {to_edge!r} of a {role} arc")
+    rise = to_edge == "rise"
+    if role == "tristate enable":
+        return 3 if rise else 5       # Z1, Z0
+    if role == "tristate disable":
+        return 2 if rise else 4       # 0Z, 1Z
+    return 0 if rise else 1           # 01, 10
+
+
+def _fmt(v: float) -> str:
+    text = f"{v:.6f}"
+    return "0.000000" if text == "-0.000000" else text
+
+
+def iopath_entries(inst: InstanceArcs, timescale: float) -> list[str]:
+    """The IOPATH lines (COND-wrapped where the timing group has an sdf_cond) of one instance."""
+    groups: dict[tuple[str, str, str], list[EdgeArcs]] = {}
+    for e in inst.edges:
+        if e.role in IOPATH_ROLES:
+            groups.setdefault((e.from_pin, e.to_pin, e.cond), []).append(e)
+    lines: list[str] = []
+    for (frm, to, cond), edges in groups.items():
+        table: dict[tuple[str, int], tuple[float, float]] = {}
+        roles = {e.role for e in edges}
+        for e in edges:
+            for fe, te, dmin, dmax in e.arcs:
+                if fe not in SDF_EDGE:
+                    raise NadroError(f"instance {inst.name}: arc {frm} {fe} -> {to} {te}: "
+                                     "unknown input edge")
+                key = (fe, triple_index(e.role, te))
+                if key in table:
+                    raise NadroError(
+                        f"instance {inst.name} ({inst.lib_cell}): two timing groups give arc "
+                        f"{frm} {fe} -> {to} {TRIPLE_NAMES[key[1]]}"
+                        + (f" under COND {cond}" if cond else "")
+                        + "; SDF cannot tell them apart (an sdf_cond is missing)")
+                table[key] = (dmin / timescale, dmax / timescale)
+        by_index: dict[int, set[str]] = {}
+        for fe, idx in table:
+            by_index.setdefault(idx, set()).add(fe)
+        non_unate = any(len(fes) > 1 for fes in by_index.values())
+        qualify = non_unate or bool(roles & set(EDGE_ROLES))
+        width = 2 if max(by_index) < 2 else 6
+        if qualify:
+            variants = [(fe, f"({SDF_EDGE[fe]} {frm})") for fe in ("rise", "fall")
+                        if any(k[0] == fe for k in table)]
+        else:
+            variants = [(None, frm)]
+        for fe, port in variants:
+            triples = []
+            for idx in range(width):
+                vals = [v for (e_, i), v in table.items() if i == idx and (fe is None or e_ == fe)]
+                triples.append(f"({_fmt(vals[0][0])}::{_fmt(vals[0][1])})" if vals else "()")
+            entry = f"(IOPATH {port} {to} {' '.join(triples)})"
+            lines.append(f"(COND {cond} {entry})" if cond else entry)
+    return lines
+
+
+# ---------------------------------------------------------------------------------------------
+# The SDF file.
+
+_TIMESCALE = re.compile(r"^(1|10|100)(?:\.0*)?\s*(us|ns|ps)$")
+_UNIT = {"us": 1e-6, "ns": 1e-9, "ps": 1e-12}
+
+
+def timescale_of(delayfile: sdfio.Node, source: str) -> float:
+    node = sdfio.child(delayfile, "TIMESCALE")
+    if node is None:
+        raise NadroError(f"{source}: no TIMESCALE")
+    m = _TIMESCALE.match("".join(node[1:]))
+    if not m:
+        raise NadroError(f"{source}: TIMESCALE {' '.join(node[1:])} not understood")
+    return float(m.group(1)) * _UNIT[m.group(2)]
+
+
+def build_sdf(raw_text: str, arcs: list[InstanceArcs], kit_cell: dict[str, str],
+              source: str = "write_sdf output", program: str = "nadro droop") -> str:
+    """The droop SDF from OpenSTA's write_sdf text and the arc dump.
+
+    ``kit_cell`` maps each instance (OpenSTA name) to its kit cell name (the CELLTYPE written).
+    """
+    raw = sdfio.parse_sdf(raw_text, source)
+    timescale = timescale_of(raw, source)
+    design = sdfio.child(raw, "DESIGN")
+    if design is None:
+        raise NadroError(f"{source}: no DESIGN")
+    raw_cells = sdfio.cells(raw)
+    top_cells = [c for c in raw_cells if sdfio.cell_instance(c) == ""]
+    if len(top_cells) != 1:
+        raise NadroError(f"{source}: expected one design-level CELL (interconnect), "
+                         f"found {len(top_cells)}")
+    inst_cells = {sdfio.cell_instance(c): c for c in raw_cells if sdfio.cell_instance(c) != ""}
+    by_sdf_name = {sdfio.sdf_name(i.name): i for i in arcs}
+    stray = [n for n in inst_cells if n not in by_sdf_name]
+    if stray:
+        raise NadroError(f"{source}: CELL INSTANCE {stray[0]} matches no instance of the arc dump")
+
+    out = ["(DELAYFILE", ' (SDFVERSION "3.0")', f" (DESIGN {design[1]})",
+           ' (VENDOR "nadro")', f' (PROGRAM "{program}")']
+    divider = sdfio.child(raw, "DIVIDER")
+    out.append(f" (DIVIDER {divider[1] if divider else '/'})")
+    for key in ("PROCESS", "TEMPERATURE"):
+        node = sdfio.child(raw, key)
+        if node is not None:
+            out.append(" " + sdfio.inline(node))
+    out.append(" " + sdfio.inline(sdfio.child(raw, "TIMESCALE")))
+    # Design-level CELL: interconnect delays as OpenSTA computed them.
+    top = top_cells[0]
+    out += [" (CELL", "  " + sdfio.inline(sdfio.child(top, "CELLTYPE")), "  (INSTANCE)"]
+    for delay in sdfio.children(top, "DELAY"):
+        out.append("  (DELAY")
+        for block in delay[1:]:
+            out.append(f"   ({block[0]}")
+            out += ["    " + sdfio.inline(e) for e in block[1:]]
+            out.append("   )")
+        out.append("  )")
+    out.append(" )")
+    for inst in arcs:
+        if inst.name not in kit_cell:
+            raise NadroError(f"instance {inst.name} of the arc dump has no kit cell")
+        entries = iopath_entries(inst, timescale)
+        raw_cell = inst_cells.get(sdfio.sdf_name(inst.name))
+        checks = sdfio.children(raw_cell, "TIMINGCHECK") if raw_cell is not None else []
+        if not entries and not checks:
+            continue
+        out += [" (CELL", f'  (CELLTYPE "{kit_cell[inst.name]}")',
+                f"  (INSTANCE {sdfio.sdf_name(inst.name)})"]
+        if entries:
+            out += ["  (DELAY", "   (ABSOLUTE"] + ["    " + e for e in entries] + ["   )", "  )"]
+        for tc in checks:
+            out.append("  (TIMINGCHECK")
+            out += ["    " + sdfio.inline(e) for e in tc[1:]]
+            out.append("  )")
+        out.append(" )")
+    out.append(")")
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------------------------------------
+# Annotation check.
+
+@dataclass
+class AnnotationReport:
+    cell_arcs: int          # timing edges counted by report_annotated_delay
+    annotated: int
+    arcs_checked: int       # arcs looked at one by one (min and max each)
+    unannotated: list[str]  # "instance from -> to (role, from edge -> to edge, min|max)"
+    report: str
+    arcs: list[InstanceArcs]  # every cell arc with the delay read_sdf put on it
+
+
+_ROW = re.compile(r"^([a-z][a-z/ ]*?[a-z])\s+(?:(\d+)\s+)?(\d+)\s+(\d+)$")
+
+
+def parse_annotation_report(stdout: str, source: str, command: str = "report_annotated_delay"
+                            ) -> tuple[int, int, int, list[str]]:
+    """(arcs counted, annotated, arcs of any row not annotated, unannotated arc lines) of
+    ``report_annotated_delay`` / ``report_annotated_check`` with -constant_arcs
+    -report_unannotated, printed between nadro's begin/end markers.  For report_annotated_delay
+    the first two count cell arcs only."""
+    m = re.search(rf"nadro: {command} begin\n(.*?)nadro: {command} end", stdout, re.S)
+    if not m:
+        raise NadroError(f"{source}: {command} output missing")
+    total = annotated = 0
+    rows = 0
+    missing = 0
+    unannotated: list[str] = []
+    in_list = False
+    for line in m.group(1).splitlines():
+        s = line.strip()
+        if not s or set(s) <= set("-") or s == "Not" or s.startswith(("Delay type", "Check type")):
+            continue
+        if s == "Unannotated Arcs":
+            in_list = True
+            continue
+        if in_list:
+            if "->" not in s.split():
+                raise NadroError(f"{source}: unparsed {command} line {line!r}")
+            unannotated.append(" ".join(s.split()))
+            continue
+        r = _ROW.match(s)
+        if r and (r.group(2) is not None) == (r.group(1) != "constant arcs"):
+            missing += int(r.group(4))
+            counts = command == "report_annotated_check" or r.group(1) == "cell arcs"
+            if r.group(2) is not None and counts:
+                total += int(r.group(2))
+                annotated += int(r.group(3))
+                rows += 1
+            continue
+        if re.fullmatch(r"\d+\s+\d+\s+\d+", s):
+            continue  # the totals row
+        raise NadroError(f"{source}: unparsed {command} line {line!r}")
+    if command == "report_annotated_delay" and rows != 1:
+        raise NadroError(f"{source}: {command} printed no 'cell arcs' row")
+    return total, annotated, missing, unannotated
+
+
+def check_annotation(netlist: str | Path, top: str, sdf: str | Path, libraries: list[Path],
+                     run_dir: str | Path, sdc: str | Path | None = None,
+                     spef: str | Path | None = None) -> AnnotationReport:
+    """read_sdf ``sdf`` onto ``netlist`` (linked to kit-named ``libraries``); every cell arc must be
+    annotated, else NadroError naming the instances."""
+    run_dir = Path(run_dir)
+    listing = run_dir / "unannotated.txt"
+    dump = run_dir / "annotated_arcs.tsv"
+    for stale in (listing, dump):
+        stale.unlink(missing_ok=True)
+    run = run_sta("sdf_check", {
+        "nadro_libs": [Path(p).resolve() for p in libraries],
+        "nadro_netlist": Path(netlist).resolve(),
+        "nadro_top": top,
+        "nadro_sdc": Path(sdc).resolve() if sdc else "",
+        "nadro_spef": Path(spef).resolve() if spef else "",
+        "nadro_sdf": Path(sdf).resolve(),
+        "nadro_unannotated": listing.resolve(),
+        "nadro_arcs": dump.resolve(),
+    }, run_dir, warnings=False)
+    total, annotated, missing, pins = parse_annotation_report(run.stdout, str(run.log))
+    _, _, check_missing, check_pins = parse_annotation_report(run.stdout, str(run.log),
+                                                              "report_annotated_check")
+    missing += check_missing
+    pins += check_pins
+    m = re.search(r"^nadro: delay arcs checked: (\d+)$", run.stdout, re.M)
+    if not m or not listing.is_file() or not dump.is_file():
+        raise NadroError(f"{run.log}: the arc-by-arc annotation check did not finish")
+    checked = int(m.group(1))
+    if total == 0 or checked == 0:
+        raise NadroError(f"{sdf}: the design has no cell arcs to annotate ({run.log})")
+    arcs = []
+    for raw in listing.read_text(encoding="utf-8").splitlines():
+        f = raw.split("\t")
+        if len(f) != 7:
+            raise NadroError(f"{listing}: unparsed line {raw!r}")
+        arcs.append(f"{f[0]} {f[1]} {f[4]} -> {f[2]} {f[5]} ({f[3]}, {f[6]})")
+    report = AnnotationReport(total, annotated, checked, arcs, run.stdout, read_arc_dump(dump))
+    if missing or pins or arcs:
+        insts = sorted({a.split()[0] for a in arcs}
+                       | {_instance_of(p) for p in pins})
+        detail = "; ".join(arcs[:12] or pins[:12])
+        raise NadroError(f"{sdf}: arcs not annotated on instance(s) {', '.join(insts)}: "
+                         f"{detail} (log {run.log})")
+    return report
+
+
+def compare_annotated(session: list[InstanceArcs], annotated: list[InstanceArcs],
+                      timescale: float, source: str) -> int:
+    """Every delay arc read back from the SDF must carry the delay the droop session computed,
+    to the SDF's print precision (1e-6 of the time unit, half of it for rounding plus float
+    noise).  Returns the number of arcs compared."""
+    tol = 0.75e-6 * timescale
+    ann = {i.name: i for i in annotated}
+    n = 0
+    for inst in session:
+        other = ann.get(inst.name)
+        if other is None:
+            raise NadroError(f"{source}: instance {inst.name} missing after read_sdf")
+        theirs: dict[tuple, tuple[float, float]] = {}
+        for e in other.edges:
+            if e.role in IOPATH_ROLES:
+                for fe, te, dmin, dmax in e.arcs:
+                    theirs[(e.from_pin, e.to_pin, e.role, e.cond, fe, te)] = (dmin, dmax)
+        for e in inst.edges:
+            if e.role not in IOPATH_ROLES:
+                continue
+            for fe, te, dmin, dmax in e.arcs:
+                key = (e.from_pin, e.to_pin, e.role, e.cond, fe, te)
+                got = theirs.get(key)
+                if got is None:
+                    raise NadroError(f"{source}: instance {inst.name} arc {e.from_pin} {fe} -> "
+                                     f"{e.to_pin} {te} ({e.role}) missing after read_sdf")
+                if abs(got[0] - dmin) > tol or abs(got[1] - dmax) > tol:
+                    raise NadroError(
+                        f"{source}: instance {inst.name} arc {e.from_pin} {fe} -> {e.to_pin} {te} "
+                        f"({e.role}): read back {got[0] / timescale:.6f}/{got[1] / timescale:.6f}, "
+                        f"computed {dmin / timescale:.6f}/{dmax / timescale:.6f} (min/max)")
+                n += 1
+    if n == 0:
+        raise NadroError(f"{source}: no delay arcs compared")
+    return n
+
+
+def _instance_of(line: str) -> str:
+    """The instance (or port) an unannotated-arc line of report_annotated_delay is about:
+    'delay u1/A -> u1/Y' -> u1, 'primary input net a -> u1/A' -> u1."""
+    parts = line.split()
+    pins = [parts[i] for i in range(len(parts)) if i + 1 < len(parts) and parts[i + 1] == "->"]
+    pins += [parts[i + 1] for i in range(len(parts) - 1) if parts[i] == "->"]
+    for pin in reversed(pins):
+        if "/" in pin:
+            return pin.rsplit("/", 1)[0]
+    return pins[-1] if pins else line
+
+
+# ---------------------------------------------------------------------------------------------
+# The command.
+
+@dataclass
+class DroopResult:
+    sdf: Path
+    plan: DroopPlan
+    check: AnnotationReport
+    run_dir: Path
+    link_libs: list[Path]       # the session's libraries, for later runs in the same setup
+    step_libs: list[Path]
+    assign: Path
+
+
+def write_droop_sdf(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
+                    out: str | Path, *, sdc: str | Path | None = None,
+                    spef: str | Path | None = None, corner: str = "tt_025C_1v80",
+                    step: float = 0.040, top: str | None = None,
+                    run_dir: str | Path | None = None) -> DroopResult:
+    """``nadro droop top.v drops.csv --libs DIR -o top.sdf``: write the checked droop SDF."""
+    out = Path(out)
+    plan = plan_droop(top_v, drops_csv, libs_dir, corner, step, top)
+    run_dir = Path(run_dir) if run_dir else out.parent / f"{out.stem}.droop"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    lib_dir = run_dir / "libs"
+    step_libs = [write_suffixed(lib, lib_dir) for lib in plan.libraries.values()]
+    link_libs = [write_link(lib, lib_dir)[0] for lib in plan.top_libraries()]
+    assign = run_dir / "assign.tsv"
+    assign.write_text(assignment_text(plan), encoding="utf-8")
+    raw = run_dir / "opensta.sdf"
+    dump = run_dir / "arcs.tsv"
+    for stale in (raw, dump):
+        stale.unlink(missing_ok=True)
+    run_sta("droop_sdf", {
+        "nadro_link_libs": [p.resolve() for p in link_libs],
+        "nadro_step_libs": [p.resolve() for p in step_libs],
+        "nadro_netlist": plan.netlist.path.resolve(),
+        "nadro_top": plan.netlist.top,
+        "nadro_assign": assign.resolve(),
+        "nadro_sdc": Path(sdc).resolve() if sdc else "",
+        "nadro_spef": Path(spef).resolve() if spef else "",
+        "nadro_sdf_raw": raw.resolve(),
+        "nadro_arcs": dump.resolve(),
+    }, run_dir, warnings=False)
+    if not raw.is_file() or not dump.is_file():
+        raise NadroError(f"{run_dir}: OpenSTA wrote no SDF or arc dump")
+    arcs = read_arc_dump(dump)
+    cells = plan.netlist.cells()
+    for inst in arcs:
+        want = plan.library(inst.name)
+        expected = f"{want.name}/{want.suffixed_cell(cells[inst.name])}"
+        if inst.lib_cell != expected:
+            raise NadroError(f"instance {inst.name}: OpenSTA used {inst.lib_cell}, not {expected}")
+    if {i.name for i in arcs} != set(cells):
+        raise NadroError(f"{dump}: the arc dump does not cover the instances of {top_v}")
+    text = build_sdf(raw.read_text(encoding="utf-8"), arcs, cells, str(raw))
+    candidate = run_dir / out.name
+    candidate.write_text(text, encoding="utf-8")
+    report = check_annotation(plan.netlist.path, plan.netlist.top, candidate,
+                              [lib.path for lib in plan.top_libraries()], run_dir / "check",
+                              sdc=sdc, spef=spef)
+    compare_annotated(arcs, report.arcs, timescale_of(sdfio.parse_sdf(text, str(candidate)),
+                                                       str(candidate)), str(candidate))
+    atomic_write_text(out, text)
+    return DroopResult(sdf=out, plan=plan, check=report, run_dir=run_dir, link_libs=link_libs,
+                       step_libs=step_libs, assign=assign)
+
+
+def instance_supplies(plan: DroopPlan) -> dict[str, tuple[float, float]]:
+    """instance -> (local supply, step), both in V."""
+    return {n: (vround(plan.drops[n].vdd), plan.step[n]) for n in plan.step}

@@ -1,0 +1,421 @@
+"""nadro correlate: SDF-annotated STA of the drooped design against ngspice (sections 8 and 9).
+
+``nadro correlate top.v top.sdc --libs DIR --paths N`` (with drops.csv and the SPEF):
+(a) report_dcalc -digits 6 for every cell arc, each instance at the library of its step
+    (the multi-supply session), saved as a report;
+(b) the N worst setup paths of the SDF-annotated STA (original netlist, kit-named library,
+    read_sdf of the droop SDF, same SDC and SPEF) written with write_path_spice, prepared for
+    ngspice at the drooped supplies (nadro.sta.pathspice) and run, one thread and one run
+    folder per deck, at most ``workers`` at a time;
+(c) per path, error = (sta - spice) / spice, judged against the drooped-path limit of
+    section 9 (|error| <= 10 %), and a plain-text table.
+"""
+from __future__ import annotations
+
+import math
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Sequence
+
+from ..errors import NadroError
+from ..fileio import atomic_write_text
+from ..liberty.header import Header
+from ..liberty.parser import parse_header_file
+from ..limits import PATH_REL
+from ..droop.sdf import DroopResult, write_droop_sdf
+from ..spice.measures import parse_points
+from ..spice.models import model_file
+from ..spice.runner import NgspiceRunner
+from .pathspice import PreparedDeck, prepare_deck, unescape, write_cell_subckts
+from .runner import run_sta
+
+# Section 9, "drooped path": whole-path delay of SDF-annotated STA against ngspice, 10 %.
+DROOPED_PATH_LIMIT = PATH_REL  # section 9: drooped path, 10 %
+
+
+# ---------------------------------------------------------------------------------------------
+# Judging (plain functions: tests feed them numbers).
+
+def path_error(sta: float, spice: float) -> float:
+    """(sta - spice) / spice; an error when the reference is not a positive finite delay."""
+    if not (math.isfinite(sta) and math.isfinite(spice)) or spice <= 0.0:
+        raise NadroError(f"cannot judge STA {sta!r} against SPICE {spice!r}: the SPICE delay must "
+                         "be a positive number")
+    return (sta - spice) / spice
+
+
+@dataclass(frozen=True)
+class Judgement:
+    path: str
+    sta: float
+    spice: float
+    error: float
+    passed: bool
+
+
+def judge_paths(rows: Sequence[tuple[str, float, float]],
+                limit: float = DROOPED_PATH_LIMIT) -> list[Judgement]:
+    """Judge each (path, sta, spice): passes when |(sta - spice) / spice| <= limit."""
+    if not rows:
+        raise NadroError("no paths to judge")
+    out = []
+    for name, sta, spice in rows:
+        err = path_error(sta, spice)
+        out.append(Judgement(name, sta, spice, err, abs(err) <= limit))
+    return out
+
+
+def gate_passes(judgements: Sequence[Judgement]) -> bool:
+    """The gate of section 9: every path within the limit (and at least one path judged)."""
+    return bool(judgements) and all(j.passed for j in judgements)
+
+
+# ---------------------------------------------------------------------------------------------
+# ngspice (nadro.spice.runner: one thread, one run folder per deck).
+
+def run_ngspice(deck: Path, labels: Sequence[str], what: str) -> dict[str, float]:
+    """Run the prepared ``deck`` in its own folder; return the measurements ``labels`` (s).
+
+    ``what`` names the run in errors (the path); a failed run or a missing measurement is an
+    error naming it and the deck.
+    """
+    runner = NgspiceRunner(deck.parent)
+    point = re.search(r'^echo "@nadro begin (\S+)"', deck.read_text(encoding="utf-8"), re.M)
+    if point is None:
+        raise NadroError(f"{deck}: no '@nadro begin' marker in the deck")
+    result = runner.run(deck.read_text(encoding="utf-8"), deck.stem, f"{what} (deck {deck})")
+    values = parse_points(result.stdout, {point.group(1): list(labels)}, f"{what} (deck {deck})",
+                          source=str(result.out))
+    return {label: values[point.group(1)].values[label.lower()] for label in labels}
+
+
+# ---------------------------------------------------------------------------------------------
+# Paths listed by sta_paths.tcl.
+
+@dataclass
+class Point:
+    pin: str
+    edge: str
+    arrival: float
+    instance: str
+
+
+@dataclass
+class StaPath:
+    index: int
+    start: str
+    end: str
+    end_edge: str
+    start_arrival: float
+    end_arrival: float
+    end_load: float           # F, or -1 when the path ends on no port
+    points: list[Point] = field(default_factory=list)
+
+    @property
+    def delay(self) -> float:
+        return self.end_arrival - self.start_arrival
+
+
+def read_path_listing(path: Path) -> list[StaPath]:
+    out: list[StaPath] = []
+    for lineno, raw in enumerate(path.read_text(encoding="utf-8").splitlines(), 1):
+        f = raw.split("\t")
+        try:
+            if f[0] == "P" and len(f) == 8:
+                out.append(StaPath(int(f[1]), f[2], f[3], f[4], float(f[5]), float(f[6]),
+                                   float(f[7])))
+            elif f[0] == "T" and len(f) == 5 and out:
+                out[-1].points.append(Point(f[1], f[2], float(f[3]), f[4]))
+            else:
+                raise ValueError
+        except ValueError:
+            raise NadroError(f"{path}:{lineno}: unparsed path listing line {raw!r}") from None
+    if not out:
+        raise NadroError(f"{path}: no paths listed")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The command.
+
+@dataclass
+class PathResult:
+    path: StaPath
+    deck: Path
+    spice: float                              # s
+    points: list[tuple[Point, float]]         # gate outputs: (STA point, SPICE arrival s)
+    judgement: Judgement
+    step_check: float | None = None           # |delay(tmax) - delay(tmax/2)| in s
+
+
+@dataclass
+class CorrelationResult:
+    paths: list[PathResult]
+    passed: bool
+    table: str
+    dcalc_report: Path
+    report: Path
+    droop: DroopResult
+    run_dir: Path
+
+
+def _edge_name(e: str) -> str:
+    return {"^": "rise", "v": "fall", "rise": "rise", "fall": "fall"}.get(e, e)
+
+
+def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
+                  libs_dir: str | Path, *, paths: int, spef: str | Path | None = None,
+                  corner: str = "tt_025C_1v80", step: float = 0.040, top: str | None = None,
+                  run_dir: str | Path, workers: int = 3, tmax: float = 1e-12,
+                  step_check: bool = True, limit: float = DROOPED_PATH_LIMIT) -> CorrelationResult:
+    """Run the correlation; the table and report are written under ``run_dir``.
+
+    Raises NadroError on any failed run or missing measurement; a path beyond the limit is
+    not an exception but ``passed=False`` with the failing rows marked in the table.
+    """
+    if paths < 1:
+        raise NadroError(f"--paths {paths}: at least one path")
+    if not 1 <= workers <= 8:
+        raise NadroError(f"workers {workers}: between 1 and 8")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sdc = Path(sdc)
+    if not sdc.is_file():
+        raise NadroError(f"{sdc}: no such file")
+    if spef is not None and not Path(spef).is_file():
+        raise NadroError(f"{spef}: no such file")
+
+    droop = write_droop_sdf(top_v, drops_csv, libs_dir, run_dir / "droop" / "droop.sdf", sdc=sdc,
+                            spef=spef, corner=corner, step=step, top=top,
+                            run_dir=run_dir / "droop")
+    plan = droop.plan
+    session = {
+        "nadro_link_libs": [p.resolve() for p in droop.link_libs],
+        "nadro_step_libs": [p.resolve() for p in droop.step_libs],
+        "nadro_netlist": plan.netlist.path.resolve(),
+        "nadro_top": plan.netlist.top,
+        "nadro_assign": droop.assign.resolve(),
+        "nadro_sdc": sdc.resolve(),
+        "nadro_spef": Path(spef).resolve() if spef else "",
+    }
+
+    # (a) report_dcalc at each instance's library.
+    raw_dcalc = run_dir / "dcalc" / "report_dcalc.raw"
+    raw_dcalc.unlink(missing_ok=True)
+    run = run_sta("dcalc", dict(session, nadro_report=raw_dcalc.resolve()), run_dir / "dcalc",
+                  warnings=False)
+    m = re.search(r"^nadro: report_dcalc pin pairs: (\d+)$", run.stdout, re.M)
+    if not m or int(m.group(1)) == 0 or not raw_dcalc.is_file():
+        raise NadroError(f"{run.log}: report_dcalc wrote nothing")
+    _check_dcalc(raw_dcalc, droop)
+    dcalc = atomic_write_text(run_dir / "report_dcalc.txt", raw_dcalc.read_text(encoding="utf-8"))
+
+    # (b) SDF-annotated STA, the N worst setup paths, write_path_spice.
+    spice_dir = run_dir / "spice"
+    spice_dir.mkdir(parents=True, exist_ok=True)
+    cells_by_kit: dict[str, tuple] = {}
+    for inst in plan.netlist.instances:
+        kit = plan.kit[inst.name]
+        cells_by_kit.setdefault(kit.name, (kit, set()))[1].add(inst.cell)
+    wrappers, cores, devices = [], [], set()
+    for kit, cells in cells_by_kit.values():
+        w, c, devs = write_cell_subckts(kit, sorted(cells), spice_dir / "cells")
+        wrappers.append(w.read_text(encoding="utf-8"))
+        cores.append(c.read_text(encoding="utf-8"))
+        devices |= devs
+    lib_subckts = spice_dir / "cells" / "wrappers.sp"
+    lib_subckts.write_text("\n".join(wrappers), encoding="utf-8")
+    cell_file = spice_dir / "cells" / "cells.sp"
+    cell_file.write_text("\n".join(cores), encoding="utf-8")
+    placeholder = spice_dir / "cells" / "models_by_nadro.sp"
+    placeholder.write_text("* replaced by nadro when the deck is prepared\n", encoding="utf-8")
+    listing = spice_dir / "paths.tsv"
+    raw_dir = spice_dir / "opensta"
+    if raw_dir.exists():
+        shutil.rmtree(raw_dir)
+    raw_dir.mkdir(parents=True)
+    listing.unlink(missing_ok=True)
+    run = run_sta("sta_paths", {
+        "nadro_libs": [lib.path.resolve() for lib in plan.top_libraries()],
+        "nadro_netlist": plan.netlist.path.resolve(),
+        "nadro_top": plan.netlist.top,
+        "nadro_sdc": sdc.resolve(),
+        "nadro_spef": Path(spef).resolve() if spef else "",
+        "nadro_sdf": droop.sdf.resolve(),
+        "nadro_paths": paths,
+        "nadro_paths_out": listing.resolve(),
+        "nadro_spice_prefix": (raw_dir / "path").resolve(),
+        "nadro_lib_subckts": lib_subckts.resolve(),
+        "nadro_model_file": placeholder.resolve(),
+        "nadro_power": "VPWR",
+        "nadro_ground": "VGND",
+    }, spice_dir, warnings=False)
+    if "nadro: write_path_spice done" not in run.stdout:
+        raise NadroError(f"{run.log}: write_path_spice did not finish")
+    sta_paths = read_path_listing(listing)
+
+    models = model_file(corner, devices)
+    top_lib = plan.top_libraries()[0].path
+    header = Header.of(parse_header_file(top_lib))
+    temperature = header.nom_temperature
+    # Measurement thresholds from the library header (section 8 asks for 50 %; hd says 50).
+    thresholds = {f"{io}_{rf}": getattr(header, f"{io}_threshold_pct_{rf}") / 100.0
+                  for io in ("input", "output") for rf in ("rise", "fall")}
+    supplies = {name: d.vdd for name, d in plan.drops.items()}
+
+    jobs = []
+    for sp in sta_paths:
+        raw_deck = raw_dir / f"path_{sp.index}.sp"
+        raw_subckt = raw_dir / f"path_{sp.index}.subckt"
+        if not raw_deck.is_file() or not raw_subckt.is_file():
+            raise NadroError(f"{raw_deck}: write_path_spice wrote no deck for path {sp.index} "
+                             f"({sp.start} -> {sp.end})")
+        if sp.delay <= 0.0:
+            raise NadroError(f"path {sp.index} ({sp.start} -> {sp.end}): STA delay {sp.delay} s")
+        gates = [pt for pt in sp.points if pt.instance and _is_output(pt, sp)]
+        measure = [(f"arr{k}", pt.pin, pt.edge) for k, pt in enumerate(gates, 1)]
+        text = raw_deck.read_text(encoding="utf-8")
+        for variant, t in (("", tmax),) + ((("_half", tmax / 2),) if step_check else ()):
+            folder = spice_dir / f"path_{sp.index}{variant}"
+            folder.mkdir(parents=True, exist_ok=True)
+            prepared = prepare_deck(
+                text, str(raw_deck), index=sp.index, supplies=supplies,
+                subckts=raw_subckt.resolve(), cells=cell_file.resolve(), models=models,
+                corner=corner, temperature=temperature, end_load=max(sp.end_load, 0.0),
+                tstep=1e-12, tstop=_tstop(text, sp.delay), tmax=t, measure_nodes=measure,
+                need_parasitics=spef is not None, thresholds=thresholds)
+            _check_deck_matches(prepared, sp, raw_deck)
+            deck = folder / f"path_{sp.index}.sp"
+            deck.write_text(prepared.text, encoding="utf-8")
+            jobs.append((sp, variant, deck, ["path_delay"] + [m[0] for m in measure], gates))
+
+    def work(job) -> dict[str, float]:
+        sp, variant = job[0], job[1]
+        what = (f"correlate path {sp.index} ({sp.start} -> {sp.end})"
+                + (", half time step" if variant else ""))
+        return run_ngspice(job[2], job[3], what)
+
+    with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        measured = list(pool.map(work, jobs))
+
+    results: list[PathResult] = []
+    by_path: dict[int, dict[str, tuple]] = {}
+    for job, meas in zip(jobs, measured):
+        by_path.setdefault(job[0].index, {})[job[1]] = (job, meas)
+    rows = []
+    for sp in sta_paths:
+        (job, meas) = by_path[sp.index][""]
+        spice = meas["path_delay"]
+        rows.append((f"path {sp.index}", sp.delay, spice))
+    judgements = judge_paths(rows, limit)
+    for sp, j in zip(sta_paths, judgements):
+        (job, meas) = by_path[sp.index][""]
+        points = [(pt, meas[f"arr{k}"]) for k, pt in enumerate(job[4], 1)]
+        diff = None
+        if step_check:
+            half = by_path[sp.index]["_half"][1]["path_delay"]
+            diff = abs(half - meas["path_delay"])
+            if diff > 0.1e-12:
+                raise NadroError(f"{job[2]}: halving the time step moved the path delay by "
+                                 f"{diff * 1e12:.3f} ps (more than 0.1 ps, section 6)")
+        results.append(PathResult(sp, job[2], meas["path_delay"], points, j, diff))
+    passed = gate_passes(judgements)
+    table = format_table(results, plan, limit, requested=paths)
+    report = run_dir / "correlate.txt"
+    atomic_write_text(report, table)
+    return CorrelationResult(results, passed, table, dcalc, report, droop, run_dir)
+
+
+def _is_output(pt: Point, sp: StaPath) -> bool:
+    """A gate output point of the path (an input pin point is followed by its gate's output)."""
+    idx = sp.points.index(pt)
+    return idx > 0 and sp.points[idx - 1].instance == pt.instance
+
+
+def _tstop(deck: str, sta_delay: float) -> float:
+    """Long enough for the ramp and five times the STA path delay, plus 0.5 ns."""
+    ramp_end = 0.0
+    for m in re.finditer(r"^\+\s*([-+0-9.eE]+)\s+[-+0-9.eE]+\s*$", deck, re.M):
+        ramp_end = max(ramp_end, float(m.group(1)))
+    return ramp_end + 5.0 * sta_delay + 0.5e-9
+
+
+def _check_deck_matches(deck: PreparedDeck, sp: StaPath, source: Path) -> None:
+    if unescape(deck.start) != unescape(sp.start) or unescape(deck.end) != unescape(sp.end) \
+            or deck.end_edge != sp.end_edge:
+        raise NadroError(f"{source}: deck path {deck.start} -> {deck.end} {deck.end_edge} is not "
+                         f"path {sp.index} of the STA listing ({sp.start} -> {sp.end} {sp.end_edge})")
+
+
+def _check_dcalc(report: Path, droop: DroopResult) -> None:
+    """Every section of the report names the instance's step library and has a delay."""
+    text = report.read_text(encoding="utf-8")
+    sections = text.split("=== nadro report_dcalc ")[1:]
+    if not sections:
+        raise NadroError(f"{report}: no report_dcalc sections")
+    plan = droop.plan
+    for sec in sections:
+        head = sec.splitlines()[0]
+        m = re.match(r"(\S+) \((\S+)/(\S+)\) (\S+) -> (\S+)", head)
+        if not m:
+            raise NadroError(f"{report}: unparsed section header {head!r}")
+        inst = m.group(1)
+        lib = plan.library(inst)
+        if m.group(2) != lib.name:
+            raise NadroError(f"{report}: instance {inst} reported at {m.group(2)}, not {lib.name}")
+        if f"Library: {lib.name}" not in sec:
+            raise NadroError(f"{report}: instance {inst} {m.group(4)} -> {m.group(5)}: report_dcalc "
+                             f"printed no arc of library {lib.name}")
+
+
+def format_table(results: Sequence[PathResult], plan, limit: float = DROOPED_PATH_LIMIT,
+                 requested: int | None = None) -> str:
+    """The plain-text table: per path its stages (instance, cell, local supply, step, STA and
+    SPICE arrival) and the path's STA and SPICE delay, error and verdict."""
+    out = ["nadro correlate: SDF-annotated STA against ngspice at the drooped supplies",
+           f"error = (sta - spice) / spice; limit |error| <= {limit * 100:.0f} % per path "
+           "(specification, section 9)"]
+    if requested is not None:
+        out.append(f"setup paths: the {len(results)} worst ({requested} requested"
+                   + (")" if len(results) == requested else "; the design has no more)"))
+    out.append("")
+    for r in results:
+        sp = r.path
+        out.append(f"path {sp.index}: {sp.start} -> {sp.end} ({_edge_name(sp.end_edge)} at end), "
+                   f"deck {r.deck}")
+        out.append(f"  {'point':<24} {'instance':<16} {'cell':<28} {'vdd V':>7} {'step V':>7} "
+                   f"{'STA ns':>9} {'SPICE ns':>9} {'error':>8}")
+        for pt, t in r.points:
+            d = plan.drops[pt.instance]
+            sta_t = pt.arrival - sp.start_arrival
+            err = (sta_t - t) / t * 100 if t > 0 else float("nan")
+            cell = plan.netlist.cells()[pt.instance]
+            out.append(f"  {pt.pin:<24} {pt.instance:<16} {cell:<28} {d.vdd:7.4f} "
+                       f"{plan.step[pt.instance]:7.2f} {sta_t * 1e9:9.4f} {t * 1e9:9.4f} "
+                       f"{err:+7.2f}%")
+        j = r.judgement
+        out.append(f"  {'path ' + sp.end:<24} {'':<16} {'':<28} {'':>7} {'':>7} "
+                   f"{j.sta * 1e9:9.4f} {j.spice * 1e9:9.4f} {j.error * 100:+7.2f}%  "
+                   f"{'PASS' if j.passed else 'FAIL'}")
+        if r.step_check is not None:
+            out.append(f"  time step check: halving the maximum step moved the path delay by "
+                       f"{r.step_check * 1e12:.4f} ps")
+        out.append("")
+    n_pass = sum(r.judgement.passed for r in results)
+    out.append(f"gate: {n_pass} of {len(results)} paths within {limit * 100:.0f} %: "
+               f"{'PASS' if n_pass == len(results) and results else 'FAIL'}")
+    return "\n".join(out) + "\n"
+
+
+def write_json(result: CorrelationResult, path: str | Path) -> Path:
+    """The judged paths as JSON (for the drooped-path gate test): delays in seconds."""
+    import json
+    rows = [{"path": r.judgement.path, "start": r.path.start, "end": r.path.end,
+             "sta": r.judgement.sta, "spice": r.judgement.spice, "error": r.judgement.error,
+             "passed": r.judgement.passed, "deck": str(r.deck), "step_check": r.step_check}
+            for r in result.paths]
+    return atomic_write_text(path, json.dumps({"limit": DROOPED_PATH_LIMIT, "passed": result.passed,
+                                               "paths": rows}, indent=1))
