@@ -1,0 +1,280 @@
+"""Kit agreement (specification, section 9): nadro's tables at the kit corner's own voltage
+against the tables the kit ships for that corner.
+
+Every entry of every cell_rise, cell_fall, rise_transition and fall_transition table of every
+arc is compared: error = (nadro - kit) / kit.  The median of the absolute errors per cell, kit
+and corner must be at most :data:`nadro.limits.KIT_MEDIAN_REL` (25 %).  A table that one side has
+and the other lacks, or whose axes differ, fails its cell: nothing is judged on a partial set.
+Error histograms are printed per arc class and per kit.
+
+:func:`judge` takes the numbers (a list of :class:`Comparison`) so that tests can feed it
+cases; :func:`compare_raw` builds the comparisons from a raw results file of ``nadro char``
+and the kit Liberty.  Run ``python -m nadro.char.agreement [--record] RAW.json ...`` to judge
+saved results again (``--record`` writes the misses to the unmet list).
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import NadroError
+from ..kits import get_kit
+from ..liberty.tables import DELAY_TABLES, TRANSITION_TABLES, Table
+from ..limits import KIT_MEDIAN_REL, rel_error
+from .arcs import ARC_CLASSES
+from .kitlib import kit_library
+
+KINDS = DELAY_TABLES + TRANSITION_TABLES
+# Histogram bin edges of the signed error, in percent.
+BINS = (-math.inf, -50, -25, -10, -5, 0, 5, 10, 25, 50, math.inf)
+
+
+@dataclass
+class Comparison:
+    """One table of one arc: nadro's values and the kit's (None when that side lacks it)."""
+    kit: str
+    corner: str
+    cell: str
+    arc: str              # arc label
+    timing_type: str
+    kind: str
+    nadro: np.ndarray | None
+    reference: np.ndarray | None
+    axes_match: bool = True
+
+    @property
+    def arc_class(self) -> str:
+        return ARC_CLASSES.get(self.timing_type, "unknown")
+
+    def errors(self) -> np.ndarray:
+        a, b = np.asarray(self.nadro, float), np.asarray(self.reference, float)
+        return np.array([rel_error(float(x), float(y)) for x, y in zip(a.ravel(), b.ravel())])
+
+
+@dataclass
+class Verdict:
+    kit: str
+    corner: str
+    cell: str
+    ok: bool
+    median_abs: float               # nan when nothing could be judged
+    entries: int
+    by_kind: dict[str, float] = field(default_factory=dict)   # median |error| per table kind
+    signed_by_kind: dict[str, float] = field(default_factory=dict)  # median signed error
+    problems: list[str] = field(default_factory=list)
+    limit: float = KIT_MEDIAN_REL
+
+    def line(self) -> str:
+        kinds = ", ".join(f"{k} {self.by_kind[k] * 100:.1f} % (signed {self.signed_by_kind[k] * 100:+.1f} %)"
+                          for k in KINDS if k in self.by_kind)
+        state = "pass" if self.ok else "FAIL"
+        med = "n/a" if math.isnan(self.median_abs) else f"{self.median_abs * 100:.2f} %"
+        probs = ("; " + "; ".join(self.problems)) if self.problems else ""
+        return (f"{state}  {self.kit:5s} {self.corner} {self.cell}: median |error| {med} over "
+                f"{self.entries} entries (limit {self.limit * 100:.0f} %); {kinds}{probs}")
+
+
+def judge(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL) -> list[Verdict]:
+    """One verdict per (cell, kit, corner): pass when every table is on both sides with the
+    same axes and the median absolute error of all entries is at most ``limit``."""
+    groups: dict[tuple[str, str, str], list[Comparison]] = defaultdict(list)
+    for c in comparisons:
+        groups[(c.kit, c.corner, c.cell)].append(c)
+    verdicts = []
+    for (kit, corner, cell), comps in sorted(groups.items()):
+        problems = []
+        errs: list[float] = []
+        per_kind: dict[str, list[float]] = defaultdict(list)
+        for c in comps:
+            if c.nadro is None:
+                problems.append(f"{c.arc} {c.kind}: nadro has no table")
+                continue
+            if c.reference is None:
+                problems.append(f"{c.arc} {c.kind}: the kit has no table")
+                continue
+            if not c.axes_match or np.shape(c.nadro) != np.shape(c.reference):
+                problems.append(f"{c.arc} {c.kind}: axes differ from the kit's")
+                continue
+            e = c.errors()
+            errs.extend(e.tolist())
+            per_kind[c.kind].extend(e.tolist())
+        if errs:
+            med = float(np.median(np.abs(errs)))
+        else:
+            med = math.nan
+            problems.append("no entries to judge")
+        ok = not problems and med <= limit
+        verdicts.append(Verdict(
+            kit, corner, cell, ok, med, len(errs),
+            {k: float(np.median(np.abs(v))) for k, v in per_kind.items()},
+            {k: float(np.median(v)) for k, v in per_kind.items()}, problems, limit))
+    return verdicts
+
+
+def histogram(errors: list[float], title: str, width: int = 40) -> str:
+    """A plain-text histogram of signed relative errors (bins in percent)."""
+    pct = [e * 100 for e in errors]
+    counts = []
+    for lo, hi in zip(BINS, BINS[1:]):
+        counts.append(sum(1 for e in pct if lo <= e < hi))
+    top = max(counts) if counts and max(counts) else 1
+    lines = [f"{title}: {len(pct)} entries"]
+    for (lo, hi), n in zip(zip(BINS, BINS[1:]), counts):
+        label = f"[{lo:>5g} %, {hi:>4g} %)".replace("inf", "inf")
+        lines.append(f"  {label:20s} {n:5d} {'#' * round(width * n / top)}")
+    return "\n".join(lines)
+
+
+def histograms(comparisons: list[Comparison]) -> str:
+    """Histograms per kit and per arc class (specification, section 9)."""
+    by_kit: dict[str, list[float]] = defaultdict(list)
+    by_class: dict[str, list[float]] = defaultdict(list)
+    for c in comparisons:
+        if c.nadro is None or c.reference is None or not c.axes_match \
+                or np.shape(c.nadro) != np.shape(c.reference):
+            continue
+        e = c.errors().tolist()
+        by_kit[c.kit].extend(e)
+        by_class[c.arc_class].extend(e)
+    parts = [histogram(v, f"kit {k}, error (nadro - kit) / kit") for k, v in sorted(by_kit.items())]
+    parts += [histogram(v, f"arc class {k}, both kits") for k, v in sorted(by_class.items())]
+    return "\n".join(parts)
+
+
+def report(verdicts: list[Verdict], comparisons: list[Comparison]) -> str:
+    lines = ["kit agreement (specification, section 9): median |(nadro - kit) / kit| per cell, "
+             "kit and corner, over every entry of cell_rise, cell_fall, rise_transition, "
+             "fall_transition of all arcs"]
+    lines += ["  " + v.line() for v in verdicts]
+    lines.append(histograms(comparisons))
+    return "\n".join(lines) + "\n"
+
+
+def unmet_rows(verdicts: list[Verdict]) -> list[dict]:
+    rows = []
+    for v in verdicts:
+        if v.ok:
+            continue
+        med = "n/a" if math.isnan(v.median_abs) else f"{v.median_abs * 100:.2f} %"
+        reason = (f"kit agreement median |error| {med} > {v.limit * 100:.0f} % "
+                  if not math.isnan(v.median_abs) and v.median_abs > v.limit else
+                  "kit agreement not judged ")
+        reason += "(" + ", ".join(f"{k} {m * 100:.1f} %" for k, m in v.by_kind.items()) + ")"
+        if v.problems:
+            reason += "; " + "; ".join(v.problems)
+        base = v.cell.split("__", 1)[-1]
+        rows.append({"item": f"{v.kit} {base} {v.corner} kit agreement", "reason": reason})
+    return rows
+
+
+# -- from raw results ---------------------------------------------------------------------------
+
+def load_raw(path: str | Path) -> dict:
+    p = Path(path)
+    try:
+        return json.loads(p.read_text())
+    except FileNotFoundError:
+        raise NadroError(f"{p}: no such raw results file") from None
+    except ValueError as e:
+        raise NadroError(f"{p}: not a raw results file: {e}") from None
+
+
+def _same_axis(a, b) -> bool:
+    a, b = np.asarray(a, float), np.asarray(b, float)
+    return a.shape == b.shape and bool(np.allclose(a, b, rtol=1e-6, atol=0))
+
+
+def compare_raw(raw: dict, source: str = "raw results") -> list[Comparison]:
+    """Comparisons of one raw results file (one kit, corner and supply) with the kit's tables
+    of that corner.  The supply must be the corner's own nom_voltage."""
+    try:
+        kit = get_kit(raw["kit"])
+        corner = raw["corner"]
+        supply = float(raw["supply"])
+        cells = raw["cells"]
+    except (KeyError, TypeError, ValueError) as e:
+        raise NadroError(f"{source}: not a raw results file of nadro char ({e})") from None
+    lib = kit_library(kit, corner, list(cells))
+    nom = lib.number("nom_voltage")
+    if abs(nom - supply) > 1e-9:
+        raise NadroError(f"{source}: supply {supply} V is not the corner's own voltage {nom} V")
+    out: list[Comparison] = []
+    for cell_name, arcs in cells.items():
+        kit_cell = lib.cell(cell_name)
+        kit_tables: dict[tuple[str, int], dict[str, Table]] = {}
+        kit_labels: dict[tuple[str, int], tuple[str, str]] = {}
+        for pin in kit_cell.groups("pin"):
+            for pos, timing in enumerate(pin.groups("timing")):
+                key = (pin.name, pos)
+                kit_labels[key] = (f"{timing.attr('related_pin')}->{pin.name}#{pos}",
+                                   timing.attr("timing_type", "combinational"))
+                kit_tables[key] = {g.type: Table.from_group(g) for g in timing.groups()
+                                   if g.type in KINDS and g.complex("index_1") is not None}
+        seen = set()
+        for arc in arcs:
+            key = (arc["pin"], int(arc["position"]))
+            seen.add(key)
+            ktabs = kit_tables.get(key, {})
+            label = arc["label"]
+            for kind in sorted(set(arc["tables"]) | set(ktabs)):
+                if kind not in KINDS:
+                    continue
+                mine = arc["tables"].get(kind)
+                ref = ktabs.get(kind)
+                nv = np.array(mine["values"], float) if mine else None
+                axes = True
+                if mine and ref is not None:
+                    axes = (_same_axis(mine["index_1"], ref.index_1)
+                            and ref.index_2 is not None
+                            and _same_axis(mine["index_2"], ref.index_2))
+                out.append(Comparison(kit.name, corner, cell_name, label,
+                                      arc["timing_type"], kind, nv,
+                                      None if ref is None else ref.values, axes))
+        for key in set(kit_tables) - seen:
+            label, ttype = kit_labels[key]
+            for kind in kit_tables[key]:
+                out.append(Comparison(kit.name, corner, cell_name, label, ttype, kind, None,
+                                      kit_tables[key][kind].values))
+    return out
+
+
+def record_misses(verdicts: list[Verdict], results: Path | None = None) -> list[Path]:
+    """Record each kit's and corner's misses on the unmet list (an empty list when it passed)."""
+    from ..unmet import record
+    out = []
+    for kit, corner in sorted({(v.kit, v.corner) for v in verdicts}):
+        mine = [v for v in verdicts if v.kit == kit and v.corner == corner]
+        out.append(record(f"kit_agreement_{kit}_{corner}", unmet_rows(mine), results))
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    record = "--record" in argv
+    argv = [a for a in argv if a != "--record"]
+    if not argv:
+        print("usage: python -m nadro.char.agreement [--record] RAW.json ...", file=sys.stderr)
+        return 2
+    comps: list[Comparison] = []
+    try:
+        for path in argv:
+            comps += compare_raw(load_raw(path), path)
+    except NadroError as e:
+        print(f"nadro agreement: error: {e}", file=sys.stderr)
+        return 2
+    verdicts = judge(comps)
+    print(report(verdicts, comps), end="")
+    if record:
+        for path in record_misses(verdicts):
+            print(f"recorded {path}")
+    return 0 if all(v.ok for v in verdicts) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,275 @@
+"""``nadro char``: characterise the listed cells in each kit at each supply, and write one
+Liberty per kit, corner and supply (specification, sections 2, 5 and 6).
+
+Output folder layout::
+
+    <output>/<library>.lib          one supply library per kit and supply, e.g.
+                                    sky130_fd_sc_hd__tt_025C_1v76.lib (section 5 names)
+    <output>/raw/<library>.json     the measured numbers of that library (tables per arc, the
+                                    raw crossing times and window of every point)
+    <output>/raw/char_run.json      the run: kits, cells, supplies, workers, wall time, ngspice
+                                    time, transients, and the kit-agreement verdicts
+    <output>/runs/wNN/              one run folder per worker: the deck (.sp), ngspice output
+                                    (.out) and log (.log) of every run that worker made
+
+Nothing is written under a library's name until every run of that library has succeeded.
+When the corner's own voltage is among the supplies, the kit agreement of section 9 is judged
+(:mod:`nadro.char.agreement`) and its misses recorded on the unmet list.
+"""
+from __future__ import annotations
+
+import json
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import NadroError
+from ..fileio import atomic_write_text, read_cell_list
+from ..kits import Kit, check_corner, parse_kits
+from ..liberty.writer import to_text
+from ..supply import library_name, parse_step, steps, vround
+from ..spice.models import model_file
+from ..spice.netlist import cell_netlist
+from ..spice.runner import RunPool
+from . import agreement
+from .arcs import Arc, cell_arcs
+from .kitlib import Header, kit_library
+from .library import ArcTables, supply_library
+from .tables import DELAY_KIND, TRANSITION_KIND, Sweep, SweepResult
+
+BUILT_CLASSES = ("combinational",)
+
+
+def parse_supplies(text: str) -> list[float]:
+    out = []
+    for part in text.split(","):
+        part = part.strip()
+        if not part:
+            continue
+        try:
+            v = float(part)
+        except ValueError:
+            raise NadroError(f"--supplies: not a voltage: {part!r}") from None
+        if not 0.0 < v < 5.0:
+            raise NadroError(f"--supplies: {part} V is out of range")
+        out.append(vround(v))
+    if not out:
+        raise NadroError("--supplies: no voltage given")
+    return out
+
+
+@dataclass
+class KitPlan:
+    kit: Kit
+    lib: object                       # the cut kit Liberty
+    header: Header
+    cells: list[str]                  # full names
+    arcs: dict[str, list[Arc]]
+    supplies: list[float]
+
+
+@dataclass
+class CharResult:
+    libraries: list[Path] = field(default_factory=list)
+    raw: list[Path] = field(default_factory=list)
+    verdicts: list = field(default_factory=list)
+    stats: dict = field(default_factory=dict)
+
+
+def plan_kit(kit: Kit, corner: str, cells: list[str], supplies: list[float] | None,
+             step: float) -> KitPlan:
+    lib = kit_library(kit, corner, cells)
+    header = Header.from_library(lib)
+    full = [kit.cell(c) if not c.startswith(kit.library + "__") else c for c in cells]
+    arcs: dict[str, list[Arc]] = {}
+    for name in full:
+        found = cell_arcs(lib, name)
+        if not found:
+            raise NadroError(f"kit {kit.name}: cell {name} has no timing arcs")
+        for a in found:
+            if a.arc_class not in BUILT_CLASSES:
+                raise NadroError(f"kit {kit.name}: cell {name}: arc {a.label()} ({a.arc_class}) "
+                                 "is not built yet in nadro char")
+        arcs[name] = found
+    vs = supplies if supplies is not None else steps(vround(header.nom_voltage), step)
+    return KitPlan(kit, lib, header, full, arcs, vs)
+
+
+def sweeps_for(plan: KitPlan, corner: str, models_folder: Path | None = None,
+               step_scale: float = 1.0) -> list[Sweep]:
+    out: list[Sweep] = []
+    nets = {c: cell_netlist(plan.kit, c) for c in plan.cells}
+    devices = set().union(*(n.devices for n in nets.values()))
+    models = model_file(corner, devices, models_folder)
+    for v in plan.supplies:
+        for cname in plan.cells:
+            cell = plan.lib.cell(cname)
+            for arc in plan.arcs[cname]:
+                for input_rises in (True, False):
+                    out_rise = input_rises == arc.output_rises_with_input
+                    kinds = (DELAY_KIND[out_rise], TRANSITION_KIND[out_rise])
+                    pts: list[tuple[float, float]] = []
+                    for t in arc.tables:
+                        if t.kind in kinds:
+                            for p in t.points():
+                                if p not in pts:
+                                    pts.append(p)
+                    if pts:
+                        out.append(Sweep(plan.kit, corner, plan.header, cell, nets[cname], arc,
+                                         input_rises, v, pts, models, step_scale))
+    return out
+
+
+def arc_tables(arc: Arc, results: list[SweepResult]) -> ArcTables:
+    """The measured tables of ``arc`` from its sweeps (one per input edge)."""
+    by_out: dict[bool, SweepResult] = {r.sweep.output_rises: r for r in results}
+    values: dict[str, np.ndarray] = {}
+    for t in arc.tables:
+        out_rise = t.kind in ("cell_rise", "rise_transition")
+        r = by_out.get(out_rise)
+        if r is None:
+            raise NadroError(f"{arc.cell} {arc.label()}: no sweep for {t.kind}")
+        grid = np.empty((len(t.index_1), len(t.index_2)))
+        for i, a in enumerate(t.index_1):
+            for j, b in enumerate(t.index_2):
+                m = r.values[t.slew_load(a, b)]
+                grid[i, j] = m.delay if t.kind.startswith("cell_") else m.transition
+        values[t.kind] = grid
+    return ArcTables(arc, values)
+
+
+def raw_record(plan: KitPlan, corner: str, supply: float, tables: dict[str, list[ArcTables]],
+               results: list[SweepResult]) -> dict:
+    cells: dict[str, list] = {}
+    for cname, arcs in tables.items():
+        cells[cname] = []
+        for at in arcs:
+            a = at.arc
+            cells[cname].append({
+                "pin": a.pin, "position": a.position, "related_pin": a.related_pin,
+                "timing_type": a.timing_type, "timing_sense": a.timing_sense, "when": a.when,
+                "side": dict(a.side), "label": a.label(),
+                "tables": {k: {"template": a.table(k).template,
+                               "index_1": list(a.table(k).index_1),
+                               "index_2": list(a.table(k).index_2 or ()),
+                               "values": v.tolist()} for k, v in at.values.items()},
+            })
+    runs = []
+    for r in results:
+        runs.append({"name": r.sweep.name, "cell": r.sweep.arc.cell, "arc": r.sweep.arc.label(),
+                     "input_rises": r.sweep.input_rises, "seconds": r.seconds,
+                     "transients": r.transients,
+                     "points": [{"slew": s, "load": c, "delay": m.delay,
+                                 "transition": m.transition, **m.raw}
+                                for (s, c), m in r.values.items()]})
+    return {"kit": plan.kit.name, "corner": corner, "supply": supply,
+            "library": library_name(plan.kit.library, corner, supply),
+            "time_unit": plan.header.time_unit, "header": plan.header.as_dict(),
+            "cells": cells, "runs": runs}
+
+
+def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
+                 workers: int, supplies: list[float] | None = None, step: float = 0.040,
+                 echo=None, record_unmet: bool = True,
+                 models_folder: Path | None = None, caps_for=None) -> CharResult:
+    """Characterise ``cells`` in ``kits``; write libraries and raw results under ``output``.
+
+    ``caps_for(kit, supply)``, when given, returns ``{cell: {pin: (rise_capacitance,
+    fall_capacitance)}}`` for the library of that kit and supply (nadro.char.capacitance);
+    without it the libraries carry no pin capacitance."""
+    check_corner(corner)
+    echo = echo or (lambda s: print(s, flush=True))
+    output = Path(output)
+    plans = [plan_kit(k, corner, cells, supplies, step) for k in kits]
+    sweeps: list[Sweep] = []
+    for p in plans:
+        sweeps += sweeps_for(p, corner, models_folder)
+    npoints = sum(len(s.points) for s in sweeps)
+    echo(f"nadro char: {len(kits)} kit(s), {len(cells)} cell(s), corner {corner}, "
+         f"{len(sweeps)} ngspice runs, {npoints} points, {workers} worker(s)")
+    t0 = time.perf_counter()
+    pool = RunPool(output / "runs", workers, echo=echo)
+    results: list[SweepResult] = pool.map(sweeps)
+    wall = time.perf_counter() - t0
+
+    out = CharResult()
+    comparisons: list[agreement.Comparison] = []
+    built: list[tuple[KitPlan, float, dict[str, list[ArcTables]], dict]] = []
+    for plan in plans:
+        for v in plan.supplies:
+            tables: dict[str, list[ArcTables]] = {}
+            mine = [r for r in results if r.sweep.kit == plan.kit and r.sweep.supply == v]
+            for cname in plan.cells:
+                tables[cname] = [arc_tables(a, [r for r in mine if r.sweep.arc is a])
+                                 for a in plan.arcs[cname]]
+            raw = raw_record(plan, corner, v, tables, mine)
+            name = library_name(plan.kit.library, corner, v)
+            out.raw.append(atomic_write_text(output / "raw" / f"{name}.json",
+                                             json.dumps(raw, indent=1)))
+            if abs(v - plan.header.nom_voltage) < 1e-9:
+                comparisons += agreement.compare_raw(raw, str(out.raw[-1]))
+            built.append((plan, v, tables, raw))
+    # Section 10: a cell whose own model misses the kit agreement is left out of every written
+    # library of its kit and corner, and stands on the unmet list with its measured error.
+    verdicts = agreement.judge(comparisons) if comparisons else []
+    left_out = {(v.kit, v.cell) for v in verdicts if not v.ok}
+    for plan, v, tables, raw in built:
+        kept = {c: t for c, t in tables.items() if (plan.kit.name, c) not in left_out}
+        name = library_name(plan.kit.library, corner, v)
+        if not kept:
+            echo(f"nadro char: {name}: every cell missed the kit agreement; no library written")
+            continue
+        caps = caps_for(plan.kit, v) if caps_for is not None else None
+        lib = supply_library(plan.lib, plan.kit.library, corner, v, kept, caps)
+        out.libraries.append(atomic_write_text(output / f"{name}.lib", to_text(lib)))
+    transients = sum(r.transients for r in results)
+    st = pool.stats
+    out.stats = {
+        "kits": [k.name for k in kits], "cells": cells, "corner": corner,
+        "supplies": {p.kit.name: p.supplies for p in plans}, "workers": workers,
+        "runs": len(results), "points": npoints, "transients": transients,
+        "wall_seconds": wall, "ngspice_seconds": st.ngspice_seconds,
+        "points_per_second_per_core": npoints / wall / workers if wall > 0 else None,
+        "transients_per_second_per_core": transients / wall / workers if wall > 0 else None,
+        "overhead": wall / (st.ngspice_seconds / workers) if st.ngspice_seconds > 0 else None,
+    }
+    if comparisons:
+        out.verdicts = verdicts
+        echo(agreement.report(verdicts, comparisons).rstrip())
+        out.stats["kit_agreement"] = [
+            {"kit": v.kit, "cell": v.cell, "corner": v.corner, "ok": v.ok,
+             "median_abs": v.median_abs, "by_kind": v.by_kind,
+             "signed_by_kind": v.signed_by_kind, "problems": v.problems} for v in verdicts]
+        if record_unmet:
+            agreement.record_misses(verdicts)
+    atomic_write_text(output / "raw" / "char_run.json", json.dumps(out.stats, indent=1))
+    return out
+
+
+def char_command(args) -> int:
+    kits = parse_kits(args.kit)
+    cells = read_cell_list(args.cells)
+    corner = check_corner(args.corner)
+    step = parse_step(args.vdd_steps)
+    supplies = parse_supplies(args.supplies) if getattr(args, "supplies", None) else None
+    workers = args.jobs if args.jobs and args.jobs > 0 else (os.cpu_count() or 1)
+    res = characterise(kits, cells, corner, Path(args.output), workers, supplies, step,
+                       echo=lambda s: print(s, flush=True))
+    s = res.stats
+    print(f"nadro char: wrote {len(res.libraries)} libraries to {args.output}")
+    for p in res.libraries:
+        print(f"  {p}")
+    print(f"nadro char: {s['runs']} ngspice runs, {s['points']} points, {s['transients']} "
+          f"transients in {s['wall_seconds']:.1f} s wall on {s['workers']} worker(s); "
+          f"ngspice {s['ngspice_seconds']:.1f} s; "
+          f"{s['transients_per_second_per_core']:.2f} transients/s/core "
+          f"({s['points_per_second_per_core']:.2f} points/s/core); overhead "
+          f"{s['overhead']:.3f} x ngspice time / workers")
+    if res.verdicts and not all(v.ok for v in res.verdicts):
+        missed = ", ".join(f"{v.kit} {v.cell}" for v in res.verdicts if not v.ok)
+        print(f"nadro char: kit agreement missed by {missed}: left out of the written "
+              "libraries and recorded on the unmet list")
+    return 0

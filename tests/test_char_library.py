@@ -1,0 +1,172 @@
+"""Supply libraries (nadro.char.library) and a small end-to-end nadro char run (nadro.char.run)."""
+from __future__ import annotations
+
+import dataclasses
+import json
+import subprocess
+
+import numpy as np
+import pytest
+
+import nadro.char.run as charrun
+from nadro.char.arcs import cell_arcs
+from nadro.char.kitlib import kit_library
+from nadro.char.library import ArcTables, supply_library
+from nadro.errors import NadroError
+from nadro.kits import get_kit
+from nadro.liberty.parser import parse_file
+from nadro.liberty.tables import timing_tables
+from nadro.liberty.writer import to_text, write_file
+
+CORNER = "tt_025C_1v80"
+
+
+def made_up_tables(kit_name: str):
+    """Each arc's tables filled with 1000 + 100*arc + 10*kind number + entry index / 100, so that
+    every written number says where it came from."""
+    kit = get_kit(kit_name)
+    lib = kit_library(kit, CORNER, ["nand3_4"])
+    name = kit.cell("nand3_4")
+    arcs = cell_arcs(lib, name)
+    tables = []
+    for n, a in enumerate(arcs):
+        vals = {}
+        for k, t in enumerate(a.tables):
+            shape = (len(t.index_1), len(t.index_2))
+            vals[t.kind] = 1000 + 100 * n + 10 * k + np.arange(np.prod(shape)).reshape(shape) / 100
+        tables.append(ArcTables(a, vals))
+    return kit, lib, name, tables
+
+
+@pytest.mark.parametrize("kit_name", ["hd", "hdll"])
+def test_supply_library_content(kit_name):
+    kit, lib, name, tables = made_up_tables(kit_name)
+    out = supply_library(lib, kit.library, CORNER, 1.76, {name: tables})
+    assert out.name == f"{kit.library}__tt_025C_1v76"
+    assert out.number("nom_voltage") == pytest.approx(1.76)
+    oc = out.group("operating_conditions")
+    assert oc.name == "tt_025C_1v76" and oc.number("voltage") == pytest.approx(1.76)
+    vmap = {c.values[0].text: float(c.values[1].text) for c in out.complexes("voltage_map")}
+    assert vmap["VPWR"] == pytest.approx(1.76) and vmap["VGND"] == 0.0
+    # header values other than the supply are the kit's
+    for attr in ("slew_derate_from_library", "nom_temperature", "time_unit",
+                 "input_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+        assert out.attr(attr) == lib.attr(attr)
+    cell = out.cell(name)
+    kcell = lib.cell(name)
+    assert cell.attr("area") == kcell.attr("area")
+    assert cell.attr("cell_footprint") == kcell.attr("cell_footprint")
+    assert [g.name for g in cell.groups("pg_pin")] == [g.name for g in kcell.groups("pg_pin")]
+    text = to_text(out)
+    for gone in ("internal_power", "leakage_power", "cell_leakage_power", "rise_power",
+                 "fall_power"):
+        assert gone not in text.split("cell (", 1)[1], gone
+    for pin in cell.groups("pin"):
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            assert pin.attr(attr) is None
+        assert pin.attr("direction") == kcell.group("pin", pin.name).attr("direction")
+    y = cell.group("pin", "Y")
+    assert y.attr("function") == kcell.group("pin", "Y").attr("function")
+    timings = list(y.groups("timing"))
+    assert len(timings) == len(tables)
+    for at, timing in zip(tables, timings):
+        got = timing_tables(timing)
+        assert set(got) == set(at.values)
+        for kind, values in at.values.items():
+            np.testing.assert_allclose(got[kind].values, values, rtol=0, atol=1e-9)
+            assert tuple(got[kind].index_1) == pytest.approx(at.arc.table(kind).index_1)
+        assert timing.attr("related_pin") == at.arc.related_pin
+        assert timing.attr("when") == at.arc.when
+
+
+def test_caps_are_written_when_given():
+    kit, lib, name, tables = made_up_tables("hd")
+    caps = {name: {"A": (0.0021, 0.0019), "B": (0.002, 0.002), "C": (0.003, 0.001)}}
+    out = supply_library(lib, kit.library, CORNER, 1.8, {name: tables}, caps)
+    a = out.cell(name).group("pin", "A")
+    assert a.number("rise_capacitance") == pytest.approx(0.0021)
+    assert a.number("fall_capacitance") == pytest.approx(0.0019)
+    assert a.number("capacitance") == pytest.approx(0.002)
+    with pytest.raises(NadroError, match="no capacitance for pin C"):
+        supply_library(lib, kit.library, CORNER, 1.8, {name: tables},
+                       {name: {"A": (1, 1), "B": (1, 1)}})
+
+
+def test_an_arc_without_measurement_is_an_error():
+    kit, lib, name, tables = made_up_tables("hd")
+    with pytest.raises(NadroError, match="no measured tables"):
+        supply_library(lib, kit.library, CORNER, 1.8, {name: tables[:2]})
+    short = [ArcTables(tables[0].arc, {k: v for k, v in tables[0].values.items()
+                                       if k != "rise_transition"})] + tables[1:]
+    with pytest.raises(NadroError, match="rise_transition was not measured"):
+        supply_library(lib, kit.library, CORNER, 1.8, {name: short})
+
+
+def readers_quiet(path) -> None:
+    script = path.parent / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and not p.stdout.strip() and not p.stderr.strip(), p.stdout + p.stderr
+    p = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True,
+                       text=True)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr
+    assert "warning" not in (p.stdout + p.stderr).lower()
+    assert "error" not in (p.stdout + p.stderr).lower()
+
+
+@pytest.mark.parametrize("kit_name", ["hd", "hdll"])
+def test_readers_accept_a_supply_library(tmp_path, kit_name):
+    kit, lib, name, tables = made_up_tables(kit_name)
+    path = tmp_path / f"{kit.library}__tt_025C_1v76.lib"
+    write_file(supply_library(lib, kit.library, CORNER, 1.76, {name: tables}), path)
+    readers_quiet(path)
+
+
+def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
+    # The arcs' tables cut to their 2 x 2 corners so that the run is short; everything else is
+    # the real flow: sweeps on 2 workers, library, raw results, kit agreement.
+    real = charrun.cell_arcs
+
+    def corners(lib, name):
+        out = []
+        for a in real(lib, name):
+            specs = tuple(dataclasses.replace(t, index_1=(t.index_1[0], t.index_1[-1]),
+                                              index_2=(t.index_2[0], t.index_2[-1]))
+                          for t in a.tables)
+            out.append(dataclasses.replace(a, tables=specs))
+        return out
+
+    monkeypatch.setattr(charrun, "cell_arcs", corners)
+    out = tmp_path / "vdd"
+    lines = []
+    res = charrun.characterise([get_kit("hdll")], ["nand3_4"], CORNER, out, 2, [1.8, 1.7],
+                               echo=lines.append, record_unmet=False)
+    names = sorted(p.name for p in out.glob("*.lib"))
+    assert names == ["sky130_fd_sc_hdll__tt_025C_1v70.lib", "sky130_fd_sc_hdll__tt_025C_1v80.lib"]
+    assert sorted(p.name for p in (out / "raw").glob("*.json")) == [
+        "char_run.json", "sky130_fd_sc_hdll__tt_025C_1v70.json",
+        "sky130_fd_sc_hdll__tt_025C_1v80.json"]
+    assert sorted(p.name for p in (out / "runs").iterdir()) == ["w00", "w01"]
+    assert sum(1 for l in lines if l.startswith("[")) == 12          # progress per run
+    raw = json.loads((out / "raw" / "sky130_fd_sc_hdll__tt_025C_1v80.json").read_text())
+    arc = raw["cells"]["sky130_fd_sc_hdll__nand3_4"][0]
+    assert arc["side"] == {"B": 1, "C": 1} and arc["when"] == "(B&C)"
+    lib80 = parse_file(out / "sky130_fd_sc_hdll__tt_025C_1v80.lib")
+    lib70 = parse_file(out / "sky130_fd_sc_hdll__tt_025C_1v70.lib")
+    t80 = timing_tables(next(lib80.cell("sky130_fd_sc_hdll__nand3_4").group("pin", "Y")
+                             .groups("timing")))
+    t70 = timing_tables(next(lib70.cell("sky130_fd_sc_hdll__nand3_4").group("pin", "Y")
+                             .groups("timing")))
+    np.testing.assert_allclose(t80["cell_fall"].values, arc["tables"]["cell_fall"]["values"],
+                               rtol=0, atol=1e-9)
+    # a lower supply is slower at every entry of every table
+    for kind in t80:
+        assert np.all(t70[kind].values > t80[kind].values), kind
+    stats = json.loads((out / "raw" / "char_run.json").read_text())
+    assert stats["runs"] == 12 and stats["points"] == 48
+    assert stats["transients"] >= 2 * stats["points"]
+    # the kit agreement ran at 1.80 V and refuses the reduced axes
+    assert len(res.verdicts) == 1 and not res.verdicts[0].ok
+    assert "axes differ" in res.verdicts[0].problems[0]
+    readers_quiet(out / "sky130_fd_sc_hdll__tt_025C_1v70.lib")
