@@ -35,13 +35,15 @@ CORNER = "tt_025C_1v80"
 VDD = 1.8
 REL, ABS_NS = 0.01, 0.25e-3
 
+# The kit CDL's hdll nand3_4 written out: w, l and m as in the CDL; its placeholder sa/sb/sd are
+# left out, as nadro does (nadro/spice/netlist.py says why).
 HDLL_NAND3_4 = """.subckt sky130_fd_sc_hdll__nand3_4 A B C VGND VNB VPB VPWR Y
-xp0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=4 w=1.0 l=0.18 sa=0.265e-6 sb=0.265e-6 sd=0.28e-6
-xp1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=4 w=1.0 l=0.18 sa=0.265e-6 sb=0.265e-6 sd=0.28e-6
-xp2 Y C VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=4 w=1.0 l=0.18 sa=0.265e-6 sb=0.265e-6 sd=0.28e-6
-xn0 Y A sndA VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15 sa=0.265e-6 sb=0.265e-6 sd=0.28e-6
-xn1 sndA B sndB VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15 sa=0.265e-6 sb=0.265e-6 sd=0.28e-6
-xn2 sndB C VGND VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15 sa=0.265e-6 sb=0.265e-6 sd=0.28e-6
+xp0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=4 w=1.0 l=0.18
+xp1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=4 w=1.0 l=0.18
+xp2 Y C VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=4 w=1.0 l=0.18
+xn0 Y A sndA VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15
+xn1 sndA B sndB VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15
+xn2 sndB C VGND VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15
 .ends
 """
 

@@ -22,7 +22,8 @@ PLANTED = REPO / "tests" / "planted"
 # patch file -> the tests that must catch it
 CASES = {
     "droop_step_above.patch": ["tests/test_supply.py"],
-    "scale_wrong_pair.patch": ["tests/test_scale.py"],
+    "scale_wrong_pair.patch": ["tests/test_scale.py", "tests/test_gates_build.py::test_gate_scaled_delay_at_unseen_supplies"],
+    "hdll_slew_derate_ignored.patch": ["tests/test_independent_delay.py"],
 }
 
 

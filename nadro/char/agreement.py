@@ -244,6 +244,42 @@ def compare_raw(raw: dict, source: str = "raw results") -> list[Comparison]:
     return out
 
 
+def raw_of_library(lib) -> dict:
+    """A written supply library in the layout of a raw results file, for :func:`compare_raw`:
+    the gate then judges exactly what was written."""
+    from ..kits import kit_of_cell
+    prefix, _, corner = lib.name.partition("__")
+    kits = {kit_of_cell(c.name).name for c in lib.cells()}
+    if len(kits) != 1:
+        raise NadroError(f"{lib.where()}: cells of {len(kits)} kits (expected one)")
+    cells: dict[str, list] = {}
+    for cell in lib.cells():
+        arcs = []
+        for pin in cell.groups("pin"):
+            for pos, timing in enumerate(pin.groups("timing")):
+                tables = {}
+                for g in timing.groups():
+                    if g.type in KINDS:
+                        t = Table.from_group(g)
+                        tables[g.type] = {"index_1": t.index_1.tolist(),
+                                          "index_2": [] if t.index_2 is None else t.index_2.tolist(),
+                                          "values": t.values.tolist()}
+                arcs.append({"pin": pin.name, "position": pos,
+                             "label": f"{timing.attr('related_pin')}->{pin.name}#{pos}",
+                             "timing_type": timing.attr("timing_type", "combinational"),
+                             "tables": tables})
+        cells[cell.name] = arcs
+    return {"kit": kits.pop(), "corner": corner, "supply": lib.number("nom_voltage"),
+            "cells": cells}
+
+
+def compare_library(path: str | Path) -> list[Comparison]:
+    """Comparisons of a written library at the corner's own voltage with the kit's tables."""
+    from ..liberty.parser import parse_file
+    lib = parse_file(path)
+    return compare_raw(raw_of_library(lib), str(path))
+
+
 def record_misses(verdicts: list[Verdict], results: Path | None = None) -> list[Path]:
     """Record each kit's and corner's misses on the unmet list (an empty list when it passed)."""
     from ..unmet import record
