@@ -142,31 +142,51 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
     lines = []
     res = charrun.characterise([get_kit("hdll")], ["nand3_4"], CORNER, out, 2, [1.8, 1.7],
                                echo=lines.append, record_unmet=False)
-    names = sorted(p.name for p in out.glob("*.lib"))
-    assert names == ["sky130_fd_sc_hdll__tt_025C_1v70.lib", "sky130_fd_sc_hdll__tt_025C_1v80.lib"]
+    # The kit agreement ran at 1.80 V and refuses the reduced axes, so the cell misses it and
+    # is left out of every written library of its kit and corner (section 10): none is written.
+    assert len(res.verdicts) == 1 and not res.verdicts[0].ok
+    assert "axes differ" in res.verdicts[0].problems[0]
+    assert sorted(p.name for p in out.glob("*.lib")) == []
+    assert any("no library written" in l for l in lines)
     assert sorted(p.name for p in (out / "raw").glob("*.json")) == [
         "char_run.json", "sky130_fd_sc_hdll__tt_025C_1v70.json",
         "sky130_fd_sc_hdll__tt_025C_1v80.json"]
     assert sorted(p.name for p in (out / "runs").iterdir()) == ["w00", "w01"]
     assert sum(1 for l in lines if l.startswith("[")) == 12          # progress per run
-    raw = json.loads((out / "raw" / "sky130_fd_sc_hdll__tt_025C_1v80.json").read_text())
-    arc = raw["cells"]["sky130_fd_sc_hdll__nand3_4"][0]
+    raw80 = json.loads((out / "raw" / "sky130_fd_sc_hdll__tt_025C_1v80.json").read_text())
+    raw70 = json.loads((out / "raw" / "sky130_fd_sc_hdll__tt_025C_1v70.json").read_text())
+    arc = raw80["cells"]["sky130_fd_sc_hdll__nand3_4"][0]
     assert arc["side"] == {"B": 1, "C": 1} and arc["when"] == "(B&C)"
-    lib80 = parse_file(out / "sky130_fd_sc_hdll__tt_025C_1v80.lib")
-    lib70 = parse_file(out / "sky130_fd_sc_hdll__tt_025C_1v70.lib")
-    t80 = timing_tables(next(lib80.cell("sky130_fd_sc_hdll__nand3_4").group("pin", "Y")
-                             .groups("timing")))
-    t70 = timing_tables(next(lib70.cell("sky130_fd_sc_hdll__nand3_4").group("pin", "Y")
-                             .groups("timing")))
-    np.testing.assert_allclose(t80["cell_fall"].values, arc["tables"]["cell_fall"]["values"],
-                               rtol=0, atol=1e-9)
-    # a lower supply is slower at every entry of every table
-    for kind in t80:
-        assert np.all(t70[kind].values > t80[kind].values), kind
+    # A lower supply is slower at every entry of the delay tables, and at the fastest input
+    # slew for the transitions.  (At the slowest input slew the output transition can shorten
+    # as the supply drops: 0.1431 ns at 1.80 V, 0.1412 ns at 1.70 V for hdll A->Y fall at the
+    # smallest load in this run; the output then follows the input ramp, not the drive.)
+    for a80, a70 in zip(raw80["cells"]["sky130_fd_sc_hdll__nand3_4"],
+                        raw70["cells"]["sky130_fd_sc_hdll__nand3_4"]):
+        for kind in a80["tables"]:
+            slow = np.array(a70["tables"][kind]["values"])
+            fast = np.array(a80["tables"][kind]["values"])
+            if kind.startswith("cell_"):
+                assert np.all(slow > fast), kind
+            else:
+                assert np.all(slow[0] > fast[0]), kind
     stats = json.loads((out / "raw" / "char_run.json").read_text())
     assert stats["runs"] == 12 and stats["points"] == 48
     assert stats["transients"] >= 2 * stats["points"]
-    # the kit agreement ran at 1.80 V and refuses the reduced axes
-    assert len(res.verdicts) == 1 and not res.verdicts[0].ok
-    assert "axes differ" in res.verdicts[0].problems[0]
-    readers_quiet(out / "sky130_fd_sc_hdll__tt_025C_1v70.lib")
+
+    # Away from the corner's own voltage no agreement is judged: the library is written, its
+    # tables are the raw results, and the readers take it quietly.
+    out2 = tmp_path / "unseen"
+    res2 = charrun.characterise([get_kit("hdll")], ["nand3_4"], CORNER, out2, 2, [1.76],
+                                echo=lines.append, record_unmet=False)
+    assert res2.verdicts == []
+    assert sorted(p.name for p in out2.glob("*.lib")) == ["sky130_fd_sc_hdll__tt_025C_1v76.lib"]
+    raw76 = json.loads((out2 / "raw" / "sky130_fd_sc_hdll__tt_025C_1v76.json").read_text())
+    lib76 = parse_file(out2 / "sky130_fd_sc_hdll__tt_025C_1v76.lib")
+    t76 = timing_tables(next(lib76.cell("sky130_fd_sc_hdll__nand3_4").group("pin", "Y")
+                             .groups("timing")))
+    np.testing.assert_allclose(
+        t76["cell_fall"].values,
+        raw76["cells"]["sky130_fd_sc_hdll__nand3_4"][0]["tables"]["cell_fall"]["values"],
+        rtol=0, atol=1e-9)
+    readers_quiet(out2 / "sky130_fd_sc_hdll__tt_025C_1v76.lib")
