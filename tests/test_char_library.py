@@ -152,7 +152,8 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
         "char_run.json", "sky130_fd_sc_hdll__tt_025C_1v70.json",
         "sky130_fd_sc_hdll__tt_025C_1v80.json"]
     assert sorted(p.name for p in (out / "runs").iterdir()) == ["w00", "w01"]
-    assert sum(1 for l in lines if l.startswith("[")) == 12          # progress per run
+    # progress per run: 12 delay sweeps and 12 capacitance runs (3 pins, rise and fall, 2 supplies)
+    assert sum(1 for l in lines if l.startswith("[")) == 24
     raw80 = json.loads((out / "raw" / "sky130_fd_sc_hdll__tt_025C_1v80.json").read_text())
     raw70 = json.loads((out / "raw" / "sky130_fd_sc_hdll__tt_025C_1v70.json").read_text())
     arc = raw80["cells"]["sky130_fd_sc_hdll__nand3_4"][0]
@@ -171,7 +172,7 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
             else:
                 assert np.all(slow[0] > fast[0]), kind
     stats = json.loads((out / "raw" / "char_run.json").read_text())
-    assert stats["runs"] == 12 and stats["points"] == 48
+    assert stats["delay_runs"] == 12 and stats["capacitance_runs"] == 12 and stats["points"] == 48
     assert stats["transients"] >= 2 * stats["points"]
 
     # Away from the corner's own voltage no agreement is judged: the library is written, its
@@ -190,3 +191,12 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
         raw76["cells"]["sky130_fd_sc_hdll__nand3_4"][0]["tables"]["cell_fall"]["values"],
         rtol=0, atol=1e-9)
     readers_quiet(out2 / "sky130_fd_sc_hdll__tt_025C_1v76.lib")
+    # Pin capacitance from nadro's own charge runs: about 9 fF per pin (nadro cap measured
+    # 8.7-8.9 fF at 1.80 V), capacitance the mean of rise and fall.
+    cell = lib76.cell("sky130_fd_sc_hdll__nand3_4")
+    for pin in ("A", "B", "C"):
+        p = cell.group("pin", pin)
+        rise, fall, cap = (float(p.attr(a)) for a in ("rise_capacitance", "fall_capacitance",
+                                                      "capacitance"))
+        assert 0.006 < min(rise, fall) and max(rise, fall) < 0.012
+        assert cap == pytest.approx((rise + fall) / 2, abs=2e-10)

@@ -24,6 +24,7 @@ CASES = {
     "droop_step_above.patch": ["tests/test_supply.py"],
     "scale_wrong_pair.patch": ["tests/test_scale.py", "tests/test_gates_build.py::test_gate_scaled_delay_at_unseen_supplies"],
     "hdll_slew_derate_ignored.patch": ["tests/test_independent_delay.py"],
+    "cap_rise_fall_swapped.patch": ["tests/test_independent_cap.py"],
 }
 
 

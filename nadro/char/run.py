@@ -34,7 +34,7 @@ from ..supply import library_name, parse_step, steps, vround
 from ..spice.models import model_file
 from ..spice.netlist import cell_netlist
 from ..spice.runner import RunPool
-from . import agreement
+from . import agreement, capacitance
 from .arcs import Arc, cell_arcs
 from .kitlib import Header, kit_library
 from .library import ArcTables, supply_library
@@ -174,12 +174,12 @@ def raw_record(plan: KitPlan, corner: str, supply: float, tables: dict[str, list
 def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
                  workers: int, supplies: list[float] | None = None, step: float = 0.040,
                  echo=None, record_unmet: bool = True,
-                 models_folder: Path | None = None, caps_for=None) -> CharResult:
+                 models_folder: Path | None = None) -> CharResult:
     """Characterise ``cells`` in ``kits``; write libraries and raw results under ``output``.
 
-    ``caps_for(kit, supply)``, when given, returns ``{cell: {pin: (rise_capacitance,
-    fall_capacitance)}}`` for the library of that kit and supply (nadro.char.capacitance);
-    without it the libraries carry no pin capacitance."""
+    The pin capacitance runs of :mod:`nadro.char.capacitance` (output switching, rise and fall)
+    share the worker pool with the delay sweeps; each library carries capacitance,
+    rise_capacitance and fall_capacitance from them."""
     check_corner(corner)
     echo = echo or (lambda s: print(s, flush=True))
     output = Path(output)
@@ -187,13 +187,20 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
     sweeps: list[Sweep] = []
     for p in plans:
         sweeps += sweeps_for(p, corner, models_folder)
+    cap_runs = []
+    for p in plans:
+        setups = [s for c in p.cells for s in capacitance.pin_setups(p.kit, c, corner)]
+        cap_runs += capacitance.cap_jobs(setups, p.supplies, miller=False)
     npoints = sum(len(s.points) for s in sweeps)
     echo(f"nadro char: {len(kits)} kit(s), {len(cells)} cell(s), corner {corner}, "
-         f"{len(sweeps)} ngspice runs, {npoints} points, {workers} worker(s)")
+         f"{len(sweeps)} delay runs ({npoints} points) and {len(cap_runs)} capacitance runs, "
+         f"{workers} worker(s)")
     t0 = time.perf_counter()
     pool = RunPool(output / "runs", workers, echo=echo)
-    results: list[SweepResult] = pool.map(sweeps)
+    done = pool.map(list(sweeps) + cap_runs)
     wall = time.perf_counter() - t0
+    results: list[SweepResult] = done[:len(sweeps)]
+    caps_doc = capacitance.collect(cap_runs, done[len(sweeps):], miller=False)
 
     out = CharResult()
     comparisons: list[agreement.Comparison] = []
@@ -222,15 +229,18 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
         if not kept:
             echo(f"nadro char: {name}: every cell missed the kit agreement; no library written")
             continue
-        caps = caps_for(plan.kit, v) if caps_for is not None else None
+        measured = caps_doc[plan.kit.name]
+        caps = {c: {pin: (by[capacitance.supply_key(v)]["rise"], by[capacitance.supply_key(v)]["fall"])
+                    for pin, by in measured[plan.kit.base(c)].items()} for c in kept}
         lib = supply_library(plan.lib, plan.kit.library, corner, v, kept, caps)
         out.libraries.append(atomic_write_text(output / f"{name}.lib", to_text(lib)))
-    transients = sum(r.transients for r in results)
+    transients = sum(r.transients for r in results) + len(cap_runs)
     st = pool.stats
     out.stats = {
         "kits": [k.name for k in kits], "cells": cells, "corner": corner,
         "supplies": {p.kit.name: p.supplies for p in plans}, "workers": workers,
-        "runs": len(results), "points": npoints, "transients": transients,
+        "runs": len(done), "delay_runs": len(results), "capacitance_runs": len(cap_runs),
+        "points": npoints, "transients": transients,
         "wall_seconds": wall, "ngspice_seconds": st.ngspice_seconds,
         "points_per_second_per_core": npoints / wall / workers if wall > 0 else None,
         "transients_per_second_per_core": transients / wall / workers if wall > 0 else None,

@@ -1,0 +1,802 @@
+"""Pin capacitance from charge: ``nadro cap`` (specification, sections 2, 6 and 9).
+
+What is measured
+    For each input pin of a cell, at each supply V: the charge Q that the ideal input source
+    delivers over a linear edge from rail to rail and until the cell settles, and Q / V.
+    ``rise`` (rise_capacitance) comes from the rising input, ``fall`` (fall_capacitance) from the
+    falling input, ``capacitance`` is their mean.  Values are in the kit's capacitive_load_unit.
+
+Output switching and output held
+    With the output switching, the side inputs sensitise the pin's first combinational arc in the
+    kit Liberty, as the delay characterisation does (:func:`nadro.char.arcs.cell_arcs`: the arc's
+    ``when``, or the Boolean difference of the output function).  With the output held, the side
+    inputs are chosen so that no output can move whatever the pin does: among the side-input
+    assignments under which every output function gives the same value for both values of the pin,
+    the one that differs from the switching assignment in the fewest pins (ties: pins in Liberty
+    order, 0 before 1).  For nand3 pin A (switching with B=1 C=1) that is B=0 C=1, which holds Y
+    at 1.  The Miller part is switching minus held, per edge (``miller_rise``, ``miller_fall``) and
+    for the mean (``miller``).  A pin for which no such assignment exists (an inverter or buffer
+    input) reports ``held: "cannot hold"`` and no Miller number.
+
+Input slew and output load of the capacitance runs (one place: :func:`choose_slew` and
+:func:`choose_load`)
+    The input slew is the smallest value of the input-slew axis of the pin's arc table in the kit
+    Liberty (0.01 ns in both kits' nand3_4), and the output load is the middle value of the arc
+    table's load axis (index 3 of 7: 0.0153244 pF in hd, 0.0129837 pF in hdll).  Why: the charge
+    is integrated until the cell has settled, so it is the difference between two settled states
+    and depends on slew and load only through how fast the cell gets there; the smallest slew
+    keeps the edge short next to the cell's own response, so the window starts settling at once,
+    and a middle load makes the output swing as it does in use, neither unloaded nor at the far
+    end of the table.  In hd nand3_4 at 1.80 V, pin A, a slew of 0.28 ns instead moves the
+    charge by 0.4 %, and a load from 0.0005 to 0.47 pF by 0.05 % (nadro runs of 2026-12-17).  The
+    ramp's time between the slew thresholds is the slew times slew_derate_from_library
+    (section 6), thresholds from the kit header.
+
+Integration and settling
+    ngspice integrates the source current (``meas tran q integ i(vin)``) from the start of the
+    edge t0 to the checkpoints t0 + ramp * 2^k, k = 0 .. :data:`DOUBLINGS`, in one transient.  The
+    settle window is the first checkpoint at which the output is within half its slew band of its
+    final rail (as in the delay sweeps) and doubling the window changes the charge by less than
+    :data:`SETTLE_REL` (0.1 %); the value reported is the charge at that checkpoint.  No such
+    checkpoint is an error naming the run.  Once every node has settled the charge is a
+    difference of two states, so the switching rise and fall of a pin whose stack nodes are all
+    driven come out equal (nand3 pin A: within 0.02 %); they differ where an edge leaves a stack
+    node floating (pins B and C falling: the node between the A and B devices; 0.7 to 0.9 %).
+    Such an edge keeps a slow drift of about 0.1 % per doubling, for nanoseconds to a tenth of a
+    millisecond (the node charging through a device in subthreshold); the rule stops at the first
+    doubling below 0.1 %, so its window varies from supply to supply (hd pin B falling: 8.5 ns at
+    1.80 V, 0.55 us at 1.62 V) and its value by a few tenths of a percent.  Each window is kept in
+    the results (``settle_ns``).
+
+Time step
+    The source's pwl has a breakpoint every ramp / :data:`EDGE_POINTS` on the edge and, after it,
+    on a geometric grid of ratio :data:`GROWTH`; ngspice lands on each breakpoint, so the step is
+    at most a small fraction of the time since the edge.  tests/test_cap_timestep.py shows that
+    halving that grid moves no charge by more than 0.1 %.
+
+Runs
+    One ngspice run per kit, cell, pin, supply, mode (switching or held) and edge; one thread per
+    run; :class:`nadro.spice.runner.RunPool` with one run folder per worker.  A failed run is an
+    error naming kit, cell, pin, edge and supply.
+
+The cap gate (section 9) interpolates capacitance, rise_capacitance, fall_capacitance and the
+Miller part between the two steps around each unseen supply (:func:`nadro.scale.pair_for`,
+:func:`nadro.scale.lerp`) and compares with nadro's own runs at that supply:
+:func:`cap_comparisons`.
+"""
+from __future__ import annotations
+
+import itertools
+import json
+import math
+import os
+import shutil
+import sys
+import tempfile
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Any, Callable, Iterable
+
+from ..errors import NadroError
+from ..fileio import atomic_write_text, read_cell_list
+from ..gates import Comparison, GateResult, run_gate
+from ..kits import Kit, check_corner, get_kit, parse_kits
+from ..liberty.header import Header, read_header
+from ..liberty.model import Group
+from ..limits import CAP_ABS_PF, CAP_REL
+from ..scale import lerp, pair_for
+from ..spice import deck
+from ..spice.measures import parse_points
+from ..spice.models import model_file
+from ..spice.netlist import CellNetlist, cell_netlist
+from ..spice.runner import NgspiceRunner, RunPool
+from ..supply import parse_step, steps, tag, vround
+from . import function
+from .arcs import LOAD_VARIABLES, SLEW_VARIABLES, TableSpec, cell_arcs, input_pins
+from .kitlib import kit_library
+from .tables import pg_voltages
+
+REPO = Path(__file__).resolve().parents[2]
+RUNS = REPO / "build" / "runs"
+
+# --- the one place where the slew and load of the capacitance runs are chosen ---------------
+def choose_slew(slews: Iterable[float]) -> float:
+    """The input slew of the capacitance runs: the smallest of the arc table's slew axis."""
+    return min(slews)
+
+
+def choose_load(loads: Iterable[float]) -> float:
+    """The output load of the capacitance runs: the middle of the arc table's load axis
+    (index len // 2 of the sorted axis: the 4th of 7)."""
+    s = sorted(loads)
+    return s[len(s) // 2]
+
+
+T0 = 10e-12             # s: the edge starts here
+EDGE_POINTS = 40        # breakpoints on the edge
+GROWTH = 1.1            # ratio of the breakpoint grid after the edge
+DOUBLINGS = 32          # checkpoints t0 + ramp * 2^k, k = 0 .. DOUBLINGS (a count; 2^32 ramps is
+                        # some 50 ms: past the slowest leakage settling seen, 0.14 ms)
+SETTLE_REL = 1e-3       # doubling the window changes the charge by less than 0.1 %
+TMAX_DIVISIONS = 50     # ngspice's largest step, window / 50: the breakpoints set the step
+
+FORMAT = "nadro-cap-1"
+CANNOT_HOLD = "cannot hold"
+SWITCHING, HELD = "switching", "held"
+# (name in the gate, Liberty's where it has one; key in the results)
+QUANTITIES = (("capacitance", "capacitance"), ("rise_capacitance", "rise"),
+              ("fall_capacitance", "fall"), ("miller", "miller"))
+
+
+def supply_key(v: float) -> str:
+    """The key of a supply in the results: 1.8 -> '1.8000'."""
+    return f"{vround(v):.4f}"
+
+
+def _assignment_text(values: Iterable[tuple[str, int]]) -> str:
+    return " ".join(f"{p}={v}" for p, v in values)
+
+
+# --- which side inputs, which slew and load ---------------------------------------------------
+def held_assignment(functions: dict[str, str], pin: str, inputs: list[str],
+                    switching: dict[str, int], three_state: dict[str, str] | None = None,
+                    where: str = "") -> dict[str, int] | None:
+    """Side-input values under which no output can move when ``pin`` toggles, nearest to the
+    ``switching`` values (fewest pins changed; ties in ``inputs`` order, 0 before 1), or None
+    when the pin cannot hold the output.  ``functions`` maps each output to its Liberty function;
+    ``three_state`` maps outputs to their high-impedance condition, which must stay off."""
+    side = [p for p in inputs if p != pin]
+    exprs = {o: function.parse(f, f"{where} pin {o} function") for o, f in functions.items()}
+    zs = {o: function.parse(z, f"{where} pin {o} three_state")
+          for o, z in (three_state or {}).items() if z}
+    best: tuple[int, dict[str, int]] | None = None
+    for bits in itertools.product((0, 1), repeat=len(side)):
+        vals = dict(zip(side, bits))
+        lo, hi = {**vals, pin: 0}, {**vals, pin: 1}
+        if any(function.evaluate(e, lo) != function.evaluate(e, hi) for e in exprs.values()):
+            continue
+        if any(function.evaluate(z, lo) or function.evaluate(z, hi) for z in zs.values()):
+            continue
+        distance = sum(1 for p in side if vals[p] != switching.get(p))
+        if best is None or distance < best[0]:
+            best = (distance, vals)
+    return None if best is None else best[1]
+
+
+def _slew_load(spec: TableSpec, where: str) -> tuple[float, float]:
+    """(slew, load) of the capacitance runs from one table of the pin's arc."""
+    if spec.index_2 is None or spec.variable_2 is None:
+        raise NadroError(f"{where}: {spec.kind} ({spec.template}) has one axis; the slew and "
+                         "load of the capacitance runs come from a table of two")
+    if spec.variable_1 in SLEW_VARIABLES and spec.variable_2 in LOAD_VARIABLES:
+        slews, loads = spec.index_1, spec.index_2
+    elif spec.variable_1 in LOAD_VARIABLES and spec.variable_2 in SLEW_VARIABLES:
+        slews, loads = spec.index_2, spec.index_1
+    else:
+        raise NadroError(f"{where}: {spec.kind} ({spec.template}): axes {spec.variable_1}, "
+                         f"{spec.variable_2} are not input slew and output load")
+    return choose_slew(slews), choose_load(loads)
+
+
+@dataclass
+class PinSetup:
+    """One input pin of one kit cell: how it is driven in both modes, and the circuit."""
+    kit: Kit
+    corner: str
+    cell: str                       # full kit cell name
+    pin: str
+    output: str                     # the output pin of the sensitised arc (carries the load)
+    switching: tuple[tuple[str, int], ...]
+    held: tuple[tuple[str, int], ...] | None
+    outputs_switching: dict[str, tuple[int, int]]   # output -> (value before, after) on a rise
+    outputs_held: dict[str, int]
+    slew: float                     # in time_unit
+    load: float                     # in capacitive_load_unit
+    header: Header
+    group: Group                    # the kit Liberty cell
+    netlist: CellNetlist
+    models: Path
+
+    @property
+    def base(self) -> str:
+        return self.kit.base(self.cell)
+
+
+def pin_setups(kit: Kit, cell: str, corner: str) -> list[PinSetup]:
+    """Every input pin of ``cell`` (base or full name) in ``kit`` at ``corner``."""
+    full = cell if cell.startswith(kit.library + "__") else kit.cell(cell)
+    header = read_header(kit, corner)
+    lib = kit_library(kit, corner, [full])
+    group = lib.cell(full)
+    inputs = input_pins(group)
+    outs = {p.name: p for p in group.groups("pin") if p.attr("direction") in ("output", "inout")}
+    functions = {name: p.attr("function") for name, p in outs.items() if p.attr("function")}
+    three = {name: p.attr("three_state") for name, p in outs.items() if p.attr("three_state")}
+    if not functions:
+        raise NadroError(f"kit {kit.name}, cell {full}: no output pin with a function")
+    arcs = [a for a in cell_arcs(lib, full) if a.arc_class == "combinational"]
+    net = cell_netlist(kit, full)
+    models = model_file(corner, net.devices)
+    setups = []
+    for pin in inputs:
+        where = f"kit {kit.name}, cell {full}, pin {pin}"
+        arc = next((a for a in arcs if a.related_pin == pin), None)
+        if arc is None:
+            raise NadroError(f"{where}: no combinational arc in the kit Liberty to sensitise the "
+                             "pin (its switching condition is not built)")
+        sw = dict(arc.side)
+        held = held_assignment(functions, pin, inputs, sw, three, where)
+        exprs = {o: function.parse(f) for o, f in functions.items()}
+        o_sw = {o: (function.evaluate(e, {**sw, pin: 0}), function.evaluate(e, {**sw, pin: 1}))
+                for o, e in exprs.items()}
+        o_held = {} if held is None else {o: function.evaluate(e, {**held, pin: 0})
+                                          for o, e in exprs.items()}
+        kinds = [t.kind for t in arc.tables]
+        if not kinds:
+            raise NadroError(f"{where}: arc {arc.label()} has no table to take slew and load from")
+        slew, load = _slew_load(arc.table("cell_rise" if "cell_rise" in kinds else kinds[0]),
+                                f"{where}, arc {arc.label()}")
+        setups.append(PinSetup(kit, corner, full, pin, arc.pin, tuple(sw.items()),
+                               None if held is None else tuple(held.items()), o_sw, o_held,
+                               slew, load, header, group, net, models))
+    return setups
+
+
+# --- one edge: the deck and its run ---------------------------------------------------------
+def ramp_time(header: Header, slew: float, rising: bool) -> float:
+    """Full 0-100 % time (s) of the input ramp whose time between the slew thresholds is
+    ``slew`` (time_unit) times slew_derate_from_library."""
+    lo = header.slew_lower_pct_rise if rising else header.slew_lower_pct_fall
+    hi = header.slew_upper_pct_rise if rising else header.slew_upper_pct_fall
+    if not 0 <= lo < hi <= 100:
+        raise NadroError(f"library {header.library}: slew thresholds {lo}/{hi} are not "
+                         "0 <= lower < upper <= 100")
+    return slew * header.time_scale * header.slew_derate / ((hi - lo) / 100.0)
+
+
+def pwl_points(v_start: float, v_end: float, ramp: float, tstop: float,
+               edge_points: int = EDGE_POINTS, growth: float = GROWTH) -> list[tuple[float, float]]:
+    """The source's (time, voltage) points: flat until T0, the ramp in ``edge_points`` steps,
+    then flat with breakpoints at t1 + (ramp / edge_points) * growth^k up to past ``tstop``."""
+    if edge_points < 1 or growth <= 1.0:
+        raise NadroError(f"pwl grid: edge_points {edge_points} and growth {growth} must be "
+                         "at least 1 and above 1")
+    pts = [(0.0, v_start), (T0, v_start)]
+    for k in range(1, edge_points + 1):
+        pts.append((T0 + ramp * k / edge_points, v_start + (v_end - v_start) * k / edge_points))
+    t1 = T0 + ramp
+    first = ramp / edge_points
+    k = 0
+    while True:
+        t = t1 + first * growth ** k
+        pts.append((t, v_end))
+        if t > tstop:
+            return pts
+        k += 1
+
+
+def _pwl_text(pts: list[tuple[float, float]], per_line: int = 4) -> str:
+    words = [f"{t:.10g} {v:.10g}" for t, v in pts]
+    lines = [" ".join(words[i:i + per_line]) for i in range(0, len(words), per_line)]
+    return "\n+ ".join(lines)
+
+
+def settle_index(charges: list[float], output_settled: list[bool],
+                 rel: float = SETTLE_REL) -> int | None:
+    """The first checkpoint k whose output has settled and at which doubling the window
+    (checkpoint k + 1) changes the charge by less than ``rel``; None when there is none."""
+    if len(charges) != len(output_settled):
+        raise NadroError("settle_index: charges and output flags differ in length")
+    for k in range(len(charges) - 1):
+        q, q2 = charges[k], charges[k + 1]
+        if output_settled[k] and q != 0.0 and abs(q2 - q) < rel * abs(q):
+            return k
+    return None
+
+
+@dataclass
+class EdgeResult:
+    capacitance: float      # in capacitive_load_unit
+    charge: float           # C delivered by the source (positive)
+    settle_s: float         # the settle window after the edge's start, s
+    checkpoint: int
+    charges: tuple[float, ...] = ()     # C delivered at every checkpoint
+
+
+@dataclass
+class CapRun:
+    """One ngspice run: one pin, supply, mode and edge (a :class:`nadro.spice.runner.Job`)."""
+    setup: PinSetup
+    supply: float
+    mode: str               # SWITCHING or HELD
+    rising: bool
+    edge_points: int = EDGE_POINTS
+    growth: float = GROWTH
+
+    @property
+    def edge(self) -> str:
+        return "rise" if self.rising else "fall"
+
+    @property
+    def what(self) -> str:
+        s = self.setup
+        return (f"kit {s.kit.name}, cell {s.cell}, pin {s.pin}, input {self.edge}, output "
+                f"{self.mode} ({_assignment_text(self.side)}), supply {self.supply:.4f} V, "
+                f"corner {s.corner}")
+
+    @property
+    def label(self) -> str:
+        s = self.setup
+        return (f"cap {s.kit.name} {s.base} {s.pin} {self.mode} in-{self.edge} "
+                f"{self.supply:.4f} V")
+
+    @property
+    def name(self) -> str:
+        s = self.setup
+        extra = "" if (self.edge_points, self.growth) == (EDGE_POINTS, GROWTH) else \
+            f"__n{self.edge_points}g{self.growth:g}"
+        return (f"cap__{s.kit.name}__{s.base}__{s.pin}__{self.mode}__in{self.edge}__"
+                f"{tag(self.supply)}{extra}")
+
+    @property
+    def side(self) -> tuple[tuple[str, int], ...]:
+        if self.mode == SWITCHING:
+            return self.setup.switching
+        if self.setup.held is None:
+            raise NadroError(f"kit {self.setup.kit.name}, cell {self.setup.cell}, pin "
+                             f"{self.setup.pin}: {CANNOT_HOLD} the output")
+        return self.setup.held
+
+    def ramp(self) -> float:
+        return ramp_time(self.setup.header, self.setup.slew, self.rising)
+
+    def output_final(self) -> int:
+        s = self.setup
+        if self.mode == SWITCHING:
+            before, after = s.outputs_switching[s.output]
+            return after if self.rising else before
+        return s.outputs_held[s.output]
+
+    def deck_text(self) -> str:
+        s, h, v = self.setup, self.setup.header, self.supply
+        ramp = self.ramp()
+        tstop = T0 + ramp * 2 ** DOUBLINGS * 1.001
+        v_start, v_end = (0.0, v) if self.rising else (v, 0.0)
+        pg = pg_voltages(s.group, v)
+        side = dict(self.side)
+        sources = [f"v_{p} {p} 0 {deck.number(x)}" for p, x in pg.items()]
+        sources += [f"v_{p} {p} 0 {deck.number(v if x else 0.0)}" for p, x in side.items()]
+        known = set(pg) | set(side) | {s.pin}
+        outputs = {p.name for p in s.group.groups("pin")
+                   if p.attr("direction") in ("output", "inout")}
+        for port in s.netlist.ports:
+            if port not in known and port not in outputs:
+                raise NadroError(f"{self.what}: netlist port {port} ({s.netlist.source}) is "
+                                 "neither a pg_pin, a side input, the pin nor an output")
+        for p in list(known) + [s.output]:
+            if p not in s.netlist.ports:
+                raise NadroError(f"{self.what}: pin {p} is not a port of the netlist "
+                                 f"{s.netlist.source}")
+        mode = ("switching" if self.mode == SWITCHING else "held") + \
+            f", output {s.output} settles at {self.output_final()}"
+        return deck.render(
+            "cap", title=self.what, t0=deck.number(T0), doublings=DOUBLINGS, mode=mode,
+            models=s.models, netlist=s.netlist.text.rstrip(), temp=deck.number(h.nom_temperature),
+            side=_assignment_text(self.side) or "none", sources="\n".join(sources),
+            v_start=deck.number(v_start), v_end=deck.number(v_end), ramp=deck.number(ramp),
+            edge_points=self.edge_points, growth=deck.number(self.growth), pin=s.pin,
+            pwl=_pwl_text(pwl_points(v_start, v_end, ramp, tstop, self.edge_points, self.growth)),
+            instance=f"xdut {' '.join(s.netlist.ports)} {s.netlist.name}", out_net=s.output,
+            load=deck.number(s.load * h.cap_scale), tstep=deck.number(ramp / self.edge_points),
+            tstop=deck.number(tstop), tmax=deck.number(tstop / TMAX_DIVISIONS))
+
+    def checkpoint_ids(self) -> dict[str, str]:
+        ramp = self.ramp()
+        return {f"c{k}": f"window {ramp * 2 ** k * 1e9:.4g} ns after the edge's start"
+                for k in range(DOUBLINGS + 1)}
+
+    def run(self, runner: NgspiceRunner) -> EdgeResult:
+        ids = self.checkpoint_ids()
+        result = runner.run(self.deck_text(), self.name, self.what, ids)
+        got = parse_points(result.stdout, {c: ("q", "vout") for c in ids}, self.what, ids,
+                           str(result.out))
+        return self.evaluate([got[c].values["q"] for c in ids],
+                             [got[c].values["vout"] for c in ids], str(result.out))
+
+    def evaluate(self, q: list[float], vout: list[float], source: str = "") -> EdgeResult:
+        """Charges (ngspice's sign: negative when the source delivers charge) and output
+        voltages at the checkpoints -> the settled capacitance."""
+        h, v = self.setup.header, self.supply
+        delivered = [-x if self.rising else x for x in q]
+        final = self.output_final()
+        if final:
+            hi = h.slew_upper_pct_rise / 100.0
+            ok = [x >= (1 - (1 - hi) / 2) * v for x in vout]
+        else:
+            lo = h.slew_lower_pct_fall / 100.0
+            ok = [x <= lo / 2 * v for x in vout]
+        k = settle_index(delivered, ok)
+        if k is None:
+            raise NadroError(f"{self.what}: the charge did not settle (doubling the window "
+                             f"changed it by 0.1 % or more, or the output did not reach its "
+                             f"rail) within {DOUBLINGS} doublings ({source})")
+        if delivered[k] <= 0.0:
+            raise NadroError(f"{self.what}: the source delivered {delivered[k]:.4g} C: a "
+                             f"pin capacitance must be positive ({source})")
+        return EdgeResult(delivered[k] / v / h.cap_scale, delivered[k], self.ramp() * 2 ** k, k,
+                          tuple(delivered))
+
+
+# --- many pins and supplies -------------------------------------------------------------------
+def cap_jobs(setups: list[PinSetup], supplies: list[float], miller: bool = True) -> list[CapRun]:
+    """Every run for these pins at these supplies: switching rise and fall, and with ``miller``
+    held rise and fall where the pin can hold its output."""
+    jobs = []
+    for s in setups:
+        for v in supplies:
+            modes = [SWITCHING] + ([HELD] if miller and s.held is not None else [])
+            for mode in modes:
+                for rising in (True, False):
+                    jobs.append(CapRun(s, vround(v), mode, rising))
+    return jobs
+
+
+def collect(jobs: list[CapRun], results: list[EdgeResult],
+            miller: bool = True) -> dict[str, dict[str, dict[str, dict[str, dict]]]]:
+    """{kit: {cell: {pin: {supply_key: entry}}}} from the runs of :func:`cap_jobs`."""
+    by: dict[tuple, EdgeResult] = {}
+    setups: dict[tuple, PinSetup] = {}
+    for j, r in zip(jobs, results):
+        key = (j.setup.kit.name, j.setup.base, j.setup.pin, supply_key(j.supply))
+        by[key + (j.mode, j.edge)] = r
+        setups[key] = j.setup
+    out: dict[str, dict] = {}
+    for key, s in setups.items():
+        kit, cell, pin, vk = key
+        entry = entry_from(by[key + (SWITCHING, "rise")], by[key + (SWITCHING, "fall")],
+                           by.get(key + (HELD, "rise")), by.get(key + (HELD, "fall")), s, miller)
+        out.setdefault(kit, {}).setdefault(cell, {}).setdefault(pin, {})[vk] = entry
+    return out
+
+
+def entry_from(rise: EdgeResult, fall: EdgeResult, held_rise: EdgeResult | None,
+               held_fall: EdgeResult | None, s: PinSetup, miller: bool = True) -> dict:
+    """One JSON-able result entry of one pin at one supply."""
+    cap = (rise.capacitance + fall.capacitance) / 2.0
+    e: dict[str, Any] = {
+        "rise": rise.capacitance, "fall": fall.capacitance, "capacitance": cap,
+        "miller": None, "miller_rise": None, "miller_fall": None,
+        "held_rise": None, "held_fall": None,
+        "switching": _assignment_text(s.switching),
+        "held": CANNOT_HOLD if s.held is None else _assignment_text(s.held),
+        "output": s.output, "slew": s.slew, "load": s.load,
+        "settle_ns": {"rise": rise.settle_s * 1e9, "fall": fall.settle_s * 1e9},
+    }
+    if s.held is not None and miller:
+        if held_rise is None or held_fall is None:
+            raise NadroError(f"kit {s.kit.name}, cell {s.cell}, pin {s.pin}: a held run is "
+                             "missing")
+        e.update(held_rise=held_rise.capacitance, held_fall=held_fall.capacitance,
+                 miller_rise=rise.capacitance - held_rise.capacitance,
+                 miller_fall=fall.capacitance - held_fall.capacitance,
+                 miller=cap - (held_rise.capacitance + held_fall.capacitance) / 2.0)
+        e["settle_ns"].update(held_rise=held_rise.settle_s * 1e9,
+                              held_fall=held_fall.settle_s * 1e9)
+    elif s.held is not None:
+        e["held"] = f"{_assignment_text(s.held)} (not run)"
+    return e
+
+
+def _pool(jobs: int, root: Path | None, echo: Callable[[str], None] | None) -> tuple[RunPool, Path, bool]:
+    workers = jobs if jobs and jobs > 0 else (os.cpu_count() or 1)
+    made = root is None
+    if root is None:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        root = Path(tempfile.mkdtemp(prefix="cap-", dir=RUNS))
+    return RunPool(root, workers, echo), root, made
+
+
+def run_jobs(jobs: list[CapRun], workers: int = 1, root: Path | None = None,
+             echo: Callable[[str], None] | None = None) -> tuple[list[EdgeResult], RunPool]:
+    """Run the jobs on ``workers`` ngspice workers (0: one per core) under ``root`` (default: a
+    new folder under build/runs/, removed when every run succeeded)."""
+    pool, root, made = _pool(workers, root, echo)
+    results = pool.map(jobs)
+    if made:
+        shutil.rmtree(root, ignore_errors=True)
+    return results, pool
+
+
+def measure(kits: list[Kit], cells: list[str], corner: str,
+            supplies: dict[str, list[float]], workers: int = 1, root: Path | None = None,
+            echo: Callable[[str], None] | None = None, miller: bool = True) -> dict:
+    """Measure every pin of ``cells`` in each kit at that kit's supplies; the JSON-able document
+    of :func:`cap_command` (see :func:`check_doc` for its layout)."""
+    check_corner(corner)
+    setups: dict[str, list[PinSetup]] = {}
+    jobs: list[CapRun] = []
+    for kit in kits:
+        setups[kit.name] = [s for c in cells for s in pin_setups(kit, c, corner)]
+        jobs += cap_jobs(setups[kit.name], supplies[kit.name], miller)
+    t0 = time.perf_counter()
+    results, pool = run_jobs(jobs, workers, root, echo)
+    values = collect(jobs, results, miller)
+    doc: dict[str, Any] = {
+        "format": FORMAT, "corner": corner,
+        "method": {"slew": "smallest value of the arc table's input-slew axis",
+                   "load": "middle value of the arc table's load axis",
+                   "settle_rel": SETTLE_REL, "doublings": DOUBLINGS,
+                   "edge_points": EDGE_POINTS, "growth": GROWTH},
+        "runs": {"count": pool.stats.runs, "workers": pool.stats.workers,
+                 "wall_s": round(time.perf_counter() - t0, 2),
+                 "ngspice_s": round(pool.stats.ngspice_seconds, 2)},
+        "kits": {},
+    }
+    for kit in kits:
+        h = read_header(kit, corner)
+        doc["kits"][kit.name] = {
+            "library": kit.library, "capacitive_load_unit": h.capacitive_load_unit,
+            "cap_unit_f": h.cap_scale, "time_unit": h.time_unit,
+            "supplies": [vround(v) for v in supplies[kit.name]],
+            "cells": values.get(kit.name, {}),
+        }
+    return doc
+
+
+def measure_kit(kit: Kit | str, cells: list[str], corner: str, supplies: list[float],
+                workers: int = 1, root: Path | None = None, miller: bool = True) -> dict:
+    """{cell: {pin: {supply_key: entry}}} of one kit (see :func:`entry_from`)."""
+    kit = get_kit(kit) if isinstance(kit, str) else kit
+    doc = measure([kit], cells, corner, {kit.name: supplies}, workers, root, miller=miller)
+    return doc["kits"][kit.name]["cells"]
+
+
+def pin_capacitance(kit: Kit | str, cell: str, corner: str, supply: float, workers: int = 1,
+                    root: Path | None = None) -> dict[str, tuple[float, float]]:
+    """{pin: (rise_capacitance, fall_capacitance)} of one cell at one supply, in the kit's
+    capacitive_load_unit, for the library writer (switching runs only)."""
+    kit = get_kit(kit) if isinstance(kit, str) else kit
+    cells = measure_kit(kit, [cell], corner, [supply], workers, root, miller=False)
+    base = cell[len(kit.library) + 2:] if cell.startswith(kit.library + "__") else cell
+    vk = supply_key(supply)
+    return {pin: (by[vk]["rise"], by[vk]["fall"]) for pin, by in cells[base].items()}
+
+
+def caps_for(cells: list[str], corner: str, workers: int = 1,
+             root: Path | None = None) -> Callable[[Kit, float], dict[str, dict[str, tuple[float, float]]]]:
+    """A ``caps_for(kit, supply)`` callback for :func:`nadro.char.run.characterise`: it returns
+    ``{full cell name: {pin: (rise_capacitance, fall_capacitance)}}`` of ``cells`` at that kit
+    and supply (switching runs only), measured when first asked for."""
+    done: dict[tuple[str, str], dict[str, dict[str, tuple[float, float]]]] = {}
+
+    def get(kit: Kit, supply: float) -> dict[str, dict[str, tuple[float, float]]]:
+        key = (kit.name, supply_key(supply))
+        if key not in done:
+            measured = measure_kit(kit, cells, corner, [supply], workers, root, miller=False)
+            done[key] = {kit.cell(c): {p: (by[key[1]]["rise"], by[key[1]]["fall"])
+                                       for p, by in pins.items()}
+                         for c, pins in measured.items()}
+        return done[key]
+
+    return get
+
+
+# --- the results document ---------------------------------------------------------------------
+_NUMBERS = ("rise", "fall", "capacitance")
+_OPTIONAL = ("miller", "miller_rise", "miller_fall", "held_rise", "held_fall")
+
+
+def _finite(x: Any) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def check_doc(doc: Any, source: str = "results") -> dict:
+    """Check the layout of a ``nadro cap`` document; an error names the file and the key::
+
+        {"format": "nadro-cap-1", "corner": "tt_025C_1v80", "method": {...}, "runs": {...},
+         "kits": {"hd": {"library": ..., "capacitive_load_unit": "1 pf", "cap_unit_f": 1e-12,
+                         "time_unit": "1ns", "supplies": [1.8, ...],
+                         "cells": {"nand3_4": {"A": {"1.8000": entry}}}}}}
+
+    entry: rise, fall, capacitance (numbers, capacitive_load_unit); miller, miller_rise,
+    miller_fall, held_rise, held_fall (numbers, or null when the pin cannot hold its output);
+    held ("B=0 C=1" or "cannot hold"), switching, output, slew, load, settle_ns."""
+    if not isinstance(doc, dict):
+        raise NadroError(f"{source}: not a nadro cap document (top level is not an object)")
+    if doc.get("format") != FORMAT:
+        raise NadroError(f"{source}: format is {doc.get('format')!r}, not {FORMAT!r}")
+    kits = doc.get("kits")
+    if not isinstance(kits, dict) or not kits:
+        raise NadroError(f"{source}: no kits")
+    for kn, kd in kits.items():
+        where = f"{source}: kit {kn}"
+        if not isinstance(kd, dict):
+            raise NadroError(f"{where}: not an object")
+        for key in ("cap_unit_f", "supplies", "cells"):
+            if key not in kd:
+                raise NadroError(f"{where}: no {key}")
+        if not _finite(kd["cap_unit_f"]) or kd["cap_unit_f"] <= 0:
+            raise NadroError(f"{where}: cap_unit_f is not a positive number")
+        sup = kd["supplies"]
+        if not isinstance(sup, list) or not sup or not all(_finite(v) for v in sup):
+            raise NadroError(f"{where}: supplies is not a list of numbers")
+        if not isinstance(kd["cells"], dict) or not kd["cells"]:
+            raise NadroError(f"{where}: no cells")
+        for cn, pins in kd["cells"].items():
+            if not isinstance(pins, dict) or not pins:
+                raise NadroError(f"{where}, cell {cn}: no pins")
+            for pn, by in pins.items():
+                if not isinstance(by, dict):
+                    raise NadroError(f"{where}, cell {cn}, pin {pn}: not an object")
+                for v in sup:
+                    if supply_key(v) not in by:
+                        raise NadroError(f"{where}, cell {cn}, pin {pn}: no result at "
+                                         f"{supply_key(v)} V")
+                for vk, e in by.items():
+                    w = f"{where}, cell {cn}, pin {pn}, supply {vk} V"
+                    if not isinstance(e, dict):
+                        raise NadroError(f"{w}: not an object")
+                    for key in _NUMBERS:
+                        if not _finite(e.get(key)):
+                            raise NadroError(f"{w}: {key} is {e.get(key)!r}, not a number")
+                    for key in _OPTIONAL:
+                        if key not in e or not (e[key] is None or _finite(e[key])):
+                            raise NadroError(f"{w}: {key} is missing or not a number or null")
+                    if not isinstance(e.get("held"), str):
+                        raise NadroError(f"{w}: held is missing")
+    return doc
+
+
+def load_doc(path: str | os.PathLike) -> dict:
+    """Read and check a ``nadro cap`` JSON file; garbled, truncated or incomplete is an error."""
+    p = Path(path)
+    if not p.is_file():
+        raise NadroError(f"{p}: no such file (nadro cap results)")
+    text = p.read_text(encoding="utf-8", errors="replace")
+    try:
+        doc = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise NadroError(f"{p}:{e.lineno}: not valid JSON ({e.msg}, column {e.colno}): "
+                         "garbled or truncated") from None
+    return check_doc(doc, str(p))
+
+
+# --- the cap gate (section 9) -----------------------------------------------------------------
+def cap_comparisons(steps_doc: dict, unseen_doc: dict, steps_name: str = "steps",
+                    unseen_name: str = "unseen") -> list[Comparison]:
+    """Each quantity of each kit, cell and pin, interpolated between the steps around each
+    unseen supply (nadro) against nadro's own run there (reference), in pF."""
+    check_doc(steps_doc, steps_name)
+    check_doc(unseen_doc, unseen_name)
+    out: list[Comparison] = []
+    for kn, ud in unseen_doc["kits"].items():
+        if kn not in steps_doc["kits"]:
+            raise NadroError(f"{steps_name}: no kit {kn} (it is in {unseen_name})")
+        sd = steps_doc["kits"][kn]
+        step_list = [vround(v) for v in sd["supplies"]]
+        to_pf_s, to_pf_u = sd["cap_unit_f"] / 1e-12, ud["cap_unit_f"] / 1e-12
+        for cn, upins in ud["cells"].items():
+            if cn not in sd["cells"]:
+                raise NadroError(f"{steps_name}: kit {kn} has no cell {cn} (it is in "
+                                 f"{unseen_name})")
+            spins = sd["cells"][cn]
+            if set(spins) != set(upins):
+                raise NadroError(f"kit {kn}, cell {cn}: pins differ: {steps_name} has "
+                                 f"{sorted(spins)}, {unseen_name} has {sorted(upins)}")
+            for pn in upins:
+                for v in (vround(x) for x in ud["supplies"]):
+                    if v in step_list:
+                        raise NadroError(f"{unseen_name}: supply {v} V of kit {kn} is a step: "
+                                         "the proof needs supplies that are not steps")
+                    hi, lo = pair_for(v, step_list)
+                    a, b = spins[pn][supply_key(hi)], spins[pn][supply_key(lo)]
+                    m = upins[pn][supply_key(v)]
+                    for qname, key in QUANTITIES:
+                        item = f"{kn} {cn} pin {pn} {qname} at {v:.4f} V"
+                        vals = (a[key], b[key], m[key])
+                        if all(x is None for x in vals):
+                            continue        # the pin cannot hold its output: no Miller part
+                        if any(x is None for x in vals):
+                            raise NadroError(f"{item}: a value is missing at one supply only "
+                                             f"({hi} V, {lo} V, {v} V: {vals})")
+                        interp = lerp(hi, a[key] * to_pf_s, lo, b[key] * to_pf_s, v)
+                        out.append(Comparison(item, interp, m[key] * to_pf_u))
+    return out
+
+
+def cap_gate(steps_doc: dict, unseen_doc: dict) -> GateResult:
+    """The capacitance gate: 5 % or 0.1 fF, whichever is larger."""
+    return run_gate("capacitance", cap_comparisons(steps_doc, unseen_doc), CAP_REL, CAP_ABS_PF)
+
+
+# --- the command ----------------------------------------------------------------------------
+def parse_supplies(text: str) -> list[float]:
+    out: list[float] = []
+    for word in text.split(","):
+        w = word.strip()
+        try:
+            v = float(w)
+        except ValueError:
+            raise NadroError(f"--supplies {text!r}: {w!r} is not a supply in V") from None
+        if not 0.0 < v < 10.0:
+            raise NadroError(f"--supplies {text!r}: {w} V is out of range")
+        if vround(v) in out:
+            raise NadroError(f"--supplies {text!r}: {w} V is given twice")
+        out.append(vround(v))
+    return out
+
+
+def format_table(doc: dict) -> str:
+    """Per cell, pin and supply: each kit's rise, fall, capacitance and Miller part in fF, the
+    kits side by side in the document's order."""
+    kits = list(doc["kits"])
+    cells: list[str] = []
+    for kd in doc["kits"].values():
+        cells += [c for c in kd["cells"] if c not in cells]
+
+    def ff(kd: dict, x: float | None) -> str:
+        return f"{'-':>7}" if x is None else f"{x * kd['cap_unit_f'] * 1e15:7.3f}"
+
+    head = f"{'cell':<10} {'pin':<4} {'supply':>7} " + " ".join(
+        f"| {k + ':':<6}{'rise':>7} {'fall':>7} {'cap':>7} {'miller':>7}" for k in kits)
+    lines = [f"nadro cap, corner {doc['corner']}: pin capacitance in fF from charge "
+             "(rise_capacitance, fall_capacitance, capacitance = their mean, Miller = output "
+             "switching minus output held)", head, "-" * len(head)]
+    for cn in cells:
+        pins: list[str] = []
+        for kd in doc["kits"].values():
+            pins += [p for p in kd["cells"].get(cn, {}) if p not in pins]
+        for pn in pins:
+            supplies: list[float] = []
+            for kd in doc["kits"].values():
+                supplies += [v for v in kd["supplies"] if v not in supplies]
+            for v in sorted(supplies, reverse=True):
+                row = f"{cn:<10} {pn:<4} {v:7.4f} "
+                for kn in kits:
+                    kd = doc["kits"][kn]
+                    e = kd["cells"].get(cn, {}).get(pn, {}).get(supply_key(v))
+                    if e is None:
+                        row += f"| {'':<6}{'(none)':>31} "
+                    else:
+                        row += (f"| {'':<6}{ff(kd, e['rise'])} {ff(kd, e['fall'])} "
+                                f"{ff(kd, e['capacitance'])} {ff(kd, e['miller'])} ")
+                lines.append(row.rstrip())
+    lines.append("")
+    for kn in kits:
+        kd = doc["kits"][kn]
+        for cn, pins_d in kd["cells"].items():
+            for pn, by in pins_d.items():
+                e = next(iter(by.values()))
+                lines.append(f"{kn} {cn} {pn}: switching with {e['switching'] or 'no side input'}"
+                             f", held with {e['held']}; output {e['output']}, input slew "
+                             f"{e['slew']:g} ({kd.get('time_unit', '')}), load {e['load']:g} "
+                             f"({kd.get('capacitive_load_unit', '')})")
+    return "\n".join(lines) + "\n"
+
+
+def cap_command(args) -> int:
+    kits = parse_kits(args.kit)
+    cells = read_cell_list(args.cells)
+    corner = check_corner(args.corner)
+    supplies: dict[str, list[float]] = {}
+    for kit in kits:
+        if getattr(args, "supplies", None):
+            supplies[kit.name] = parse_supplies(args.supplies)
+        else:
+            v0 = read_header(kit, corner).nom_voltage
+            supplies[kit.name] = steps(v0, parse_step(args.vdd_steps or "40mV"))
+    doc = measure(kits, cells, corner, supplies, args.jobs or 0)
+    sys.stdout.write(format_table(doc))
+    r = doc["runs"]
+    print(f"{r['count']} ngspice runs on {r['workers']} workers: {r['wall_s']:.1f} s wall, "
+          f"{r['ngspice_s']:.1f} s of ngspice")
+    if getattr(args, "output", None):
+        atomic_write_text(args.output, json.dumps(doc, indent=1) + "\n")
+        print(args.output)
+    return 0
+
+
+__all__ = ["cap_command", "measure", "measure_kit", "pin_capacitance", "cap_comparisons",
+           "cap_gate", "load_doc", "check_doc", "held_assignment", "settle_index",
+           "pin_setups", "cap_jobs", "collect", "run_jobs", "CapRun", "caps_for"]
