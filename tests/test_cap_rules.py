@@ -112,8 +112,8 @@ def test_ramp_from_slew_derate_and_thresholds(kit, ramp):
     # Section 6: time between the 20/80 thresholds = slew * slew_derate_from_library (1.0 in hd,
     # 0.75 in hdll, section 3).
     h = read_header(get_kit(kit), CORNER)
-    assert cap.ramp_time(h, 0.01, True) == pytest.approx(ramp, rel=1e-12)
-    assert cap.ramp_time(h, 0.01, False) == pytest.approx(ramp, rel=1e-12)
+    assert h.ramp_time(0.01, True) == pytest.approx(ramp, rel=1e-12)
+    assert h.ramp_time(0.01, False) == pytest.approx(ramp, rel=1e-12)
 
 
 def test_pwl_grid():

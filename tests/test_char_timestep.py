@@ -8,7 +8,8 @@ from __future__ import annotations
 import pytest
 
 from nadro.char.arcs import cell_arcs
-from nadro.char.kitlib import Header, kit_library
+from nadro.char.kitlib import kit_library
+from nadro.liberty.header import Header
 from nadro.char.tables import Sweep
 from nadro.kits import get_kit
 from nadro.limits import TIMESTEP_DELAY_NS

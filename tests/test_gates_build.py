@@ -51,13 +51,14 @@ def test_every_step_library_is_written_with_the_kit_header(kit):
     kh = read_header(get_kit(kit), CORNER)
     for v in STEPS:
         lib = parse_file(lib_path(BUILD / "vdd", kit, v))
-        h = Header.of(lib)
+        h = Header.from_library(lib)
         assert lib.name == supply.library_name(get_kit(kit).library, CORNER, v)
         assert h.nom_voltage == pytest.approx(v)
         for field in ("nom_temperature", "input_threshold_pct_rise", "input_threshold_pct_fall",
                       "output_threshold_pct_rise", "output_threshold_pct_fall",
-                      "slew_lower_pct_rise", "slew_lower_pct_fall", "slew_upper_pct_rise",
-                      "slew_upper_pct_fall", "slew_derate", "time_unit", "capacitive_load_unit"):
+                      "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                      "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                      "slew_derate_from_library", "time_unit", "capacitive_load_unit"):
             assert getattr(h, field) == getattr(kh, field), field
         oc = lib.group("operating_conditions")
         assert float(oc.attr("voltage")) == pytest.approx(v)

@@ -23,7 +23,8 @@ import numpy as np
 import pytest
 
 from nadro.char.arcs import cell_arcs
-from nadro.char.kitlib import Header, kit_library
+from nadro.char.kitlib import kit_library
+from nadro.liberty.header import Header
 from nadro.char.tables import Sweep
 from nadro.kits import get_kit
 from nadro.spice.models import model_file

@@ -40,9 +40,9 @@ def test_section3_header_values_match_the_kits():
         assert (h.input_threshold_pct_rise, h.input_threshold_pct_fall) == (float(inp), float(inp))
         assert (h.output_threshold_pct_rise, h.output_threshold_pct_fall) == (float(out), float(out))
         lo, hi = row["slew lower/upper pct"].split("/")
-        assert (h.slew_lower_pct_rise, h.slew_lower_pct_fall) == (float(lo), float(lo))
-        assert (h.slew_upper_pct_rise, h.slew_upper_pct_fall) == (float(hi), float(hi))
-        assert h.slew_derate == float(row["slew_derate_from_library"])
+        assert (h.slew_lower_threshold_pct_rise, h.slew_lower_threshold_pct_fall) == (float(lo), float(lo))
+        assert (h.slew_upper_threshold_pct_rise, h.slew_upper_threshold_pct_fall) == (float(hi), float(hi))
+        assert h.slew_derate_from_library == float(row["slew_derate_from_library"])
         assert h.time_unit == row["time_unit"]
         assert h.capacitive_load_unit == row["capacitive_load_unit"]
 

@@ -6,7 +6,8 @@ import pytest
 
 import nadro.char.run as charrun
 from nadro.char.arcs import cell_arcs
-from nadro.char.kitlib import Header, kit_library
+from nadro.char.kitlib import kit_library
+from nadro.liberty.header import Header
 from nadro.char.tables import Sweep
 from nadro.errors import NadroError
 from nadro.kits import get_kit

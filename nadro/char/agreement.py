@@ -23,6 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import gates
 from ..errors import NadroError
 from ..kits import get_kit
 from ..liberty.tables import DELAY_TABLES, TRANSITION_TABLES, Table
@@ -118,17 +119,9 @@ def judge(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL) -> list[
 
 
 def histogram(errors: list[float], title: str, width: int = 40) -> str:
-    """A plain-text histogram of signed relative errors (bins in percent)."""
-    pct = [e * 100 for e in errors]
-    counts = []
-    for lo, hi in zip(BINS, BINS[1:]):
-        counts.append(sum(1 for e in pct if lo <= e < hi))
-    top = max(counts) if counts and max(counts) else 1
-    lines = [f"{title}: {len(pct)} entries"]
-    for (lo, hi), n in zip(zip(BINS, BINS[1:]), counts):
-        label = f"[{lo:>5g} %, {hi:>4g} %)".replace("inf", "inf")
-        lines.append(f"  {label:20s} {n:5d} {'#' * round(width * n / top)}")
-    return "\n".join(lines)
+    """A plain-text histogram of signed relative errors (bins of :data:`BINS`, in percent)."""
+    edges = [b / 100 for b in BINS[1:-1]]
+    return f"{title}: {len(errors)} entries\n" + gates.histogram(errors, edges, width).rstrip("\n")
 
 
 def histograms(comparisons: list[Comparison]) -> str:

@@ -244,17 +244,6 @@ def pin_setups(kit: Kit, cell: str, corner: str) -> list[PinSetup]:
 
 
 # --- one edge: the deck and its run ---------------------------------------------------------
-def ramp_time(header: Header, slew: float, rising: bool) -> float:
-    """Full 0-100 % time (s) of the input ramp whose time between the slew thresholds is
-    ``slew`` (time_unit) times slew_derate_from_library."""
-    lo = header.slew_lower_pct_rise if rising else header.slew_lower_pct_fall
-    hi = header.slew_upper_pct_rise if rising else header.slew_upper_pct_fall
-    if not 0 <= lo < hi <= 100:
-        raise NadroError(f"library {header.library}: slew thresholds {lo}/{hi} are not "
-                         "0 <= lower < upper <= 100")
-    return slew * header.time_scale * header.slew_derate / ((hi - lo) / 100.0)
-
-
 def pwl_points(v_start: float, v_end: float, ramp: float, tstop: float,
                edge_points: int = EDGE_POINTS, growth: float = GROWTH) -> list[tuple[float, float]]:
     """The source's (time, voltage) points: flat until T0, the ramp in ``edge_points`` steps,
@@ -349,7 +338,7 @@ class CapRun:
         return self.setup.held
 
     def ramp(self) -> float:
-        return ramp_time(self.setup.header, self.setup.slew, self.rising)
+        return self.setup.header.ramp_time(self.setup.slew, self.rising)
 
     def output_final(self) -> int:
         s = self.setup
@@ -388,7 +377,7 @@ class CapRun:
             edge_points=self.edge_points, growth=deck.number(self.growth), pin=s.pin,
             pwl=_pwl_text(pwl_points(v_start, v_end, ramp, tstop, self.edge_points, self.growth)),
             instance=f"xdut {' '.join(s.netlist.ports)} {s.netlist.name}", out_net=s.output,
-            load=deck.number(s.load * h.cap_scale), tstep=deck.number(ramp / self.edge_points),
+            load=deck.number(s.load * h.cap_unit_f), tstep=deck.number(ramp / self.edge_points),
             tstop=deck.number(tstop), tmax=deck.number(tstop / TMAX_DIVISIONS))
 
     def checkpoint_ids(self) -> dict[str, str]:
@@ -411,10 +400,10 @@ class CapRun:
         delivered = [-x if self.rising else x for x in q]
         final = self.output_final()
         if final:
-            hi = h.slew_upper_pct_rise / 100.0
+            hi = h.slew_upper_threshold_pct_rise / 100.0
             ok = [x >= (1 - (1 - hi) / 2) * v for x in vout]
         else:
-            lo = h.slew_lower_pct_fall / 100.0
+            lo = h.slew_lower_threshold_pct_fall / 100.0
             ok = [x <= lo / 2 * v for x in vout]
         k = settle_index(delivered, ok)
         if k is None:
@@ -424,7 +413,7 @@ class CapRun:
         if delivered[k] <= 0.0:
             raise NadroError(f"{self.what}: the source delivered {delivered[k]:.4g} C: a "
                              f"pin capacitance must be positive ({source})")
-        return EdgeResult(delivered[k] / v / h.cap_scale, delivered[k], self.ramp() * 2 ** k, k,
+        return EdgeResult(delivered[k] / v / h.cap_unit_f, delivered[k], self.ramp() * 2 ** k, k,
                           tuple(delivered))
 
 
@@ -537,7 +526,7 @@ def measure(kits: list[Kit], cells: list[str], corner: str,
         h = read_header(kit, corner)
         doc["kits"][kit.name] = {
             "library": kit.library, "capacitive_load_unit": h.capacitive_load_unit,
-            "cap_unit_f": h.cap_scale, "time_unit": h.time_unit,
+            "cap_unit_f": h.cap_unit_f, "time_unit": h.time_unit,
             "supplies": [vround(v) for v in supplies[kit.name]],
             "cells": values.get(kit.name, {}),
         }

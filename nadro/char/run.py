@@ -36,7 +36,8 @@ from ..spice.netlist import cell_netlist
 from ..spice.runner import RunPool
 from . import agreement, capacitance
 from .arcs import Arc, cell_arcs
-from .kitlib import Header, kit_library
+from ..liberty.header import Header
+from .kitlib import kit_library
 from .library import ArcTables, supply_library
 from .tables import DELAY_KIND, TRANSITION_KIND, Sweep, SweepResult
 

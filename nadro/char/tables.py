@@ -36,7 +36,7 @@ from ..spice.netlist import CellNetlist
 from ..spice.runner import NgspiceRunner
 from ..supply import tag
 from .arcs import Arc
-from .kitlib import Header
+from ..liberty.header import Header
 
 T0 = 10e-12            # s: the ramp starts here
 WINDOW_STEPS = 1000    # maximum step = window / WINDOW_STEPS ...

@@ -259,7 +259,7 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
 
     models = model_file(corner, devices)
     top_lib = plan.top_libraries()[0].path
-    header = Header.of(parse_header_file(top_lib))
+    header = Header.from_library(parse_header_file(top_lib))
     temperature = header.nom_temperature
     # Measurement thresholds from the library header (section 8 asks for 50 %; hd says 50).
     thresholds = {f"{io}_{rf}": getattr(header, f"{io}_threshold_pct_{rf}") / 100.0
