@@ -99,3 +99,24 @@ def step_at_or_below(v: float, available: list[float]) -> float:
         raise NadroError(
             f"supply {v:.4f} V is below the lowest step {min(available):.4f} V")
     return max(below)
+
+
+def parse_supplies(text: str) -> list[float]:
+    """Parse ``--supplies 1.78,1.74,...`` (volts) in the order given; an error names the word."""
+    out: list[float] = []
+    for word in text.split(","):
+        w = word.strip()
+        if not w:
+            continue
+        try:
+            v = float(w)
+        except ValueError:
+            raise NadroError(f"--supplies {text!r}: {w!r} is not a supply in V") from None
+        if not 0.0 < v < 5.0:
+            raise NadroError(f"--supplies {text!r}: {w} V is out of range")
+        if vround(v) in out:
+            raise NadroError(f"--supplies {text!r}: {w} V is given twice")
+        out.append(vround(v))
+    if not out:
+        raise NadroError(f"--supplies {text!r}: no voltage given")
+    return out

@@ -7,6 +7,8 @@ import re
 
 import pytest
 
+from nadro.supply import parse_supplies
+
 from nadro.char import capacitance as cap
 from nadro.errors import NadroError
 from nadro.kits import get_kit
@@ -178,7 +180,7 @@ def test_entry_miller_parts():
                                           ("1.78,1.78", "given twice"), ("-1", "out of range")])
 def test_bad_supplies(text, message):
     with pytest.raises(NadroError, match=message):
-        cap.parse_supplies(text)
+        parse_supplies(text)
 
 
 @pytest.mark.parametrize("axis", [[0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],

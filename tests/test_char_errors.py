@@ -5,7 +5,8 @@ import argparse
 
 import pytest
 
-from nadro.char.run import char_command, characterise, parse_supplies
+from nadro.char.run import char_command, characterise
+from nadro.supply import parse_supplies
 from nadro.cli import main
 from nadro.errors import NadroError
 from nadro.kits import get_kit

@@ -91,11 +91,10 @@ from ..spice.measures import parse_points
 from ..spice.models import model_file
 from ..spice.netlist import CellNetlist, cell_netlist
 from ..spice.runner import NgspiceRunner, RunPool
-from ..supply import parse_step, steps, tag, vround
+from ..supply import parse_supplies, parse_step, steps, tag, vround
 from . import function
 from .arcs import LOAD_VARIABLES, SLEW_VARIABLES, TableSpec, cell_arcs, input_pins
 from .kitlib import kit_library
-from .tables import pg_voltages
 
 REPO = Path(__file__).resolve().parents[2]
 RUNS = REPO / "build" / "runs"
@@ -352,21 +351,10 @@ class CapRun:
         ramp = self.ramp()
         tstop = T0 + ramp * 2 ** DOUBLINGS * 1.001
         v_start, v_end = (0.0, v) if self.rising else (v, 0.0)
-        pg = pg_voltages(s.group, v)
-        side = dict(self.side)
-        sources = [f"v_{p} {p} 0 {deck.number(x)}" for p, x in pg.items()]
-        sources += [f"v_{p} {p} 0 {deck.number(v if x else 0.0)}" for p, x in side.items()]
-        known = set(pg) | set(side) | {s.pin}
-        outputs = {p.name for p in s.group.groups("pin")
-                   if p.attr("direction") in ("output", "inout")}
-        for port in s.netlist.ports:
-            if port not in known and port not in outputs:
-                raise NadroError(f"{self.what}: netlist port {port} ({s.netlist.source}) is "
-                                 "neither a pg_pin, a side input, the pin nor an output")
-        for p in list(known) + [s.output]:
-            if p not in s.netlist.ports:
-                raise NadroError(f"{self.what}: pin {p} is not a port of the netlist "
-                                 f"{s.netlist.source}")
+        sources = deck.cell_sources(s.netlist, s.group, v, dict(self.side), s.pin, self.what)
+        if s.output not in s.netlist.ports:
+            raise NadroError(f"{self.what}: pin {s.output} is not a port of the netlist "
+                             f"{s.netlist.source}")
         mode = ("switching" if self.mode == SWITCHING else "held") + \
             f", output {s.output} settles at {self.output_final()}"
         return deck.render(
@@ -700,22 +688,6 @@ def cap_gate(steps_doc: dict, unseen_doc: dict) -> GateResult:
 
 
 # --- the command ----------------------------------------------------------------------------
-def parse_supplies(text: str) -> list[float]:
-    out: list[float] = []
-    for word in text.split(","):
-        w = word.strip()
-        try:
-            v = float(w)
-        except ValueError:
-            raise NadroError(f"--supplies {text!r}: {w!r} is not a supply in V") from None
-        if not 0.0 < v < 10.0:
-            raise NadroError(f"--supplies {text!r}: {w} V is out of range")
-        if vround(v) in out:
-            raise NadroError(f"--supplies {text!r}: {w} V is given twice")
-        out.append(vround(v))
-    return out
-
-
 def format_table(doc: dict) -> str:
     """Per cell, pin and supply: each kit's rise, fall, capacitance and Miller part in fF, the
     kits side by side in the document's order."""

@@ -30,7 +30,7 @@ from ..errors import NadroError
 from ..fileio import atomic_write_text, read_cell_list
 from ..kits import Kit, check_corner, parse_kits
 from ..liberty.writer import to_text
-from ..supply import library_name, parse_step, steps, vround
+from ..supply import parse_supplies, library_name, parse_step, steps, vround
 from ..spice.models import model_file
 from ..spice.netlist import cell_netlist
 from ..spice.runner import RunPool
@@ -42,24 +42,6 @@ from .library import ArcTables, supply_library
 from .tables import DELAY_KIND, TRANSITION_KIND, Sweep, SweepResult
 
 BUILT_CLASSES = ("combinational",)
-
-
-def parse_supplies(text: str) -> list[float]:
-    out = []
-    for part in text.split(","):
-        part = part.strip()
-        if not part:
-            continue
-        try:
-            v = float(part)
-        except ValueError:
-            raise NadroError(f"--supplies: not a voltage: {part!r}") from None
-        if not 0.0 < v < 5.0:
-            raise NadroError(f"--supplies: {part} V is out of range")
-        out.append(vround(v))
-    if not out:
-        raise NadroError("--supplies: no voltage given")
-    return out
 
 
 @dataclass

@@ -45,27 +45,9 @@ COARSE_STEPS = 100     # window search: step = window / COARSE_STEPS
 MAX_TRIES = 12         # window search: at most this many doublings (a count, not seconds)
 MEASURES = ("t_in", "t_out", "t_lo", "t_hi")
 
-POWER_TYPES = ("primary_power", "backup_power", "nwell")
-GROUND_TYPES = ("primary_ground", "backup_ground", "pwell")
 
 DELAY_KIND = {True: "cell_rise", False: "cell_fall"}
 TRANSITION_KIND = {True: "rise_transition", False: "fall_transition"}
-
-
-def pg_voltages(cell: Group, supply: float) -> dict[str, float]:
-    """Voltage of each pg_pin of a kit cell at ``supply`` (by its pg_type)."""
-    out: dict[str, float] = {}
-    for pg in cell.groups("pg_pin"):
-        kind = pg.attr("pg_type")
-        if kind in POWER_TYPES:
-            out[pg.name] = supply
-        elif kind in GROUND_TYPES:
-            out[pg.name] = 0.0
-        else:
-            raise NadroError(f"{pg.where()}: pg_type {kind!r} is not a power or ground type")
-    if not out:
-        raise NadroError(f"{cell.where()}: no pg_pin groups")
-    return out
 
 
 @dataclass(frozen=True)
@@ -142,24 +124,11 @@ class Sweep:
 
     def circuit_nets(self) -> tuple[list[str], str]:
         """Source lines and the instance line of the cell under test."""
-        pg = pg_voltages(self.cell, self.supply)
-        side = dict(self.arc.side)
-        lines = []
-        for pin, volts in pg.items():
-            lines.append(f"v_{pin} {pin} 0 {deck.number(volts)}")
-        for pin, value in side.items():
-            lines.append(f"v_{pin} {pin} 0 {deck.number(self.supply if value else 0.0)}")
-        known = set(pg) | set(side) | {self.arc.related_pin}
-        outputs = {p.name for p in self.cell.groups("pin")
-                   if p.attr("direction") in ("output", "inout")}
-        for port in self.netlist.ports:
-            if port not in known and port not in outputs:
-                raise NadroError(f"{self.what}: netlist port {port} ({self.netlist.source}) is "
-                                 "neither a pg_pin, a side input, the related pin nor an output")
-        for pin in list(pg) + list(side) + [self.arc.related_pin, self.arc.pin]:
-            if pin not in self.netlist.ports:
-                raise NadroError(f"{self.what}: pin {pin} is not a port of the netlist "
-                                 f"{self.netlist.source}")
+        lines = deck.cell_sources(self.netlist, self.cell, self.supply, dict(self.arc.side),
+                                  self.arc.related_pin, self.what)
+        if self.arc.pin not in self.netlist.ports:
+            raise NadroError(f"{self.what}: pin {self.arc.pin} is not a port of the netlist "
+                             f"{self.netlist.source}")
         instance = f"xdut {' '.join(self.netlist.ports)} {self.netlist.name}"
         return lines, instance
 
