@@ -70,7 +70,9 @@ main: char droop correlate
 
 # --- tests ----------------------------------------------------------------------------------
 test: main unseen cap
+	rm -rf $(B)/reports
 	$(PY) -m pytest -q -p no:cacheprovider tests
+	@for f in $(B)/reports/*.txt; do echo "=== $$f"; cat "$$f"; done
 
 unmet: $(VENV)/.done
 	$(NADRO) unmet

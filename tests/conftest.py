@@ -26,3 +26,9 @@ def require_env(name: str) -> str:
     value = os.environ.get(name)
     assert value, f"{name} is not set: this check cannot run without it"
     return value
+
+
+def write_report(name: str, text: str) -> None:
+    """Keep a gate's plain-text report under build/reports/ (make test prints them after pytest)."""
+    from nadro.fileio import atomic_write_text
+    atomic_write_text(BUILD / "reports" / f"{name}.txt", text if text.endswith("\n") else text + "\n")

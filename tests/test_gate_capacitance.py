@@ -18,9 +18,9 @@ from nadro.char.capacitance import (FORMAT, QUANTITIES, cap_comparisons, cap_gat
                                     load_doc, supply_key)
 from nadro.errors import NadroError
 from nadro.gates import format_result, histogram, require_pass
-from nadro.unmet import record
 
-from conftest import BUILD, FIXTURES, REPO
+
+from conftest import BUILD, FIXTURES, REPO, write_report
 
 STEPS = supply.steps(1.80, 0.040)       # 1.80 ... 1.62
 UNSEEN = supply.unseen(1.80, 0.040)     # 1.78 ... 1.63
@@ -42,14 +42,14 @@ def test_gate_capacitance_at_unseen_supplies():
     cells = [c for c in (REPO / "cells.txt").read_text().split() if not c.startswith("#")]
     # nand3_4: 3 pins x 4 quantities x 5 unseen supplies x 2 kits (every pin can hold Y)
     assert len(res.judged) >= 3 * 4 * len(UNSEEN) * 2 * len([c for c in cells if c == "nand3_4"])
-    print(format_result(res, "5 % or 0.1 fF"))
+    text = format_result(res, "5 % or 0.1 fF")
     for kit in ("hd", "hdll"):
         errs = [v.error for c, v in res.judged if c.item.startswith(f"{kit} ")]
-        print(f"capacitance errors, {kit}, combinational input pins ({len(errs)}):")
-        print(histogram(errs), end="")
-    record("capacitance", [{"item": c.item, "reason": f"error {v.error * 100:+.2f} % "
-                            f"(nadro {c.nadro * 1e3:.4f} fF, reference {c.reference * 1e3:.4f} fF)"}
-                           for c, v in res.failures])
+        text += f"capacitance errors, {kit}, combinational input pins ({len(errs)}):\n"
+        text += histogram(errs)
+    print(text, end="")
+    write_report("gate_capacitance", text)
+    # A gate: a miss fails CI (it is never put on the unmet list).
     require_pass(res)
 
 

@@ -31,7 +31,7 @@ from nadro.liberty.parser import parse_file
 from nadro.liberty.roundtrip import check_readers
 from nadro.scale import compare_tables, pair_for, scale_libraries
 
-from conftest import BUILD, REPO
+from conftest import BUILD, REPO, write_report
 
 CORNER = "tt_025C_1v80"
 KITS = ["hd", "hdll"]
@@ -89,6 +89,7 @@ def test_gate_kit_agreement(kit, capsys):
     comps = agreement.compare_library(lib_path(BUILD / "vdd", kit, 1.80))
     verdicts = agreement.judge(comps)
     print(agreement.report(verdicts, comps))
+    write_report(f"gate_kit_agreement_{kit}", agreement.report(verdicts, comps))
     assert verdicts, "nothing was judged"
     assert {v.cell for v in verdicts} == {get_kit(kit).cell(c) for c in CELLS}
     for v in verdicts:
@@ -109,6 +110,7 @@ def test_gate_scaled_delay_at_unseen_supplies(kit):
     assert len(comps) == 4 * 3 * 49 * len(UNSEEN) * len(CELLS)
     res = run_gate(f"scaled delay {kit}", comps, limits.SCALE_REL, limits.SCALE_ABS_NS)
     print(format_result(res, "5 % or 2 ps"))
+    write_report(f"gate_scaled_delay_{kit}", format_result(res, "5 % or 2 ps"))
     require_pass(res)
 
 
@@ -126,6 +128,10 @@ def test_gate_drooped_paths():
     assert sorted(r["start"] for r in rows) == [f"in{i}" for i in range(5)]
     assert data["limit"] == limits.PATH_REL
     judged = judge_paths([(r["path"], r["sta"], r["spice"]) for r in rows], limits.PATH_REL)
+    write_report("gate_drooped_paths", "drooped paths (SDF-annotated STA against ngspice, limit 10 %):\n"
+                 + "".join(f"  {r['start']:>4} -> {r['end']:<5} STA {j.sta * 1e9:8.4f} ns  "
+                           f"ngspice {j.spice * 1e9:8.4f} ns  error {j.error * 100:+6.2f} %  "
+                           f"{'PASS' if j.passed else 'FAIL'}\n" for r, j in zip(rows, judged)))
     for j in judged:
         assert j.passed, f"{j.path}: STA {j.sta * 1e12:.2f} ps, ngspice {j.spice * 1e12:.2f} ps, error {j.error * 100:+.2f} %"
         assert abs(j.error) <= limits.PATH_REL
