@@ -114,3 +114,17 @@ def test_misses_are_recorded_per_kit(tmp_path):
     (row,) = got["kit_agreement_hdll_tt_025C_1v80.json"]
     assert row["item"] == "hdll nand3_4 tt_025C_1v80 kit agreement"
     assert "40.00 % > 25 %" in row["reason"]
+
+
+@pytest.mark.parametrize("e,ok", [(0.2501, False), (0.2499, True), (-0.2501, False), (-0.2499, True)])
+def test_each_side_of_the_limit(e, ok):
+    # Every entry at the same signed error: the median |error| is |e|, on either side of 25 %.
+    (v,) = judge(cell_cases("hdll", "nand3_4", [e]))
+    assert v.ok is ok and v.median_abs == pytest.approx(abs(e), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_one_cell_fails_while_another_passes_in_one_kit(order):
+    cells = [cell_cases("hd", "nand3_4", [0.12]), cell_cases("hd", "buf_8", [0.31])]
+    verdicts = {v.cell: v for v in judge(cells[order] + cells[1 - order])}
+    assert verdicts["nand3_4"].ok and not verdicts["buf_8"].ok

@@ -49,14 +49,16 @@ def hd_mapped(tmp_path_factory):
     return k, work, map_small_design(k.liberty(CORNER), k.cell("conb_1"), work)
 
 
-def test_round_trip_timing_sees_one_changed_value(hd_mapped, tmp_path):
-    # Plant the smallest change visible at print precision (-digits 6): +1e-6 on every entry of
-    # clkinv_1's first cell_rise table, a cell the mapped design uses.  The comparison must see it.
+@pytest.mark.parametrize("delta", [1e-6, -1e-6])
+def test_round_trip_timing_sees_one_changed_value(hd_mapped, tmp_path, delta):
+    # Plant the smallest change visible at print precision (-digits 6): 1e-6 up or down on every
+    # entry of clkinv_1's first cell_rise table, a cell the mapped design uses.  The comparison
+    # must see it.
     k, work, mapped = hd_mapped
     text = k.liberty(CORNER).read_text()
     start = text.index('cell ("sky130_fd_sc_hd__clkinv_1")')
     m = re.compile(r'cell_rise \("del_1_7_7"\) \{.*?(values\(.*?\);)', re.S).search(text, start)
-    bumped = re.sub(r"[0-9]+\.[0-9]+", lambda x: f"{float(x.group(0)) + 1e-6:.10f}", m.group(1))
+    bumped = re.sub(r"[0-9]+\.[0-9]+", lambda x: f"{float(x.group(0)) + delta:.10f}", m.group(1))
     other = tmp_path / "changed.lib"
     other.write_text(text[:m.start(1)] + bumped + text[m.end(1):])
     r = compare_dcalc(k.liberty(CORNER), other, mapped, tmp_path)

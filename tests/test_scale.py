@@ -164,6 +164,15 @@ def test_scale_gate_one_item_fails_among_many(bad, factor):
         require_pass(res)
 
 
+@pytest.mark.parametrize("bad", [0, 4])
+@pytest.mark.parametrize("delta", [0.0021, -0.0021])
+def test_scale_gate_one_item_fails_among_many_absolute_term(bad, delta):
+    # ref 10 ps: the 2 ps absolute term decides; one item 2.1 ps off, the rest exact.
+    comps = _comparisons(delta_abs=delta, ref=0.010, bad=bad)
+    res = run_gate("scale", comps, SCALE_REL, SCALE_ABS_NS)
+    assert not res.ok and [c.item for c, _ in res.failures] == [f"item{bad}"]
+
+
 def test_scale_gate_with_nothing_judged_fails():
     with pytest.raises(NadroError, match="nothing was judged"):
         require_pass(run_gate("scale", [], SCALE_REL, SCALE_ABS_NS))
