@@ -77,7 +77,7 @@ def test_subset_and_merge_through_make(mini, tmp_path):
     assert Path(nadro).exists(), "the nadro command is not installed next to this Python"
     subprocess.run(["make", "-s", "-f", str(REPO / "mk" / "libsplit.mk"), f"LIB={mini}",
                     f"CELLS={cells}", f"OUT={out}", f"NADRO={nadro}"], check=True,
-                   capture_output=True, text=True)
+                   capture_output=True, text=True, cwd=tmp_path)
     assert sorted(p.name for p in (out / "cells").glob("*.lib")) == [
         "sky130_fd_sc_hd__inv_1.lib", "sky130_fd_sc_hd__nand3_4.lib"]
     merged = parse_file(out / "merged.lib")
@@ -98,7 +98,7 @@ def test_edit_cli_suffix(mini, tmp_path):
     out = tmp_path / "suffixed.lib"
     r = subprocess.run([sys.executable, "-m", "nadro.cli", "edit", str(mini), "--suffix", "_1v76",
                         "--library-name", "sky130_fd_sc_hd__tt_025C_1v76", "-o", str(out)],
-                       capture_output=True, text=True)
+                       capture_output=True, text=True, cwd=REPO)
     assert r.returncode == 0, r.stderr
     lib = parse_file(out)
     assert lib.name == "sky130_fd_sc_hd__tt_025C_1v76"

@@ -18,7 +18,7 @@ from nadro.liberty.parser import parse_file, parse_text
 from nadro.liberty.roundtrip import first_difference
 from nadro.liberty.writer import to_json, to_text
 
-from conftest import FIXTURES
+from conftest import FIXTURES, REPO
 
 LIB = FIXTURES / "liberty"
 QUIRKS = sorted(p.stem for p in LIB.glob("*.lib") if not p.stem.startswith(("unterminated", "garbled")))
@@ -114,7 +114,7 @@ def test_empty_file_is_an_error(tmp_path):
 
 def test_json_output_of_the_cli(tmp_path):
     out = subprocess.run([sys.executable, "-m", "nadro.cli", "parse", str(LIB / "numbers.lib"),
-                          "--json"], capture_output=True, text=True, check=True)
+                          "--json"], capture_output=True, text=True, check=True, cwd=REPO)
     data = json.loads(out.stdout)
     assert data["group"] == "library" and data["args"] == [{"text": "quirk_numbers", "quoted": True}]
     assert {"attribute": "nom_temperature", "value": "-40.000000000"} in data["items"]
@@ -124,5 +124,5 @@ def test_json_output_of_the_cli(tmp_path):
 def test_cli_error_exit_names_the_file():
     path = LIB / "unterminated_string.lib"
     out = subprocess.run([sys.executable, "-m", "nadro.cli", "parse", str(path)],
-                         capture_output=True, text=True)
+                         capture_output=True, text=True, cwd=REPO)
     assert out.returncode != 0 and f"{path}:6" in out.stderr

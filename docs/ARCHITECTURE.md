@@ -3,18 +3,24 @@
 The requirement is the specification (`../shared/spec/nadro-specification.md`, cited as "the
 specification, section N").  This page says where each part lives.
 
-| folder | what it holds |
+| folder / file | what it holds |
 |---|---|
-| `nadro/liberty/` | `liberty.lark` (grammar), `model.py` (neutral tree: Group, Attribute, Complex, Value), `parser.py` (parser built once), `writer.py`, `edit.py` (rename, suffix, set attribute, subset, merge), `tables.py` (NLDM tables as numbers) |
-| `nadro/spice/` | `decks/*.sp` (deck templates), `runner.py` (one ngspice runner class, batch mode, one thread, one run folder per worker), `measures.py`, `netlist.py` (hd spice and hdll CDL to ngspice subckts), `models.py` (derived model file per corner, built at run time under `build/`) |
-| `nadro/char/` | `arcs.py` (arcs read from the kit Liberty), `tables.py` (delay and transition sweeps), `capacitance.py`, `library.py` (supply libraries written from the kit header) |
-| `nadro/scale.py` | interpolation between two supply libraries |
-| `nadro/droop/` | drops.csv, step choice per instance, per-instance SDF |
-| `nadro/sta/` | `tcl/*.tcl` (OpenSTA templates), runner, `correlate.py` |
-| `nadro/kits.py`, `nadro/supply.py`, `nadro/limits.py` | kits and corners (section 3), supply steps and names (section 5), limits (section 9) |
+| `nadro/liberty/` | `liberty.lark` (grammar), `parser.py` (the parser, built once; a Transformer named after the rules builds the tree), `model.py` (neutral tree: Group, Attribute, Complex, Value), `writer.py` (text and JSON), `edit.py` (subset, merge, suffix, rename, supply header), `tables.py` (NLDM tables as numbers, bilinear lookup), `header.py` (the section 3 header values), `roundtrip.py` (round-trip and reader gates), `yosys_*.ys` (Yosys script templates) |
+| `nadro/spice/` | `decks/*.sp` (deck templates), `deck.py` (rendering, cell sources), `runner.py` (one ngspice runner class, batch mode, one thread a run, one run folder per worker, a pool), `measures.py`, `netlist.py` (hd spice and hdll CDL to ngspice subckts; says what it keeps and drops), `models.py` (derived model file per corner, built at run time under `build/models/`) |
+| `nadro/char/` | `kitlib.py` (the kit Liberty cut to the cells asked for), `function.lark` / `function.py` (Liberty function strings), `arcs.py` (arcs and side inputs from the kit Liberty), `tables.py` (delay and transition sweeps), `capacitance.py` (pin capacitance from charge, `nadro cap`), `library.py` (supply libraries), `agreement.py` (kit agreement), `run.py` (`nadro char`), `bench.py` |
+| `nadro/scale.py` | interpolation in supply between two supply libraries (`nadro scale`) |
+| `nadro/droop/` | `drops.py` (drops.csv, step per instance), `verilog.py`, `libs.py` (step libraries and their suffixed copies), `sdf.py` / `sdfio.py` (per-instance SDF, annotation check) |
+| `nadro/sta/` | `tcl/*.tcl` (OpenSTA templates), `spice/*.sp`, `runner.py` (OpenSTA in batch mode), `pathspice.py` (write_path_spice decks prepared for ngspice), `correlate.py` (`nadro correlate`) |
+| `nadro/kits.py`, `nadro/supply.py`, `nadro/limits.py`, `nadro/gates.py` | kits and corners (section 3); supply steps, names and the step an instance takes (sections 5, 7); the limits (section 9); judging many comparisons against one limit |
 | `nadro/unmet.py` | the list of unmet figures (section 10) |
+| `nadro/specdoc.py` | reads the specification's tables, for the tests that compare code and specification |
+| `nadro/bench.py` | the benchmarks of section 12 (`make bench`) |
 | `nadro/cli.py` | the one thin command line |
-| `flow/chain5/` | the spine design of section 11: netlist, SDC, OpenROAD flow configuration |
-| `tests/` | pytest; fixtures under `tests/fixtures/` |
+| `flow/` | the spine design chain5 (section 11): netlist, SDC, drops files, OpenROAD flow configuration |
+| `mk/libsplit.mk` | subset and merge of a Liberty file driven by make |
+| `tests/` | pytest; fixtures under `tests/fixtures/`, planted bugs (patches) under `tests/planted/` |
 
-Bulk results go under `build/` (ignored by git).
+Bulk results go under `build/` (ignored by git): `build/vdd/` (a library per kit and step),
+`build/unseen/` (the proof runs at the unseen supplies), `build/cap/`, `build/flow/`,
+`build/droop/`, `build/correlate/`, `build/results/` (measured misses for `nadro unmet`) and
+`build/reports/` (the gates' text reports).
