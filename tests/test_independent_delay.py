@@ -31,7 +31,7 @@ from nadro.spice.models import model_file
 from nadro.spice.netlist import cell_netlist
 from nadro.spice.runner import RunPool
 
-PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
+PDK = Path(os.environ["PDK_ROOT"])  # unset: the module fails to load, so the check fails
 CORNER = "tt_025C_1v80"
 VDD = 1.8
 REL, ABS_NS = 0.01, 0.25e-3
