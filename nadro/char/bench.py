@@ -32,6 +32,7 @@ def bench_char(cores: int | None = None) -> dict:
     return {"job": f"nand3_4, kits {JOB['kits']}, {JOB['corner']}, six steps", "cores": cores,
             "runs": many["runs"], "transients": many["transients"],
             "one_worker_wall": one["wall_seconds"], "all_cores_wall": many["wall_seconds"],
+            "one_worker_ngspice": one["ngspice_seconds"], "all_cores_ngspice": many["ngspice_seconds"],
             "transients_per_second_per_core": many["transients_per_second_per_core"],
             "overhead": many["overhead"], "overhead_one_worker": one["overhead"],
             "efficiency": eff}
@@ -42,5 +43,7 @@ def format_char(c: dict) -> str:
             f"  one worker       {c['one_worker_wall']:8.1f} s wall, overhead {c['overhead_one_worker']:.3f}\n"
             f"  {c['cores']} workers        {c['all_cores_wall']:8.1f} s wall, overhead {c['overhead']:.3f} "
             f"(limit 1.1)\n"
-            f"  {c['transients_per_second_per_core']:.2f} transients/s/core; parallel efficiency "
+            + (f"  ngspice time of the decks: {c['one_worker_ngspice']:.1f} s with one worker, "
+               f"{c['all_cores_ngspice']:.1f} s with {c['cores']}\n" if "one_worker_ngspice" in c else "")
+            + f"  {c['transients_per_second_per_core']:.2f} transients/s/core; parallel efficiency "
             f"{c['efficiency'] * 100:.1f} % (limit 90 %)\n")
