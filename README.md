@@ -53,3 +53,8 @@ spine design of section 11.  Results go under `build/` (not committed).
 ## Benchmarks
 
 `make bench` runs the benchmarks of section 12 side by side and writes `bench/report.txt`.
+
+## Results
+
+`docs/results.md` gives every figure with the run that made it; `docs/kit-agreement.md` the kit
+agreement of nand3_4 and what was tried to explain it.
