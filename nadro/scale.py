@@ -8,12 +8,11 @@ characterisation at the unseen supplies (5 % or 2 ps) — see :func:`compare_tab
 from __future__ import annotations
 
 import copy
-from pathlib import Path
 
 from .errors import NadroError
 from .gates import Comparison
 from .liberty.edit import library_prefix, retarget_supply
-from .liberty.model import Group, Value
+from .liberty.model import Group
 from .liberty.parser import parse_file
 from .liberty.tables import TIMING_TABLES, Table
 from .liberty.writer import write_file

@@ -7,7 +7,6 @@ under ``build/results/*.json``.  The list is empty only when both parts are.
 from __future__ import annotations
 
 import json
-import os
 from dataclasses import dataclass
 from pathlib import Path
 

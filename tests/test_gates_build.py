@@ -16,7 +16,6 @@ tests/test_gate_capacitance.py); the tests at the end of this file remove or gar
 from __future__ import annotations
 
 import json
-import shutil
 
 import pytest
 

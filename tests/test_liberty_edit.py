@@ -1,7 +1,6 @@
 """Liberty edits: subset, merge (through make), cell suffix, library rename, supply header."""
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 import sys
@@ -12,9 +11,8 @@ import pytest
 from nadro.errors import NadroError
 from nadro.liberty import edit
 from nadro.liberty.parser import parse_file, parse_text
-from nadro.liberty.writer import to_text, write_file
 
-from conftest import FIXTURES, REPO
+from conftest import REPO
 
 # A three-cell library written for these tests: two cells and a header like the kits'.
 MINI = """library ("sky130_fd_sc_hd__tt_025C_1v80") {

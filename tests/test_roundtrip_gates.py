@@ -7,14 +7,13 @@ input, a library that a reader warns on.
 from __future__ import annotations
 
 import re
-import shutil
 
 import pytest
 
 from nadro.errors import NadroError
 from nadro.kits import get_kit
 from nadro.liberty.roundtrip import (compare_dcalc, check_readers, map_small_design,
-                                     timing_roundtrip, tree_roundtrip, _plain_copy)
+                                     timing_roundtrip, tree_roundtrip)
 
 from conftest import require_env
 
@@ -95,7 +94,6 @@ def test_readers_accept_the_kit_library(kit, tmp_path):
 def _one_cell_library(tmp_path):
     from nadro.liberty.edit import subset
     from nadro.liberty.parser import parse_file
-    from nadro.liberty.writer import write_file
     lib = parse_file(get_kit("hd").liberty(CORNER))
     one = subset(lib, ["nand3_4"])["sky130_fd_sc_hd__nand3_4"]
     return one

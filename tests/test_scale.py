@@ -5,14 +5,12 @@ are known functions of supply, load and slew, so the interpolated value is compu
 """
 from __future__ import annotations
 
-import numpy as np
 import pytest
 
 from nadro.errors import NadroError
 from nadro.gates import Comparison, require_pass, run_gate
-from nadro.liberty.parser import parse_file, parse_text
-from nadro.liberty.tables import Table, interp2
-from nadro.liberty.writer import to_text
+from nadro.liberty.parser import parse_text
+from nadro.liberty.tables import Table
 from nadro.limits import SCALE_ABS_NS, SCALE_REL
 from nadro.scale import compare_tables, lerp, pair_for, scale_libraries
 
@@ -111,25 +109,6 @@ def test_pair_for_unseen_supplies():
     assert pair_for(1.63, list(reversed(steps))) == (1.64, 1.62)
     with pytest.raises(NadroError):
         pair_for(1.61, steps)
-
-
-def test_interp2_off_grid_in_both_axes_and_last_interval():
-    # A 3x3 table whose entries all differ; the query lies between the last two points of both
-    # axes.  Reference: the bilinear formula written out here.
-    i1 = np.array([0.01, 0.05, 0.2])
-    i2 = np.array([0.001, 0.01, 0.1])
-    vals = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 11.0], [7.0, 13.0, 29.0]])
-    x1, x2 = 0.125, 0.055
-    f = (x1 - 0.05) / (0.2 - 0.05)
-    g = (x2 - 0.01) / (0.1 - 0.01)
-    ref = 5.0 * (1 - f) * (1 - g) + 11.0 * (1 - f) * g + 13.0 * f * (1 - g) + 29.0 * f * g
-    assert interp2(i1, i2, vals, x1, x2) == pytest.approx(ref, rel=1e-12)
-    # Swapping the axes of the query must give another value (catches a swapped index).
-    assert interp2(i1, i2, vals, x2, x1) != pytest.approx(ref, rel=1e-3)
-    # First interval and beyond the grid (linear extrapolation from the last interval).
-    assert interp2(i1, i2, vals, 0.03, 0.0055) == pytest.approx(
-        1.0 * 0.5 * 0.5 + 2.0 * 0.5 * 0.5 + 3.0 * 0.5 * 0.5 + 5.0 * 0.5 * 0.5)
-    assert interp2(i1, i2, vals, 0.35, 0.1) == pytest.approx(29.0 + (29.0 - 11.0))
 
 
 def _comparisons(delta_rel=0.0, delta_abs=0.0, ref=0.100, n=5, bad=None):

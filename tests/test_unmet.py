@@ -8,8 +8,6 @@ import sys
 from nadro import unmet
 from nadro.specdoc import plain, tables
 
-from conftest import REPO
-
 
 def _items(rows):
     return [f"{r.kind} | {r.item} | {r.reason}" for r in rows]

@@ -28,7 +28,6 @@ from ..errors import NadroError
 from ..fileio import atomic_write_text
 from ..kits import Kit, kit_of_cell
 from ..sta.runner import run_sta
-from ..supply import vround
 from . import sdfio
 from .drops import Drop, assign_steps, read_drops
 from .libs import StepLibrary, corner_steps, find_step_library, nominal_voltage, write_link, \
@@ -517,8 +516,3 @@ def write_droop_sdf(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Pa
     atomic_write_text(out, text)
     return DroopResult(sdf=out, plan=plan, check=report, run_dir=run_dir, link_libs=link_libs,
                        step_libs=step_libs, assign=assign)
-
-
-def instance_supplies(plan: DroopPlan) -> dict[str, tuple[float, float]]:
-    """instance -> (local supply, step), both in V."""
-    return {n: (vround(plan.drops[n].vdd), plan.step[n]) for n in plan.step}

@@ -100,13 +100,6 @@ def cell_instance(cell: Node) -> str:
     return inst[1] if len(inst) > 1 else ""
 
 
-def cell_type(cell: Node) -> str:
-    ct = child(cell, "CELLTYPE")
-    if ct is None or len(ct) != 2:
-        raise NadroError(f"SDF CELL without CELLTYPE: {inline(cell)[:80]}")
-    return ct[1].strip('"')
-
-
 def iopaths(cell: Node) -> list[tuple[str | None, Node]]:
     """(COND expression or None, IOPATH node) of every IOPATH of a CELL's DELAY blocks."""
     out = []

@@ -9,7 +9,7 @@ import copy
 import re
 
 from ..errors import NadroError
-from .model import Attribute, Complex, Group, Value
+from .model import Group, Value
 
 # Supply nets whose voltage_map follows the supply under test; the others (grounds) stay.
 POWER_NETS = ("VPWR", "VPB", "KAPWR", "LOWLVPWR", "VPWRIN")

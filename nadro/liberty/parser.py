@@ -6,7 +6,7 @@ import os
 from functools import lru_cache
 from pathlib import Path
 
-from lark import Lark, Token, Transformer
+from lark import Lark, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
 
 from ..errors import NadroError
@@ -128,7 +128,7 @@ def parse_text(text: str, source: str = "<string>") -> Group:
     _TRANSFORMER.source = source
     try:
         lib = parser.parse(text)
-    except UnexpectedEOF as e:
+    except UnexpectedEOF:
         raise _eof_error(text, source) from None
     except UnexpectedToken as e:
         if e.token.type == "$END":

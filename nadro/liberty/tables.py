@@ -64,38 +64,6 @@ class Table:
             items.append(Complex("values", [row(self.values)]))
         return Group(self.kind, [Value(self.template, True)], items)
 
-    def lookup(self, x1: float, x2: float | None = None) -> float:
-        """Bilinear interpolation (linear extrapolation outside the grid), as STA tools do."""
-        return float(interp2(self.index_1, self.index_2, self.values, x1, x2))
-
-
-def _bracket(axis: np.ndarray, x: float) -> tuple[int, float]:
-    """Lower index of the interval for ``x`` and the fraction in it; the end intervals extrapolate."""
-    n = len(axis)
-    if n == 1:
-        return 0, 0.0
-    i = int(np.searchsorted(axis, x, side="right")) - 1
-    i = min(max(i, 0), n - 2)
-    return i, (x - axis[i]) / (axis[i + 1] - axis[i])
-
-
-def interp2(i1: np.ndarray, i2: np.ndarray | None, values: np.ndarray, x1: float,
-            x2: float | None = None) -> float:
-    i, f = _bracket(i1, x1)
-    if i2 is None or values.ndim == 1:
-        if len(i1) == 1:
-            return float(values[0])
-        return float(values[i] * (1 - f) + values[i + 1] * f)
-    j, g = _bracket(i2, x2)
-    if len(i1) == 1:
-        row = values[0]
-        return float(row[j] * (1 - g) + row[j + 1] * g)
-    if len(i2) == 1:
-        return float(values[i, 0] * (1 - f) + values[i + 1, 0] * f)
-    v00, v01 = values[i, j], values[i, j + 1]
-    v10, v11 = values[i + 1, j], values[i + 1, j + 1]
-    return float(v00 * (1 - f) * (1 - g) + v01 * (1 - f) * g + v10 * f * (1 - g) + v11 * f * g)
-
 
 def timing_tables(timing: Group) -> dict[str, Table]:
     """The timing tables of one ``timing`` group, by kind."""
