@@ -220,6 +220,7 @@ def build_parser() -> argparse.ArgumentParser:
                        description="Print every item of the specification not built yet and "
                                    "every measured miss, with its reason or measured error.")
     s.add_argument("--results", help="results folder (default: build/results of the repo)")
+    s.add_argument("--bench", help="benchmark report (default: bench/report.json of the repo)")
     s.set_defaults(func=_cmd_unmet)
     return p
 

@@ -1,8 +1,10 @@
-"""The limits of the specification, section 9, and the one rule that judges against them.
+"""The limits of the specification (sections 6, 9 and 12), in one place, and the one rule that
+judges against the limits of section 9.
 
 Error is (nadro - reference) / reference.  "X or Y, whichever is larger" passes when
-|nadro - reference| <= max(X * |reference|, Y).  tests/test_spec_values.py compares these
-numbers with the specification's table.
+|nadro - reference| <= max(X * |reference|, Y).  tests/test_spec_values.py compares every number
+here with the specification's text, read through :mod:`nadro.specdoc`
+(:func:`nadro.specdoc.performance_limits`, :func:`nadro.specdoc.measurement_constants`).
 """
 from __future__ import annotations
 
@@ -22,6 +24,19 @@ LAYOUT_KIT_MEDIAN_REL = 0.05  # section 13: layout-extracted cells, at most 5 % 
 TIMESTEP_DELAY_NS = 0.1e-3
 # Section 6: constraint bisection to within 1 ps.
 BISECTION_NS = 1e-3
+# Section 6: a constraint is where the clock-to-output delay has degraded by the timing group's
+# own violation_delay_degrade_pct, 10 in both kits (tests/test_spec_values.py reads it from every
+# timing group of the kits' Liberty that carries it).
+VIOLATION_DELAY_DEGRADE_PCT = 10.0
+
+# Section 12, performance (measured by ``make bench``; judged by nadro.unmet.bench_rows).
+PARSE_WALL_RATIO = 2.0          # parse the hd tt library: wall time at most 2x OpenSTA's
+PARSE_PEAK_GIB = 1.0            # ... and peak memory at most 1 GiB
+CHAR_OVERHEAD = 1.1             # characterisation wall time at most 1.1x ngspice time / workers
+PARALLEL_EFFICIENCY = 0.90      # at least 90 % from one worker to the machine's cores
+WHOLE_LIST_MINUTES = 10.0       # the whole cell list, both kits, tt, six steps: at most 10 min
+WHOLE_LIST_CORES = 8            # ... on 8 cores
+TRANSIENTS_PER_ENTRY = 1.5      # transients per delay-table entry, at most 1.5 on average
 
 
 @dataclass(frozen=True)

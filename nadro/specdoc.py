@@ -185,3 +185,71 @@ def table(section: int, columns: tuple[str, ...] | list[str] | None = None, *,
 def plain(cell: str) -> str:
     """Cell text without markdown code marks: ``"`vclk`"`` -> ``"vclk"``."""
     return cell.replace("`", "").strip()
+
+
+# -- the limits written in the specification's text (sections 6 and 12) -------------------------
+#
+# nadro.limits holds these numbers for the code; tests/test_spec_values.py compares them with
+# what these functions read, so that a change of the specification's text shows as a failing
+# test.  Each reading names the row or line it came from when it cannot be read.
+
+_NUM = r"([0-9]+(?:\.[0-9]+)?)"
+_TIME_NS = {"ps": 1e-3, "ns": 1.0}
+_MEMORY_GIB = {"GiB": 1.0, "MiB": 1.0 / 1024}
+
+
+def _find(pattern: str, text: str, where: str) -> re.Match:
+    m = re.search(pattern, text)
+    if not m:
+        raise NadroError(f"{where}: cannot read the limit (no match for {pattern!r}) in: {text}")
+    return m
+
+
+def _row(rows: list[dict[str, str]], column: str, starts: str, where: str) -> str:
+    hits = [r for r in rows if plain(r[column]).lower().startswith(starts)]
+    if len(hits) != 1:
+        raise NadroError(f"{where}: {len(hits)} rows whose {column} starts with {starts!r} "
+                         "(expected one)")
+    return plain(hits[0]["figure"])
+
+
+def performance_limits(path: str | os.PathLike | None = None) -> dict[str, float]:
+    """The figures of section 12's table, under the names of :mod:`nadro.limits`.
+
+    Ratios as plain numbers (2x -> 2.0, 90 % -> 0.90), memory in GiB, time in minutes."""
+    p = spec_path() if path is None else Path(path)
+    rows = table(12, ("benchmark", "figure"), path=path)
+    where = f"{p}: section 12"
+    out: dict[str, float] = {}
+    parse = _row(rows, "benchmark", "parse the hd tt library", where)
+    out["PARSE_WALL_RATIO"] = float(_find(r"wall time at most " + _NUM + r"\s*[×x]\s*OpenSTA",
+                                          parse, where).group(1))
+    m = _find(r"peak memory at most " + _NUM + r"\s*(GiB|MiB)\b", parse, where)
+    out["PARSE_PEAK_GIB"] = float(m.group(1)) * _MEMORY_GIB[m.group(2)]
+    over = _row(rows, "benchmark", "characterisation overhead", where)
+    out["CHAR_OVERHEAD"] = float(_find(r"at most " + _NUM + r"\s*[×x]", over, where).group(1))
+    eff = _row(rows, "benchmark", "parallel efficiency", where)
+    out["PARALLEL_EFFICIENCY"] = float(_find(r"at least " + _NUM + r"\s*%", eff, where).group(1)) / 100
+    whole = _row(rows, "benchmark", "the whole cell list", where)
+    m = _find(r"at most " + _NUM + r"\s*minutes on ([0-9]+) cores", whole, where)
+    out["WHOLE_LIST_MINUTES"] = float(m.group(1))
+    out["WHOLE_LIST_CORES"] = int(m.group(2))
+    per = _row(rows, "benchmark", "transients per delay-table entry", where)
+    out["TRANSIENTS_PER_ENTRY"] = float(_find(r"at most " + _NUM + r" on average", per, where).group(1))
+    return out
+
+
+def measurement_constants(path: str | os.PathLike | None = None) -> dict[str, float]:
+    """Section 6's constants under the names of :mod:`nadro.limits`: the time-step bound and the
+    bisection resolution in ns, and violation_delay_degrade_pct in percent."""
+    sec = get_section(6, path)
+    where = f"{sec.path}: section 6"
+    text = " ".join(sec.lines)
+    out: dict[str, float] = {}
+    m = _find(r"halving it moves no delay by more than " + _NUM + r"\s*(ps|ns)\b", text, where)
+    out["TIMESTEP_DELAY_NS"] = float(m.group(1)) * _TIME_NS[m.group(2)]
+    m = _find(r"bisection to within " + _NUM + r"\s*(ps|ns)\b", text, where)
+    out["BISECTION_NS"] = float(m.group(1)) * _TIME_NS[m.group(2)]
+    m = _find(r"violation_delay_degrade_pct \(" + _NUM + r" in both kits\)", text, where)
+    out["VIOLATION_DELAY_DEGRADE_PCT"] = float(m.group(1))
+    return out

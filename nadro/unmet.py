@@ -7,9 +7,11 @@ under ``build/results/*.json``.  The list is empty only when both parts are.
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import limits
 from .fileio import atomic_write_text
 
 REPO = Path(__file__).resolve().parents[1]
@@ -53,41 +55,113 @@ NOT_BUILT: list[tuple[str, str]] = [
 BENCH = REPO / "bench" / "report.json"
 
 
+def _shown(path: Path) -> str:
+    return str(path.relative_to(REPO)) if path.is_relative_to(REPO) else str(path)
+
+
+def _number(data: dict, *keys: str) -> float:
+    """A finite number at ``data[k0][k1]...``; KeyError, TypeError or ValueError otherwise."""
+    value = data
+    for k in keys:
+        value = value[k]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{'.'.join(keys)} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise ValueError(f"{'.'.join(keys)} is {value!r}")
+    return float(value)
+
+
+def _positive(data: dict, *keys: str) -> float:
+    value = _number(data, *keys)
+    if value <= 0:
+        raise ValueError(f"{'.'.join(keys)} is {value!r}, not above zero")
+    return value
+
+
 def bench_rows(path: Path | None = None) -> list[Row]:
-    """Section 12: each performance figure from the committed benchmark report, or why not."""
+    """Section 12: each performance figure of the benchmark report judged against its limit in
+    :mod:`nadro.limits`, or why it is not judged.
+
+    A report that is missing, not JSON, or whose parse figures (the best wall times, the peak
+    memory over the runs) or char section (overhead, efficiency, delay-table entries and their
+    transients) cannot be read gives an ``unreadable`` row (``nadro unmet`` then exits 1: a check
+    that cannot be read is never a pass).  A report made with ``--skip-char`` (no char section)
+    gives a ``performance`` row that says the char figures were not measured."""
     path = Path(path) if path else BENCH
-    rows: list[Row] = []
+    where = _shown(path)
     if not path.is_file():
-        return [Row("performance", "section 12 benchmarks",
-                    f"no benchmark report at {path.relative_to(REPO) if path.is_relative_to(REPO) else path}: "
-                    "run make bench")]
+        return [Row("unreadable", "section 12 benchmarks",
+                    f"no benchmark report at {where}: a missing report cannot be read (run make bench)")]
     try:
         data = json.loads(path.read_text())
-        best = data["parse"]["best"]
-        ratio = best["nadro"]["wall"] / best["OpenSTA read_liberty"]["wall"]
-        rss = best["nadro"]["maxrss_kib"] / 1024 / 1024
-    except (ValueError, KeyError, TypeError, ZeroDivisionError) as e:
-        return [Row("unreadable", "section 12 benchmarks", f"unreadable {path.name}: {e}")]
-    if ratio > 2.0:
-        rows.append(Row("performance", "parse the hd tt library: at most 2x OpenSTA read_liberty",
-                        f"measured {ratio:.1f}x ({best['nadro']['wall']:.2f} s against "
-                        f"{best['OpenSTA read_liberty']['wall']:.2f} s, bench/report.txt)"))
-    if rss > 1.0:
-        rows.append(Row("performance", "parse peak memory at most 1 GiB", f"measured {rss:.2f} GiB"))
-    char = data.get("char")
-    if not char:
-        rows.append(Row("performance", "characterisation overhead, parallel efficiency",
-                        "not measured: bench/report.json has no char section"))
+        if not isinstance(data, dict):
+            raise TypeError(f"the report is a {type(data).__name__}, not an object")
+        nadro_wall = _positive(data, "parse", "best", "nadro", "wall")
+        sta_wall = _positive(data, "parse", "best", "OpenSTA read_liberty", "wall")
+        # Peak memory: the greatest over the repeats (parse.peak_kib, written by nadro.bench),
+        # never the best-wall run's own (a report without it cannot be judged: unreadable).
+        rss_gib = _positive(data, "parse", "peak_kib", "nadro") / 1024 / 1024
+        char = data.get("char")
+        if char is not None:
+            overhead = _positive(data, "char", "overhead")
+            efficiency = _positive(data, "char", "efficiency")
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as e:
+        return [Row("unreadable", "section 12 benchmarks", f"unreadable {where}: {type(e).__name__}: {e}")]
+    rows: list[Row] = []
+    ratio = nadro_wall / sta_wall
+    if ratio > limits.PARSE_WALL_RATIO:
+        rows.append(Row("performance",
+                        f"parse the hd tt library: at most {limits.PARSE_WALL_RATIO:g}x OpenSTA read_liberty",
+                        f"measured {ratio:.4f}x ({nadro_wall:.2f} s against {sta_wall:.2f} s, {where})"))
+    if rss_gib > limits.PARSE_PEAK_GIB:
+        rows.append(Row("performance", f"parse peak memory at most {limits.PARSE_PEAK_GIB:g} GiB",
+                        f"measured {rss_gib:.4f} GiB ({where})"))
+    if char is None:
+        rows.append(Row("performance",
+                        "characterisation overhead, parallel efficiency, transients per delay-table entry",
+                        f"not measured: {where} has no char section (made with --skip-char)"))
     else:
-        if char.get("overhead") is None or char["overhead"] > 1.1:
-            rows.append(Row("performance", "characterisation overhead at most 1.1x",
-                            f"measured {char.get('overhead')}"))
-        if char.get("efficiency") is None or char["efficiency"] < 0.9:
-            rows.append(Row("performance", "parallel efficiency at least 90 %",
-                            f"measured {char.get('efficiency')}"))
-    rows.append(Row("performance", "whole cell list, both kits, tt, six steps in 10 min on 8 cores",
-                    "not measurable: seven of the eight cells are not built yet"))
+        if overhead > limits.CHAR_OVERHEAD:
+            rows.append(Row("performance", f"characterisation overhead at most {limits.CHAR_OVERHEAD:g}x",
+                            f"measured {overhead:.4f}x ({where})"))
+        if efficiency < limits.PARALLEL_EFFICIENCY:
+            rows.append(Row("performance",
+                            f"parallel efficiency at least {limits.PARALLEL_EFFICIENCY * 100:g} %",
+                            f"measured {efficiency * 100:.2f} % ({where})"))
+        rows += _per_entry_rows(char, where)
+    missing = [c for c in SPEC_CELLS if not any(b[0] == c for b in BUILT_CELLS)]
+    if missing:
+        rows.append(Row("performance",
+                        f"whole cell list, both kits, tt, six steps in at most "
+                        f"{limits.WHOLE_LIST_MINUTES:g} min on {limits.WHOLE_LIST_CORES} cores",
+                        f"not measurable: {len(missing)} of the {len(SPEC_CELLS)} cells are not "
+                        f"built yet ({', '.join(missing)})"))
+    else:
+        rows.append(Row("performance",
+                        f"whole cell list, both kits, tt, six steps in at most "
+                        f"{limits.WHOLE_LIST_MINUTES:g} min on {limits.WHOLE_LIST_CORES} cores",
+                        "not measured: every cell is built but make bench does not yet run the "
+                        "whole list"))
     return rows
+
+
+PER_ENTRY_ITEM = f"transients per delay-table entry at most {limits.TRANSIENTS_PER_ENTRY:g} on average"
+
+
+def _per_entry_rows(char: dict, where: str) -> list[Row]:
+    """Transients per delay-table entry from the char section's counts (nadro.char.bench records
+    ``delay_transients`` and ``delay_table_entries``); a count missing is unreadable."""
+    try:
+        entries = _positive(char, "delay_table_entries")
+        transients = _positive(char, "delay_transients")
+    except (KeyError, TypeError, ValueError) as e:
+        return [Row("unreadable", PER_ENTRY_ITEM, f"unreadable {where}: {type(e).__name__}: {e}")]
+    per = transients / entries
+    if per > limits.TRANSIENTS_PER_ENTRY:
+        return [Row("performance", PER_ENTRY_ITEM,
+                    f"measured {per:.4f} ({transients:.0f} transients for {entries:.0f} "
+                    f"delay-table entries, {where})")]
+    return []
 
 
 @dataclass
@@ -144,8 +218,8 @@ def measured_rows(results: Path | None = None) -> list[Row]:
     return rows
 
 
-def all_rows(results: Path | None = None) -> list[Row]:
-    return static_rows() + bench_rows() + measured_rows(results)
+def all_rows(results: Path | None = None, bench: Path | None = None) -> list[Row]:
+    return static_rows() + bench_rows(bench) + measured_rows(results)
 
 
 def format_rows(rows: list[Row]) -> str:
@@ -160,9 +234,10 @@ def format_rows(rows: list[Row]) -> str:
 
 
 def unmet_command(args) -> int:
-    """Print the list; exit 1 when a results or benchmark file could not be read (a check that
-    cannot be read is never taken as met)."""
+    """Print the list; exit 1 when a results or benchmark file is missing or could not be read (a
+    check that cannot be read is never taken as met)."""
     results = Path(args.results) if getattr(args, "results", None) else None
-    rows = all_rows(results)
+    bench = Path(args.bench) if getattr(args, "bench", None) else None
+    rows = all_rows(results, bench)
     print(format_rows(rows), end="")
     return 1 if any(r.kind == "unreadable" for r in rows) else 0

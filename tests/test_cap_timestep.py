@@ -17,6 +17,8 @@ import pytest
 from nadro.char import capacitance as cap
 from nadro.kits import get_kit
 
+from test_cap_command import kit_agreement_limit, kit_pin_caps
+
 CORNER = "tt_025C_1v80"
 V = 1.62
 # (pin, mode, rising)
@@ -33,6 +35,7 @@ def test_halving_the_time_grid_moves_no_charge_by_more_than_0_1_percent(kit, tmp
         jobs.append(cap.CapRun(setups[pin], V, mode, rising, edge_points=2 * cap.EDGE_POINTS,
                                growth=math.sqrt(cap.GROWTH)))
     results, _ = cap.run_jobs(jobs, 3, tmp_path, echo=lambda s: None)
+    kit_caps, limit = kit_pin_caps(kit), kit_agreement_limit()
     for i in range(0, len(jobs), 2):
         job, base, fine = jobs[i], results[i], results[i + 1]
         k = base.checkpoint
@@ -42,6 +45,20 @@ def test_halving_the_time_grid_moves_no_charge_by_more_than_0_1_percent(kit, tmp
         # The settle rule held: doubling the window moves the charge by less than 0.1 %.
         ext = abs(base.charges[k + 1] - base.charges[k]) / base.charges[k]
         assert ext < cap.SETTLE_REL, f"{job.what}: doubling the window moves {ext * 100:.3f} %"
-        # 5 to 10 fF: every pin and mode of nand3_4 in both kits (nadro runs of 2026-12-17:
-        # 5.4 fF held A rise in hd to 8.9 fF switching A in hdll).
-        assert 0.005 < base.capacitance < 0.010, (job.what, base.capacitance)
+        # The charges are real pin capacitances, not noise that happens to be stable: a
+        # switching run within the kit agreement limit of section 9 (25 %) of the kit's own tt
+        # Liberty value of that pin and edge (listed at 1.80 V only: a check of size that
+        # catches a unit slip or a factor of 2, not the kit agreement of section 9); the held
+        # run positive and below the switching run of the same pin and edge (the Miller part is
+        # positive).
+        if job.mode == cap.SWITCHING:
+            want = kit_caps[job.setup.pin][f"{job.edge}_capacitance"]
+            assert abs(base.capacitance - want) <= limit * want, (
+                f"{job.what}: {base.capacitance * 1e3:.4f} fF, kit tt Liberty {want * 1e3:.4f} fF")
+        else:
+            switching = next(r for j, r in zip(jobs[::2], results[::2])
+                             if (j.setup.pin, j.mode, j.rising)
+                             == (job.setup.pin, cap.SWITCHING, job.rising))
+            assert 0.0 < base.capacitance < switching.capacitance, (
+                f"{job.what}: held {base.capacitance * 1e3:.4f} fF, switching "
+                f"{switching.capacitance * 1e3:.4f} fF")

@@ -9,6 +9,9 @@ import numpy as np
 import pytest
 
 import nadro.char.run as charrun
+from nadro.char import agreement
+from nadro.char.capacitance import supply_key
+from nadro.liberty.header import Header
 from nadro.char.arcs import cell_arcs
 from nadro.char.kitlib import kit_library
 from nadro.char.library import ArcTables, supply_library
@@ -146,6 +149,10 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
     # is left out of every written library of its kit and corner (section 10): none is written.
     assert len(res.verdicts) == 1 and not res.verdicts[0].ok
     assert "axes differ" in res.verdicts[0].problems[0]
+    # Nothing of hdll could be judged, so its per-kit gate fails and nadro char would exit 1.
+    (kv,) = res.kit_verdicts
+    assert kv.kit == "hdll" and not kv.ok and kv.entries == 0 and "nothing was judged" in kv.problems
+    assert charrun.exit_status(res.decision)[0] == 1
     assert sorted(p.name for p in out.glob("*.lib")) == []
     assert any("no library written" in l for l in lines)
     assert sorted(p.name for p in (out / "raw").glob("*.json")) == [
@@ -174,6 +181,13 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
     stats = json.loads((out / "raw" / "char_run.json").read_text())
     assert stats["delay_runs"] == 12 and stats["capacitance_runs"] == 12 and stats["points"] == 48
     assert stats["transients"] >= 2 * stats["points"]
+    # Section 12's count: 3 arcs x (cell_rise + cell_fall) x 2 x 2 entries x 2 supplies = 48
+    # delay-table entries; every entry costs at least its measured transient and one window try.
+    assert stats["delay_table_entries"] == 48
+    assert stats["delay_transients"] == stats["transients"] - stats["capacitance_runs"]
+    assert stats["delay_transients"] >= 2 * 48
+    assert stats["transients_per_entry"] == pytest.approx(stats["delay_transients"] / 48)
+    assert stats["kit_agreement_per_kit"][0]["ok"] is False
 
     # Away from the corner's own voltage no agreement is judged: the library is written, its
     # tables are the raw results, and the readers take it quietly.
@@ -200,3 +214,119 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
                                                       "capacitance"))
         assert 0.006 < min(rise, fall) and max(rise, fall) < 0.012
         assert cap == pytest.approx((rise + fall) / 2, abs=2e-10)
+
+
+# --- section 9: what nadro char writes and how it exits, on made-up kit-agreement cases ---------
+# The decision is nadro.char.agreement.decide on made-up comparisons (nadro = kit * (1 + e));
+# the tables written are made up as in made_up_tables; the capacitances are made-up numbers.
+# nadro.char.run.write_libraries and exit_status are the code characterise and char_command run.
+
+TWO = ["nand3_4", "a21oi_2"]
+
+
+def plan_of(kit_name: str, cells: list[str], supplies: list[float]):
+    kit = get_kit(kit_name)
+    lib = kit_library(kit, CORNER, cells)
+    full = [kit.cell(c) for c in cells]
+    arcs = {n: cell_arcs(lib, n) for n in full}
+    plan = charrun.KitPlan(kit, lib, Header.from_library(lib), full, arcs, supplies)
+    built, caps = [], {}
+    for v in supplies:
+        tables = {}
+        for n in full:
+            tables[n] = []
+            for i, a in enumerate(arcs[n]):
+                vals = {}
+                for k, t in enumerate(a.tables):
+                    shape = (len(t.index_1), len(t.index_2))
+                    vals[t.kind] = (v + 10 * i + k) + np.arange(np.prod(shape)).reshape(shape) / 100
+                tables[n].append(charrun.ArcTables(a, vals))
+        built.append((plan, v, tables))
+    for c in cells:
+        pins = [p.name for p in lib.cell(kit.cell(c)).groups("pin") if p.attr("direction") == "input"]
+        caps[c] = {p: {supply_key(v): {"rise": 0.002, "fall": 0.0021} for v in supplies} for p in pins}
+    return plan, built, {kit.name: caps}
+
+
+def made_up_comparisons(kit_name: str, errors: dict[str, float]):
+    kit = get_kit(kit_name)
+    ref = np.linspace(0.02, 1.2, 49).reshape(7, 7)
+    return [agreement.Comparison(kit.name, CORNER, kit.cell(c), "A->Y#0", "combinational", kind,
+                                 ref * (1 + e), ref)
+            for c, e in errors.items()
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+
+
+def written_cells(paths):
+    return {p.name: sorted(c.name for c in parse_file(p).cells()) for p in paths}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_one_cell_of_two_past_the_limit_is_left_out_of_every_written_library(tmp_path, order):
+    # (a) hd nand3_4 at 10 %, hd a21oi_2 at 31 %: a21oi_2 is left out of both supplies' libraries
+    # and listed; nand3_4 is written; the kit passes (median 20.5 %), so char exits 0.
+    cells = TWO if order == 0 else TWO[::-1]
+    plan, built, caps = plan_of("hd", cells, [1.80, 1.70])
+    d = agreement.decide(made_up_comparisons("hd", {"nand3_4": 0.10, "a21oi_2": 0.31}),
+                         characterised=[("hd", CORNER, c) for c in plan.cells])
+    lines = []
+    paths = charrun.write_libraries(built, d, caps, CORNER, tmp_path, lines.append)
+    assert written_cells(paths) == {
+        "sky130_fd_sc_hd__tt_025C_1v80.lib": ["sky130_fd_sc_hd__nand3_4"],
+        "sky130_fd_sc_hd__tt_025C_1v70.lib": ["sky130_fd_sc_hd__nand3_4"]}
+    (row,) = d.rows()[("hd", CORNER)]
+    assert row["item"] == "hd a21oi_2 tt_025C_1v80 kit agreement" and "31.00 %" in row["reason"]
+    assert charrun.exit_status(d) == (0, [])
+    # with no decision (no supply at the corner's own voltage) both cells are written
+    again = charrun.write_libraries(built, None, caps, CORNER, tmp_path / "all", lines.append)
+    assert {n: len(c) for n, c in written_cells(again).items()} == {
+        "sky130_fd_sc_hd__tt_025C_1v80.lib": 2, "sky130_fd_sc_hd__tt_025C_1v70.lib": 2}
+
+
+def test_a_kit_whose_cells_all_miss_writes_nothing_and_exits_non_zero(tmp_path):
+    # (b) hdll nand3_4 at 30 % and a21oi_2 at -40 %; hd nand3_4 at 5 % in the same run.
+    plan_l, built_l, caps_l = plan_of("hdll", TWO, [1.80])
+    plan_d, built_d, caps_d = plan_of("hd", ["nand3_4"], [1.80])
+    comps = (made_up_comparisons("hdll", {"nand3_4": 0.30, "a21oi_2": -0.40})
+             + made_up_comparisons("hd", {"nand3_4": 0.05}))
+    d = agreement.decide(comps, characterised=[("hdll", CORNER, c) for c in plan_l.cells]
+                         + [("hd", CORNER, c) for c in plan_d.cells])
+    lines = []
+    paths = charrun.write_libraries(built_l + built_d, d, caps_l | caps_d, CORNER, tmp_path,
+                                    lines.append)
+    assert written_cells(paths) == {"sky130_fd_sc_hd__tt_025C_1v80.lib": ["sky130_fd_sc_hd__nand3_4"]}
+    assert not (tmp_path / "sky130_fd_sc_hdll__tt_025C_1v80.lib").exists()
+    assert any("sky130_fd_sc_hdll__tt_025C_1v80: every cell missed" in l for l in lines)
+    rows = d.rows()
+    assert "hdll tt_025C_1v80 per-kit kit agreement" in [r["item"] for r in rows[("hdll", CORNER)]]
+    assert rows[("hd", CORNER)] == []
+    code, msgs = charrun.exit_status(d)
+    assert code == 1 and len(msgs) == 1
+    assert "kit hdll, corner tt_025C_1v80" in msgs[0] and "35.00 %" in msgs[0]
+
+
+def _fake_result(decision):
+    stats = {"runs": 1, "points": 1, "transients": 1, "wall_seconds": 1.0, "workers": 1,
+             "ngspice_seconds": 1.0, "transients_per_second_per_core": 1.0,
+             "points_per_second_per_core": 1.0, "overhead": 1.0}
+    return charrun.CharResult(verdicts=decision.verdicts if decision else [],
+                              kit_verdicts=decision.kit_verdicts if decision else [],
+                              decision=decision, stats=stats)
+
+
+@pytest.mark.parametrize("failing", [True, False])
+def test_char_command_exit_status_follows_the_per_kit_gate(tmp_path, monkeypatch, capsys, failing):
+    # The command's own exit path, with the characterisation replaced by a made-up result.
+    from nadro.cli import main
+    errors = {"nand3_4": 0.30, "a21oi_2": 0.40} if failing else {"nand3_4": 0.10, "a21oi_2": 0.31}
+    d = agreement.decide(made_up_comparisons("hd", errors))
+    monkeypatch.setattr(charrun, "characterise", lambda *a, **k: _fake_result(d))
+    cells = tmp_path / "cells.txt"
+    cells.write_text("nand3_4\na21oi_2\n")
+    code = main(["char", "--kit", "hd", "--cells", str(cells), "-o", str(tmp_path / "out")])
+    err = capsys.readouterr().err
+    if failing:
+        assert code == 1
+        assert "per-kit kit agreement missed: kit hd, corner tt_025C_1v80: median |error| 35.00 %" in err
+    else:
+        assert code == 0 and err == ""

@@ -1,43 +1,208 @@
 """nadro correlate end to end on the chains fixture: OpenSTA (multi-supply report_dcalc,
-SDF-annotated STA, write_path_spice) and ngspice on the prepared decks.
+SDF-annotated STA, write_path_spice) and ngspice on the prepared decks, against a deck of the
+same paths written out in full here.
 
-The step libraries are stand-ins (tests/fixtures/sta/standin.py: the hd kit's own tables under
-the step names), so STA numbers here say nothing about nadro's libraries; the test checks the
-plumbing and the SPICE side, which does not depend on the libraries.
+The libraries are nadro's own step libraries of the test run (build/vdd/, made by ``nadro char``
+in ``make test`` before pytest), so the STA side is nadro's SDF-annotated STA as section 8 defines
+it.  ``test_bad_arguments`` fails before any library is read and uses stand-ins
+(tests/fixtures/sta/standin.py).
+
+The reference of ``test_correlate_chains`` is an independent ngspice deck (``independent_deck``),
+made here without nadro's code: the nand3_4 subckt cut from the kit's plain netlist
+(sky130_fd_sc_hd.spice) by this file's own regex, the kit's whole model library
+(``.lib sky130A/libs.tech/combined/sky130.lib.spice tt``, the model section of tt: the
+specification, section 3) instead of nadro's derived model file, the chain followed from
+tests/fixtures/droop/chains.v by this file's own regex, every instance's VPWR, VPB and side inputs
+B, C (tied to ``en`` = 1) at its local supply read from chains_drops.csv by this file, the input
+ramp of chains.sdc (set_input_transition 0.05 ns between the kit's 20/80 % slew thresholds,
+slew_derate_from_library 1.0, so a 0 to 100 % time of 0.05 / 0.6 ns, swinging to the first gate's
+local supply, the edge STA starts the path with), the SDC's set_load on the end port, ``.temp``
+at the kit's nom_temperature, direct connections (no resistors), and its own fixed time step
+(0.1 ps).  Delays are measured from 50 % of the first gate's supply at the input to 50 % of the
+driving gate's supply at each gate output (section 8; the kit's thresholds are 50 %).
+
+Bounds:
+- nadro's ngspice path delay and each gate-output arrival against the independent deck: the
+  time-step figure of the specification, section 6 (0.1 ps, read from its text).  Both decks hold
+  the same circuit; what may differ is time-step error (section 6 lets halving a step move a delay
+  by that much; the independent deck's fixed 0.1 ps step is finer than nadro's 1 ps maximum), the
+  10 mOhm resistors nadro puts where write_path_spice writes a 0.1 mOhm short (nadro/sta/
+  pathspice.py) and nadro's derived model file, which must hold the kit's own models.
+- SDF-annotated STA against the independent deck: the drooped-path limit of the specification,
+  section 9 (10 %), read from its text.
 """
 from __future__ import annotations
 
+import csv
 import importlib.util
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from nadro import specdoc
 from nadro.errors import NadroError
 from nadro.sta.correlate import run_correlate, run_ngspice
 
+from conftest import BUILD, require_env
+
 FIX = Path(__file__).resolve().parent / "fixtures"
 DROOP = FIX / "droop"
+CELL = "sky130_fd_sc_hd__nand3_4"
+# the independent deck's fixed time step
+TSTEP_S = 0.1e-12
 
 
 @pytest.fixture(scope="module")
-def libs(tmp_path_factory) -> Path:
+def standin_libs(tmp_path_factory) -> Path:
     spec = importlib.util.spec_from_file_location("nadro_test_standin", FIX / "sta" / "standin.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     folder = tmp_path_factory.mktemp("vdd")
-    mod.make_steps(folder, ["sky130_fd_sc_hd__nand3_4"], [1.80, 1.76, 1.72, 1.68, 1.64, 1.62])
+    mod.make_steps(folder, [CELL], [1.80, 1.76, 1.72, 1.68, 1.64, 1.62])
     return folder
 
 
-def test_correlate_chains(libs, tmp_path):
-    r = run_correlate(DROOP / "chains.v", DROOP / "chains.sdc", DROOP / "chains_drops.csv", libs,
-                      paths=2, run_dir=tmp_path / "run", workers=3)
+@pytest.fixture(scope="module")
+def nadro_libs() -> Path:
+    folder = BUILD / "vdd"
+    assert (folder / ".done").is_file(), (
+        f"{folder}/.done is missing: nadro's step libraries are made by `make test` (nadro char) "
+        "before pytest; this test cannot run without them")
+    return folder
+
+
+# ---------------------------------------------------------------------------------------------
+# The independent deck: nothing below calls nadro (nadro.specdoc only reads the specification).
+
+def spice_bound() -> float:
+    """nadro's ngspice against the independent deck: section 6's time-step figure (0.1 ps), in s."""
+    return specdoc.measurement_constants()["TIMESTEP_DELAY_NS"] * 1e-9
+
+
+def drooped_path_limit() -> float:
+    """The section 9 row 'drooped path', limit column ('10 %'), as a fraction."""
+    rows = [r for r in specdoc.table(9) if specdoc.plain(r["check"]) == "drooped path"]
+    assert len(rows) == 1, "section 9 has no single 'drooped path' row"
+    m = re.fullmatch(r"(\d+(?:\.\d+)?)\s*%", specdoc.plain(rows[0]["limit"]))
+    assert m, f"section 9, drooped path: limit {rows[0]['limit']!r} not understood"
+    return float(m.group(1)) / 100.0
+
+
+def kit_subckt(cell: str) -> str:
+    path = Path(require_env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    m = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends\b[^\n]*$", path.read_text(), re.M | re.S)
+    assert m, f"{path}: no subckt {cell}"
+    assert m.group(0).splitlines()[0].split()[2:] == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    return m.group(0)
+
+
+def kit_header() -> dict[str, float]:
+    path = Path(require_env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    head = path.read_text()[:20000]
+    out = {}
+    for key in ("nom_temperature", "slew_derate_from_library", "slew_lower_threshold_pct_rise",
+                "slew_upper_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_fall", "input_threshold_pct_rise",
+                "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"):
+        m = re.search(rf"^\s*{key}\s*:\s*([-+0-9.eE]+)\s*;", head, re.M)
+        assert m, f"{path}: no {key} in the header"
+        out[key] = float(m.group(1))
+    return out
+
+
+def local_supplies() -> dict[str, float]:
+    rows = [l for l in (DROOP / "chains_drops.csv").read_text().splitlines()
+            if l.strip() and not l.startswith("#")]
+    return {r["instance"].lstrip("\\").strip(): float(r["vdd"]) for r in csv.DictReader(rows)}
+
+
+def chain(start: str, end: str) -> list[tuple[str, str, str]]:
+    """(instance, input net, output net) from port ``start`` to port ``end`` in chains.v."""
+    drive = {}
+    for m in re.finditer(rf"^\s*{CELL}\s+(\\\S+|\S+)\s*\(\.A\((\w+)\), \.B\(en\), \.C\(en\), "
+                         r"\.Y\((\w+)\)\);", (DROOP / "chains.v").read_text(), re.M):
+        drive[m.group(2)] = (m.group(1).lstrip("\\"), m.group(2), m.group(3))
+    out, net = [], start
+    while net != end:
+        assert net in drive, f"chains.v: net {net} drives no {CELL} A pin"
+        out.append(drive[net])
+        net = out[-1][2]
+    return out
+
+
+def sdc_value(command: str) -> float:
+    m = re.search(rf"^{command}\s+([-+0-9.eE]+)\s", (DROOP / "chains.sdc").read_text(), re.M)
+    assert m, f"chains.sdc: no {command}"
+    return float(m.group(1))
+
+
+def independent_deck(paths: list[tuple[str, str, str]], work: Path) -> dict[tuple[str, str], float]:
+    """Run one deck holding every (start, end, start edge 'rise'|'fall') path; returns
+    {(start, point): delay s} with point the end port and every gate output (instance name)."""
+    pdk = Path(require_env("PDK_ROOT"))
+    combined = pdk / "sky130A" / "libs.tech" / "combined"
+    h = kit_header()
+    vdd = local_supplies()
+    ramp = {rf: sdc_value("set_input_transition") * 1e-9 * h["slew_derate_from_library"]
+            / ((h[f"slew_upper_threshold_pct_{rf}"] - h[f"slew_lower_threshold_pct_{rf}"]) / 100.0)
+            for rf in ("rise", "fall")}
+    load = sdc_value("set_load") * 1e-12
+    lines = [f"* independent chains path deck (tests/test_correlate_run.py)",
+             f'.lib "{combined / "sky130.lib.spice"}" tt', ".option scale=1e-6",
+             kit_subckt(CELL), f".temp {h['nom_temperature']:g}"]
+    meas = []
+    for k, (start, end, edge) in enumerate(paths):
+        stages = chain(start, end)
+        v0 = vdd[stages[0][0]]
+        lo, hi = (0.0, v0) if edge == "rise" else (v0, 0.0)
+        lines.append(f"vin{k} p{k}_{start} 0 pwl(0 {lo} {ramp[edge]:.6e} {hi})")
+        trig = (f"TRIG v(p{k}_{start}) VAL={v0 * h[f'input_threshold_pct_{edge}'] / 100:.6f} "
+                f"{edge.upper()}=1")
+        out_edge = edge
+        for j, (inst, a, y) in enumerate(stages):
+            v = vdd[inst]
+            out_edge = "fall" if out_edge == "rise" else "rise"       # nand3 A -> Y inverts
+            node = f"p{k}_{y}"
+            lines += [f"vdd{k}_{j} s{k}_{j} 0 {v}",
+                      f"x{k}_{j} p{k}_{a} s{k}_{j} s{k}_{j} 0 0 s{k}_{j} s{k}_{j} {node} {CELL}"]
+            label = f"d{k}_{j}"
+            meas.append((label, (start, inst)))
+            lines.append(f".meas tran {label} {trig} TARG v({node}) "
+                         f"VAL={v * h[f'output_threshold_pct_{out_edge}'] / 100:.6f} "
+                         f"{out_edge.upper()}=1")
+        lines.append(f"cload{k} p{k}_{end} 0 {load:.6e}")
+        meas.append((f"d{k}_{len(stages) - 1}", (start, end)))
+    lines += [".control", "set num_threads=1", "run", ".endc",
+              f".tran {TSTEP_S:.3e} 1.5e-9 0 {TSTEP_S:.3e}", ".end", ""]
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(combined / "spinit", work / ".spiceinit")
+    (work / "deck.sp").write_text("\n".join(lines))
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
+                       env=dict(os.environ, OMP_NUM_THREADS="1", HOME=str(work)))
+    assert r.returncode == 0, f"ngspice failed on {work / 'deck.sp'}:\n{r.stderr[-2000:]}"
+    got = {m.group(1).lower(): float(m.group(2))
+           for m in re.finditer(r"^(d\d+_\d+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
+    out = {}
+    for label, key in meas:
+        assert label in got, f"{work / 'deck.sp'}: measurement {label} {key} missing:\n{r.stdout[-2000:]}"
+        out[key] = got[label]
+    return out
+
+
+def _edge(e: str) -> str:
+    return {"^": "rise", "v": "fall", "rise": "rise", "fall": "fall"}[e]
+
+
+# ---------------------------------------------------------------------------------------------
+
+def test_correlate_chains(nadro_libs, tmp_path):
+    r = run_correlate(DROOP / "chains.v", DROOP / "chains.sdc", DROOP / "chains_drops.csv",
+                      nadro_libs, paths=2, run_dir=tmp_path / "run", workers=3)
     assert [(p.path.start, p.path.end) for p in r.paths] == [("in1", "out1"), ("in0", "out0")]
-    spice = [p.spice for p in r.paths]
-    # Reference: ngspice 45 on these decks (hd plain netlist, tt, 25 C, the drooped supplies of
-    # chains_drops.csv) measured 0.2037 ns (in1 -> out1, 4 stages) and 0.1446 ns (in0 -> out0).
-    assert 0.195e-9 < spice[0] < 0.212e-9
-    assert 0.138e-9 < spice[1] < 0.151e-9
     for p in r.paths:
         assert p.step_check is not None and p.step_check <= 0.1e-12
         assert len(p.points) == len(p.path.points) // 2 - 1     # one per gate output
@@ -49,6 +214,27 @@ def test_correlate_chains(libs, tmp_path):
     table = r.report.read_text()
     assert table == r.table and "path 1: in1 -> out1" in table and table.rstrip().splitlines()[-1] \
         .startswith("gate: ")
+
+    # The independent deck of the same two paths, each started with the edge STA starts it with.
+    ref = independent_deck([(p.path.start, p.path.end, _edge(p.path.points[0].edge))
+                            for p in r.paths], tmp_path / "independent")
+    limit = drooped_path_limit()
+    bound = spice_bound()
+    for p in r.paths:
+        want = ref[(p.path.start, p.path.end)]
+        assert abs(p.spice - want) <= bound, (
+            f"path {p.path.start} -> {p.path.end}: nadro's ngspice {p.spice * 1e12:.3f} ps, "
+            f"independent deck {want * 1e12:.3f} ps (bound {bound * 1e12:.2f} ps)")
+        for pt, arrival in p.points:
+            want_pt = ref[(p.path.start, pt.instance.lstrip("\\").replace("\\", ""))]
+            assert abs(arrival - want_pt) <= bound, (
+                f"{pt.pin}: nadro's ngspice {arrival * 1e12:.3f} ps, independent deck "
+                f"{want_pt * 1e12:.3f} ps (bound {bound * 1e12:.2f} ps)")
+        err = (p.path.delay - want) / want
+        assert abs(err) <= limit, (
+            f"path {p.path.start} -> {p.path.end}: SDF-annotated STA {p.path.delay * 1e9:.4f} ns "
+            f"against the independent deck {want * 1e9:.4f} ns: {err * 100:+.2f} % "
+            f"(drooped-path limit {limit * 100:.0f} %)")
     assert r.passed == all(p.judgement.passed for p in r.paths)
 
 
@@ -65,10 +251,10 @@ def test_failed_measurement_names_the_deck(tmp_path):
         run_ngspice(deck, ["path_delay"], "correlate path 3")
 
 
-def test_bad_arguments(libs, tmp_path):
+def test_bad_arguments(standin_libs, tmp_path):
     with pytest.raises(NadroError, match="at least one path"):
-        run_correlate(DROOP / "chains.v", DROOP / "chains.sdc", DROOP / "chains_drops.csv", libs,
-                      paths=0, run_dir=tmp_path)
+        run_correlate(DROOP / "chains.v", DROOP / "chains.sdc", DROOP / "chains_drops.csv",
+                      standin_libs, paths=0, run_dir=tmp_path)
     with pytest.raises(NadroError, match="no such file"):
-        run_correlate(DROOP / "chains.v", DROOP / "nosuch.sdc", DROOP / "chains_drops.csv", libs,
-                      paths=1, run_dir=tmp_path)
+        run_correlate(DROOP / "chains.v", DROOP / "nosuch.sdc", DROOP / "chains_drops.csv",
+                      standin_libs, paths=1, run_dir=tmp_path)

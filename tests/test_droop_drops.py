@@ -1,6 +1,7 @@
 """drops.csv reading, the step each instance takes, and the netlist reader (specification, sections 5 and 7)."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -36,13 +37,29 @@ def test_tt_steps_are_the_specification_table():
     (1.62, 1.62), (1.6201, 1.62),
 ])
 def test_step_at_or_below(vdd, step):
-    assert step_for(vdd, TT_STEPS) == pytest.approx(step, abs=1e-9)
+    # both orders of the step list: the choice must not depend on it
+    for order, steps_given in (("descending", TT_STEPS), ("ascending", TT_STEPS[::-1])):
+        try:
+            got = step_for(vdd, steps_given)
+        except NadroError as exc:
+            pytest.fail(f"{vdd} V must take the step at or below it, {step} V; got the error "
+                        f"{exc} (steps listed {order})")
+        assert got == pytest.approx(step, abs=1e-9), (
+            f"{vdd} V must take the step at or below it, {step} V; got {got} V "
+            f"(steps listed {order})")
 
 
 @pytest.mark.parametrize("vdd", [1.6199, 1.0, 0.5])
 def test_supply_below_lowest_step_is_an_error(vdd):
-    with pytest.raises(NadroError, match="below the lowest step"):
-        step_for(vdd, TT_STEPS)
+    # the message names the lowest step, whatever the order of the list
+    for order, steps_given in (("descending", TT_STEPS), ("ascending", TT_STEPS[::-1])):
+        try:
+            got = step_for(vdd, steps_given)
+        except NadroError as exc:
+            assert re.search(r"below the lowest step 1\.6200 V", str(exc)), str(exc)
+        else:
+            pytest.fail(f"{vdd} V has no step at or below it: an error naming the lowest step "
+                        f"was due, got {got} V (steps listed {order})")
 
 
 def test_drop_of_exactly_one_step_takes_that_step(tmp_path):
@@ -50,11 +67,15 @@ def test_drop_of_exactly_one_step_takes_that_step(tmp_path):
     p = write(tmp_path, "drops.csv", "instance,drop_mV\nu1,40\nu2,40.1\nu3,180\nu4,180.1\n")
     drops = read_drops(p, 1.80)
     # u4 (1.6199 V) is below the lowest step: named with its line
-    with pytest.raises(NadroError, match=r"drops\.csv:5: instance u4: supply 1\.6199 V is below"):
-        assign_steps(drops, ["u1", "u2", "u3", "u4"], TT_STEPS, p, "top.v")
+    try:
+        got = assign_steps(drops, ["u1", "u2", "u3", "u4"], TT_STEPS, p, "top.v")
+    except NadroError as exc:
+        assert re.search(r"drops\.csv:5: instance u4: supply 1\.6199 V is below", str(exc)), str(exc)
+    else:
+        pytest.fail(f"u4 (1.6199 V) has no step at or below it: an error was due, got {got}")
     got = assign_steps({k: v for k, v in drops.items() if k != "u4"}, ["u1", "u2", "u3"],
                        TT_STEPS, p, "top.v")
-    assert got == {"u1": 1.76, "u2": 1.72, "u3": 1.62}
+    assert got == {"u1": 1.76, "u2": 1.72, "u3": 1.62}, f"each takes the step at or below: {got}"
 
 
 # --- drops.csv ----------------------------------------------------------------------------
@@ -97,6 +118,18 @@ def test_instance_not_in_netlist_is_named_with_its_line(tmp_path):
         assign_steps(read_drops(p, 1.80), ["u1"], TT_STEPS, p, "top.v")
 
 
+@pytest.mark.parametrize("order", ["file", "reversed"])
+def test_first_stray_instance_by_line_is_named(tmp_path, order):
+    """Two instances that top.v lacks: the message names the earlier line (the least line
+    number), whatever order the rows reach assign_steps in."""
+    p = write(tmp_path, "drops.csv", "instance,vdd\nu1,1.7\nghost_a,1.7\nu2,1.7\nghost_b,1.7\n")
+    drops = read_drops(p, 1.80)
+    if order == "reversed":
+        drops = dict(reversed(list(drops.items())))
+    with pytest.raises(NadroError, match=r"drops\.csv:3: instance ghost_a is not in top\.v"):
+        assign_steps(drops, ["u1", "u2"], TT_STEPS, p, "top.v")
+
+
 def test_instance_missing_from_drops_is_named(tmp_path):
     p = write(tmp_path, "drops.csv", "instance,vdd\nu1,1.7\n")
     with pytest.raises(NadroError, match=r"1 instance\(s\) of top\.v missing: u2"):
@@ -110,7 +143,8 @@ def test_fixture_drops_take_the_expected_steps():
     got = assign_steps(drops, [i.name for i in net.instances], TT_STEPS,
                        FIX / "chains_drops.csv", FIX / "chains.v")
     assert got == {"c0_s0": 1.80, "c0_s1": 1.72, "c0_s2": 1.62, "c1_s0": 1.62,
-                   "c1_s1": 1.76, "c1_s2": 1.72, "c1_s3[0]": 1.76}
+                   "c1_s1": 1.76, "c1_s2": 1.72, "c1_s3[0]": 1.76}, \
+        f"each instance takes the step at or below its supply: {got}"
 
 
 # --- kits and netlists ----------------------------------------------------------------------

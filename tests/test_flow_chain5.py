@@ -498,8 +498,7 @@ def test_routed_outputs_after_flow_run(spec, source):
         assert conns == want, f"{spef}: net {net}: {sorted(conns)} != {sorted(want)}"
         # Bounds of the total net capacitance: above zero (an extracted routed net), below 50 fF:
         # the die is 60 um square and the platform's setRC.tcl puts met1..met5 at 0.14..0.21 fF/um,
-        # so 50 fF would need over 200 um of wire on one net.  First run: en 15.3 fF, chain nets
-        # 0.27..2.5 fF.
+        # so 50 fF would need over 200 um of wire on one net.
         assert 0.0 < cap < 0.05, f"{spef}: net {net}: total capacitance {cap} pF"
         assert n_res >= 1, f"{spef}: net {net}: no resistor"
 

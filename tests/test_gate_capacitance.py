@@ -4,8 +4,12 @@ unseen supply, against nadro's own cap runs at that supply; 5 % or 0.1 fF, which
 
 (a) the real gate over build/cap/steps.json and build/cap/unseen.json (made by ``make cap``
 before pytest runs; missing files fail the test); (b) to (e) the judging, on documents built
-here with planted numbers: values linear in the supply, so that interpolation is exact, then one
-value moved.
+here with planted numbers.  Each quantity of each kit and pin is its own quadratic in the
+supply (its own three coefficients, every value of the documents different), so the linear
+interpolation is not exact and an interpolation over a wrong pair of steps gives another
+number.  The references of (b) to (e) are closed forms computed in this file from those
+quadratics (the value at a supply, and the straight line through the two steps that bracket
+it); where a case sets values by hand they are constants, so that its interpolation is exact.
 """
 from __future__ import annotations
 
@@ -14,6 +18,7 @@ import json
 import pytest
 
 from nadro import limits, supply
+from nadro.limits import CAP_ABS_PF, CAP_REL
 from nadro.char.capacitance import (FORMAT, QUANTITIES, cap_comparisons, cap_gate, check_doc,
                                     load_doc, supply_key)
 from nadro.errors import NadroError
@@ -54,31 +59,67 @@ def test_gate_capacitance_at_unseen_supplies():
 
 
 # --- documents with planted numbers -----------------------------------------------------------
-BASE = {  # fF at 1.80 V per kit and pin: capacitance, rise, fall, miller
-    "hd": {"A": (8.2, 8.2, 8.2, 2.5), "B": (8.05, 8.08, 8.02, 0.77), "C": (8.04, 8.07, 8.01, 0.79)},
-    "hdll": {"A": (8.9, 8.9, 8.9, 2.5), "B": (8.7, 8.75, 8.67, 0.78), "C": (8.7, 8.73, 8.66, 0.79)},
+BASE = {  # fF at 1.80 V per kit and pin: capacitance, rise, fall, miller (24 different numbers)
+    "hd": {"A": (8.21, 8.23, 8.19, 2.51), "B": (8.05, 8.08, 8.02, 0.77), "C": (8.04, 8.07, 8.01, 0.79)},
+    "hdll": {"A": (8.91, 8.94, 8.88, 2.47), "B": (8.71, 8.75, 8.67, 0.78), "C": (8.69, 8.73, 8.66, 0.76)},
 }
+ORDER = [(kit, pin, key) for kit in BASE for pin in BASE[kit] for key in KEYS]
+
+
+def coeffs(kit: str, pin: str, key: str) -> tuple[float, float, float]:
+    """(a, b, c) of q(V) = a + b (V - 1.80) + c (V - 1.80)^2 in fF, fF/V, fF/V^2: a from BASE,
+    a slope of 25 % to 39 % of a per V and a curvature of 20 % to 59 % of a per V^2, alternating in
+    sign, each (kit, pin, quantity) its own.  |b| > 2 |c| 0.18 V, so each quadratic is monotonic
+    over the steps (1.80 .. 1.62 V) and takes no value twice."""
+    i = ORDER.index((kit, pin, key))
+    a = BASE[kit][pin][KEYS.index(key)]
+    return a, a * (0.25 + 0.006 * i), a * (-1) ** i * (0.20 + 0.017 * i)
+
+
+def quad(kit: str, pin: str, key: str, v: float) -> float:
+    """The planted value (pF) of one quantity at supply ``v``: the closed form above."""
+    a, b, c = coeffs(kit, pin, key)
+    d = v - 1.80
+    return (a + b * d + c * d * d) * FF
+
+
+def line(kit: str, pin: str, key: str, v1: float, v2: float, v: float) -> float:
+    """Closed form: the straight line through the planted values at ``v1`` and ``v2``, at ``v``."""
+    q1, q2 = quad(kit, pin, key, v1), quad(kit, pin, key, v2)
+    return q1 + (v - v1) / (v2 - v1) * (q2 - q1)
+
+
+def bracket(v: float) -> tuple[float, float]:
+    """The two steps around unseen supply ``v``, from the grid of section 5 (the unseen supply
+    k lies between steps k and k+1), not from nadro's pair choice."""
+    k = UNSEEN.index(v)
+    hi, lo = STEPS[k], STEPS[k + 1]
+    assert hi > v > lo
+    return hi, lo
+
+
+def neighbours(v: float) -> list[tuple[float, float]]:
+    """The pairs of adjacent steps next to the bracketing pair (one or two)."""
+    k = UNSEEN.index(v)
+    return [(STEPS[j], STEPS[j + 1]) for j in (k - 1, k + 1) if 0 <= j < len(STEPS) - 1]
 
 
 def _entry(values: dict[str, float]) -> dict:
-    return {**values, "miller_rise": values["miller"], "miller_fall": values["miller"],
-            "held_rise": values["capacitance"] - values["miller"],
-            "held_fall": values["capacitance"] - values["miller"],
+    mr, mf = values["miller"] * 1.03, values["miller"] * 0.97   # their mean is the Miller part
+    return {**values, "miller_rise": mr, "miller_fall": mf,
+            "held_rise": values["rise"] - mr, "held_fall": values["fall"] - mf,
             "held": "B=0 C=1", "switching": "B=1 C=1", "output": "Y", "slew": 0.01,
             "load": 0.0153244, "settle_ns": {}}
 
 
 def make_doc(supplies: list[float]) -> dict:
-    """Values linear in the supply (slope 0.4 per V, relative), in pF."""
+    """Values quadratic in the supply (:func:`quad`), in pF."""
     kits = {}
     for kit, pins in BASE.items():
         cells = {"nand3_4": {}}
-        for pin, vals in pins.items():
-            by = {}
-            for v in supplies:
-                f = 1 + 0.4 * (v - 1.80)
-                by[supply_key(v)] = _entry({k: x * FF * f for k, x in zip(KEYS, vals)})
-            cells["nand3_4"][pin] = by
+        for pin in pins:
+            cells["nand3_4"][pin] = {supply_key(v): _entry({k: quad(kit, pin, k, v) for k in KEYS})
+                                     for v in supplies}
         kits[kit] = {"library": f"sky130_fd_sc_{kit}", "capacitive_load_unit": "1 pf",
                      "cap_unit_f": 1e-12, "time_unit": "1ns", "supplies": list(supplies),
                      "cells": cells}
@@ -89,10 +130,55 @@ def docs():
     return make_doc(STEPS), make_doc(UNSEEN)
 
 
+def item_name(kit: str, pin: str, key: str, v: float) -> str:
+    name = dict((k, n) for n, k in QUANTITIES)[key]
+    return f"{kit} nand3_4 pin {pin} {name} at {v:.4f} V"
+
+
+def test_planted_values_all_differ():
+    # No two compared values of the documents are equal: every (kit, pin, quantity) at every
+    # supply, steps and unseen supplies together; and no quantity is linear in the supply.
+    values = [quad(kit, pin, key, v) for kit, pin, key in ORDER for v in STEPS + UNSEEN]
+    assert len(set(values)) == len(values) == 24 * (len(STEPS) + len(UNSEEN))
+    assert len({coeffs(*k) for k in ORDER}) == 24
+    assert all(abs(coeffs(*k)[2]) >= 0.2 * coeffs(*k)[0] for k in ORDER)
+
+
 def test_planted_documents_pass_as_built():
+    # Reference: the closed-form quadratics; the straight line between two steps 40 mV (20 mV)
+    # apart misses the quadratic at their midpoint by |c| (20 mV)^2 ((10 mV)^2): with |c| at most
+    # 0.59 a per V^2 and q(V) at least 0.91 a, at most 0.59 * 4e-4 / 0.91 = 2.6e-4 of the value,
+    # far inside 5 %.
     res = cap_gate(*docs())
     assert res.ok and len(res.judged) == 2 * 3 * 4 * len(UNSEEN)
-    assert max(abs(v.error) for _, v in res.judged) < 1e-12
+    worst = max(abs(v.error) for _, v in res.judged)
+    assert worst < 2.6e-4, (f"largest |error| {worst:.3g} is past the curvature bound 2.6e-4 "
+                            "of a line between the two bracketing steps")
+
+
+def test_interpolation_takes_the_bracketing_pair():
+    # Reference: for each comparison, the closed-form line through the planted quadratic at the
+    # two steps that bracket its unseen supply (section 5's grid); it must match to 1e-12 and
+    # differ (by more than 1e-6 of the value) from the line over each neighbouring pair, which
+    # a wrong pair choice would give.  1.63 V lies in the last interval, 1.64 .. 1.62 V (20 mV).
+    comps = {c.item: c for c in cap_comparisons(*docs())}
+    expected = {item_name(kit, pin, key, v): (kit, pin, key, v)
+                for kit, pin, key in ORDER for v in UNSEEN}
+    assert sorted(comps) == sorted(expected)
+    for item, (kit, pin, key, v) in expected.items():
+        c = comps[item]
+        assert c.reference == pytest.approx(quad(kit, pin, key, v), rel=1e-12, abs=0)
+        hi, lo = bracket(v)
+        right = line(kit, pin, key, hi, lo, v)
+        assert c.nadro == pytest.approx(right, rel=1e-12, abs=0), (
+            f"{item}: nadro {c.nadro!r} pF is not the line through {hi} V and {lo} V "
+            f"({right!r} pF): interpolated from the wrong pair")
+        for p, q in neighbours(v):
+            wrong = line(kit, pin, key, p, q, v)
+            assert abs(wrong - right) > 1e-6 * abs(right)     # the data can tell the pairs apart
+            assert abs(c.nadro - wrong) > 1e-6 * abs(right), (
+                f"{item}: nadro {c.nadro!r} pF equals the line through {p} V and {q} V "
+                f"({wrong!r} pF), not through {hi} V and {lo} V: interpolated from the wrong pair")
 
 
 def _set(steps_doc, unseen_doc, kit, pin, key, v, interp, ref):
@@ -137,6 +223,60 @@ def test_gate_limits_are_the_specifications():
     assert (res.rel, res.abs_) == (0.05, 0.1e-3)
 
 
+# --- (b') one item at 1.63 V, the last and unequal interval (1.64 .. 1.62 V, 20 mV) ------------
+# The measured value at 1.63 V of one item is set so that the interpolation (the closed-form line
+# through the planted quadratic at 1.64 and 1.62 V) is off by just past (fails) or just inside
+# (passes) the limit; every other value stays on its quadratic and passes.  Relative term: items
+# of 2.4 fF and more, where 5 % exceeds 0.1 fF; absolute term: the Miller parts of pins B and C
+# (0.5 to 0.8 fF), where 5 % is under 0.1 fF.
+LAST = UNSEEN[-1]
+CASES_163 = (
+    [("relative", kit, pin, key, side, fails)
+     for kit, pin, key in (("hd", "A", "capacitance"), ("hdll", "B", "rise"), ("hd", "C", "fall"),
+                           ("hdll", "A", "miller"), ("hd", "A", "miller"))
+     for side in (+1, -1) for fails in (True, False)]
+    + [("absolute", kit, pin, "miller", side, fails)
+       for kit, pin in (("hd", "B"), ("hdll", "C"))
+       for side in (+1, -1) for fails in (True, False)])
+
+
+def _id163(case):
+    term, kit, pin, key, side, fails = case
+    return f"{term}-{kit}-{pin}-{key}-{'over' if side > 0 else 'under'}-{'past' if fails else 'inside'}"
+
+
+@pytest.mark.parametrize("term,kit,pin,key,side,fails", CASES_163, ids=[_id163(c) for c in CASES_163])
+def test_one_item_at_1v63_just_past_the_limit(term, kit, pin, key, side, fails):
+    assert LAST == 1.63 and bracket(LAST) == (1.64, 1.62)
+    s, u = docs()
+    interp = line(kit, pin, key, 1.64, 1.62, LAST)
+    if term == "relative":
+        err = 0.0501 if fails else 0.0499
+        ref = interp / (1 + side * err)          # (interp - ref) / ref = side * err
+        assert CAP_REL * ref > CAP_ABS_PF        # the relative term rules
+    else:
+        d = (0.1001 if fails else 0.0999) * FF
+        ref = interp - side * d                  # interp - ref = side * d
+        assert CAP_REL * ref < CAP_ABS_PF        # the absolute term rules
+    u["kits"][kit]["cells"]["nand3_4"][pin][supply_key(LAST)][key] = ref
+    res = cap_gate(s, u)
+    item = item_name(kit, pin, key, LAST)
+    if not fails:
+        assert res.ok, format_result(res, "5 % or 0.1 fF")
+        return
+    assert [c.item for c, _ in res.failures] == [item], format_result(res, "5 % or 0.1 fF")
+    [(c, v)] = res.failures
+    assert c.nadro == pytest.approx(interp, rel=1e-12, abs=0)
+    if term == "relative":
+        assert v.error == pytest.approx(side * 0.0501, rel=1e-9)
+    else:
+        assert v.abs_error == pytest.approx(side * 0.1001 * FF, rel=1e-9)
+    assert len(res.judged) == 2 * 3 * 4 * len(UNSEEN)
+    with pytest.raises(NadroError, match=f"1 of {len(res.judged)} miss the limit: {item}: ") as e:
+        require_pass(res)
+    assert str(e.value).count(" at 1.6300 V") == 1
+
+
 # --- (c) one pin of one kit failing, the rest passing -----------------------------------------
 @pytest.mark.parametrize("kit,pin", [("hdll", "B"), ("hd", "C")])
 @pytest.mark.parametrize("term,key,factor_or_delta", [
@@ -164,7 +304,8 @@ def test_one_supply_fails():
     for pins in u["kits"]["hd"]["cells"].values():
         for by in pins.values():
             for key in KEYS:
-                by["1.7000"][key] *= 1.2   # +20 %: the Miller parts (0.77 fF) move 0.15 fF
+                by["1.7000"][key] *= 1.2   # +20 %: the smallest Miller part (hd B, quad() at
+                #   1.70 V: 0.745 fF) moves 0.149 fF, past 0.1 fF
     res = cap_gate(s, u)
     assert not res.ok
     assert {c.item.rsplit(" at ", 1)[1] for c, _ in res.failures} == {"1.7000 V"}
@@ -273,8 +414,13 @@ def test_gate_on_nothing_fails():
 # --- (e) the worst item, on unequal inputs in both orders --------------------------------------
 @pytest.mark.parametrize("first,second", [(0.07, 0.03), (0.03, 0.07)])
 def test_worst_item_in_both_orders(first, second):
+    # Reference: set by hand, constant in supply (8.1 fF for pin A, 8.3 fF for pin B), so the
+    # interpolation is exact and the error is the planted factor to rounding.
     s, u = docs()
-    for pin, f in (("A", first), ("B", second)):
+    for pin, f, x in (("A", first, 8.1 * FF), ("B", second, 8.3 * FF)):
+        for doc in (s, u):
+            for e in doc["kits"]["hd"]["cells"]["nand3_4"][pin].values():
+                e["rise"] = x
         for e in u["kits"]["hd"]["cells"]["nand3_4"][pin].values():
             e["rise"] /= 1 + f
     res = cap_gate(s, u)

@@ -3,7 +3,10 @@ runs wrote under build/ (the Makefile makes them before pytest runs):
 
 - every supply library is there, with the kit's header (section 3) at its step's voltage;
 - readers: OpenSTA and Yosys read every written library with no error and no warning;
-- kit agreement: the 1.80 V libraries against the kits' shipped tt tables, median <= 25 %;
+- kit agreement per cell: every cell of the 1.80 V libraries within its own median of 25 % of
+  the kits' shipped tt tables, every cell left out of them past it and on the unmet list;
+- kit agreement per kit: the median over every entry of every characterised cell (the written
+  1.80 V library, and the raw results of build/vdd/raw/ for the cells left out of it) <= 25 %;
 - scaled delay: nadro scale between adjacent steps at each unseen supply against nadro's own
   characterisation there, every entry within 5 % or 2 ps;
 - drooped paths: the SDF-annotated STA path delay against ngspice, within 10 %, every path;
@@ -17,6 +20,7 @@ from __future__ import annotations
 
 import json
 
+import numpy as np
 import pytest
 
 from nadro import limits, supply
@@ -27,7 +31,7 @@ from nadro.gates import format_result, require_pass, run_gate
 from nadro.kits import get_kit
 from nadro.liberty.header import Header, read_header
 from nadro.liberty.parser import parse_file
-from nadro.liberty.roundtrip import check_readers
+from nadro.liberty.roundtrip import check_readers_all
 from nadro.scale import compare_tables, pair_for, scale_libraries
 
 from conftest import BUILD, REPO, write_report
@@ -65,7 +69,10 @@ def test_every_step_library_is_written_with_the_kit_header(kit):
         vmap = {c.values[0].text: float(c.values[1].text) for c in lib.complexes("voltage_map")}
         assert vmap["VPWR"] == pytest.approx(v) and vmap["VPB"] == pytest.approx(v)
         assert vmap["VGND"] == 0.0
-        assert sorted(get_kit(kit).base(c.name) for c in lib.cells()) == sorted(CELLS)
+        # every listed cell but those left out for missing their own kit agreement (section 9)
+        left = _left_out(kit)
+        assert sorted(get_kit(kit).base(c.name) for c in lib.cells()) == sorted(
+            c for c in CELLS if get_kit(kit).cell(c) not in left)
 
 
 def _written():
@@ -77,23 +84,113 @@ def _written():
 
 
 def test_gate_readers_every_written_library(tmp_path):
+    # Every library is read, and every one that fails is named (no stop at the first).
     libs = _written()
     assert len(libs) == 2 * (len(STEPS) + len(UNSEEN))
-    for p in libs:
-        check_readers(p, tmp_path / p.stem)
+    assert check_readers_all(libs, tmp_path) == libs
+
+
+def _raw_path(kit):
+    path = BUILD / "vdd" / "raw" / f"{supply.library_name(get_kit(kit).library, CORNER, 1.80)}.json"
+    assert path.is_file(), f"{path} is missing: run make test (the gates read what it writes)"
+    return path
+
+
+def _kit_agreement_inputs(kit):
+    """Comparisons of every cell characterised for ``kit`` at 1.80 V with the kit's tt tables:
+    the written library's tables for the cells it holds, and the raw results (which hold every
+    characterised cell) for the cells left out of it.  Returns (comparisons, written cells,
+    characterised cells)."""
+    lib = lib_path(BUILD / "vdd", kit, 1.80)
+    raw_path = _raw_path(kit)
+    raw = agreement.load_raw(raw_path)
+    written = {c.name for c in parse_file(lib).cells()}
+    characterised = set(raw["cells"])
+    assert written <= characterised, f"{lib}: cells {sorted(written - characterised)} not characterised"
+    comps = agreement.compare_library(lib)
+    left = sorted(characterised - written)
+    if left:
+        comps += agreement.compare_raw(dict(raw, cells={c: raw["cells"][c] for c in left}),
+                                       str(raw_path))
+    return comps, written, characterised
+
+
+def _left_out(kit):
+    comps, written, characterised = _kit_agreement_inputs(kit)
+    return characterised - written
 
 
 @pytest.mark.parametrize("kit", KITS)
 def test_gate_kit_agreement(kit, capsys):
-    comps = agreement.compare_library(lib_path(BUILD / "vdd", kit, 1.80))
+    # Per cell: every written cell within its own median; every cell left out of the written
+    # library past it (from the raw results) and on the unmet list of the main job's run.
+    comps, written, characterised = _kit_agreement_inputs(kit)
     verdicts = agreement.judge(comps)
     print(agreement.report(verdicts, comps))
     write_report(f"gate_kit_agreement_{kit}", agreement.report(verdicts, comps))
     assert verdicts, "nothing was judged"
-    assert {v.cell for v in verdicts} == {get_kit(kit).cell(c) for c in CELLS}
+    assert characterised == {get_kit(kit).cell(c) for c in CELLS}
+    assert {v.cell for v in verdicts} == characterised
+    listed = json.loads((BUILD / "results" / f"kit_agreement_{kit}_{CORNER}.json").read_text())
+    listed_items = [m["item"] for m in listed["misses"]]
     for v in verdicts:
-        assert v.ok, v.line()
-        assert v.median_abs <= limits.KIT_MEDIAN_REL
+        if v.cell in written:
+            assert v.ok, f"written although it misses its kit agreement: {v.line()}"
+            assert v.median_abs <= limits.KIT_MEDIAN_REL
+        else:
+            assert not v.ok, f"left out although it passes its kit agreement: {v.line()}"
+            item = f"{kit} {get_kit(kit).base(v.cell)} {CORNER} kit agreement"
+            assert item in listed_items, f"{v.cell} left out but not on the unmet list"
+
+
+def _kit_entries(kit, cells):
+    """The number of entries of the kit's own cell_rise, cell_fall, rise_transition and
+    fall_transition tables of ``cells`` (read from the kit's shipped Liberty)."""
+    from nadro.char.kitlib import kit_library
+    from nadro.liberty.tables import Table
+    k = get_kit(kit)
+    lib = kit_library(k, CORNER, sorted(cells))
+    n = 0
+    for cell in cells:
+        for pin in lib.cell(cell).groups("pin"):
+            for timing in pin.groups("timing"):
+                n += sum(Table.from_group(g).values.size for g in timing.groups()
+                         if g.type in agreement.KINDS)
+    return n
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_gate_kit_agreement_per_kit(kit):
+    # Section 9, "kit agreement per kit": the median |error| over every entry of every cell
+    # characterised for the kit at tt, cells left out included, at most 25 %; nothing judged
+    # fails.  The entries are counted from the kit's own tables and the median is computed here
+    # from the compared tables, so that a gate that skips cells or entries shows.
+    name = f"per-kit kit agreement {kit} {CORNER}"
+    comps, written, characterised = _kit_agreement_inputs(kit)
+    assert characterised == {get_kit(kit).cell(c) for c in CELLS}, (
+        f"{name}: characterised {sorted(characterised)}, cells.txt {CELLS}")
+    verdicts = agreement.judge_kits(comps, characterised=[(kit, CORNER, c) for c in characterised])
+    assert [(v.kit, v.corner) for v in verdicts] == [(kit, CORNER)], f"{name}: {verdicts}"
+    (kv,) = verdicts
+    write_report(f"gate_kit_agreement_per_kit_{kit}",
+                 agreement.report(agreement.judge(comps), comps, [kv]))
+    errors = []
+    for c in comps:
+        assert c.nadro is not None and c.reference is not None and c.axes_match, (
+            f"{name}: {c.cell} {c.arc} {c.kind} could not be compared")
+        n, r = np.asarray(c.nadro, float), np.asarray(c.reference, float)
+        assert n.shape == r.shape, f"{name}: {c.cell} {c.arc} {c.kind}: shapes {n.shape} {r.shape}"
+        errors += list(((n - r) / r).ravel())
+    expected = _kit_entries(kit, characterised)
+    assert expected > 0 and len(errors) == expected, f"{name}: {len(errors)} of {expected} entries compared"
+    median = float(np.median(np.abs(errors)))
+    assert kv.entries == expected, f"{name}: the gate judged {kv.entries} of {expected} entries: {kv.line()}"
+    assert kv.cells == sorted(characterised), f"{name}: the gate judged cells {kv.cells}"
+    assert kv.median_abs == pytest.approx(median, rel=1e-12, abs=0), (
+        f"{name}: the gate's median {kv.median_abs!r} is not the median of every entry {median!r}")
+    assert kv.ok, f"{name}: {kv.line()}"
+    assert kv.median_abs <= limits.KIT_MEDIAN_REL, f"{name}: {kv.line()}"
+    assert median <= limits.KIT_MEDIAN_REL, f"{name}: median {median * 100:.2f} % > 25 %"
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -120,7 +217,7 @@ def _correlation():
 
 
 def test_gate_drooped_paths():
-    from nadro.sta.correlate import judge_paths
+    from nadro.sta.correlate import judge_paths, require_paths_pass
     data = _correlation()
     rows = data["paths"]
     assert len(rows) == 5
@@ -131,9 +228,8 @@ def test_gate_drooped_paths():
                  + "".join(f"  {r['start']:>4} -> {r['end']:<5} STA {j.sta * 1e9:8.4f} ns  "
                            f"ngspice {j.spice * 1e9:8.4f} ns  error {j.error * 100:+6.2f} %  "
                            f"{'PASS' if j.passed else 'FAIL'}\n" for r, j in zip(rows, judged)))
-    for j in judged:
-        assert j.passed, f"{j.path}: STA {j.sta * 1e12:.2f} ps, ngspice {j.spice * 1e12:.2f} ps, error {j.error * 100:+.2f} %"
-        assert abs(j.error) <= limits.PATH_REL
+    # Every path past the limit is named (no stop at the first).
+    require_paths_pass(judged, limits.PATH_REL)
     # Longer chains are slower in both STA and ngspice (a swapped path would show here).
     by_start = {r["start"]: r for r in rows}
     spice = [by_start[f"in{i}"]["spice"] for i in range(5)]
@@ -211,3 +307,55 @@ def test_path_gate_fails_on_garbled_or_missing_results(tmp_path, monkeypatch):
     (tmp_path / "correlate" / "correlate.json").unlink()
     with pytest.raises(AssertionError, match="is missing"):
         me._correlation()
+
+
+def _plant_left_out_cell(tmp_path, monkeypatch, listed: bool):
+    """A build folder under tmp_path: the main job's hd 1.80 V library and raw results, plus a
+    left-out cell a21oi_2 in the raw results only, whose tables are the kit's own times 1.5
+    (error +50 % at every entry, so past its own median); ``listed`` puts it on the unmet list."""
+    import conftest
+    import test_gates_build as me
+    from nadro.char.kitlib import kit_library
+    kit = get_kit("hd")
+    name = supply.library_name(kit.library, CORNER, 1.80)
+    (tmp_path / "vdd" / "raw").mkdir(parents=True)
+    (tmp_path / "vdd" / f"{name}.lib").write_text(lib_path(BUILD / "vdd", "hd", 1.80).read_text())
+    raw = agreement.load_raw(_raw_path("hd"))
+    extra = agreement.raw_of_library(kit_library(kit, CORNER, [kit.cell("a21oi_2")]))
+    for arc in extra["cells"][kit.cell("a21oi_2")]:
+        for t in arc["tables"].values():
+            t["values"] = (np.asarray(t["values"]) * 1.5).tolist()
+    raw["cells"][kit.cell("a21oi_2")] = extra["cells"][kit.cell("a21oi_2")]
+    (tmp_path / "vdd" / "raw" / f"{name}.json").write_text(json.dumps(raw))
+    rows = [{"item": f"hd a21oi_2 {CORNER} kit agreement", "reason": "median 50 %"}] if listed else []
+    (tmp_path / "results").mkdir()
+    (tmp_path / "results" / f"kit_agreement_hd_{CORNER}.json").write_text(json.dumps({"misses": rows}))
+    monkeypatch.setattr(conftest, "BUILD", tmp_path)
+    monkeypatch.setattr(me, "BUILD", tmp_path)
+    monkeypatch.setattr(me, "CELLS", ["nand3_4", "a21oi_2"])
+    return me
+
+
+def test_per_kit_gate_counts_a_left_out_cell(tmp_path, monkeypatch):
+    # The kept nand3_4 alone passes (its median is that of test_gate_kit_agreement_per_kit); with
+    # the left-out a21oi_2 at +50 % the kit's 1176 entries have their median at 50 %: it fails.
+    import re
+    me = _plant_left_out_cell(tmp_path, monkeypatch, listed=True)
+    try:
+        me.test_gate_kit_agreement_per_kit("hd")
+    except AssertionError as e:
+        assert re.search(r"per-kit kit agreement hd .*FAIL .*median \|error\| 50\.00 % over 1176 "
+                         r"entries of 2 cell\(s\), 1 of them left out", str(e)), (
+            f"per-kit kit agreement hd: failed, but not on the kit's median with the left-out "
+            f"cell: {e}")
+    else:
+        pytest.fail("per-kit kit agreement hd: the gate passed although the left-out cell "
+                    "a21oi_2 (+50 % at every entry) puts the kit's median at 50 %")
+    # the per-cell gate takes it: a21oi_2 is left out, missing, and listed
+    me.test_gate_kit_agreement("hd", None)
+
+
+def test_per_cell_gate_fails_when_a_left_out_cell_is_not_listed(tmp_path, monkeypatch):
+    me = _plant_left_out_cell(tmp_path, monkeypatch, listed=False)
+    with pytest.raises(AssertionError, match="left out but not on the unmet list"):
+        me.test_gate_kit_agreement("hd", None)

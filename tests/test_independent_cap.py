@@ -1,166 +1,101 @@
-"""An independent check of nadro's pin capacitance: a deck written out in full here, with its own
-stimulus (a plain two-corner ramp), its own integration (a charge meter: a current-controlled
-current source copying i(vin) into a 1 pF capacitor, so that v(qm) * 1 pF is the charge) and its
-own time step (fixed, ramp / 20), the kit's whole model library (``.lib sky130.lib.spice tt``,
-not nadro's derived model file), and its own ngspice call.  Only the cell's subcircuit text comes
-from nadro (nadro.spice.netlist, which has its own tests).
+"""An independent check of nadro's pin capacitance as ``nadro cap`` measures it (specification,
+section 6): nadro.char.capacitance.measure_kit, its runs, its settle rule and the entries that
+``collect`` / ``entry_from`` build from them (the written libraries are checked the same way by
+tests/test_independent_liberty.py; this file checks the command's own results).
 
-The point, per kit: nand3_4 at 1.80 V, tt, input slew 0.01 ns (the kit table's smallest
-index_1), output load the table's middle index_2 (hd 0.0153244 pF, hdll 0.0129837 pF), ramp time
-slew * slew_derate_from_library / 0.6 (20/80 thresholds; derate 1.0 in hd, 0.75 in hdll: the
-specification, section 3).  Pins A and B, output switching (the other two inputs at 1.8 V),
-rising and falling input.  The charge is read at nadro's own settle window (``settle_ns``) and at
-twice that window.
+The reference is the pin-capacitance deck of tests/independent_decks.py, written out in full
+there (the kit's whole model library, the kit's own cell netlists, its own ramps, a charge meter
+on each input source, one transient to 1 ms, the charge read from its own waveforms; nothing of
+nadro is imported by it).  Point: nand3_4 at 1.80 V, tt, pins A, B and C, output switching (the
+other inputs at the supply), input slew the smallest index_1 of the kit table (0.01 ns; ramp
+slew * slew_derate_from_library / 0.6, the derate from each kit's header) and load its middle
+index_2 (hd 0.0153244 pF, hdll 0.0129837 pF).
 
-What this must catch, and why pins A and B: the switching rise and fall of pin A are equal to
-0.01 % (every node of the stack is driven, so the charge is a difference of two settled states),
-so a rise/fall swap is invisible there.  Pin B's fall leaves the node between the A and B devices
-floating, and its rise and fall differ by 0.8 % (hd 8.086 / 8.019 fF, hdll 8.750 / 8.674 fF).
-Pins A and B differ by 1.7 % or more; pins B and C by 0.2 % on the rising edge and only 0.06 to
-0.15 % on the falling one (the same devices in the two lower places of the stack).  The
-independent deck agrees with nadro to 0.01 % at every one of these points (run of 2026-12-17:
-largest difference +0.008 %, hdll pin B fall), so the bound is BOUND = 0.05 %: a factor of 2, a
-swapped rise/fall (0.8 %), a swapped pin A/B (1.7 %) and a swapped pin B/C on the rising edge
-(0.2 %) all miss it.  The test checks those separations on the numbers of this run first (the B/C
-one against nadro's pin C, which this deck does not simulate).
+The window is the deck's own, never nadro's ``settle_ns``: the reference of an entry is the range
+of the charge (divided by the supply) over every window from (a) the output having settled
+within 0.01 % of the supply from its final rail to (b) the charge having settled (the run's end,
+1 ms; it must move by less than 0.01 % over the last decade).  tests/test_independent_liberty.py
+says why: on the falling edges of B and C a floating stack node makes the charge creep for
+microseconds, so any window in that span is a reading "until it settles", while every other edge
+settles with the output.  Tolerance: 0.05 % outside the range (tests/independent_decks.py:
+CAP_REL, and why).
+
+What it catches (``test_the_tolerance_catches_swaps`` asserts it on the independent numbers):
+a factor of 2; a swapped pin on the rising edge (every pair) and on the falling edge where A is
+one of the two; a swapped rise and fall on B and C, whose falling edge nadro reads inside the
+creep, below the rising edge's range (docs/independent-checks.md gives by how much, with the run
+that measured it).  Not caught, by physics: a rise/fall swap on
+pin A (every stack node driven: its ranges coincide) and a B/C swap on the falling edge (both
+creep over about the same range).
 """
 from __future__ import annotations
 
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from nadro.char.capacitance import measure_kit
-from nadro.kits import get_kit
-from nadro.spice.netlist import cell_netlist
+import independent_decks as ind
+from nadro.char.capacitance import measure_kit, supply_key
 
-from conftest import require_env
-
-CORNER = "tt_025C_1v80"
+CELL = "nand3_4"
 VDD = 1.80
-BOUND = 0.0005          # 0.05 %
-# kit: (input slew in ns, slew_derate_from_library, output load in pF)
-POINT = {"hd": (0.01, 1.0, 0.0153244), "hdll": (0.01, 0.75, 0.0129837)}
-T_START = 50e-12        # s: the edges start here
-
-DECK = """* independent pin-capacitance deck (tests/test_independent_cap.py): {kit} nand3_4, {vdd} V
-.lib "{models}" tt
-.option scale=1e-6
-{subckt}
-.temp 25
-vpwr vpwr 0 {vdd}
-vgnd vgnd 0 0
-* cell 1: pin A toggles, B and C high
-vb1 b1 0 {vdd}
-vc1 c1 0 {vdd}
-vina a1 0 pwl(0 0 {t0} 0 {t1} {vdd})
-x1 a1 b1 c1 vgnd vgnd vpwr vpwr y1 {cell}
-cl1 y1 0 {load}
-fqa 0 qa vina 1
-cqa qa 0 1p
-rqa qa 0 1e12
-* cell 2: pin B toggles, A and C high
-va2 a2 0 {vdd}
-vc2 c2 0 {vdd}
-vinb b2 0 pwl(0 0 {t0} 0 {t1} {vdd})
-x2 a2 b2 c2 vgnd vgnd vpwr vpwr y2 {cell}
-cl2 y2 0 {load}
-fqb 0 qb vinb 1
-cqb qb 0 1p
-rqb qb 0 1e12
-.control
-set num_threads=1
-tran {step} {stop_rise} 0 {step}
-meas tran rise_a_0 find v(qa) at={t0}
-meas tran rise_a_1 find v(qa) at={w_rise_a}
-meas tran rise_a_2 find v(qa) at={w2_rise_a}
-meas tran rise_b_0 find v(qb) at={t0}
-meas tran rise_b_1 find v(qb) at={w_rise_b}
-meas tran rise_b_2 find v(qb) at={w2_rise_b}
-alter @vina[pwl] = [ 0 {vdd} {t0} {vdd} {t1} 0 ]
-alter @vinb[pwl] = [ 0 {vdd} {t0} {vdd} {t1} 0 ]
-tran {step} {stop_fall} 0 {step}
-meas tran fall_a_0 find v(qa) at={t0}
-meas tran fall_a_1 find v(qa) at={w_fall_a}
-meas tran fall_a_2 find v(qa) at={w2_fall_a}
-meas tran fall_b_0 find v(qb) at={t0}
-meas tran fall_b_1 find v(qb) at={w_fall_b}
-meas tran fall_b_2 find v(qb) at={w2_fall_b}
-.endc
-.end
-"""
+PINS = ("A", "B", "C")
+FLOATING_FALL = ("B", "C")
+KITS = ("hd", "hdll")
 
 
-def independent(kit_name: str, windows: dict[str, float], work: Path) -> dict[str, tuple[float, float]]:
-    """{'rise_a': (C at the window, C at twice the window), ...} in pF."""
-    kit = get_kit(kit_name)
-    pdk = Path(require_env("PDK_ROOT"))
-    combined = pdk / "sky130A" / "libs.tech" / "combined"
-    slew, derate, load = POINT[kit_name]
-    ramp = slew * 1e-9 * derate / 0.6
-    net = cell_netlist(kit, "nand3_4")
-    assert net.ports == ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y")
-    at = {k: T_START + w for k, w in windows.items()}
-    at2 = {k: T_START + 2 * w for k, w in windows.items()}
-    text = DECK.format(
-        kit=kit_name, vdd=VDD, models=combined / "sky130.lib.spice", subckt=net.text,
-        cell=net.name, t0=T_START, t1=T_START + ramp, load=load * 1e-12, step=ramp / 20,
-        stop_rise=max(at2["rise_a"], at2["rise_b"]) * 1.01,
-        stop_fall=max(at2["fall_a"], at2["fall_b"]) * 1.01,
-        **{f"w_{k}": v for k, v in at.items()}, **{f"w2_{k}": v for k, v in at2.items()})
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(combined / "spinit", work / ".spiceinit")
-    (work / "deck.sp").write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(work))
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True,
-                       text=True)
-    assert r.returncode == 0, f"ngspice failed on {work / 'deck.sp'}:\n{r.stderr[-2000:]}"
-    got = {m.group(1): float(m.group(2)) for m in
-           re.finditer(r"^(\w+_[ab]_[012])\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory) -> dict[str, dict]:
+    """Per kit: the independent readings {(pin, edge): CapReading} and the point (slew, load)."""
+    root = tmp_path_factory.mktemp("independent_cap")
+    decks, plans = {}, {}
+    for kit in KITS:
+        text = ind.kit_liberty_text(kit)
+        hv = ind.header_values(text)
+        t = ind.read_written(Path(f"{kit} kit Liberty"), f"sky130_fd_sc_{kit}__{CELL}",
+                             text).tables[("A", "cell_rise")]
+        slew, load = min(t.index_1), sorted(t.index_2)[len(t.index_2) // 2]
+        inst = [ind.CapInstance(p, r, f"{p}_{'r' if r else 'f'}") for p in PINS
+                for r in (True, False)]
+        decks[kit] = (root / kit, ind.cap_deck(kit, CELL, VDD, hv, slew, load, inst))
+        plans[kit] = (inst, slew, load)
+    folders = ind.run_decks(decks, 2)
     out = {}
-    for key in ("rise_a", "rise_b", "fall_a", "fall_b"):
-        names = [f"{key}_{i}" for i in range(3)]
-        assert all(n in got for n in names), f"{key}: measurement missing in {work}"
-        # v(qm) in V on 1 pF is the charge in pC; the source delivers charge on a rise
-        # (i(vin) < 0) and takes it back on a fall.
-        sign = -1.0 if key.startswith("rise") else 1.0
-        q1 = sign * (got[names[1]] - got[names[0]])
-        q2 = sign * (got[names[2]] - got[names[0]])
-        out[key] = (q1 / VDD, q2 / VDD)
+    for kit, (inst, slew, load) in plans.items():
+        res = ind.cap_results(folders[kit], VDD, inst)
+        out[kit] = {"readings": {(x.pin, "rise" if x.input_rises else "fall"): res[x.label]
+                                 for x in inst}, "slew": slew, "load": load}
     return out
 
 
-@pytest.mark.parametrize("kit", ["hd", "hdll"])
-def test_rise_and_fall_capacitance_agree_with_an_independent_deck(kit, tmp_path):
-    mine = measure_kit(kit, ["nand3_4"], CORNER, [VDD], workers=2, root=tmp_path / "nadro",
-                       miller=False)["nand3_4"]
-    e = {p: mine[p]["1.8000"] for p in ("A", "B", "C")}
-    slew, _, load = POINT[kit]
-    for p in ("A", "B"):
-        assert e[p]["slew"] == slew and e[p]["load"] == load, "nadro measured another point"
-    windows = {f"{edge}_{p.lower()}": e[p]["settle_ns"][edge] * 1e-9
-               for p in ("A", "B") for edge in ("rise", "fall")}
-    ref = independent(kit, windows, tmp_path / "independent")
-    c = {k: v[0] for k, v in ref.items()}
+@pytest.mark.parametrize("kit", KITS)
+def test_rise_and_fall_capacitance_agree_with_an_independent_deck(kit, reference, tmp_path):
+    mine = measure_kit(kit, [CELL], ind.CORNER, [VDD], workers=2, root=tmp_path / "nadro",
+                       miller=False)[CELL]
+    ref = reference[kit]
+    bad = []
+    for pin in PINS:
+        e = mine[pin][supply_key(VDD)]
+        assert (e["slew"], e["load"]) == (ref["slew"], ref["load"]), \
+            f"{kit} {CELL} pin {pin}: nadro measured at {e['slew']}, {e['load']}"
+        for kind, key in (("rise_capacitance", "rise"), ("fall_capacitance", "fall"),
+                          ("capacitance", "capacitance")):
+            r = ind.cap_reference(ref["readings"], pin, kind)
+            got = e[key]
+            if not ind.cap_accepts(r, got):
+                bad.append(f"kit {kit}, supply {VDD:.2f} V, cell {CELL}, pin {pin}, {kind} "
+                           f"(nadro cap): {got * 1e3:.5f} fF disagrees with the independent "
+                           f"deck: settled {r[0] * 1e3:.5f} fF, {r[1] * 1e3:.5f} to "
+                           f"{r[2] * 1e3:.5f} fF over the admissible windows "
+                           f"({(got - r[0]) / r[0] * 100:+.3f} % from settled; tolerance "
+                           f"{ind.CAP_REL * 100:.2f} % outside the range)")
+    assert not bad, "\n".join(bad)
 
-    # The check can see what it must catch: B's edges differ, and the pins differ, by well over
-    # twice the bound on the independent numbers.
-    assert abs(c["rise_b"] - c["fall_b"]) > 3 * BOUND * c["rise_b"], c
-    for edge in ("rise", "fall"):
-        assert abs(c[f"{edge}_a"] - c[f"{edge}_b"]) > 3 * BOUND * c[f"{edge}_a"], c
-    assert abs(e["C"]["rise"] - c["rise_b"]) > 3 * BOUND * c["rise_b"], (e["C"]["rise"], c)
-    # Plausible size: 7 to 10 fF for every pin and edge (the kits list 8.3 to 9.5 fF).
-    for k, v in c.items():
-        assert 0.007 < v < 0.010, f"{kit} {k}: {v * 1e3:.4f} fF"
 
-    for p in ("A", "B"):
-        for edge in ("rise", "fall"):
-            got, want = e[p][edge], c[f"{edge}_{p.lower()}"]
-            assert abs(got - want) <= BOUND * want, (
-                f"{kit} nand3_4 pin {p} {edge}_capacitance: nadro {got * 1e3:.4f} fF, "
-                f"independent deck {want * 1e3:.4f} fF ({(got - want) / want * 100:+.3f} %; "
-                f"bound {BOUND * 100:.2f} %)")
+@pytest.mark.parametrize("kit", KITS)
+def test_the_tolerance_catches_swaps(kit, reference):
+    readings = reference[kit]["readings"]
+    for v in readings.values():          # plausible size: the kits list 8.3 to 9.5 fF
+        assert 0.007 < v.settled < 0.010, f"{kit}: {v.settled * 1e3:.4f} fF"
+    missed = ind.cap_swaps_missed(readings, PINS, FLOATING_FALL)
+    assert not missed, f"{kit} {CELL} at {VDD:.2f} V: the tolerance misses:\n" + "\n".join(missed)

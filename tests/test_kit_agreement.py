@@ -10,6 +10,7 @@ import pytest
 
 from nadro.char import agreement
 from nadro.char.agreement import Comparison, judge
+from nadro.char.run import exit_status
 from nadro.limits import KIT_MEDIAN_REL
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -128,3 +129,190 @@ def test_one_cell_fails_while_another_passes_in_one_kit(order):
     cells = [cell_cases("hd", "nand3_4", [0.12]), cell_cases("hd", "buf_8", [0.31])]
     verdicts = {v.cell: v for v in judge(cells[order] + cells[1 - order])}
     assert verdicts["nand3_4"].ok and not verdicts["buf_8"].ok
+
+
+# --- both rows of section 9: per cell (left out and listed) and per kit (a gate) ----------------
+# nadro.char.agreement.decide takes the comparisons and returns the per-cell verdicts, the cells
+# kept and left out, the per-kit verdicts and the unmet rows; nadro.char.run.exit_status turns
+# the decision into nadro char's exit status; nadro.char.run.write_libraries writes the kept
+# cells.  The errors are made up and set exactly: nadro = kit * (1 + e).
+
+
+CORNER = "tt_025C_1v80"
+
+
+def entries(kit: str, cell: str, errors: list[float], kind: str = "cell_rise",
+            arc: str = "A->Y#0") -> Comparison:
+    """One table of 1 x len(errors) entries whose errors are ``errors``, in that order."""
+    ref = np.linspace(0.05, 0.9, len(errors)).reshape(1, -1)
+    return Comparison(kit, CORNER, cell, arc, "combinational", kind,
+                      ref * (1 + np.array(errors).reshape(1, -1)), ref)
+
+
+def kit_verdict(d, kit):
+    (k,) = [k for k in d.kit_verdicts if k.kit == kit]
+    return k
+
+
+def independent_median(comps, kit):
+    """The per-kit median computed here from the tables, not by nadro."""
+    errs = []
+    for c in comps:
+        if c.kit == kit:
+            errs += list(((np.asarray(c.nadro) - c.reference) / c.reference).ravel())
+    return float(np.median(np.abs(errs)))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_planted_one_cell_of_two_past_the_limit(order):
+    # (a) hd nand3_4 at 10 % (kept) and hd a21oi_2 at 31 % (left out and listed); the kit's
+    # median over both cells' 392 entries is (0.10 + 0.31) / 2 = 20.5 %: the kit passes.
+    cells = [cell_cases("hd", "nand3_4", [0.10]), cell_cases("hd", "a21oi_2", [0.31])]
+    comps = cells[order] + cells[1 - order]
+    d = agreement.decide(comps)
+    assert d.kept == {("hd", CORNER, "nand3_4")}
+    assert d.left_out == {("hd", CORNER, "a21oi_2")}
+    assert d.keeps("hd", CORNER, "nand3_4") and not d.keeps("hd", CORNER, "a21oi_2")
+    rows = d.rows()[("hd", CORNER)]
+    assert [r["item"] for r in rows] == ["hd a21oi_2 tt_025C_1v80 kit agreement"]
+    assert "31.00 % > 25 %" in rows[0]["reason"]
+    k = kit_verdict(d, "hd")
+    assert k.ok and k.entries == 392 and k.cells == ["a21oi_2", "nand3_4"], k.line()
+    assert k.left_out == ["a21oi_2"]
+    assert k.median_abs == pytest.approx(0.205, abs=1e-9)
+    assert k.median_abs == pytest.approx(independent_median(comps, "hd"), abs=1e-12)
+    assert d.ok and exit_status(d) == (0, [])
+
+
+def test_planted_a_kit_whose_cells_all_miss():
+    # (b) both cells of hdll miss (30 % and 40 %): none is kept, both are listed, the per-kit
+    # row fails at 35 %, and nadro char's exit status is 1 with a message naming kit, corner
+    # and median.
+    comps = cell_cases("hdll", "nand3_4", [0.30]) + cell_cases("hdll", "a21oi_2", [-0.40])
+    d = agreement.decide(comps)
+    assert d.kept == set()
+    assert d.left_out == {("hdll", CORNER, "nand3_4"), ("hdll", CORNER, "a21oi_2")}
+    k = kit_verdict(d, "hdll")
+    assert not k.ok and k.median_abs == pytest.approx(0.35, abs=1e-9), k.line()
+    rows = d.rows()[("hdll", CORNER)]
+    assert sorted(r["item"] for r in rows) == [
+        "hdll a21oi_2 tt_025C_1v80 kit agreement", "hdll nand3_4 tt_025C_1v80 kit agreement",
+        "hdll tt_025C_1v80 per-kit kit agreement"]
+    per_kit = [r for r in rows if "per-kit" in r["item"]][0]
+    assert "35.00 % > 25 %" in per_kit["reason"] and "392 entries of 2 cell(s)" in per_kit["reason"]
+    code, msgs = exit_status(d)
+    assert code == 1 and len(msgs) == 1
+    assert "kit hdll" in msgs[0] and "corner tt_025C_1v80" in msgs[0] and "35.00 %" in msgs[0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_per_kit_just_past_the_limit_fails_with_the_left_out_cell(sign):
+    # Kept cell nand3_4: |errors| 0.10, 0.10, 0.2501 -> its median 10 % passes.  Left-out cell
+    # a21oi_2: 0.2501, 0.2501, 0.40 -> 25.01 %, out.  The kit: six entries, median of the 3rd
+    # and 4th = 25.01 %: fails.  Without the left-out cell the kit would pass at 10 %.
+    s = sign
+    comps = [entries("hd", "nand3_4", [s * 0.10, s * 0.10, s * 0.2501]),
+             entries("hd", "a21oi_2", [s * 0.2501, s * 0.2501, s * 0.40])]
+    d = agreement.decide(comps)
+    assert d.left_out == {("hd", CORNER, "a21oi_2")}
+    k = kit_verdict(d, "hd")
+    assert not k.ok and k.median_abs == pytest.approx(0.2501, abs=1e-9) and k.entries == 6, k.line()
+    assert exit_status(d)[0] == 1
+    alone = kit_verdict(agreement.decide(comps[:1]), "hd")
+    assert alone.ok, alone.line()
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_per_kit_just_under_the_limit_passes_with_the_left_out_cell(sign):
+    # Kept nand3_4: 0.10, 0.2499 x 3 -> 24.99 %; left-out a21oi_2: 0.2499, 0.30, 0.30 -> 30 %.
+    # The kit: seven entries, the 4th is 24.99 %: passes, with one cell left out.
+    s = sign
+    comps = [entries("hd", "nand3_4", [s * 0.10, s * 0.2499, s * 0.2499, s * 0.2499]),
+             entries("hd", "a21oi_2", [s * 0.2499, s * 0.30, s * 0.30])]
+    d = agreement.decide(comps)
+    assert d.left_out == {("hd", CORNER, "a21oi_2")}
+    k = kit_verdict(d, "hd")
+    assert k.ok and k.median_abs == pytest.approx(0.2499, abs=1e-9) and k.entries == 7, k.line()
+    assert exit_status(d) == (0, [])
+
+
+@pytest.mark.parametrize("e,ok", [(0.2501, False), (0.2499, True), (-0.2501, False), (-0.2499, True)])
+def test_per_kit_each_side_of_the_limit_on_one_cell(e, ok):
+    d = agreement.decide(cell_cases("hdll", "nand3_4", [e]))
+    k = kit_verdict(d, "hdll")
+    assert k.ok is ok and k.median_abs == pytest.approx(abs(e), abs=1e-9), k.line()
+    assert exit_status(d)[0] == (0 if ok else 1)
+
+
+def test_per_kit_nothing_judged_fails():
+    # Every table lacks the kit's side: nothing is judged, the cell is left out, the kit fails.
+    comps = cell_cases("hd", "nand3_4", [0.01])
+    for c in comps:
+        c.reference = None
+    d = agreement.decide(comps)
+    k = kit_verdict(d, "hd")
+    assert not k.ok and math.isnan(k.median_abs) and k.entries == 0, k.line()
+    assert "nothing was judged" in k.problems
+    code, msgs = exit_status(d)
+    assert code == 1 and "kit hd" in msgs[0] and "not judged" in msgs[0]
+    (row,) = [r for r in d.rows()[("hd", CORNER)] if "per-kit" in r["item"]]
+    assert "not judged" in row["reason"]
+
+
+def test_per_kit_a_characterised_kit_without_comparisons_fails():
+    # hdll was characterised at its own voltage but gave no comparison at all: the kit is judged
+    # (and fails), its cell too; hd passes.
+    d = agreement.decide(cell_cases("hd", "nand3_4", [0.05]),
+                         characterised=[("hd", CORNER, "nand3_4"), ("hdll", CORNER, "nand3_4")])
+    assert kit_verdict(d, "hd").ok, kit_verdict(d, "hd").line()
+    k = kit_verdict(d, "hdll")
+    assert not k.ok and k.entries == 0 and k.cells == ["nand3_4"], k.line()
+    assert d.left_out == {("hdll", CORNER, "nand3_4")}
+    code, msgs = exit_status(d)
+    assert code == 1 and len(msgs) == 1 and "kit hdll" in msgs[0]
+
+
+def test_per_kit_a_table_not_compared_fails_the_kit():
+    # One table without the kit's side: the kit's median would be over part of its entries.
+    d = agreement.decide(cell_cases("hd", "nand3_4", [0.01], drop="cell_fall"))
+    k = kit_verdict(d, "hd")
+    assert not k.ok and k.entries == 147 and any("cell_fall" in p for p in k.problems), k.line()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("failing", ["hd", "hdll"])
+def test_per_kit_one_kit_fails_while_the_other_passes(order, failing):
+    passing = "hdll" if failing == "hd" else "hd"
+    kits = [cell_cases(failing, "nand3_4", [0.12]) + cell_cases(failing, "a21oi_2", [-0.45]),
+            cell_cases(passing, "nand3_4", [0.12]) + cell_cases(passing, "a21oi_2", [0.20])]
+    d = agreement.decide(kits[order] + kits[1 - order])
+    bad, good = kit_verdict(d, failing), kit_verdict(d, passing)
+    assert not bad.ok and bad.median_abs == pytest.approx((0.12 + 0.45) / 2, abs=1e-9), bad.line()
+    assert good.ok and good.median_abs == pytest.approx(0.16, abs=1e-9), good.line()
+    assert d.left_out == {(failing, CORNER, "a21oi_2")}
+    code, msgs = exit_status(d)
+    assert code == 1 and len(msgs) == 1
+    assert f"kit {failing}," in msgs[0] and f"kit {passing}," not in msgs[0]
+    assert "28.50 %" in msgs[0]
+    rows = d.rows()
+    assert [r["item"] for r in rows[(passing, CORNER)]] == []
+    assert f"{failing} tt_025C_1v80 per-kit kit agreement" in [r["item"] for r in rows[(failing, CORNER)]]
+
+
+def test_per_kit_row_is_recorded_with_the_cells(tmp_path):
+    import json
+    d = agreement.decide(cell_cases("hd", "nand3_4", [0.10])
+                         + cell_cases("hdll", "nand3_4", [-0.40]))
+    paths = agreement.record_misses(d.verdicts, tmp_path, kit_verdicts=d.kit_verdicts)
+    got = {p.name: json.loads(p.read_text())["misses"] for p in paths}
+    assert got["kit_agreement_hd_tt_025C_1v80.json"] == []
+    assert [r["item"] for r in got["kit_agreement_hdll_tt_025C_1v80.json"]] == [
+        "hdll nand3_4 tt_025C_1v80 kit agreement", "hdll tt_025C_1v80 per-kit kit agreement"]
+    from nadro import unmet
+    listed = [(r.kind, r.item) for r in unmet.measured_rows(tmp_path)]
+    assert ("miss (kit_agreement_hdll_tt_025C_1v80)", "hdll tt_025C_1v80 per-kit kit agreement") in listed
+
+
+def test_no_supply_at_the_corner_voltage_exits_zero():
+    # nadro char away from the corner's own voltage (the unseen supplies) judges no agreement.
+    assert exit_status(None) == (0, [])

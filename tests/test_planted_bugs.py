@@ -1,14 +1,38 @@
 """Planted bugs: each patch under tests/planted/ is applied to a copy of the code (never to the
-product) and the named tests, run on that copy, must fail; on an unpatched copy they pass.
+product), and it counts as caught only when the tests it names fail on the patched copy, each
+with the phrase it names, and nothing else fails; and the same tests pass on an unpatched copy.
 
-The patches' first lines say that they are deliberate test bugs.
+A patch's header (the lines before its first ``--- a/``) reads::
+
+    Deliberate test bug.  <what the patch does, in plain words>
+    Must fail: tests/test_x.py::test_y[p] -- <a phrase of its failure message>
+    Must fail: ...
+    Prepare: nadro char ... -o build/vdd/        (optional)
+
+The harness runs every test module that a ``Must fail`` line names, whole, on the patched copy,
+with a probe plugin that records each test's outcome per phase (collection, setup, call,
+teardown) and its failure text.  Caught means: pytest exited 1; nothing failed to collect; no
+setup or teardown failed (a fixture error is not a catch); the tests whose call failed are
+exactly the named ones; and each failure text holds its phrase.  The control is an unpatched copy
+running the same modules: it must pass whole, the named tests among them.
+
+A copy's ``build/`` is a folder of its own whose entries link to the checkout's ``build/`` (what
+the Makefile made before pytest), except ``reports``, ``runs`` and ``models``, which start
+empty, and ``results`` (the measured misses), which is copied, so that a copy never writes into
+the checkout's; and except the folder that a ``Prepare`` command writes: that command (a nadro
+command, run with the copy's code) remakes it in the copy, so that a bug in what writes the
+libraries reaches the libraries the tests read. The control copy runs the same ``Prepare``
+command.
 """
 from __future__ import annotations
 
+import json
 import os
+import shlex
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
@@ -18,57 +42,337 @@ from nadro.specdoc import spec_path
 from conftest import REPO
 
 PLANTED = REPO / "tests" / "planted"
+FIRST_LINE = "deliberate test bug"
+# build/ entries that a copy gets empty, and that it gets as a copy: never linked to the
+# checkout's, so that a copy never writes into them
+FRESH = ("reports", "runs", "models")
+COPIED = ("results",)
 
-# patch file -> the tests that must catch it
-CASES = {
-    "droop_step_above.patch": ["tests/test_supply.py"],
-    "scale_wrong_pair.patch": ["tests/test_scale.py", "tests/test_gates_build.py::test_gate_scaled_delay_at_unseen_supplies"],
-    "hdll_slew_derate_ignored.patch": ["tests/test_independent_delay.py"],
-    "cap_rise_fall_swapped.patch": ["tests/test_independent_cap.py"],
-}
+PROBE = '''"""pytest plugin of tests/test_planted_bugs.py: one JSON line per test phase."""
+import json
+import os
+
+_LOG = open(os.environ["NADRO_PLANTED_LOG"], "a", encoding="utf-8")
 
 
-def _copy(dest: Path) -> Path:
+def _write(nodeid, when, outcome, text):
+    _LOG.write(json.dumps({"nodeid": nodeid, "when": when, "outcome": outcome,
+                           "text": text}) + "\\n")
+    _LOG.flush()
+
+
+def pytest_collectreport(report):
+    if report.failed:
+        _write(report.nodeid, "collect", "failed", report.longreprtext)
+
+
+def pytest_runtest_logreport(report):
+    _write(report.nodeid, report.when, report.outcome,
+           report.longreprtext if report.failed else "")
+'''
+
+
+# --- the patch header -------------------------------------------------------------------------
+
+@dataclass
+class Planted:
+    path: Path
+    what: str
+    must_fail: dict[str, str]             # pytest node id -> phrase of its failure message
+    prepare: tuple[str, ...] = ()         # a nadro command's arguments (after "nadro")
+
+    @property
+    def modules(self) -> list[str]:
+        return sorted({n.split("::", 1)[0] for n in self.must_fail})
+
+    @property
+    def prepare_output(self) -> str | None:
+        """The build/ entry that the Prepare command writes (its -o folder)."""
+        if not self.prepare:
+            return None
+        args = list(self.prepare)
+        for flag in ("-o", "--output"):
+            if flag in args and args.index(flag) + 1 < len(args):
+                out = Path(args[args.index(flag) + 1])
+                if out.parts[:1] != ("build",) or len(out.parts) != 2:
+                    raise ValueError(f"Prepare writes {out}: it must be one folder under build/")
+                return out.parts[1]
+        raise ValueError("Prepare command has no -o folder")
+
+
+def read_header(path: Path) -> Planted:
+    """The patch's header; an error names the file and line of what it cannot read."""
+    lines = path.read_text(encoding="utf-8").splitlines()
+    if not lines or not lines[0].lower().startswith(FIRST_LINE):
+        raise ValueError(f"{path.name}:1: the first line must say it is a deliberate test bug")
+    what: list[str] = []
+    must: dict[str, str] = {}
+    prepare: tuple[str, ...] = ()
+    for no, line in enumerate(lines, 1):
+        if line.startswith(("--- a/", "diff --git ")):
+            break
+        if line.startswith("Must fail:"):
+            body = line[len("Must fail:"):].strip()
+            node, sep, phrase = body.partition(" -- ")
+            node, phrase = node.strip(), phrase.strip()
+            if not sep or "::" not in node or not node.startswith("tests/") or not phrase:
+                raise ValueError(f"{path.name}:{no}: 'Must fail: <node id> -- <phrase>' "
+                                 f"expected, got {line!r}")
+            if node in must:
+                raise ValueError(f"{path.name}:{no}: {node} is named twice")
+            must[node] = phrase
+        elif line.startswith("Prepare:"):
+            words = shlex.split(line[len("Prepare:"):])
+            if not words or words[0] != "nadro":
+                raise ValueError(f"{path.name}:{no}: Prepare must be a nadro command: {line!r}")
+            prepare = tuple(words[1:])
+        else:
+            what.append(line)
+    else:
+        raise ValueError(f"{path.name}: no '--- a/' line: the header has no patch after it")
+    if not must:
+        raise ValueError(f"{path.name}: no 'Must fail:' line: the patch names no test")
+    planted = Planted(path, " ".join(w.strip() for w in what if w.strip()), must, prepare)
+    planted.prepare_output          # raises on a Prepare without one build/ folder
+    return planted
+
+
+# --- the verdict ------------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    exit_code: int
+    records: list[dict] = field(default_factory=list)
+    log: str = ""
+
+
+def phases(records: list[dict]) -> dict[str, dict[str, dict]]:
+    """node id -> phase -> record (a phase recorded twice keeps its failure)."""
+    out: dict[str, dict[str, dict]] = {}
+    for r in records:
+        mine = out.setdefault(r["nodeid"], {})
+        if r["when"] not in mine or r["outcome"] == "failed":
+            mine[r["when"]] = r
+    return out
+
+
+def patched_problems(o: Outcome, must_fail: dict[str, str]) -> list[str]:
+    """Why a patched run is not a catch (an empty list: caught)."""
+    problems = []
+    by = phases(o.records)
+    for node, ph in sorted(by.items()):
+        if "collect" in ph:
+            problems.append(f"collection error in {node or 'the session'}: "
+                            f"{ph['collect']['text'][-300:]}")
+        for when in ("setup", "teardown"):
+            if ph.get(when, {}).get("outcome") == "failed":
+                problems.append(f"{when} error (not a catch) in {node}: {ph[when]['text'][-300:]}")
+    failed = {n for n, ph in by.items() if ph.get("call", {}).get("outcome") == "failed"}
+    for node in sorted(failed - set(must_fail)):
+        problems.append(f"{node} failed but is not named: {by[node]['call']['text'][-300:]}")
+    for node, phrase in must_fail.items():
+        call = by.get(node, {}).get("call")
+        if call is None:
+            problems.append(f"{node} did not run")
+        elif call["outcome"] != "failed":
+            problems.append(f"{node} {call['outcome']}: the bug was not caught there")
+        elif phrase not in call["text"]:
+            problems.append(f"{node} failed without the phrase {phrase!r}: {call['text'][-500:]}")
+    if o.exit_code != 1:
+        problems.append(f"pytest exit {o.exit_code} (1 is tests run and failed)")
+    return problems
+
+
+def control_problems(o: Outcome, named: list[str]) -> list[str]:
+    """Why an unpatched run does not stand as the control (an empty list: it passes)."""
+    problems = []
+    by = phases(o.records)
+    for node, ph in sorted(by.items()):
+        for when, r in ph.items():
+            if r["outcome"] == "failed":
+                problems.append(f"{node} {when} failed on the unpatched copy: {r['text'][-500:]}")
+    for node in named:
+        if by.get(node, {}).get("call", {}).get("outcome") != "passed":
+            problems.append(f"{node} did not pass on the unpatched copy")
+    if o.exit_code != 0:
+        problems.append(f"pytest exit {o.exit_code} on the unpatched copy")
+    return problems
+
+
+# --- copies and runs --------------------------------------------------------------------------
+
+def make_copy(dest: Path, rebuilt: str | None = None) -> Path:
     ignore = shutil.ignore_patterns(".venv", "build", ".git", "__pycache__", "*.egg-info",
                                     ".pytest_cache")
     shutil.copytree(REPO, dest, ignore=ignore)
-    (dest / "build").symlink_to(REPO / "build", target_is_directory=True)
+    build = dest / "build"
+    build.mkdir()
+    source = REPO / "build"
+    assert source.is_dir(), f"{source} is missing: run make test (the planted runs read it)"
+    for entry in sorted(source.iterdir()):
+        if entry.name in COPIED and entry.is_dir():
+            shutil.copytree(entry, build / entry.name)
+        elif entry.name not in FRESH + COPIED and entry.name != rebuilt:
+            (build / entry.name).symlink_to(entry, target_is_directory=entry.is_dir())
+    for name in FRESH + COPIED:
+        (build / name).mkdir(exist_ok=True)
     return dest
 
 
-def _apply(copy: Path, patch: Path) -> None:
-    text = patch.read_text()
-    assert text.lstrip().lower().startswith("deliberate test bug"), \
-        f"{patch.name}: its first line must say it is a deliberate test bug"
+def apply_patch(copy: Path, patch: Path) -> None:
     r = subprocess.run(["git", "apply", "--unsafe-paths", "-p1", str(patch)], cwd=copy,
                        capture_output=True, text=True)
     assert r.returncode == 0, f"{patch.name} no longer applies: {r.stderr}"
 
 
-def _pytest(copy: Path, tests: list[str]) -> subprocess.CompletedProcess:
-    env = dict(os.environ, PYTHONPATH=str(copy), NADRO_SPEC=str(spec_path()),
-               PYTHONDONTWRITEBYTECODE="1")
-    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider",
-                           *tests], cwd=copy, env=env, capture_output=True, text=True)
+def _env(copy: Path, *extra_path: Path) -> dict[str, str]:
+    return dict(os.environ, PYTHONPATH=os.pathsep.join(str(p) for p in (copy, *extra_path)),
+                NADRO_SPEC=str(spec_path()), PYTHONDONTWRITEBYTECODE="1")
 
 
-def test_every_patch_has_a_case():
-    assert sorted(p.name for p in PLANTED.glob("*.patch")) == sorted(CASES)
+def prepare(copy: Path, args: tuple[str, ...]) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "nadro.cli", *args], cwd=copy, env=_env(copy),
+                          capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("patch", sorted(CASES))
-def test_planted_bug_is_caught(patch, tmp_path):
-    tests = CASES[patch]
-    control = _pytest(_copy(tmp_path / "control"), tests)
-    assert control.returncode == 0, f"unpatched copy fails already:\n{control.stdout[-2000:]}"
-    copy = _copy(tmp_path / "patched")
-    _apply(copy, PLANTED / patch)
-    # The copy, not the installed package, is what runs: its patched file is imported.
+def run_modules(copy: Path, modules: list[str], work: Path) -> Outcome:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "planted_probe.py").write_text(PROBE)
+    log = work / "records.jsonl"
+    env = _env(copy, work)
+    env["NADRO_PLANTED_LOG"] = str(log)
+    # The copy, not the installed package, is what runs.
     probe = subprocess.run([sys.executable, "-c", "import nadro; print(nadro.__file__)"],
-                           env=dict(os.environ, PYTHONPATH=str(copy)), cwd=copy, capture_output=True,
-                           text=True, check=True)
-    assert probe.stdout.strip().startswith(str(copy))
-    r = _pytest(copy, tests)
-    # Exit 1: tests ran and failed.  (2-5 would be an interrupted run or a collection error,
-    # which is not a catch.)
-    assert r.returncode == 1, f"{patch} was not caught (exit {r.returncode}):\n{r.stdout[-2000:]}"
+                           env=env, cwd=copy, capture_output=True, text=True, check=True)
+    assert probe.stdout.strip().startswith(str(copy)), probe.stdout
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                        "-p", "planted_probe", *modules], cwd=copy, env=env,
+                       capture_output=True, text=True)
+    records = [json.loads(line) for line in log.read_text().splitlines()] if log.is_file() else []
+    return Outcome(r.returncode, records, r.stdout[-3000:] + r.stderr[-2000:])
+
+
+# --- the tests --------------------------------------------------------------------------------
+
+PATCHES = sorted(PLANTED.glob("*.patch"))
+
+
+def test_there_are_planted_bugs_and_each_header_reads():
+    assert PATCHES, f"no patches under {PLANTED}"
+    for p in PATCHES:
+        planted = read_header(p)
+        assert planted.what, f"{p.name}: the header says nothing about the bug"
+
+
+_CONTROLS: dict[tuple[str, ...], tuple[Outcome, list[str], str]] = {}
+
+
+def control_for(prepare_args: tuple[str, ...], base: Path) -> tuple[Outcome, list[str], str]:
+    """One unpatched copy per Prepare command, running the modules of every patch that shares
+    it (so that the control is run once, not once per patch)."""
+    if prepare_args not in _CONTROLS:
+        group = [read_header(p) for p in PATCHES]
+        group = [g for g in group if g.prepare == prepare_args]
+        modules = sorted({m for g in group for m in g.modules})
+        named = sorted({n for g in group for n in g.must_fail})
+        copy = make_copy(base / "copy", group[0].prepare_output)
+        note = ""
+        if prepare_args:
+            r = prepare(copy, prepare_args)
+            if r.returncode != 0:
+                _CONTROLS[prepare_args] = (Outcome(r.returncode, [], r.stderr[-3000:]), named,
+                                           "Prepare failed on the unpatched copy")
+                return _CONTROLS[prepare_args]
+            note = f"Prepare: {shlex.join(prepare_args)}"
+        _CONTROLS[prepare_args] = (run_modules(copy, modules, base / "run"), named, note)
+    return _CONTROLS[prepare_args]
+
+
+@pytest.mark.parametrize("patch", [p.name for p in PATCHES])
+def test_planted_bug_is_caught(patch, tmp_path_factory):
+    planted = read_header(PLANTED / patch)
+    control, named, note = control_for(planted.prepare, tmp_path_factory.mktemp("control"))
+    problems = control_problems(control, named)
+    assert not problems, (f"{patch}: the unpatched control copy does not pass ({note}):\n"
+                          + "\n".join(problems) + "\n" + control.log)
+
+    work = tmp_path_factory.mktemp(Path(patch).stem)
+    copy = make_copy(work / "copy", planted.prepare_output)
+    apply_patch(copy, planted.path)
+    if planted.prepare:
+        r = prepare(copy, planted.prepare)
+        assert r.returncode == 0, (f"{patch}: not caught: its Prepare command failed on the "
+                                   f"patched copy (a crash is not a catch):\n{r.stderr[-3000:]}")
+    outcome = run_modules(copy, planted.modules, work / "run")
+    problems = patched_problems(outcome, planted.must_fail)
+    assert not problems, f"{patch}: not caught:\n" + "\n".join(problems) + "\n" + outcome.log
+
+
+# --- the verdict's own cases (made-up records) ------------------------------------------------
+
+def _rec(node, when, outcome, text=""):
+    return {"nodeid": node, "when": when, "outcome": outcome, "text": text}
+
+
+def _passed(node):
+    return [_rec(node, w, "passed") for w in ("setup", "call", "teardown")]
+
+
+def _failed(node, text):
+    return [_rec(node, "setup", "passed"), _rec(node, "call", "failed", text),
+            _rec(node, "teardown", "passed")]
+
+
+A, B, C = "tests/test_a.py::test_a", "tests/test_a.py::test_b[x]", "tests/test_a.py::test_c"
+MUST = {A: "wrong pair", B: "disagrees"}
+
+
+def test_verdict_exactly_the_named_tests_fail_with_their_phrases():
+    o = Outcome(1, _failed(A, "AssertionError: wrong pair at 1.63 V")
+                + _failed(B, "x disagrees with y") + _passed(C))
+    assert patched_problems(o, MUST) == []
+
+
+@pytest.mark.parametrize("case, records, code, expect", [
+    ("a named test passes", _failed(A, "wrong pair") + _passed(B) + _passed(C), 1,
+     "test_b[x] passed"),
+    ("a phrase is missing", _failed(A, "ZeroDivisionError") + _failed(B, "disagrees"), 1,
+     "without the phrase 'wrong pair'"),
+    ("another test fails too", _failed(A, "wrong pair") + _failed(B, "disagrees")
+     + _failed(C, "boom"), 1, "test_c failed but is not named"),
+    ("a fixture error", [_rec(A, "setup", "failed", "fixture 'x' not found")]
+     + _failed(B, "disagrees"), 1, "setup error (not a catch)"),
+    ("a teardown error", _failed(A, "wrong pair") + _failed(B, "disagrees")[:2]
+     + [_rec(B, "teardown", "failed", "boom")], 1, "teardown error"),
+    ("a collection error", [_rec("tests/test_a.py", "collect", "failed", "SyntaxError")], 2,
+     "collection error"),
+    ("a named test did not run", _failed(A, "wrong pair"), 1, "test_b[x] did not run"),
+    ("an interrupted run", _failed(A, "wrong pair") + _failed(B, "disagrees"), 2, "pytest exit 2"),
+])
+def test_verdict_not_caught(case, records, code, expect):
+    problems = patched_problems(Outcome(code, records), MUST)
+    assert any(expect in p for p in problems), (case, problems)
+
+
+def test_control_must_pass_whole():
+    assert control_problems(Outcome(0, _passed(A) + _passed(B) + _passed(C)), [A, B]) == []
+    assert control_problems(Outcome(1, _passed(A) + _passed(B) + _failed(C, "x")), [A, B])
+    assert control_problems(Outcome(0, _passed(A)), [A, B])        # B never ran
+    assert control_problems(Outcome(0, [_rec(A, "setup", "failed", "e")] + _passed(B)), [A, B])
+
+
+@pytest.mark.parametrize("header, error", [
+    ("A test bug.\nMust fail: tests/test_a.py::test_a -- x\n", "first line"),
+    ("Deliberate test bug.\nMust fail: tests/test_a.py::test_a\n", "Must fail: <node id>"),
+    ("Deliberate test bug.\nMust fail: test_a -- x\n", "Must fail: <node id>"),
+    ("Deliberate test bug.\nno test named\n", "names no test"),
+    ("Deliberate test bug.\nMust fail: tests/test_a.py::t -- x\nPrepare: make char\n",
+     "Prepare must be a nadro command"),
+    ("Deliberate test bug.\nMust fail: tests/test_a.py::t -- x\nPrepare: nadro char -o out/\n",
+     "one folder under build/"),
+])
+def test_header_errors_name_the_line(tmp_path, header, error):
+    p = tmp_path / "x.patch"
+    p.write_text(header + "--- a/nadro/x.py\n+++ b/nadro/x.py\n")
+    with pytest.raises(ValueError, match=error):
+        read_header(p)

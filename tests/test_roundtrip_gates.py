@@ -2,7 +2,8 @@
 
 The references are the kits' own files under $PDK_ROOT, read by nadro (tree) and by OpenSTA
 (report_dcalc text).  Each gate also gets a case that must fail: a changed value, a removed
-input, a library that a reader warns on.
+input, a library that a reader warns on, and one library of several that a reader warns on or
+cannot read (the readers gate over many libraries must name that one and only that one).
 """
 from __future__ import annotations
 
@@ -12,8 +13,8 @@ import pytest
 
 from nadro.errors import NadroError
 from nadro.kits import get_kit
-from nadro.liberty.roundtrip import (compare_dcalc, check_readers, map_small_design,
-                                     timing_roundtrip, tree_roundtrip)
+from nadro.liberty.roundtrip import (compare_dcalc, check_readers, check_readers_all,
+                                     map_small_design, timing_roundtrip, tree_roundtrip)
 
 from conftest import require_env
 
@@ -126,3 +127,71 @@ def test_readers_fail_without_the_tool(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty-path"))
     with pytest.raises(NadroError, match="not on PATH"):
         check_readers(good, tmp_path / "read")
+
+
+# --- the readers gate over many libraries: one of several failing ------------------------------
+MANY_CELLS = ["nand3_4", "inv_1", "buf_2", "nor2_1"]
+
+
+@pytest.fixture(scope="module")
+def one_cell_libraries(tmp_path_factory):
+    """One-cell libraries cut from the hd tt kit library (its header, one cell each), written
+    by nadro; and for each cell a bad twin whose first cell_rise values row has one number
+    fewer than index_2 (OpenSTA warns on it, as in test_readers_fail_on_a_warning)."""
+    from nadro.liberty.edit import subset
+    from nadro.liberty.model import Value
+    from nadro.liberty.parser import parse_file
+    from nadro.liberty.writer import write_file
+    folder = tmp_path_factory.mktemp("many")
+    lib = parse_file(get_kit("hd").liberty(CORNER))
+    good, bad = {}, {}
+    for cell, one in zip(MANY_CELLS, subset(lib, MANY_CELLS).values()):
+        good[cell] = folder / f"good_{cell}.lib"
+        write_file(one, good[cell])
+        out = next(p for p in next(one.cells()).groups("pin") if p.attr("direction") == "output")
+        values = next(out.groups("timing")).group("cell_rise").complex("values")
+        values.values[0] = Value(", ".join(values.values[0].text.split(", ")[:-1]), True)
+        bad[cell] = folder / f"bad_{cell}.lib"
+        write_file(one, bad[cell])
+    return good, bad
+
+
+def test_readers_gate_passes_on_every_good_library(one_cell_libraries, tmp_path):
+    good, _ = one_cell_libraries
+    libs = [good[c] for c in MANY_CELLS]
+    assert check_readers_all(libs, tmp_path) == libs
+
+
+@pytest.mark.parametrize("where", [0, 2, 3], ids=["first", "middle", "last"])
+def test_readers_gate_names_only_the_one_failing_library(one_cell_libraries, tmp_path, where):
+    # Four libraries; the one at ``where`` is the bad twin of its cell.  The gate reads all four
+    # and names that one only.
+    good, bad = one_cell_libraries
+    libs = [bad[c] if k == where else good[c] for k, c in enumerate(MANY_CELLS)]
+    with pytest.raises(NadroError) as e:
+        check_readers_all(libs, tmp_path)
+    msg = str(e.value)
+    assert msg.startswith("readers gate: 1 of 4 libraries failed: "), msg
+    assert f"[{libs[where]}]" in msg and "OpenSTA warned" in msg, msg
+    assert "good_" not in msg, msg
+    # every library was given to the readers, those after the bad one included: the good ones
+    # as far as Yosys's log (OpenSTA reads first), the bad one as far as OpenSTA
+    for k, p in enumerate(libs):
+        log = tmp_path / f"{k:03d}_{p.name}" / "yosys_read.log"
+        assert log.is_file() is (k != where), (p, sorted((tmp_path / f"{k:03d}_{p.name}").iterdir()))
+
+
+def test_readers_gate_does_not_stop_at_the_first_failure(one_cell_libraries, tmp_path):
+    # The first and the last of four fail (a warning and a missing file): both are named.
+    good, bad = one_cell_libraries
+    libs = [bad["nand3_4"], good["inv_1"], good["buf_2"], tmp_path / "absent_nor2_1.lib"]
+    with pytest.raises(NadroError, match=r"readers gate: 2 of 4 libraries failed: ") as e:
+        check_readers_all(libs, tmp_path / "read")
+    msg = str(e.value)
+    assert f"[{libs[0]}]" in msg and f"[{libs[3]}]" in msg
+    assert "good_" not in msg
+
+
+def test_readers_gate_on_no_library_fails(tmp_path):
+    with pytest.raises(NadroError, match="no library was given"):
+        check_readers_all([], tmp_path)

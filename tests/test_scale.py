@@ -1,9 +1,14 @@
-"""nadro scale: linear interpolation in supply between two libraries, pair choice, errors.
+"""nadro scale: linear interpolation in supply between two libraries, pair choice, errors, and
+the scaled-delay gate of the specification, section 9 (5 % or 2 ps), on planted libraries.
 
-References here are closed-form: the libraries are written by the test with table values that
-are known functions of supply, load and slew, so the interpolated value is computed exactly.
+References here are closed-form: the libraries are written by the test with table values and
+pin capacitances that are known functions of supply, load and slew (not linear in supply, every
+table corner different), so the interpolated value is computed exactly in the test; the gate
+cases move one entry of a reference written from that closed form.
 """
 from __future__ import annotations
+
+import re
 
 import pytest
 
@@ -24,13 +29,32 @@ def delay(v, s, c, kind):
     return base + 0.3 * s + 2.0 * c * (1.8 / v) ** 2 + 0.001 * s * c * 1000
 
 
-def library(v: float, tag: str) -> str:
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def cap(v: float, attr: str) -> float:
+    """A made-up pin capacitance (pF), quadratic in supply, different for each attribute."""
+    base = {"capacitance": 0.0080, "rise_capacitance": 0.0082, "fall_capacitance": 0.0078}[attr]
+    return base + 0.0005 * (v - 1.62) + 0.002 * (v - 1.62) ** 2
+
+
+def line(f, v1: float, v2: float, v: float) -> float:
+    """Closed form: the straight line through (v1, f(v1)) and (v2, f(v2)), at v."""
+    return f(v1) + (v - v1) / (v2 - v1) * (f(v2) - f(v1))
+
+
+def library(v: float, tag: str, value=None) -> str:
+    """A one-cell library at supply ``v``; table entries are ``value(kind, i, j)`` (default: the
+    delay model at ``v``), written with 10 decimals."""
+    value = value or (lambda kind, i, j: delay(v, I1[i], I2[j], kind))
+
     def table(kind):
-        rows = ", \\\n".join('"' + ", ".join(f"{delay(v, s, c, kind):.10f}" for c in I2) + '"' for s in I1)
+        rows = ", \\\n".join('"' + ", ".join(f"{value(kind, i, j):.10f}" for j in range(len(I2))) + '"'
+                              for i in range(len(I1)))
         return (f'{kind} ("del_1_3_3") {{ index_1("{", ".join(map(str, I1))}"); '
                 f'index_2("{", ".join(map(str, I2))}"); values({rows}); }}')
-    tables = "\n".join(table(k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
-    cap = 0.0080 + 0.0005 * (v - 1.62)
+    tables = "\n".join(table(k) for k in KINDS)
+    caps = "; ".join(f"{a} : {cap(v, a):.10f}" for a in ("capacitance", "rise_capacitance", "fall_capacitance"))
     return f"""library ("sky130_fd_sc_hd__tt_025C_{tag}") {{
   nom_voltage : {v:.10f};
   default_operating_conditions : "tt_025C_{tag}";
@@ -38,7 +62,7 @@ def library(v: float, tag: str) -> str:
   voltage_map("VPWR", {v:.10f});
   voltage_map("VGND", 0.0000000000);
   cell ("sky130_fd_sc_hd__nand3_4") {{
-    pin ("A") {{ direction : "input"; capacitance : {cap:.10f}; rise_capacitance : {cap + 0.0002:.10f}; fall_capacitance : {cap - 0.0002:.10f}; }}
+    pin ("A") {{ direction : "input"; {caps}; }}
     pin ("Y") {{ direction : "output";
       timing () {{ related_pin : "A"; timing_sense : "negative_unate"; timing_type : "combinational";
         {tables}
@@ -63,20 +87,26 @@ def test_lerp_both_orders():
 
 
 def test_scaled_tables_are_the_linear_interpolation(libs):
+    # Reference: the closed-form line through the delay model (and the capacitance model) at
+    # 1.80 and 1.76 V, at 1.77 V (three quarters of the way); tables written with 10 decimals.
     a, b = libs
     out = scale_libraries(a, b, 1.77)
     assert out.name == "sky130_fd_sc_hd__tt_025C_1v77"
     assert float(out.attr("nom_voltage")) == 1.77
     timing = out.cell("sky130_fd_sc_hd__nand3_4").group("pin", "Y").group("timing")
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+    for kind in KINDS:
         t = Table.from_group(timing.group(kind))
         for i, s in enumerate(I1):
             for j, c in enumerate(I2):
                 exact = delay(1.80, s, c, kind) + 0.75 * (delay(1.76, s, c, kind) - delay(1.80, s, c, kind))
-                assert t.values[i, j] == pytest.approx(exact, abs=2e-10)
+                assert t.values[i, j] == pytest.approx(exact, abs=2e-10), (
+                    f"{kind}[{i}, {j}] at 1.77 V: {float(t.values[i, j])!r} is not the linear "
+                    f"interpolation {exact!r} between 1.80 V and 1.76 V")
     pin = out.cell("sky130_fd_sc_hd__nand3_4").group("pin", "A")
-    assert float(pin.attr("capacitance")) == pytest.approx(0.0080 + 0.0005 * 0.15, abs=1e-10)
-    assert float(pin.attr("rise_capacitance")) > float(pin.attr("fall_capacitance"))
+    for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        exact = line(lambda v: cap(v, attr), 1.80, 1.76, 1.77)
+        assert float(pin.attr(attr)) == pytest.approx(exact, abs=2e-10), (
+            f"{attr} at 1.77 V: {pin.attr(attr)} is not the linear interpolation {exact!r}")
 
 
 def test_scale_same_result_whichever_library_comes_first(libs):
@@ -86,12 +116,47 @@ def test_scale_same_result_whichever_library_comes_first(libs):
     assert one == two
 
 
-def test_scale_refuses_to_extrapolate(libs):
-    a, b = libs
-    with pytest.raises(NadroError, match="does not extrapolate"):
-        scale_libraries(a, b, 1.81)
-    with pytest.raises(NadroError, match="does not extrapolate"):
-        scale_libraries(a, b, 1.75)
+def _libs_at(v1: float, v2: float):
+    from nadro.supply import tag
+    return (parse_text(library(v1, tag(v1)), f"{tag(v1)}.lib"),
+            parse_text(library(v2, tag(v2)), f"{tag(v2)}.lib"))
+
+
+# (lower, higher) library supplies: the first pair of steps and the last, unequal one
+PAIRS = [(1.76, 1.80), (1.62, 1.64)]
+
+
+@pytest.mark.parametrize("lower,higher", PAIRS)
+@pytest.mark.parametrize("order", ["higher first", "lower first"])
+@pytest.mark.parametrize("where", ["above the higher", "below the lower"])
+def test_scale_refuses_to_extrapolate(lower, higher, order, where):
+    # 0.1 mV past either library's supply (the resolution of nadro.supply.vround) is refused,
+    # whichever library is given first.
+    lo_lib, hi_lib = _libs_at(lower, higher)
+    first, second = (hi_lib, lo_lib) if order == "higher first" else (lo_lib, hi_lib)
+    v = round(higher + 0.0001, 4) if where == "above the higher" else round(lower - 0.0001, 4)
+    with pytest.raises(NadroError, match=rf"--vdd {v} V is outside the two libraries' supplies "
+                                         rf"\({lower} \.\. {higher} V\).*does not extrapolate"):
+        scale_libraries(first, second, v)
+
+
+@pytest.mark.parametrize("lower,higher", PAIRS)
+@pytest.mark.parametrize("order", ["higher first", "lower first"])
+def test_scale_accepts_every_supply_between_in_both_orders(lower, higher, order):
+    # Both ends and a point off the midpoint are accepted whichever library comes first (a
+    # min/max swap, or taking the first library as the higher, refuses one of them); the result
+    # is at the asked supply.  Reference: the closed-form line through the delay model.
+    lo_lib, hi_lib = _libs_at(lower, higher)
+    first, second = (hi_lib, lo_lib) if order == "higher first" else (lo_lib, hi_lib)
+    for v in (higher, lower, round(lower + 0.25 * (higher - lower), 4)):
+        out = scale_libraries(first, second, v)
+        assert float(out.attr("nom_voltage")) == pytest.approx(v, abs=1e-9)
+        t = Table.from_group(out.cell("sky130_fd_sc_hd__nand3_4").group("pin", "Y")
+                             .group("timing").group("cell_rise"))
+        exact = line(lambda x: delay(x, I1[2], I2[2], "cell_rise"), higher, lower, v)
+        assert t.values[2, 2] == pytest.approx(exact, abs=2e-10), (
+            f"cell_rise[2, 2] at {v} V ({order}): {float(t.values[2, 2])!r} is not the linear "
+            f"interpolation {exact!r} between {higher} V and {lower} V")
 
 
 def test_scale_missing_cell_is_named(libs):
@@ -170,3 +235,102 @@ def test_compare_tables_names_each_entry(libs):
     comps = compare_tables(scale_libraries(a, b, 1.78), b)
     assert len(comps) == 4 * 9
     assert any("cell_fall[2, 1]" in c.item and "@1.76V" in c.item for c in comps)
+
+
+def test_model_tables_have_every_corner_different():
+    # The planted tables of every kind and supply used here: no two entries equal, within a table
+    # or across the four kinds, and no entry linear in supply (the line through two steps misses
+    # the model at a third supply).
+    for v in (1.80, 1.76, 1.64, 1.625, 1.62):
+        vals = [delay(v, s, c, k) for k in KINDS for s in I1 for c in I2]
+        assert len({round(x, 10) for x in vals}) == len(vals) == 4 * 9
+    for k in KINDS:
+        for s in I1:
+            for c in I2:
+                f = lambda x: delay(x, s, c, k)  # noqa: E731
+                assert abs(line(f, 1.64, 1.62, 1.625) - f(1.625)) > 1e-9
+    assert abs(line(lambda x: cap(x, "capacitance"), 1.64, 1.62, 1.625) - cap(1.625, "capacitance")) > 1e-10
+
+
+@pytest.mark.parametrize("order", ["1.64 first", "1.62 first"])
+def test_scale_off_the_grid_in_the_last_interval(order):
+    # 1.625 V: in the last, 20 mV interval (1.64 .. 1.62 V), off both the steps and the unseen
+    # midpoint 1.63 V (t = 0.75 from 1.64 V).  Reference: the closed-form line through the delay
+    # and capacitance models at 1.64 and 1.62 V, entry by entry, in both library orders.
+    l164, l162 = _libs_at(1.64, 1.62)
+    first, second = (l164, l162) if order == "1.64 first" else (l162, l164)
+    out = scale_libraries(first, second, 1.625)
+    assert out.name == "sky130_fd_sc_hd__tt_025C_1v625"
+    assert float(out.attr("nom_voltage")) == pytest.approx(1.625, abs=1e-12)
+    cell = out.cell("sky130_fd_sc_hd__nand3_4")
+    timing = cell.group("pin", "Y").group("timing")
+    for kind in KINDS:
+        t = Table.from_group(timing.group(kind))
+        for i, s in enumerate(I1):
+            for j, c in enumerate(I2):
+                exact = line(lambda x: delay(x, s, c, kind), 1.64, 1.62, 1.625)
+                assert t.values[i, j] == pytest.approx(exact, abs=2e-10), (
+                    f"{kind}[{i}, {j}] at 1.625 V: {float(t.values[i, j])!r} is not the linear "
+                    f"interpolation {exact!r} between 1.64 V and 1.62 V")
+    for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        exact = line(lambda x: cap(x, attr), 1.64, 1.62, 1.625)
+        assert float(cell.group("pin", "A").attr(attr)) == pytest.approx(exact, abs=2e-10)
+
+
+# --- the scaled-delay gate at 1.63 V, the last and unequal interval ----------------------------
+def _reference_163(moved=None):
+    """The reference library at 1.63 V: every entry the closed-form line through the delay model
+    at 1.64 and 1.62 V (what a right scale gives), except ``moved = (kind, i, j, value)``."""
+    def value(kind, i, j):
+        if moved and (kind, i, j) == moved[:3]:
+            return moved[3]
+        return line(lambda x: delay(x, I1[i], I2[j], kind), 1.64, 1.62, 1.63)
+    return parse_text(library(1.63, "1v63", value), "ref_1v63.lib")
+
+
+# Relative term: entries over 40 ps (5 % of them exceeds 2 ps); absolute term: entries under 40 ps.
+GATE_163 = [("relative", "cell_rise", 2, 2), ("relative", "cell_fall", 2, 1),
+            ("absolute", "rise_transition", 0, 0), ("absolute", "fall_transition", 1, 0)]
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+@pytest.mark.parametrize("side", [+1, -1], ids=["over", "under"])
+@pytest.mark.parametrize("term,kind,i,j", GATE_163)
+def test_scaled_delay_gate_at_1v63_one_entry(term, kind, i, j, side, past):
+    # nadro scale of the 1.64 and 1.62 V libraries at 1.63 V against a reference whose one entry
+    # is set so that the scaled value is off by just past (5.01 %, 2.001 ps: fails) or just inside
+    # (4.99 %, 1.999 ps: passes) the limit; the other 35 entries are the closed-form line.
+    l164, l162 = _libs_at(1.64, 1.62)
+    interp = line(lambda x: delay(x, I1[i], I2[j], kind), 1.64, 1.62, 1.63)
+    if term == "relative":
+        ref = interp / (1 + side * (0.0501 if past else 0.0499))
+        assert SCALE_REL * ref > SCALE_ABS_NS
+    else:
+        ref = interp - side * (0.002001 if past else 0.001999)
+        assert SCALE_REL * ref < SCALE_ABS_NS
+    comps = compare_tables(scale_libraries(l164, l162, 1.63), _reference_163((kind, i, j, ref)))
+    assert len(comps) == 4 * 9
+    res = run_gate("scaled delay", comps, SCALE_REL, SCALE_ABS_NS)
+    item = f"sky130_fd_sc_hd__nand3_4 A->Y {kind}[{i}, {j}] @1.63V"
+    if not past:
+        assert res.ok, [c.item for c, _ in res.failures]
+        return
+    assert [c.item for c, _ in res.failures] == [item]
+    [(c, v)] = res.failures
+    assert c.nadro == pytest.approx(interp, abs=2e-10)
+    if term == "relative":
+        assert v.error == pytest.approx(side * 0.0501, abs=1e-8)
+    else:
+        assert v.abs_error == pytest.approx(side * 0.002001, abs=2e-10)
+    with pytest.raises(NadroError, match=rf"1 of 36 miss the limit: {re.escape(item)}: ") as e:
+        require_pass(res)
+    assert str(e.value).count("@1.63V") == 1
+
+
+def test_scaled_delay_gate_at_1v63_passes_as_built():
+    # The reference is the closed-form line itself: every entry within rounding (10 decimals).
+    l164, l162 = _libs_at(1.64, 1.62)
+    res = run_gate("scaled delay", compare_tables(scale_libraries(l162, l164, 1.63), _reference_163()),
+                   SCALE_REL, SCALE_ABS_NS)
+    assert res.ok and len(res.judged) == 36
+    assert max(abs(c.nadro - c.reference) for c, _ in res.judged) < 2e-10

@@ -1,7 +1,9 @@
 """The specification's normative values against what the code and the kits use.
 
 Section 3: header values of each kit and corner (read from the kits' own Liberty headers, which
-is where nadro reads them); section 5: the supply steps; section 9: the limits in nadro.limits.
+is where nadro reads them); section 5: the supply steps; section 9: the limits in nadro.limits;
+section 6's constants and section 12's performance limits in nadro.limits (read from the text by
+nadro.specdoc), and violation_delay_degrade_pct against the kits' own Liberty.
 Section 11 (SDC, corner/RC pair) is compared in tests/test_flow_chain5.py.
 """
 from __future__ import annotations
@@ -14,7 +16,7 @@ from nadro import limits, supply
 from nadro.liberty.header import read_header
 from nadro.errors import NadroError
 from nadro.kits import CORNERS, get_kit
-from nadro.specdoc import spec_path, tables
+from nadro.specdoc import measurement_constants, performance_limits, spec_path, tables
 
 from conftest import require_env
 
@@ -83,3 +85,107 @@ def test_section9_limits_match_the_code():
 def test_a_missing_section_fails():
     with pytest.raises(NadroError):
         tables(section=99)
+
+
+# --- sections 6 and 12: the constants and performance limits in nadro.limits ------------------
+
+def test_section12_limits_match_the_code():
+    # Read from the specification's text (section 12's table) by nadro.specdoc.
+    got = performance_limits()
+    assert got == {
+        "PARSE_WALL_RATIO": limits.PARSE_WALL_RATIO, "PARSE_PEAK_GIB": limits.PARSE_PEAK_GIB,
+        "CHAR_OVERHEAD": limits.CHAR_OVERHEAD, "PARALLEL_EFFICIENCY": limits.PARALLEL_EFFICIENCY,
+        "WHOLE_LIST_MINUTES": limits.WHOLE_LIST_MINUTES, "WHOLE_LIST_CORES": limits.WHOLE_LIST_CORES,
+        "TRANSIENTS_PER_ENTRY": limits.TRANSIENTS_PER_ENTRY}
+    # and the numbers themselves, as the specification writes them today (2x, 1 GiB, 1.1x,
+    # 90 %, 10 minutes on 8 cores, 1.5 per entry): a reading that returned the code's own
+    # constants would pass the comparison above but not this one on a changed text (below).
+    assert got == {"PARSE_WALL_RATIO": 2.0, "PARSE_PEAK_GIB": 1.0, "CHAR_OVERHEAD": 1.1,
+                   "PARALLEL_EFFICIENCY": 0.90, "WHOLE_LIST_MINUTES": 10.0,
+                   "WHOLE_LIST_CORES": 8, "TRANSIENTS_PER_ENTRY": 1.5}
+
+
+def test_section6_constants_match_the_code():
+    got = measurement_constants()
+    assert got["TIMESTEP_DELAY_NS"] == pytest.approx(limits.TIMESTEP_DELAY_NS, rel=1e-12)
+    assert got["BISECTION_NS"] == pytest.approx(limits.BISECTION_NS, rel=1e-12)
+    assert got["VIOLATION_DELAY_DEGRADE_PCT"] == limits.VIOLATION_DELAY_DEGRADE_PCT
+    assert (got["TIMESTEP_DELAY_NS"], got["BISECTION_NS"]) == pytest.approx((0.1e-3, 1e-3), rel=1e-12)
+    assert set(got) == {"TIMESTEP_DELAY_NS", "BISECTION_NS", "VIOLATION_DELAY_DEGRADE_PCT"}
+
+
+def _changed_spec(tmp_path, old: str, new: str):
+    text = spec_path().read_text()
+    assert text.count(old) == 1, old
+    p = tmp_path / "spec.md"
+    p.write_text(text.replace(old, new))
+    return p
+
+
+@pytest.mark.parametrize("old, new, key, value", [
+    ("wall time at most 2× OpenSTA", "wall time at most 3× OpenSTA", "PARSE_WALL_RATIO", 3.0),
+    ("peak memory at most 1 GiB", "peak memory at most 512 MiB", "PARSE_PEAK_GIB", 0.5),
+    ("at most 1.1× the ngspice", "at most 1.25× the ngspice", "CHAR_OVERHEAD", 1.25),
+    ("at least 90 %", "at least 85 %", "PARALLEL_EFFICIENCY", 0.85),
+    ("at most 10 minutes on 8 cores", "at most 12 minutes on 16 cores", "WHOLE_LIST_MINUTES", 12.0),
+    ("at most 1.5 on average", "at most 1.2 on average", "TRANSIENTS_PER_ENTRY", 1.2),
+])
+def test_section12_is_read_from_the_text(tmp_path, old, new, key, value):
+    # A changed specification gives a changed reading (so the comparison above is not vacuous).
+    got = performance_limits(_changed_spec(tmp_path, old, new))
+    assert got[key] == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, key, value", [
+    ("by more than 0.1 ps", "by more than 0.05 ps", "TIMESTEP_DELAY_NS", 0.05e-3),
+    ("bisection to within 1 ps", "bisection to within 2 ps", "BISECTION_NS", 2e-3),
+    ("violation_delay_degrade_pct (10 in both kits)", "violation_delay_degrade_pct (20 in both kits)",
+     "VIOLATION_DELAY_DEGRADE_PCT", 20.0),
+])
+def test_section6_is_read_from_the_text(tmp_path, old, new, key, value):
+    assert measurement_constants(_changed_spec(tmp_path, old, new))[key] == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, what", [
+    ("peak memory at most 1 GiB", "peak memory small", "peak memory"),
+    ("at least 90 %", "at least ninety percent", "at least"),
+    ("| transients per delay-table entry |", "| transients per run |", "transients per delay-table entry"),
+    ("at most 1.5 on average", "at most one and a half", "on average"),
+])
+def test_an_unreadable_section12_limit_fails(tmp_path, old, new, what):
+    with pytest.raises(NadroError, match="section 12") as e:
+        performance_limits(_changed_spec(tmp_path, old, new))
+    assert what in str(e.value)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("by more than 0.1 ps", "by more than a little"),
+    ("bisection to within 1 ps", "bisection"),
+    ("violation_delay_degrade_pct (10 in both kits)", "violation_delay_degrade_pct"),
+])
+def test_an_unreadable_section6_constant_fails(tmp_path, old, new):
+    with pytest.raises(NadroError, match="section 6"):
+        measurement_constants(_changed_spec(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_violation_delay_degrade_pct_in_the_kits_liberty(kit, corner):
+    # Section 6: "the timing group's own violation_delay_degrade_pct (10 in both kits)".  Every
+    # occurrence in the kit's shipped Liberty (parsed whole by nadro's parser) is in a timing
+    # group and carries the value of nadro.limits (read from the specification above).
+    require_env("PDK_ROOT")
+    from nadro.liberty.parser import parse_file
+    lib = parse_file(get_kit(kit).liberty(corner))
+    carriers = []
+    for g in lib.walk():
+        for a in g.attributes():
+            if a.name == "violation_delay_degrade_pct":
+                carriers.append((g.type, g.attr("timing_type"), a.value.number()))
+    assert carriers, f"{kit} {corner}: no timing group carries violation_delay_degrade_pct"
+    assert {t for t, _, _ in carriers} == {"timing"}
+    assert {v for _, _, v in carriers} == {limits.VIOLATION_DELAY_DEGRADE_PCT}
+    # the constraint and pulse-width groups of section 6 are among the carriers
+    types = {tt for _, tt, _ in carriers}
+    assert {"setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+            "min_pulse_width"} <= types, types

@@ -36,11 +36,26 @@ def test_names():
     (1.8 - 0.040, 1.76),  # float noise: 1.7599999999999998 is the 1.76 V step
 ])
 def test_step_at_or_below(v, step):
-    assert supply.step_at_or_below(v, TT) == step
-    # The order of the step list does not matter.
-    assert supply.step_at_or_below(v, list(reversed(TT))) == step
+    """Section 7: the nearest step at or below the local supply.  Between two steps (1.7999,
+    1.7599, 1.63 ...) the step at or above is the other one of the pair.  The order of the step
+    list does not matter: both orders are asked."""
+    for order, steps in (("descending", TT), ("ascending", list(reversed(TT)))):
+        try:
+            got = supply.step_at_or_below(v, steps)
+        except NadroError as exc:
+            pytest.fail(f"{v} V must take the step at or below it, {step} V; got the error {exc} "
+                        f"(steps listed {order})")
+        assert got == step, (f"{v} V must take the step at or below it, {step} V; got {got} V "
+                             f"(steps listed {order})")
 
 
-def test_below_the_lowest_step_is_an_error():
-    with pytest.raises(NadroError, match="1.6199 V is below the lowest step 1.6200 V"):
-        supply.step_at_or_below(1.6199, TT)
+@pytest.mark.parametrize("order", ["descending", "ascending"])
+def test_below_the_lowest_step_is_an_error(order):
+    steps = TT if order == "descending" else list(reversed(TT))
+    try:
+        got = supply.step_at_or_below(1.6199, steps)
+    except NadroError as exc:
+        assert "1.6199 V is below the lowest step 1.6200 V" in str(exc), str(exc)
+    else:
+        pytest.fail(f"1.6199 V has no step at or below it: an error naming the lowest step was "
+                    f"due, got {got} V (steps listed {order})")

@@ -2,15 +2,24 @@
 against the tables the kit ships for that corner.
 
 Every entry of every cell_rise, cell_fall, rise_transition and fall_transition table of every
-arc is compared: error = (nadro - kit) / kit.  The median of the absolute errors per cell, kit
-and corner must be at most :data:`nadro.limits.KIT_MEDIAN_REL` (25 %).  A table that one side has
-and the other lacks, or whose axes differ, fails its cell: nothing is judged on a partial set.
-Error histograms are printed per arc class and per kit.
+arc is compared: error = (nadro - kit) / kit.  Two rows of section 9 judge them, both against
+:data:`nadro.limits.KIT_MEDIAN_REL` (25 %):
 
-:func:`judge` takes the numbers (a list of :class:`Comparison`) so that tests can feed it
-cases; :func:`compare_raw` builds the comparisons from a raw results file of ``nadro char``
-and the kit Liberty.  Run ``python -m nadro.char.agreement [--record] RAW.json ...`` to judge
-saved results again (``--record`` writes the misses to the unmet list).
+- per cell (:func:`judge`): the median of the absolute errors of one cell, kit and corner.  A
+  cell past it is left out of the written libraries and listed on the unmet list with its error.
+  A table that one side has and the other lacks, or whose axes differ, fails its cell: nothing
+  is judged on a partial set.
+- per kit (:func:`judge_kits`): the median of the absolute errors of every entry of every cell
+  characterised for that kit and corner, left-out cells included.  It fails when past the limit,
+  when nothing was judged, and when a table of one of its cells could not be compared (the
+  median is then not over every entry).  A miss fails ``nadro char`` (exit 1) and CI.
+
+:func:`decide` takes the numbers (a list of :class:`Comparison`) and returns both verdicts, the
+cells kept and left out and the unmet rows, so that tests can feed it made-up cases;
+:func:`compare_raw` builds the comparisons from a raw results file of ``nadro char`` and the kit
+Liberty.  Error histograms are printed per arc class and per kit.  Run
+``python -m nadro.char.agreement [--record] RAW.json ...`` to judge saved results again
+(``--record`` writes the misses to the unmet list).
 """
 from __future__ import annotations
 
@@ -20,6 +29,7 @@ import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Iterable
 
 import numpy as np
 
@@ -81,10 +91,27 @@ class Verdict:
                 f"{self.entries} entries (limit {self.limit * 100:.0f} %); {kinds}{probs}")
 
 
-def judge(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL) -> list[Verdict]:
+def _judgeable(c: Comparison) -> str | None:
+    """Why ``c`` cannot be judged, or None when both sides have the table on the same axes."""
+    if c.nadro is None:
+        return f"{c.arc} {c.kind}: nadro has no table"
+    if c.reference is None:
+        return f"{c.arc} {c.kind}: the kit has no table"
+    if not c.axes_match or np.shape(c.nadro) != np.shape(c.reference):
+        return f"{c.arc} {c.kind}: axes differ from the kit's"
+    return None
+
+
+def judge(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL,
+          characterised: Iterable[tuple[str, str, str]] = ()) -> list[Verdict]:
     """One verdict per (cell, kit, corner): pass when every table is on both sides with the
-    same axes and the median absolute error of all entries is at most ``limit``."""
+    same axes and the median absolute error of all entries is at most ``limit``.
+
+    ``characterised`` names (kit, corner, cell) triples that were characterised at the corner's
+    own voltage: one of them without any comparison gets a failing verdict (nothing judged)."""
     groups: dict[tuple[str, str, str], list[Comparison]] = defaultdict(list)
+    for key in characterised:
+        groups[tuple(key)]
     for c in comparisons:
         groups[(c.kit, c.corner, c.cell)].append(c)
     verdicts = []
@@ -93,14 +120,9 @@ def judge(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL) -> list[
         errs: list[float] = []
         per_kind: dict[str, list[float]] = defaultdict(list)
         for c in comps:
-            if c.nadro is None:
-                problems.append(f"{c.arc} {c.kind}: nadro has no table")
-                continue
-            if c.reference is None:
-                problems.append(f"{c.arc} {c.kind}: the kit has no table")
-                continue
-            if not c.axes_match or np.shape(c.nadro) != np.shape(c.reference):
-                problems.append(f"{c.arc} {c.kind}: axes differ from the kit's")
+            why = _judgeable(c)
+            if why:
+                problems.append(why)
                 continue
             e = c.errors()
             errs.extend(e.tolist())
@@ -116,6 +138,138 @@ def judge(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL) -> list[
             {k: float(np.median(np.abs(v))) for k, v in per_kind.items()},
             {k: float(np.median(v)) for k, v in per_kind.items()}, problems, limit))
     return verdicts
+
+
+@dataclass
+class KitVerdict:
+    """The per-kit row of section 9: every entry of every cell of one kit and corner."""
+    kit: str
+    corner: str
+    ok: bool
+    median_abs: float               # nan when nothing could be judged
+    entries: int
+    cells: list[str] = field(default_factory=list)      # every characterised cell, left out or not
+    left_out: list[str] = field(default_factory=list)   # of those, the cells that missed their own
+    problems: list[str] = field(default_factory=list)
+    limit: float = KIT_MEDIAN_REL
+
+    def median_text(self) -> str:
+        return "n/a" if math.isnan(self.median_abs) else f"{self.median_abs * 100:.2f} %"
+
+    def line(self) -> str:
+        state = "pass" if self.ok else "FAIL"
+        out = (f"{state}  per-kit kit agreement, kit {self.kit}, corner {self.corner}: median "
+               f"|error| {self.median_text()} over {self.entries} entries of {len(self.cells)} "
+               f"cell(s), {len(self.left_out)} of them left out (limit {self.limit * 100:.0f} %)")
+        if self.problems:
+            out += "; " + "; ".join(self.problems)
+        return out
+
+
+def judge_kits(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL,
+               characterised: Iterable[tuple[str, str, str]] = ()) -> list[KitVerdict]:
+    """One verdict per (kit, corner) of ``comparisons`` or ``characterised``: the median absolute
+    error over every entry of every cell, whether its cell passed its own median or not.  Fails
+    when past ``limit``, when nothing was judged, or when a table could not be compared."""
+    groups: dict[tuple[str, str], list[Comparison]] = defaultdict(list)
+    cells: dict[tuple[str, str], set[str]] = defaultdict(set)
+    for kit, corner, cell in characterised:
+        groups[(kit, corner)]
+        cells[(kit, corner)].add(cell)
+    for c in comparisons:
+        groups[(c.kit, c.corner)].append(c)
+        cells[(c.kit, c.corner)].add(c.cell)
+    per_cell = {(v.kit, v.corner, v.cell): v for v in judge(comparisons, limit, characterised)}
+    out = []
+    for (kit, corner), comps in sorted(groups.items()):
+        errs: list[float] = []
+        problems: list[str] = []
+        for c in comps:
+            why = _judgeable(c)
+            if why:
+                problems.append(f"{c.cell} {why}")
+                continue
+            errs.extend(c.errors().tolist())
+        if errs:
+            med = float(np.median(np.abs(errs)))
+        else:
+            med = math.nan
+            problems.append("nothing was judged")
+        names = sorted(cells[(kit, corner)])
+        left = [n for n in names if not per_cell[(kit, corner, n)].ok]
+        ok = not problems and med <= limit
+        out.append(KitVerdict(kit, corner, ok, med, len(errs), names, left, problems, limit))
+    return out
+
+
+def kit_unmet_rows(kit_verdicts: list[KitVerdict]) -> list[dict]:
+    """The unmet row of each per-kit verdict that missed."""
+    rows = []
+    for k in kit_verdicts:
+        if k.ok:
+            continue
+        if not math.isnan(k.median_abs) and k.median_abs > k.limit:
+            reason = f"median |error| {k.median_text()} > {k.limit * 100:.0f} %"
+        else:
+            reason = f"not judged in full (median |error| {k.median_text()})"
+        reason += (f" over {k.entries} entries of {len(k.cells)} cell(s), left-out cells included"
+                   + (f" ({', '.join(k.left_out)} left out)" if k.left_out else ""))
+        if k.problems:
+            reason += "; " + "; ".join(k.problems)
+        rows.append({"item": f"{k.kit} {k.corner} per-kit kit agreement", "reason": reason})
+    return rows
+
+
+@dataclass
+class Decision:
+    """Both rows of section 9 on one set of comparisons: what is written and what is listed."""
+    verdicts: list[Verdict]
+    kit_verdicts: list[KitVerdict]
+
+    @property
+    def left_out(self) -> set[tuple[str, str, str]]:
+        """(kit, corner, cell) of every cell that missed its own median: not written."""
+        return {(v.kit, v.corner, v.cell) for v in self.verdicts if not v.ok}
+
+    @property
+    def kept(self) -> set[tuple[str, str, str]]:
+        """(kit, corner, cell) of every judged cell that passed its own median."""
+        return {(v.kit, v.corner, v.cell) for v in self.verdicts if v.ok}
+
+    def keeps(self, kit: str, corner: str, cell: str) -> bool:
+        """Whether ``cell`` goes into the written libraries of ``kit`` and ``corner``: not when it
+        missed its own median (a cell not judged here, e.g. of a run away from the corner's own
+        voltage, is not left out by this decision)."""
+        return (kit, corner, cell) not in self.left_out
+
+    @property
+    def ok(self) -> bool:
+        """Every per-kit gate passed (vacuously true when no kit was judged)."""
+        return all(k.ok for k in self.kit_verdicts)
+
+    @property
+    def missed_kits(self) -> list[KitVerdict]:
+        return [k for k in self.kit_verdicts if not k.ok]
+
+    def rows(self) -> dict[tuple[str, str], list[dict]]:
+        """Unmet rows per (kit, corner): each left-out cell with its error, then the per-kit row
+        when it missed; an empty list for a kit and corner that missed nothing."""
+        out: dict[tuple[str, str], list[dict]] = {}
+        keys = {(v.kit, v.corner) for v in self.verdicts} | {(k.kit, k.corner) for k in self.kit_verdicts}
+        for key in sorted(keys):
+            out[key] = (unmet_rows([v for v in self.verdicts if (v.kit, v.corner) == key])
+                        + kit_unmet_rows([k for k in self.kit_verdicts if (k.kit, k.corner) == key]))
+        return out
+
+
+def decide(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL,
+           characterised: Iterable[tuple[str, str, str]] = ()) -> Decision:
+    """Judge ``comparisons`` per cell and per kit (section 9).  ``characterised`` names every
+    (kit, corner, cell) characterised at the corner's own voltage, so that a kit or cell with
+    no comparison at all is judged too (and fails: nothing was judged)."""
+    characterised = list(characterised)
+    return Decision(judge(comparisons, limit, characterised),
+                    judge_kits(comparisons, limit, characterised))
 
 
 def histogram(errors: list[float], title: str, width: int = 40) -> str:
@@ -140,11 +294,13 @@ def histograms(comparisons: list[Comparison]) -> str:
     return "\n".join(parts)
 
 
-def report(verdicts: list[Verdict], comparisons: list[Comparison]) -> str:
+def report(verdicts: list[Verdict], comparisons: list[Comparison],
+           kit_verdicts: list[KitVerdict] = ()) -> str:
     lines = ["kit agreement (specification, section 9): median |(nadro - kit) / kit| per cell, "
              "kit and corner, over every entry of cell_rise, cell_fall, rise_transition, "
              "fall_transition of all arcs"]
     lines += ["  " + v.line() for v in verdicts]
+    lines += ["  " + k.line() for k in kit_verdicts]
     lines.append(histograms(comparisons))
     return "\n".join(lines) + "\n"
 
@@ -273,13 +429,15 @@ def compare_library(path: str | Path) -> list[Comparison]:
     return compare_raw(raw_of_library(lib), str(path))
 
 
-def record_misses(verdicts: list[Verdict], results: Path | None = None) -> list[Path]:
-    """Record each kit's and corner's misses on the unmet list (an empty list when it passed)."""
+def record_misses(verdicts: list[Verdict], results: Path | None = None,
+                  kit_verdicts: list[KitVerdict] = ()) -> list[Path]:
+    """Record each kit's and corner's misses on the unmet list (an empty list when it passed):
+    the left-out cells with their errors and, when given and missed, the per-kit row."""
     from ..unmet import record
     out = []
-    for kit, corner in sorted({(v.kit, v.corner) for v in verdicts}):
-        mine = [v for v in verdicts if v.kit == kit and v.corner == corner]
-        out.append(record(f"kit_agreement_{kit}_{corner}", unmet_rows(mine), results))
+    rows = Decision(list(verdicts), list(kit_verdicts)).rows()
+    for (kit, corner), mine in rows.items():
+        out.append(record(f"kit_agreement_{kit}_{corner}", mine, results))
     return out
 
 
@@ -297,12 +455,12 @@ def main(argv: list[str] | None = None) -> int:
     except NadroError as e:
         print(f"nadro agreement: error: {e}", file=sys.stderr)
         return 2
-    verdicts = judge(comps)
-    print(report(verdicts, comps), end="")
+    d = decide(comps)
+    print(report(d.verdicts, comps, d.kit_verdicts), end="")
     if record:
-        for path in record_misses(verdicts):
+        for path in record_misses(d.verdicts, kit_verdicts=d.kit_verdicts):
             print(f"recorded {path}")
-    return 0 if all(v.ok for v in verdicts) else 1
+    return 0 if d.ok and all(v.ok for v in d.verdicts) else 1
 
 
 if __name__ == "__main__":

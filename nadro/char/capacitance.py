@@ -27,32 +27,36 @@ Input slew and output load of the capacitance runs (one place: :func:`choose_sle
     and depends on slew and load only through how fast the cell gets there; the smallest slew
     keeps the edge short next to the cell's own response, so the window starts settling at once,
     and a middle load makes the output swing as it does in use, neither unloaded nor at the far
-    end of the table.  In hd nand3_4 at 1.80 V, pin A, a slew of 0.28 ns instead moves the
-    charge by 0.4 %, and a load from 0.0005 to 0.47 pF by 0.05 % (nadro runs of 2026-12-17).  The
-    ramp's time between the slew thresholds is the slew times slew_derate_from_library
-    (section 6), thresholds from the kit header.
+    end of the table.  How far another slew or load moves the charge is measured in
+    docs/capacitance.md (with the command that repeats it).  The ramp's time between the slew
+    thresholds is the slew times slew_derate_from_library (section 6), thresholds from the kit
+    header.
 
 Integration and settling
     ngspice integrates the source current (``meas tran q integ i(vin)``) from the start of the
     edge t0 to the checkpoints t0 + ramp * 2^k, k = 0 .. :data:`DOUBLINGS`, in one transient.  The
-    settle window is the first checkpoint at which the output is within half its slew band of its
-    final rail (as in the delay sweeps) and doubling the window changes the charge by less than
+    settle window is the first checkpoint at which the output is within
+    :data:`OUTPUT_SETTLED_REL` (0.1 % of the supply) of its final rail, so that the whole output
+    swing and its Miller charge are in, and doubling the window changes the charge by less than
     :data:`SETTLE_REL` (0.1 %); the value reported is the charge at that checkpoint.  No such
     checkpoint is an error naming the run.  Once every node has settled the charge is a
     difference of two states, so the switching rise and fall of a pin whose stack nodes are all
-    driven come out equal (nand3 pin A: within 0.02 %); they differ where an edge leaves a stack
-    node floating (pins B and C falling: the node between the A and B devices; 0.7 to 0.9 %).
-    Such an edge keeps a slow drift of about 0.1 % per doubling, for nanoseconds to a tenth of a
-    millisecond (the node charging through a device in subthreshold); the rule stops at the first
-    doubling below 0.1 %, so its window varies from supply to supply (hd pin B falling: 8.5 ns at
-    1.80 V, 0.55 us at 1.62 V) and its value by a few tenths of a percent.  Each window is kept in
-    the results (``settle_ns``).
+    driven come out equal (nand3 pin A); they differ where an edge leaves a stack node floating
+    (nand3 pins B and C falling: the node between the A and B devices).  Such an edge keeps a slow
+    drift after the output has settled (the node charging through a device in subthreshold, for
+    microseconds) at about the rate the rule stops at, 0.1 % per doubling, so where its window
+    ends varies from supply to supply, and its value lies between the charge at the output's
+    settling and the fully settled charge, below the latter by a few tenths of a percent.  Each
+    window is kept in the results (``settle_ns``); docs/capacitance.md gives the measured values,
+    windows and that spread, with the runs that made them.
 
 Time step
     The source's pwl has a breakpoint every ramp / :data:`EDGE_POINTS` on the edge and, after it,
     on a geometric grid of ratio :data:`GROWTH`; ngspice lands on each breakpoint, so the step is
-    at most a small fraction of the time since the edge.  tests/test_cap_timestep.py shows that
-    halving that grid moves no charge by more than 0.1 %.
+    at most a small fraction of the time since the edge.  tests/test_cap_timestep.py halves that
+    grid at 1.62 V in both kits for nand3_4 pin A (switching, both edges; held, rising) and pin B
+    (switching, falling), and requires that no charge moves by 0.1 % or more there; other pins,
+    supplies and cells are not run at the halved grid.
 
 Runs
     One ngspice run per kit, cell, pin, supply, mode (switching or held) and edge; one thread per
@@ -90,7 +94,7 @@ from ..spice import deck
 from ..spice.measures import parse_points
 from ..spice.models import model_file
 from ..spice.netlist import CellNetlist, cell_netlist
-from ..spice.runner import NgspiceRunner, RunPool
+from ..spice.runner import NgspiceRunner, RunPool, available_cores
 from ..supply import parse_supplies, parse_step, steps, tag, vround
 from . import function
 from .arcs import LOAD_VARIABLES, SLEW_VARIABLES, TableSpec, cell_arcs, input_pins
@@ -118,6 +122,7 @@ GROWTH = 1.1            # ratio of the breakpoint grid after the edge
 DOUBLINGS = 32          # checkpoints t0 + ramp * 2^k, k = 0 .. DOUBLINGS (a count; 2^32 ramps is
                         # some 50 ms: past the slowest leakage settling seen, 0.14 ms)
 SETTLE_REL = 1e-3       # doubling the window changes the charge by less than 0.1 %
+OUTPUT_SETTLED_REL = 1e-3   # the output within 0.1 % of the supply from its final rail
 TMAX_DIVISIONS = 50     # ngspice's largest step, window / 50: the breakpoints set the step
 
 FORMAT = "nadro-cap-1"
@@ -388,16 +393,14 @@ class CapRun:
         delivered = [-x if self.rising else x for x in q]
         final = self.output_final()
         if final:
-            hi = h.slew_upper_threshold_pct_rise / 100.0
-            ok = [x >= (1 - (1 - hi) / 2) * v for x in vout]
+            ok = [x >= (1 - OUTPUT_SETTLED_REL) * v for x in vout]
         else:
-            lo = h.slew_lower_threshold_pct_fall / 100.0
-            ok = [x <= lo / 2 * v for x in vout]
+            ok = [x <= OUTPUT_SETTLED_REL * v for x in vout]
         k = settle_index(delivered, ok)
         if k is None:
             raise NadroError(f"{self.what}: the charge did not settle (doubling the window "
-                             f"changed it by 0.1 % or more, or the output did not reach its "
-                             f"rail) within {DOUBLINGS} doublings ({source})")
+                             f"changed it by 0.1 % or more, or the output did not come within "
+                             f"0.1 % of its rail) within {DOUBLINGS} doublings ({source})")
         if delivered[k] <= 0.0:
             raise NadroError(f"{self.what}: the source delivered {delivered[k]:.4g} C: a "
                              f"pin capacitance must be positive ({source})")
@@ -466,7 +469,7 @@ def entry_from(rise: EdgeResult, fall: EdgeResult, held_rise: EdgeResult | None,
 
 
 def _pool(jobs: int, root: Path | None, echo: Callable[[str], None] | None) -> tuple[RunPool, Path, bool]:
-    workers = jobs if jobs and jobs > 0 else (os.cpu_count() or 1)
+    workers = jobs if jobs and jobs > 0 else available_cores()
     made = root is None
     if root is None:
         RUNS.mkdir(parents=True, exist_ok=True)
@@ -503,7 +506,8 @@ def measure(kits: list[Kit], cells: list[str], corner: str,
         "format": FORMAT, "corner": corner,
         "method": {"slew": "smallest value of the arc table's input-slew axis",
                    "load": "middle value of the arc table's load axis",
-                   "settle_rel": SETTLE_REL, "doublings": DOUBLINGS,
+                   "settle_rel": SETTLE_REL, "output_settled_rel": OUTPUT_SETTLED_REL,
+                   "doublings": DOUBLINGS,
                    "edge_points": EDGE_POINTS, "growth": GROWTH},
         "runs": {"count": pool.stats.runs, "workers": pool.stats.workers,
                  "wall_s": round(time.perf_counter() - t0, 2),
@@ -527,36 +531,6 @@ def measure_kit(kit: Kit | str, cells: list[str], corner: str, supplies: list[fl
     kit = get_kit(kit) if isinstance(kit, str) else kit
     doc = measure([kit], cells, corner, {kit.name: supplies}, workers, root, miller=miller)
     return doc["kits"][kit.name]["cells"]
-
-
-def pin_capacitance(kit: Kit | str, cell: str, corner: str, supply: float, workers: int = 1,
-                    root: Path | None = None) -> dict[str, tuple[float, float]]:
-    """{pin: (rise_capacitance, fall_capacitance)} of one cell at one supply, in the kit's
-    capacitive_load_unit, for the library writer (switching runs only)."""
-    kit = get_kit(kit) if isinstance(kit, str) else kit
-    cells = measure_kit(kit, [cell], corner, [supply], workers, root, miller=False)
-    base = cell[len(kit.library) + 2:] if cell.startswith(kit.library + "__") else cell
-    vk = supply_key(supply)
-    return {pin: (by[vk]["rise"], by[vk]["fall"]) for pin, by in cells[base].items()}
-
-
-def caps_for(cells: list[str], corner: str, workers: int = 1,
-             root: Path | None = None) -> Callable[[Kit, float], dict[str, dict[str, tuple[float, float]]]]:
-    """A ``caps_for(kit, supply)`` callback for :func:`nadro.char.run.characterise`: it returns
-    ``{full cell name: {pin: (rise_capacitance, fall_capacitance)}}`` of ``cells`` at that kit
-    and supply (switching runs only), measured when first asked for."""
-    done: dict[tuple[str, str], dict[str, dict[str, tuple[float, float]]]] = {}
-
-    def get(kit: Kit, supply: float) -> dict[str, dict[str, tuple[float, float]]]:
-        key = (kit.name, supply_key(supply))
-        if key not in done:
-            measured = measure_kit(kit, cells, corner, [supply], workers, root, miller=False)
-            done[key] = {kit.cell(c): {p: (by[key[1]]["rise"], by[key[1]]["fall"])
-                                       for p, by in pins.items()}
-                         for c, pins in measured.items()}
-        return done[key]
-
-    return get
 
 
 # --- the results document ---------------------------------------------------------------------
@@ -758,6 +732,6 @@ def cap_command(args) -> int:
     return 0
 
 
-__all__ = ["cap_command", "measure", "measure_kit", "pin_capacitance", "cap_comparisons",
+__all__ = ["cap_command", "measure", "measure_kit", "cap_comparisons",
            "cap_gate", "load_doc", "check_doc", "held_assignment", "settle_index",
-           "pin_setups", "cap_jobs", "collect", "run_jobs", "CapRun", "caps_for"]
+           "pin_setups", "cap_jobs", "collect", "run_jobs", "CapRun"]

@@ -14,12 +14,16 @@ Output folder layout::
 
 Nothing is written under a library's name until every run of that library has succeeded.
 When the corner's own voltage is among the supplies, the kit agreement of section 9 is judged
-(:mod:`nadro.char.agreement`) and its misses recorded on the unmet list.
+(:func:`nadro.char.agreement.decide`): a cell that misses its own median is left out of every
+written library of its kit and corner; the misses are recorded on the unmet list; and when the
+per-kit median of a kit misses (or nothing of it was judged) ``nadro char`` exits 1 after writing
+what it may write (:func:`exit_status`).
 """
 from __future__ import annotations
 
 import json
-import os
+import math
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -33,7 +37,7 @@ from ..liberty.writer import to_text
 from ..supply import parse_supplies, library_name, parse_step, steps, vround
 from ..spice.models import model_file
 from ..spice.netlist import cell_netlist
-from ..spice.runner import RunPool
+from ..spice.runner import RunPool, available_cores
 from . import agreement, capacitance
 from .arcs import Arc, cell_arcs
 from ..liberty.header import Header
@@ -58,7 +62,9 @@ class KitPlan:
 class CharResult:
     libraries: list[Path] = field(default_factory=list)
     raw: list[Path] = field(default_factory=list)
-    verdicts: list = field(default_factory=list)
+    verdicts: list = field(default_factory=list)        # per cell (agreement.Verdict)
+    kit_verdicts: list = field(default_factory=list)    # per kit (agreement.KitVerdict)
+    decision: agreement.Decision | None = None          # None when no kit agreement was judged
     stats: dict = field(default_factory=dict)
 
 
@@ -154,6 +160,30 @@ def raw_record(plan: KitPlan, corner: str, supply: float, tables: dict[str, list
             "cells": cells, "runs": runs}
 
 
+def write_libraries(built: list[tuple[KitPlan, float, dict[str, list[ArcTables]]]],
+                    decision: agreement.Decision | None, caps_doc: dict, corner: str,
+                    output: Path, echo) -> list[Path]:
+    """Write one supply library per (plan, supply, tables) of ``built``, each with the cells that
+    ``decision`` keeps (every cell when no kit agreement was judged); a library none of whose
+    cells is kept is not written.  ``caps_doc`` is {kit: {cell base: {pin: {supply_key:
+    {"rise": pF, "fall": pF}}}}} as :func:`nadro.char.capacitance.collect` makes it."""
+    written: list[Path] = []
+    for plan, v, tables in built:
+        kept = {c: t for c, t in tables.items()
+                if decision is None or decision.keeps(plan.kit.name, corner, c)}
+        name = library_name(plan.kit.library, corner, v)
+        if not kept:
+            echo(f"nadro char: {name}: every cell missed the kit agreement; no library written")
+            continue
+        measured = caps_doc[plan.kit.name]
+        key = capacitance.supply_key(v)
+        caps = {c: {pin: (by[key]["rise"], by[key]["fall"])
+                    for pin, by in measured[plan.kit.base(c)].items()} for c in kept}
+        lib = supply_library(plan.lib, plan.kit.library, corner, v, kept, caps)
+        written.append(atomic_write_text(Path(output) / f"{name}.lib", to_text(lib)))
+    return written
+
+
 def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
                  workers: int, supplies: list[float] | None = None, step: float = 0.040,
                  echo=None, record_unmet: bool = True,
@@ -187,6 +217,7 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
 
     out = CharResult()
     comparisons: list[agreement.Comparison] = []
+    at_nominal: list[tuple[str, str, str]] = []      # (kit, corner, cell) characterised at V0
     built: list[tuple[KitPlan, float, dict[str, list[ArcTables]], dict]] = []
     for plan in plans:
         for v in plan.supplies:
@@ -201,45 +232,69 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
                                              json.dumps(raw, indent=1)))
             if abs(v - plan.header.nom_voltage) < 1e-9:
                 comparisons += agreement.compare_raw(raw, str(out.raw[-1]))
+                at_nominal += [(plan.kit.name, corner, c) for c in plan.cells]
             built.append((plan, v, tables, raw))
-    # Section 10: a cell whose own model misses the kit agreement is left out of every written
-    # library of its kit and corner, and stands on the unmet list with its measured error.
-    verdicts = agreement.judge(comparisons) if comparisons else []
-    left_out = {(v.kit, v.cell) for v in verdicts if not v.ok}
-    for plan, v, tables, raw in built:
-        kept = {c: t for c, t in tables.items() if (plan.kit.name, c) not in left_out}
-        name = library_name(plan.kit.library, corner, v)
-        if not kept:
-            echo(f"nadro char: {name}: every cell missed the kit agreement; no library written")
-            continue
-        measured = caps_doc[plan.kit.name]
-        caps = {c: {pin: (by[capacitance.supply_key(v)]["rise"], by[capacitance.supply_key(v)]["fall"])
-                    for pin, by in measured[plan.kit.base(c)].items()} for c in kept}
-        lib = supply_library(plan.lib, plan.kit.library, corner, v, kept, caps)
-        out.libraries.append(atomic_write_text(output / f"{name}.lib", to_text(lib)))
-    transients = sum(r.transients for r in results) + len(cap_runs)
+    # Section 9 and 10: a cell whose own model misses the kit agreement is left out of every
+    # written library of its kit and corner, and stands on the unmet list with its measured
+    # error; the per-kit median over every characterised cell (left-out ones included) is a gate.
+    decision = agreement.decide(comparisons, characterised=at_nominal) if at_nominal else None
+    out.libraries = write_libraries([(p, v, t) for p, v, t, _ in built], decision, caps_doc,
+                                    corner, output, echo)
+    delay_transients = sum(r.transients for r in results)
+    transients = delay_transients + len(cap_runs)
+    # Section 12: delay-table entries are the entries of the cell_rise and cell_fall tables of
+    # every arc at every supply (one transient measures an entry and its transition).
+    entries = sum(len(t.points())
+                  for p in plans for _ in p.supplies for c in p.cells for a in p.arcs[c]
+                  for t in a.tables if t.kind in DELAY_KIND.values())
     st = pool.stats
     out.stats = {
         "kits": [k.name for k in kits], "cells": cells, "corner": corner,
         "supplies": {p.kit.name: p.supplies for p in plans}, "workers": workers,
         "runs": len(done), "delay_runs": len(results), "capacitance_runs": len(cap_runs),
         "points": npoints, "transients": transients,
+        "delay_transients": delay_transients, "delay_table_entries": entries,
+        "transients_per_entry": delay_transients / entries if entries else None,
         "wall_seconds": wall, "ngspice_seconds": st.ngspice_seconds,
         "points_per_second_per_core": npoints / wall / workers if wall > 0 else None,
         "transients_per_second_per_core": transients / wall / workers if wall > 0 else None,
         "overhead": wall / (st.ngspice_seconds / workers) if st.ngspice_seconds > 0 else None,
     }
-    if comparisons:
-        out.verdicts = verdicts
-        echo(agreement.report(verdicts, comparisons).rstrip())
+    if decision is not None:
+        out.decision = decision
+        out.verdicts = decision.verdicts
+        out.kit_verdicts = decision.kit_verdicts
+        echo(agreement.report(decision.verdicts, comparisons, decision.kit_verdicts).rstrip())
         out.stats["kit_agreement"] = [
             {"kit": v.kit, "cell": v.cell, "corner": v.corner, "ok": v.ok,
              "median_abs": v.median_abs, "by_kind": v.by_kind,
-             "signed_by_kind": v.signed_by_kind, "problems": v.problems} for v in verdicts]
+             "signed_by_kind": v.signed_by_kind, "problems": v.problems}
+            for v in decision.verdicts]
+        out.stats["kit_agreement_per_kit"] = [
+            {"kit": k.kit, "corner": k.corner, "ok": k.ok, "median_abs": k.median_abs,
+             "entries": k.entries, "cells": k.cells, "left_out": k.left_out,
+             "problems": k.problems} for k in decision.kit_verdicts]
         if record_unmet:
-            agreement.record_misses(verdicts)
+            agreement.record_misses(decision.verdicts, kit_verdicts=decision.kit_verdicts)
     atomic_write_text(output / "raw" / "char_run.json", json.dumps(out.stats, indent=1))
     return out
+
+
+def exit_status(decision: agreement.Decision | None) -> tuple[int, list[str]]:
+    """The exit status of ``nadro char`` and its messages for standard error: 1 when a per-kit
+    kit agreement gate missed (section 9), naming the kit, corner and median; 0 otherwise (also
+    when no kit agreement was judged: no supply was the corner's own voltage)."""
+    if decision is None or decision.ok:
+        return 0, []
+    msgs = []
+    for k in decision.missed_kits:
+        why = (f"median |error| {k.median_text()} > {k.limit * 100:.0f} %"
+               if not math.isnan(k.median_abs) and k.median_abs > k.limit
+               else f"not judged in full (median |error| {k.median_text()})")
+        msgs.append(f"nadro char: per-kit kit agreement missed: kit {k.kit}, corner {k.corner}: "
+                    f"{why} over {k.entries} entries of {len(k.cells)} cell(s), left-out cells "
+                    f"included" + ("; " + "; ".join(k.problems) if k.problems else ""))
+    return 1, msgs
 
 
 def char_command(args) -> int:
@@ -248,7 +303,7 @@ def char_command(args) -> int:
     corner = check_corner(args.corner)
     step = parse_step(args.vdd_steps)
     supplies = parse_supplies(args.supplies) if getattr(args, "supplies", None) else None
-    workers = args.jobs if args.jobs and args.jobs > 0 else (os.cpu_count() or 1)
+    workers = args.jobs if args.jobs and args.jobs > 0 else available_cores()
     res = characterise(kits, cells, corner, Path(args.output), workers, supplies, step,
                        echo=lambda s: print(s, flush=True))
     s = res.stats
@@ -265,4 +320,7 @@ def char_command(args) -> int:
         missed = ", ".join(f"{v.kit} {v.cell}" for v in res.verdicts if not v.ok)
         print(f"nadro char: kit agreement missed by {missed}: left out of the written "
               "libraries and recorded on the unmet list")
-    return 0
+    code, msgs = exit_status(res.decision)
+    for m in msgs:
+        print(m, file=sys.stderr)
+    return code

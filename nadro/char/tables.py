@@ -14,8 +14,10 @@ One :class:`Sweep` is one ngspice run: one arc of one cell, one input edge, one 
 * the window is found with ngspice's own step control, doubling from :func:`first_window`
   until the output has passed halfway from its last slew threshold to the rail; then the
   measured transient runs with a maximum step of window / :data:`WINDOW_STEPS`, and at most
-  ramp / :data:`RAMP_STEPS` (tests/test_char_timestep.py shows that halving it moves no value by
-  more than 0.1 ps);
+  ramp / :data:`RAMP_STEPS` (tests/test_char_timestep.py halves it for nand3_4 A->Y in both kits
+  at 1.80 V, both input edges, at the four corners and the middle point of the table, and
+  requires that no delay or transition moves by more than 0.1 ps there; other arcs, cells and
+  supplies are not run at the halved step);
 * delay is the output crossing its output threshold minus the input crossing its input
   threshold (both in percent of the supply under test); transition is the time between the
   output's slew thresholds divided by slew_derate_from_library.

@@ -430,8 +430,8 @@ def compare_annotated(session: list[InstanceArcs], annotated: list[InstanceArcs]
                 if abs(got[0] - dmin) > tol or abs(got[1] - dmax) > tol:
                     raise NadroError(
                         f"{source}: instance {inst.name} arc {e.from_pin} {fe} -> {e.to_pin} {te} "
-                        f"({e.role}): read back {got[0] / timescale:.6f}/{got[1] / timescale:.6f}, "
-                        f"computed {dmin / timescale:.6f}/{dmax / timescale:.6f} (min/max)")
+                        f"({e.role}): read back ({got[0] / timescale:.6f}::{got[1] / timescale:.6f}), "
+                        f"computed ({dmin / timescale:.6f}::{dmax / timescale:.6f}) (min::max)")
                 n += 1
     if n == 0:
         raise NadroError(f"{source}: no delay arcs compared")

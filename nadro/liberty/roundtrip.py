@@ -4,7 +4,8 @@
 - round-trip timing: OpenSTA ``report_dcalc -digits 6`` on every arc of a small Yosys-mapped
   design gives identical text with the kit library and with nadro's rewrite of it;
 - readers: a written library is read by OpenSTA ``read_liberty`` and Yosys
-  ``read_liberty -lib`` with no error and no warning.
+  ``read_liberty -lib`` with no error and no warning (:func:`check_readers` for one library,
+  :func:`check_readers_all` for every written library, naming each one that fails).
 """
 from __future__ import annotations
 
@@ -15,6 +16,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
+from typing import Iterable
 
 from ..errors import NadroError
 from ..fileio import atomic_write_text
@@ -168,3 +170,25 @@ def check_readers(liberty: Path, workdir: Path) -> None:
     warnings = [ln for ln in log.splitlines() if "warning" in ln.lower()]
     if warnings:
         raise NadroError(f"{liberty}: yosys read_liberty warned: {'; '.join(warnings[:5])}")
+
+
+def check_readers_all(liberties: Iterable[str | Path], workdir: str | Path) -> list[Path]:
+    """The readers gate over many libraries: :func:`check_readers` on every one (no stop at the
+    first failure), each in its own folder ``workdir/NNN_<file name>``.
+
+    Returns the libraries read when every one passed.  Raises NadroError when none was given, or
+    naming every library that failed, each with its reader's error or warning."""
+    paths = [Path(p) for p in liberties]
+    if not paths:
+        raise NadroError("readers gate: no library was given: the check did not run")
+    workdir = Path(workdir)
+    failed: list[tuple[Path, str]] = []
+    for k, path in enumerate(paths):
+        try:
+            check_readers(path, workdir / f"{k:03d}_{path.name}")
+        except (NadroError, OSError) as exc:
+            failed.append((path, str(exc)))
+    if failed:
+        raise NadroError(f"readers gate: {len(failed)} of {len(paths)} libraries failed: "
+                         + "; ".join(f"[{p}] {msg}" for p, msg in failed))
+    return paths

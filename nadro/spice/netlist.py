@@ -16,17 +16,18 @@ hdll (``sky130_fd_sc_hdll.cdl``, CDL)
       ``w``, ``l`` (micrometres, scaled by ``.option scale=1e-6`` as in hd), ``m`` (ngspice's
       subcircuit multiplier: m=4 is four devices in parallel, tests/test_spice_netlist.py shows
       it) and ``nf``.
-    * Dropped: ``topography``, ``area``, ``perim`` (layout annotations that the model subckt does
-      not take), ``mult=1`` (any other ``mult`` is an error, as is any unknown parameter), and
-      the length-of-diffusion parameters ``sa``, ``sb``, ``sd``.  The CDL gives every one of its
-      3914 devices the same set (sa=0.265, sb=0.265, sd=0.28 um): a placeholder, not each
-      device's layout; the hd netlist gives none.  Both kits' plain netlists are therefore
-      simulated with the model subckt's own default sa=sb=sd=0, which leaves the BSIM4 stress
-      effect off.  Kept in metres instead (their physical unit; ngspice's ``scale`` does not
-      reach them), the placeholder turns the stress effect on for every device (nfet_01v8
-      0.65/0.15 drive -29 %, pfet_01v8_hvt 1.0/0.18 +87 %) and the hdll nand3_4 kit agreement
-      at 1.80 V becomes a 32.5 % median (run of 2026-12-17, docs/kit-agreement.md); layout
-      effects belong to the layout-extracted variant of the specification, section 13.
+    * Dropped: ``topography``, ``area``, ``perim`` (layout annotations that the model subckt
+      does not take), ``mult=1`` (any other ``mult`` is an error, as is any unknown parameter),
+      and the length-of-diffusion parameters ``sa``, ``sb``, ``sd``. The CDL gives every one of
+      its devices the same set (sa=0.265, sb=0.265, sd=0.28 um; docs/kit-agreement.md counts
+      them): a placeholder, not each device's layout; the hd netlist gives none. Both kits'
+      plain netlists are therefore simulated with the model subckt's own default sa=sb=sd=0,
+      which leaves the BSIM4 stress effect off (the specification, section 3, states this rule).
+      Kept in metres instead (their physical unit; ngspice's ``scale`` does not reach them), the
+      placeholder turns the stress effect on for every device; docs/kit-agreement.md gives what
+      that does to the devices' drive and to the kit agreement, with the commands that repeat
+      those runs. Layout effects belong to the layout-extracted variant of the specification,
+      section 13.
     * Any other element (diode, resistor, subcircuit call) is an error naming its line: the
       conversion keeps only MOSFETs.
 """

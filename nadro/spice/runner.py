@@ -36,6 +36,15 @@ _ERROR = re.compile(r"^\s*error\b|\berror:|timestep too small|time step too smal
 _BEGIN = re.compile(r"^@nadro begin (\S+)", re.M)
 
 
+def available_cores() -> int:
+    """The cores this process may run on (its CPU affinity, as nproc counts them; under
+    ``taskset -c 0,1`` that is 2 whatever the machine has)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def ngspice_binary() -> str:
     path = shutil.which("ngspice")
     if path is None:

@@ -73,6 +73,19 @@ def gate_passes(judgements: Sequence[Judgement]) -> bool:
     return bool(judgements) and all(j.passed for j in judgements)
 
 
+def require_paths_pass(judgements: Sequence[Judgement], limit: float = DROOPED_PATH_LIMIT) -> None:
+    """Raise NadroError naming every path past the limit (each with its delays and error), or
+    the empty gate; return quietly only when :func:`gate_passes`."""
+    if not judgements:
+        raise NadroError("drooped path gate: no paths were judged: the check did not run")
+    bad = [j for j in judgements if not j.passed]
+    if bad:
+        raise NadroError(
+            f"drooped path gate: {len(bad)} of {len(judgements)} paths past {limit * 100:g} %: "
+            + "; ".join(f"{j.path}: STA {j.sta * 1e9:.6g} ns, SPICE {j.spice * 1e9:.6g} ns, "
+                        f"error {j.error * 100:+.2f} %" for j in bad))
+
+
 # ---------------------------------------------------------------------------------------------
 # ngspice (nadro.spice.runner: one thread, one run folder per deck).
 

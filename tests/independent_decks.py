@@ -1,0 +1,503 @@
+"""Independent SPICE decks for the tests (specification, sections 3 and 6): plain code written in
+the test tree.  Nothing here imports nadro: no deck template, runner, measure or netlist of it.
+
+What is here
+    * the kit's files where they are installed (``$PDK_ROOT``): the shipped Liberty of a kit and
+      corner (its header is read here by pattern matching), the hd cell cut from the kit's
+      ngspice netlist, the hdll cell converted from the kit's CDL (section 3: sa, sb, sd, area,
+      perim, topography and mult=1 are left out; w, l and m kept);
+    * a reader of what ``nadro char`` wrote (pin capacitances and the timing tables of one cell),
+      by brace matching and pattern matching on the Liberty text;
+    * the two decks the independent tests run, written out in full as ngspice text: a delay deck
+      (fixed-step transient, linear ramps, waveforms written with ``wrdata`` and measured here
+      with numpy) and a pin-capacitance deck (a charge meter on each input source, a transient
+      to 1 ms, the charge read here from the waveforms);
+    * :func:`run_decks`, which runs decks with one ngspice thread each, at most ``workers`` at once.
+"""
+from __future__ import annotations
+
+import gzip
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from conftest import require_env
+
+CORNER = "tt_025C_1v80"
+MODEL_SECTION = "tt"            # the model section of the corner's process (section 3)
+
+
+# --- the kit, where it is installed -----------------------------------------------------------
+def pdk() -> Path:
+    return Path(require_env("PDK_ROOT"))
+
+
+def model_library() -> Path:
+    """The kit's full model library (not nadro's derived model file)."""
+    p = pdk() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert p.is_file(), f"{p}: the kit's model library is missing"
+    return p
+
+
+def kit_liberty_text(kit: str, corner: str = CORNER) -> str:
+    """The shipped Liberty of ``kit`` at ``corner`` (section 3's table)."""
+    if kit == "hd":
+        p = pdk() / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+        assert p.is_file(), f"{p}: the hd kit Liberty is missing"
+        return p.read_text()
+    p = pdk() / f"sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{corner}.lib.gz"
+    assert p.is_file(), f"{p}: the hdll kit Liberty is missing"
+    with gzip.open(p, "rt") as f:
+        return f.read()
+
+
+HEADER_NAMES = tuple(f"{kind}_threshold_pct_{edge}" for kind in ("input", "output")
+                     for edge in ("rise", "fall")) + tuple(
+    f"slew_{side}_threshold_pct_{edge}" for side in ("lower", "upper")
+    for edge in ("rise", "fall")) + ("slew_derate_from_library", "nom_temperature",
+                                     "nom_voltage")
+
+
+def header_values(text: str) -> dict[str, float]:
+    """The thresholds, slew derate, nom_temperature and nom_voltage of a Liberty header (the text
+    before its first cell), read by pattern matching; a missing one fails."""
+    head = text[:text.index("cell (")]
+    out = {}
+    for name in HEADER_NAMES:
+        m = re.search(rf"^\s*{name}\s*:\s*([-+0-9.eE]+)\s*;", head, re.M)
+        assert m, f"the Liberty header has no {name}"
+        out[name] = float(m.group(1))
+    return out
+
+
+def hd_subckt(cell: str) -> str:
+    """The hd cell's ``.subckt`` block as the kit's ngspice netlist has it."""
+    p = pdk() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    m = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends$", p.read_text(), re.M | re.S)
+    assert m, f"{p}: no subckt {cell}"
+    for line in m.group(0).splitlines()[1:-1]:
+        words = line.split()
+        assert words and words[0][0] in "xX" and len(words) >= 6 \
+            and words[5].startswith("sky130_fd_pr__"), \
+            f"{p}: {cell}: not a model-device line (not handled here): {line}"
+    return m.group(0)
+
+
+CDL_KEEP = ("w", "l", "m")
+CDL_DROP = ("sa", "sb", "sd", "area", "perim", "topography")
+
+
+def hdll_subckt(cell: str) -> str:
+    """The hdll cell converted from the kit's CDL: each ``M`` device becomes an instance of the
+    kit's model subcircuit ``sky130_fd_pr__<model>`` with its w, l (micrometres, scaled by
+    ``.option scale=1e-6``) and m; sa/sb/sd, area, perim, topography and mult=1 are left out
+    (section 3).  Anything else fails here."""
+    p = pdk() / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl"
+    m = re.search(rf"^\.SUBCKT {re.escape(cell)} (.*?)$(.*?)^\.ENDS", p.read_text(),
+                  re.M | re.S | re.I)
+    assert m, f"{p}: no subckt {cell}"
+    body = re.sub(r"\n\+", " ", m.group(2))
+    lines = [f".subckt {cell} {m.group(1).strip()}"]
+    for line in body.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        assert words[0][0] in "mM" and len(words) > 6, f"{cell}: not a MOSFET line: {line}"
+        name, d, g, s, b, model = words[:6]
+        params = dict(w.split("=", 1) for w in words[6:])
+        assert params.pop("mult", "1") == "1", f"{cell}: {name}: mult other than 1"
+        for k in CDL_DROP:
+            params.pop(k, None)
+        assert set(params) <= set(CDL_KEEP) and {"w", "l"} <= set(params), (cell, name, params)
+        assert not (model == "nfet_01v8" and float(params["w"]) < 0.36), \
+            f"{cell}: {name}: nfet_01v8 below the model's smallest bin (section 3): not handled"
+        lines.append(f"x{name} {d} {g} {s} {b} sky130_fd_pr__{model} "
+                     + " ".join(f"{k}={params[k]}" for k in CDL_KEEP if k in params))
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def subckt(kit: str, cell: str) -> str:
+    full = f"sky130_fd_sc_{kit}__{cell}"
+    return hd_subckt(full) if kit == "hd" else hdll_subckt(full)
+
+
+# --- what nadro char wrote --------------------------------------------------------------------
+TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CAP_KINDS = ("rise_capacitance", "fall_capacitance", "capacitance")
+
+
+def _block(text: str, start: int, where: str) -> str:
+    """The body of the ``{ ... }`` group that opens at or after ``start``."""
+    i = text.index("{", start)
+    depth = 0
+    for j in range(i, len(text)):
+        if text[j] == "{":
+            depth += 1
+        elif text[j] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[i + 1:j]
+    raise AssertionError(f"{where}: unbalanced braces")
+
+
+def _numbers(s: str) -> list[float]:
+    return [float(x) for x in re.sub(r'[\\",]', " ", s).split()]
+
+
+@dataclass
+class Table:
+    index_1: list[float]
+    index_2: list[float]
+    values: np.ndarray          # [index_1 position, index_2 position]
+
+
+@dataclass
+class WrittenCell:
+    path: Path
+    voltage: float              # the library's nom_voltage
+    caps: dict[str, dict[str, float]] = field(default_factory=dict)     # pin -> kind -> value
+    tables: dict[tuple[str, str], Table] = field(default_factory=dict)  # (related_pin, kind)
+
+
+def read_written(path: Path, cell: str, text: str | None = None) -> WrittenCell:
+    """Pin capacitances and combinational timing tables of ``cell`` in a Liberty file (``text``:
+    its text when it is already read, e.g. a kit Liberty from its .gz)."""
+    if text is None:
+        assert path.is_file(), f"{path}: the library that nadro char writes is missing"
+        text = path.read_text()
+    where = f"{path}"
+    v = re.search(r"^\s*nom_voltage\s*:\s*([-+0-9.eE]+)\s*;", text, re.M)
+    assert v, f"{where}: no nom_voltage"
+    m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text)
+    assert m, f"{where}: no cell {cell}"
+    body = _block(text, m.end(), f"{where}, cell {cell}")
+    out = WrittenCell(path, float(v.group(1)))
+    for pm in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)', body):
+        pin = pm.group(1)
+        pw = f"{where}, cell {cell}, pin {pin}"
+        pb = _block(body, pm.end(), pw)
+        head = re.sub(r"\btiming\s*\(\s*\)\s*\{.*", "", pb, flags=re.S)
+        caps = {k: float(x) for k, x in re.findall(
+            r"^\s*(capacitance|rise_capacitance|fall_capacitance)\s*:\s*([-+0-9.eE]+)\s*;",
+            head, re.M)}
+        if caps:
+            out.caps[pin] = caps
+        for tm in re.finditer(r"\btiming\s*\(\s*\)", pb):
+            tb = _block(pb, tm.end(), pw)
+            rp = re.search(r'^\s*related_pin\s*:\s*"(\w+)"', tb, re.M)
+            assert rp, f"{pw}: a timing group without related_pin"
+            for km in re.finditer(rf'\b({"|".join(TIMING_KINDS)})\s*\(\s*"?[\w]*"?\s*\)', tb):
+                tw = f"{pw}, related_pin {rp.group(1)}, {km.group(1)}"
+                kb = _block(tb, km.end(), tw)
+                i1 = re.search(r"\bindex_1\s*\(([^)]*)\)", kb)
+                i2 = re.search(r"\bindex_2\s*\(([^)]*)\)", kb)
+                vals = re.search(r"\bvalues\s*\(([^)]*)\)", kb, re.S)
+                assert i1 and i2 and vals, f"{tw}: index_1, index_2 or values missing"
+                a, b, c = _numbers(i1.group(1)), _numbers(i2.group(1)), _numbers(vals.group(1))
+                assert len(c) == len(a) * len(b), f"{tw}: {len(c)} values for {len(a)}x{len(b)}"
+                key = (rp.group(1), km.group(1))
+                assert key not in out.tables, f"{tw}: twice"
+                out.tables[key] = Table(a, b, np.array(c).reshape(len(a), len(b)))
+    return out
+
+
+# --- running decks ----------------------------------------------------------------------------
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+def run_deck(folder: Path, text: str) -> Path:
+    """Write ``deck.sp`` into ``folder`` and run ngspice there (one thread, the folder as HOME,
+    the kit's spinit settings as .spiceinit); a failed run fails with its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    (folder / "ngspice.log").write_text(p.stdout + p.stderr)
+    assert p.returncode == 0, f"ngspice failed on {folder / 'deck.sp'}:\n{p.stderr[-3000:]}"
+    for line in (p.stdout + p.stderr).splitlines():
+        assert not re.search(r"timestep too small|singular matrix|no convergence", line, re.I), \
+            f"ngspice on {folder / 'deck.sp'}: {line}"
+    return folder
+
+
+def run_decks(decks: dict[str, tuple[Path, str]], workers: int = 2) -> dict[str, Path]:
+    """Run several decks, at most ``workers`` at once; {name: folder}."""
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futures = {k: ex.submit(run_deck, folder, text) for k, (folder, text) in decks.items()}
+        return {k: f.result() for k, f in futures.items()}
+
+
+def read_wrdata(path: Path, ncols: int) -> tuple[np.ndarray, np.ndarray]:
+    """ngspice ``wrdata`` of ``ncols`` vectors: (time, [sample, vector])."""
+    assert path.is_file(), f"{path}: ngspice wrote no waveforms"
+    data = np.loadtxt(path)
+    assert data.ndim == 2 and data.shape[1] == 2 * ncols, f"{path}: shape {data.shape}"
+    t = data[:, 0]
+    assert all(np.array_equal(t, data[:, 2 * k]) for k in range(ncols)), f"{path}: time columns"
+    return t, data[:, 1::2]
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, where: str) -> float:
+    """The first time ``v`` crosses ``level`` in the given direction (linear interpolation)."""
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
+    assert len(idx), f"{where}: never crosses {level:.4f} V {'rising' if rising else 'falling'}"
+    i = idx[0]
+    return float(t[i] + (t[i + 1] - t[i]) * (level - v[i]) / (v[i + 1] - v[i]))
+
+
+# --- the delay deck ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class DelayInstance:
+    """One instance of the delay deck: ``pin`` toggles, the other inputs sit at the supply."""
+    pin: str
+    input_rises: bool
+    slew: float                 # ns: the index_1 value (time between the slew thresholds,
+                                # before the derate)
+    load: float                 # pF: the index_2 value
+    label: str                  # a node-name-safe tag
+
+    @property
+    def output_rises(self) -> bool:        # nand: the output moves against the input
+        return not self.input_rises
+
+
+T_EDGE = 50e-12                 # s: every ramp of the delay deck starts here
+
+
+def ramp_full(slew_ns: float, hv: dict[str, float], rising: bool) -> float:
+    """The 0-100 % time (s) of a linear ramp whose time between the slew thresholds is the
+    index value times slew_derate_from_library (section 6)."""
+    edge = "rise" if rising else "fall"
+    band = (hv[f"slew_upper_threshold_pct_{edge}"] - hv[f"slew_lower_threshold_pct_{edge}"]) / 100
+    return slew_ns * 1e-9 * hv["slew_derate_from_library"] / band
+
+
+def delay_deck(kit: str, cell: str, vdd: float, hv: dict[str, float],
+               instances: list[DelayInstance], step: float, tstop: float) -> str:
+    ports = "A B C VGND VNB VPB VPWR Y".split()
+    lines = [f"* independent delay deck: {kit} {cell} at {vdd} V, {len(instances)} instances",
+             ".option scale=1e-6",
+             f'.lib "{model_library()}" {MODEL_SECTION}', subckt(kit, cell),
+             f".temp {hv['nom_temperature']}", f"vdd vdd 0 {vdd}"]
+    for x in instances:
+        v0, v1 = (0.0, vdd) if x.input_rises else (vdd, 0.0)
+        full = ramp_full(x.slew, hv, x.input_rises)
+        lines.append(f"vin_{x.label} in_{x.label} 0 pwl(0 {v0} {T_EDGE:.6g} {v0} "
+                     f"{T_EDGE + full:.10g} {v1})")
+        conn = {p: "vdd" for p in ports}
+        conn.update(VGND="0", VNB="0", Y=f"out_{x.label}")
+        conn[x.pin] = f"in_{x.label}"
+        lines.append(f"x_{x.label} " + " ".join(conn[p] for p in ports)
+                     + f" sky130_fd_sc_{kit}__{cell}")
+        lines.append(f"cl_{x.label} out_{x.label} 0 {x.load * 1e-12:.10g}")
+    lines += [".control", "set num_threads=1", "set wr_vecnames=0",
+              f"tran {step:.6g} {tstop:.6g} 0 {step:.6g}",
+              "wrdata wave.txt " + " ".join(f"v(in_{x.label}) v(out_{x.label})"
+                                            for x in instances),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def delay_results(folder: Path, vdd: float, hv: dict[str, float],
+                  instances: list[DelayInstance]) -> dict[str, tuple[float, float]]:
+    """{label: (delay ns, transition ns)} from the deck's waveforms: delay from the input's
+    crossing of its input threshold to the output's crossing of its output threshold;
+    transition from the output's slew thresholds, divided by slew_derate_from_library; every
+    threshold in percent of the supply under test (section 6)."""
+    t, w = read_wrdata(folder / "wave.txt", 2 * len(instances))
+    out = {}
+    for k, x in enumerate(instances):
+        vin, vout = w[:, 2 * k], w[:, 2 * k + 1]
+        ie = "rise" if x.input_rises else "fall"
+        oe = "rise" if x.output_rises else "fall"
+        where = f"{folder / 'deck.sp'}, instance {x.label}"
+        final = vdd if x.output_rises else 0.0
+        assert abs(vout[-1] - final) < 0.02 * vdd, f"{where}: the output has not settled"
+        t_in = crossing(t, vin, hv[f"input_threshold_pct_{ie}"] / 100 * vdd, x.input_rises, where)
+        t_out = crossing(t, vout, hv[f"output_threshold_pct_{oe}"] / 100 * vdd, x.output_rises,
+                         where)
+        t_lo = crossing(t, vout, hv[f"slew_lower_threshold_pct_{oe}"] / 100 * vdd,
+                        x.output_rises, where)
+        t_hi = crossing(t, vout, hv[f"slew_upper_threshold_pct_{oe}"] / 100 * vdd,
+                        x.output_rises, where)
+        out[x.label] = ((t_out - t_in) * 1e9,
+                        abs(t_hi - t_lo) / hv["slew_derate_from_library"] * 1e9)
+    return out
+
+
+# --- the pin-capacitance deck -----------------------------------------------------------------
+T_CAP = 10e-12                  # s: every edge of the capacitance deck starts here
+CAP_TSTOP = 1e-3                # s: the run's end, past the slowest settling (tens of us)
+CAP_TMAX = 1e-5                 # s: ngspice's largest step
+CAP_METER = 10e-15              # F: the charge meter's capacitor (v(q) * CAP_METER is charge)
+CAP_OPTIONS = ".option method=gear reltol=1e-4"
+
+
+@dataclass(frozen=True)
+class CapInstance:
+    pin: str
+    input_rises: bool
+    label: str
+
+
+def cap_deck(kit: str, cell: str, vdd: float, hv: dict[str, float], slew: float, load: float,
+             instances: list[CapInstance]) -> str:
+    """Each instance: ``pin`` driven by an ideal linear ramp (rail to rail, the slew of the
+    capacitance runs times the derate), the other inputs at the supply (the output switches),
+    ``load`` pF on the output, and a charge meter: a current-controlled current source copying
+    the input source's current into a capacitor, so that v(q) times that capacitor is the charge
+    the source has delivered (the resistor across it, 1e18 ohm, only gives the node a DC path:
+    its time constant is 1e4 s)."""
+    ports = "A B C VGND VNB VPB VPWR Y".split()
+    lines = [f"* independent pin-capacitance deck: {kit} {cell} at {vdd} V",
+             ".option scale=1e-6", CAP_OPTIONS,
+             f'.lib "{model_library()}" {MODEL_SECTION}', subckt(kit, cell),
+             f".temp {hv['nom_temperature']}", f"vdd vdd 0 {vdd}"]
+    for x in instances:
+        v0, v1 = (0.0, vdd) if x.input_rises else (vdd, 0.0)
+        full = ramp_full(slew, hv, x.input_rises)
+        lines.append(f"vin_{x.label} in_{x.label} 0 pwl(0 {v0} {T_CAP:.6g} {v0} "
+                     f"{T_CAP + full:.10g} {v1})")
+        conn = {p: "vdd" for p in ports}
+        conn.update(VGND="0", VNB="0", Y=f"out_{x.label}")
+        conn[x.pin] = f"in_{x.label}"
+        lines.append(f"x_{x.label} " + " ".join(conn[p] for p in ports)
+                     + f" sky130_fd_sc_{kit}__{cell}")
+        lines.append(f"cl_{x.label} out_{x.label} 0 {load * 1e-12:.10g}")
+        lines.append(f"f_{x.label} 0 q_{x.label} vin_{x.label} 1")
+        lines.append(f"cq_{x.label} q_{x.label} 0 {CAP_METER:.6g}")
+        lines.append(f"rq_{x.label} q_{x.label} 0 1e18")
+    step = ramp_full(slew, hv, True) / 20
+    lines += [".control", "set num_threads=1", "set wr_vecnames=0",
+              f"tran {step:.6g} {CAP_TSTOP:.6g} 0 {CAP_TMAX:.6g}",
+              "wrdata charge.txt " + " ".join(f"v(q_{x.label}) v(out_{x.label})"
+                                              for x in instances),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+OUT_SETTLED = 1e-4              # the output within 0.01 % of the supply from its final rail
+CHARGE_SETTLED = 1e-4           # the charge moves by less than 0.01 % over the last decade
+
+
+@dataclass
+class CapReading:
+    """One edge of one pin: the capacitance (pF) over the admissible windows."""
+    settled: float              # at the end of the run (the charge has settled)
+    low: float                  # least over the admissible windows
+    high: float                 # greatest over the admissible windows
+    t_out_ns: float             # window at which the output has settled
+
+
+def cap_results(folder: Path, vdd: float, instances: list[CapInstance]) -> dict[str, CapReading]:
+    """The capacitance of each instance from its own waveforms.  The admissible windows run from
+    the edge's start to any time between (a) the first time after which the output stays within
+    OUT_SETTLED of the supply from its final rail (the switching is over) and (b) the end of the
+    run, where the charge must have settled: it moves by less than CHARGE_SETTLED over the last
+    decade of the window.  The reading is the charge over the window divided by the supply;
+    ``settled`` is its value at (b), ``low``/``high`` its extremes over (a) .. (b)."""
+    t, w = read_wrdata(folder / "charge.txt", 2 * len(instances))
+    out = {}
+    for k, x in enumerate(instances):
+        where = f"{folder / 'deck.sp'}, instance {x.label}"
+        q = w[:, 2 * k] * CAP_METER * (-1.0 if x.input_rises else 1.0)
+        c = q / vdd * 1e12                   # pF
+        vout = w[:, 2 * k + 1]
+        final = 0.0 if x.input_rises else vdd
+        off = np.nonzero(np.abs(vout - final) > OUT_SETTLED * vdd)[0]
+        assert len(off) and off[-1] + 1 < len(t), f"{where}: the output never settles"
+        a = off[-1] + 1
+        end = t[-1] - T_CAP
+        assert end >= CAP_TSTOP * 0.99 - T_CAP, f"{where}: the run stopped at {t[-1]} s"
+        c_decade = float(np.interp(T_CAP + end / 10, t, c))
+        assert abs(c[-1] - c_decade) < CHARGE_SETTLED * abs(c[-1]), (
+            f"{where}: the charge has not settled: {c_decade * 1e3:.5f} fF at {end / 10:.3g} s, "
+            f"{c[-1] * 1e3:.5f} fF at {end:.3g} s")
+        assert c[-1] > 0, f"{where}: the source delivered no charge"
+        out[x.label] = CapReading(float(c[-1]), float(c[a:].min()), float(c[a:].max()),
+                                  (t[a] - T_CAP) * 1e9)
+    return out
+
+
+# --- the tolerances of the independent checks, and the capacitance reference -------------------
+# Timing: 0.25 ps, whichever the value.  Both sides are ngspice on the same models, each held by
+# section 6 to 0.1 ps against halving its step: two decks may differ by 0.2 ps; 0.25 ps adds the
+# crossing's linear interpolation.
+TIMING_ABS_NS = 0.25e-3
+# Capacitance: 0.05 % outside the reference range of :func:`cap_reference` (the bound that
+# tests/test_independent_cap.py held before this deck chose its own window).  This deck's own
+# accuracy is far inside it (its settled values move by 0.0001 % and its driven-edge ranges by
+# 0.004 % with reltol 1e-5 and a 1 us largest step).
+CAP_REL = 5e-4
+
+
+def cap_reference(readings: dict[tuple[str, str], CapReading], pin: str,
+                  kind: str) -> tuple[float, float, float]:
+    """(settled, least, greatest) of rise_capacitance, fall_capacitance or capacitance (the mean
+    of the two) of ``pin`` over the admissible windows, pF; ``readings`` by (pin, 'rise'|'fall')."""
+    r, f = readings[(pin, "rise")], readings[(pin, "fall")]
+    if kind == "rise_capacitance":
+        return r.settled, r.low, r.high
+    if kind == "fall_capacitance":
+        return f.settled, f.low, f.high
+    assert kind == "capacitance", kind
+    return (r.settled + f.settled) / 2, (r.low + f.low) / 2, (r.high + f.high) / 2
+
+
+def cap_accepts(ref: tuple[float, float, float], value: float, rel: float = CAP_REL) -> bool:
+    """``value`` lies in the reference range, widened by ``rel`` on each side."""
+    _, lo, hi = ref
+    return lo * (1 - rel) <= value <= hi * (1 + rel)
+
+
+def cap_swaps_missed(readings: dict[tuple[str, str], CapReading], pins: tuple[str, ...],
+                     floating_fall: tuple[str, ...], rel: float = CAP_REL) -> list[str]:
+    """What the capacitance tolerance would fail to catch, on the independent numbers alone:
+
+    * a factor of 2 on any entry;
+    * a swapped pin: the other pin's whole range must lie outside this pin's acceptance, on the
+      rising edge for every pair, on the falling edge for every pair but two pins of
+      ``floating_fall`` (their falling edges leave a stack node floating: both creep over about
+      the same range, and overlap);
+    * settled rise and fall must be the same charge on every pin (two DC states: a check of
+      the reference itself), so a swapped rise and fall shows only where the falling edge is
+      read before the floating node settles: on each pin of ``floating_fall`` the falling
+      edge's least reading (at the output's settling) must lie outside the rising edge's
+      acceptance.  (On any other pin
+      rise and fall coincide: a swap there is invisible.)"""
+    kinds = ("rise_capacitance", "fall_capacitance", "capacitance")
+    ref = {(p, k): cap_reference(readings, p, k) for p in pins for k in kinds}
+    missed = []
+    for (p, k), r in ref.items():
+        if cap_accepts(r, 2 * r[0], rel) or cap_accepts(r, r[0] / 2, rel):
+            missed.append(f"{k} pin {p}: factor 2")
+    for k in ("rise_capacitance", "fall_capacitance"):
+        for p in pins:
+            for q in pins:
+                if q == p or (k == "fall_capacitance" and p in floating_fall
+                              and q in floating_fall):
+                    continue
+                _, lo, hi = ref[(q, k)]
+                if cap_accepts(ref[(p, k)], lo, rel) or cap_accepts(ref[(p, k)], hi, rel):
+                    missed.append(f"{k} pin {p}: pin {q}'s range overlaps its acceptance")
+    for p in pins:
+        r, f = readings[(p, "rise")], readings[(p, "fall")]
+        if abs(r.settled - f.settled) > 2e-4 * r.settled:
+            missed.append(f"pin {p}: settled rise {r.settled * 1e3:.5f} fF and fall "
+                          f"{f.settled * 1e3:.5f} fF differ by more than 0.02 % (two DC "
+                          "states: they must not)")
+    for p in floating_fall:
+        if cap_accepts(ref[(p, "rise_capacitance")], readings[(p, "fall")].low, rel):
+            missed.append(f"pin {p}: the falling edge's least reading (at the output's "
+                          "settling; the creep only adds) is inside the rising edge's acceptance")
+    return missed

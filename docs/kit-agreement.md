@@ -2,13 +2,18 @@
 
 nadro's tables at 1.80 V (tt_025C_1v80) against the tt tables each kit ships; error =
 (nadro - kit) / kit over every entry of cell_rise, cell_fall, rise_transition and
-fall_transition of the three arcs (588 entries per kit); limit: median |error| at most 25 %.
+fall_transition of the three arcs (588 entries per kit).  Section 9 has two rows: per cell (a cell
+whose own median |error| is past 25 % is left out of the written libraries and listed on
+`nadro unmet` with its error) and per kit (the median over every entry of every characterised
+cell of that kit and corner, left-out cells included, is a gate: past 25 %, or nothing judged,
+and `nadro char` exits 1 and CI fails).  With one cell characterised the two medians are the
+same number.
 
 ## Figures
 
-From the CI run on a clean clone (`HOME=$(mktemp -d) bash .ci/run`, 2026-12-17, see
-docs/results.md for the commit), printed by `nadro char` and by the gate
-`tests/test_gates_build.py::test_gate_kit_agreement`:
+From the CI run named in docs/results.md, printed by `nadro char` and by the gates
+`tests/test_gates_build.py::test_gate_kit_agreement` (per cell) and
+`tests/test_gates_build.py::test_gate_kit_agreement_per_kit` (per kit):
 
 | kit | median abs error | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|
@@ -18,25 +23,45 @@ docs/results.md for the commit), printed by `nadro char` and by the gate
 nadro is faster than the kits at nearly every entry, in both kits.  The plain netlists carry no
 diffusion geometry (no as, ad, ps, pd), so the models see no junction capacitance.
 
-## What was tried and not adopted
+## The hdll sa, sb, sd rule (specification, section 3) and what was tried
 
-These runs were made while the characterisation was written (2026-12-17), each a
-`nadro char --kit hd,hdll --cells cells.txt -o build/vdd/` with the change named, and none of
-these changes is in the code:
+The specification, section 3, states the rule that nadro follows: the hdll CDL gives every device
+the same sa, sb and sd (netlister placeholders, not layout), and they are dropped, so that both
+kits run without stress-effect geometry, as hd's netlist does.  The runs behind that decision,
+as commands anyone can repeat from the repository (the venv made by `bash .ci/setup`); the
+figures are those of the runs made on 2026-12-17 with the code of the commit that holds this
+page, each printing the numbers given here:
 
-| change | kit | median abs error |
-|---|---|---|
-| hdll CDL sa, sb, sd kept, in metres (2.65e-7, 2.65e-7, 2.8e-7) | hdll | 32.54 % (cell_rise 53.7 %, rise_transition 44.3 %) |
-| hdll CDL sa, sb, sd passed on unscaled (0.265 m) | hdll | 23.31 % |
-| hd: as = ad = w x 0.29 um, ps = pd = 2 (w + 0.29 um) added to every device | hd | 5.78 % |
+1. Every hdll CDL device carries the one set sa = 0.265, sb = 0.265, sd = 0.28 (3914 devices, one
+   distinct set):
 
-The hdll CDL gives all its 3914 devices one set of length-of-diffusion values (sa = sb = 0.265,
-sd = 0.28 um), which does not describe each device's layout; the hd netlist gives none.  nadro
-drops them, so that both kits' plain netlists run with the model's own default (sa = sb = sd = 0,
-the BSIM4 stress effect off); `nadro/spice/netlist.py` says so.  Kept in metres, the placeholder
-turns the stress effect on for every device (nfet_01v8 0.65/0.15 drive -29 %, pfet_01v8_hvt
-1.0/0.18 +87 %, from a DC run of each device) and the hdll median becomes 32.54 %.
+       .venv/bin/python -c 'import re,collections,os; t=open(os.environ["PDK_ROOT"]+"/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl").read().replace("\n+"," "); m=[l for l in t.splitlines() if l.startswith(("M","m"))]; print(len(m), collections.Counter(tuple(re.findall(r"\b(s[abd])=(\S+)",l)) for l in m))'
 
-Diffusion geometry estimated from the widths is not adopted either: the plain netlist is the
-specification's reference variant, and layout effects belong to the layout-extracted variant of
-section 13, which is not built yet (it stands on `nadro unmet`).
+2. What the placeholder does to one device of hdll nand3_4 (|Vgs| = |Vds| = 1.8 V, tt, 25 C, the
+   kit's full model library): nfet_01v8 0.65/0.15 drain current -29.4 %, pfet_01v8_hvt 1.0/0.18
+   +87.5 %, against the same device without sa, sb, sd:
+
+       mkdir -p /tmp/se && sed "s|\$PDK_ROOT|$PDK_ROOT|" docs/runs/stress_effect.sp > /tmp/se/se.sp
+       cp $PDK_ROOT/sky130A/libs.tech/combined/spinit /tmp/se/.spiceinit && (cd /tmp/se && ngspice -b se.sp)
+
+3. The kit agreement of nand3_4 at 1.80 V with each netlist variant (`nadro char` of the one
+   cell at 1.80 V; the variant is made in the script's own process, the product has no switch
+   for it):
+
+       .venv/bin/python docs/runs/netlist_variants.py VARIANT --jobs 3
+
+| VARIANT | what it changes | kit | median abs error | per table kind |
+|---|---|---|---|---|
+| `plain` | nothing: the netlists as nadro converts them | hd | 16.46 % | cell_rise 12.0 %, cell_fall 19.8 %, rise_transition 15.5 %, fall_transition 18.1 % |
+| `plain` | | hdll | 19.36 % | 13.3 %, 23.7 %, 20.1 %, 24.1 % |
+| `hdll-sasbsd-metres` | hdll sa, sb, sd kept, converted to metres (2.65e-7, 2.65e-7, 2.8e-7) | hdll | 32.54 % (past 25 %) | 53.7 %, 24.7 %, 44.3 %, 19.0 % |
+| `hdll-sasbsd-unscaled` | hdll sa, sb, sd kept as written (0.265 read as 0.265 m) | hdll | 23.31 % | 25.5 %, 14.0 %, 25.3 %, 19.7 % |
+| `hd-geometry` | hd: as = ad = w x 0.29 um, ps = pd = 2 (w + 0.29 um) on every device | hd | 5.78 % | 2.6 %, 8.4 %, 3.3 %, 9.4 % |
+
+Kept in metres (their physical unit; ngspice's `scale` does not reach them), the placeholder
+turns the BSIM4 stress effect on for every device and the hdll median goes past the limit.  Read
+as metres unscaled, the values are so large that the stress terms vanish again, which is no
+description of the layout either.  Diffusion geometry estimated from the widths (`hd-geometry`)
+is not adopted: the plain netlist is the specification's reference variant, and layout effects
+belong to the layout-extracted variant of section 13, which is not built yet (it stands on
+`nadro unmet`).
