@@ -205,14 +205,21 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
         raw76["cells"]["sky130_fd_sc_hdll__nand3_4"][0]["tables"]["cell_fall"]["values"],
         rtol=0, atol=1e-9)
     readers_quiet(out2 / "sky130_fd_sc_hdll__tt_025C_1v76.lib")
-    # Pin capacitance from nadro's own charge runs: about 9 fF per pin (nadro cap measured
-    # 8.7-8.9 fF at 1.80 V), capacitance the mean of rise and fall.
+    # Pin capacitance from nadro's own charge runs, capacitance the mean of rise and fall.  Size
+    # check against the kit's own tt values of the pin (its shipped Liberty, 1.80 V), within the
+    # 25 % that section 9 allows a kit-agreement median: it catches a unit slip or a factor of 2.
+    # (tests/test_independent_liberty.py compares the written values with an independent deck.)
     cell = lib76.cell("sky130_fd_sc_hdll__nand3_4")
+    kit_cell = kit_library(get_kit("hdll"), "tt_025C_1v80", ["nand3_4"]).cell(
+        "sky130_fd_sc_hdll__nand3_4")
     for pin in ("A", "B", "C"):
-        p = cell.group("pin", pin)
+        p, k = cell.group("pin", pin), kit_cell.group("pin", pin)
         rise, fall, cap = (float(p.attr(a)) for a in ("rise_capacitance", "fall_capacitance",
                                                       "capacitance"))
-        assert 0.006 < min(rise, fall) and max(rise, fall) < 0.012
+        for attr, mine in (("rise_capacitance", rise), ("fall_capacitance", fall),
+                           ("capacitance", cap)):
+            ref = float(k.attr(attr))
+            assert abs(mine - ref) <= 0.25 * ref, (pin, attr, mine, ref)
         assert cap == pytest.approx((rise + fall) / 2, abs=2e-10)
 
 

@@ -57,4 +57,7 @@ spine design of section 11.  Results go under `build/` (not committed).
 ## Results
 
 `docs/results.md` gives every figure with the run that made it; `docs/kit-agreement.md` the kit
-agreement of nand3_4 and what was tried to explain it.
+agreement of nand3_4 and the runs behind the netlist rules (commands under `docs/runs/`);
+`docs/capacitance.md` the pin capacitances and what the charge window reads;
+`docs/independent-checks.md` the independent decks that nadro's figures and written libraries are
+compared with, and what their tolerances catch.

@@ -1,0 +1,65 @@
+# Pin capacitance from charge (nadro cap; specification, section 6)
+
+The method is in the docstring of `nadro/char/capacitance.py`; this page gives what was measured,
+with the run that measured it.
+
+## Values (fF)
+
+From the CI run named in docs/results.md: `nadro cap --kit hdll,hd --cells cells.txt
+--vdd-steps 40mV --jobs 8 -o build/cap/steps.json` (nand3_4, tt_025C_1v80; input slew 0.01 ns,
+the smallest of the kit table's slew axis; load the middle of its load axis).  "window" is the
+settle window the rule chose (`settle_ns`), rising / falling input, output switching.
+
+| kit | pin | supply | rise | fall | capacitance | Miller part | fall against rise | window (ns) |
+|---|---|---|---|---|---|---|---|---|
+| hd | A | 1.80 | 8.225 | 8.226 | 8.225 | 2.531 | +0.01 % | 0.267 / 0.267 |
+| hd | B | 1.80 | 8.086 | 8.019 | 8.052 | 0.766 | -0.83 % | 0.267 / 8.53 |
+| hd | C | 1.80 | 8.069 | 8.014 | 8.042 | 0.792 | -0.68 % | 0.267 / 34.1 |
+| hd | A | 1.62 | 7.999 | 7.999 | 7.999 | 2.437 | +0.01 % | 0.267 / 0.267 |
+| hd | B | 1.62 | 7.851 | 7.826 | 7.839 | 0.774 | -0.31 % | 0.267 / 546 |
+| hd | C | 1.62 | 7.835 | 7.814 | 7.824 | 0.801 | -0.27 % | 0.533 / 1090 |
+| hdll | A | 1.80 | 8.893 | 8.893 | 8.893 | 2.531 | +0.00 % | 0.4 / 0.4 |
+| hdll | B | 1.80 | 8.753 | 8.674 | 8.714 | 0.783 | -0.91 % | 0.4 / 3.2 |
+| hdll | C | 1.80 | 8.736 | 8.661 | 8.699 | 0.786 | -0.86 % | 0.4 / 6.4 |
+| hdll | A | 1.62 | 8.639 | 8.639 | 8.639 | 2.439 | +0.00 % | 0.4 / 0.4 |
+| hdll | B | 1.62 | 8.491 | 8.437 | 8.464 | 0.765 | -0.64 % | 0.4 / 51.2 |
+| hdll | C | 1.62 | 8.473 | 8.433 | 8.453 | 0.796 | -0.48 % | 0.4 / 205 |
+
+The kits' own tt values (shown for comparison only) are 8.5 to 9.5 fF, with rise 4 to 12 % above
+fall; that gap is not reproduced by the charge method of section 6.
+
+## Rising and falling edges, and what "until it settles" reads
+
+Where every node of the stack is driven (pin A, both edges; B and C rising) the charge settles
+with the output: rise and fall are the same charge (the difference of the same two states).  The
+falling edges of B and C leave a node of the NMOS stack floating; it charges through a device in
+subthreshold and the charge creeps on for microseconds after the output has settled, at about
+0.1 % per doubling of the window, which is the rate at which nadro's rule stops (the first
+doubling that moves the charge by less than 0.1 %).  So the window of those edges varies from
+supply to supply (3 ns to 1.1 us above), and the value read lies between the charge at the
+output's settling and the fully settled charge.  The independent deck of
+`tests/test_independent_liberty.py` reads the range over every window from the output's settling
+(within 0.01 % of the supply) to 1 ms, where the charge has settled; in the CI run (its reports
+`build/reports/independent_liberty_capacitance_*.txt`) the written fall_capacitance of B and C
+lay 0.27 to 0.91 % below the fully settled charge, inside that range, and every edge where nothing
+floats lay within 0.031 % of the settled charge.  Which window section 6 means for such an edge
+(the switching event, or full settling, where rise and fall become equal) is not decided by the
+specification; nadro reads the rule above and says so.
+
+In the same work (issue 5) the rule was changed in one point: the output must be within 0.1 % of
+the supply from its final rail (it was within half its slew band, 10 %), so that the whole output
+swing is in the window.  Before that change (commit 46661c6, `nadro cap` of hdll nand3_4 at
+1.80 V, 2026-12-17) hdll pin A fall was read one doubling early: 8.8865 fF, 0.066 % below the
+independent deck's settled 8.8924 fF, past the 0.05 % that the independent capacitance check
+allows; in the CI run it reads 8.8927 fF, 0.003 % above.
+
+## Input slew and output load of the runs
+
+`.venv/bin/python docs/runs/cap_sensitivity.py --kit hd --pin A` and `--kit hdll --pin B`
+(2026-12-17, code of commit e2a474c), output switching, 1.80 V; change against the chosen point
+(slew 0.01 ns, load the middle of the axis):
+
+| kit, pin | slew 0.282 ns | slew 0.651 ns | load 0.0005 pF | largest load of the axis |
+|---|---|---|---|---|
+| hd A, rise / fall | -0.355 % / -0.303 % | -0.230 % / -0.188 % | +0.008 % / +0.005 % | +0.007 % / +0.006 % (0.470 pF) |
+| hdll B, rise / fall | -0.055 % / +0.023 % | -0.238 % / +0.023 % | -0.023 % / +0.002 % | -0.020 % / +0.178 % (0.337 pF) |

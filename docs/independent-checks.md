@@ -1,0 +1,64 @@
+# Independent checks
+
+Each figure nadro reports and each Liberty entry type it writes is compared with a simulation
+that does not go through nadro's decks, runner or measures.  The decks are written out in full in
+`tests/independent_decks.py` (nothing of nadro is imported there): the kit's whole model library
+(`sky130.lib.spice`, section tt, not nadro's derived file), the hd cell cut from the kit netlist
+and the hdll cell converted from the kit CDL by that file's own code (sa, sb, sd, area, perim and
+topography left out, as section 3 says), its own ramp sources and charge meters, fixed-step
+transients, waveforms written with `wrdata` and measured with numpy.  Thresholds and slew derate
+are read from each kit Liberty's header there.
+
+| test | what nadro side | points | tolerance |
+|---|---|---|---|
+| `tests/test_independent_liberty.py` | the libraries `nadro char` wrote (`build/vdd/`, hd and hdll, 1.80 V and 1.62 V) | cell_rise, cell_fall, rise_transition, fall_transition of A->Y, B->Y, C->Y of nand3_4 at the table corner (index_1[6], index_2[0]) and at (index_1[3], index_2[1]); rise_capacitance, fall_capacitance, capacitance of A, B, C | 0.25 ps; capacitance 0.05 % outside the reference range |
+| `tests/test_independent_delay.py` | nadro's sweep (`nadro.char.tables.Sweep`) before any table is built | hd (3, 3) pin A, hdll (2, 4) pin C, 1.80 V, both edges | 0.25 ps |
+| `tests/test_independent_cap.py` | `nadro cap`'s own results (`measure_kit`, `collect`, `entry_from`) | pins A, B, C at 1.80 V, both kits | 0.05 % outside the reference range |
+| `tests/test_correlate_run.py` | the write_path_spice decks of `nadro correlate` on the chains fixture | two paths, each instance at its local supply | 0.1 ps (nadro's ngspice against the test's own deck); SDF-annotated STA within 10 % |
+
+Why these tolerances (`tests/independent_decks.py` keeps the reasons beside the numbers): two
+decks, each held to 0.1 ps by section 6's time-step rule, may differ by 0.2 ps, and 0.25 ps adds
+the crossing's linear interpolation.  For capacitance the reference is a range, not a point:
+section 6 reads the charge "until it settles", and on the falling edges of nand3 pins B and C a
+floating stack node makes the charge creep for microseconds after the output has settled
+(docs/capacitance.md); the range spans every window from the output's settling (within 0.01 %
+of the supply from its rail) to the fully settled charge at 1 ms.  0.05 % is the bound that
+`tests/test_independent_cap.py` held before the independent reading chose its own window.
+
+## What the tolerances catch
+
+Each test asserts on the independent numbers alone (`test_the_tolerances_catch_swaps`,
+`test_the_tolerance_catches_swaps`, `test_the_check_catches_swaps`) that these would fall
+outside the tolerance:
+
+- timing, for every pin and entry type at one of the two points at least: a factor of 2, a
+  swapped edge (cell_rise for cell_fall, rise_transition for fall_transition), a swapped table
+  kind (cell_* for *_transition) and a swapped pin (A/B, A/C, B/C), on both edges;
+- capacitance: a factor of 2; a swapped pin on the rising edge for every pair, and on the
+  falling edge wherever A is one of the two; a swapped rise and fall on B and C, as long as the
+  falling edge is read before the creep has carried it into the rising edge's range.
+
+What no tolerance can catch, because the physics gives the same number: a swapped rise and fall
+on pin A (every stack node driven: rise and fall are the same charge), and a swapped B and C on
+the falling edge (both creep over about the same range).  The planted bug
+`tests/planted/cap_rise_fall_swapped.patch` is caught on pins B and C.
+
+## Figures
+
+From the CI run named in docs/results.md (its reports `build/reports/independent_liberty_*.txt`):
+
+- written timing against the decks, 96 values: largest difference 0.106 ps (hd 1.62 V, C->Y
+  cell_rise at the corner: 464.246 ps written, 464.352 ps independent);
+- written capacitance, 36 values: every value inside its range; where nothing floats, at most
+  0.031 % from the settled charge (hd 1.62 V, pin B rise); the falling edges of B and C 0.27 to
+  0.91 % below the settled charge, inside their ranges (about 1.2 % wide).
+
+From runs made during the work of issue 5 on 2026-12-17, before its last change (the capacitance
+window), which none of these depends on; they are not repeated in CI:
+
+- halving the step of the timing decks (0.2 ps to 0.1 ps, `STEP` of
+  tests/test_independent_liberty.py) moved none of the 96 values by more than 0.031 ps;
+- `tests/test_independent_delay.py`: nadro and the deck agreed within 0.013 ps at all eight
+  values;
+- `tests/test_correlate_run.py`: the test's own path decks gave 203.652 ps (in1 -> out1) and
+  144.580 ps (in0 -> out0); nadro's decks differed from them by 0.003 to 0.007 ps.
