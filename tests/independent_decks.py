@@ -282,24 +282,32 @@ def ramp_full(slew_ns: float, hv: dict[str, float], rising: bool) -> float:
     return slew_ns * 1e-9 * hv["slew_derate_from_library"] / band
 
 
+def driven_instance(kit: str, cell: str, vdd: float, hv: dict[str, float], label: str, pin: str,
+                    rises: bool, slew: float, load: float, t_edge: float) -> list[str]:
+    """One instance of the cell: ``pin`` driven by a rail-to-rail linear ramp from ``t_edge``
+    (``slew`` ns between the slew thresholds, times the derate), every other input and the
+    power and well pins at ``vdd`` (ground pins at 0), ``load`` pF on Y; nodes in_<label> and
+    out_<label>."""
+    ports = "A B C VGND VNB VPB VPWR Y".split()
+    v0, v1 = (0.0, vdd) if rises else (vdd, 0.0)
+    full = ramp_full(slew, hv, rises)
+    conn = {p: "vdd" for p in ports}
+    conn.update(VGND="0", VNB="0", Y=f"out_{label}")
+    conn[pin] = f"in_{label}"
+    return [f"vin_{label} in_{label} 0 pwl(0 {v0} {t_edge:.6g} {v0} {t_edge + full:.10g} {v1})",
+            f"x_{label} " + " ".join(conn[p] for p in ports) + f" sky130_fd_sc_{kit}__{cell}",
+            f"cl_{label} out_{label} 0 {load * 1e-12:.10g}"]
+
+
 def delay_deck(kit: str, cell: str, vdd: float, hv: dict[str, float],
                instances: list[DelayInstance], step: float, tstop: float) -> str:
-    ports = "A B C VGND VNB VPB VPWR Y".split()
     lines = [f"* independent delay deck: {kit} {cell} at {vdd} V, {len(instances)} instances",
              ".option scale=1e-6",
              f'.lib "{model_library()}" {MODEL_SECTION}', subckt(kit, cell),
              f".temp {hv['nom_temperature']}", f"vdd vdd 0 {vdd}"]
     for x in instances:
-        v0, v1 = (0.0, vdd) if x.input_rises else (vdd, 0.0)
-        full = ramp_full(x.slew, hv, x.input_rises)
-        lines.append(f"vin_{x.label} in_{x.label} 0 pwl(0 {v0} {T_EDGE:.6g} {v0} "
-                     f"{T_EDGE + full:.10g} {v1})")
-        conn = {p: "vdd" for p in ports}
-        conn.update(VGND="0", VNB="0", Y=f"out_{x.label}")
-        conn[x.pin] = f"in_{x.label}"
-        lines.append(f"x_{x.label} " + " ".join(conn[p] for p in ports)
-                     + f" sky130_fd_sc_{kit}__{cell}")
-        lines.append(f"cl_{x.label} out_{x.label} 0 {x.load * 1e-12:.10g}")
+        lines += driven_instance(kit, cell, vdd, hv, x.label, x.pin, x.input_rises, x.slew,
+                                 x.load, T_EDGE)
     lines += [".control", "set num_threads=1", "set wr_vecnames=0",
               f"tran {step:.6g} {tstop:.6g} 0 {step:.6g}",
               "wrdata wave.txt " + " ".join(f"v(in_{x.label}) v(out_{x.label})"
@@ -358,22 +366,13 @@ def cap_deck(kit: str, cell: str, vdd: float, hv: dict[str, float], slew: float,
     the input source's current into a capacitor, so that v(q) times that capacitor is the charge
     the source has delivered (the resistor across it, 1e18 ohm, only gives the node a DC path:
     its time constant is 1e4 s)."""
-    ports = "A B C VGND VNB VPB VPWR Y".split()
     lines = [f"* independent pin-capacitance deck: {kit} {cell} at {vdd} V",
              ".option scale=1e-6", CAP_OPTIONS,
              f'.lib "{model_library()}" {MODEL_SECTION}', subckt(kit, cell),
              f".temp {hv['nom_temperature']}", f"vdd vdd 0 {vdd}"]
     for x in instances:
-        v0, v1 = (0.0, vdd) if x.input_rises else (vdd, 0.0)
-        full = ramp_full(slew, hv, x.input_rises)
-        lines.append(f"vin_{x.label} in_{x.label} 0 pwl(0 {v0} {T_CAP:.6g} {v0} "
-                     f"{T_CAP + full:.10g} {v1})")
-        conn = {p: "vdd" for p in ports}
-        conn.update(VGND="0", VNB="0", Y=f"out_{x.label}")
-        conn[x.pin] = f"in_{x.label}"
-        lines.append(f"x_{x.label} " + " ".join(conn[p] for p in ports)
-                     + f" sky130_fd_sc_{kit}__{cell}")
-        lines.append(f"cl_{x.label} out_{x.label} 0 {load * 1e-12:.10g}")
+        lines += driven_instance(kit, cell, vdd, hv, x.label, x.pin, x.input_rises, slew, load,
+                                 T_CAP)
         lines.append(f"f_{x.label} 0 q_{x.label} vin_{x.label} 1")
         lines.append(f"cq_{x.label} q_{x.label} 0 {CAP_METER:.6g}")
         lines.append(f"rq_{x.label} q_{x.label} 0 1e18")

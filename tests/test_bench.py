@@ -1,9 +1,10 @@
 """The benchmark's best of runs and peak memory (nadro/bench.py, specification section 12).
 
 References: planted runs written here, with unequal wall times and peak memories; the expected
-best (least wall time) and peak (greatest memory) are picked by hand from those numbers.  Each
-pick is checked in every order of the runs, so that a min/max swap or taking the first or last
-run fails.  No benchmark is run here (section 12: figures come from benchmarks, not tests).
+best (least wall time) and peak (greatest memory) are written into each test as constants read
+off those numbers. Each pick is checked in every order of the runs, so that a min/max swap or
+taking the first or last run fails. No benchmark is run here (section 12: figures come from
+benchmarks, not tests).
 """
 from __future__ import annotations
 

@@ -2,20 +2,20 @@
 
 References:
 - rise, fall and capacitance of each pin: the kit's own tt Liberty (rise_capacitance,
-  fall_capacitance, capacitance of that pin of nand3_4, read here from the shipped file with this
-  file's own regex, the files of the specification, section 3), judged with the kit agreement limit
-  of the specification, section 9 (25 %, read from its text), applied to every entry rather than
-  to their median.  That limit catches a unit slip (1e3) and a factor of 2.  The tight check of
+  fall_capacitance, capacitance of that pin of nand3_4, read from the shipped file of the
+  specification, section 3, by tests/independent_decks.py, which imports nothing of nadro),
+  judged with the kit agreement limit of the specification, section 9 (25 %, nadro.limits, which
+  tests/test_spec_values.py compares with the specification's text), applied to every entry
+  rather than to their median.  That limit catches a unit slip (1e3) and a factor of 2.  The tight check of
   the same measurement against an independent deck is tests/test_independent_cap.py.
 - the Miller part has no kit reference.  It is checked against what holds by construction: it
   is switching minus held capacitance (identities below), the held capacitance is positive, so
   the Miller part lies between 0 and the switching capacitance; and pin A, the only input whose
-  nfets have a terminal on Y in both kits' netlists (checked here from the shipped netlists),
+  nfets have a terminal on Y in both kits' netlists (checked here from the kits' netlists as tests/independent_decks.py cuts them),
   couples to the switching output through those devices too, so its Miller part is the largest.
 """
 from __future__ import annotations
 
-import gzip
 import json
 import re
 import subprocess
@@ -24,17 +24,13 @@ from pathlib import Path
 
 import pytest
 
-from nadro import specdoc
+from nadro import limits
 from nadro.char import capacitance as cap
 
-from conftest import REPO, require_env
+import independent_decks as ind
+from conftest import REPO
 
 CORNER = "tt_025C_1v80"
-# the specification, section 3: shipped Liberty and plain netlist of each kit
-KIT_LIB = {"hd": "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib",
-           "hdll": "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{corner}.lib.gz"}
-KIT_NET = {"hd": "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-           "hdll": "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl"}
 LIBRARY = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
 
 
@@ -44,54 +40,30 @@ def nadro(*args):
 
 
 def kit_agreement_limit() -> float:
-    """Section 9, row 'kit agreement': 'median absolute error at most 25 %; ...' as a fraction."""
-    rows = [r for r in specdoc.table(9) if specdoc.plain(r["check"]) == "kit agreement"]
-    assert len(rows) == 1, "section 9 has no single 'kit agreement' row"
-    m = re.search(r"at most (\d+(?:\.\d+)?)\s*%", specdoc.plain(rows[0]["limit"]))
-    assert m, f"section 9, kit agreement: limit {rows[0]['limit']!r} not understood"
-    return float(m.group(1)) / 100.0
+    """Section 9, row 'kit agreement' (25 %), as nadro.limits holds it (tests/test_spec_values.py
+    compares it with the specification)."""
+    return limits.KIT_MEDIAN_REL
 
 
 def kit_pin_caps(kit: str, cell: str = "nand3_4") -> dict[str, dict[str, float]]:
     """{pin: {capacitance, rise_capacitance, fall_capacitance}} of the input pins of the kit's
-    shipped tt Liberty, in its capacitive_load_unit."""
-    path = Path(require_env("PDK_ROOT")) / KIT_LIB[kit].format(corner=CORNER)
-    text = (gzip.open(path, "rt") if path.suffix == ".gz" else open(path)).read()
+    shipped tt Liberty, in its capacitive_load_unit (read by tests/independent_decks.py)."""
+    text = ind.kit_liberty_text(kit, CORNER)
     unit = re.search(r'capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*"?(\w+)"?\s*\)', text)
     assert unit and float(unit.group(1)) == 1.0 and unit.group(2).lower() == "pf", \
-        f"{path}: capacitive_load_unit {unit and unit.group(0)}"
-    m = re.search(rf'cell\s*\(\s*"?{LIBRARY[kit]}__{cell}"?\s*\)\s*\{{', text)
-    assert m, f"{path}: no cell {cell}"
-    depth, i = 1, m.end()
-    while depth:
-        depth += (text[i] == "{") - (text[i] == "}")
-        i += 1
-    body = text[m.end():i]
-    out = {}
-    for pm in re.finditer(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body):
-        depth, j = 1, pm.end()
-        while depth:
-            depth += (body[j] == "{") - (body[j] == "}")
-            j += 1
-        pin = body[pm.end():j]
-        if not re.search(r'direction\s*:\s*"?input"?\s*;', pin):
-            continue
-        # top-level attributes of the pin group only (the nested groups hold none of these)
-        out[pm.group(1)] = {k: float(re.search(rf"^\s*{k}\s*:\s*([-+0-9.eE]+)\s*;", pin, re.M).group(1))
-                            for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
-    return out
+        f"{kit} kit Liberty: capacitive_load_unit {unit and unit.group(0)}"
+    caps = ind.read_written(Path(f"{kit} kit Liberty"), f"{LIBRARY[kit]}__{cell}", text).caps
+    assert sorted(caps) == ["A", "B", "C"], f"{kit} kit Liberty: pins with capacitance {sorted(caps)}"
+    return caps
 
 
 def nfet_gates_on(kit: str, node: str, cell: str = "nand3_4") -> set[str]:
-    """Gates of the nfets of the kit's plain netlist that have a drain or source on ``node``."""
-    path = Path(require_env("PDK_ROOT")) / KIT_NET[kit]
-    m = re.search(rf"^\.subckt\s+{LIBRARY[kit]}__{cell}\s.*?^\.ends", path.read_text(),
-                  re.M | re.S | re.I)
-    assert m, f"{path}: no subckt {cell}"
+    """Gates of the nfets of the kit's plain netlist (as tests/independent_decks.py cuts or
+    converts it) that have a drain or source on ``node``."""
     gates = set()
-    for line in m.group(0).splitlines():
+    for line in ind.subckt(kit, cell).splitlines()[1:-1]:
         f = line.split()
-        if len(f) >= 6 and f[0][0] in "XxMm" and "nfet" in f[5] and node in (f[1], f[3]):
+        if len(f) >= 6 and "nfet" in f[5] and node in (f[1], f[3]):
             gates.add(f[2])
     return gates
 

@@ -9,7 +9,8 @@ it.  ``test_bad_arguments`` fails before any library is read and uses stand-ins
 
 The reference of ``test_correlate_chains`` is an independent ngspice deck (``independent_deck``),
 made here without nadro's code: the nand3_4 subckt cut from the kit's plain netlist
-(sky130_fd_sc_hd.spice) by this file's own regex, the kit's whole model library
+(sky130_fd_sc_hd.spice) by tests/independent_decks.py (which imports nothing of nadro), the kit's
+whole model library
 (``.lib sky130A/libs.tech/combined/sky130.lib.spice tt``, the model section of tt: the
 specification, section 3) instead of nadro's derived model file, the chain followed from
 tests/fixtures/droop/chains.v by this file's own regex, every instance's VPWR, VPB and side inputs
@@ -23,13 +24,14 @@ driving gate's supply at each gate output (section 8; the kit's thresholds are 5
 
 Bounds:
 - nadro's ngspice path delay and each gate-output arrival against the independent deck: the
-  time-step figure of the specification, section 6 (0.1 ps, read from its text).  Both decks hold
+  time-step figure of the specification, section 6 (0.1 ps, nadro.limits).  Both decks hold
   the same circuit; what may differ is time-step error (section 6 lets halving a step move a delay
   by that much; the independent deck's fixed 0.1 ps step is finer than nadro's 1 ps maximum), the
   10 mOhm resistors nadro puts where write_path_spice writes a 0.1 mOhm short (nadro/sta/
   pathspice.py) and nadro's derived model file, which must hold the kit's own models.
 - SDF-annotated STA against the independent deck: the drooped-path limit of the specification,
-  section 9 (10 %), read from its text.
+  section 9 (10 %, nadro.limits; tests/test_spec_values.py compares both with the
+  specification's text).
 """
 from __future__ import annotations
 
@@ -43,11 +45,12 @@ from pathlib import Path
 
 import pytest
 
-from nadro import specdoc
+from nadro import limits
 from nadro.errors import NadroError
 from nadro.sta.correlate import run_correlate, run_ngspice
 
-from conftest import BUILD, require_env
+import independent_decks as ind
+from conftest import BUILD
 
 FIX = Path(__file__).resolve().parent / "fixtures"
 DROOP = FIX / "droop"
@@ -76,42 +79,27 @@ def nadro_libs() -> Path:
 
 
 # ---------------------------------------------------------------------------------------------
-# The independent deck: nothing below calls nadro (nadro.specdoc only reads the specification).
+# The independent deck: nothing below calls nadro (nadro.limits only gives the bounds).
 
 def spice_bound() -> float:
-    """nadro's ngspice against the independent deck: section 6's time-step figure (0.1 ps), in s."""
-    return specdoc.measurement_constants()["TIMESTEP_DELAY_NS"] * 1e-9
+    """nadro's ngspice against the independent deck: section 6's time-step figure (0.1 ps), in s
+    (nadro.limits; tests/test_spec_values.py compares it with the specification)."""
+    return limits.TIMESTEP_DELAY_NS * 1e-9
 
 
 def drooped_path_limit() -> float:
-    """The section 9 row 'drooped path', limit column ('10 %'), as a fraction."""
-    rows = [r for r in specdoc.table(9) if specdoc.plain(r["check"]) == "drooped path"]
-    assert len(rows) == 1, "section 9 has no single 'drooped path' row"
-    m = re.fullmatch(r"(\d+(?:\.\d+)?)\s*%", specdoc.plain(rows[0]["limit"]))
-    assert m, f"section 9, drooped path: limit {rows[0]['limit']!r} not understood"
-    return float(m.group(1)) / 100.0
+    """Section 9, row 'drooped path' (10 %), as nadro.limits holds it."""
+    return limits.PATH_REL
 
 
 def kit_subckt(cell: str) -> str:
-    path = Path(require_env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    m = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends\b[^\n]*$", path.read_text(), re.M | re.S)
-    assert m, f"{path}: no subckt {cell}"
-    assert m.group(0).splitlines()[0].split()[2:] == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    return m.group(0)
+    text = ind.hd_subckt(cell)
+    assert text.splitlines()[0].split()[2:] == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    return text
 
 
 def kit_header() -> dict[str, float]:
-    path = Path(require_env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-    head = path.read_text()[:20000]
-    out = {}
-    for key in ("nom_temperature", "slew_derate_from_library", "slew_lower_threshold_pct_rise",
-                "slew_upper_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                "slew_upper_threshold_pct_fall", "input_threshold_pct_rise",
-                "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"):
-        m = re.search(rf"^\s*{key}\s*:\s*([-+0-9.eE]+)\s*;", head, re.M)
-        assert m, f"{path}: no {key} in the header"
-        out[key] = float(m.group(1))
-    return out
+    return ind.header_values(ind.kit_liberty_text("hd"))
 
 
 def local_supplies() -> dict[str, float]:
@@ -143,8 +131,6 @@ def sdc_value(command: str) -> float:
 def independent_deck(paths: list[tuple[str, str, str]], work: Path) -> dict[tuple[str, str], float]:
     """Run one deck holding every (start, end, start edge 'rise'|'fall') path; returns
     {(start, point): delay s} with point the end port and every gate output (instance name)."""
-    pdk = Path(require_env("PDK_ROOT"))
-    combined = pdk / "sky130A" / "libs.tech" / "combined"
     h = kit_header()
     vdd = local_supplies()
     ramp = {rf: sdc_value("set_input_transition") * 1e-9 * h["slew_derate_from_library"]
@@ -152,7 +138,7 @@ def independent_deck(paths: list[tuple[str, str, str]], work: Path) -> dict[tupl
             for rf in ("rise", "fall")}
     load = sdc_value("set_load") * 1e-12
     lines = [f"* independent chains path deck (tests/test_correlate_run.py)",
-             f'.lib "{combined / "sky130.lib.spice"}" tt', ".option scale=1e-6",
+             f'.lib "{ind.model_library()}" {ind.MODEL_SECTION}', ".option scale=1e-6",
              kit_subckt(CELL), f".temp {h['nom_temperature']:g}"]
     meas = []
     for k, (start, end, edge) in enumerate(paths):
@@ -179,7 +165,7 @@ def independent_deck(paths: list[tuple[str, str, str]], work: Path) -> dict[tupl
     lines += [".control", "set num_threads=1", "run", ".endc",
               f".tran {TSTEP_S:.3e} 1.5e-9 0 {TSTEP_S:.3e}", ".end", ""]
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(combined / "spinit", work / ".spiceinit")
+    shutil.copy(ind.model_library().parent / "spinit", work / ".spiceinit")
     (work / "deck.sp").write_text("\n".join(lines))
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
                        env=dict(os.environ, OMP_NUM_THREADS="1", HOME=str(work)))

@@ -441,7 +441,7 @@ def _arcs(edges: list[EdgeArcs], reverse: bool) -> InstanceArcs:
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["as_dumped", "reversed"])
 def test_iopath_triples_carry_min_then_max(reverse):
-    """Arcs given by hand, min != max on every arc (values in s, timescale 1 ns): each triple
+    """Arcs written in the test, min != max on every arc (values in s, timescale 1 ns): each triple
     must read (min::max).  The same arcs in the reverse order give the same lines."""
     edges = [
         EdgeArcs("A", "Y", "combinational", "negative_unate", "",

@@ -9,7 +9,7 @@ supply (its own three coefficients, every value of the documents different), so 
 interpolation is not exact and an interpolation over a wrong pair of steps gives another
 number.  The references of (b) to (e) are closed forms computed in this file from those
 quadratics (the value at a supply, and the straight line through the two steps that bracket
-it); where a case sets values by hand they are constants, so that its interpolation is exact.
+it); where a case sets values itself they are constants, so that its interpolation is exact.
 """
 from __future__ import annotations
 
@@ -414,7 +414,7 @@ def test_gate_on_nothing_fails():
 # --- (e) the worst item, on unequal inputs in both orders --------------------------------------
 @pytest.mark.parametrize("first,second", [(0.07, 0.03), (0.03, 0.07)])
 def test_worst_item_in_both_orders(first, second):
-    # Reference: set by hand, constant in supply (8.1 fF for pin A, 8.3 fF for pin B), so the
+    # Reference: set in the test, constant in supply (8.1 fF for pin A, 8.3 fF for pin B), so the
     # interpolation is exact and the error is the planted factor to rounding.
     s, u = docs()
     for pin, f, x in (("A", first, 8.1 * FF), ("B", second, 8.3 * FF)):

@@ -359,3 +359,17 @@ def test_per_cell_gate_fails_when_a_left_out_cell_is_not_listed(tmp_path, monkey
     me = _plant_left_out_cell(tmp_path, monkeypatch, listed=False)
     with pytest.raises(AssertionError, match="left out but not on the unmet list"):
         me.test_gate_kit_agreement("hd", None)
+
+
+def test_per_kit_gate_fails_without_or_with_garbled_raw_results(tmp_path, monkeypatch):
+    # The per-kit gate reads the raw results of build/vdd/raw/ (every characterised cell): a
+    # missing file fails, a truncated one is an error naming it.
+    import test_gates_build as me
+    raw = _raw_path("hd")
+    monkeypatch.setattr(me, "BUILD", tmp_path)
+    with pytest.raises(AssertionError, match="is missing"):
+        me._raw_path("hd")
+    bad = tmp_path / raw.name
+    bad.write_text(raw.read_text()[:3000])
+    with pytest.raises(NadroError, match=f"{bad.name}: not a raw results file"):
+        agreement.load_raw(bad)

@@ -207,6 +207,12 @@ def _point_text(c: Case, pin: str, kind: str, name: str) -> str:
     return f"point {name} (index_1[{i}] = {slew:g} ns, index_2[{j}] = {load:g} pF)"
 
 
+def _report_and_judge(c: Case, name: str, rows: list[str], bad: list[str]) -> None:
+    """Keep the entry-by-entry comparison under build/reports/, then fail naming every miss."""
+    write_report(name, "\n".join(rows))
+    assert not bad, f"{c.written.path}:\n" + "\n".join(bad)
+
+
 # --- the written header and axes, from which the decks take their points ----------------------
 @pytest.mark.parametrize("kit, supply", CASES)
 def test_written_header_and_axes_are_the_kits(kit, supply, cases):
@@ -253,8 +259,7 @@ def test_written_timing_agrees_with_independent_deck(kit, supply, cases):
                        f": written {got * 1e3:.4f} ps disagrees with the independent deck "
                        f"{ref * 1e3:.4f} ps ({(got - ref) * 1e3:+.4f} ps; tolerance "
                        f"{ind.TIMING_ABS_NS * 1e3:.2f} ps)")
-    write_report(f"independent_liberty_timing_{kit}_{supply:.2f}", "\n".join(rows))
-    assert not bad, f"{c.written.path}:\n" + "\n".join(bad)
+    _report_and_judge(c, f"independent_liberty_timing_{kit}_{supply:.2f}", rows, bad)
 
 
 @pytest.mark.parametrize("kit, supply", CASES)
@@ -280,8 +285,7 @@ def test_written_capacitance_agrees_with_independent_deck(kit, supply, cases):
                            f"{ref[2] * 1e3:.5f} fF over the admissible windows "
                            f"({(got - ref[0]) / ref[0] * 100:+.3f} % from settled; tolerance "
                            f"{ind.CAP_REL * 100:.2f} % outside the range)")
-    write_report(f"independent_liberty_capacitance_{kit}_{supply:.2f}", "\n".join(rows))
-    assert not bad, f"{c.written.path}:\n" + "\n".join(bad)
+    _report_and_judge(c, f"independent_liberty_capacitance_{kit}_{supply:.2f}", rows, bad)
 
 
 # --- what the tolerances catch, on the independent numbers ------------------------------------
@@ -304,3 +308,20 @@ def test_the_tolerances_catch_swaps(kit, supply, cases):
                     missed.append(f"{kind}, related_pin {pin}: {what}")
     missed += ind.cap_swaps_missed(c.caps, PINS, FLOATING_FALL)
     assert not missed, f"{c.name}: the tolerances miss:\n" + "\n".join(missed)
+
+
+# --- a removed or garbled library fails, named ------------------------------------------------
+def test_a_missing_or_garbled_library_fails(tmp_path):
+    written = library_path("hd", 1.80)
+    missing = tmp_path / written.name
+    with pytest.raises(AssertionError, match=f"{missing}: the library that nadro char writes is missing"):
+        ind.read_written(missing, full("hd"))
+    text = written.read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:text.index("cell_rise")] + text[text.index("cell_rise"):][:400])
+    with pytest.raises(AssertionError, match="unbalanced braces|missing"):
+        ind.read_written(cut, full("hd"))
+    other = tmp_path / "other.lib"
+    other.write_text(text.replace(full("hd"), "sky130_fd_sc_hd__nand3_2"))
+    with pytest.raises(AssertionError, match=f"no cell {full('hd')}"):
+        ind.read_written(other, full("hd"))

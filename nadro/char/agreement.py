@@ -156,6 +156,17 @@ class KitVerdict:
     def median_text(self) -> str:
         return "n/a" if math.isnan(self.median_abs) else f"{self.median_abs * 100:.2f} %"
 
+    def reason(self) -> str:
+        """Why the gate missed: the median past the limit, or not judged in full; with the
+        entries and cells it covers and its problems."""
+        if not math.isnan(self.median_abs) and self.median_abs > self.limit:
+            why = f"median |error| {self.median_text()} > {self.limit * 100:.0f} %"
+        else:
+            why = f"not judged in full (median |error| {self.median_text()})"
+        why += (f" over {self.entries} entries of {len(self.cells)} cell(s), left-out cells "
+                "included" + (f" ({', '.join(self.left_out)} left out)" if self.left_out else ""))
+        return why + ("; " + "; ".join(self.problems) if self.problems else "")
+
     def line(self) -> str:
         state = "pass" if self.ok else "FAIL"
         out = (f"{state}  per-kit kit agreement, kit {self.kit}, corner {self.corner}: median "
@@ -204,20 +215,8 @@ def judge_kits(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL,
 
 def kit_unmet_rows(kit_verdicts: list[KitVerdict]) -> list[dict]:
     """The unmet row of each per-kit verdict that missed."""
-    rows = []
-    for k in kit_verdicts:
-        if k.ok:
-            continue
-        if not math.isnan(k.median_abs) and k.median_abs > k.limit:
-            reason = f"median |error| {k.median_text()} > {k.limit * 100:.0f} %"
-        else:
-            reason = f"not judged in full (median |error| {k.median_text()})"
-        reason += (f" over {k.entries} entries of {len(k.cells)} cell(s), left-out cells included"
-                   + (f" ({', '.join(k.left_out)} left out)" if k.left_out else ""))
-        if k.problems:
-            reason += "; " + "; ".join(k.problems)
-        rows.append({"item": f"{k.kit} {k.corner} per-kit kit agreement", "reason": reason})
-    return rows
+    return [{"item": f"{k.kit} {k.corner} per-kit kit agreement", "reason": k.reason()}
+            for k in kit_verdicts if not k.ok]
 
 
 @dataclass

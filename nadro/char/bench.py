@@ -55,6 +55,6 @@ def format_char(c: dict) -> str:
                f"{c['all_cores_ngspice']:.1f} s with {c['cores']}\n" if "one_worker_ngspice" in c else "")
             + f"  {c['transients_per_second_per_core']:.2f} transients/s/core; parallel efficiency "
             f"{c['efficiency'] * 100:.1f} % (limit {limits.PARALLEL_EFFICIENCY * 100:g} %)\n"
-            + (f"  {c['delay_transients']} transients of the delay runs for {c['delay_table_entries']} "
-               f"delay-table entries: {c['transients_per_entry']:.3f} per entry "
-               f"(limit {limits.TRANSIENTS_PER_ENTRY:g})\n" if "delay_table_entries" in c else ""))
+            + f"  {c['delay_transients']} transients of the delay runs for {c['delay_table_entries']} "
+            f"delay-table entries: {c['transients_per_entry']:.3f} per entry "
+            f"(limit {limits.TRANSIENTS_PER_ENTRY:g})\n")

@@ -22,7 +22,6 @@ what it may write (:func:`exit_status`).
 from __future__ import annotations
 
 import json
-import math
 import sys
 import time
 from dataclasses import dataclass, field
@@ -286,15 +285,8 @@ def exit_status(decision: agreement.Decision | None) -> tuple[int, list[str]]:
     when no kit agreement was judged: no supply was the corner's own voltage)."""
     if decision is None or decision.ok:
         return 0, []
-    msgs = []
-    for k in decision.missed_kits:
-        why = (f"median |error| {k.median_text()} > {k.limit * 100:.0f} %"
-               if not math.isnan(k.median_abs) and k.median_abs > k.limit
-               else f"not judged in full (median |error| {k.median_text()})")
-        msgs.append(f"nadro char: per-kit kit agreement missed: kit {k.kit}, corner {k.corner}: "
-                    f"{why} over {k.entries} entries of {len(k.cells)} cell(s), left-out cells "
-                    f"included" + ("; " + "; ".join(k.problems) if k.problems else ""))
-    return 1, msgs
+    return 1, [f"nadro char: per-kit kit agreement missed: kit {k.kit}, corner {k.corner}: "
+               f"{k.reason()}" for k in decision.missed_kits]
 
 
 def char_command(args) -> int:
