@@ -29,8 +29,9 @@ The specification, section 3, states the rule that nadro follows: the hdll CDL g
 the same sa, sb and sd (netlister placeholders, not layout), and they are dropped, so that both
 kits run without stress-effect geometry, as hd's netlist does.  The runs behind that decision,
 as commands anyone can repeat from the repository (the venv made by `bash .ci/setup`); the
-figures are those of the runs made on 2026-12-17 with the code of the commit that holds this
-page, each printing the numbers given here:
+figures are those of the runs made on 2026-12-17 during the work of issue 5 (the netlist
+conversion they change is that of commit 46661c6, unchanged since), each printing the numbers
+given here:
 
 1. Every hdll CDL device carries the one set sa = 0.265, sb = 0.265, sd = 0.28 (3914 devices, one
    distinct set):

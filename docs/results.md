@@ -1,12 +1,12 @@
 # Results
 
 Each figure names the run that made it.  "The CI run" is `HOME=$(mktemp -d) bash .ci/run` on a
-clean clone of commit e2a474c with `../shared` beside it, started 2026-12-17 13:41 UTC on the
-8-core development machine (the Makefile's JOBS is the core count): 662 tests passed, wall time
-13 min 55 s.  Its gate reports are the files that `make test` prints from `build/reports/`; the
-figures below are copied from that printout.  The commit that holds this page changes only
-documents and one test's reference (tests/test_char_library.py) after e2a474c; the closing note
-of issue 5 names the runs made on it.
+clean clone of the commit that holds this page, with `../shared` beside it, run on 2026-12-17 on
+the 8-core development machine (the Makefile's JOBS is the core count); the closing note of
+issue 5 gives its wall time and that of the same run under `taskset -c 0,1`.  Its gate reports
+are the files that `make test` prints from `build/reports/`; the figures below are copied from
+that printout.  (The same figures were printed, identical, by the CI runs of commits e2a474c
+and 3e1a437 the same day.)
 
 ## Characterisation (nadro char, both kits, nand3_4, tt_025C_1v80)
 
@@ -68,7 +68,8 @@ header names its tests.
 
 ## Benchmarks (section 12)
 
-`make bench`, 2026-12-17 13:28 UTC, 8 cores, on the code of commit e2a474c (bench/report.txt):
+`make bench`, 2026-12-17 13:28 UTC, 8 cores, on the code of commit e2a474c (bench/report.txt;
+the later commits do not change what it measures):
 
 | figure | measured | limit |
 |---|---|---|
