@@ -50,6 +50,17 @@ FEATURES = [
 NOT_BUILT: list[tuple[str, str]] = [
     ("three_state_disable resistive load in the written library's report",
      "section 6: no three-state cell is built yet"),
+    ("nadro correlate as typed after nadro droop (local supplies from what droop left beside "
+     "its SDF)", "section 2: not built: --drops and -o are still required"),
+    ("interrupted char or cap: its ngspice runs stopped; run again, unchanged finished runs "
+     "reused and counted", "section 2: not built: every run is made anew"),
+    ("written files take the user's umask",
+     "section 2: not built: files are written through a temporary file created 0600"),
+    ("droop steps from the libraries in --libs, a gap in the steps an error, instances above "
+     "the highest step counted in the report",
+     "section 7: not built: the steps are made from the kit's nom_voltage and --step"),
+    ("a correlate run without SPEF says in its report that wire parasitics are left out",
+     "section 8: not built: the report does not say it"),
 ]
 
 BENCH = REPO / "bench" / "report.json"
