@@ -1,6 +1,7 @@
 # nadro: the main job and the tests.  See README.md.
 #
-#   make main    characterise nand3_4 (hd, hdll, tt, six steps), lay out chain5, droop, correlate
+#   make main    characterise the cells of cells.txt (hd, hdll, tt, six steps), lay out chain5,
+#                droop, correlate
 #   make test    the main job, the proof runs (unseen supplies, capacitance), then pytest
 #   make bench   the benchmarks of the specification, section 12 (not a test)
 #   make unmet   print the list of unmet figures
@@ -18,6 +19,10 @@ KITS := hd,hdll
 CORNER := tt_025C_1v80
 STEP := 40mV
 UNSEEN := 1.78,1.74,1.70,1.66,1.63
+# The unseen-supply proof runs characterise each table at these positions of its index_1 and
+# index_2 (first, middle, last: 9 of the 49 entries of a 7 x 7 table), every arc and table kind
+# of every cell, so that the whole test run fits the CI budget (see docs/results.md).
+UNSEEN_INDICES := 0,3,-1
 JOBS ?= $(shell nproc)
 FLOW_CORES ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 CHAIN5 := $(B)/flow/chain5/out
@@ -42,7 +47,7 @@ $(B)/vdd/.done: $(VENV)/.done $(CELLS) $(SRC)
 
 unseen: $(B)/unseen/.done
 $(B)/unseen/.done: $(VENV)/.done $(CELLS) $(SRC)
-	$(NADRO) char --kit $(KITS) --cells $(CELLS) --corner $(CORNER) --supplies $(UNSEEN) --jobs $(JOBS) -o $(B)/unseen/
+	$(NADRO) char --kit $(KITS) --cells $(CELLS) --corner $(CORNER) --supplies $(UNSEEN) --table-indices $(UNSEEN_INDICES) --jobs $(JOBS) -o $(B)/unseen/
 	touch $@
 
 cap: $(B)/cap/steps.json $(B)/cap/unseen.json
@@ -77,9 +82,9 @@ test: main unseen cap
 unmet: $(VENV)/.done
 	$(NADRO) unmet
 
-bench: $(VENV)/.done
+bench: $(VENV)/.done $(CELLS)
 	$(VENV)/bin/pip install -q -e '.[bench]'
-	$(PY) -m nadro.bench --out bench/report.txt
+	$(PY) -m nadro.bench --cells $(CELLS) --out bench/report.txt
 
 clean:
 	rm -rf $(B)

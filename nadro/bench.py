@@ -9,6 +9,9 @@ target stands on ``nadro unmet`` (read from the committed report ``bench/report.
   greatest peak memory over the runs (:func:`peak_of`).
 - characterisation: transients per second per core, the overhead against the ngspice time of
   its own decks, and the parallel efficiency from one worker to all cores.
+- the whole cell list: the wall time of ``nadro char`` on the main job's list (``--cells``,
+  default cells.txt), hd and hdll, tt, six steps, on this machine's cores (the core count is
+  written beside it; the time is not rescaled).
 """
 from __future__ import annotations
 
@@ -143,7 +146,10 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m nadro.bench", description=__doc__)
     ap.add_argument("--out", default=str(REPO / "bench" / "report.txt"))
     ap.add_argument("--repeat", type=int, default=3)
-    ap.add_argument("--skip-char", action="store_true", help="only the parse benchmark")
+    ap.add_argument("--skip-char", action="store_true",
+                    help="only the parse benchmark (no characterisation, no whole list)")
+    ap.add_argument("--cells", default=str(REPO / "cells.txt"),
+                    help="cell list of the whole-list run (default: cells.txt)")
     a = ap.parse_args(argv)
     head = (f"nadro benchmark, {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, "
             f"{platform.node() or 'host'}: {available_cores()} cores, python {platform.python_version()}\n"
@@ -152,14 +158,18 @@ def main(argv: list[str] | None = None) -> int:
     text = head + format_parse(parse)
     data = {"parse": parse}
     if not a.skip_char:
-        from .char.bench import bench_char, format_char
+        from .char.bench import bench_char, bench_whole_list, format_char, format_whole_list
         char = bench_char()
         data["char"] = char
         text += "\n" + format_char(char)
+        whole = bench_whole_list(Path(a.cells))
+        data["whole_list"] = whole
+        text += "\n" + format_whole_list(whole)
     print(text, end="")
     atomic_write_text(a.out, text)
     atomic_write_text(Path(a.out).with_suffix(".json"), json.dumps(data, indent=1))
-    return 0
+    # a whole-list run that failed is written into the report, and make bench fails
+    return 1 if "error" in data.get("whole_list", {}) else 0
 
 
 if __name__ == "__main__":

@@ -162,6 +162,10 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--vdd-steps", default="40mV", help="supply step (default 40mV)")
     s.add_argument("--supplies", help="comma-separated supplies in V instead of the steps "
                                       "(used for the unseen supplies of the proof)")
+    s.add_argument("--table-indices", help="a proof run: characterise and write each table only "
+                                           "at these positions of its index_1 and index_2 "
+                                           "(comma-separated, 0 first, -1 the last), e.g. 0,3,-1; "
+                                           "not with the corner's own voltage")
     s.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: cores)")
     s.add_argument("-o", "--output", required=True, help="output folder, e.g. build/vdd/")
     s.set_defaults(func=_cmd_char)
@@ -221,6 +225,8 @@ def build_parser() -> argparse.ArgumentParser:
                                    "every measured miss, with its reason or measured error.")
     s.add_argument("--results", help="results folder (default: build/results of the repo)")
     s.add_argument("--bench", help="benchmark report (default: bench/report.json of the repo)")
+    s.add_argument("--built", help="the main job's nadro char output folder (default: build/vdd "
+                                    "of the repo)")
     s.set_defaults(func=_cmd_unmet)
     return p
 

@@ -22,6 +22,9 @@ LAYOUT_KIT_MEDIAN_REL = 0.05  # section 13: layout-extracted cells, at most 5 % 
 
 # Section 6: time step fine enough that halving it moves no delay by more than 0.1 ps.
 TIMESTEP_DELAY_NS = 0.1e-3
+# Section 6: three_state_disable ends when the released output has moved 10 % of the supply
+# from its driven level.
+DISABLE_MOVE_PCT = 10.0
 # Section 6: constraint bisection to within 1 ps.
 BISECTION_NS = 1e-3
 # Section 6: a constraint is where the clock-to-output delay has degraded by the timing group's

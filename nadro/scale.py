@@ -149,12 +149,37 @@ def compare_tables(scaled: Group, reference: Group, label: str = "") -> list[Com
                 if g.type not in rtabs:
                     raise NadroError(f"cell {cell.name} arc {key}: no {g.type} in {reference.name}")
                 a, b = Table.from_group(g), rtabs[g.type]
-                if a.values.shape != b.values.shape:
-                    raise NadroError(f"cell {cell.name} arc {key} {g.type}: shapes differ")
-                for idx, x in _entries(a.values):
+                if a.template == "scalar" and b.template == "scalar":
+                    continue        # a three_state_disable transition: not measured, not judged
+                where = f"cell {cell.name} arc {key} {g.type}"
+                pos = _positions(a, b, where)
+                for idx, x in _entries(b.values):
+                    at = tuple(p[i] for p, i in zip(pos, idx))
                     out.append(Comparison(
-                        f"{label}{cell.name} {key[1]}->{key[0]} {g.type}{list(idx)} @{v:.4g}V",
-                        float(x), float(b.values[idx])))
+                        f"{label}{cell.name} {key[1]}->{key[0]} {g.type}{list(at)} @{v:.4g}V",
+                        float(a.values[at]), float(x)))
+    return out
+
+
+def _positions(scaled: Table, reference: Table, where: str) -> list[list[int]]:
+    """For each axis, the position in ``scaled``'s axis of every value of ``reference``'s (a
+    reference from a proof run may hold a subset of the positions: nadro char --table-indices);
+    a value that is not on the scaled table's axis is an error naming the table."""
+    if scaled.values.ndim != reference.values.ndim:
+        raise NadroError(f"{where}: shapes differ ({scaled.values.shape} and "
+                         f"{reference.values.shape})")
+    out = []
+    def axes(t: Table) -> list:
+        return [t.index_1] + ([t.index_2] if t.index_2 is not None else [])
+    for n, (sa, ra) in enumerate(zip(axes(scaled), axes(reference)), 1):
+        pos = []
+        for x in ra:
+            hits = [i for i, y in enumerate(sa) if abs(y - x) <= 1e-9 * max(abs(x), 1e-30)]
+            if len(hits) != 1:
+                raise NadroError(f"{where}: index_{n} value {x:g} of the reference is not on the "
+                                 f"scaled table's index_{n} {list(sa)}")
+            pos.append(hits[0])
+        out.append(pos)
     return out
 
 

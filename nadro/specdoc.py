@@ -241,7 +241,8 @@ def performance_limits(path: str | os.PathLike | None = None) -> dict[str, float
 
 def measurement_constants(path: str | os.PathLike | None = None) -> dict[str, float]:
     """Section 6's constants under the names of :mod:`nadro.limits`: the time-step bound and the
-    bisection resolution in ns, and violation_delay_degrade_pct in percent."""
+    bisection resolution in ns, violation_delay_degrade_pct and the three_state_disable move in
+    percent."""
     sec = get_section(6, path)
     where = f"{sec.path}: section 6"
     text = " ".join(sec.lines)
@@ -252,4 +253,6 @@ def measurement_constants(path: str | os.PathLike | None = None) -> dict[str, fl
     out["BISECTION_NS"] = float(m.group(1)) * _TIME_NS[m.group(2)]
     m = _find(r"violation_delay_degrade_pct \(" + _NUM + r" in both kits\)", text, where)
     out["VIOLATION_DELAY_DEGRADE_PCT"] = float(m.group(1))
+    m = _find(r"has moved " + _NUM + r" % of the supply from its driven level", text, where)
+    out["DISABLE_MOVE_PCT"] = float(m.group(1))
     return out

@@ -12,7 +12,14 @@ What is here
       (fixed-step transient, linear ramps, waveforms written with ``wrdata`` and measured here
       with numpy) and a pin-capacitance deck (a charge meter on each input source, a transient
       to 1 ms, the charge read here from the waveforms);
-    * :func:`run_decks`, which runs decks with one ngspice thread each, at most ``workers`` at once.
+    * :func:`run_decks`, which runs decks with one ngspice thread each, at most ``workers`` at once;
+    * for the other kinds of arc (tests/test_independent_kinds.py): an evaluator of Liberty
+      Boolean strings (:func:`logic_value`: when, function, three_state), a reader of every
+      timing group of a cell with its timing_type, timing_sense and when (:func:`read_groups`),
+      and a delay deck of any cell (:func:`cell_delay_deck`, :func:`cell_delay_results`): side
+      inputs at either rail, several supplies in one deck, and the three-state starts of
+      section 6 (enable: ``.ic`` at the opposite rail; disable: a resistor to the rail the
+      output moves toward, the delay ending at a 10 % move from the driven level).
 """
 from __future__ import annotations
 
@@ -20,6 +27,7 @@ import gzip
 import os
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -214,13 +222,16 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 def run_deck(folder: Path, text: str) -> Path:
     """Write ``deck.sp`` into ``folder`` and run ngspice there (one thread, the folder as HOME,
-    the kit's spinit settings as .spiceinit); a failed run fails with its log."""
+    the kit's spinit settings as .spiceinit; its wall time in ``ngspice_seconds.txt``); a failed
+    run fails with its log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    start = time.monotonic()
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
                        text=True, stdin=subprocess.DEVNULL)
+    (folder / "ngspice_seconds.txt").write_text(f"{time.monotonic() - start:.3f}\n")
     (folder / "ngspice.log").write_text(p.stdout + p.stderr)
     assert p.returncode == 0, f"ngspice failed on {folder / 'deck.sp'}:\n{p.stderr[-3000:]}"
     for line in (p.stdout + p.stderr).splitlines():
@@ -500,3 +511,330 @@ def cap_swaps_missed(readings: dict[tuple[str, str], CapReading], pins: tuple[st
             missed.append(f"pin {p}: the falling edge's least reading (at the output's "
                           "settling; the creep only adds) is inside the rising edge's acceptance")
     return missed
+
+
+# --- Boolean strings of the Liberty (when, function, three_state): a tiny evaluator ------------
+# Liberty's operators, tightest first: ! (prefix) and ' (postfix) NOT; ^ XOR; & * and a space
+# AND; | + OR; parentheses; the constants 0 and 1.
+_LOGIC_TOKEN = re.compile(r"[A-Za-z_]\w*|[01]|[!'&*|+^()]")
+
+
+def logic_pins(text: str) -> set[str]:
+    """The pin names of a Liberty Boolean string."""
+    return {t for t in _LOGIC_TOKEN.findall(text) if re.match(r"[A-Za-z_]", t)}
+
+
+def logic_value(text: str, values: dict[str, int]) -> int:
+    """The value (0 or 1) of a Liberty Boolean string for the pin ``values``; a pin without a
+    value, an unknown character or a garbled string fails naming the string."""
+    stripped = re.sub(r"\s+", " ", text).strip()
+    assert stripped and not re.sub(r"[A-Za-z_]\w*|[01]|[!'&*|+^() ]", "", stripped), \
+        f"{text!r}: not a Liberty Boolean string"
+    tokens = _LOGIC_TOKEN.findall(text)
+    pos = 0
+
+    def peek() -> str | None:
+        return tokens[pos] if pos < len(tokens) else None
+
+    def take(expected: str | None = None) -> str:
+        nonlocal pos
+        tok = peek()
+        assert tok is not None and (expected is None or tok == expected), \
+            f"{text!r}: expected {expected or 'more'} at token {pos}"
+        pos += 1
+        return tok
+
+    def atom() -> int:
+        tok = take()
+        if tok == "(":
+            v = either()
+            take(")")
+        elif tok in ("0", "1"):
+            v = int(tok)
+        else:
+            assert re.match(r"[A-Za-z_]", tok), f"{text!r}: unexpected {tok!r}"
+            assert tok in values, f"{text!r}: no value for pin {tok}"
+            v = 1 if values[tok] else 0
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def unary() -> int:
+        if peek() == "!":
+            take()
+            return 1 - unary()
+        return atom()
+
+    def xor() -> int:
+        v = unary()
+        while peek() == "^":
+            take()
+            v ^= unary()
+        return v
+
+    def both() -> int:
+        v = xor()
+        while peek() is not None and peek() not in ("|", "+", ")", "^", "'"):
+            if peek() in ("&", "*"):
+                take()
+            v &= xor()              # a space (two operands side by side) is AND too
+        return v
+
+    def either() -> int:
+        v = both()
+        while peek() in ("|", "+"):
+            take()
+            v |= both()
+        return v
+
+    out = either()
+    assert pos == len(tokens), f"{text!r}: left over from token {pos}"
+    return out
+
+
+# --- any cell of the list: its ports, and its timing groups as nadro char wrote them ----------
+POWER_PORTS = ("VPWR", "VPB")           # at the supply under test
+GROUND_PORTS = ("VGND", "VNB")          # at 0
+
+
+def subckt_ports(kit: str, cell: str) -> list[str]:
+    """The ports of the kit cell ``cell`` (base name), in the order of its subckt line."""
+    return subckt(kit, cell).splitlines()[0].split()[2:]
+
+
+@dataclass
+class TimingGroup:
+    """One ``timing`` group of an output pin: its attributes, and its two-axis tables by kind
+    (a table without index_1 and index_2, e.g. a scalar, is listed in ``scalars``)."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str | None
+    tables: dict[str, Table] = field(default_factory=dict)
+    scalars: tuple[str, ...] = ()
+
+    def name(self) -> str:
+        when = f" when {self.when}" if self.when else ""
+        return f"{self.related_pin}->{self.pin} {self.timing_type} {self.timing_sense}{when}"
+
+
+@dataclass
+class WrittenGroups:
+    path: Path
+    voltage: float                                  # the library's nom_voltage
+    pins: dict[str, dict[str, str]]                 # pin -> its simple attributes (direction,
+                                                    # function, three_state)
+    groups: list[TimingGroup]
+
+
+def _attr(body: str, name: str) -> str | None:
+    m = re.search(rf'^\s*{name}\s*:\s*"?([^";\n]*)"?\s*;', body, re.M)
+    return m.group(1).strip() if m else None
+
+
+def read_groups(path: Path, cell: str, text: str | None = None) -> WrittenGroups:
+    """Every timing group of every pin of ``cell`` in a Liberty file, with its timing_type
+    (combinational where it has none), timing_sense, when and tables."""
+    if text is None:
+        assert path.is_file(), f"{path}: the library that nadro char writes is missing"
+        text = path.read_text()
+    where = f"{path}"
+    v = re.search(r"^\s*nom_voltage\s*:\s*([-+0-9.eE]+)\s*;", text, re.M)
+    assert v, f"{where}: no nom_voltage"
+    m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text)
+    assert m, f"{where}: no cell {cell}"
+    body = _block(text, m.end(), f"{where}, cell {cell}")
+    out = WrittenGroups(path, float(v.group(1)), {}, [])
+    for pm in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)', body):
+        pin = pm.group(1)
+        pw = f"{where}, cell {cell}, pin {pin}"
+        pb = _block(body, pm.end(), pw)
+        # the pin's own attributes: its body with every inner group taken out
+        own, depth = [], 0
+        for ch in pb:
+            depth += ch == "{"
+            if depth == 0:
+                own.append(ch)
+            depth -= ch == "}"
+        own_text = "".join(own)
+        out.pins[pin] = {k: a for k in ("direction", "function", "three_state")
+                         if (a := _attr(own_text, k)) is not None}
+        for tm in re.finditer(r"\btiming\s*\(\s*\)", pb):
+            tb = _block(pb, tm.end(), pw)
+            flat, depth = [], 0
+            for ch in tb:
+                depth += ch == "{"
+                if depth == 0:
+                    flat.append(ch)
+                depth -= ch == "}"
+            attrs = "".join(flat)
+            rp = _attr(attrs, "related_pin")
+            assert rp, f"{pw}: a timing group without related_pin"
+            g = TimingGroup(pin, rp, _attr(attrs, "timing_type") or "combinational",
+                            _attr(attrs, "timing_sense") or "non_unate", _attr(attrs, "when"))
+            scalars = []
+            for km in re.finditer(rf'\b({"|".join(TIMING_KINDS)})\s*\(\s*"?[\w]*"?\s*\)', tb):
+                tw = f"{pw}, {g.name()}, {km.group(1)}"
+                kb = _block(tb, km.end(), tw)
+                i1 = re.search(r"\bindex_1\s*\(([^)]*)\)", kb)
+                i2 = re.search(r"\bindex_2\s*\(([^)]*)\)", kb)
+                vals = re.search(r"\bvalues\s*\(([^)]*)\)", kb, re.S)
+                assert vals, f"{tw}: no values"
+                if not i1 and not i2:
+                    scalars.append(km.group(1))
+                    continue
+                assert i1 and i2, f"{tw}: index_1 or index_2 missing"
+                a, b, c = _numbers(i1.group(1)), _numbers(i2.group(1)), _numbers(vals.group(1))
+                assert len(c) == len(a) * len(b), f"{tw}: {len(c)} values for {len(a)}x{len(b)}"
+                assert km.group(1) not in g.tables, f"{tw}: twice"
+                g.tables[km.group(1)] = Table(a, b, np.array(c).reshape(len(a), len(b)))
+            g.scalars = tuple(scalars)
+            out.groups.append(g)
+    return out
+
+
+# --- the delay deck of any cell: side inputs, enable and disable ------------------------------
+SWITCH, ENABLE, DISABLE = "switch", "enable", "disable"
+# three_state_disable (specification, section 6): the delay ends "when the output, released
+# toward the opposite rail through a resistive load, has moved 10 % of the supply from its driven
+# level".  The resistor is nadro's choice, stated in the written libraries' report.txt; the
+# independent test reads that statement and requires this value.
+DISABLE_MOVE = 0.10
+DISABLE_RESISTOR_OHM = 100e3
+
+
+@dataclass(frozen=True)
+class Drive:
+    """One instance of :func:`cell_delay_deck`: ``pin`` of ``cell`` (base name) ramps, the
+    ``side`` inputs sit at 0 or the supply, ``load`` pF on ``output``, every power pin at
+    ``supply`` (a deck may hold instances of several supplies, each on a node of its own).
+    ``start``: SWITCH (the output driven before and after), ENABLE (the output at high impedance
+    before the edge, held at the rail opposite to its final one by ``.ic`` during the operating
+    point, then released) or DISABLE (driven before the edge; a resistor of
+    DISABLE_RESISTOR_OHM to the rail it moves toward)."""
+    cell: str
+    pin: str
+    input_rises: bool
+    output: str
+    output_rises: bool
+    side: tuple[tuple[str, int], ...]
+    slew: float                 # ns: the index_1 value
+    load: float                 # pF: the index_2 value
+    supply: float               # V
+    label: str
+    start: str = SWITCH
+
+
+def supply_node(supply: float) -> str:
+    return "vdd_" + f"{supply:.4f}".replace(".", "v")
+
+
+def drive_lines(kit: str, hv: dict[str, float], x: Drive) -> list[str]:
+    ports = subckt_ports(kit, x.cell)
+    vdd, node = x.supply, supply_node(x.supply)
+    v0, v1 = (0.0, vdd) if x.input_rises else (vdd, 0.0)
+    full = ramp_full(x.slew, hv, x.input_rises)
+    side = dict(x.side)
+    conn = {}
+    for p in ports:
+        if p == x.pin:
+            conn[p] = f"in_{x.label}"
+        elif p == x.output:
+            conn[p] = f"out_{x.label}"
+        elif p in side:
+            conn[p] = node if side[p] else "0"
+        elif p in POWER_PORTS:
+            conn[p] = node
+        elif p in GROUND_PORTS:
+            conn[p] = "0"
+        else:
+            raise AssertionError(f"{kit} {x.cell}: port {p} has no value in {x.label}")
+    assert set(side) | {x.pin, x.output} <= set(ports), (kit, x.cell, x)
+    lines = [f"vin_{x.label} in_{x.label} 0 pwl(0 {v0} {T_EDGE:.6g} {v0} "
+             f"{T_EDGE + full:.10g} {v1})",
+             f"x_{x.label} " + " ".join(conn[p] for p in ports) + f" sky130_fd_sc_{kit}__{x.cell}",
+             f"cl_{x.label} out_{x.label} 0 {x.load * 1e-12:.10g}"]
+    if x.start == ENABLE:
+        lines.append(f".ic v(out_{x.label})={0.0 if x.output_rises else vdd}")
+    elif x.start == DISABLE:
+        lines.append(f"rpull_{x.label} out_{x.label} {node if x.output_rises else '0'} "
+                     f"{DISABLE_RESISTOR_OHM:.6g}")
+    else:
+        assert x.start == SWITCH, x.start
+    return lines
+
+
+# The Newton tolerance of :func:`cell_delay_deck`.  With ngspice's default reltol (1e-3) the
+# slow crossing of a disable run (the output moving through 100 kOhm) carried some 0.1 ps of
+# noise: hd einvp_1 disable cell_fall at (index_1[3], index_2[1]), 1.80 V, alone in a deck, gave
+# 173.497, 173.518 and 173.461 ps at fixed steps of 0.2, 0.1 and 0.05 ps; with reltol 1e-5,
+# 173.4005 ps at all three (runs of 2026-12-17).
+CELL_DELAY_OPTIONS = ".option reltol=1e-5"
+
+
+def cell_delay_deck(kit: str, hv: dict[str, float], instances: list[Drive], step: float,
+                    tstop: float) -> str:
+    """One fixed-step transient (step ``step``, ngspice's largest step equal to it) of every
+    instance, each supply on a node of its own."""
+    cells = sorted({x.cell for x in instances})
+    supplies = sorted({x.supply for x in instances}, reverse=True)
+    lines = [f"* independent delay deck: {kit} {', '.join(cells)} at "
+             f"{', '.join(f'{v:g}' for v in supplies)} V, {len(instances)} instances",
+             ".option scale=1e-6", CELL_DELAY_OPTIONS,
+             f'.lib "{model_library()}" {MODEL_SECTION}']
+    lines += [subckt(kit, c) for c in cells]
+    lines += [f".temp {hv['nom_temperature']}"]
+    lines += [f"v{supply_node(v)} {supply_node(v)} 0 {v}" for v in supplies]
+    for x in instances:
+        lines += drive_lines(kit, hv, x)
+    lines += [".control", "set num_threads=1", "set wr_vecnames=0",
+              f"tran {step:.6g} {tstop:.6g} 0 {step:.6g}",
+              "wrdata wave.txt " + " ".join(f"v(in_{x.label}) v(out_{x.label})"
+                                            for x in instances),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cell_delay_results(folder: Path, hv: dict[str, float],
+                       instances: list[Drive]) -> dict[str, tuple[float, float]]:
+    """{label: (delay ns, transition ns)}, every threshold in percent of the instance's supply.
+    SWITCH and ENABLE: as :func:`delay_results` (an ENABLE output must start within 1 % of the
+    supply from the opposite rail).  DISABLE: the driven level is the output's voltage at time
+    0 (the operating point), which must lie within 15 % of the supply from the rail it leaves;
+    the delay ends at the output's first crossing of that level moved by DISABLE_MOVE of the
+    supply toward the other rail; no transition (nan)."""
+    t, w = read_wrdata(folder / "wave.txt", 2 * len(instances))
+    out = {}
+    for k, x in enumerate(instances):
+        vdd = x.supply
+        vin, vout = w[:, 2 * k], w[:, 2 * k + 1]
+        ie = "rise" if x.input_rises else "fall"
+        oe = "rise" if x.output_rises else "fall"
+        where = f"{folder / 'deck.sp'}, instance {x.label}"
+        t_in = crossing(t, vin, hv[f"input_threshold_pct_{ie}"] / 100 * vdd, x.input_rises, where)
+        if x.start == DISABLE:
+            v_drv = float(vout[0])
+            leaves = 0.0 if x.output_rises else vdd
+            assert abs(v_drv - leaves) < 0.15 * vdd, \
+                f"{where}: driven level {v_drv:.4f} V is not near the rail it leaves"
+            target = v_drv + (DISABLE_MOVE if x.output_rises else -DISABLE_MOVE) * vdd
+            t_out = crossing(t, vout, target, x.output_rises, where)
+            out[x.label] = ((t_out - t_in) * 1e9, float("nan"))
+            continue
+        if x.start == ENABLE:
+            opposite = 0.0 if x.output_rises else vdd
+            assert abs(vout[0] - opposite) < 0.01 * vdd, \
+                f"{where}: the output starts at {vout[0]:.4f} V, not at the opposite rail"
+        final = vdd if x.output_rises else 0.0
+        assert abs(vout[-1] - final) < 0.02 * vdd, f"{where}: the output has not settled"
+        t_out = crossing(t, vout, hv[f"output_threshold_pct_{oe}"] / 100 * vdd, x.output_rises,
+                         where)
+        t_lo = crossing(t, vout, hv[f"slew_lower_threshold_pct_{oe}"] / 100 * vdd,
+                        x.output_rises, where)
+        t_hi = crossing(t, vout, hv[f"slew_upper_threshold_pct_{oe}"] / 100 * vdd,
+                        x.output_rises, where)
+        out[x.label] = ((t_out - t_in) * 1e9,
+                        abs(t_hi - t_lo) / hv["slew_derate_from_library"] * 1e9)
+    return out

@@ -1,4 +1,5 @@
-"""The benchmark's best of runs and peak memory (nadro/bench.py, specification section 12).
+"""The benchmark's best of runs and peak memory (nadro/bench.py, specification section 12), and
+its whole-list run (nadro/char/bench.py).
 
 References: planted runs written here, with unequal wall times and peak memories; the expected
 best (least wall time) and peak (greatest memory) are written into each test as constants read
@@ -9,12 +10,15 @@ benchmarks, not tests).
 from __future__ import annotations
 
 import itertools
+import json
 import math
+from types import SimpleNamespace
 
 import pytest
 
-from nadro import bench
+from nadro import bench, unmet
 from nadro.bench import best_run, format_parse, peak_of
+from nadro.char import bench as char_bench
 from nadro.errors import NadroError
 
 # wall s, peak KiB: the least wall time (4.38 s, run "b") is not the least memory, and the
@@ -119,3 +123,118 @@ def test_bench_parse_reports_the_least_wall_and_the_greatest_peak(tmp_path, monk
     sta_row = next(ln for ln in text.splitlines() if ln.strip().startswith("OpenSTA"))
     assert sta_row.split()[4] == str(round(51_200 / 1024))            # 50 MiB
     assert "start-up, 0.060 s" in text                                 # the best run's own
+
+
+# --- the whole cell list (section 12): one nadro char run of cells.txt, both kits, six steps ------
+# No ngspice is run: nadro.char.bench.characterise is replaced by a stand-in that records how it
+# was called and returns made-up run figures (the wall time 312.4 s is made up).
+
+SIX = [1.8, 1.76, 1.72, 1.68, 1.64, 1.62]
+SEVEN = ["a21oi_2", "mux2i_1", "xor2_1", "o22ai_1", "nand3_4", "buf_8", "einvp_1"]
+
+
+def fake_characterise(calls, wall=312.4, left_out=()):
+    def run(kits, cells, corner, output, workers, supplies=None, step=0.040, echo=None,
+            record_unmet=True, models_folder=None):
+        calls.append({"kits": [k.name for k in kits], "cells": cells, "corner": corner,
+                      "workers": workers, "supplies": supplies, "step": step,
+                      "record_unmet": record_unmet, "output": output})
+        stats = {"supplies": {k.name: SIX for k in kits}, "wall_seconds": wall,
+                 "ngspice_seconds": wall * workers * 0.98, "runs": 1260, "transients": 81000,
+                 "overhead": 1.02}
+        verdicts = [SimpleNamespace(kit=k.name, cell=f"sky130_fd_sc_{k.name}__{c}",
+                                    ok=(k.name, c) not in left_out) for k in kits for c in cells]
+        return SimpleNamespace(stats=stats, verdicts=verdicts)
+    return run
+
+
+def cells_file(tmp_path, cells=SEVEN):
+    p = tmp_path / "cells.txt"
+    p.write_text("# the main job's list\n" + "\n".join(cells) + "\n")
+    return p
+
+
+def test_whole_list_runs_nadro_char_on_the_cell_list_both_kits_six_steps(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(char_bench, "characterise", fake_characterise(calls, left_out={("hdll", "xor2_1")}))
+    monkeypatch.setattr(char_bench, "available_cores", lambda: 6)
+    w = char_bench.bench_whole_list(cells_file(tmp_path))
+    (call,) = calls
+    # both kits, tt, the default step (six steps from nom_voltage), one worker per core, nothing
+    # recorded on the unmet list
+    assert call["kits"] == ["hd", "hdll"] and call["cells"] == SEVEN
+    assert call["corner"] == "tt_025C_1v80" and call["supplies"] is None and call["step"] == 0.040
+    assert call["workers"] == 6 and call["record_unmet"] is False
+    assert not call["output"].exists()            # a temporary folder, removed after the run
+    assert w["cores"] == 6 and w["workers"] == 6 and w["cells"] == SEVEN
+    assert w["wall_seconds"] == 312.4 and w["supplies"] == {"hd": SIX, "hdll": SIX}
+    assert w["kit_agreement_left_out"] == ["hdll sky130_fd_sc_hdll__xor2_1"]
+    assert "error" not in w
+
+
+def test_whole_list_text_names_the_core_count_and_does_not_rescale(tmp_path, monkeypatch):
+    monkeypatch.setattr(char_bench, "characterise", fake_characterise([]))
+    text = char_bench.format_whole_list(char_bench.bench_whole_list(cells_file(tmp_path), cores=4))
+    assert "7 cells of " in text
+    assert "(a21oi_2, mux2i_1, xor2_1, o22ai_1, nand3_4, buf_8, einvp_1)" in text
+    assert "kits hd,hdll, tt_025C_1v80, 6 steps" in text
+    assert ("4 workers on this machine's 4 cores:    312.4 s wall "
+            "(5.21 min; limit 10 min on 8 cores, not rescaled)") in text
+
+
+@pytest.mark.parametrize("case", ["bad cell list", "char fails"])
+def test_whole_list_run_that_fails_is_recorded_with_its_error(tmp_path, monkeypatch, case):
+    def fails(*a, **k):
+        raise NadroError("kit hd: cell sky130_fd_sc_hd__nokit_1 not in the kit")
+    monkeypatch.setattr(char_bench, "characterise", fails)
+    path = tmp_path / "cells.txt"
+    path.write_text("nand3_4 xor2_1\n" if case == "bad cell list" else "nokit_1\n")
+    w = char_bench.bench_whole_list(path, cores=8)
+    assert "wall_seconds" not in w
+    assert ("not a cell name" if case == "bad cell list" else "not in the kit") in w["error"]
+    assert "not measured: the run failed" in char_bench.format_whole_list(w)
+
+
+def _main(tmp_path, monkeypatch, whole):
+    parse = {"best": {"nadro": {"wall": 0.6, "maxrss_kib": 9}, "OpenSTA read_liberty": {"wall": 0.4}},
+             "peak_kib": {"nadro": 90_000}}
+    char = {"overhead": 1.01, "efficiency": 0.95, "delay_table_entries": 100, "delay_transients": 120}
+    monkeypatch.setattr(bench, "bench_parse", lambda repeat: parse)
+    monkeypatch.setattr(bench, "format_parse", lambda res: "parse: planted\n")
+    monkeypatch.setattr(char_bench, "bench_char", lambda: char)
+    monkeypatch.setattr(char_bench, "format_char", lambda c: "characterisation: planted\n")
+    seen = []
+    monkeypatch.setattr(char_bench, "bench_whole_list", lambda path: seen.append(path) or whole)
+    out = tmp_path / "report.txt"
+    code = bench.main(["--out", str(out), "--cells", str(tmp_path / "my_cells.txt")])
+    assert seen == [tmp_path / "my_cells.txt"]
+    return code, out
+
+
+def test_make_bench_writes_the_whole_list_into_both_reports(tmp_path, monkeypatch):
+    monkeypatch.setattr(char_bench, "characterise", fake_characterise([]))
+    whole = char_bench.bench_whole_list(cells_file(tmp_path), cores=8)
+    code, out = _main(tmp_path, monkeypatch, whole)
+    assert code == 0
+    data = json.loads(out.with_suffix(".json").read_text())
+    assert data["whole_list"] == whole
+    assert char_bench.format_whole_list(whole) in out.read_text()
+    # nadro unmet reads it back: the row gives the seven-cell time and says sdfrtp_1 is not built
+    (row,) = [r for r in unmet.bench_rows(out.with_suffix(".json"))
+              if r.item.startswith("whole cell list")]
+    assert row.reason.startswith("not measurable for the whole list: sdfrtp_1 is not built")
+    assert "6 steps: 312.4 s wall (5.21 min) on 8 cores" in row.reason
+
+
+def test_make_bench_fails_after_writing_a_whole_list_run_that_failed(tmp_path, monkeypatch):
+    whole = {"cells_file": "cells.txt", "kits": ["hd", "hdll"], "corner": "tt_025C_1v80",
+             "cores": 8, "workers": 8, "error": "planted failure"}
+    code, out = _main(tmp_path, monkeypatch, whole)
+    assert code == 1
+    assert json.loads(out.with_suffix(".json").read_text())["whole_list"]["error"] == "planted failure"
+    assert "not measured: the run failed: planted failure" in out.read_text()
+
+
+def test_the_whole_list_reads_the_repositorys_cell_list_by_default():
+    assert char_bench.CELLS == char_bench.REPO / "cells.txt"
+    assert (char_bench.REPO / "nadro" / "char" / "bench.py").is_file()

@@ -191,3 +191,23 @@ def test_slew_and_load_choice_in_any_order(axis):
     assert cap.choose_slew(axis) == 0.01
     assert cap.choose_load(axis) == 0.122474
     assert cap.choose_load([0.3, 0.1]) == cap.choose_load([0.1, 0.3]) == 0.3   # even: upper middle
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+def test_three_state_enable_pin_te(kit):
+    # einvp_1 TE has no combinational arc: it is driven as its three_state_enable arc's first
+    # stimulus (A=0, Z rises when TE rises), Z starting at high impedance held at 0 V on the
+    # enabling (rising) edge and released, keeping its level, on the falling edge.  Every TE edge
+    # drives or releases Z, so TE cannot hold its output (no Miller part).
+    setups = {s.pin: s for s in cap.pin_setups(get_kit(kit), "einvp_1", CORNER)}
+    te, a = setups["TE"], setups["A"]
+    assert te.switching == (("A", 0),) and te.output == "Z" and te.enable_ic == (True, 0)
+    assert te.held is None and a.held is None and a.enable_ic is None
+    assert a.switching == (("TE", 1),)
+    rise = cap.CapRun(te, 1.72, cap.SWITCHING, True).deck_text()
+    fall = cap.CapRun(te, 1.72, cap.SWITCHING, False).deck_text()
+    assert ".ic v(Z)=0.0" in rise and ".ic" not in fall
+    assert "enabled from high impedance at 0 V" in rise
+    assert "released to high impedance, keeping its level" in fall
+    assert {(j.mode, j.edge) for j in cap.cap_jobs([te], [1.8])} == {
+        (cap.SWITCHING, "rise"), (cap.SWITCHING, "fall")}

@@ -3,10 +3,13 @@ function-string parser (nadro.char.arcs, nadro.char.function)."""
 from __future__ import annotations
 
 import itertools
+import re
 from pathlib import Path
 
 import pytest
 
+import independent_decks as ind
+from conftest import REPO
 from nadro.char import function
 from nadro.char.arcs import cell_arcs
 from nadro.char.kitlib import kit_library
@@ -132,3 +135,208 @@ def test_cell_missing_from_kit_is_named():
     with pytest.raises(NadroError) as e:
         kit_library(get_kit("hdll"), CORNER, ["nand3_4", "nosuchcell_1"])
     assert "sky130_fd_sc_hdll__nosuchcell_1" in str(e.value) and "kit hdll" in str(e.value)
+
+
+# -- the stimuli of every listed cell against the kit's own strings -----------------------------
+# The Boolean strings (when, function, three_state) are evaluated here by the test tree's own
+# evaluator (tests/independent_decks.py: logic_value), not by nadro.char.function.
+
+
+def listed_cells() -> list[str]:
+    """The cells of the repository's cells.txt (base names)."""
+    lines = (REPO / "cells.txt").read_text().splitlines()
+    cells = [ln.split("#", 1)[0].strip() for ln in lines]
+    return [c for c in cells if c]
+
+
+def kit_cells(kit_name: str):
+    """(base name, kit Liberty cell, its arcs) of every listed cell."""
+    kit = get_kit(kit_name)
+    cells = listed_cells()
+    lib = kit_library(kit, CORNER, cells)
+    return [(c, lib.cell(kit.cell(c)), cell_arcs(lib, kit.cell(c))) for c in cells]
+
+
+def pin_attr(cell, pin: str, name: str) -> str | None:
+    for p in cell.groups("pin"):
+        if p.name == pin:
+            return p.attr(name)
+    raise AssertionError(f"{cell.name}: no pin {pin}")
+
+
+def side_text(side) -> str:
+    return " ".join(f"{p}={v}" for p, v in side) or "none"
+
+
+def test_side_inputs_satisfy_each_groups_when():
+    """hdll: every timing group with a when, of every listed cell, is measured with side inputs
+    that make its when true; the groups of one related pin with different whens get different
+    side inputs."""
+    bad, seen = [], 0
+    for base, _, arcs in kit_cells("hdll"):
+        by_related: dict[tuple[str, str], dict[str, tuple]] = {}
+        for a in arcs:
+            if not a.when:
+                continue
+            seen += 1
+            name = f"hdll {base} {a.label()}"
+            if not a.stimuli:
+                bad.append(f"{name}: no stimulus")
+            for s in a.stimuli:
+                if not ind.logic_value(a.when, dict(s.side)):
+                    bad.append(f"{name}, {s.label()}: side inputs {side_text(s.side)} do not "
+                               f"satisfy the when {a.when}")
+            if a.arc_class == "combinational":
+                sides = {s.side for s in a.stimuli}
+                by_related.setdefault((a.related_pin, a.timing_sense), {})[a.when] = \
+                    next(iter(sides))
+        for (rel, sense), whens in by_related.items():
+            if len(set(whens.values())) != len(whens):
+                bad.append(f"hdll {base}: the {sense} groups of related pin {rel} with whens "
+                           f"{sorted(whens)} share side inputs: "
+                           + "; ".join(f"{w}: {side_text(s)}" for w, s in whens.items()))
+    assert seen >= 30, f"only {seen} hdll timing groups with a when (the listed cells have more)"
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("kit_name", ["hd", "hdll"])
+def test_combinational_stimuli_move_the_output_as_the_function_says(kit_name):
+    """Every combinational arc of every listed cell: under its side inputs the related pin's edge
+    moves the output to the value the function gives, in the direction of timing_sense, with
+    the output driven (three_state false) throughout."""
+    bad = []
+    for base, cell, arcs in kit_cells(kit_name):
+        for a in arcs:
+            if a.arc_class != "combinational":
+                continue
+            name = f"{kit_name} {base} {a.label()}"
+            func = pin_attr(cell, a.pin, "function")
+            tri = pin_attr(cell, a.pin, "three_state")
+            if len(a.stimuli) != 2 or {s.input_rises for s in a.stimuli} != {True, False}:
+                bad.append(f"{name}: stimuli {[s.label() for s in a.stimuli]}")
+            for s in a.stimuli:
+                v = dict(s.side)
+                before = ind.logic_value(func, {**v, a.related_pin: int(not s.input_rises)})
+                after = ind.logic_value(func, {**v, a.related_pin: int(s.input_rises)})
+                if (before, after) != (int(not s.output_rises), int(s.output_rises)):
+                    bad.append(f"{name}, {s.label()}, side inputs {side_text(s.side)}: the "
+                               f"function {func} goes {before} -> {after}")
+                if (s.output_rises == s.input_rises) != (a.timing_sense == "positive_unate") \
+                        and a.timing_sense != "non_unate":
+                    bad.append(f"{name}, {s.label()}: against its timing_sense")
+                if tri and any(ind.logic_value(tri, {**v, a.related_pin: x}) for x in (0, 1)):
+                    bad.append(f"{name}, {s.label()}: the output is not driven under side "
+                               f"inputs {side_text(s.side)} (three_state {tri})")
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("kit_name", ["hd", "hdll"])
+def test_three_state_stimuli_enable_on_the_enabling_edge(kit_name):
+    """Every three-state arc of every listed cell (einvp_1): an enable group is measured on the
+    related pin's edge that ends the high impedance, with the side inputs that drive the output
+    to the edge's final value (cell_rise: to 1); a disable group on the edge that starts it,
+    with the side inputs that drive the output to the value it leaves (cell_rise, 0 -> Z: 0)."""
+    bad, seen = [], 0
+    for base, cell, arcs in kit_cells(kit_name):
+        for a in arcs:
+            if a.arc_class != "three-state":
+                continue
+            seen += 1
+            name = f"{kit_name} {base} {a.label()}"
+            enable = a.timing_type.startswith("three_state_enable")
+            func = pin_attr(cell, a.pin, "function")
+            tri = pin_attr(cell, a.pin, "three_state")
+            edges = {t.kind for t in a.tables} & {"cell_rise", "cell_fall"}
+            got = {"cell_rise" if s.output_rises else "cell_fall" for s in a.stimuli}
+            if got != edges:
+                bad.append(f"{name}: stimuli for {sorted(got)}, tables {sorted(edges)}")
+            for s in a.stimuli:
+                v = dict(s.side)
+                where = f"{name}, {s.label()}, side inputs {side_text(s.side)}"
+                if s.kind != ("enable" if enable else "disable"):
+                    bad.append(f"{where}: measured as {s.kind}")
+                start, end = int(not s.input_rises), int(s.input_rises)
+                z_start = ind.logic_value(tri, {**v, a.related_pin: start})
+                z_end = ind.logic_value(tri, {**v, a.related_pin: end})
+                if (z_start, z_end) != ((1, 0) if enable else (0, 1)):
+                    bad.append(f"{where}: {a.related_pin} "
+                               f"{'rises' if s.input_rises else 'falls'}, the output goes "
+                               f"{'Z' if z_start else 'driven'} -> {'Z' if z_end else 'driven'}; "
+                               f"an {'enable' if enable else 'disable'} goes "
+                               f"{'Z -> driven' if enable else 'driven -> Z'}")
+                    continue
+                driven = ind.logic_value(func, {**v, a.related_pin: end if enable else start})
+                want = int(s.output_rises) if enable else int(not s.output_rises)
+                if driven != want:
+                    bad.append(f"{where}: the driven value is {driven}, the "
+                               f"{'cell_rise' if s.output_rises else 'cell_fall'} of an "
+                               f"{'enable' if enable else 'disable'} needs {want}")
+                if a.when and not ind.logic_value(a.when, v):
+                    bad.append(f"{where}: does not satisfy the when {a.when}")
+    assert seen, f"{kit_name}: no three-state arc among the listed cells"
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("kit_name", ["hd", "hdll"])
+def test_three_state_decks_start_the_output_as_section_6_says(kit_name, tmp_path):
+    """nadro's deck text (no ngspice run) of every einvp_1 three-state stimulus at 1.62 V (not the
+    nominal supply: the levels must follow the supply under test).  Enable: the output held by
+    ``.ic`` at the rail opposite to its final one (cell_rise: 0), no pull resistor, the delay
+    and slew measures of a combinational arc.  Disable: no ``.ic``; a resistor from the output to
+    a source at the rail it moves toward (cell_rise: the supply); the driven level read at time 0
+    and the end level 10 % of the supply from it (section 6); no slew measure."""
+    from nadro.char.tables import Sweep
+    from nadro.liberty.header import Header
+    from nadro.spice.netlist import cell_netlist
+
+    supply = 1.62
+    kit = get_kit(kit_name)
+    lib = kit_library(kit, CORNER, ["einvp_1"])
+    cell = lib.cell(kit.cell("einvp_1"))
+    net = cell_netlist(kit, "einvp_1")
+    header = Header.from_library(lib)
+    bad, seen = [], 0
+
+    def number(pattern: str, text: str) -> float | None:
+        m = re.search(pattern, text, re.M)
+        return float(m.group(1)) if m else None
+
+    for a in cell_arcs(lib, cell.name):
+        if a.arc_class != "three-state":
+            continue
+        enable = a.timing_type.startswith("three_state_enable")
+        for s in a.stimuli:
+            seen += 1
+            t = a.table("cell_rise" if s.output_rises else "cell_fall")
+            sweep = Sweep(kit, CORNER, header, cell, net, a, s, supply,
+                          [(t.index_1[3], t.index_2[1])], tmp_path / "models.lib")
+            text = sweep.deck_text()
+            where = f"{kit_name} einvp_1 {a.label()}, {s.label()}"
+            ic = number(rf"^\.ic v\({a.pin}\)=([-+0-9.eE]+)", text)
+            pull = re.search(rf"^r_pull {a.pin} (\w+) ([-+0-9.eE]+)", text, re.M)
+            slew_measured = re.search(rf"meas tran t_lo when v\({a.pin}\)", text) is not None
+            if enable:
+                opposite = 0.0 if s.output_rises else supply
+                if ic is None or abs(ic - opposite) > 1e-9:
+                    bad.append(f"{where}: enable: .ic v({a.pin}) is {ic}, the opposite rail "
+                               f"{opposite}")
+                if pull or not slew_measured:
+                    bad.append(f"{where}: enable: a pull resistor ({bool(pull)}) or no slew "
+                               f"measure ({not slew_measured})")
+            else:
+                toward = supply if s.output_rises else 0.0
+                src = pull and number(rf"^v\w* {pull.group(1)} 0 ([-+0-9.eE]+)", text)
+                move = number(r"let v_target = v_drv \+ ([-+0-9.eE]+)", text)
+                want = (0.1 if s.output_rises else -0.1) * supply
+                if ic is not None or slew_measured:
+                    bad.append(f"{where}: disable: .ic ({ic}) or a slew measure "
+                               f"({slew_measured})")
+                if not pull or src is None or abs(src - toward) > 1e-9:
+                    bad.append(f"{where}: disable: the output's resistor goes to "
+                               f"{src if pull else 'nothing'}, not to {toward} V")
+                if move is None or abs(move - want) > 1e-9:
+                    bad.append(f"{where}: disable: the end level is the driven level + "
+                               f"{move} V, not {want:+.3f} V (10 % of the supply)")
+    # two kinds of group (enable, disable), one stimulus per output edge
+    assert seen == 4, f"{kit_name}: {seen} three-state stimuli of einvp_1, 4 expected"
+    assert not bad, "\n".join(bad)

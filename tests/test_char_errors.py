@@ -41,9 +41,20 @@ def test_cell_missing_from_a_kit(tmp_path):
 
 
 def test_cell_with_arcs_not_built_yet(tmp_path):
-    with pytest.raises(NadroError, match="three_state_enable .* not built yet"):
-        characterise([get_kit("hd")], ["einvp_1"], "tt_025C_1v80", tmp_path / "out", 1,
-                     [1.8], echo=lambda s: None, record_unmet=False)
+    # sdfrtp_1's clock-to-output, asynchronous and constraint arcs are not built yet: the list is
+    # checked whole, in both kits, and every such arc is named in one message before any run.
+    with pytest.raises(NadroError, match="not built yet") as e:
+        characterise([get_kit("hd"), get_kit("hdll")], ["nand3_4", "sdfrtp_1", "einvp_1"],
+                     "tt_025C_1v80", tmp_path / "out", 1, [1.8], echo=lambda s: None,
+                     record_unmet=False)
+    msg = str(e.value)
+    for kit in ("hd", "hdll"):
+        for kind in ("rising_edge", "clear", "setup_rising", "hold_rising", "recovery_rising",
+                     "removal_rising", "min_pulse_width"):
+            assert f"kit {kit}: cell sky130_fd_sc_{kit}__sdfrtp_1: arc" in msg
+            assert kind in msg, kind
+    assert "nand3_4" not in msg and "einvp_1" not in msg
+    assert not (tmp_path / "out").exists()
 
 
 @pytest.mark.parametrize("text, word", [("1.78,x", "'x'"), ("", "no voltage"),

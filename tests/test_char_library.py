@@ -131,9 +131,9 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
     # the real flow: sweeps on 2 workers, library, raw results, kit agreement.
     real = charrun.cell_arcs
 
-    def corners(lib, name):
+    def corners(lib, name, sensitise=True):
         out = []
-        for a in real(lib, name):
+        for a in real(lib, name, sensitise):
             specs = tuple(dataclasses.replace(t, index_1=(t.index_1[0], t.index_1[-1]),
                                               index_2=(t.index_2[0], t.index_2[-1]))
                           for t in a.tables)

@@ -19,9 +19,13 @@ import pytest
 
 from nadro import limits, supply
 from nadro.limits import CAP_ABS_PF, CAP_REL
-from nadro.char.capacitance import (FORMAT, QUANTITIES, cap_comparisons, cap_gate, check_doc,
+from nadro.char.capacitance import (CANNOT_HOLD, FORMAT, QUANTITIES, cap_comparisons, cap_gate, check_doc,
                                     load_doc, supply_key)
+from nadro.char.arcs import input_pins
+from nadro.char.kitlib import kit_library
 from nadro.errors import NadroError
+from nadro.fileio import read_cell_list
+from nadro.kits import get_kit
 from nadro.gates import format_result, histogram, require_pass
 
 
@@ -44,13 +48,30 @@ def test_gate_capacitance_at_unseen_supplies():
         for kd in doc["kits"].values():
             assert kd["supplies"] == vs
     res = cap_gate(steps_doc, unseen_doc)
-    cells = [c for c in (REPO / "cells.txt").read_text().split() if not c.startswith("#")]
-    # nand3_4: 3 pins x 4 quantities x 5 unseen supplies x 2 kits (every pin can hold Y)
-    assert len(res.judged) >= 3 * 4 * len(UNSEEN) * 2 * len([c for c in cells if c == "nand3_4"])
+    cells = read_cell_list(REPO / "cells.txt")
+    # Every input pin of every listed cell in both kits (the kit Liberty's input pins, TE of
+    # einvp_1 included): capacitance, rise and fall at each unseen supply, and the Miller part
+    # where the pin can hold its output ("cannot hold": buf_8 A, xor2_1 A and B, einvp_1 A and
+    # TE -- the table says so).
+    expected = 0
+    for kit in ("hd", "hdll"):
+        k = get_kit(kit)
+        lib = kit_library(k, "tt_025C_1v80", cells)
+        for doc in (steps_doc, unseen_doc):
+            got = doc["kits"][kit]["cells"]
+            assert sorted(got) == sorted(cells), (kit, sorted(got))
+            for c in cells:
+                assert sorted(got[c]) == sorted(input_pins(lib.cell(k.cell(c)))), (kit, c)
+        for c, pins in steps_doc["kits"][kit]["cells"].items():
+            for pin, by in pins.items():
+                held = {e["held"] for e in by.values()}
+                assert len(held) == 1, (kit, c, pin, held)
+                expected += (3 + (held != {CANNOT_HOLD})) * len(UNSEEN)
+    assert len(res.judged) == expected
     text = format_result(res, "5 % or 0.1 fF")
     for kit in ("hd", "hdll"):
         errs = [v.error for c, v in res.judged if c.item.startswith(f"{kit} ")]
-        text += f"capacitance errors, {kit}, combinational input pins ({len(errs)}):\n"
+        text += f"capacitance errors, {kit}, every input pin ({len(errs)}):\n"
         text += histogram(errs)
     print(text, end="")
     write_report("gate_capacitance", text)

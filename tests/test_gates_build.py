@@ -90,6 +90,17 @@ def test_gate_readers_every_written_library(tmp_path):
     assert check_readers_all(libs, tmp_path) == libs
 
 
+def test_round_trip_tree_every_written_library():
+    # Section 9's round-trip tree, on what nadro wrote as well as on the kit files
+    # (tests/test_roundtrip_gates.py): parse, write, parse of every supply library gives the
+    # identical tree, every characterised cell in it.
+    from nadro.liberty.roundtrip import tree_roundtrip
+    for lib in _written():
+        r = tree_roundtrip(lib)
+        assert r.identical, f"{lib}: {r.difference}"
+        assert r.cells >= 1, lib
+
+
 def _raw_path(kit):
     path = BUILD / "vdd" / "raw" / f"{supply.library_name(get_kit(kit).library, CORNER, 1.80)}.json"
     assert path.is_file(), f"{path} is missing: run make test (the gates read what it writes)"
@@ -145,7 +156,9 @@ def test_gate_kit_agreement(kit, capsys):
 
 def _kit_entries(kit, cells):
     """The number of entries of the kit's own cell_rise, cell_fall, rise_transition and
-    fall_transition tables of ``cells`` (read from the kit's shipped Liberty)."""
+    fall_transition tables of ``cells`` (read from the kit's shipped Liberty), but its scalar
+    tables: the transitions of three_state_disable groups, which nadro does not measure (it
+    writes a scalar 0: nadro/char/library.py) and the gate does not judge."""
     from nadro.char.kitlib import kit_library
     from nadro.liberty.tables import Table
     k = get_kit(kit)
@@ -155,7 +168,7 @@ def _kit_entries(kit, cells):
         for pin in lib.cell(cell).groups("pin"):
             for timing in pin.groups("timing"):
                 n += sum(Table.from_group(g).values.size for g in timing.groups()
-                         if g.type in agreement.KINDS)
+                         if g.type in agreement.KINDS and g.name != "scalar")
     return n
 
 
@@ -193,20 +206,50 @@ def test_gate_kit_agreement_per_kit(kit):
     assert median <= limits.KIT_MEDIAN_REL, f"{name}: median {median * 100:.2f} % > 25 %"
 
 
+def _kit_table_count(kit: str, cells) -> int:
+    """Two-axis timing tables of ``cells`` in the kit's tt Liberty (the scalar transitions of
+    three_state_disable groups are not written: nadro/char/tables.py)."""
+    from nadro.char.kitlib import kit_library
+    from nadro.liberty.tables import TIMING_TABLES
+    k = get_kit(kit)
+    lib = kit_library(k, CORNER, list(cells))
+    n = 0
+    for c in cells:
+        for pin in lib.cell(k.cell(c)).groups("pin"):
+            for t in pin.groups("timing"):
+                n += sum(1 for g in t.groups() if g.type in TIMING_TABLES and g.name != "scalar")
+    return n
+
+
+UNSEEN_POSITIONS = 3        # the Makefile's UNSEEN_INDICES 0,3,-1: 3 x 3 entries of each table
+
+
 @pytest.mark.parametrize("kit", KITS)
 def test_gate_scaled_delay_at_unseen_supplies(kit):
     comps = []
+    left = {get_kit(kit).base(c) for c in _left_out(kit)}
+    kept = [c for c in CELLS if c not in left]
     for u in UNSEEN:
         hi, lo = pair_for(u, STEPS)
         assert (hi, lo) == (STEPS[UNSEEN.index(u)], STEPS[UNSEEN.index(u) + 1])
         scaled = scale_libraries(parse_file(lib_path(BUILD / "vdd", kit, hi)),
                                  parse_file(lib_path(BUILD / "vdd", kit, lo)), u)
-        comps += compare_tables(scaled, parse_file(lib_path(BUILD / "unseen", kit, u)), f"{kit} ")
-    # 4 table kinds x 3 arcs x 49 points x 5 supplies per cell
-    assert len(comps) == 4 * 3 * 49 * len(UNSEEN) * len(CELLS)
+        unseen = parse_file(lib_path(BUILD / "unseen", kit, u))
+        # every cell of the step libraries is judged; the unseen run characterised every listed
+        # cell, those left out of the step libraries (kit agreement missed) included
+        assert sorted(get_kit(kit).base(c.name) for c in scaled.cells()) == sorted(kept)
+        assert sorted(get_kit(kit).base(c.name) for c in unseen.cells()) == sorted(CELLS)
+        comps += compare_tables(scaled, unseen, f"{kit} ")
+    # every two-axis table of every timing group of every kept cell (the kit's count), at the
+    # 3 x 3 positions of the proof run, at each of the five unseen supplies
+    assert len(comps) == _kit_table_count(kit, kept) * UNSEEN_POSITIONS ** 2 * len(UNSEEN)
     res = run_gate(f"scaled delay {kit}", comps, limits.SCALE_REL, limits.SCALE_ABS_NS)
-    print(format_result(res, "5 % or 2 ps"))
-    write_report(f"gate_scaled_delay_{kit}", format_result(res, "5 % or 2 ps"))
+    text = format_result(res, "5 % or 2 ps") + (
+        f"  judged at positions 0, 3, 6 of each table's index_1 and index_2 (9 of 49 entries: "
+        f"nadro char --table-indices 0,3,-1), every table of every timing group of "
+        f"{len(kept)} cell(s), five unseen supplies\n")
+    print(text)
+    write_report(f"gate_scaled_delay_{kit}", text)
     require_pass(res)
 
 
@@ -268,7 +311,7 @@ def test_scale_gate_fails_when_one_entry_is_off(tmp_path):
     timing = next(ref.cell("sky130_fd_sc_hd__nand3_4").group("pin", "Y").groups("timing"))
     from nadro.liberty.tables import Table
     t = Table.from_group(timing.group("cell_fall"))
-    t.values[3, 4] *= 1.10
+    t.values[1, 2] *= 1.10          # index_1 position 3, index_2 position 6 of the full table
     idx = timing.items.index(timing.group("cell_fall"))
     timing.items[idx] = t.to_group()
     hi, lo = pair_for(u, STEPS)
@@ -276,7 +319,7 @@ def test_scale_gate_fails_when_one_entry_is_off(tmp_path):
                              parse_file(lib_path(BUILD / "vdd", "hd", lo)), u)
     res = run_gate("scaled delay", compare_tables(scaled, ref), limits.SCALE_REL, limits.SCALE_ABS_NS)
     assert [c.item for c, _ in res.failures] == [
-        "sky130_fd_sc_hd__nand3_4 A->Y cell_fall[3, 4] @1.74V"]
+        "sky130_fd_sc_hd__nand3_4 A->Y cell_fall[3, 6] @1.74V"]
 
 
 def test_kit_agreement_gate_fails_on_a_missing_table(tmp_path):
@@ -286,8 +329,11 @@ def test_kit_agreement_gate_fails_on_a_missing_table(tmp_path):
     from nadro.liberty.writer import write_file
     p = tmp_path / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     write_file(lib, p)
-    verdicts = agreement.judge(agreement.compare_library(p))
-    assert not verdicts[0].ok and "rise_transition" in " ".join(verdicts[0].problems)
+    verdicts = {v.cell: v for v in agreement.judge(agreement.compare_library(p))}
+    nand = verdicts.pop("sky130_fd_sc_hd__nand3_4")
+    assert not nand.ok and "rise_transition" in " ".join(nand.problems)
+    # the one cell with the missing table fails; the other six cells of the library pass
+    assert len(verdicts) == len(CELLS) - 1 and all(v.ok for v in verdicts.values())
 
 
 def test_kit_agreement_gate_fails_on_a_missing_library(tmp_path):
@@ -318,9 +364,16 @@ def _plant_left_out_cell(tmp_path, monkeypatch, listed: bool):
     from nadro.char.kitlib import kit_library
     kit = get_kit("hd")
     name = supply.library_name(kit.library, CORNER, 1.80)
+    from nadro.liberty.model import Group
+    from nadro.liberty.writer import write_file
     (tmp_path / "vdd" / "raw").mkdir(parents=True)
-    (tmp_path / "vdd" / f"{name}.lib").write_text(lib_path(BUILD / "vdd", "hd", 1.80).read_text())
+    # the main job's library and raw results cut to nand3_4 (the kept cell)
+    lib = parse_file(lib_path(BUILD / "vdd", "hd", 1.80))
+    lib.items = [it for it in lib.items if not (isinstance(it, Group) and it.type == "cell"
+                                                and it.name != kit.cell("nand3_4"))]
+    write_file(lib, tmp_path / "vdd" / f"{name}.lib")
     raw = agreement.load_raw(_raw_path("hd"))
+    raw["cells"] = {kit.cell("nand3_4"): raw["cells"][kit.cell("nand3_4")]}
     extra = agreement.raw_of_library(kit_library(kit, CORNER, [kit.cell("a21oi_2")]))
     for arc in extra["cells"][kit.cell("a21oi_2")]:
         for t in arc["tables"].values():

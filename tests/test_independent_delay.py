@@ -78,8 +78,8 @@ def nadro_values(reference) -> dict:
         cell = lib.cell(kit.cell(CELL))
         net = cell_netlist(kit, CELL)
         arc = [a for a in cell_arcs(lib, cell.name) if a.related_pin == pin][0]
-        for rises in (True, False):
-            jobs.append(Sweep(kit, ind.CORNER, Header.from_library(lib), cell, net, arc, rises,
+        for st in arc.stimuli:
+            jobs.append(Sweep(kit, ind.CORNER, Header.from_library(lib), cell, net, arc, st,
                               VDD, [reference["point"][kit_name]],
                               model_file(ind.CORNER, net.devices)))
     with tempfile.TemporaryDirectory() as d:

@@ -110,8 +110,11 @@ def test_section6_constants_match_the_code():
     assert got["TIMESTEP_DELAY_NS"] == pytest.approx(limits.TIMESTEP_DELAY_NS, rel=1e-12)
     assert got["BISECTION_NS"] == pytest.approx(limits.BISECTION_NS, rel=1e-12)
     assert got["VIOLATION_DELAY_DEGRADE_PCT"] == limits.VIOLATION_DELAY_DEGRADE_PCT
+    assert got["DISABLE_MOVE_PCT"] == limits.DISABLE_MOVE_PCT
     assert (got["TIMESTEP_DELAY_NS"], got["BISECTION_NS"]) == pytest.approx((0.1e-3, 1e-3), rel=1e-12)
-    assert set(got) == {"TIMESTEP_DELAY_NS", "BISECTION_NS", "VIOLATION_DELAY_DEGRADE_PCT"}
+    assert (got["VIOLATION_DELAY_DEGRADE_PCT"], got["DISABLE_MOVE_PCT"]) == (10.0, 10.0)
+    assert set(got) == {"TIMESTEP_DELAY_NS", "BISECTION_NS", "VIOLATION_DELAY_DEGRADE_PCT",
+                        "DISABLE_MOVE_PCT"}
 
 
 def _changed_spec(tmp_path, old: str, new: str):
@@ -141,6 +144,8 @@ def test_section12_is_read_from_the_text(tmp_path, old, new, key, value):
     ("bisection to within 1 ps", "bisection to within 2 ps", "BISECTION_NS", 2e-3),
     ("violation_delay_degrade_pct (10 in both kits)", "violation_delay_degrade_pct (20 in both kits)",
      "VIOLATION_DELAY_DEGRADE_PCT", 20.0),
+    ("has moved 10 % of the supply from its driven level",
+     "has moved 20 % of the supply from its driven level", "DISABLE_MOVE_PCT", 20.0),
 ])
 def test_section6_is_read_from_the_text(tmp_path, old, new, key, value):
     assert measurement_constants(_changed_spec(tmp_path, old, new))[key] == pytest.approx(value, rel=1e-12)
@@ -162,6 +167,7 @@ def test_an_unreadable_section12_limit_fails(tmp_path, old, new, what):
     ("by more than 0.1 ps", "by more than a little"),
     ("bisection to within 1 ps", "bisection"),
     ("violation_delay_degrade_pct (10 in both kits)", "violation_delay_degrade_pct"),
+    ("has moved 10 % of the supply from its driven level", "has moved from its driven level"),
 ])
 def test_an_unreadable_section6_constant_fails(tmp_path, old, new):
     with pytest.raises(NadroError, match="section 6"):

@@ -60,7 +60,7 @@ def _sweep(points, models=None):
     cell = lib.cell(kit.cell("nand3_4"))
     net = cell_netlist(kit, "nand3_4")
     arc = cell_arcs(lib, cell.name)[0]
-    return Sweep(kit, CORNER, Header.from_library(lib), cell, net, arc, True, 1.8, points,
+    return Sweep(kit, CORNER, Header.from_library(lib), cell, net, arc, arc.stimuli[0], 1.8, points,
                  models or model_file(CORNER, net.devices))
 
 

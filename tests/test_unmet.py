@@ -1,6 +1,13 @@
-"""nadro unmet: every item of the specification not built yet, and every recorded miss."""
+"""nadro unmet: every item of the specification not built yet, and every recorded miss.
+
+What the main job built is read from what nadro char wrote.  The cases below plant a nadro char
+output folder under tmp_path (a ``raw/char_run.json`` with the fields nadro.char.run writes, and
+small Liberty files with one timing group per arc class) and point the reader at it through its
+``folder`` argument.  What they plant is written out here (CHAR_WROTE: the issue's seven cells,
+einvp_1 with its three-state arcs), not read from nadro.unmet."""
 from __future__ import annotations
 
+import argparse
 import json
 import subprocess
 import sys
@@ -10,20 +17,437 @@ import pytest
 from nadro import limits, unmet
 from nadro.specdoc import plain, tables
 
-from conftest import REPO
+from conftest import BUILD, REPO, require_env
 
 
 def _items(rows):
     return [f"{r.kind} | {r.item} | {r.reason}" for r in rows]
 
 
-def test_every_spec_cell_kit_corner_not_built_is_listed():
-    text = "\n".join(_items(unmet.static_rows()))
+# --- a planted nadro char output -----------------------------------------------------------------
+
+TT = "tt_025C_1v80"
+SIX = [1.80, 1.76, 1.72, 1.68, 1.64, 1.62]            # the tt steps of section 5
+LIBRARY = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
+# What the main job's nadro char writes once issue 6 is done: cell -> arc classes of its timing groups.
+CHAR_WROTE = {"a21oi_2": ("combinational",), "mux2i_1": ("combinational",),
+              "xor2_1": ("combinational",), "o22ai_1": ("combinational",),
+              "nand3_4": ("combinational",), "buf_8": ("combinational",),
+              "einvp_1": ("combinational", "three-state")}
+# One timing_type per arc class, as the kits write them (hdll's three-state types carry _rise);
+# None leaves timing_type out (Liberty's default, combinational).
+TIMING_TYPE = {("hd", "combinational"): None, ("hdll", "combinational"): "combinational",
+               ("hd", "three-state"): "three_state_enable",
+               ("hdll", "three-state"): "three_state_enable_rise",
+               "clock-to-output": "rising_edge", "asynchronous": "clear",
+               "constraint": "setup_rising", "pulse width": "min_pulse_width"}
+
+
+def lib_name(kit, v, corner=TT):
+    return f"{LIBRARY[kit]}__{corner[:-4]}{int(v)}v{round(v * 100) % 100:02d}"
+
+
+def _lib_text(kit, v, cells):
+    out = [f"library ({lib_name(kit, v)}) {{"]
+    for cell, classes in cells.items():
+        out.append(f"  cell ({LIBRARY[kit]}__{cell}) {{\n    pin (Y) {{\n      direction : output;")
+        for cls in classes:
+            tt = TIMING_TYPE.get((kit, cls), TIMING_TYPE.get(cls))
+            out.append('      timing () { related_pin : "A";'
+                       + (f" timing_type : {tt};" if tt else "") + " }")
+        out.append("    }\n  }")
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+def plant(folder, cells=None, kits=("hd", "hdll"), verdicts=None, in_libs=None, classes=None,
+          stray=None, resistor=100e3, edit=None):
+    """Write a nadro char output folder: ``cells`` (cell -> arc classes, default CHAR_WROTE)
+    characterised in ``kits`` at tt and its six steps; ``verdicts`` (kit, cell) -> (ok, median)
+    or None for no verdict (default passed, 12 %); ``in_libs`` (kit, cell) -> indices of SIX of
+    the libraries that hold it (default all when passed, none when missed); ``classes`` (kit,
+    cell) -> the arc classes written instead; ``stray`` kit -> {cell: classes} written in every
+    library without being in the run; ``edit`` changes the run record before it is written."""
+    cells = dict(CHAR_WROTE if cells is None else cells)
+    verdicts, in_libs, classes = verdicts or {}, in_libs or {}, classes or {}
+    folder.mkdir(parents=True, exist_ok=True)
+    run = {"kits": list(kits), "cells": list(cells), "corner": TT,
+           "supplies": {k: SIX for k in kits}, "workers": 8, "wall_seconds": 100.0,
+           "kit_agreement": []}
+    if resistor is not None:
+        run[unmet.RESISTOR_KEY] = resistor
+    for k in kits:
+        for c in cells:
+            ok, median = verdicts.get((k, c), (True, 0.12)) or (None, None)
+            if ok is not None:
+                run["kit_agreement"].append({"kit": k, "cell": f"{LIBRARY[k]}__{c}", "corner": TT,
+                                             "ok": ok, "median_abs": median, "problems": []})
+        def missed(c):
+            return (verdicts.get((k, c), (True,)) or (None,))[0] is False
+
+        for i, v in enumerate(SIX):
+            held = {c: classes.get((k, c), cls) for c, cls in cells.items()
+                    if i in in_libs.get((k, c), () if missed(c) else range(6))}
+            held |= (stray or {}).get(k, {})
+            if held:
+                (folder / f"{lib_name(k, v)}.lib").write_text(_lib_text(k, v, held))
+    if edit:
+        edit(run)
+    (folder / "raw").mkdir(parents=True, exist_ok=True)
+    (folder / "raw" / "char_run.json").write_text(json.dumps(run, indent=1))
+    return folder
+
+
+def built(tmp_path, **kw):
+    folder = tmp_path / "vdd"
+    folder.mkdir(exist_ok=True)
+    return unmet.built_state(plant(folder, **kw))
+
+
+def kinds(rows):
+    return {r.kind for r in rows}
+
+
+def by_item(rows):
+    return {r.item: r for r in rows}
+
+
+# --- declared and built agree ------------------------------------------------------------------
+
+def test_the_declared_set_is_the_issues_seven_cells_in_both_kits_at_tt():
+    want = {(k, TT, c, cls) for k in ("hd", "hdll") for c, classes in CHAR_WROTE.items()
+            for cls in classes}
+    assert set(unmet.DECLARED) == want
+
+
+def test_declared_cells_are_the_main_jobs_cell_list():
+    # cells.txt is what make char characterises: the declared cells and no other.
+    from nadro.fileio import read_cell_list
+    assert sorted(read_cell_list(REPO / "cells.txt")) == sorted(unmet.DECLARED_CELL_CLASSES)
+
+
+def test_declared_classes_are_built_by_nadro_char():
+    from nadro.char.run import BUILT_CLASSES
+    assert {cls for *_, cls in unmet.DECLARED} <= set(BUILT_CLASSES)
+
+
+def test_declared_classes_are_the_kits_timing_groups():
+    # Reference: the timing groups of each kit's own tt Liberty, read with nadro's parser.
+    require_env("PDK_ROOT")
+    from nadro.char.arcs import ARC_CLASSES
+    from nadro.char.kitlib import kit_library
+    from nadro.kits import get_kit
+    for kit in unmet.SPEC_KITS:
+        lib = kit_library(get_kit(kit), TT, list(unmet.DECLARED_CELL_CLASSES))
+        for cell, classes in unmet.DECLARED_CELL_CLASSES.items():
+            found = {ARC_CLASSES.get(t.attr("timing_type") or "combinational", "unknown")
+                     for t in lib.cell(get_kit(kit).cell(cell)).walk() if t.type == "timing"}
+            assert found == set(classes), (kit, cell, found)
+
+
+def test_a_run_that_wrote_the_declared_set_agrees(tmp_path):
+    b = built(tmp_path)
+    assert b.unreadable is None and b.disagreements == {} and b.left_out == {}
+    assert b.cells == {(k, TT, c) for k in ("hd", "hdll") for c in CHAR_WROTE}
+    assert b.classes == set(unmet.DECLARED)
+    rows = unmet.static_rows(b)
+    assert not kinds(rows) & {"disagreement", "unreadable"}
+    items = by_item(rows)
+    for k in ("hd", "hdll"):
+        for c in CHAR_WROTE:
+            assert f"{k} {c} {TT}" not in items
+            for corner in unmet.SPEC_CORNERS[1:]:
+                assert items[f"{k} {c} {corner}"].reason == "not characterised yet"
+        assert items[f"{k} sdfrtp_1 {TT}"].reason == "not characterised yet"
+    assert len([r for r in rows if r.kind == "cell"]) == 2 + 2 * 2 * 8
+    arc_rows = [r.item for r in rows if r.kind == "arc class"]
+    assert arc_rows == ["clock-to-output (rising_edge)", "asynchronous (clear)",
+                        "constraint (setup_rising, hold_rising, recovery_rising, removal_rising)",
+                        "pulse width (min_pulse_width)"]
+    assert [r.item for r in rows if r.kind == "corner"] == unmet.SPEC_CORNERS[1:]
+    assert unmet.RESISTOR_ITEM not in items          # the disable resistor is in the run record
+    # the rows of sections 2, 7, 8 and 13 stay
+    assert len([r for r in rows if r.kind == "feature"]) == len(unmet.FEATURES) == 7
+    assert [r.item for r in rows if r.kind == "part"] == [i for i, _ in unmet.NOT_BUILT]
+    assert len(unmet.NOT_BUILT) == 5
+
+
+def test_every_spec_cell_kit_corner_not_built_is_listed(tmp_path):
+    b = built(tmp_path, cells={c: CHAR_WROTE[c] for c in ("nand3_4", "xor2_1")})
+    text = "\n".join(_items(unmet.static_rows(b)))
     for corner in unmet.SPEC_CORNERS:
         for kit in unmet.SPEC_KITS:
             for cell in unmet.SPEC_CELLS:
-                listed = f"cell | {kit} {cell} {corner} |" in text
-                assert listed == ((cell, kit, corner) not in unmet.BUILT_CELLS), (kit, cell, corner)
+                listed = f" | {kit} {cell} {corner} |" in text
+                assert listed == ((kit, corner, cell) not in b.cells), (kit, cell, corner)
+    assert b.cells == {(k, TT, c) for k in ("hd", "hdll") for c in ("nand3_4", "xor2_1")}
+
+
+# --- each kind of disagreement ------------------------------------------------------------------
+
+def _disagreement(b, key):
+    row = b.disagreements[key]
+    assert row.kind == "disagreement" and row.item == " ".join((key[0], key[2], key[1]))
+    return row.reason
+
+
+def test_declared_but_not_characterised(tmp_path):
+    b = built(tmp_path, cells={c: v for c, v in CHAR_WROTE.items() if c != "xor2_1"})
+    assert set(b.disagreements) == {("hd", TT, "xor2_1"), ("hdll", TT, "xor2_1")}
+    reason = _disagreement(b, ("hdll", TT, "xor2_1"))
+    assert reason.startswith("declared built (nadro.unmet.DECLARED) but not characterised")
+    assert "cells a21oi_2, buf_8, einvp_1, mux2i_1, nand3_4, o22ai_1 at tt_025C_1v80" in reason
+    rows = unmet.static_rows(b)
+    assert by_item(rows)[f"hd xor2_1 {TT}"].kind == "disagreement"
+    (comb,) = [r for r in rows if r.item.startswith("combinational")]
+    assert comb.reason.endswith("only; not for hd xor2_1, hdll xor2_1")
+
+
+def test_a_kit_not_characterised(tmp_path):
+    b = built(tmp_path, kits=("hd",))
+    assert set(b.disagreements) == {("hdll", TT, c) for c in CHAR_WROTE}
+    assert "holds kits hd, cells" in _disagreement(b, ("hdll", TT, "einvp_1"))
+
+
+@pytest.mark.parametrize("extra", ["sdfrtp_1", "inv_1"])
+def test_characterised_but_not_declared(tmp_path, extra):
+    # sdfrtp_1 (a cell of the list, not built) and inv_1 (not of the list at all)
+    cells = CHAR_WROTE | {extra: ("clock-to-output", "asynchronous") if extra == "sdfrtp_1"
+                                 else ("combinational",)}
+    b = built(tmp_path, cells=cells)
+    assert set(b.disagreements) == {("hd", TT, extra), ("hdll", TT, extra)}
+    reason = _disagreement(b, ("hd", TT, extra))
+    assert reason == ("characterised by nadro char (" + unmet._shown(tmp_path / "vdd" / "raw" /
+                      "char_run.json") + ") but not declared built in nadro.unmet.DECLARED")
+    rows = unmet.static_rows(b)
+    assert [r.item for r in rows if r.kind == "disagreement"] == [f"hd {extra} {TT}",
+                                                                 f"hdll {extra} {TT}"]
+    # what is characterised but not declared is not taken as built
+    assert by_item(rows)["clock-to-output (rising_edge)"].reason == "not built yet"
+    assert f"{extra} {TT}" not in {f"{c} {k}" for _, k, c in b.cells}
+
+
+def test_written_with_other_arc_classes(tmp_path):
+    b = built(tmp_path, classes={("hd", "einvp_1"): ("combinational",)})
+    assert set(b.disagreements) == {("hd", TT, "einvp_1")}
+    assert _disagreement(b, ("hd", TT, "einvp_1")) == (
+        "written with arc classes combinational; declared combinational, three-state")
+    rows = by_item(unmet.static_rows(b))
+    assert rows["three-state (three_state_enable, three_state_disable)"].reason == (
+        f"built at {TT} for hdll einvp_1 only; not for hd einvp_1")
+    assert unmet.RESISTOR_ITEM not in rows     # a three-state arc is built (hdll) and recorded
+
+
+def test_an_unknown_timing_type_is_a_disagreement(tmp_path):
+    b = built(tmp_path, classes={("hdll", "buf_8"): ("combinational", "constraint")})
+    assert "written with arc classes combinational, constraint; declared combinational" in (
+        _disagreement(b, ("hdll", TT, "buf_8")))
+
+
+def test_passed_but_absent_from_a_library(tmp_path):
+    b = built(tmp_path, in_libs={("hd", "nand3_4"): [0, 1, 2, 3, 4]})
+    assert _disagreement(b, ("hd", TT, "nand3_4")) == (
+        "passed its kit agreement but is absent from the written libraries "
+        "sky130_fd_sc_hd__tt_025C_1v62")
+
+
+def test_missed_but_written(tmp_path):
+    b = built(tmp_path, verdicts={("hdll", "mux2i_1"): (False, 0.31)},
+              in_libs={("hdll", "mux2i_1"): [0]})
+    assert _disagreement(b, ("hdll", TT, "mux2i_1")) == (
+        "missed its kit agreement but is written in sky130_fd_sc_hdll__tt_025C_1v80")
+
+
+def test_no_verdict(tmp_path):
+    b = built(tmp_path, verdicts={("hd", "o22ai_1"): None})
+    assert _disagreement(b, ("hd", TT, "o22ai_1")).startswith("no kit-agreement verdict in ")
+
+
+def test_written_but_not_characterised(tmp_path):
+    b = built(tmp_path, stray={"hd": {"sdfrtp_1": ("clock-to-output",)}})
+    reason = _disagreement(b, ("hd", TT, "sdfrtp_1"))
+    assert reason.startswith("in the written libraries sky130_fd_sc_hd__tt_025C_1v62, ")
+    assert reason.endswith("but not among the cells of "
+                           + unmet._shown(tmp_path / "vdd" / "raw" / "char_run.json"))
+
+
+def test_a_disagreement_fails_the_command(tmp_path, capsys):
+    plant(tmp_path / "vdd", cells={c: v for c, v in CHAR_WROTE.items() if c != "buf_8"})
+    code = _command(tmp_path, tmp_path / "vdd")
+    out = capsys.readouterr().out
+    assert code == 1 and "disagreement  hd buf_8 tt_025C_1v80" in out
+
+
+# --- a cell left out for missing its kit agreement stays listed with its error -----------------
+
+def _left_out(tmp_path):
+    return built(tmp_path, verdicts={("hd", "a21oi_2"): (False, 0.3125)})
+
+
+def test_a_left_out_cell_is_no_disagreement_and_no_cell_row(tmp_path):
+    b = _left_out(tmp_path)
+    assert b.disagreements == {} and set(b.left_out) == {("hd", TT, "a21oi_2")}
+    assert ("hd", TT, "a21oi_2") not in b.cells
+    assert f"hd a21oi_2 {TT}" not in by_item(unmet.static_rows(b))
+    (comb,) = [r for r in unmet.static_rows(b) if r.item.startswith("combinational")]
+    assert comb.reason.endswith("only; not for hd a21oi_2")
+
+
+def test_a_left_out_cell_is_listed_through_record_misses(tmp_path):
+    # The miss recorded as nadro char records it (agreement.record_misses), read back by all_rows.
+    from nadro.char import agreement
+    plant(tmp_path / "vdd", verdicts={("hd", "a21oi_2"): (False, 0.3125)})
+    v = agreement.Verdict("hd", TT, "sky130_fd_sc_hd__a21oi_2", False, 0.3125, 196,
+                          {"cell_rise": 0.3125})
+    agreement.record_misses([v], results=tmp_path / "results")
+    bench = tmp_path / "report.json"
+    bench.write_text(json.dumps(report()))
+    rows = unmet.all_rows(tmp_path / "results", bench, tmp_path / "vdd")
+    (row,) = [r for r in rows if r.item == f"hd a21oi_2 {TT} kit agreement"]
+    assert row.kind == f"miss (kit_agreement_hd_{TT})" and "median |error| 31.25 % > 25 %" in row.reason
+
+
+def test_a_left_out_cell_without_its_recorded_miss_is_listed_from_the_run(tmp_path):
+    plant(tmp_path / "vdd", verdicts={("hd", "a21oi_2"): (False, 0.3125)})
+    results = tmp_path / "results"
+    unmet.record("scale", [], results)
+    bench = tmp_path / "report.json"
+    bench.write_text(json.dumps(report()))
+    rows = unmet.all_rows(results, bench, tmp_path / "vdd")
+    (row,) = [r for r in rows if r.item == f"hd a21oi_2 {TT} kit agreement"]
+    assert row.kind == "miss (char_run)" and "median |error| 31.25 %" in row.reason
+
+
+# --- what nadro char wrote cannot be read -------------------------------------------------------
+
+def _command(tmp_path, built_folder, bench=None):
+    results = tmp_path / "results"
+    if not results.is_dir():
+        unmet.record("scale", [], results)
+    if bench is None:
+        bench = tmp_path / "report.json"
+        bench.write_text(json.dumps(report()))
+    return unmet.unmet_command(argparse.Namespace(results=str(results), bench=str(bench),
+                                                  built=str(built_folder)))
+
+
+def test_a_missing_run_record_still_prints_the_list_and_fails(tmp_path, capsys):
+    code = _command(tmp_path, tmp_path / "absent")
+    out = capsys.readouterr().out
+    assert code == 1
+    first = out.splitlines()[3]
+    assert first.startswith("unreadable") and "what nadro char built" in first
+    assert "raw/char_run.json: what nadro char built cannot be read (run make char)" in first
+    rows = unmet.static_rows(unmet.built_state(tmp_path / "absent"))
+    items = by_item(rows)
+    for k in ("hd", "hdll"):
+        for c in CHAR_WROTE:
+            assert items[f"{k} {c} {TT}"].reason.startswith(
+                "declared buildable, but what nadro char built could not be read")
+        assert items[f"{k} sdfrtp_1 {TT}"].reason == "not characterised yet"
+    assert items[unmet.RESISTOR_ITEM].reason.endswith("could not be read")
+    assert [r.kind for r in rows].count("cell") == 48 and "feature" in kinds(rows)
+    assert "whole cell list" in out and "nadro correlate as typed" in out
+
+
+GARBLED_RUN = {
+    "not JSON": lambda f: (f / "raw" / "char_run.json").write_text('{"kits": ['),
+    "empty file": lambda f: (f / "raw" / "char_run.json").write_text(""),
+    "a list": lambda f: (f / "raw" / "char_run.json").write_text("[1, 2]"),
+    "no kits": lambda f: _edit(f, lambda r: r.pop("kits")),
+    "kit nokit": lambda f: _edit(f, lambda r: r.update(kits=["hd", "nokit"])),
+    "cells not a list": lambda f: _edit(f, lambda r: r.update(cells="nand3_4")),
+    "unknown corner": lambda f: _edit(f, lambda r: r.update(corner="tt_nokit")),
+    "no supplies": lambda f: _edit(f, lambda r: r.pop("supplies")),
+    "supplies of hdll missing": lambda f: _edit(f, lambda r: r["supplies"].pop("hdll")),
+    "a supply not a number": lambda f: _edit(f, lambda r: r["supplies"]["hd"].__setitem__(2, "1v72")),
+    "no kit agreement": lambda f: _edit(f, lambda r: r.pop("kit_agreement")),
+    "verdict ok not a bool": lambda f: _edit(f, lambda r: r["kit_agreement"][0].update(ok="yes")),
+    "verdict of another kit's cell": lambda f: _edit(
+        f, lambda r: r["kit_agreement"][0].update(cell="sky130_fd_sc_hdll__a21oi_2")),
+    "verdict at another corner": lambda f: _edit(
+        f, lambda r: r["kit_agreement"][0].update(corner="ss_n40C_1v44")),
+    "resistor negative": lambda f: _edit(f, lambda r: r.update({unmet.RESISTOR_KEY: -1.0})),
+    "library does not parse": lambda f: (f / "sky130_fd_sc_hd__tt_025C_1v72.lib").write_text(
+        "library (x) {\n  cell (\n"),
+}
+
+
+# The words of each case's unreadable row.
+GARBLED_SAYS = {
+    'not JSON': 'JSONDecodeError',
+    'empty file': 'JSONDecodeError',
+    'a list': 'the run record is a list',
+    'no kits': 'char_run.json: no kits',
+    'kit nokit': "unknown kit 'nokit'",
+    'cells not a list': "cells is 'nand3_4', not a list of names",
+    'unknown corner': "unknown corner 'tt_nokit'",
+    'no supplies': 'supplies is None',
+    'supplies of hdll missing': 'supplies of kit hdll is None',
+    'a supply not a number': 'supplies of kit hd is',
+    'no kit agreement': 'no kit_agreement',
+    'verdict ok not a bool': "'ok': 'yes'",
+    "verdict of another kit's cell": 'is not a hd cell',
+    'verdict at another corner': "'corner': 'ss_n40C_1v44'",
+    'resistor negative': 'is -1.0, not a resistance',
+    'library does not parse': 'sky130_fd_sc_hd__tt_025C_1v72.lib:1: unterminated group',
+}
+
+
+def _edit(folder, change):
+    path = folder / "raw" / "char_run.json"
+    run = json.loads(path.read_text())
+    change(run)
+    path.write_text(json.dumps(run))
+
+
+@pytest.mark.parametrize("case", list(GARBLED_RUN))
+def test_a_garbled_char_output_is_unreadable(tmp_path, case, capsys):
+    folder = plant(tmp_path / "vdd")
+    GARBLED_RUN[case](folder)
+    b = unmet.built_state(folder)
+    assert b.unreadable is not None and b.unreadable.kind == "unreadable", case
+    assert b.unreadable.reason.startswith("unreadable "), b.unreadable.reason
+    assert GARBLED_SAYS[case] in b.unreadable.reason, b.unreadable.reason
+    assert b.cells == set() and b.classes == set() and b.disagreements == {}
+    assert _command(tmp_path, folder) == 1
+    assert "what nadro char built" in capsys.readouterr().out
+
+
+def test_a_missing_resistor_keeps_its_row(tmp_path):
+    b = built(tmp_path, resistor=None)
+    (row,) = [r for r in unmet.static_rows(b) if r.item == unmet.RESISTOR_ITEM]
+    assert row.reason.startswith("section 6: three-state arcs are built (hd einvp_1, hdll einvp_1)")
+    assert unmet.RESISTOR_KEY in row.reason
+
+
+def test_the_command_exits_zero_when_declared_and_built_agree(tmp_path, capsys):
+    plant(tmp_path / "vdd")
+    assert _command(tmp_path, tmp_path / "vdd") == 0
+    out = capsys.readouterr().out
+    assert "unreadable" not in out and "disagreement" not in out
+
+
+# --- the main job's own output ------------------------------------------------------------------
+
+def test_the_main_jobs_char_output_agrees_with_the_declared_set():
+    # build/vdd as make char wrote it (make test runs it first); missing, it cannot be read: fails.
+    b = unmet.built_state(BUILD / "vdd")
+    assert b.unreadable is None, b.unreadable.reason
+    assert b.disagreements == {}, "\n".join(f"{r.item}: {r.reason}" for r in b.disagreements.values())
+    assert unmet.CHAR_OUTPUT == BUILD / "vdd"
+
+
+def test_the_cli_passes_the_char_output_folder(tmp_path):
+    plant(tmp_path / "vdd")
+    results = tmp_path / "results"
+    unmet.record("scale", [], results)
+    bench = tmp_path / "report.json"
+    bench.write_text(json.dumps(report()))
+    r = subprocess.run([sys.executable, "-m", "nadro.cli", "unmet", "--results", str(results),
+                        "--bench", str(bench), "--built", str(tmp_path / "vdd")],
+                       capture_output=True, text=True, cwd=tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
 
 
 def test_spec_cells_are_the_specifications():
@@ -44,11 +468,17 @@ def test_every_section13_feature_is_listed():
     assert len(unmet.FEATURES) == len(rows)
 
 
-def test_every_arc_class_of_section4_is_accounted():
-    classes = [plain(r["arc class"]) for r in tables(section=4)[0]]
-    keys = " ".join(unmet.ARC_CLASSES).lower()
-    for c in classes:
-        assert c.split()[0].lower() in keys, c
+def test_arc_classes_are_section4s():
+    # Each class of the specification's table, its timing types and its cells.
+    rows = tables(section=4)[0]
+    assert [plain(r["arc class"]) for r in rows] == list(unmet.SPEC_ARC_CLASSES)
+    for r in rows:
+        types, cells = unmet.SPEC_ARC_CLASSES[plain(r["arc class"])]
+        assert plain(r["timing_type"]) == types
+        named = plain(r["cells"])
+        want = ([c for c in unmet.SPEC_CELLS if c != "sdfrtp_1"] if named == "all but sdfrtp_1"
+                else [named])
+        assert list(cells) == want
 
 
 def test_recorded_misses_are_listed(tmp_path):
@@ -208,14 +638,98 @@ def test_a_report_without_char_section_says_not_measured(tmp_path):
     assert "overhead" in row.item and "efficiency" in row.item and "transients per" in row.item
 
 
-def test_whole_list_is_not_measurable_while_cells_are_not_built(tmp_path, monkeypatch):
-    (row,) = [r for r in rows_of(tmp_path, report()) if r.item.startswith("whole cell list")]
-    assert "at most 10 min on 8 cores" in row.item
-    assert row.reason.startswith("not measurable: 7 of the 8 cells are not built yet")
-    monkeypatch.setattr(unmet, "BUILT_CELLS", {(c, k, "tt_025C_1v80") for c in unmet.SPEC_CELLS
-                                               for k in unmet.SPEC_KITS})
-    (row,) = [r for r in rows_of(tmp_path, report()) if r.item.startswith("whole cell list")]
-    assert row.kind == "performance" and row.reason.startswith("not measured")
+# The whole-list section as nadro.char.bench.bench_whole_list writes it; the wall time is made up.
+SEVEN = list(CHAR_WROTE)
+
+
+def whole(cells=SEVEN, wall=312.4, cores=8, kits=("hd", "hdll"), steps=6):
+    return {"cells_file": "cells.txt", "cells": list(cells), "kits": list(kits), "corner": TT,
+            "cores": cores, "workers": cores, "supplies": {k: SIX[:steps] for k in kits},
+            "wall_seconds": wall, "ngspice_seconds": wall * cores * 0.98, "runs": 900,
+            "transients": 60000, "overhead": 1.02, "kit_agreement_left_out": []}
+
+
+def whole_row(tmp_path, data):
+    (row,) = [r for r in rows_of(tmp_path, data) if r.item.startswith("whole cell list")]
+    return row
+
+
+def test_whole_list_row_gives_the_seven_cell_time_and_says_sdfrtp_1_is_not_built(tmp_path):
+    row = whole_row(tmp_path, report() | {"whole_list": whole()})
+    assert row.kind == "performance" and "at most 10 min on 8 cores" in row.item
+    assert row.reason.startswith("not measurable for the whole list: sdfrtp_1 is not built; ")
+    assert ("measured without it: 7 cells (a21oi_2, mux2i_1, xor2_1, o22ai_1, nand3_4, buf_8, "
+            "einvp_1), kits hd, hdll, tt_025C_1v80, 6 steps: 312.4 s wall (5.21 min) on 8 cores"
+            in row.reason)
+
+
+def test_whole_list_row_names_the_core_count_it_ran_on(tmp_path):
+    row = whole_row(tmp_path, report() | {"whole_list": whole(cores=4, wall=700.0)})
+    assert "700.0 s wall (11.67 min) on 4 cores" in row.reason
+
+
+def test_whole_list_without_its_section_is_not_measured(tmp_path):
+    row = whole_row(tmp_path, report())
+    assert row.kind == "performance" and row.reason.startswith("not measured: ")
+    assert row.reason.endswith("sdfrtp_1 is not built")
+
+
+def test_whole_list_run_that_failed_is_not_measured(tmp_path):
+    data = report() | {"whole_list": {"cells_file": "cells.txt", "kits": ["hd", "hdll"],
+                                      "corner": TT, "cores": 8, "error": "kit hd: no such cell"}}
+    row = whole_row(tmp_path, data)
+    assert row.kind == "performance" and "failed: kit hd: no such cell" in row.reason
+
+
+EVERY_CELL = frozenset((k, TT, c, "combinational") for k in ("hd", "hdll") for c in unmet.SPEC_CELLS)
+
+
+@pytest.mark.parametrize("wall,rows", [(599.9, 0), (600.1, 1)])
+def test_whole_list_judged_when_every_cell_runs_on_8_cores(tmp_path, monkeypatch, wall, rows):
+    # With every cell of the list declared built and in the run, on 8 cores: 10 min is the limit.
+    monkeypatch.setattr(unmet, "DECLARED", EVERY_CELL)
+    found = [r for r in rows_of(tmp_path, report() | {"whole_list": whole(unmet.SPEC_CELLS, wall)})
+             if r.item.startswith("whole cell list")]
+    assert len(found) == rows
+    if rows:
+        assert found[0].reason.startswith("measured 10.00 min: 8 cells")
+
+
+def test_whole_list_on_other_core_counts_is_not_judged(tmp_path, monkeypatch):
+    monkeypatch.setattr(unmet, "DECLARED", EVERY_CELL)
+    for cores in (4, 16):
+        row = whole_row(tmp_path, report() | {"whole_list": whole(unmet.SPEC_CELLS, 300.0, cores)})
+        assert row.reason.startswith(f"not judged: measured on {cores} cores, the limit is for 8")
+
+
+def test_whole_list_of_one_kit_or_fewer_steps_is_not_judged(tmp_path, monkeypatch):
+    monkeypatch.setattr(unmet, "DECLARED", EVERY_CELL)
+    for w in (whole(unmet.SPEC_CELLS, kits=("hd",)), whole(unmet.SPEC_CELLS, steps=5)):
+        row = whole_row(tmp_path, report() | {"whole_list": w})
+        assert row.reason.startswith("not judged: the measured run is not both kits")
+
+
+def test_whole_list_cell_declared_but_not_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(unmet, "DECLARED", EVERY_CELL)
+    row = whole_row(tmp_path, report() | {"whole_list": whole(SEVEN)})
+    assert row.reason.startswith("not measurable for the whole list: sdfrtp_1 not in the measured run")
+
+
+GARBLED_WHOLE = {
+    "a list": [1],
+    "no wall": {k: v for k, v in whole().items() if k != "wall_seconds"},
+    "wall zero": whole(wall=0.0),
+    "cores not whole": whole(cores=7.5),
+    "cells empty": whole(cells=[]),
+    "supplies not per kit": whole() | {"supplies": {"hd": SIX}},
+    "a supply a string": whole() | {"supplies": {"hd": SIX, "hdll": SIX[:5] + ["1.62"]}},
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED_WHOLE))
+def test_a_garbled_whole_list_section_is_unreadable(tmp_path, case):
+    row = whole_row(tmp_path, report() | {"whole_list": GARBLED_WHOLE[case]})
+    assert row.kind == "unreadable" and "whole_list" in row.reason, row
 
 
 GARBLED = {
@@ -256,31 +770,37 @@ def test_a_missing_report_is_an_unreadable_row(tmp_path):
     assert "no benchmark report" in rows[0].reason and "cannot be read" in rows[0].reason
 
 
-def _unmet(tmp_path, bench):
-    # A results folder with one readable results file, so that only the report decides.
-    results = tmp_path / "results"
-    unmet.record("scale", [], results)
-    return subprocess.run([sys.executable, "-m", "nadro.cli", "unmet", "--results", str(results),
-                           "--bench", str(bench)], capture_output=True, text=True, cwd=tmp_path)
+class _Ran:
+    def __init__(self, returncode, stdout):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, ""
+
+
+def _unmet(tmp_path, bench, capsys):
+    # A results folder with one readable results file and a char output that agrees with the
+    # declared set, so that only the report decides.
+    plant(tmp_path / "vdd")
+    code = _command(tmp_path, tmp_path / "vdd", bench)
+    return _Ran(code, capsys.readouterr().out)
 
 
 @pytest.mark.parametrize("case", ["missing", "not JSON", "no parse section", "OpenSTA wall zero"])
-def test_unmet_exits_non_zero_on_a_missing_or_garbled_report(tmp_path, case):
+def test_unmet_exits_non_zero_on_a_missing_or_garbled_report(tmp_path, case, capsys):
     bench = tmp_path / "report.json"
     if case != "missing":
         bench.write_text(GARBLED[case])
-    r = _unmet(tmp_path, bench)
+    r = _unmet(tmp_path, bench, capsys)
     assert r.returncode == 1, r.stdout + r.stderr
     assert "unreadable" in r.stdout and "section 12 benchmarks" in r.stdout
 
 
-def test_unmet_exits_zero_on_a_readable_report(tmp_path):
+def test_unmet_exits_zero_on_a_readable_report(tmp_path, capsys):
     bench = tmp_path / "report.json"
     bench.write_text(json.dumps(report(ratio=3.0)))
-    r = _unmet(tmp_path, bench)
+    r = _unmet(tmp_path, bench, capsys)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "unreadable" not in r.stdout and "3.0000x" in r.stdout
 
 
-def test_unmet_reads_the_repository_report_by_default(tmp_path):
+def test_unmet_reads_the_repository_report_and_char_output_by_default(tmp_path):
     assert unmet.BENCH == REPO / "bench" / "report.json"
+    assert unmet.CHAR_OUTPUT == REPO / "build" / "vdd"

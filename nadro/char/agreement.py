@@ -278,18 +278,19 @@ def histogram(errors: list[float], title: str, width: int = 40) -> str:
 
 
 def histograms(comparisons: list[Comparison]) -> str:
-    """Histograms per kit and per arc class (specification, section 9)."""
+    """Histograms per kit, and per arc class and kit (specification, section 9)."""
     by_kit: dict[str, list[float]] = defaultdict(list)
-    by_class: dict[str, list[float]] = defaultdict(list)
+    by_class: dict[tuple[str, str], list[float]] = defaultdict(list)
     for c in comparisons:
         if c.nadro is None or c.reference is None or not c.axes_match \
                 or np.shape(c.nadro) != np.shape(c.reference):
             continue
         e = c.errors().tolist()
         by_kit[c.kit].extend(e)
-        by_class[c.arc_class].extend(e)
-    parts = [histogram(v, f"kit {k}, error (nadro - kit) / kit") for k, v in sorted(by_kit.items())]
-    parts += [histogram(v, f"arc class {k}, both kits") for k, v in sorted(by_class.items())]
+        by_class[(c.arc_class, c.kit)].extend(e)
+    parts = [histogram(v, f"kit {k}, every arc class, error (nadro - kit) / kit")
+             for k, v in sorted(by_kit.items())]
+    parts += [histogram(v, f"arc class {a}, kit {k}") for (a, k), v in sorted(by_class.items())]
     return "\n".join(parts)
 
 
@@ -407,7 +408,9 @@ def raw_of_library(lib) -> dict:
             for pos, timing in enumerate(pin.groups("timing")):
                 tables = {}
                 for g in timing.groups():
-                    if g.type in KINDS:
+                    if g.type in KINDS and g.complex("index_1") is not None:
+                        # scalar tables (a three_state_disable arc's transitions, not measured)
+                        # are not judged, as the kit's are not (compare_raw)
                         t = Table.from_group(g)
                         tables[g.type] = {"index_1": t.index_1.tolist(),
                                           "index_2": [] if t.index_2 is None else t.index_2.tolist(),

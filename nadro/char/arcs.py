@@ -7,6 +7,15 @@ inputs that sensitise the arc come from the arc's ``when`` where it has one; oth
 output pin's ``function`` by Boolean difference (:func:`nadro.char.function.sensitising`),
 keeping the assignments whose direction matches timing_sense, the first in pin order with 0
 before 1.
+
+Each arc is measured by its :class:`Stimulus` list: one input edge, the output edge it makes,
+the side inputs and how the output starts (section 6).  A combinational arc has two, one per
+input edge, with the same side inputs.  A three-state arc has one per output edge it has a table
+for, each with its own side inputs (:func:`nadro.char.function.three_state_sides`): the related
+pin's edge is the one that enables the output (three_state_enable: the output starts at high
+impedance, held at the opposite rail) or disables it (three_state_disable: the output is released
+toward the opposite rail through :data:`nadro.char.tables.DISABLE_RESISTOR_OHM`); the side inputs
+set the driven value (after the edge for enable, before it for disable) and satisfy the ``when``.
 """
 from __future__ import annotations
 
@@ -46,6 +55,12 @@ ARC_CLASSES = {
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time", "related_pin_transition")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
 
+ENABLE_TYPES = ("three_state_enable", "three_state_enable_rise", "three_state_enable_fall")
+DISABLE_TYPES = ("three_state_disable", "three_state_disable_rise", "three_state_disable_fall")
+
+# How the output starts in a :class:`Stimulus` (section 6).
+SWITCH, ENABLE, DISABLE = "switch", "enable", "disable"
+
 
 @dataclass(frozen=True)
 class TableSpec:
@@ -67,6 +82,21 @@ class TableSpec:
                 out.append(self.slew_load(a, b))
         return out
 
+    def subset(self, positions: tuple[int, ...], where: str) -> "TableSpec":
+        """This table at ``positions`` of index_1 and of index_2 only (a proof run's tables)."""
+        if self.index_2 is None:
+            return self
+        def pick(axis: tuple[float, ...], name: str) -> tuple[float, ...]:
+            try:
+                picked = sorted({range(len(axis))[i] for i in positions})
+            except IndexError:
+                raise NadroError(f"{where}: {self.kind} ({self.template}): {name} has "
+                                 f"{len(axis)} values; positions {list(positions)} are not all "
+                                 "in it") from None
+            return tuple(axis[i] for i in picked)
+        return TableSpec(self.kind, self.template, pick(self.index_1, "index_1"),
+                         pick(self.index_2, "index_2"), self.variable_1, self.variable_2)
+
     def slew_load(self, a: float, b: float) -> tuple[float, float]:
         if self.variable_1 in SLEW_VARIABLES and self.variable_2 in LOAD_VARIABLES:
             return a, b
@@ -74,6 +104,22 @@ class TableSpec:
             return b, a
         raise NadroError(f"{self.kind} ({self.template}): axes {self.variable_1}, "
                          f"{self.variable_2} are not input slew and output load")
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """One input edge of an arc, the output edge it makes, the side inputs and the output's start:
+    SWITCH (driven before and after), ENABLE (from high impedance, held at the opposite rail) or
+    DISABLE (driven, then released toward the opposite rail through the disable resistor)."""
+    input_rises: bool
+    output_rises: bool
+    side: tuple[tuple[str, int], ...]
+    kind: str = SWITCH
+
+    def label(self) -> str:
+        i = "rise" if self.input_rises else "fall"
+        o = "rise" if self.output_rises else "fall"
+        return f"in-{i} out-{o}"
 
 
 @dataclass(frozen=True)
@@ -88,6 +134,7 @@ class Arc:
     tables: tuple[TableSpec, ...]
     side: tuple[tuple[str, int], ...] = field(default=())
     output_rises_with_input: bool | None = None   # None until the side inputs are known
+    stimuli: tuple[Stimulus, ...] = ()             # () until the side inputs are known
 
     @property
     def arc_class(self) -> str:
@@ -146,15 +193,15 @@ def input_pins(cell: Group) -> list[str]:
 
 
 def cell_arcs(lib: Group, cell_name: str, sensitise: bool = True) -> list[Arc]:
-    """Every timing group of every output pin of ``cell_name`` as an :class:`Arc`, with its side
-    inputs when ``sensitise`` (an arc that no side-input assignment sensitises is an error)."""
+    """Every timing group of every pin of ``cell_name`` as an :class:`Arc`, with its side inputs
+    when ``sensitise`` (an arc that no side-input assignment sensitises is an error)."""
     cell = lib.cell(cell_name)
     tmpl = templates(lib)
     inputs = input_pins(cell)
     arcs: list[Arc] = []
     for pin in cell.groups("pin"):
-        if pin.attr("direction") not in ("output", "inout"):
-            continue
+        # timing groups of output pins (delay arcs) and of input pins (constraints and
+        # min_pulse_width of sequential cells, which are not sensitised here)
         for pos, timing in enumerate(pin.groups("timing")):
             where = f"{cell.name} pin {pin.name} timing #{pos} ({timing.where()})"
             related = timing.attr("related_pin")
@@ -168,6 +215,9 @@ def cell_arcs(lib: Group, cell_name: str, sensitise: bool = True) -> list[Arc]:
             if sensitise and arc.arc_class == "combinational":
                 arc = sensitised(arc, pin.attr("function"), inputs, where,
                                  pin.attr("three_state"))
+            elif sensitise and arc.arc_class == "three-state":
+                arc = three_state_sensitised(arc, pin.attr("function"), pin.attr("three_state"),
+                                             inputs, where)
             arcs.append(arc)
     return arcs
 
@@ -183,6 +233,40 @@ def sensitised(arc: Arc, func: str | None, inputs: list[str], where: str,
         raise NadroError(f"{where}: no side-input values sensitise {arc.label()} "
                          f"(function {func!r})")
     side = options[0]
-    hi = function.evaluate(function.parse(func), {**side, arc.related_pin: 1})
+    hi = bool(function.evaluate(function.parse(func), {**side, arc.related_pin: 1}))
+    items = tuple(side.items())
+    stimuli = (Stimulus(True, hi, items, SWITCH), Stimulus(False, not hi, items, SWITCH))
     return Arc(arc.cell, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when,
-               arc.position, arc.tables, tuple(side.items()), bool(hi))
+               arc.position, arc.tables, items, hi, stimuli)
+
+
+def three_state_sensitised(arc: Arc, func: str | None, three_state: str | None,
+                           inputs: list[str], where: str) -> Arc:
+    """A three-state ``arc`` with one :class:`Stimulus` per output edge it has a table for."""
+    if func is None or three_state is None:
+        raise NadroError(f"{where}: a {arc.timing_type} arc needs the output pin's function and "
+                         f"three_state (function {func!r}, three_state {three_state!r})")
+    enable = arc.timing_type in ENABLE_TYPES
+    kinds = {t.kind for t in arc.tables}
+    stimuli = []
+    for out_rise, kind in ((True, "cell_rise"), (False, "cell_fall")):
+        if kind not in kinds:
+            continue
+        found = function.three_state_sides(func, three_state, arc.related_pin, inputs, arc.when,
+                                           enable, out_rise, where=f"{where}: {arc.label()}")
+        if not found:
+            raise NadroError(f"{where}: no side-input values make {arc.label()} "
+                             f"{'enable' if enable else 'disable'} the output for its {kind} "
+                             f"(function {func!r}, three_state {three_state!r})")
+        side, input_rises = found[0]
+        want = "positive_unate" if input_rises else "negative_unate"
+        if arc.timing_sense != want:
+            raise NadroError(f"{where}: {arc.label()}: the related pin's {('rise' if input_rises else 'fall')} "
+                             f"is what {'enables' if enable else 'disables'} the output "
+                             f"(three_state {three_state!r}), but timing_sense is {arc.timing_sense}")
+        stimuli.append(Stimulus(input_rises, out_rise, tuple(side.items()),
+                                ENABLE if enable else DISABLE))
+    if not stimuli:
+        raise NadroError(f"{where}: {arc.label()} has neither a cell_rise nor a cell_fall table")
+    return Arc(arc.cell, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when,
+               arc.position, arc.tables, (), None, tuple(stimuli))

@@ -7,6 +7,12 @@ the ngspice time of the job's own decks divided by the workers), the parallel ef
 (every tran command of the delay runs, window search included, over the entries of the
 cell_rise and cell_fall tables of every arc at every supply).  The limits are those of
 :mod:`nadro.limits`; :func:`nadro.unmet.bench_rows` judges the report.
+
+The whole cell list (section 12, "the whole cell list, both kits, tt, six steps: at most 10
+minutes on 8 cores"): one ``nadro char`` run of the main job's list (``cells.txt``) in hd and
+hdll at the six tt steps, with one worker per core of this machine (:func:`bench_whole_list`).
+Its wall time is recorded with the core count it ran on and never rescaled to another;
+:func:`nadro.unmet.whole_list_rows` judges it only when the run held the whole list on 8 cores.
 """
 from __future__ import annotations
 
@@ -14,11 +20,16 @@ import tempfile
 from pathlib import Path
 
 from .. import limits
+from ..errors import NadroError
+from ..fileio import read_cell_list
 from ..kits import parse_kits
 from ..spice.runner import available_cores
 from .run import characterise
 
 JOB = {"kits": "hd,hdll", "cells": ["nand3_4"], "corner": "tt_025C_1v80"}
+REPO = Path(__file__).resolve().parents[2]
+CELLS = REPO / "cells.txt"          # the main job's cell list (make char)
+WHOLE_LIST = {"kits": "hd,hdll", "corner": "tt_025C_1v80"}
 
 
 def _run(workers: int) -> dict:
@@ -58,3 +69,52 @@ def format_char(c: dict) -> str:
             + f"  {c['delay_transients']} transients of the delay runs for {c['delay_table_entries']} "
             f"delay-table entries: {c['transients_per_entry']:.3f} per entry "
             f"(limit {limits.TRANSIENTS_PER_ENTRY:g})\n")
+
+
+def bench_whole_list(cells_file: Path | None = None, cores: int | None = None) -> dict:
+    """Wall time of one ``nadro char`` run of the cells of ``cells_file`` (default cells.txt) in
+    hd and hdll at the six tt steps, with ``cores`` workers (default: this machine's cores,
+    :func:`nadro.spice.runner.available_cores`), in a temporary folder (nothing is recorded on
+    the unmet list).  A run that fails is recorded with its error, not a time."""
+    cells_file = Path(cells_file) if cells_file else CELLS
+    cores = cores or available_cores()
+    head = {"cells_file": str(cells_file.relative_to(REPO)) if cells_file.is_relative_to(REPO)
+            else str(cells_file), "kits": WHOLE_LIST["kits"].split(","),
+            "corner": WHOLE_LIST["corner"], "cores": cores, "workers": cores}
+    try:
+        cells = read_cell_list(cells_file)
+        head["cells"] = cells
+        with tempfile.TemporaryDirectory(prefix="nadro-bench-whole-") as tmp:
+            res = characterise(parse_kits(WHOLE_LIST["kits"]), cells, WHOLE_LIST["corner"],
+                               Path(tmp), cores, echo=lambda s: None, record_unmet=False)
+    except NadroError as e:
+        return head | {"error": str(e)}
+    st = res.stats
+    left_out = sorted(f"{v.kit} {v.cell}" for v in res.verdicts if not v.ok)
+    return head | {"supplies": st["supplies"], "wall_seconds": st["wall_seconds"],
+                   "ngspice_seconds": st["ngspice_seconds"], "runs": st["runs"],
+                   "transients": st["transients"], "overhead": st["overhead"],
+                   "kit_agreement_left_out": left_out}
+
+
+def format_whole_list(w: dict) -> str:
+    """The whole-list lines of the report: the cells, kits and steps run, the wall time and the
+    core count of this machine (the limit is for 8 cores; no rescaling)."""
+    cells = w.get("cells")
+    what = (f"{len(cells)} cells of {w['cells_file']} ({', '.join(cells)})" if cells
+            else w["cells_file"])
+    head = f"whole cell list: nadro char of {what}, kits {','.join(w['kits'])}, {w['corner']}"
+    if "error" in w:
+        return f"{head}\n  not measured: the run failed: {w['error']}\n"
+    steps = "/".join(str(n) for n in sorted({len(v) for v in w["supplies"].values()}))
+    wall = w["wall_seconds"]
+    lines = [f"{head}, {steps} steps",
+             f"  {w['cores']} workers on this machine's {w['cores']} cores: {wall:8.1f} s wall "
+             f"({wall / 60:.2f} min; limit {limits.WHOLE_LIST_MINUTES:g} min on "
+             f"{limits.WHOLE_LIST_CORES} cores, not rescaled)",
+             f"  {w['runs']} ngspice runs, {w['transients']} transients, ngspice time "
+             f"{w['ngspice_seconds']:.1f} s, overhead {w['overhead']:.3f}"]
+    if w.get("kit_agreement_left_out"):
+        lines.append("  left out for missing their kit agreement: "
+                     + ", ".join(w["kit_agreement_left_out"]))
+    return "\n".join(lines) + "\n"

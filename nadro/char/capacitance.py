@@ -16,7 +16,15 @@ Output switching and output held
     order, 0 before 1).  For nand3 pin A (switching with B=1 C=1) that is B=0 C=1, which holds Y
     at 1.  The Miller part is switching minus held, per edge (``miller_rise``, ``miller_fall``) and
     for the mean (``miller``).  A pin for which no such assignment exists (an inverter or buffer
-    input) reports ``held: "cannot hold"`` and no Miller number.
+    input, every pin of xor2_1, einvp_1's A) reports ``held: "cannot hold"`` and no Miller number.
+
+Three-state enable pins
+    A pin with no combinational arc but a three_state_enable arc (einvp_1 TE) switches as that
+    arc's first stimulus does (hd and hdll einvp_1: A=0, so Z rises when TE rises): on the
+    enabling edge the output starts at high impedance held at the opposite rail (``.ic``, as the
+    delay runs of section 6) and is driven to its value; on the other edge it is released and
+    keeps its level.  Every edge of such a pin drives or releases the output, so it cannot hold
+    it: no Miller part, and the table says so.
 
 Input slew and output load of the capacitance runs (one place: :func:`choose_slew` and
 :func:`choose_load`)
@@ -97,7 +105,7 @@ from ..spice.netlist import CellNetlist, cell_netlist
 from ..spice.runner import NgspiceRunner, RunPool, available_cores
 from ..supply import parse_supplies, parse_step, steps, tag, vround
 from . import function
-from .arcs import LOAD_VARIABLES, SLEW_VARIABLES, TableSpec, cell_arcs, input_pins
+from .arcs import ENABLE_TYPES, LOAD_VARIABLES, SLEW_VARIABLES, TableSpec, cell_arcs, input_pins
 from .kitlib import kit_library
 
 REPO = Path(__file__).resolve().parents[2]
@@ -201,6 +209,9 @@ class PinSetup:
     group: Group                    # the kit Liberty cell
     netlist: CellNetlist
     models: Path
+    # a three-state enable pin: (the enabling edge rises, the output's value at high impedance
+    # before that edge, held by .ic); None for a pin of a combinational arc
+    enable_ic: tuple[bool, int] | None = None
 
     @property
     def base(self) -> str:
@@ -219,17 +230,29 @@ def pin_setups(kit: Kit, cell: str, corner: str) -> list[PinSetup]:
     three = {name: p.attr("three_state") for name, p in outs.items() if p.attr("three_state")}
     if not functions:
         raise NadroError(f"kit {kit.name}, cell {full}: no output pin with a function")
-    arcs = [a for a in cell_arcs(lib, full) if a.arc_class == "combinational"]
+    all_arcs = cell_arcs(lib, full)
+    arcs = [a for a in all_arcs if a.arc_class == "combinational"]
+    enables = [a for a in all_arcs if a.timing_type in ENABLE_TYPES]
     net = cell_netlist(kit, full)
     models = model_file(corner, net.devices)
     setups = []
     for pin in inputs:
         where = f"kit {kit.name}, cell {full}, pin {pin}"
         arc = next((a for a in arcs if a.related_pin == pin), None)
+        enable_ic: tuple[bool, int] | None = None
         if arc is None:
-            raise NadroError(f"{where}: no combinational arc in the kit Liberty to sensitise the "
-                             "pin (its switching condition is not built)")
-        sw = dict(arc.side)
+            # A three-state enable pin (einvp_1 TE): switching is its enable arc's first
+            # stimulus, the output enabled from high impedance held at the opposite rail on
+            # the enabling edge, and released (keeping its level) on the other edge.
+            arc = next((a for a in enables if a.related_pin == pin), None)
+            if arc is None:
+                raise NadroError(f"{where}: no combinational or three_state_enable arc in the kit "
+                                 "Liberty to sensitise the pin")
+            st = arc.stimuli[0]
+            enable_ic = (st.input_rises, 0 if st.output_rises else 1)
+            sw = dict(st.side)
+        else:
+            sw = dict(arc.side)
         held = held_assignment(functions, pin, inputs, sw, three, where)
         exprs = {o: function.parse(f) for o, f in functions.items()}
         o_sw = {o: (function.evaluate(e, {**sw, pin: 0}), function.evaluate(e, {**sw, pin: 1}))
@@ -243,7 +266,7 @@ def pin_setups(kit: Kit, cell: str, corner: str) -> list[PinSetup]:
                                 f"{where}, arc {arc.label()}")
         setups.append(PinSetup(kit, corner, full, pin, arc.pin, tuple(sw.items()),
                                None if held is None else tuple(held.items()), o_sw, o_held,
-                               slew, load, header, group, net, models))
+                               slew, load, header, group, net, models, enable_ic))
     return setups
 
 
@@ -362,6 +385,12 @@ class CapRun:
                              f"{s.netlist.source}")
         mode = ("switching" if self.mode == SWITCHING else "held") + \
             f", output {s.output} settles at {self.output_final()}"
+        if s.enable_ic is not None and s.enable_ic[0] == self.rising:
+            # the enabling edge: the output starts at high impedance, held at the opposite rail
+            sources.append(f".ic v({s.output})={deck.number(v * s.enable_ic[1])}")
+            mode += f" (enabled from high impedance at {v * s.enable_ic[1]:g} V)"
+        elif s.enable_ic is not None:
+            mode += " (released to high impedance, keeping its level)"
         return deck.render(
             "cap", title=self.what, t0=deck.number(T0), doublings=DOUBLINGS, mode=mode,
             models=s.models, netlist=s.netlist.text.rstrip(), temp=deck.number(h.nom_temperature),
@@ -453,6 +482,11 @@ def entry_from(rise: EdgeResult, fall: EdgeResult, held_rise: EdgeResult | None,
         "output": s.output, "slew": s.slew, "load": s.load,
         "settle_ns": {"rise": rise.settle_s * 1e9, "fall": fall.settle_s * 1e9},
     }
+    if s.enable_ic is not None:
+        edge, start = ("rising", "falling") if s.enable_ic[0] else ("falling", "rising")
+        e["enable"] = (f"the {edge} edge enables {s.output} from high impedance (held at the "
+                       f"{'low' if s.enable_ic[1] == 0 else 'high'} rail), the {start} edge "
+                       "releases it")
     if s.held is not None and miller:
         if held_rise is None or held_fall is None:
             raise NadroError(f"kit {s.kit.name}, cell {s.cell}, pin {s.pin}: a held run is "
@@ -496,9 +530,19 @@ def measure(kits: list[Kit], cells: list[str], corner: str,
     check_corner(corner)
     setups: dict[str, list[PinSetup]] = {}
     jobs: list[CapRun] = []
+    problems: list[str] = []
     for kit in kits:
-        setups[kit.name] = [s for c in cells for s in pin_setups(kit, c, corner)]
+        setups[kit.name] = []
+        for c in cells:
+            try:
+                setups[kit.name] += pin_setups(kit, c, corner)
+            except NadroError as e:
+                problems.append(str(e))
         jobs += cap_jobs(setups[kit.name], supplies[kit.name], miller)
+    if problems:
+        # the cell list is checked whole before any run (section 2): every cell and pin named
+        raise NadroError("nadro cap cannot run these cells (the list is checked whole before "
+                         "any run):\n  " + "\n  ".join(problems))
     t0 = time.perf_counter()
     results, pool = run_jobs(jobs, workers, root, echo)
     values = collect(jobs, results, miller)
@@ -671,7 +715,7 @@ def format_table(doc: dict) -> str:
         cells += [c for c in kd["cells"] if c not in cells]
 
     def ff(kd: dict, x: float | None) -> str:
-        return f"{'-':>7}" if x is None else f"{x * kd['cap_unit_f'] * 1e15:7.3f}"
+        return f"{'no hold':>7}" if x is None else f"{x * kd['cap_unit_f'] * 1e15:7.3f}"
 
     head = f"{'cell':<10} {'pin':<4} {'supply':>7} " + " ".join(
         f"| {k + ':':<6}{'rise':>7} {'fall':>7} {'cap':>7} {'miller':>7}" for k in kits)
@@ -703,8 +747,12 @@ def format_table(doc: dict) -> str:
         for cn, pins_d in kd["cells"].items():
             for pn, by in pins_d.items():
                 e = next(iter(by.values()))
+                held = (f"held with {e['held']}" if e["held"] != CANNOT_HOLD else
+                        f"cannot hold {e['output']} (no side-input values keep it still and "
+                        "driven while the pin toggles): no Miller part ('no hold')")
+                enable = f" ({e['enable']})" if e.get("enable") else ""
                 lines.append(f"{kn} {cn} {pn}: switching with {e['switching'] or 'no side input'}"
-                             f", held with {e['held']}; output {e['output']}, input slew "
+                             f"{enable}, {held}; output {e['output']}, input slew "
                              f"{e['slew']:g} ({kd.get('time_unit', '')}), load {e['load']:g} "
                              f"({kd.get('capacitive_load_unit', '')})")
     return "\n".join(lines) + "\n"

@@ -130,3 +130,42 @@ def sensitising(function: str, related: str, inputs: list[str], when: str | None
             continue
         out.append(vals)
     return out
+
+
+def three_state_sides(function: str, three_state: str, related: str, inputs: list[str],
+                      when: str | None, enable: bool, output_rises: bool,
+                      where: str = "function") -> list[tuple[dict[str, int], bool]]:
+    """The side-input assignments of a three-state arc and its input edge, in the order of
+    ``inputs``, 0 before 1: assignments that satisfy ``when``, under which ``related`` toggles the
+    output between high impedance (``three_state`` true) and driven, and under which the driven
+    value is the one the output edge needs: for an enable (``enable``), the value the output
+    reaches (1 for a rising output); for a disable, the value it leaves (0 for a rising output,
+    0 -> Z).  Each comes with the input edge (True: rising) that enables or disables."""
+    f = parse(function, where)
+    z = parse(three_state, where + " three_state")
+    w = parse(when, where + " when") if when else None
+    unknown = (pins(f) | pins(z) | (pins(w) if w else set())) - set(inputs)
+    if unknown:
+        raise NadroError(f"{where}: names pins that are not inputs of the cell: "
+                         f"{', '.join(sorted(unknown))}")
+    if related not in inputs:
+        raise NadroError(f"{where}: related pin {related} is not an input of the cell")
+    if w is not None and related in pins(w):
+        raise NadroError(f"{where}: when {when!r} names the related pin {related}")
+    side = [p for p in inputs if p != related]
+    driven_value = output_rises if enable else not output_rises
+    out: list[tuple[dict[str, int], bool]] = []
+    for bits in itertools.product((0, 1), repeat=len(side)):
+        vals = dict(zip(side, bits))
+        if w is not None and not evaluate(w, vals):
+            continue
+        z0, z1 = evaluate(z, {**vals, related: 0}), evaluate(z, {**vals, related: 1})
+        if z0 == z1:
+            continue
+        driven = 0 if not z0 else 1            # the related pin's value that drives the output
+        if evaluate(f, {**vals, related: driven}) != int(driven_value):
+            continue
+        # enable: the input ends at the driving value; disable: it starts there
+        input_rises = bool(driven) if enable else not driven
+        out.append((vals, input_rises))
+    return out

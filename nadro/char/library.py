@@ -15,6 +15,8 @@ A supply library is:
 * left out because nadro does not measure them, so that no kit table is copied:
   ``internal_power`` and ``leakage_power`` groups, ``cell_leakage_power``, and any other table
   group inside a timing group;
+* the transitions of a three_state_disable arc (not measured: a released output makes no driven
+  edge) as one scalar :data:`DISABLE_TRANSITION` (0), which Liberty readers need;
 * pin capacitance (``capacitance``, ``rise_capacitance``, ``fall_capacitance``): written from
   the ``caps`` argument, ``{cell: {pin: (rise, fall)}}`` in capacitive_load_unit, which
   nadro.char.capacitance provides; without it these three attributes are left out.
@@ -31,7 +33,7 @@ from ..liberty import edit
 from ..liberty.model import Attribute, Group, Value
 from ..liberty.tables import TIMING_TABLES, Table
 from ..supply import corner_at, library_name
-from .arcs import Arc
+from .arcs import DISABLE_TYPES, Arc
 
 CAP_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 DROPPED_GROUPS = ("internal_power", "leakage_power")
@@ -43,6 +45,17 @@ class ArcTables:
     """nadro's measured tables of one arc: kind -> values (shape of the arc's own axes)."""
     arc: Arc
     values: dict[str, np.ndarray]
+
+
+# The transition written for a three_state_disable arc (time_unit): zero, the transition of an
+# output that goes to high impedance and makes no driven edge.  A convention of nadro's for an
+# entry that has nothing to measure, not a measured value and not read from the kit.
+DISABLE_TRANSITION = 0.0
+
+
+def disable_transition(kind: str) -> Group:
+    """``rise_transition ("scalar") { values ("0.0000000000"); }`` (or fall_transition)."""
+    return Table(kind, "scalar", np.array([]), None, np.array(DISABLE_TRANSITION)).to_group()
 
 
 def _fmt(x: float) -> str:
@@ -80,6 +93,14 @@ def _cell(kit_cell: Group, arcs: list[ArcTables], caps: dict[str, tuple[float, f
             for it in timing.items:
                 if isinstance(it, Group):
                     if it.type in TIMING_TABLES:
+                        if (it.type not in measured.values and it.type.endswith("_transition")
+                                and measured.arc.timing_type in DISABLE_TYPES):
+                            # a three_state_disable arc's transition is not measured: a released
+                            # output has no driven edge (nadro.char.tables).  Liberty readers
+                            # want one (OpenSTA warns "missing rise_transition"): written as
+                            # DISABLE_TRANSITION, one scalar, whatever the kit's table holds
+                            new_items.append(disable_transition(it.type))
+                            continue
                         if it.type not in measured.values:
                             raise NadroError(f"{where}: {measured.arc.label()}: {it.type} was "
                                              "not measured")

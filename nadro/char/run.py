@@ -7,6 +7,9 @@ Output folder layout::
                                     sky130_fd_sc_hd__tt_025C_1v76.lib (section 5 names)
     <output>/raw/<library>.json     the measured numbers of that library (tables per arc, the
                                     raw crossing times and window of every point)
+    <output>/report.txt             the libraries' report: what was run, the cells of each
+                                    library, the netlist variant, the three_state_disable
+                                    resistor and the kit agreement (:func:`char_report`)
     <output>/raw/char_run.json      the run: kits, cells, supplies, workers, wall time, ngspice
                                     time, transients, and the kit-agreement verdicts
     <output>/runs/wNN/              one run folder per worker: the deck (.sp), ngspice output
@@ -21,6 +24,7 @@ what it may write (:func:`exit_status`).
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import sys
 import time
@@ -38,13 +42,14 @@ from ..spice.models import model_file
 from ..spice.netlist import cell_netlist
 from ..spice.runner import RunPool, available_cores
 from . import agreement, capacitance
-from .arcs import Arc, cell_arcs
+from .arcs import DISABLE_TYPES, Arc, cell_arcs
 from ..liberty.header import Header
 from .kitlib import kit_library
 from .library import ArcTables, supply_library
-from .tables import DELAY_KIND, TRANSITION_KIND, Sweep, SweepResult
+from .tables import DELAY_KIND, DISABLE_RESISTOR_OHM, TRANSITION_KIND, Sweep, SweepResult
+from ..limits import DISABLE_MOVE_PCT
 
-BUILT_CLASSES = ("combinational",)
+BUILT_CLASSES = ("combinational", "three-state")
 
 
 @dataclass
@@ -68,21 +73,33 @@ class CharResult:
 
 
 def plan_kit(kit: Kit, corner: str, cells: list[str], supplies: list[float] | None,
-             step: float) -> KitPlan:
+             step: float, table_indices: tuple[int, ...] | None = None) -> KitPlan:
     lib = kit_library(kit, corner, cells)
     header = Header.from_library(lib)
     full = [kit.cell(c) if not c.startswith(kit.library + "__") else c for c in cells]
     arcs: dict[str, list[Arc]] = {}
+    unbuilt = []
     for name in full:
-        found = cell_arcs(lib, name)
+        found = cell_arcs(lib, name, sensitise=False)
         if not found:
             raise NadroError(f"kit {kit.name}: cell {name} has no timing arcs")
-        for a in found:
-            if a.arc_class not in BUILT_CLASSES:
-                raise NadroError(f"kit {kit.name}: cell {name}: arc {a.label()} ({a.arc_class}) "
-                                 "is not built yet in nadro char")
+        unbuilt += [f"kit {kit.name}: cell {name}: arc {a.label()} ({a.arc_class})"
+                    for a in found if a.arc_class not in BUILT_CLASSES]
+    if unbuilt:
+        raise NadroError("not built yet in nadro char (the cell list is checked whole before "
+                         "any run):\n  " + "\n  ".join(unbuilt))
+    for name in full:
+        found = cell_arcs(lib, name)
+        if table_indices is not None:
+            found = [dataclasses.replace(a, tables=tuple(
+                t.subset(table_indices, f"kit {kit.name}: cell {name}: arc {a.label()}")
+                for t in a.tables)) for a in found]
         arcs[name] = found
     vs = supplies if supplies is not None else steps(vround(header.nom_voltage), step)
+    if table_indices is not None and any(abs(v - header.nom_voltage) < 1e-9 for v in vs):
+        raise NadroError(f"kit {kit.name}: --table-indices makes a proof run's partial tables; "
+                         f"it cannot run at the corner's own voltage {header.nom_voltage:g} V, "
+                         "whose libraries are written whole and judged against the kit")
     return KitPlan(kit, lib, header, full, arcs, vs)
 
 
@@ -96,9 +113,8 @@ def sweeps_for(plan: KitPlan, corner: str, models_folder: Path | None = None,
         for cname in plan.cells:
             cell = plan.lib.cell(cname)
             for arc in plan.arcs[cname]:
-                for input_rises in (True, False):
-                    out_rise = input_rises == arc.output_rises_with_input
-                    kinds = (DELAY_KIND[out_rise], TRANSITION_KIND[out_rise])
+                for stim in arc.stimuli:
+                    kinds = measured_kinds(arc, stim.output_rises)
                     pts: list[tuple[float, float]] = []
                     for t in arc.tables:
                         if t.kind in kinds:
@@ -107,16 +123,26 @@ def sweeps_for(plan: KitPlan, corner: str, models_folder: Path | None = None,
                                     pts.append(p)
                     if pts:
                         out.append(Sweep(plan.kit, corner, plan.header, cell, nets[cname], arc,
-                                         input_rises, v, pts, models, step_scale))
+                                         stim, v, pts, models, step_scale))
     return out
 
 
+def measured_kinds(arc: Arc, output_rises: bool) -> tuple[str, ...]:
+    """The table kinds that a stimulus of ``arc`` with that output edge measures: the delay and
+    the transition, but no transition for a three_state_disable arc (nadro.char.tables)."""
+    if arc.timing_type in DISABLE_TYPES:
+        return (DELAY_KIND[output_rises],)
+    return (DELAY_KIND[output_rises], TRANSITION_KIND[output_rises])
+
+
 def arc_tables(arc: Arc, results: list[SweepResult]) -> ArcTables:
-    """The measured tables of ``arc`` from its sweeps (one per input edge)."""
+    """The measured tables of ``arc`` from its sweeps (one per output edge)."""
     by_out: dict[bool, SweepResult] = {r.sweep.output_rises: r for r in results}
     values: dict[str, np.ndarray] = {}
     for t in arc.tables:
         out_rise = t.kind in ("cell_rise", "rise_transition")
+        if t.kind not in measured_kinds(arc, out_rise):
+            continue
         r = by_out.get(out_rise)
         if r is None:
             raise NadroError(f"{arc.cell} {arc.label()}: no sweep for {t.kind}")
@@ -140,6 +166,8 @@ def raw_record(plan: KitPlan, corner: str, supply: float, tables: dict[str, list
                 "pin": a.pin, "position": a.position, "related_pin": a.related_pin,
                 "timing_type": a.timing_type, "timing_sense": a.timing_sense, "when": a.when,
                 "side": dict(a.side), "label": a.label(),
+                "stimuli": [{"input_rises": st.input_rises, "output_rises": st.output_rises,
+                             "side": dict(st.side), "kind": st.kind} for st in a.stimuli],
                 "tables": {k: {"template": a.table(k).template,
                                "index_1": list(a.table(k).index_1),
                                "index_2": list(a.table(k).index_2 or ()),
@@ -148,7 +176,9 @@ def raw_record(plan: KitPlan, corner: str, supply: float, tables: dict[str, list
     runs = []
     for r in results:
         runs.append({"name": r.sweep.name, "cell": r.sweep.arc.cell, "arc": r.sweep.arc.label(),
-                     "input_rises": r.sweep.input_rises, "seconds": r.seconds,
+                     "input_rises": r.sweep.input_rises,
+                     "output_rises": r.sweep.output_rises, "side": dict(r.sweep.stimulus.side),
+                     "kind": r.sweep.stimulus.kind, "seconds": r.seconds,
                      "transients": r.transients,
                      "points": [{"slew": s, "load": c, "delay": m.delay,
                                  "transition": m.transition, **m.raw}
@@ -186,7 +216,8 @@ def write_libraries(built: list[tuple[KitPlan, float, dict[str, list[ArcTables]]
 def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
                  workers: int, supplies: list[float] | None = None, step: float = 0.040,
                  echo=None, record_unmet: bool = True,
-                 models_folder: Path | None = None) -> CharResult:
+                 models_folder: Path | None = None,
+                 table_indices: tuple[int, ...] | None = None) -> CharResult:
     """Characterise ``cells`` in ``kits``; write libraries and raw results under ``output``.
 
     The pin capacitance runs of :mod:`nadro.char.capacitance` (output switching, rise and fall)
@@ -195,7 +226,14 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
     check_corner(corner)
     echo = echo or (lambda s: print(s, flush=True))
     output = Path(output)
-    plans = [plan_kit(k, corner, cells, supplies, step) for k in kits]
+    plans, problems = [], []
+    for k in kits:
+        try:
+            plans.append(plan_kit(k, corner, cells, supplies, step, table_indices))
+        except NadroError as e:
+            problems.append(str(e))
+    if problems:
+        raise NadroError("\n".join(problems))
     sweeps: list[Sweep] = []
     for p in plans:
         sweeps += sweeps_for(p, corner, models_folder)
@@ -258,6 +296,8 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
         "points_per_second_per_core": npoints / wall / workers if wall > 0 else None,
         "transients_per_second_per_core": transients / wall / workers if wall > 0 else None,
         "overhead": wall / (st.ngspice_seconds / workers) if st.ngspice_seconds > 0 else None,
+        "three_state_disable_resistor_ohm": DISABLE_RESISTOR_OHM,
+        "table_indices": list(table_indices) if table_indices is not None else None,
     }
     if decision is not None:
         out.decision = decision
@@ -276,7 +316,49 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
         if record_unmet:
             agreement.record_misses(decision.verdicts, kit_verdicts=decision.kit_verdicts)
     atomic_write_text(output / "raw" / "char_run.json", json.dumps(out.stats, indent=1))
+    agreement_text = (agreement.report(decision.verdicts, comparisons, decision.kit_verdicts)
+                      if decision is not None else "")
+    atomic_write_text(output / "report.txt",
+                      char_report(plans, corner, out, agreement_text, output))
     return out
+
+
+def char_report(plans: list[KitPlan], corner: str, res: CharResult, agreement_text: str,
+                output: Path) -> str:
+    """The written libraries' report (``<output>/report.txt``): what was run, what each library
+    holds, the netlist variant, the three_state_disable resistor, the kit agreement."""
+    s = res.stats
+    lines = [f"nadro char report: {output}",
+             f"corner {corner}; kits {', '.join(p.kit.name for p in plans)}; "
+             f"cells {', '.join(s['cells'])}",
+             ("tables: whole, on the kit tables' own axes" if s.get("table_indices") is None else
+              f"tables: a proof run, each table at positions {s['table_indices']} of its "
+              "index_1 and index_2 only"),
+             "netlist variant: plain (the kit netlists of the specification, section 3; "
+             "the extracted variant of section 13 is not built)",
+             f"three_state_disable (section 6): the output carries the index_2 capacitance and a "
+             f"{DISABLE_RESISTOR_OHM / 1e3:g} kOhm resistor ({DISABLE_RESISTOR_OHM:g} ohm) to "
+             f"the opposite rail; the delay ends when it has moved {DISABLE_MOVE_PCT:g} % of the "
+             "supply from its driven level; no transition table is written for a disable arc",
+             f"runs: {s['runs']} ngspice runs ({s['delay_runs']} delay, {s['capacitance_runs']} "
+             f"capacitance), {s['transients']} transients, {s['wall_seconds']:.1f} s wall on "
+             f"{s['workers']} worker(s), ngspice {s['ngspice_seconds']:.1f} s",
+             "libraries written:"]
+    for path in res.libraries:
+        lines.append(f"  {path.name}")
+    for plan in plans:
+        for v in plan.supplies:
+            name = library_name(plan.kit.library, corner, v)
+            kept = [plan.kit.base(c) for c in plan.cells
+                    if res.decision is None or res.decision.keeps(plan.kit.name, corner, c)]
+            left = [plan.kit.base(c) for c in plan.cells if plan.kit.base(c) not in kept]
+            lines.append(f"  {name}: cells {', '.join(kept) or 'none'}"
+                         + (f"; left out (kit agreement missed): {', '.join(left)}" if left else ""))
+    if agreement_text:
+        lines.append(agreement_text.rstrip())
+    else:
+        lines.append("kit agreement: not judged (no supply was the corner's own voltage)")
+    return "\n".join(lines) + "\n"
 
 
 def exit_status(decision: agreement.Decision | None) -> tuple[int, list[str]]:
@@ -289,6 +371,18 @@ def exit_status(decision: agreement.Decision | None) -> tuple[int, list[str]]:
                f"{k.reason()}" for k in decision.missed_kits]
 
 
+def parse_table_indices(text: str) -> tuple[int, ...]:
+    """``0,3,-1`` -> (0, 3, -1); anything else is an error naming the option."""
+    try:
+        out = tuple(int(x) for x in text.split(","))
+    except ValueError:
+        raise NadroError(f"--table-indices {text!r}: not a comma-separated list of integers "
+                         "(e.g. 0,3,-1)") from None
+    if not out:
+        raise NadroError("--table-indices: no position given")
+    return out
+
+
 def char_command(args) -> int:
     kits = parse_kits(args.kit)
     cells = read_cell_list(args.cells)
@@ -296,8 +390,10 @@ def char_command(args) -> int:
     step = parse_step(args.vdd_steps)
     supplies = parse_supplies(args.supplies) if getattr(args, "supplies", None) else None
     workers = args.jobs if args.jobs and args.jobs > 0 else available_cores()
+    indices = parse_table_indices(args.table_indices) \
+        if getattr(args, "table_indices", None) else None
     res = characterise(kits, cells, corner, Path(args.output), workers, supplies, step,
-                       echo=lambda s: print(s, flush=True))
+                       echo=lambda s: print(s, flush=True), table_indices=indices)
     s = res.stats
     print(f"nadro char: wrote {len(res.libraries)} libraries to {args.output}")
     for p in res.libraries:

@@ -1,31 +1,55 @@
 """Delay and transition sweeps (specification, section 6).
 
-One :class:`Sweep` is one ngspice run: one arc of one cell, one input edge, one supply, every
-(input slew, output load) point that the arc's tables of that output edge need.  Per point:
+One :class:`Sweep` is one ngspice run: one arc of one cell, one stimulus (input edge, output edge
+and side inputs: :class:`nadro.char.arcs.Stimulus`), one supply, every (input slew, output load)
+point that the arc's tables of that output edge need.  Per point:
 
 * the input under test is a linear ramp from rail to rail whose time between the kit's slew
   thresholds (slew_lower/upper_threshold_pct_rise/fall) is the index value times
   slew_derate_from_library; it starts at :data:`T0`;
 * the output carries the index_2 capacitance (in capacitive_load_unit);
-* side inputs are held at the values of :attr:`nadro.char.arcs.Arc.side`; the power and well
+* side inputs are held at the values of the stimulus; the power and well
   pins (pg_type primary_power, backup_power, nwell) at the supply under test, the ground pins
   (primary_ground, backup_ground, pwell) at 0;
 * ``.temp`` is the kit header's nom_temperature; the models are those of the corner's section;
-* the window is found with ngspice's own step control, doubling from :func:`first_window`
-  until the output has passed halfway from its last slew threshold to the rail; then the
-  measured transient runs with a maximum step of window / :data:`WINDOW_STEPS`, and at most
-  ramp / :data:`RAMP_STEPS` (tests/test_char_timestep.py halves it for nand3_4 A->Y in both kits
-  at 1.80 V, both input edges, at the four corners and the middle point of the table, and
-  requires that no delay or transition moves by more than 0.1 ps there; other arcs, cells and
-  supplies are not run at the halved step);
+* the window is searched with coarse transients (window / :data:`COARSE_STEPS`, ngspice's own
+  step control), doubling from 2 x (ramp end) + 20 ps until the output has passed halfway from
+  its last slew threshold to the rail (at most :data:`MAX_TRIES` doublings); along a row of the
+  table (one input slew, loads rising) the search starts at the doubling where the previous
+  point settled, since a larger load settles no sooner.  The measured transient then runs to
+  :data:`WINDOW_MARGIN` x the coarse run's settling time, with a maximum step of that window /
+  :data:`WINDOW_STEPS`, at most ramp / :data:`RAMP_STEPS` and at most the coarse run's output
+  slew span / :data:`SPAN_STEPS` (the last keeps a sharp output edge resolved when a slow input
+  makes the window long: hd buf_8 at a 5 ns slew).  tests/test_char_timestep.py halves every
+  maximum step for the first timing group of every listed cell and every three-state group of
+  einvp_1, in both kits at 1.80 V, every stimulus, at the four corners and the middle point of
+  the table, and requires that no delay or transition moves by more than 0.1 ps there; other
+  timing groups, points and supplies are not run at the halved step;
 * delay is the output crossing its output threshold minus the input crossing its input
   threshold (both in percent of the supply under test); transition is the time between the
   output's slew thresholds divided by slew_derate_from_library.
+
+Three-state arcs (section 6):
+
+* three_state_enable is measured as above from the enable's threshold, the output starting at
+  high impedance held at the opposite rail (``.ic`` on the output node: the operating point
+  holds it there, the transient releases it);
+* three_state_disable: the output carries the index_2 capacitance and, to the opposite rail, the
+  resistor :data:`DISABLE_RESISTOR_OHM`; its driven level is the operating point's output
+  voltage (the driver against the resistor); the delay ends when the output has moved
+  :data:`nadro.limits.DISABLE_MOVE_PCT` of the supply from that level.  The window doubles until
+  the output has moved twice that.  No transition is measured: a released output has no
+  driven edge, and the kit's scalar transition of a disable arc is not written (no kit table is
+  copied).  Why 100 kOhm: the weakest driver of the listed three-state cells, einvp_1's pull-up
+  at 1.80 V, has some 9.5 kOhm of on-resistance (operating point with the output 0.09 V off
+  its rail), so that 100 kOhm keeps the driven level within 9 % of its rail, while the output,
+  once released, still moves with a time constant of the resistor and the load.
 
 Values are in the kit's time_unit.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -37,15 +61,20 @@ from ..spice.measures import parse_points
 from ..spice.netlist import CellNetlist
 from ..spice.runner import NgspiceRunner
 from ..supply import tag
-from .arcs import Arc
+from .arcs import DISABLE, ENABLE, Arc, Stimulus
 from ..liberty.header import Header
+from ..limits import DISABLE_MOVE_PCT
 
 T0 = 10e-12            # s: the ramp starts here
-WINDOW_STEPS = 1000    # maximum step = window / WINDOW_STEPS ...
+WINDOW_STEPS = 600     # maximum step = window / WINDOW_STEPS ...
+WINDOW_MARGIN = 1.2    # measurement window = WINDOW_MARGIN x the coarse run's settling time
+SPAN_STEPS = 25        # ... and at most the coarse run's output slew span / SPAN_STEPS
 RAMP_STEPS = 20        # ... and at most ramp / RAMP_STEPS
 COARSE_STEPS = 100     # window search: step = window / COARSE_STEPS
 MAX_TRIES = 12         # window search: at most this many doublings (a count, not seconds)
 MEASURES = ("t_in", "t_out", "t_lo", "t_hi")
+DISABLE_MEASURES = ("t_in", "t_out", "v_drv")
+DISABLE_RESISTOR_OHM = 100e3    # three_state_disable: the resistor to the opposite rail
 
 
 DELAY_KIND = {True: "cell_rise", False: "cell_fall"}
@@ -68,7 +97,7 @@ class Sweep:
     cell: Group                 # the kit Liberty cell
     netlist: CellNetlist
     arc: Arc
-    input_rises: bool
+    stimulus: Stimulus
     supply: float
     points: list[tuple[float, float]]   # (slew in time_unit, load in cap unit)
     models: Path
@@ -76,28 +105,36 @@ class Sweep:
 
     # -- naming ----------------------------------------------------------------------------
     @property
+    def input_rises(self) -> bool:
+        return self.stimulus.input_rises
+
+    @property
     def output_rises(self) -> bool:
-        if self.arc.output_rises_with_input is None:
-            raise NadroError(f"{self.what}: the arc's side inputs are not known")
-        return self.input_rises == self.arc.output_rises_with_input
+        return self.stimulus.output_rises
+
+    @property
+    def disable(self) -> bool:
+        return self.stimulus.kind == DISABLE
 
     @property
     def what(self) -> str:
-        edge = "rise" if self.input_rises else "fall"
+        side = " ".join(f"{p}={v}" for p, v in self.stimulus.side) or "none"
         return (f"kit {self.kit.name}, cell {self.arc.cell}, arc {self.arc.label()}, "
-                f"input {edge}, supply {self.supply:.4f} V, corner {self.corner}")
+                f"{self.stimulus.label()} (side inputs {side}), supply {self.supply:.4f} V, "
+                f"corner {self.corner}")
 
     @property
     def label(self) -> str:
-        edge = "rise" if self.input_rises else "fall"
         return (f"{self.kit.name} {self.kit.base(self.arc.cell)} {self.arc.related_pin}->"
-                f"{self.arc.pin}#{self.arc.position} in-{edge} {self.supply:.4f} V")
+                f"{self.arc.pin}#{self.arc.position} {self.stimulus.label()} "
+                f"{self.supply:.4f} V")
 
     @property
     def name(self) -> str:
-        edge = "rise" if self.input_rises else "fall"
+        i = "rise" if self.input_rises else "fall"
+        o = "rise" if self.output_rises else "fall"
         return (f"delay__{self.kit.name}__{self.kit.base(self.arc.cell)}__{self.arc.key()}__"
-                f"in{edge}__{tag(self.supply)}")
+                f"in{i}_out{o}__{tag(self.supply)}")
 
     def point_ids(self) -> dict[str, str]:
         unit = self.header.time_unit
@@ -111,7 +148,10 @@ class Sweep:
         out_rise = self.output_rises
         lo, hi = h.slew_thresholds(out_rise)
         settle = (lo / 2) if not out_rise else (1 - (1 - hi) / 2)
+        move = DISABLE_MOVE_PCT / 100.0
         return dict(
+            v_move=deck.number((move if out_rise else -move) * v),
+            v_move_settle=deck.number((2 * move if out_rise else -2 * move) * v),
             v_start=deck.number(0.0 if self.input_rises else v),
             v_end=deck.number(v if self.input_rises else 0.0),
             v_in=deck.number(h.input_threshold(self.input_rises) * v),
@@ -126,11 +166,23 @@ class Sweep:
 
     def circuit_nets(self) -> tuple[list[str], str]:
         """Source lines and the instance line of the cell under test."""
-        lines = deck.cell_sources(self.netlist, self.cell, self.supply, dict(self.arc.side),
-                                  self.arc.related_pin, self.what)
+        lines = deck.cell_sources(self.netlist, self.cell, self.supply,
+                                  dict(self.stimulus.side), self.arc.related_pin, self.what)
         if self.arc.pin not in self.netlist.ports:
             raise NadroError(f"{self.what}: pin {self.arc.pin} is not a port of the netlist "
                              f"{self.netlist.source}")
+        # the output's start (section 6): at high impedance held at the opposite rail
+        # (enable), or released toward it through the resistor (disable)
+        if self.stimulus.kind == ENABLE:
+            # enabled to the rail it rises (falls) to: it starts at the other one
+            start = 0.0 if self.output_rises else self.supply
+            lines.append(f".ic v({self.arc.pin})={deck.number(start)}")
+        elif self.disable:
+            # released from the driven level toward the rail it rises (falls) to: 0 -> Z is a
+            # cell_rise, pulled up; 1 -> Z a cell_fall, pulled down
+            toward = self.supply if self.output_rises else 0.0
+            lines.append(f"v_pull pull 0 {deck.number(toward)}")
+            lines.append(f"r_pull {self.arc.pin} pull {deck.number(DISABLE_RESISTOR_OHM)}")
         instance = f"xdut {' '.join(self.netlist.ports)} {self.netlist.name}"
         return lines, instance
 
@@ -139,13 +191,18 @@ class Sweep:
         levels = self._levels()
         blocks = []
         ids = self.point_ids()
+        previous_slew = None
         for (pid, desc), (slew, load) in zip(ids.items(), self.points):
+            row_start = 1 if slew != previous_slew else 0
+            previous_slew = slew
             ramp = h.ramp_time(slew, self.input_rises)
             t1 = T0 + ramp
             blocks.append(deck.render(
-                "delay_point", id=pid, what=desc, load=deck.number(load * h.cap_unit_f),
+                "delay_point_disable" if self.disable else "delay_point", id=pid, what=desc, load=deck.number(load * h.cap_unit_f),
                 t0=deck.number(T0), t1=deck.number(t1), tstop0=deck.number(2 * t1 + 20e-12),
                 coarse_steps=COARSE_STEPS, max_tries=MAX_TRIES, window_steps=WINDOW_STEPS,
+                window_margin=deck.number(WINDOW_MARGIN), row_start=row_start,
+                span_steps=SPAN_STEPS,
                 ramp_steps=RAMP_STEPS, tmax_ramp=deck.number(ramp / RAMP_STEPS),
                 step_scale=deck.number(self.step_scale), rel_net=self.arc.related_pin,
                 out_net=self.arc.pin, **levels))
@@ -164,7 +221,8 @@ class Sweep:
         ids = self.point_ids()
         name = self.name if self.step_scale == 1.0 else f"{self.name}__x{self.step_scale:g}"
         result = runner.run(self.deck_text(), name, self.what, ids)
-        got = parse_points(result.stdout, {pid: MEASURES for pid in ids}, self.what, ids,
+        names = DISABLE_MEASURES if self.disable else MEASURES
+        got = parse_points(result.stdout, {pid: names for pid in ids}, self.what, ids,
                            str(result.out))
         h = self.header
         out_rise = self.output_rises
@@ -174,6 +232,11 @@ class Sweep:
             r = got[pid]
             vals = r.values
             delay = (vals["t_out"] - vals["t_in"]) / h.time_unit_s
+            if self.disable:
+                # no transition: a released output has no driven edge (module docstring)
+                values[pt] = Measured(delay, math.nan, dict(vals, window=r.window, tries=r.tries))
+                transients += 1 + (r.tries or 0) + 1
+                continue
             span = (vals["t_hi"] - vals["t_lo"]) if out_rise else (vals["t_lo"] - vals["t_hi"])
             if span <= 0:
                 raise NadroError(f"{self.what}, point {pid} ({desc}): the output crosses its "

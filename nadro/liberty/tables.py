@@ -22,7 +22,8 @@ class Table:
     template: str            # del_1_7_7
     index_1: np.ndarray
     index_2: np.ndarray | None
-    values: np.ndarray       # shape (len(index_1), len(index_2)) or (len(index_1),)
+    values: np.ndarray       # shape (len(index_1), len(index_2)) or (len(index_1),); a
+                             # "scalar" table: shape (), index_1 empty, index_2 None
 
     @classmethod
     def from_group(cls, g: Group) -> "Table":
@@ -37,6 +38,13 @@ class Table:
         if vals is None:
             raise NadroError(f"{g.where()}: table has no values")
         rows = [v.numbers() for v in vals.values]
+        if i1 is None and i2 is None and g.name == "scalar":
+            # Liberty's built-in one-value template: one number, no axes
+            flat = [x for r in rows for x in r]
+            if len(flat) != 1:
+                raise NadroError(f"{g.where()}: a scalar table has {len(flat)} values, not 1")
+            return cls(g.type, "scalar", np.array([], dtype=float), None,
+                       np.array(flat[0], dtype=float))
         if i1 is None:
             raise NadroError(f"{g.where()}: table has no index_1 (template axes are not read)")
         arr = np.array(rows, dtype=float)
@@ -56,6 +64,9 @@ class Table:
         def row(xs) -> Value:
             return Value(", ".join(fmt.format(float(x)) for x in xs), True)
 
+        if self.template == "scalar":
+            return Group(self.kind, [Value("scalar", True)],
+                         [Complex("values", [row([float(self.values)])])])
         items = [Complex("index_1", [row(self.index_1)])]
         if self.index_2 is not None:
             items.append(Complex("index_2", [row(self.index_2)]))

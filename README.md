@@ -9,8 +9,9 @@ correlation of the result with SPICE.  The requirement is the specification
 
 ## Two commands
 
-Set up a fresh machine and run the main job (characterise nand3_4 in hd and hdll at the six tt
-supply steps, lay out chain5, write its drooped SDF and correlate its five paths with ngspice):
+Set up a fresh machine and run the main job (characterise the seven cells of `cells.txt` --
+a21oi_2, mux2i_1, xor2_1, o22ai_1, nand3_4, buf_8, einvp_1 -- in hd and hdll at the six tt supply
+steps, lay out chain5, write its drooped SDF and correlate its five paths with ngspice):
 
     bash .ci/setup && make main
 
@@ -57,7 +58,7 @@ spine design of section 11.  Results go under `build/` (not committed).
 ## Results
 
 `docs/results.md` gives every figure with the run that made it; `docs/kit-agreement.md` the kit
-agreement of nand3_4 and the runs behind the netlist rules (commands under `docs/runs/`);
+agreement of the characterised cells and the runs behind the netlist rules (commands under `docs/runs/`);
 `docs/capacitance.md` the pin capacitances and what the charge window reads;
 `docs/independent-checks.md` the independent decks that nadro's figures and written libraries are
 compared with, and what their tolerances catch.

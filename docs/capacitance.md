@@ -6,7 +6,8 @@ with the run that measured it.
 ## Values (fF)
 
 From the CI run named in docs/results.md: `nadro cap --kit hdll,hd --cells cells.txt
---vdd-steps 40mV --jobs 8 -o build/cap/steps.json` (nand3_4, tt_025C_1v80; input slew 0.01 ns,
+--vdd-steps 40mV --jobs 8 -o build/cap/steps.json` (nand3_4 below, every pin of the seven cells
+in the next table; tt_025C_1v80; input slew 0.01 ns,
 the smallest of the kit table's slew axis; load the middle of its load axis).  "window" is the
 settle window the rule chose (`settle_ns`), rising / falling input, output switching.
 
@@ -24,6 +25,36 @@ settle window the rule chose (`settle_ns`), rising / falling input, output switc
 | hdll | A | 1.62 | 8.639 | 8.639 | 8.639 | 2.439 | +0.00 % | 0.4 / 0.4 |
 | hdll | B | 1.62 | 8.491 | 8.437 | 8.464 | 0.765 | -0.64 % | 0.4 / 51.2 |
 | hdll | C | 1.62 | 8.473 | 8.433 | 8.453 | 0.796 | -0.48 % | 0.4 / 205 |
+
+### Every input pin of the seven cells at 1.80 V
+
+From the same run: rise_capacitance, fall_capacitance and the Miller part (output switching
+minus output held) in fF, and the side inputs of the held runs.  "no hold": the pin cannot hold
+its output (every value of the other inputs lets the pin move the output, or, for einvp_1 TE,
+drive or release it), so there is no Miller part; `nadro cap` says so in its table.  einvp_1 TE
+switches as its three_state_enable arc: A=0, the rising edge enables Z from high impedance held
+at 0 V, the falling edge releases it.
+
+| cell | pin | hd rise | hd fall | hd Miller | hdll rise | hdll fall | hdll Miller | held with (hd; hdll) |
+|---|---|---|---|---|---|---|---|---|
+| a21oi_2 | A1 | 4.043 | 4.073 | 1.211 | 4.369 | 4.402 | 1.205 | A2=0 B1=0; A2=0 B1=0 |
+| a21oi_2 | A2 | 3.974 | 3.973 | 0.331 | 4.300 | 4.292 | 0.331 | A1=0 B1=0; A1=0 B1=0 |
+| a21oi_2 | B1 | 4.113 | 4.113 | 1.567 | 4.446 | 4.446 | 1.711 | A1=1 A2=1; A1=1 A2=1 |
+| mux2i_1 | A0 | 2.056 | 2.056 | 0.639 | 2.223 | 2.223 | 0.636 | A1=0 S=1; A1=0 S=1 |
+| mux2i_1 | A1 | 2.056 | 2.056 | 0.638 | 2.223 | 2.222 | 0.646 | A0=0 S=0; A0=0 S=0 |
+| mux2i_1 | S | 4.042 | 4.034 | 0.179 | 4.373 | 4.364 | 0.179 | A0=0 A1=0; A0=0 A1=0 |
+| xor2_1 | A | 3.846 | 3.815 | no hold | 4.175 | 4.147 | no hold | cannot hold; cannot hold |
+| xor2_1 | B | 3.304 | 3.351 | no hold | 3.639 | 3.687 | no hold | cannot hold; cannot hold |
+| o22ai_1 | A1 | 1.986 | 1.985 | 0.178 | 2.149 | 2.147 | 0.175 | A2=0 B1=0 B2=0; A2=0 B1=0 B2=0 |
+| o22ai_1 | A2 | 2.020 | 2.005 | 0.205 | 2.187 | 2.169 | 0.205 | A1=0 B1=0 B2=0; A1=0 B1=0 B2=0 |
+| o22ai_1 | B1 | 2.022 | 2.037 | 0.593 | 2.185 | 2.201 | 0.589 | A1=0 A2=0 B2=0; A1=0 A2=0 B2=0 |
+| o22ai_1 | B2 | 2.056 | 2.056 | 0.620 | 2.223 | 2.223 | 0.619 | A1=0 A2=0 B1=0; A1=0 A2=0 B1=0 |
+| nand3_4 | A | 8.225 | 8.226 | 2.531 | 8.893 | 8.893 | 2.531 | B=0 C=1; B=0 C=1 |
+| nand3_4 | B | 8.086 | 8.019 | 0.766 | 8.753 | 8.674 | 0.783 | A=0 C=1; A=0 C=1 |
+| nand3_4 | C | 8.069 | 8.014 | 0.792 | 8.736 | 8.661 | 0.786 | A=0 B=1; A=0 B=1 |
+| buf_8 | A | 6.169 | 6.168 | no hold | 6.669 | 6.670 | no hold | cannot hold; cannot hold |
+| einvp_1 | A | 2.056 | 2.056 | no hold | 2.223 | 2.223 | no hold | cannot hold; cannot hold |
+| einvp_1 | TE | 1.909 | 1.867 | no hold | 1.974 | 1.966 | no hold | cannot hold; cannot hold |
 
 The kits' own tt values (shown for comparison only) are 8.5 to 9.5 fF, with rise 4 to 12 % above
 fall; that gap is not reproduced by the charge method of section 6.

@@ -1,27 +1,53 @@
-# Kit agreement of nand3_4 (specification, section 9)
+# Kit agreement (specification, section 9)
 
 nadro's tables at 1.80 V (tt_025C_1v80) against the tt tables each kit ships; error =
 (nadro - kit) / kit over every entry of cell_rise, cell_fall, rise_transition and
-fall_transition of the three arcs (588 entries per kit).  Section 9 has two rows: per cell (a cell
-whose own median |error| is past 25 % is left out of the written libraries and listed on
-`nadro unmet` with its error) and per kit (the median over every entry of every characterised
-cell of that kit and corner, left-out cells included, is a gate: past 25 %, or nothing judged,
-and `nadro char` exits 1 and CI fails).  With one cell characterised the two medians are the
-same number.
+fall_transition of every timing group of the cell (the scalar transitions of three_state_disable
+groups are not measured and not judged: nadro/char/library.py).  Section 9 has two rows: per
+cell (a cell whose own median |error| is past 25 % is left out of the written libraries and
+listed on `nadro unmet` with its error) and per kit (the median over every entry of every
+characterised cell of that kit and corner, left-out cells included, is a gate: past 25 %, or
+nothing judged, and `nadro char` exits 1 and CI fails).
 
 ## Figures
 
-From the CI run named in docs/results.md, printed by `nadro char` and by the gates
-`tests/test_gates_build.py::test_gate_kit_agreement` (per cell) and
-`tests/test_gates_build.py::test_gate_kit_agreement_per_kit` (per kit):
+From the CI run named in docs/results.md (`nadro char --kit hd,hdll --cells cells.txt
+--vdd-steps 40mV -o build/vdd/`), printed by `nadro char` (and in `build/vdd/report.txt`) and by
+the gates `tests/test_gates_build.py::test_gate_kit_agreement` (per cell) and
+`tests/test_gates_build.py::test_gate_kit_agreement_per_kit` (per kit).  Median |error| per cell,
+then per table kind the median |error| and, in brackets, the median signed error:
 
-| kit | median abs error | cell_rise | cell_fall | rise_transition | fall_transition |
-|---|---|---|---|---|---|
-| hd | 16.46 % | 12.0 % (signed -12.0 %) | 19.8 % (-19.8 %) | 15.5 % (-15.5 %) | 18.1 % (-18.1 %) |
-| hdll | 19.36 % | 13.3 % (-13.3 %) | 23.7 % (-23.7 %) | 20.1 % (-20.1 %) | 24.1 % (-24.1 %) |
+| kit | cell | median abs error | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|
+| hd | a21oi_2 | 11.40 % | 19.1 % (-19.1 %) | 6.8 % (-3.7 %) | 17.6 % (-17.6 %) | 9.4 % (-6.8 %) |
+| hd | mux2i_1 | 9.97 % | 11.1 % (-11.1 %) | 12.5 % (-12.5 %) | 5.2 % (+1.0 %) | 11.1 % (-11.1 %) |
+| hd | xor2_1 | 10.56 % | 9.5 % (-9.2 %) | 12.4 % (-12.4 %) | 10.1 % (-6.2 %) | 11.0 % (-11.0 %) |
+| hd | o22ai_1 | 11.68 % | 7.2 % (-5.3 %) | 20.8 % (-20.8 %) | 10.2 % (-8.2 %) | 11.8 % (-11.8 %) |
+| hd | nand3_4 | 16.46 % | 12.0 % (-12.0 %) | 19.8 % (-19.8 %) | 15.5 % (-15.5 %) | 18.1 % (-18.1 %) |
+| hd | buf_8 | 16.68 % | 16.8 % (-16.8 %) | 12.5 % (-12.5 %) | 15.7 % (-15.7 %) | 17.5 % (-17.5 %) |
+| hd | einvp_1 | 14.79 % | 20.5 % (+16.6 %) | 9.3 % (+9.0 %) | 19.1 % (+19.1 %) | 10.7 % (+10.7 %) |
+| hdll | a21oi_2 | 9.28 % | 10.6 % (-10.6 %) | 6.2 % (-4.2 %) | 14.0 % (-14.0 %) | 7.7 % (-6.5 %) |
+| hdll | mux2i_1 | 9.91 % | 5.9 % (-4.0 %) | 12.4 % (-12.4 %) | 7.0 % (-7.0 %) | 14.2 % (-14.2 %) |
+| hdll | xor2_1 | 12.91 % | 12.5 % (-12.5 %) | 12.4 % (-12.4 %) | 12.9 % (-12.9 %) | 15.3 % (-15.3 %) |
+| hdll | o22ai_1 | 9.81 % | 7.1 % (-6.0 %) | 11.8 % (-11.8 %) | 10.0 % (-10.0 %) | 10.6 % (-10.6 %) |
+| hdll | nand3_4 | 19.36 % | 13.3 % (-13.3 %) | 23.7 % (-23.7 %) | 20.1 % (-20.1 %) | 24.1 % (-24.1 %) |
+| hdll | buf_8 | 19.60 % | 16.9 % (-16.9 %) | 14.8 % (-14.8 %) | 24.8 % (-24.8 %) | 23.8 % (-23.8 %) |
+| hdll | einvp_1 | 15.75 % | 20.7 % (+17.2 %) | 9.5 % (+9.5 %) | 20.2 % (+20.2 %) | 11.6 % (+11.6 %) |
 
-nadro is faster than the kits at nearly every entry, in both kits.  The plain netlists carry no
-diffusion geometry (no as, ad, ps, pd), so the models see no junction capacitance.
+Per kit: hd 13.17 % over 4214 entries of 7 cells, hdll 11.83 % over 6566 entries of 7 cells; no
+cell left out (limit 25 %).  `nadro char` prints the error histograms per kit and per arc class
+and kit (combinational, three-state).
+
+nadro is faster than the kits at nearly every entry of the combinational cells, in both kits.
+The plain netlists carry no diffusion geometry (no as, ad, ps, pd), so the models see no
+junction capacitance (the `hd-geometry` run below shows what geometry does to nand3_4).
+einvp_1 is the exception, slower than the kits: its three-state groups are measured as section 6
+says (enable from high impedance held at the opposite rail; disable through a 100 kOhm resistor
+to the opposite rail, ending at a 10 % move from the driven level, with the table's load
+capacitance on the output), and the disable delay grows with the load through the resistor and
+the load capacitance, where the kits' disable tables hardly change along the load axis.  The
+method is not tuned to the kit: the resistor's value is chosen from the cell (nadro/char/tables.py
+says why) and stands in every written library's report (`build/vdd/report.txt`).
 
 ## The hdll sa, sb, sd rule (specification, section 3) and what was tried
 
