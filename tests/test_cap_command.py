@@ -26,6 +26,7 @@ import pytest
 
 from nadro import limits
 from nadro.char import capacitance as cap
+from nadro.char import capdoc
 
 import independent_decks as ind
 from conftest import REPO
@@ -82,7 +83,7 @@ def one_supply(tmp_path_factory):
 
 def test_json_layout_and_values_against_the_kits(one_supply):
     _, out = one_supply
-    doc = cap.load_doc(out)
+    doc = capdoc.load_doc(out)
     limit = kit_agreement_limit()
     assert list(doc["kits"]) == ["hdll", "hd"]
     for kit, kd in doc["kits"].items():

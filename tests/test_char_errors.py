@@ -66,3 +66,40 @@ def test_bad_supplies(text, word):
 
 def test_supplies_parsed():
     assert parse_supplies("1.78, 1.74,1.63") == [1.78, 1.74, 1.63]
+
+
+def test_table_indices_refused_at_the_corners_own_voltage(tmp_path):
+    # A proof run's partial tables are never written at 1.80 V, whose libraries are judged
+    # whole against the kit (section 9).
+    with pytest.raises(NadroError, match="cannot run at the corner's own voltage 1.8 V"):
+        characterise([get_kit("hd")], ["nand3_4"], "tt_025C_1v80", tmp_path / "out", 1,
+                     [1.78, 1.8], echo=lambda s: None, record_unmet=False,
+                     table_indices=(0, 3, -1))
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("text, word", [("0,x", "not a comma-separated list"), ("", "not a")])
+def test_table_indices_text(text, word):
+    from nadro.char.run import parse_table_indices
+    with pytest.raises(NadroError, match=word):
+        parse_table_indices(text)
+    assert parse_table_indices("0,3,-1") == (0, 3, -1)
+
+
+def test_table_indices_out_of_the_axis_are_named(tmp_path):
+    with pytest.raises(NadroError, match=r"cell sky130_fd_sc_hd__nand3_4: arc A->Y .*index_1 has 7 "
+                                         r"values; positions \[0, 9\]"):
+        characterise([get_kit("hd")], ["nand3_4"], "tt_025C_1v80", tmp_path / "out", 1,
+                     [1.78], echo=lambda s: None, record_unmet=False, table_indices=(0, 9))
+
+
+def test_table_indices_keep_those_positions():
+    from nadro.char.arcs import cell_arcs
+    from nadro.char.kitlib import kit_library
+    kit = get_kit("hdll")
+    arc = cell_arcs(kit_library(kit, "tt_025C_1v80", ["nand3_4"]), kit.cell("nand3_4"))[0]
+    t = arc.table("cell_rise")
+    s = t.subset((0, 3, -1), "here")
+    assert s.index_1 == (t.index_1[0], t.index_1[3], t.index_1[6])
+    assert s.index_2 == (t.index_2[0], t.index_2[3], t.index_2[6])
+    assert len(s.points()) == 9

@@ -19,8 +19,8 @@ import pytest
 
 from nadro import limits, supply
 from nadro.limits import CAP_ABS_PF, CAP_REL
-from nadro.char.capacitance import (CANNOT_HOLD, FORMAT, QUANTITIES, cap_comparisons, cap_gate, check_doc,
-                                    load_doc, supply_key)
+from nadro.char.capdoc import CANNOT_HOLD, FORMAT, QUANTITIES, check_doc, load_doc, supply_key
+from nadro.char.capgate import cap_comparisons, cap_gate
 from nadro.char.arcs import input_pins
 from nadro.char.kitlib import kit_library
 from nadro.errors import NadroError

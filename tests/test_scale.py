@@ -334,3 +334,47 @@ def test_scaled_delay_gate_at_1v63_passes_as_built():
                    SCALE_REL, SCALE_ABS_NS)
     assert res.ok and len(res.judged) == 36
     assert max(abs(c.nadro - c.reference) for c, _ in res.judged) < 2e-10
+
+
+def _subset_library(v: float, tag: str, rows: list[int], cols: list[int],
+                    index_1=None) -> object:
+    """The model library at ``v`` cut to positions ``rows`` of index_1 and ``cols`` of index_2
+    (what nadro char --table-indices writes); ``index_1`` overrides the written index_1."""
+    text = library(v, tag)
+    lib = parse_text(text, f"{tag}.lib")
+    from nadro.liberty.tables import TIMING_TABLES
+    import numpy as np
+    timing = next(lib.cell("sky130_fd_sc_hd__nand3_4").group("pin", "Y").groups("timing"))
+    for n, g in enumerate(list(timing.items)):
+        if getattr(g, "type", None) in TIMING_TABLES:
+            t = Table.from_group(g)
+            cut = Table(t.kind, t.template,
+                        np.array(index_1 if index_1 is not None else t.index_1[rows]),
+                        t.index_2[cols], t.values[np.ix_(rows, cols)])
+            timing.items[n] = cut.to_group()
+    return lib
+
+
+def test_compare_tables_on_a_proof_runs_subset_of_the_axes(libs):
+    # A reference of positions (0, 2) x (1, 2) (a proof run with --table-indices 0,-1 on index_1
+    # and 1,-1 on index_2): each of its entries is compared with the scaled entry at the same
+    # index values, and named by the position in the whole table.  Reference: the delay model
+    # at 1.76 V; the scaled library is the 1.80 V / 1.76 V pair at 1.76 V, so every pair is equal
+    # and a wrong position shows as a different value (every corner of the model differs).
+    a, b = libs
+    ref = _subset_library(1.76, "1v76", [0, 2], [1, 2])
+    comps = compare_tables(scale_libraries(a, b, 1.76), ref)
+    assert len(comps) == 4 * 4
+    for c in comps:
+        assert c.nadro == pytest.approx(c.reference, abs=1e-9), c.item
+    items = sorted(c.item for c in comps if " cell_rise" in c.item)
+    assert [re.search(r"\[(\d), (\d)\]", i).groups() for i in items] == [
+        ("0", "1"), ("0", "2"), ("2", "1"), ("2", "2")]
+
+
+def test_compare_tables_refuses_a_reference_off_the_axes(libs):
+    a, b = libs
+    ref = _subset_library(1.76, "1v76", [0, 2], [1, 2], index_1=[0.01, 0.3])
+    with pytest.raises(NadroError, match=r"index_1 value 0.3 of the reference is not on the "
+                                         r"scaled table's index_1"):
+        compare_tables(scale_libraries(a, b, 1.76), ref)

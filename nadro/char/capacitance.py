@@ -71,17 +71,15 @@ Runs
     run; :class:`nadro.spice.runner.RunPool` with one run folder per worker.  A failed run is an
     error naming kit, cell, pin, edge and supply.
 
-The cap gate (section 9) interpolates capacitance, rise_capacitance, fall_capacitance and the
-Miller part between the two steps around each unseen supply (:func:`nadro.scale.pair_for`,
-:func:`nadro.scale.lerp`) and compares with nadro's own runs at that supply:
-:func:`cap_comparisons`.
+This module measures; the results document (its layout, reading and table) is
+:mod:`nadro.char.capdoc`, and the cap gate of section 9 (capacitance, rise_capacitance,
+fall_capacitance and the Miller part interpolated between the two steps around each unseen
+supply, against nadro's own runs there) is :mod:`nadro.char.capgate`.
 """
 from __future__ import annotations
 
 import itertools
 import json
-import math
-import os
 import shutil
 import sys
 import tempfile
@@ -92,12 +90,9 @@ from typing import Any, Callable, Iterable
 
 from ..errors import NadroError
 from ..fileio import atomic_write_text, read_cell_list
-from ..gates import Comparison, GateResult, run_gate
 from ..kits import Kit, check_corner, get_kit, parse_kits
 from ..liberty.header import Header, read_header
 from ..liberty.model import Group
-from ..limits import CAP_ABS_PF, CAP_REL
-from ..scale import lerp, pair_for
 from ..spice import deck
 from ..spice.measures import parse_points
 from ..spice.models import model_file
@@ -106,6 +101,7 @@ from ..spice.runner import NgspiceRunner, RunPool, available_cores
 from ..supply import parse_supplies, parse_step, steps, tag, vround
 from . import function
 from .arcs import ENABLE_TYPES, LOAD_VARIABLES, SLEW_VARIABLES, TableSpec, cell_arcs, input_pins
+from .capdoc import CANNOT_HOLD, FORMAT, QUANTITIES, format_table, supply_key
 from .kitlib import kit_library
 
 REPO = Path(__file__).resolve().parents[2]
@@ -133,17 +129,7 @@ SETTLE_REL = 1e-3       # doubling the window changes the charge by less than 0.
 OUTPUT_SETTLED_REL = 1e-3   # the output within 0.1 % of the supply from its final rail
 TMAX_DIVISIONS = 50     # ngspice's largest step, window / 50: the breakpoints set the step
 
-FORMAT = "nadro-cap-1"
-CANNOT_HOLD = "cannot hold"
 SWITCHING, HELD = "switching", "held"
-# (name in the gate, Liberty's where it has one; key in the results)
-QUANTITIES = (("capacitance", "capacitance"), ("rise_capacitance", "rise"),
-              ("fall_capacitance", "fall"), ("miller", "miller"))
-
-
-def supply_key(v: float) -> str:
-    """The key of a supply in the results: 1.8 -> '1.8000'."""
-    return f"{vround(v):.4f}"
 
 
 def _assignment_text(values: Iterable[tuple[str, int]]) -> str:
@@ -577,187 +563,7 @@ def measure_kit(kit: Kit | str, cells: list[str], corner: str, supplies: list[fl
     return doc["kits"][kit.name]["cells"]
 
 
-# --- the results document ---------------------------------------------------------------------
-_NUMBERS = ("rise", "fall", "capacitance")
-_OPTIONAL = ("miller", "miller_rise", "miller_fall", "held_rise", "held_fall")
-
-
-def _finite(x: Any) -> bool:
-    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
-
-
-def check_doc(doc: Any, source: str = "results") -> dict:
-    """Check the layout of a ``nadro cap`` document; an error names the file and the key::
-
-        {"format": "nadro-cap-1", "corner": "tt_025C_1v80", "method": {...}, "runs": {...},
-         "kits": {"hd": {"library": ..., "capacitive_load_unit": "1 pf", "cap_unit_f": 1e-12,
-                         "time_unit": "1ns", "supplies": [1.8, ...],
-                         "cells": {"nand3_4": {"A": {"1.8000": entry}}}}}}
-
-    entry: rise, fall, capacitance (numbers, capacitive_load_unit); miller, miller_rise,
-    miller_fall, held_rise, held_fall (numbers, or null when the pin cannot hold its output);
-    held ("B=0 C=1" or "cannot hold"), switching, output, slew, load, settle_ns."""
-    if not isinstance(doc, dict):
-        raise NadroError(f"{source}: not a nadro cap document (top level is not an object)")
-    if doc.get("format") != FORMAT:
-        raise NadroError(f"{source}: format is {doc.get('format')!r}, not {FORMAT!r}")
-    kits = doc.get("kits")
-    if not isinstance(kits, dict) or not kits:
-        raise NadroError(f"{source}: no kits")
-    for kn, kd in kits.items():
-        where = f"{source}: kit {kn}"
-        if not isinstance(kd, dict):
-            raise NadroError(f"{where}: not an object")
-        for key in ("cap_unit_f", "supplies", "cells"):
-            if key not in kd:
-                raise NadroError(f"{where}: no {key}")
-        if not _finite(kd["cap_unit_f"]) or kd["cap_unit_f"] <= 0:
-            raise NadroError(f"{where}: cap_unit_f is not a positive number")
-        sup = kd["supplies"]
-        if not isinstance(sup, list) or not sup or not all(_finite(v) for v in sup):
-            raise NadroError(f"{where}: supplies is not a list of numbers")
-        if not isinstance(kd["cells"], dict) or not kd["cells"]:
-            raise NadroError(f"{where}: no cells")
-        for cn, pins in kd["cells"].items():
-            if not isinstance(pins, dict) or not pins:
-                raise NadroError(f"{where}, cell {cn}: no pins")
-            for pn, by in pins.items():
-                if not isinstance(by, dict):
-                    raise NadroError(f"{where}, cell {cn}, pin {pn}: not an object")
-                for v in sup:
-                    if supply_key(v) not in by:
-                        raise NadroError(f"{where}, cell {cn}, pin {pn}: no result at "
-                                         f"{supply_key(v)} V")
-                for vk, e in by.items():
-                    w = f"{where}, cell {cn}, pin {pn}, supply {vk} V"
-                    if not isinstance(e, dict):
-                        raise NadroError(f"{w}: not an object")
-                    for key in _NUMBERS:
-                        if not _finite(e.get(key)):
-                            raise NadroError(f"{w}: {key} is {e.get(key)!r}, not a number")
-                    for key in _OPTIONAL:
-                        if key not in e or not (e[key] is None or _finite(e[key])):
-                            raise NadroError(f"{w}: {key} is missing or not a number or null")
-                    if not isinstance(e.get("held"), str):
-                        raise NadroError(f"{w}: held is missing")
-    return doc
-
-
-def load_doc(path: str | os.PathLike) -> dict:
-    """Read and check a ``nadro cap`` JSON file; garbled, truncated or incomplete is an error."""
-    p = Path(path)
-    if not p.is_file():
-        raise NadroError(f"{p}: no such file (nadro cap results)")
-    text = p.read_text(encoding="utf-8", errors="replace")
-    try:
-        doc = json.loads(text)
-    except json.JSONDecodeError as e:
-        raise NadroError(f"{p}:{e.lineno}: not valid JSON ({e.msg}, column {e.colno}): "
-                         "garbled or truncated") from None
-    return check_doc(doc, str(p))
-
-
-# --- the cap gate (section 9) -----------------------------------------------------------------
-def cap_comparisons(steps_doc: dict, unseen_doc: dict, steps_name: str = "steps",
-                    unseen_name: str = "unseen") -> list[Comparison]:
-    """Each quantity of each kit, cell and pin, interpolated between the steps around each
-    unseen supply (nadro) against nadro's own run there (reference), in pF."""
-    check_doc(steps_doc, steps_name)
-    check_doc(unseen_doc, unseen_name)
-    out: list[Comparison] = []
-    for kn, ud in unseen_doc["kits"].items():
-        if kn not in steps_doc["kits"]:
-            raise NadroError(f"{steps_name}: no kit {kn} (it is in {unseen_name})")
-        sd = steps_doc["kits"][kn]
-        step_list = [vround(v) for v in sd["supplies"]]
-        to_pf_s, to_pf_u = sd["cap_unit_f"] / 1e-12, ud["cap_unit_f"] / 1e-12
-        for cn, upins in ud["cells"].items():
-            if cn not in sd["cells"]:
-                raise NadroError(f"{steps_name}: kit {kn} has no cell {cn} (it is in "
-                                 f"{unseen_name})")
-            spins = sd["cells"][cn]
-            if set(spins) != set(upins):
-                raise NadroError(f"kit {kn}, cell {cn}: pins differ: {steps_name} has "
-                                 f"{sorted(spins)}, {unseen_name} has {sorted(upins)}")
-            for pn in upins:
-                for v in (vround(x) for x in ud["supplies"]):
-                    if v in step_list:
-                        raise NadroError(f"{unseen_name}: supply {v} V of kit {kn} is a step: "
-                                         "the proof needs supplies that are not steps")
-                    hi, lo = pair_for(v, step_list)
-                    a, b = spins[pn][supply_key(hi)], spins[pn][supply_key(lo)]
-                    m = upins[pn][supply_key(v)]
-                    for qname, key in QUANTITIES:
-                        item = f"{kn} {cn} pin {pn} {qname} at {v:.4f} V"
-                        vals = (a[key], b[key], m[key])
-                        if all(x is None for x in vals):
-                            continue        # the pin cannot hold its output: no Miller part
-                        if any(x is None for x in vals):
-                            raise NadroError(f"{item}: a value is missing at one supply only "
-                                             f"({hi} V, {lo} V, {v} V: {vals})")
-                        interp = lerp(hi, a[key] * to_pf_s, lo, b[key] * to_pf_s, v)
-                        out.append(Comparison(item, interp, m[key] * to_pf_u))
-    return out
-
-
-def cap_gate(steps_doc: dict, unseen_doc: dict) -> GateResult:
-    """The capacitance gate: 5 % or 0.1 fF, whichever is larger."""
-    return run_gate("capacitance", cap_comparisons(steps_doc, unseen_doc), CAP_REL, CAP_ABS_PF)
-
-
 # --- the command ----------------------------------------------------------------------------
-def format_table(doc: dict) -> str:
-    """Per cell, pin and supply: each kit's rise, fall, capacitance and Miller part in fF, the
-    kits side by side in the document's order."""
-    kits = list(doc["kits"])
-    cells: list[str] = []
-    for kd in doc["kits"].values():
-        cells += [c for c in kd["cells"] if c not in cells]
-
-    def ff(kd: dict, x: float | None) -> str:
-        return f"{'no hold':>7}" if x is None else f"{x * kd['cap_unit_f'] * 1e15:7.3f}"
-
-    head = f"{'cell':<10} {'pin':<4} {'supply':>7} " + " ".join(
-        f"| {k + ':':<6}{'rise':>7} {'fall':>7} {'cap':>7} {'miller':>7}" for k in kits)
-    lines = [f"nadro cap, corner {doc['corner']}: pin capacitance in fF from charge "
-             "(rise_capacitance, fall_capacitance, capacitance = their mean, Miller = output "
-             "switching minus output held)", head, "-" * len(head)]
-    for cn in cells:
-        pins: list[str] = []
-        for kd in doc["kits"].values():
-            pins += [p for p in kd["cells"].get(cn, {}) if p not in pins]
-        for pn in pins:
-            supplies: list[float] = []
-            for kd in doc["kits"].values():
-                supplies += [v for v in kd["supplies"] if v not in supplies]
-            for v in sorted(supplies, reverse=True):
-                row = f"{cn:<10} {pn:<4} {v:7.4f} "
-                for kn in kits:
-                    kd = doc["kits"][kn]
-                    e = kd["cells"].get(cn, {}).get(pn, {}).get(supply_key(v))
-                    if e is None:
-                        row += f"| {'':<6}{'(none)':>31} "
-                    else:
-                        row += (f"| {'':<6}{ff(kd, e['rise'])} {ff(kd, e['fall'])} "
-                                f"{ff(kd, e['capacitance'])} {ff(kd, e['miller'])} ")
-                lines.append(row.rstrip())
-    lines.append("")
-    for kn in kits:
-        kd = doc["kits"][kn]
-        for cn, pins_d in kd["cells"].items():
-            for pn, by in pins_d.items():
-                e = next(iter(by.values()))
-                held = (f"held with {e['held']}" if e["held"] != CANNOT_HOLD else
-                        f"cannot hold {e['output']} (no side-input values keep it still and "
-                        "driven while the pin toggles): no Miller part ('no hold')")
-                enable = f" ({e['enable']})" if e.get("enable") else ""
-                lines.append(f"{kn} {cn} {pn}: switching with {e['switching'] or 'no side input'}"
-                             f"{enable}, {held}; output {e['output']}, input slew "
-                             f"{e['slew']:g} ({kd.get('time_unit', '')}), load {e['load']:g} "
-                             f"({kd.get('capacitive_load_unit', '')})")
-    return "\n".join(lines) + "\n"
-
-
 def cap_command(args) -> int:
     kits = parse_kits(args.kit)
     cells = read_cell_list(args.cells)
@@ -780,6 +586,6 @@ def cap_command(args) -> int:
     return 0
 
 
-__all__ = ["cap_command", "measure", "measure_kit", "cap_comparisons",
-           "cap_gate", "load_doc", "check_doc", "held_assignment", "settle_index",
-           "pin_setups", "cap_jobs", "collect", "run_jobs", "CapRun"]
+__all__ = ["cap_command", "measure", "measure_kit", "held_assignment", "settle_index",
+           "pin_setups", "cap_jobs", "collect", "run_jobs", "CapRun", "supply_key",
+           "CANNOT_HOLD", "FORMAT", "QUANTITIES"]

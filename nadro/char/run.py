@@ -339,20 +339,21 @@ def char_report(plans: list[KitPlan], corner: str, res: CharResult, agreement_te
              f"three_state_disable (section 6): the output carries the index_2 capacitance and a "
              f"{DISABLE_RESISTOR_OHM / 1e3:g} kOhm resistor ({DISABLE_RESISTOR_OHM:g} ohm) to "
              f"the opposite rail; the delay ends when it has moved {DISABLE_MOVE_PCT:g} % of the "
-             "supply from its driven level; no transition table is written for a disable arc",
+             "supply from its driven level; its transitions are not measured (a released output "
+             "makes no driven edge) and are written as one scalar 0",
              f"runs: {s['runs']} ngspice runs ({s['delay_runs']} delay, {s['capacitance_runs']} "
              f"capacitance), {s['transients']} transients, {s['wall_seconds']:.1f} s wall on "
              f"{s['workers']} worker(s), ngspice {s['ngspice_seconds']:.1f} s",
-             "libraries written:"]
-    for path in res.libraries:
-        lines.append(f"  {path.name}")
+             "libraries:"]
+    written = {p.stem for p in res.libraries}
     for plan in plans:
         for v in plan.supplies:
             name = library_name(plan.kit.library, corner, v)
             kept = [plan.kit.base(c) for c in plan.cells
                     if res.decision is None or res.decision.keeps(plan.kit.name, corner, c)]
             left = [plan.kit.base(c) for c in plan.cells if plan.kit.base(c) not in kept]
-            lines.append(f"  {name}: cells {', '.join(kept) or 'none'}"
+            lines.append(f"  {name}.lib: {'written' if name in written else 'not written'}; "
+                         f"cells {', '.join(kept) or 'none'}"
                          + (f"; left out (kit agreement missed): {', '.join(left)}" if left else ""))
     if agreement_text:
         lines.append(agreement_text.rstrip())

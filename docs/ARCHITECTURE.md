@@ -7,7 +7,7 @@ specification, section N").  This page says where each part lives.
 |---|---|
 | `nadro/liberty/` | `liberty.lark` (grammar), `parser.py` (the parser, built once; a Transformer named after the rules builds the tree), `model.py` (neutral tree: Group, Attribute, Complex, Value), `writer.py` (text and JSON), `edit.py` (subset, merge, suffix, rename, supply header), `tables.py` (NLDM tables as numbers, read from and written to groups; no lookup: nadro interpolates in supply only, `nadro/scale.py`), `header.py` (the section 3 header values), `roundtrip.py` (round-trip and reader gates; `check_readers_all` reads every library and names each one that fails), `yosys_*.ys` (Yosys script templates) |
 | `nadro/spice/` | `decks/*.sp` (deck templates), `deck.py` (rendering, cell sources), `runner.py` (one ngspice runner class, batch mode, one thread a run, one run folder per worker, a pool sized by the cores the process may use), `measures.py`, `netlist.py` (hd spice and hdll CDL to ngspice subckts; says what it keeps and drops), `models.py` (derived model file per corner, built at run time under `build/models/`) |
-| `nadro/char/` | `kitlib.py` (the kit Liberty cut to the cells asked for), `function.lark` / `function.py` (Liberty function strings; the side inputs of combinational arcs by Boolean difference and of three-state arcs from `three_state`), `arcs.py` (arcs from the kit Liberty, each with its stimuli: input edge, output edge, side inputs, and how the output starts -- switching, enabled from high impedance, or released through the disable resistor), `tables.py` (delay and transition sweeps; `decks/delay_point.sp` and `decks/delay_point_disable.sp` per point), `capacitance.py` (pin capacitance from charge, `nadro cap`), `library.py` (supply libraries), `agreement.py` (kit agreement, both rows of section 9: per cell, and per kit over every characterised cell; `decide` says which cells are written and what is listed), `run.py` (`nadro char`), `bench.py` |
+| `nadro/char/` | `kitlib.py` (the kit Liberty cut to the cells asked for), `function.lark` / `function.py` (Liberty function strings; the side inputs of combinational arcs by Boolean difference and of three-state arcs from `three_state`), `arcs.py` (arcs from the kit Liberty, each with its stimuli: input edge, output edge, side inputs, and how the output starts -- switching, enabled from high impedance, or released through the disable resistor), `tables.py` (delay and transition sweeps; `decks/delay_point.sp` and `decks/delay_point_disable.sp` per point), `capacitance.py` (pin capacitance from charge, `nadro cap`: side inputs, decks, runs), `capdoc.py` (the results document of `nadro cap`: layout check, reading, printed table), `capgate.py` (the capacitance gate of section 9), `library.py` (supply libraries), `agreement.py` (kit agreement, both rows of section 9: per cell, and per kit over every characterised cell; `decide` says which cells are written and what is listed), `run.py` (`nadro char`), `bench.py` |
 | `nadro/scale.py` | interpolation in supply between two supply libraries (`nadro scale`) |
 | `nadro/droop/` | `drops.py` (drops.csv, step per instance), `verilog.py`, `libs.py` (step libraries and their suffixed copies), `sdf.py` / `sdfio.py` (per-instance SDF, annotation check) |
 | `nadro/sta/` | `tcl/*.tcl` (OpenSTA templates), `spice/*.sp`, `runner.py` (OpenSTA in batch mode), `pathspice.py` (write_path_spice decks prepared for ngspice), `correlate.py` (`nadro correlate`) |
