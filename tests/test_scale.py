@@ -366,7 +366,9 @@ def test_compare_tables_on_a_proof_runs_subset_of_the_axes(libs):
     comps = compare_tables(scale_libraries(a, b, 1.76), ref)
     assert len(comps) == 4 * 4
     for c in comps:
-        assert c.nadro == pytest.approx(c.reference, abs=1e-9), c.item
+        assert c.nadro == pytest.approx(c.reference, abs=1e-9), (
+            f"{c.item}: scaled {c.nadro!r} is not the reference's entry at the same index "
+            f"values {c.reference!r}")
     items = sorted(c.item for c in comps if " cell_rise" in c.item)
     assert [re.search(r"\[(\d), (\d)\]", i).groups() for i in items] == [
         ("0", "1"), ("0", "2"), ("2", "1"), ("2", "2")]
