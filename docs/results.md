@@ -1,20 +1,21 @@
 # Results
 
 Each figure names the run that made it.  "The CI run" is `HOME=$(mktemp -d) bash .ci/run` on a
-clean clone of commit 5629a27 (issue 6: the seven cells), with `../shared` beside it, run on
-2026-12-17 on the 8-core development machine (the Makefile's JOBS is the core count): 1170 s
-wall, 764 tests passed; the closing note of issue 6 gives the wall time of the same run under
+clean clone of commit 48e2e5e (issue 6: the seven cells), with `../shared` beside it, run on
+2026-12-17 on the 8-core development machine (the Makefile's JOBS is the core count): 1152 s
+wall, 771 tests passed; the closing note of issue 6 gives the wall time of the same run under
 `taskset -c 0,1`.  Its gate reports are the files that `make test` prints from
-`build/reports/`; the figures below are copied from that printout.  The later commits of issue 6
-change the wording of `build/vdd/report.txt` and these pages only.
+`build/reports/`; the figures below are copied from that printout.  (The CI run of commit
+5629a27, the same day, printed the same gate reports, but for the ngspice wall times of the
+independent decks.)  The later commits of issue 6 change `bench/` and these pages only.
 
 ## Characterisation (nadro char, both kits, seven cells, tt_025C_1v80)
 
 | run | what | figure |
 |---|---|---|
-| the CI run, `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV --jobs 8 -o build/vdd/` | 12 libraries (6 steps x 2 kits), a21oi_2, mux2i_1, xor2_1, o22ai_1, nand3_4, buf_8, einvp_1 | 1104 ngspice runs (672 delay sweeps of 49 points, 432 capacitance runs), 310.5 s wall on 8 workers, ngspice 2464.0 s, 31.3 transients/s/core, overhead 1.008 x ngspice time / workers |
+| the CI run, `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV --jobs 8 -o build/vdd/` | 12 libraries (6 steps x 2 kits), a21oi_2, mux2i_1, xor2_1, o22ai_1, nand3_4, buf_8, einvp_1 | 1104 ngspice runs (672 delay sweeps of 49 points, 432 capacitance runs), 309.1 s wall on 8 workers, ngspice 2451.9 s, 31.4 transients/s/core, overhead 1.008 x ngspice time / workers |
 | the CI run, kit agreement at 1.80 V per cell and per kit (section 9) | median abs error | per kit: hd 13.17 % over 4214 entries, hdll 11.83 % over 6566 entries (limit 25 %); per cell 9.28 % (hdll a21oi_2) to 19.60 % (hdll buf_8), every table kind in docs/kit-agreement.md; no cell left out |
-| the CI run, `nadro char ... --supplies 1.78,1.74,1.70,1.66,1.63 --table-indices 0,3,-1 -o build/unseen/` | 10 proof libraries, every timing group at positions 0, 3, 6 of each table's index_1 and index_2 | 920 ngspice runs, 80.2 s wall on 8 workers |
+| the CI run, `nadro char ... --supplies 1.78,1.74,1.70,1.66,1.63 --table-indices 0,3,-1 -o build/unseen/` | 10 proof libraries, every timing group at positions 0, 3, 6 of each table's index_1 and index_2 | 920 ngspice runs, 67.7 s wall on 8 workers |
 
 The three-state groups of einvp_1 are measured as section 6 says; the disable resistor is
 100 kOhm to the opposite rail (nadro/char/tables.py says why), stated in `build/vdd/report.txt`.
@@ -82,18 +83,24 @@ header names its tests.
 
 ## Benchmarks (section 12)
 
-`make bench`, 2026-12-17 13:28 UTC, 8 cores, on the code of commit e2a474c (bench/report.txt;
-the later commits do not change what it measures):
+`make bench`, 2026-12-17 18:47 UTC, 8 cores, on the code of commit 48e2e5e, the machine running
+nothing else of this project (bench/report.txt):
 
 | figure | measured | limit |
 |---|---|---|
-| parse the hd tt library (12.8 MB), best of 3 | nadro 6.36 s, liberty-parser 7.08 s, OpenSTA read_liberty 0.55 s (including its 0.06 s start-up): nadro at 11.6x OpenSTA | at most 2x: missed, on `nadro unmet` |
+| parse the hd tt library (12.8 MB), best of 3 | nadro 7.47 s, liberty-parser 9.24 s, OpenSTA read_liberty 0.60 s (including its 0.04 s start-up): nadro at 12.5x OpenSTA | at most 2x: missed, on `nadro unmet` |
 | parse peak memory, the greatest of the 3 runs | nadro 90 MiB (OpenSTA 49 MiB) | at most 1 GiB |
-| characterisation overhead | 1.005 (8 workers), 1.003 (one worker) | at most 1.1 |
-| parallel efficiency, 1 to 8 workers | 99.9 % (570.3 s on one worker, 71.4 s on eight) | at least 90 % |
-| transients per delay-table entry | 2.85 (10061 transients of the delay sweeps for 3528 cell_rise and cell_fall entries) | at most 1.5: missed, on `nadro unmet` |
-| characterisation throughput | 17.8 transients/s/core | (reported) |
-| the whole cell list, both kits, tt, six steps | not measurable: seven of the eight cells are not built | 10 min on 8 cores: on `nadro unmet` |
+| characterisation overhead (nand3_4, both kits, six steps) | 1.007 (8 workers), 1.005 (one worker) | at most 1.1 |
+| parallel efficiency, 1 to 8 workers | 80.6 % (351.4 s on one worker, 54.5 s on eight) | at least 90 %: missed, on `nadro unmet` |
+| transients per delay-table entry | 2.41 (8495 transients of the delay sweeps for 3528 cell_rise and cell_fall entries) | at most 1.5: missed, on `nadro unmet` |
+| characterisation throughput | 19.6 transients/s/core | (reported) |
+| the seven built cells, both kits, tt, six steps (`nadro char` of cells.txt) | 316.3 s (5.27 min) on 8 workers, 1104 ngspice runs | the whole list (with sdfrtp_1) in 10 min on 8 cores: not measurable until sdfrtp_1 is built, on `nadro unmet` |
 
-The same machine was slower in this run than in the benchmark of 08:35 UTC the same day (one
-worker 373 s then, 570 s now, for the same 144 runs and transients): the figures are of this run.
+The job control is not what lost the parallel efficiency: the overhead is 1.007 on 8 workers,
+while ngspice's own time for the same 144 decks grew from 349.6 s (one at a time) to 433.3 s
+(eight at once), 24 % more per run.  The benchmark of 13:28 the same day (code of e2a474c)
+measured 99.9 % on the same machine (568.4 s and 567.9 s of ngspice); what makes the decks slower
+when eight run at once in this run was not investigated (top showed 17 to 28 % steal time on this
+virtual machine earlier in the session).  The window search of issue 6 (the search carried along
+a table row, the measured window 1.2 x the settling time) brought the transients per entry from
+2.85 to 2.41 and the one-worker time of the same job from 570.3 s to 351.4 s.
