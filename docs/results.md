@@ -102,5 +102,6 @@ while ngspice's own time for the same 144 decks grew from 349.6 s (one at a time
 measured 99.9 % on the same machine (568.4 s and 567.9 s of ngspice); what makes the decks slower
 when eight run at once in this run was not investigated (top showed 17 to 28 % steal time on this
 virtual machine earlier in the session).  The window search of issue 6 (the search carried along
-a table row, the measured window 1.2 x the settling time) brought the transients per entry from
-2.85 to 2.41 and the one-worker time of the same job from 570.3 s to 351.4 s.
+a table row, the measured window 1.2 x the settling time) brought the transients per entry of
+the same job from 2.85 to 2.41 (a count; the wall times of the two benchmarks are not compared,
+since the machine's speed varied during the day).
