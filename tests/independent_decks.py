@@ -174,9 +174,9 @@ class WrittenCell:
     tables: dict[tuple[str, str], Table] = field(default_factory=dict)  # (related_pin, kind)
 
 
-def read_written(path: Path, cell: str, text: str | None = None) -> WrittenCell:
-    """Pin capacitances and combinational timing tables of ``cell`` in a Liberty file (``text``:
-    its text when it is already read, e.g. a kit Liberty from its .gz)."""
+def _cell_body(path: Path, cell: str, text: str | None) -> tuple[str, float, str]:
+    """(where, nom_voltage, the text inside ``cell``'s braces) of a Liberty file; ``text``: its
+    text when it is already read.  A missing file, voltage or cell fails, named."""
     if text is None:
         assert path.is_file(), f"{path}: the library that nadro char writes is missing"
         text = path.read_text()
@@ -186,7 +186,20 @@ def read_written(path: Path, cell: str, text: str | None = None) -> WrittenCell:
     m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text)
     assert m, f"{where}: no cell {cell}"
     body = _block(text, m.end(), f"{where}, cell {cell}")
-    out = WrittenCell(path, float(v.group(1)))
+    return where, float(v.group(1)), body
+
+
+def missing_library(path: Path) -> str:
+    """The message of a test case whose written library is missing."""
+    return (f"{path}: the library is missing (nadro char --kit hd,hdll --cells cells.txt "
+            "--corner tt_025C_1v80 writes it)")
+
+
+def read_written(path: Path, cell: str, text: str | None = None) -> WrittenCell:
+    """Pin capacitances and combinational timing tables of ``cell`` in a Liberty file (``text``:
+    its text when it is already read, e.g. a kit Liberty from its .gz)."""
+    where, voltage, body = _cell_body(path, cell, text)
+    out = WrittenCell(path, voltage)
     for pm in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)', body):
         pin = pm.group(1)
         pw = f"{where}, cell {cell}, pin {pin}"
@@ -637,16 +650,8 @@ def _attr(body: str, name: str) -> str | None:
 def read_groups(path: Path, cell: str, text: str | None = None) -> WrittenGroups:
     """Every timing group of every pin of ``cell`` in a Liberty file, with its timing_type
     (combinational where it has none), timing_sense, when and tables."""
-    if text is None:
-        assert path.is_file(), f"{path}: the library that nadro char writes is missing"
-        text = path.read_text()
-    where = f"{path}"
-    v = re.search(r"^\s*nom_voltage\s*:\s*([-+0-9.eE]+)\s*;", text, re.M)
-    assert v, f"{where}: no nom_voltage"
-    m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text)
-    assert m, f"{where}: no cell {cell}"
-    body = _block(text, m.end(), f"{where}, cell {cell}")
-    out = WrittenGroups(path, float(v.group(1)), {}, [])
+    where, voltage, body = _cell_body(path, cell, text)
+    out = WrittenGroups(path, voltage, {}, [])
     for pm in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)', body):
         pin = pm.group(1)
         pw = f"{where}, cell {cell}, pin {pin}"

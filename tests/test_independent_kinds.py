@@ -275,8 +275,7 @@ def build_cases(root: Path, step: float = STEP, kits=KITS, supplies=SUPPLIES,
             case = out[(kit, v)] = Case(kit, v, plans=plans)
             path = library_path(kit, v)
             if not path.is_file():
-                case.missing = (f"{path}: the library is missing (nadro char --kit hd,hdll "
-                                "--cells cells.txt --corner tt_025C_1v80 writes it)")
+                case.missing = ind.missing_library(path)
                 continue
             try:
                 text = path.read_text()

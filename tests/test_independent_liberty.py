@@ -157,8 +157,7 @@ def cases(tmp_path_factory) -> dict[tuple[str, float], Case]:
             case = out[(kit, v)] = Case(kit, v)
             path = library_path(kit, v)
             if not path.is_file():
-                case.missing = (f"{path}: the library is missing (nadro char --kit hd,hdll "
-                                "--cells cells.txt --corner tt_025C_1v80 writes it)")
+                case.missing = ind.missing_library(path)
                 continue
             try:
                 case.written = w = ind.read_written(path, full(kit))

@@ -92,15 +92,11 @@ def evaluate(expr: Expr, values: dict[str, int]) -> int:
     raise NadroError(f"unknown expression node {kind!r}")  # pragma: no cover
 
 
-def sensitising(function: str, related: str, inputs: list[str], when: str | None = None,
-                sense: str = "non_unate", where: str = "function",
-                three_state: str | None = None) -> list[dict[str, int]]:
-    """Every assignment of the side inputs (``inputs`` without ``related``) under which the
-    output follows ``related`` (the Boolean difference df/d(related) is 1), that satisfies
-    ``when`` if given, and whose direction matches ``sense`` (positive_unate: the output rises
-    with the input; negative_unate: it falls; non_unate: either).  In the order of ``inputs``,
-    0 before 1.  With ``three_state`` (the output pin's high-impedance condition) only
-    assignments that keep the output driven for both values of ``related`` are kept."""
+def _parsed(function: str, when: str | None, three_state: str | None, related: str,
+            inputs: list[str], where: str) -> tuple[Expr, Expr | None, Expr | None]:
+    """The parsed function, when and three_state of an arc, checked against the cell's inputs:
+    a pin that is not an input, a related pin that is not one, or a when that names the related
+    pin is an error naming ``where``."""
     f = parse(function, where)
     w = parse(when, where + " when") if when else None
     z = parse(three_state, where + " three_state") if three_state else None
@@ -112,6 +108,19 @@ def sensitising(function: str, related: str, inputs: list[str], when: str | None
         raise NadroError(f"{where}: related pin {related} is not an input of the cell")
     if w is not None and related in pins(w):
         raise NadroError(f"{where}: when {when!r} names the related pin {related}")
+    return f, w, z
+
+
+def sensitising(function: str, related: str, inputs: list[str], when: str | None = None,
+                sense: str = "non_unate", where: str = "function",
+                three_state: str | None = None) -> list[dict[str, int]]:
+    """Every assignment of the side inputs (``inputs`` without ``related``) under which the
+    output follows ``related`` (the Boolean difference df/d(related) is 1), that satisfies
+    ``when`` if given, and whose direction matches ``sense`` (positive_unate: the output rises
+    with the input; negative_unate: it falls; non_unate: either).  In the order of ``inputs``,
+    0 before 1.  With ``three_state`` (the output pin's high-impedance condition) only
+    assignments that keep the output driven for both values of ``related`` are kept."""
+    f, w, z = _parsed(function, when, three_state, related, inputs, where)
     side = [p for p in inputs if p != related]
     out: list[dict[str, int]] = []
     for bits in itertools.product((0, 1), repeat=len(side)):
@@ -141,17 +150,9 @@ def three_state_sides(function: str, three_state: str, related: str, inputs: lis
     value is the one the output edge needs: for an enable (``enable``), the value the output
     reaches (1 for a rising output); for a disable, the value it leaves (0 for a rising output,
     0 -> Z).  Each comes with the input edge (True: rising) that enables or disables."""
-    f = parse(function, where)
-    z = parse(three_state, where + " three_state")
-    w = parse(when, where + " when") if when else None
-    unknown = (pins(f) | pins(z) | (pins(w) if w else set())) - set(inputs)
-    if unknown:
-        raise NadroError(f"{where}: names pins that are not inputs of the cell: "
-                         f"{', '.join(sorted(unknown))}")
-    if related not in inputs:
-        raise NadroError(f"{where}: related pin {related} is not an input of the cell")
-    if w is not None and related in pins(w):
-        raise NadroError(f"{where}: when {when!r} names the related pin {related}")
+    f, w, z = _parsed(function, when, three_state, related, inputs, where)
+    if z is None:
+        z = parse(three_state, where + " three_state")     # an empty three_state: the error
     side = [p for p in inputs if p != related]
     driven_value = output_rises if enable else not output_rises
     out: list[tuple[dict[str, int], bool]] = []
