@@ -21,12 +21,14 @@ def _cmd_parse(a) -> int:
 
 
 def _cmd_subset(a) -> int:
-    from .fileio import read_cell_list
+    from .fileio import check_output, read_cell_list
     from .liberty.edit import subset
     from .liberty.parser import parse_file
     from .liberty.writer import write_file
+    check_output(a.output, folder=True)
+    cells = read_cell_list(a.cells)
     lib = parse_file(a.lib)
-    parts = subset(lib, read_cell_list(a.cells))
+    parts = subset(lib, cells)
     out = Path(a.output)
     for name, one in parts.items():
         write_file(one, out / f"{name}.lib")
@@ -35,9 +37,11 @@ def _cmd_subset(a) -> int:
 
 
 def _cmd_merge(a) -> int:
+    from .fileio import check_output
     from .liberty.edit import merge
     from .liberty.parser import parse_file
     from .liberty.writer import write_file
+    check_output(a.output)
     libs = [parse_file(p) for p in a.libs]
     write_file(merge(libs), a.output)
     print(a.output)
@@ -45,9 +49,11 @@ def _cmd_merge(a) -> int:
 
 
 def _cmd_edit(a) -> int:
+    from .fileio import check_output
     from .liberty import edit
     from .liberty.parser import parse_file
     from .liberty.writer import write_file
+    check_output(a.output)
     lib = parse_file(a.lib)
     for rename in a.rename_cell or []:
         old, _, new = rename.partition("=")
@@ -85,19 +91,27 @@ def _cmd_scale(a) -> int:
 
 def _cmd_droop(a) -> int:
     from .droop.sdf import write_droop_sdf
+    from .supply import volts
     r = write_droop_sdf(a.netlist, a.drops, a.libs, a.output, sdc=a.sdc, spef=a.spef,
                         corner=a.corner, run_dir=a.run_dir)
     used = sorted(set(r.plan.step.values()), reverse=True)
     print(f"{r.sdf}: {len(r.plan.step)} instances, every cell arc annotated; steps used: "
-          f"{', '.join(f'{v:.2f}' for v in used)} V")
+          f"{', '.join(volts(v) for v in used)} V; above the highest step (each took it): "
+          f"{len(r.plan.above)} instance(s)")
+    print(f"supply steps read: {r.plan.grid_text()}\nrecord for nadro correlate: {r.record}")
     return 0
 
 
 def _cmd_correlate(a) -> int:
-    from .sta.correlate import run_correlate, write_json
-    out = Path(a.output)
-    r = run_correlate(a.netlist, a.sdc, a.drops, a.libs, paths=a.paths, spef=a.spef,
-                      corner=a.corner, run_dir=out, workers=a.jobs or 3)
+    from .sta.correlate import correlate_inputs, run_correlate, write_json
+    given = correlate_inputs(a.netlist, a.drops, a.output, libs=a.libs, corner=a.corner,
+                             sdc=a.sdc, spef=a.spef)
+    for line in given.lines:
+        print(f"nadro correlate: {line}", flush=True)
+    out = given.output
+    r = run_correlate(a.netlist, a.sdc, given.drops, a.libs, paths=a.paths, spef=a.spef,
+                      corner=a.corner, run_dir=out, workers=a.jobs or 3,
+                      drops_line=given.drops_line)
     write_json(r, out / "correlate.json")
     print(r.table, end="")
     print(f"report_dcalc: {r.dcalc_report}\nreport: {r.report}")
@@ -159,7 +173,8 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--kit", required=True, help="comma-separated kits, e.g. hd,hdll")
     s.add_argument("--cells", required=True, help="cells.txt")
     s.add_argument("--corner", default="tt_025C_1v80")
-    s.add_argument("--vdd-steps", default="40mV", help="supply step (default 40mV)")
+    s.add_argument("--vdd-steps", default="40mV", help="supply step with its unit: 40mV "
+                                                      "(the default) or 0.04V")
     s.add_argument("--supplies", help="comma-separated supplies in V instead of the steps "
                                       "(used for the unseen supplies of the proof)")
     s.add_argument("--table-indices", help="a proof run: characterise and write each table only "
@@ -188,7 +203,7 @@ def build_parser() -> argparse.ArgumentParser:
                                    "between two supply libraries of one kit and corner.")
     s.add_argument("lib1")
     s.add_argument("lib2")
-    s.add_argument("--vdd", required=True, type=float, help="target supply in V")
+    s.add_argument("--vdd", required=True, help="target supply: 1.78, 1.78V or 1780mV")
     s.add_argument("-o", "--output", required=True)
     s.set_defaults(func=_cmd_scale)
 
@@ -197,11 +212,14 @@ def build_parser() -> argparse.ArgumentParser:
                                    "library of the nearest step at or below its local supply.")
     s.add_argument("netlist", help="top.v")
     s.add_argument("drops", help="drops.csv: instance and vdd (V) or drop_mV")
-    s.add_argument("--libs", required=True, help="folder of supply libraries")
+    s.add_argument("--libs", required=True, help="folder of supply libraries; their names and "
+                                                 "nom_voltage give the steps, per kit and corner")
     s.add_argument("--sdc", help="SDC of the design")
     s.add_argument("--spef", help="SPEF of the design")
     s.add_argument("--corner", default="tt_025C_1v80")
-    s.add_argument("--run-dir", help="folder for the STA session (default: beside the output)")
+    s.add_argument("--run-dir", help="folder for the STA session, the record droop.json and a "
+                                     "copy of drops.csv (default: <sdf stem>.droop/ beside the "
+                                     "output)")
     s.add_argument("-o", "--output", required=True)
     s.set_defaults(func=_cmd_droop)
 
@@ -212,12 +230,16 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("netlist")
     s.add_argument("sdc")
     s.add_argument("--libs", required=True)
-    s.add_argument("--drops", required=True, help="drops.csv (the droop SDF is made anew from it)")
-    s.add_argument("--spef")
+    s.add_argument("--drops", help="drops.csv (the droop SDF is made anew from it); default: the "
+                                   "copy kept by the last `nadro droop` of this netlist, found "
+                                   "from its droop.json in the current or the netlist's folder")
+    s.add_argument("--spef", help="SPEF of the design (without it the report says that wire "
+                                   "parasitics are left out)")
     s.add_argument("--paths", type=int, default=5)
     s.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default 3)")
     s.add_argument("--corner", default="tt_025C_1v80")
-    s.add_argument("-o", "--output", required=True, help="output folder for reports and decks")
+    s.add_argument("-o", "--output", help="output folder for reports and decks (default: "
+                                          "<netlist stem>.correlate/ in the current folder)")
     s.set_defaults(func=_cmd_correlate)
 
     s = sub.add_parser("unmet", help="print the list of unmet figures",
@@ -232,15 +254,30 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
+    from .fileio import set_note_handler
+    from .spice.runner import interrupted_line, signals_held, sigterm_as_interrupt
     parser = build_parser()
     args = parser.parse_args(argv)
+    # Notes of the readers (e.g. "X.lib: no such file; read X.lib.gz instead") go to stderr, for
+    # every command: stdout keeps only the command's output (pure JSON for nadro parse --json).
+    previous = set_note_handler(lambda m: print(f"nadro {args.command}: note: {m}",
+                                                file=sys.stderr, flush=True))
     try:
-        return args.func(args)
+        # SIGTERM is an interrupt as SIGINT (Ctrl-C) is: the ngspice runs stop, one line says
+        # how many finished, exit 130, no traceback (section 2)
+        with sigterm_as_interrupt():
+            return args.func(args)
     except NadroError as e:
         print(f"nadro {args.command}: error: {e}", file=sys.stderr)
         return 2
     except BrokenPipeError:
         return 1
+    except KeyboardInterrupt as e:
+        with signals_held():
+            print(interrupted_line(args.command, e), file=sys.stderr, flush=True)
+        return 130
+    finally:
+        set_note_handler(previous)
 
 
 if __name__ == "__main__":

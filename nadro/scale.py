@@ -16,7 +16,7 @@ from .liberty.model import Group
 from .liberty.parser import parse_file
 from .liberty.tables import TIMING_TABLES, Table
 from .liberty.writer import write_file
-from .supply import corner_at, library_name, vround
+from .supply import corner_at, library_name, parse_voltage, vround
 
 CAPACITANCE_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
@@ -190,8 +190,9 @@ def _entries(values):
 
 
 def scale_command(args) -> int:
+    vdd = parse_voltage(args.vdd, "--vdd")
     lib1, lib2 = parse_file(args.lib1), parse_file(args.lib2)
-    out = scale_libraries(lib1, lib2, args.vdd)
+    out = scale_libraries(lib1, lib2, vdd)
     write_file(out, args.output)
     print(f"{args.output}: {out.name}, {sum(1 for _ in out.cells())} cells, "
           f"between {library_voltage(lib1)} V and {library_voltage(lib2)} V")

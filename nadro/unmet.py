@@ -4,7 +4,9 @@ Three parts: what the specification asks for that nadro cannot build yet (the re
 kept in step with the code: each row says why); what the main job's ``nadro char`` built, read
 from what it wrote (``build/vdd/raw/char_run.json`` and the libraries ``build/vdd/*.lib``) and
 compared with what the code declares it can build (:data:`DECLARED`); and every measured miss
-that a run recorded under ``build/results/*.json``.  The list is empty only when all are.
+that a run recorded: the gates of the tests under ``build/results/*.json`` and ``nadro char``'s
+kit-agreement verdicts under its own output folder (``build/vdd/results/*.json``; ``nadro unmet
+--results DIR`` reads another run's).  The list is empty only when all are.
 """
 from __future__ import annotations
 
@@ -73,17 +75,8 @@ FEATURES = [
 
 # Rows for other parts not built yet: (item, reason).  Edited as parts land.
 NOT_BUILT: list[tuple[str, str]] = [
-    ("nadro correlate as typed after nadro droop (local supplies from what droop left beside "
-     "its SDF)", "section 2: not built: --drops and -o are still required"),
-    ("interrupted char or cap: its ngspice runs stopped; run again, unchanged finished runs "
-     "reused and counted", "section 2: not built: every run is made anew"),
-    ("written files take the user's umask",
-     "section 2: not built: files are written through a temporary file created 0600"),
-    ("droop steps from the libraries in --libs, a gap in the steps an error, instances above "
-     "the highest step counted in the report",
-     "section 7: not built: the steps are made from the kit's nom_voltage and --step"),
-    ("a correlate run without SPEF says in its report that wire parasitics are left out",
-     "section 8: not built: the report does not say it"),
+    # empty since issue 7 built the last of sections 2, 7 and 8's parts (correlate as typed,
+    # interrupt and resume, the umask, the steps read from --libs, the no-SPEF sentence)
 ]
 
 BENCH = REPO / "bench" / "report.json"
@@ -596,14 +589,30 @@ def record(name: str, rows: list[dict], results: Path | None = None) -> Path:
                              json.dumps({"check": name, "misses": rows}, indent=1))
 
 
-def measured_rows(results: Path | None = None) -> list[Row]:
-    folder = Path(results) if results else RESULTS
-    if not folder.is_dir() or not any(folder.glob("*.json")):
-        shown = folder.relative_to(REPO) if folder.is_relative_to(REPO) else folder
+def results_folders(results: Path | None = None, built: Path | None = None) -> list[Path]:
+    """Where the recorded results are read.  ``results`` given: that folder, or, when it is a
+    ``nadro char`` output folder (it holds raw/char_run.json), its ``results/`` subfolder, where
+    nadro char records its kit-agreement verdicts.  Not given: the repository's build/results
+    (the gates of the tests) and the ``results/`` of the main job's char output (``built``,
+    default build/vdd)."""
+    if results is not None:
+        folder = Path(results)
+        if (folder / "raw" / "char_run.json").is_file():
+            folder = folder / "results"
+        return [folder]
+    return [RESULTS, (Path(built) if built else CHAR_OUTPUT) / "results"]
+
+
+def measured_rows(results: Path | list[Path] | None = None) -> list[Row]:
+    folders = results_folders() if results is None else (
+        [Path(f) for f in results] if isinstance(results, (list, tuple)) else results_folders(results))
+    paths = sorted(p for f in folders if f.is_dir() for p in f.glob("*.json"))
+    if not paths:
+        shown = " or ".join(_shown(f) for f in folders)
         return [Row("measurement", "all measured checks",
                     f"no results under {shown}: the checks have not run in this checkout")]
     rows: list[Row] = []
-    for path in sorted(folder.glob("*.json")):
+    for path in paths:
         try:
             data = json.loads(path.read_text())
             misses = data["misses"]
@@ -620,7 +629,7 @@ def all_rows(results: Path | None = None, bench: Path | None = None,
     benchmark report (default bench/report.json), ``built`` the main job's nadro char output
     (default build/vdd)."""
     state = built_state(built)
-    measured = measured_rows(results)
+    measured = measured_rows(results_folders(results, built))
     return static_rows(state) + bench_rows(bench) + left_out_rows(state, measured) + measured
 
 

@@ -158,7 +158,7 @@ def test_char_end_to_end_on_a_reduced_grid(tmp_path, monkeypatch):
     assert sorted(p.name for p in (out / "raw").glob("*.json")) == [
         "char_run.json", "sky130_fd_sc_hdll__tt_025C_1v70.json",
         "sky130_fd_sc_hdll__tt_025C_1v80.json"]
-    assert sorted(p.name for p in (out / "runs").iterdir()) == ["w00", "w01"]
+    assert sorted(p.name for p in (out / "runs").iterdir()) == ["done", "w00", "w01"]
     # progress per run: 12 delay sweeps and 12 capacitance runs (3 pins, rise and fall, 2 supplies)
     assert sum(1 for l in lines if l.startswith("[")) == 24
     raw80 = json.loads((out / "raw" / "sky130_fd_sc_hdll__tt_025C_1v80.json").read_text())

@@ -200,6 +200,13 @@ def test_correlate_chains(nadro_libs, tmp_path):
     table = r.report.read_text()
     assert table == r.table and "path 1: in1 -> out1" in table and table.rstrip().splitlines()[-1] \
         .startswith("gate: ")
+    # no SPEF given: the report says that wire parasitics are left out (section 8), and names
+    # the drops file and the steps it read
+    assert "wire parasitics: left out. No SPEF was given (--spef)" in table, table
+    assert f"drops: {DROOP / 'chains_drops.csv'}" in table.splitlines()
+    assert "supplies above the highest step: 0 instance(s)" in table.splitlines()
+    assert f"steps: hd 1.80, 1.76, 1.72, 1.68, 1.64, 1.62 V (the libraries of {nadro_libs})" \
+        in table.splitlines(), table
 
     # The independent deck of the same two paths, each started with the edge STA starts it with.
     ref = independent_deck([(p.path.start, p.path.end, _edge(p.path.points[0].edge))

@@ -6,14 +6,18 @@ from pathlib import Path
 
 import pytest
 
-from nadro.droop.drops import assign_steps, read_drops, step_for
+from nadro.droop.drops import assign, assign_steps, read_drops, step_for
 from nadro.droop.verilog import read_netlist
 from nadro.errors import NadroError
 from nadro.kits import get_kit
-from nadro.supply import steps
+from nadro.droop.libs import nominal_voltage
+from nadro.supply import SupplyGrid
 
 FIX = Path(__file__).resolve().parent / "fixtures" / "droop"
-TT_STEPS = steps(1.80)          # 1.80, 1.76, 1.72, 1.68, 1.64, 1.62 (section 5)
+# Section 5's grid of hd at tt_025C_1v80: V0 read from the kit, the default step (40 mV):
+# 1.80, 1.76, 1.72, 1.68, 1.64, 1.62 (test_tt_steps_are_the_specification_table)
+TT_GRID = SupplyGrid.from_spec("hd", "tt_025C_1v80", nominal_voltage(get_kit("hd"), "tt_025C_1v80"))
+TT_STEPS = list(TT_GRID.steps)
 
 
 def write(tmp_path: Path, name: str, text: str) -> Path:
@@ -26,6 +30,18 @@ def write(tmp_path: Path, name: str, text: str) -> Path:
 
 def test_tt_steps_are_the_specification_table():
     assert TT_STEPS == [1.80, 1.76, 1.72, 1.68, 1.64, 1.62]
+    assert TT_GRID.nominal == 1.80
+
+
+@pytest.mark.parametrize("given", ["grid", "list"])
+def test_assign_counts_supplies_above_the_highest_step(tmp_path, given):
+    """Section 7: u1 (1.85 V) and u3 (1.8001 V) are above the highest step, take it and are
+    counted; u2 on the step and u4 under it are not.  The grid or its steps as a list alike."""
+    p = write(tmp_path, "drops.csv", "instance,vdd\nu1,1.85\nu2,1.80\nu3,1.8001\nu4,1.7999\n")
+    got = assign(read_drops(p, 1.80), ["u1", "u2", "u3", "u4"],
+                 TT_GRID if given == "grid" else TT_STEPS, p, "top.v")
+    assert got.step == {"u1": 1.80, "u2": 1.80, "u3": 1.80, "u4": 1.76}
+    assert got.above == ["u1", "u3"]
 
 
 @pytest.mark.parametrize("vdd, step", [

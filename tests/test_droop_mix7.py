@@ -371,6 +371,10 @@ def test_every_cell_arc_annotated(droop, expected, kit_groups):
         assert session[inst] == want, (
             f"{inst}: OpenSTA used {session[inst]}, not {want} (the step at or below its supply)")
     assert sorted({v for v in r.plan.step.values()}) == sorted(STEPS)
+    # the steps read from build/vdd/ are section 5's; ua_xor (1.8120 V) is the one supply above
+    # the highest step: it takes that step and is counted (section 7)
+    assert list(r.plan.grids["hd"].steps) == STEPS
+    assert r.plan.above == ["ua_xor"]
 
 
 @pytest.mark.parametrize("instance, iopath", [

@@ -42,6 +42,7 @@ from nadro.droop.sdf import (DroopPlan, EdgeArcs, InstanceArcs, check_annotation
 from nadro.droop.libs import StepLibrary
 from nadro.errors import NadroError
 from nadro.kits import get_kit
+from nadro.supply import SupplyGrid
 
 from conftest import require_env
 
@@ -351,14 +352,23 @@ def test_earlier_output_left_intact_on_bad_input(libs, tmp_path):
 
 
 def test_missing_step_library_is_named(libs, tmp_path):
-    partial = tmp_path / "vdd"
-    partial.mkdir()
-    for p in libs.iterdir():
-        if "1v62" not in p.name:
-            shutil.copy(p, partial / p.name)
-    with pytest.raises(NadroError, match=r"sky130_fd_sc_hd__tt_025C_1v62\.lib: no such library"):
-        write_droop_sdf(DROOP / "chains.v", DROOP / "chains_drops.csv", partial,
-                        tmp_path / "x.sdf", run_dir=tmp_path / "run")
+    """A library missing from the middle of the grid is a gap, named; one missing from the
+    bottom leaves a shorter grid, under which an instance's supply is an error naming it."""
+    for missing, pattern in (
+            ("1v72", r"a gap in the supply steps \(kit hd, corner tt_025C_1v80, libraries in "
+                     r".*vdd_1v72\): between 1\.7600 V and 1\.6800 V the 40 mV step misses "
+                     r"1\.7200 V"),
+            ("1v62", r"chains_drops\.csv:\d+: instance c0_s2: supply 1\.6200 V is below the "
+                     r"lowest step 1\.6400 V")):
+        partial = tmp_path / f"vdd_{missing}"
+        partial.mkdir()
+        for p in libs.iterdir():
+            if missing not in p.name:
+                shutil.copy(p, partial / p.name)
+        with pytest.raises(NadroError, match=pattern):
+            write_droop_sdf(DROOP / "chains.v", DROOP / "chains_drops.csv", partial,
+                            tmp_path / "x.sdf", run_dir=tmp_path / "run")
+        assert not (tmp_path / "x.sdf").exists()
 
 
 def test_library_name_must_match_file(libs, tmp_path):
@@ -493,8 +503,10 @@ def test_top_libraries_take_the_highest_step_per_kit(order, tmp_path):
     libraries = {(k, v): StepLibrary(get_kit(k), "tt_025C_1v80", v, tmp_path / f"{k}_{v}.lib")
                  for k, v in found}
     plan = DroopPlan(netlist=None, drops_path=tmp_path / "drops.csv", drops={},
-                     corner="tt_025C_1v80", nominal=1.80, steps=[1.80, 1.76, 1.72, 1.68, 1.64, 1.62],
+                     corner="tt_025C_1v80", nominal=1.80,
+                     grids={k: SupplyGrid.from_spec(k, "tt_025C_1v80", 1.80) for k in ("hd", "hdll")},
                      step={}, kit={}, libraries=libraries)
     got = [(lib.kit.name, lib.v) for lib in plan.top_libraries()]
     assert got == [("hd", 1.80), ("hdll", 1.76)], (
         f"top_libraries must take the highest (max) step of each kit, not the lowest: {got}")
+

@@ -31,8 +31,9 @@ from nadro.gates import format_result, histogram, require_pass
 
 from conftest import BUILD, FIXTURES, REPO, write_report
 
-STEPS = supply.steps(1.80, 0.040)       # 1.80 ... 1.62
-UNSEEN = supply.unseen(1.80, 0.040)     # 1.78 ... 1.63
+# Section 5's grid of tt_025C_1v80 from the kit's V0 and the default step (the Makefile's 40mV)
+STEPS = list(supply.SupplyGrid.from_kit("hd", "tt_025C_1v80").steps)      # 1.80 ... 1.62
+UNSEEN = supply.SupplyGrid.from_kit("hd", "tt_025C_1v80").unseen()       # 1.78 ... 1.63
 KEYS = [key for _, key in QUANTITIES]   # capacitance, rise, fall, miller
 FF = 1e-3                               # 1 fF in pF
 

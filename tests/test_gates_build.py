@@ -38,8 +38,9 @@ from conftest import BUILD, REPO, write_report
 
 CORNER = "tt_025C_1v80"
 KITS = ["hd", "hdll"]
-STEPS = supply.steps(1.80, 0.040)
-UNSEEN = supply.unseen(1.80, 0.040)
+# Section 5's grid of CORNER from the kit's V0 and the default step (the Makefile's 40mV)
+STEPS = list(supply.SupplyGrid.from_kit("hd", CORNER).steps)
+UNSEEN = supply.SupplyGrid.from_kit("hd", CORNER).unseen()
 CELLS = read_cell_list(REPO / "cells.txt")
 
 
@@ -142,7 +143,7 @@ def test_gate_kit_agreement(kit, capsys):
     assert verdicts, "nothing was judged"
     assert characterised == {get_kit(kit).cell(c) for c in CELLS}
     assert {v.cell for v in verdicts} == characterised
-    listed = json.loads((BUILD / "results" / f"kit_agreement_{kit}_{CORNER}.json").read_text())
+    listed = json.loads((BUILD / "vdd" / "results" / f"kit_agreement_{kit}_{CORNER}.json").read_text())
     listed_items = [m["item"] for m in listed["misses"]]
     for v in verdicts:
         if v.cell in written:
@@ -381,8 +382,9 @@ def _plant_left_out_cell(tmp_path, monkeypatch, listed: bool):
     raw["cells"][kit.cell("a21oi_2")] = extra["cells"][kit.cell("a21oi_2")]
     (tmp_path / "vdd" / "raw" / f"{name}.json").write_text(json.dumps(raw))
     rows = [{"item": f"hd a21oi_2 {CORNER} kit agreement", "reason": "median 50 %"}] if listed else []
-    (tmp_path / "results").mkdir()
-    (tmp_path / "results" / f"kit_agreement_hd_{CORNER}.json").write_text(json.dumps({"misses": rows}))
+    (tmp_path / "vdd" / "results").mkdir()
+    (tmp_path / "vdd" / "results" / f"kit_agreement_hd_{CORNER}.json").write_text(
+        json.dumps({"misses": rows}))
     monkeypatch.setattr(conftest, "BUILD", tmp_path)
     monkeypatch.setattr(me, "BUILD", tmp_path)
     monkeypatch.setattr(me, "CELLS", ["nand3_4", "a21oi_2"])

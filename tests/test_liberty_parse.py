@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import json
 import subprocess
-import sys
 
 import pytest
 
@@ -112,17 +111,137 @@ def test_empty_file_is_an_error(tmp_path):
         parse_file(p)
 
 
+NADRO = REPO / ".venv" / "bin" / "nadro"
+
+
 def test_json_output_of_the_cli(tmp_path):
-    out = subprocess.run([sys.executable, "-m", "nadro.cli", "parse", str(LIB / "numbers.lib"),
-                          "--json"], capture_output=True, text=True, check=True, cwd=REPO)
+    out = subprocess.run([str(NADRO), "parse", str(LIB / "numbers.lib"), "--json"],
+                         capture_output=True, text=True, check=True, cwd=tmp_path)
     data = json.loads(out.stdout)
     assert data["group"] == "library" and data["args"] == [{"text": "quirk_numbers", "quoted": True}]
     assert {"attribute": "nom_temperature", "value": "-40.000000000"} in data["items"]
     assert json.loads(to_json(parse_file(LIB / "numbers.lib"))) == data
+    assert out.stderr == ""
 
 
-def test_cli_error_exit_names_the_file():
+def test_cli_error_exit_names_the_file(tmp_path):
     path = LIB / "unterminated_string.lib"
-    out = subprocess.run([sys.executable, "-m", "nadro.cli", "parse", str(path)],
-                         capture_output=True, text=True, cwd=REPO)
-    assert out.returncode != 0 and f"{path}:6" in out.stderr
+    out = subprocess.run([str(NADRO), "parse", str(path)], capture_output=True, text=True,
+                         cwd=tmp_path)
+    assert out.returncode == 2 and f"{path}:6" in out.stderr and "Traceback" not in out.stderr
+
+
+# --- JSON tables as numbers (issue 7, item 7) --------------------------------------------------
+
+def _complexes(node, name):
+    """Every complex attribute ``name`` of a JSON tree, depth first."""
+    for item in node.get("items", []):
+        if item.get("complex") == name:
+            yield item
+        yield from _complexes(item, name)
+
+
+def test_json_tables_are_numbers_rows_and_flat_indices():
+    # Reference: line_continuation.lib's cell_rise table as written in the fixture (2 x 2,
+    # values across a backslash-newline continuation) and its template's index_1 "1, 2".
+    data = json.loads(to_json(parse_file(LIB / "line_continuation.lib")))
+    values = list(_complexes(data, "values"))
+    assert values[0]["values"] == [[0.0277117, 0.0300593], [0.0327574, 0.0350679]]
+    assert all(isinstance(x, float) for t in values for row in t["values"] for x in row)
+    index_1 = list(_complexes(data, "index_1"))
+    assert index_1[0]["values"] == [1.0, 2.0]
+    cell_index = [c["values"] for c in index_1[1:]]
+    assert cell_index[0] == [0.01, 0.0230506]
+    # simple attributes keep their text, numeric or not
+    lib = parse_file(LIB / "numbers.lib")
+    items = json.loads(to_json(lib))["items"]
+    assert {"attribute": "nom_temperature", "value": "-40.000000000"} in items
+
+
+def test_json_one_row_scalar_and_text_tables():
+    lib = parse_text('library (x) { time_unit : "1ns"; cell (c) { pin (Y) { timing () { '
+                     'cell_rise (scalar) { values ("0.5"); } '
+                     'rise_transition (t1) { index_1 ("0.1, 0.2, 0.3"); values ("1, 2, 3"); } '
+                     'fall_power (p) { values ("-1e-3, 2.5E+1"); } '
+                     'cell_fall (odd) { values ("a, b"); } '
+                     'vector (ccs) { index_1 ("1"); index_4 ("0.1, 0.2"); values ("3, 4"); } '
+                     '} } } }', "tables.lib")
+    data = json.loads(to_json(lib))
+    tables = [c["values"] for c in _complexes(data, "values")]
+    assert tables[0] == [[0.5]]                        # a scalar table: one row of one number
+    assert tables[1] == [[1.0, 2.0, 3.0]]              # a one-row table: a list of one row
+    assert tables[2] == [[-0.001, 25.0]]
+    assert tables[3] == [{"text": "a, b", "quoted": True}]  # not numbers: the text form
+    assert tables[4] == [[3.0, 4.0]]
+    assert next(_complexes(data, "index_4"))["values"] == [0.1, 0.2]
+    assert next(_complexes(data, "index_1"))["values"] == [0.1, 0.2, 0.3]
+    assert {"attribute": "time_unit", "value": {"text": "1ns", "quoted": True}} in data["items"]
+
+
+# --- reading: .gz beside a missing path, bad data (issue 7, items 1 and 6) ---------------------
+
+def test_missing_path_reads_the_gz_beside_it_and_says_so(tmp_path):
+    import gzip
+    gz = tmp_path / "numbers.lib.gz"
+    gz.write_bytes(gzip.compress((LIB / "numbers.lib").read_bytes()))
+    notes = []
+    lib = parse_file(tmp_path / "numbers.lib", note=notes.append)
+    assert lib == parse_file(LIB / "numbers.lib")
+    assert notes == [f"{tmp_path / 'numbers.lib'}: no such file; read {gz} instead"]
+    assert lib.source == str(gz)
+
+
+def test_no_note_handler_means_quiet(tmp_path, capsys):
+    # Library code never prints: without a handler (the command line installs one) the note
+    # is dropped.
+    import gzip
+    from nadro.fileio import set_note_handler
+    (tmp_path / "numbers.lib.gz").write_bytes(gzip.compress((LIB / "numbers.lib").read_bytes()))
+    previous = set_note_handler(None)
+    try:
+        parse_file(tmp_path / "numbers.lib")
+    finally:
+        set_note_handler(previous)
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err == ""
+
+
+def test_unterminated_string_in_the_middle_names_the_line_it_starts(tmp_path):
+    # A quote left open in the first of two pins: the lexer takes the text up to the next quote
+    # (line 9) for the string; the error must name line 6, where the string starts.
+    lines = [
+        'library ("mid") {',
+        '    time_unit : "1ns";',
+        '    cell ("c") {',
+        '        area : 1.0;',
+        '        pin ("A") {',
+        '            direction : "input;',
+        '            capacitance : 0.001;',
+        '        }',
+        '        pin ("Y") {',
+        '            direction : "output";',
+        '            function : "!A";',
+        '        }',
+        '    }',
+        '}',
+    ]
+    path = tmp_path / "mid.lib"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(NadroError) as e:
+        parse_file(path)
+    msg = str(e.value)
+    assert msg.startswith(f"{path}:6: unterminated string"), msg
+
+
+def test_binary_data_is_not_liberty(tmp_path):
+    path = tmp_path / "bin.lib"
+    path.write_bytes(b"library (x) {\x00\x01\x02 }")
+    with pytest.raises(NadroError, match=rf"{path}: binary data, not a Liberty text file"):
+        parse_file(path)
+
+
+def test_top_group_must_be_library(tmp_path):
+    path = tmp_path / "cell.lib"
+    path.write_text('cell ("c") { area : 1.0; }\n')
+    with pytest.raises(NadroError, match=rf"{path}:1: not a Liberty library: the top group is cell"):
+        parse_file(path)

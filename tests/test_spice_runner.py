@@ -1,6 +1,12 @@
 """ngspice runner, measurement parsing and failed runs (nadro.spice.runner, nadro.spice.measures)."""
 from __future__ import annotations
 
+import os
+import signal
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
 
 import pytest
 
@@ -14,7 +20,9 @@ from nadro.kits import get_kit
 from nadro.spice.measures import parse_points
 from nadro.spice.models import model_file, model_text
 from nadro.spice.netlist import cell_netlist
-from nadro.spice.runner import NgspiceRunner, RunPool
+from nadro.spice import deck as deckmod
+from nadro.spice.runner import (NgspiceRunner, RunCache, RunPool, RunsInterrupted,
+                                 ngspice_binary)
 
 CORNER = "tt_025C_1v80"
 
@@ -118,3 +126,223 @@ def test_pool_gives_each_worker_its_folder(tmp_path):
         assert "ngbehavior=hsa" in init
     with pytest.raises(NadroError, match="at least 1"):
         RunPool(tmp_path / "none", 0)
+
+
+# --- finished runs kept and reused; interrupts (specification, section 2; issue 7 item 5) -------
+
+# Issue 7, item 5: an interrupt "stops the ngspice runs within a second".  (The specification's
+# section 2 states the interrupt without a time, so the bound is not in nadro.limits.)
+STOP_S = 1.0
+
+TINY = """* tiny {tag}
+r1 a 0 1k
+c1 a 0 1p
+v1 a 0 pulse(0 {v} 0 1n 1n 5n 10n)
+.control
+set num_threads=1
+tran 10p 20n
+meas tran vmax max v(a)
+echo "@nadro done"
+.endc
+.end
+"""
+# a transient that runs for minutes: only ever stopped
+LONG = TINY.replace("tran 10p 20n", "tran 1p 1m")
+
+
+@dataclass
+class DeckJob:
+    """A job of one ngspice run of ``text`` (a :class:`nadro.spice.runner.Job`)."""
+    label: str
+    text: str
+    fail_after: bool = False        # the run succeeds, then the job fails (a check of its own)
+
+    def deck_text(self) -> str:
+        return self.text
+
+    def run(self, runner):
+        r = runner.run(self.text, self.label, f"test run {self.label}")
+        if self.fail_after:
+            raise NadroError(f"test run {self.label}: a measurement is missing")
+        return r.stdout
+
+
+def _key(cache, text, folder, spinit="set ngbehavior=hsa\n"):
+    return cache.key(text, folder, spinit, ngspice_binary())
+
+
+def test_key_follows_deck_includes_spinit(tmp_path):
+    # The key changes with the deck text, with the contents of an included file (the deck text
+    # unchanged), and with the spinit text; it is the same for the same inputs.
+    cache = RunCache(tmp_path / "done")
+    models = tmp_path / "m.spice"
+    models.write_text("* models\n.param a=1\n")
+    inner = tmp_path / "inner.spice"
+    inner.write_text("* inner\n")
+    models.write_text(f"* models\n.include '{inner.name}'\n.param a=1\n")
+    text = f'* d\n.include "{models}"\n' + TINY.format(tag="a", v=1)
+    k0 = _key(cache, text, tmp_path)
+    assert k0 == _key(cache, text, tmp_path) and len(k0) == 64
+    assert _key(cache, text.replace("pulse(0 1", "pulse(0 1.1"), tmp_path) != k0
+    models.write_text(models.read_text().replace("a=1", "a=2"))
+    k1 = _key(cache, text, tmp_path)
+    assert k1 != k0
+    inner.write_text("* inner, changed\n")          # a file the included file includes
+    assert _key(cache, text, tmp_path) != k1
+    assert _key(cache, text, tmp_path, "set ngbehavior=ps\n") != _key(cache, text, tmp_path)
+    # a relative .lib FILE SECTION is read from the run folder
+    lib = tmp_path / "w" / "corner.lib"
+    lib.parent.mkdir()
+    lib.write_text(".lib tt\n.param b=1\n.endl\n")
+    text2 = '* d\n.lib "corner.lib" tt\n' + TINY.format(tag="b", v=1)
+    k2 = _key(cache, text2, lib.parent)
+    lib.write_text(".lib tt\n.param b=2\n.endl\n")
+    assert _key(cache, text2, lib.parent) != k2
+
+
+def _hd_sweep(corner, supply, models=None):
+    kit = get_kit("hd")
+    lib = kit_library(kit, corner, ["nand3_4"])
+    cell = lib.cell(kit.cell("nand3_4"))
+    net = cell_netlist(kit, "nand3_4")
+    arc = cell_arcs(lib, cell.name)[0]
+    return Sweep(kit, corner, Header.from_library(lib), cell, net, arc, arc.stimuli[0], supply,
+                 [(0.01, 0.0005), (1.5, 0.1)], models or model_file(corner, net.devices))
+
+
+def test_key_changes_with_supply_corner_template_and_model_file(tmp_path, monkeypatch):
+    # The same run of hd nand3_4 A->Y, built as nadro char builds it: another supply, another
+    # corner (ss_n40C_1v44: its model section, .temp and model file), another deck template or
+    # another model file under the same name each give another key, so nothing is reused.
+    cache = RunCache(tmp_path / "done")
+    folder = tmp_path / "w00"
+    base = _hd_sweep(CORNER, 1.78)
+    k = _key(cache, base.deck_text(), folder)
+    assert _key(cache, _hd_sweep(CORNER, 1.78).deck_text(), folder) == k
+    assert _key(cache, _hd_sweep(CORNER, 1.74).deck_text(), folder) != k
+    ss = _hd_sweep("ss_n40C_1v44", 1.78)
+    assert ".temp -40" in ss.deck_text() and ".temp 25" in base.deck_text()
+    assert ss.models != base.models
+    assert _key(cache, ss.deck_text(), folder) != k
+    # the deck template: a copy of the templates with one changed line in delay.sp
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    for f in deckmod.DECKS.glob("*.sp"):
+        (decks / f.name).write_text(f.read_text())
+    delay = decks / "delay.sp"
+    assert ".temp ${temp}" in delay.read_text()
+    delay.write_text(delay.read_text().replace(".temp ${temp}", ".temp ${temp}\n.option gmin=1e-12"))
+    monkeypatch.setattr(deckmod, "DECKS", decks)
+    deckmod.template.cache_clear()
+    try:
+        assert _key(cache, base.deck_text(), folder) != k
+    finally:
+        monkeypatch.undo()
+        deckmod.template.cache_clear()
+    assert _key(cache, base.deck_text(), folder) == k
+    # the model file: the same path, other contents (the deck text is the same)
+    copy = tmp_path / "models.spice"
+    copy.write_text(Path(base.models).read_text())
+    mine = _hd_sweep(CORNER, 1.78, copy)
+    k_copy = _key(cache, mine.deck_text(), folder)
+    copy.write_text(copy.read_text() + "* one more line\n")
+    assert _hd_sweep(CORNER, 1.78, copy).deck_text() == mine.deck_text()
+    assert _key(cache, mine.deck_text(), folder) != k_copy
+
+
+def test_pool_keeps_finished_runs_and_reuses_them(tmp_path):
+    jobs = [DeckJob(f"t{i}", TINY.format(tag=i, v=1 + i / 10)) for i in range(3)]
+    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
+    first = pool.map(jobs)
+    assert pool.stats.runs == 3 and pool.stats.reused == 0 and pool.stats.ngspice_seconds > 0
+    assert len(list((tmp_path / "runs" / "done").glob("*.out"))) == 3
+    assert pool.reusable(jobs) == 3
+    lines = []
+    again = RunPool(tmp_path / "runs", 2, echo=lines.append)
+    second = again.map(jobs + [DeckJob("t9", TINY.format(tag=9, v=2))])
+    assert second[:3] == first
+    assert again.stats.reused == 3 and again.stats.runs == 1
+    assert again.reused_jobs == [True, True, True, False]
+    assert sum("reused" in s for s in lines) == 3
+    # with reuse off nothing is looked up
+    off = RunPool(tmp_path / "runs", 2, echo=lambda s: None, reuse=False)
+    off.map(jobs[:1])
+    assert off.stats.runs == 1 and off.stats.reused == 0
+
+
+def test_failed_runs_are_never_kept(tmp_path):
+    # An ngspice failure and a job that fails its own check after a good run: neither is kept.
+    bad = DeckJob("bad", TINY.format(tag="bad", v=1).replace("r1 a 0 1k", "r1 a 0 -"))
+    checked = DeckJob("checked", TINY.format(tag="chk", v=1), fail_after=True)
+    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
+    with pytest.raises(NadroError, match="2 of 2 ngspice runs failed"):
+        pool.map([bad, checked])
+    assert not list((tmp_path / "runs").rglob("done/*"))
+
+
+def ngspice_under(folder: Path) -> list[int]:
+    """ngspice processes whose working folder is under ``folder``."""
+    found = []
+    for proc in Path("/proc").iterdir():
+        if not proc.name.isdigit():
+            continue
+        try:
+            if (proc / "comm").read_text().strip() != "ngspice":
+                continue
+            cwd = os.readlink(proc / "cwd")
+        except OSError:
+            continue
+        if cwd.startswith(str(folder)):
+            found.append(int(proc.name))
+    return found
+
+
+def test_interrupt_stops_the_running_ngspice(tmp_path):
+    # SIGINT to this process while two long runs are running: RunsInterrupted, the runs stopped
+    # and killed within STOP_S, nothing of them kept, no job started after.
+    jobs = [DeckJob("quick", TINY.format(tag="q", v=1))] + \
+        [DeckJob(f"long{i}", LONG.format(tag=i, v=1)) for i in range(4)]
+    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
+    sent = []
+
+    def fire():
+        while len(ngspice_under(tmp_path)) < 2:
+            time.sleep(0.02)
+        sent.append(time.monotonic())
+        os.kill(os.getpid(), signal.SIGINT)
+
+    t = threading.Thread(target=fire, daemon=True)
+    t.start()
+    with pytest.raises(RunsInterrupted) as e:
+        pool.map(jobs)
+    raised = time.monotonic() - sent[0]
+    t.join(5)
+    assert (e.value.finished, e.value.planned, e.value.reused) == (1, 5, 0)
+    assert raised < STOP_S, f"the pool took {raised:.2f} s to stop"
+    assert ngspice_under(tmp_path) == []
+    assert len(list((tmp_path / "runs" / "done").glob("*.out"))) == 1     # the quick run
+    started = sorted(p.stem for p in (tmp_path / "runs").glob("w*/*.sp"))
+    assert started == ["long0", "long1", "quick"]
+
+
+def test_ngspice_stopped_by_a_signal_is_an_interrupt(tmp_path):
+    # Ctrl-C to the process group reaches ngspice too: a run ended by SIGINT is an interrupt,
+    # never a failed run; the pool stops the other run as well.
+    jobs = [DeckJob(f"long{i}", LONG.format(tag=i, v=1)) for i in range(3)]
+    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
+
+    def fire():
+        while len(ngspice_under(tmp_path)) < 2:
+            time.sleep(0.02)
+        os.kill(ngspice_under(tmp_path)[0], signal.SIGINT)
+
+    t = threading.Thread(target=fire, daemon=True)
+    t.start()
+    t0 = time.monotonic()
+    with pytest.raises(RunsInterrupted) as e:
+        pool.map(jobs)
+    t.join(5)
+    assert (e.value.finished, e.value.planned) == (0, 3)
+    assert time.monotonic() - t0 < 30
+    assert ngspice_under(tmp_path) == []
+    assert not (tmp_path / "runs" / "done").exists()

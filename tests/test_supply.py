@@ -59,3 +59,32 @@ def test_below_the_lowest_step_is_an_error(order):
     else:
         pytest.fail(f"1.6199 V has no step at or below it: an error naming the lowest step was "
                     f"due, got {got} V (steps listed {order})")
+
+
+# --- the supply grid type (nadro.supply.SupplyGrid; its step choice and the library reading:
+# tests/test_supply_grid.py, so that the planted bug droop_step_above fails here only the tests
+# it names) ----------------------------------------------------------------------------------
+# Section 5's grids written out here: tt_025C_1v80 (V0 = 1.80 V, floor 0.9 * V0 = 1.62 V) at
+# 20 mV (the floor on the grid) and at 50 mV (the floor off the grid, added).
+
+TT_20MV = [1.80, 1.78, 1.76, 1.74, 1.72, 1.70, 1.68, 1.66, 1.64, 1.62]
+TT_50MV = [1.80, 1.75, 1.70, 1.65, 1.62]
+
+
+@pytest.mark.parametrize("step, want, unseen", [
+    (0.020, TT_20MV, [1.79, 1.77, 1.75, 1.73, 1.71, 1.69, 1.67, 1.65, 1.63]),
+    (0.050, TT_50MV, [1.775, 1.725, 1.675, 1.635]),
+    (0.040, TT, [1.78, 1.74, 1.70, 1.66, 1.63]),
+], ids=["20mV", "50mV", "40mV"])
+def test_grid_from_spec(step, want, unseen):
+    grid = supply.SupplyGrid.from_spec("hd", "tt_025C_1v80", 1.80, step)
+    assert list(grid.steps) == want and grid.unseen() == unseen
+    assert grid.step == pytest.approx(step, abs=1e-9) and grid.highest == 1.80 and grid.lowest == 1.62
+    assert grid.source == supply.SPEC_SOURCE and grid.files == ()
+    # the grid type and the functions it is built on agree
+    assert list(grid.steps) == supply.steps(1.80, step) and grid.unseen() == supply.unseen(1.80, step)
+
+
+def test_grid_default_step_is_section_5s():
+    assert supply.DEFAULT_STEP == supply.parse_step("40mV")
+    assert list(supply.SupplyGrid.from_spec("hdll", "tt_025C_1v80", 1.80).steps) == TT

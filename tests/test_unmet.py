@@ -169,7 +169,7 @@ def test_a_run_that_wrote_the_declared_set_agrees(tmp_path):
     # the rows of sections 2, 7, 8 and 13 stay
     assert len([r for r in rows if r.kind == "feature"]) == len(unmet.FEATURES) == 7
     assert [r.item for r in rows if r.kind == "part"] == [i for i, _ in unmet.NOT_BUILT]
-    assert len(unmet.NOT_BUILT) == 5
+    assert unmet.NOT_BUILT == []      # issue 7 built the last parts of sections 2, 7 and 8
 
 
 def test_every_spec_cell_kit_corner_not_built_is_listed(tmp_path):
@@ -347,7 +347,7 @@ def test_a_missing_run_record_still_prints_the_list_and_fails(tmp_path, capsys):
         assert items[f"{k} sdfrtp_1 {TT}"].reason == "not characterised yet"
     assert items[unmet.RESISTOR_ITEM].reason.endswith("could not be read")
     assert [r.kind for r in rows].count("cell") == 48 and "feature" in kinds(rows)
-    assert "whole cell list" in out and "nadro correlate as typed" in out
+    assert "whole cell list" in out and "layout-extracted cells" in out
 
 
 GARBLED_RUN = {

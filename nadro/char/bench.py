@@ -13,6 +13,11 @@ minutes on 8 cores"): one ``nadro char`` run of the main job's list (``cells.txt
 hdll at the six tt steps, with one worker per core of this machine (:func:`bench_whole_list`).
 Its wall time is recorded with the core count it ran on and never rescaled to another;
 :func:`nadro.unmet.whole_list_rows` judges it only when the run held the whole list on 8 cores.
+
+No benchmark figure comes from a reused run: every ``nadro char`` run of a benchmark starts in a
+new, empty temporary output folder, so that its ``runs/done`` holds no finished run to reuse; it
+keeps its finished runs there as ``nadro char`` always does (that cost is part of the measured
+wall time), and :func:`_fresh` refuses a result that reused a run all the same.
 """
 from __future__ import annotations
 
@@ -32,11 +37,19 @@ CELLS = REPO / "cells.txt"          # the main job's cell list (make char)
 WHOLE_LIST = {"kits": "hd,hdll", "corner": "tt_025C_1v80"}
 
 
+def _fresh(stats: dict) -> dict:
+    """``stats`` of a benchmark run, which must have made every one of its runs now."""
+    if stats.get("reused_runs", 0):
+        raise NadroError("a benchmark run reused finished runs: its figures would not be "
+                         "measured")
+    return stats
+
+
 def _run(workers: int) -> dict:
     with tempfile.TemporaryDirectory(prefix="nadro-bench-") as tmp:
         res = characterise(parse_kits(JOB["kits"]), JOB["cells"], JOB["corner"], Path(tmp),
                            workers, echo=lambda s: None, record_unmet=False)
-    return res.stats
+    return _fresh(res.stats)
 
 
 def bench_char(cores: int | None = None) -> dict:
@@ -87,9 +100,9 @@ def bench_whole_list(cells_file: Path | None = None, cores: int | None = None) -
         with tempfile.TemporaryDirectory(prefix="nadro-bench-whole-") as tmp:
             res = characterise(parse_kits(WHOLE_LIST["kits"]), cells, WHOLE_LIST["corner"],
                                Path(tmp), cores, echo=lambda s: None, record_unmet=False)
+        st = _fresh(res.stats)
     except NadroError as e:
         return head | {"error": str(e)}
-    st = res.stats
     left_out = sorted(f"{v.kit} {v.cell}" for v in res.verdicts if not v.ok)
     return head | {"supplies": st["supplies"], "wall_seconds": st["wall_seconds"],
                    "ngspice_seconds": st["ngspice_seconds"], "runs": st["runs"],

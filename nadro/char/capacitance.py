@@ -69,7 +69,10 @@ Time step
 Runs
     One ngspice run per kit, cell, pin, supply, mode (switching or held) and edge; one thread per
     run; :class:`nadro.spice.runner.RunPool` with one run folder per worker.  A failed run is an
-    error naming kit, cell, pin, edge and supply.
+    error naming kit, cell, pin, edge and supply.  Finished runs are kept in the run folder of
+    :func:`runs_folder` (``<-o file>.runs/done``, or build/runs/cap/done without ``-o``); run
+    again, ``nadro cap`` reuses each one whose deck, included model file, spinit and ngspice
+    are unchanged, and says how many it reused.
 
 This module measures; the results document (its layout, reading and table) is
 :mod:`nadro.char.capdoc`, and the cap gate of section 9 (capacitance, rise_capacitance,
@@ -89,7 +92,7 @@ from pathlib import Path
 from typing import Any, Callable, Iterable
 
 from ..errors import NadroError
-from ..fileio import atomic_write_text, read_cell_list
+from ..fileio import atomic_write_text, check_output, read_cell_list
 from ..kits import Kit, check_corner, get_kit, parse_kits
 from ..liberty.header import Header, read_header
 from ..liberty.model import Group
@@ -98,9 +101,10 @@ from ..spice.measures import parse_points
 from ..spice.models import model_file
 from ..spice.netlist import CellNetlist, cell_netlist
 from ..spice.runner import NgspiceRunner, RunPool, available_cores
-from ..supply import parse_supplies, parse_step, steps, tag, vround
+from ..supply import SupplyGrid, parse_supplies, parse_step, tag, vround
 from . import function
 from .arcs import ENABLE_TYPES, LOAD_VARIABLES, SLEW_VARIABLES, TableSpec, cell_arcs, input_pins
+from .cellcheck import check_cell_list
 from .capdoc import CANNOT_HOLD, FORMAT, QUANTITIES, format_table, supply_key
 from .kitlib import kit_library
 
@@ -488,21 +492,53 @@ def entry_from(rise: EdgeResult, fall: EdgeResult, held_rise: EdgeResult | None,
     return e
 
 
-def _pool(jobs: int, root: Path | None, echo: Callable[[str], None] | None) -> tuple[RunPool, Path, bool]:
+def runs_folder(output: str | Path | None) -> Path:
+    """The run folder of ``nadro cap``: ``<output>.runs`` beside its ``-o`` file (e.g.
+    build/cap/steps.json.runs), and without ``-o`` the repository's build/runs/cap, beside the
+    derived model files of build/models.  It holds ``done/``, the finished runs that a later
+    ``nadro cap`` reuses (:class:`nadro.spice.runner.RunPool`), and while it runs one
+    ``cap-*`` folder of worker folders, removed when every run succeeded or the run was
+    interrupted (kept when a run failed, for its deck and log)."""
+    if output:
+        out = Path(output)
+        return out.parent / f"{out.name}.runs"
+    return RUNS / "cap"
+
+
+def _pool(jobs: int, root: Path | None, echo: Callable[[str], None] | None,
+          runs: Path | None = None) -> tuple[RunPool, Path, bool]:
     workers = jobs if jobs and jobs > 0 else available_cores()
     made = root is None
     if root is None:
-        RUNS.mkdir(parents=True, exist_ok=True)
-        root = Path(tempfile.mkdtemp(prefix="cap-", dir=RUNS))
+        runs = Path(runs) if runs is not None else runs_folder(None)
+        try:
+            runs.mkdir(parents=True, exist_ok=True)
+            root = Path(tempfile.mkdtemp(prefix="cap-", dir=runs))
+        except OSError as e:
+            raise NadroError(f"{runs}: cannot make the run folder of nadro cap: {e}") from None
+        return RunPool(root, workers, echo, done=runs / "done"), root, made
     return RunPool(root, workers, echo), root, made
 
 
 def run_jobs(jobs: list[CapRun], workers: int = 1, root: Path | None = None,
-             echo: Callable[[str], None] | None = None) -> tuple[list[EdgeResult], RunPool]:
-    """Run the jobs on ``workers`` ngspice workers (0: one per core) under ``root`` (default: a
-    new folder under build/runs/, removed when every run succeeded)."""
-    pool, root, made = _pool(workers, root, echo)
-    results = pool.map(jobs)
+             echo: Callable[[str], None] | None = None,
+             runs: Path | None = None) -> tuple[list[EdgeResult], RunPool]:
+    """Run the jobs on ``workers`` ngspice workers (0: one per core) under ``root`` (its finished
+    runs kept in ``root/done``), or by default in a new folder under the run folder ``runs``
+    (default :func:`runs_folder`), removed when every run succeeded or was interrupted, the
+    finished runs kept in ``runs/done``.  A finished run of an unchanged definition found there
+    is reused, not run again; the first line says how many."""
+    pool, root, made = _pool(workers, root, echo, runs)
+    try:
+        stored = pool.reusable(jobs)
+        pool.echo(f"nadro cap: {len(jobs)} ngspice runs planned on {pool.workers} worker(s); "
+                  f"reused {stored} of {len(jobs)} runs (finished before, unchanged, in "
+                  f"{pool.cache.folder})")
+        results = pool.map(jobs)
+    except KeyboardInterrupt:
+        if made:
+            shutil.rmtree(root, ignore_errors=True)
+        raise
     if made:
         shutil.rmtree(root, ignore_errors=True)
     return results, pool
@@ -510,27 +546,31 @@ def run_jobs(jobs: list[CapRun], workers: int = 1, root: Path | None = None,
 
 def measure(kits: list[Kit], cells: list[str], corner: str,
             supplies: dict[str, list[float]], workers: int = 1, root: Path | None = None,
-            echo: Callable[[str], None] | None = None, miller: bool = True) -> dict:
+            echo: Callable[[str], None] | None = None, miller: bool = True,
+            runs: Path | None = None) -> dict:
     """Measure every pin of ``cells`` in each kit at that kit's supplies; the JSON-able document
     of :func:`cap_command` (see :func:`check_doc` for its layout)."""
     check_corner(corner)
     setups: dict[str, list[PinSetup]] = {}
     jobs: list[CapRun] = []
-    problems: list[str] = []
-    for kit in kits:
+
+    def pins(kit: Kit, full: list[str]) -> list[str]:
         setups[kit.name] = []
-        for c in cells:
+        problems = []
+        for c in full:
             try:
                 setups[kit.name] += pin_setups(kit, c, corner)
             except NadroError as e:
                 problems.append(str(e))
+        return problems
+
+    # The cell list is checked whole before any run (section 2): every cell, arc, device and pin
+    # of every kit named in one message.
+    check_cell_list(kits, cells, corner, "cap", extra=pins)
+    for kit in kits:
         jobs += cap_jobs(setups[kit.name], supplies[kit.name], miller)
-    if problems:
-        # the cell list is checked whole before any run (section 2): every cell and pin named
-        raise NadroError("nadro cap cannot run these cells (the list is checked whole before "
-                         "any run):\n  " + "\n  ".join(problems))
     t0 = time.perf_counter()
-    results, pool = run_jobs(jobs, workers, root, echo)
+    results, pool = run_jobs(jobs, workers, root, echo, runs)
     values = collect(jobs, results, miller)
     doc: dict[str, Any] = {
         "format": FORMAT, "corner": corner,
@@ -539,7 +579,10 @@ def measure(kits: list[Kit], cells: list[str], corner: str,
                    "settle_rel": SETTLE_REL, "output_settled_rel": OUTPUT_SETTLED_REL,
                    "doublings": DOUBLINGS,
                    "edge_points": EDGE_POINTS, "growth": GROWTH},
-        "runs": {"count": pool.stats.runs, "workers": pool.stats.workers,
+        # count: every run of the results; made: run now; reused: taken from the finished runs
+        # of an earlier nadro cap (no ngspice time now)
+        "runs": {"count": len(jobs), "made": pool.stats.runs, "reused": pool.stats.reused,
+                 "workers": pool.stats.workers,
                  "wall_s": round(time.perf_counter() - t0, 2),
                  "ngspice_s": round(pool.stats.ngspice_seconds, 2)},
         "kits": {},
@@ -565,6 +608,8 @@ def measure_kit(kit: Kit | str, cells: list[str], corner: str, supplies: list[fl
 
 # --- the command ----------------------------------------------------------------------------
 def cap_command(args) -> int:
+    if getattr(args, "output", None):
+        check_output(args.output)       # before any run: a bad -o fails first (section 2)
     kits = parse_kits(args.kit)
     cells = read_cell_list(args.cells)
     corner = check_corner(args.corner)
@@ -574,12 +619,14 @@ def cap_command(args) -> int:
             supplies[kit.name] = parse_supplies(args.supplies)
         else:
             v0 = read_header(kit, corner).nom_voltage
-            supplies[kit.name] = steps(v0, parse_step(args.vdd_steps or "40mV"))
-    doc = measure(kits, cells, corner, supplies, args.jobs or 0)
+            supplies[kit.name] = list(SupplyGrid.from_spec(
+                kit, corner, v0, parse_step(args.vdd_steps or "40mV")).steps)
+    doc = measure(kits, cells, corner, supplies, args.jobs or 0,
+                  runs=runs_folder(getattr(args, "output", None)))
     sys.stdout.write(format_table(doc))
     r = doc["runs"]
-    print(f"{r['count']} ngspice runs on {r['workers']} workers: {r['wall_s']:.1f} s wall, "
-          f"{r['ngspice_s']:.1f} s of ngspice")
+    print(f"{r['count']} ngspice runs on {r['workers']} workers, reused {r['reused']} of "
+          f"{r['count']} runs: {r['wall_s']:.1f} s wall, {r['ngspice_s']:.1f} s of ngspice")
     if getattr(args, "output", None):
         atomic_write_text(args.output, json.dumps(doc, indent=1) + "\n")
         print(args.output)

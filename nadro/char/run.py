@@ -10,10 +10,17 @@ Output folder layout::
     <output>/report.txt             the libraries' report: what was run, the cells of each
                                     library, the netlist variant, the three_state_disable
                                     resistor and the kit agreement (:func:`char_report`)
+    <output>/results/kit_agreement_<kit>_<corner>.json
+                                    the kit-agreement misses recorded for nadro unmet (an empty
+                                    list when none), when the corner's own voltage was run
     <output>/raw/char_run.json      the run: kits, cells, supplies, workers, wall time, ngspice
                                     time, transients, and the kit-agreement verdicts
     <output>/runs/wNN/              one run folder per worker: the deck (.sp), ngspice output
                                     (.out) and log (.log) of every run that worker made
+    <output>/runs/done/             every finished run that passed its checks, by its key
+                                    (<key>.sp, .out, .log; nadro.spice.runner): run again,
+                                    ``nadro char`` reuses each one whose definition is unchanged
+                                    and says how many it reused
 
 Nothing is written under a library's name until every run of that library has succeeded.
 When the corner's own voltage is among the supplies, the kit agreement of section 9 is judged
@@ -34,14 +41,15 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import NadroError
-from ..fileio import atomic_write_text, read_cell_list
+from ..fileio import atomic_write_text, check_output, read_cell_list
 from ..kits import Kit, check_corner, parse_kits
 from ..liberty.writer import to_text
-from ..supply import parse_supplies, library_name, parse_step, steps, vround
+from ..supply import SupplyGrid, parse_supplies, library_name, parse_step, vround
 from ..spice.models import model_file
 from ..spice.netlist import cell_netlist
 from ..spice.runner import RunPool, available_cores
 from . import agreement, capacitance
+from .cellcheck import BUILT_CLASSES, check_cell_list
 from .arcs import DISABLE_TYPES, Arc, cell_arcs
 from ..liberty.header import Header
 from .kitlib import kit_library
@@ -49,7 +57,6 @@ from .library import ArcTables, supply_library
 from .tables import DELAY_KIND, DISABLE_RESISTOR_OHM, TRANSITION_KIND, Sweep, SweepResult
 from ..limits import DISABLE_MOVE_PCT
 
-BUILT_CLASSES = ("combinational", "three-state")
 
 
 @dataclass
@@ -95,7 +102,8 @@ def plan_kit(kit: Kit, corner: str, cells: list[str], supplies: list[float] | No
                 t.subset(table_indices, f"kit {kit.name}: cell {name}: arc {a.label()}")
                 for t in a.tables)) for a in found]
         arcs[name] = found
-    vs = supplies if supplies is not None else steps(vround(header.nom_voltage), step)
+    vs = supplies if supplies is not None else \
+        list(SupplyGrid.from_spec(kit, corner, header.nom_voltage, step).steps)
     if table_indices is not None and any(abs(v - header.nom_voltage) < 1e-9 for v in vs):
         raise NadroError(f"kit {kit.name}: --table-indices makes a proof run's partial tables; "
                          f"it cannot run at the corner's own voltage {header.nom_voltage:g} V, "
@@ -217,8 +225,13 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
                  workers: int, supplies: list[float] | None = None, step: float = 0.040,
                  echo=None, record_unmet: bool = True,
                  models_folder: Path | None = None,
-                 table_indices: tuple[int, ...] | None = None) -> CharResult:
+                 table_indices: tuple[int, ...] | None = None,
+                 reuse: bool = True) -> CharResult:
     """Characterise ``cells`` in ``kits``; write libraries and raw results under ``output``.
+
+    With ``reuse`` (the default) every finished ngspice run kept under ``<output>/runs/done``
+    whose definition is unchanged is taken from there instead of being run again
+    (:class:`nadro.spice.runner.RunPool`); the speed figures count only the runs made now.
 
     The pin capacitance runs of :mod:`nadro.char.capacitance` (output switching, rise and fall)
     share the worker pool with the delay sweeps; each library carries capacitance,
@@ -226,6 +239,8 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
     check_corner(corner)
     echo = echo or (lambda s: print(s, flush=True))
     output = Path(output)
+    # Section 2: the list is checked whole (every cell, arc and device of every kit) before any run.
+    check_cell_list(kits, cells, corner, "char")
     plans, problems = [], []
     for k in kits:
         try:
@@ -242,14 +257,19 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
         setups = [s for c in p.cells for s in capacitance.pin_setups(p.kit, c, corner)]
         cap_runs += capacitance.cap_jobs(setups, p.supplies, miller=False)
     npoints = sum(len(s.points) for s in sweeps)
+    pool = RunPool(output / "runs", workers, echo=echo, reuse=reuse)
+    jobs = list(sweeps) + cap_runs
+    stored = pool.reusable(jobs)
     echo(f"nadro char: {len(kits)} kit(s), {len(cells)} cell(s), corner {corner}, "
          f"{len(sweeps)} delay runs ({npoints} points) and {len(cap_runs)} capacitance runs, "
-         f"{workers} worker(s)")
+         f"{workers} worker(s); "
+         + (f"reused {stored} of {len(jobs)} runs (finished before, unchanged, in "
+            f"{pool.cache.folder})" if reuse else "no finished run reused (reuse off)"))
     t0 = time.perf_counter()
-    pool = RunPool(output / "runs", workers, echo=echo)
-    done = pool.map(list(sweeps) + cap_runs)
+    done = pool.map(jobs)
     wall = time.perf_counter() - t0
     results: list[SweepResult] = done[:len(sweeps)]
+    reused_names = {r.sweep.name for r, f in zip(results, pool.reused_jobs) if f}
     caps_doc = capacitance.collect(cap_runs, done[len(sweeps):], miller=False)
 
     out = CharResult()
@@ -264,6 +284,8 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
                 tables[cname] = [arc_tables(a, [r for r in mine if r.sweep.arc is a])
                                  for a in plan.arcs[cname]]
             raw = raw_record(plan, corner, v, tables, mine)
+            for run in raw["runs"]:     # taken from runs/done (its seconds are then 0)
+                run["reused"] = run["name"] in reused_names
             name = library_name(plan.kit.library, corner, v)
             out.raw.append(atomic_write_text(output / "raw" / f"{name}.json",
                                              json.dumps(raw, indent=1)))
@@ -277,8 +299,16 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
     decision = agreement.decide(comparisons, characterised=at_nominal) if at_nominal else None
     out.libraries = write_libraries([(p, v, t) for p, v, t, _ in built], decision, caps_doc,
                                     corner, output, echo)
-    delay_transients = sum(r.transients for r in results)
-    transients = delay_transients + len(cap_runs)
+    # Reused runs (finished in an earlier invocation) take no ngspice time now: the speed figures
+    # of section 12 count only the runs made now; the transients per entry count every delay run.
+    flags = pool.reused_jobs
+    reused_runs = sum(flags)
+    new_sweeps = [r for r, f in zip(results, flags) if not f]
+    new_caps = sum(1 for f in flags[len(sweeps):] if not f)
+    delay_transients = sum(r.transients for r in new_sweeps)
+    reused_delay_transients = sum(r.transients for r, f in zip(results, flags) if f)
+    transients = delay_transients + new_caps
+    new_points = sum(len(r.sweep.points) for r in new_sweeps)
     # Section 12: delay-table entries are the entries of the cell_rise and cell_fall tables of
     # every arc at every supply (one transient measures an entry and its transition).
     entries = sum(len(t.points())
@@ -291,10 +321,16 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
         "runs": len(done), "delay_runs": len(results), "capacitance_runs": len(cap_runs),
         "points": npoints, "transients": transients,
         "delay_transients": delay_transients, "delay_table_entries": entries,
-        "transients_per_entry": delay_transients / entries if entries else None,
+        "transients_per_entry": ((delay_transients + reused_delay_transients) / entries
+                                 if entries else None),
+        "reuse": reuse, "reused_runs": reused_runs, "new_runs": len(done) - reused_runs,
+        "new_points": new_points, "reused_transients": reused_delay_transients + (
+            len(cap_runs) - new_caps),
         "wall_seconds": wall, "ngspice_seconds": st.ngspice_seconds,
-        "points_per_second_per_core": npoints / wall / workers if wall > 0 else None,
-        "transients_per_second_per_core": transients / wall / workers if wall > 0 else None,
+        "points_per_second_per_core": (new_points / wall / workers
+                                       if wall > 0 and new_points else None),
+        "transients_per_second_per_core": (transients / wall / workers
+                                           if wall > 0 and transients else None),
         "overhead": wall / (st.ngspice_seconds / workers) if st.ngspice_seconds > 0 else None,
         "three_state_disable_resistor_ohm": DISABLE_RESISTOR_OHM,
         "table_indices": list(table_indices) if table_indices is not None else None,
@@ -314,7 +350,10 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
              "entries": k.entries, "cells": k.cells, "left_out": k.left_out,
              "problems": k.problems} for k in decision.kit_verdicts]
         if record_unmet:
-            agreement.record_misses(decision.verdicts, kit_verdicts=decision.kit_verdicts)
+            # Section 10: the verdicts stay with their run, under <output>/results/, where
+            # nadro unmet reads them (nadro unmet --results <output>).
+            agreement.record_misses(decision.verdicts, results=output / "results",
+                                    kit_verdicts=decision.kit_verdicts)
     atomic_write_text(output / "raw" / "char_run.json", json.dumps(out.stats, indent=1))
     agreement_text = (agreement.report(decision.verdicts, comparisons, decision.kit_verdicts)
                       if decision is not None else "")
@@ -342,8 +381,10 @@ def char_report(plans: list[KitPlan], corner: str, res: CharResult, agreement_te
              "supply from its driven level; its transitions are not measured (a released output "
              "makes no driven edge) and are written as one scalar 0",
              f"runs: {s['runs']} ngspice runs ({s['delay_runs']} delay, {s['capacitance_runs']} "
-             f"capacitance), {s['transients']} transients, {s['wall_seconds']:.1f} s wall on "
-             f"{s['workers']} worker(s), ngspice {s['ngspice_seconds']:.1f} s",
+             f"capacitance), {s['reused_runs']} of them reused (finished in an earlier run of "
+             f"the same definition), {s['transients']} transients made now, "
+             f"{s['wall_seconds']:.1f} s wall on {s['workers']} worker(s), ngspice "
+             f"{s['ngspice_seconds']:.1f} s (the reused runs take none)",
              "libraries:"]
     written = {p.stem for p in res.libraries}
     for plan in plans:
@@ -385,6 +426,7 @@ def parse_table_indices(text: str) -> tuple[int, ...]:
 
 
 def char_command(args) -> int:
+    check_output(args.output, folder=True)     # before any run: a bad -o fails first (section 2)
     kits = parse_kits(args.kit)
     cells = read_cell_list(args.cells)
     corner = check_corner(args.corner)
@@ -399,12 +441,17 @@ def char_command(args) -> int:
     print(f"nadro char: wrote {len(res.libraries)} libraries to {args.output}")
     for p in res.libraries:
         print(f"  {p}")
-    print(f"nadro char: {s['runs']} ngspice runs, {s['points']} points, {s['transients']} "
-          f"transients in {s['wall_seconds']:.1f} s wall on {s['workers']} worker(s); "
+    def fig(x, f: str) -> str:
+        return "-" if x is None else format(x, f)
+    reused = s.get("reused_runs", 0)
+    print(f"nadro char: {s['runs']} ngspice runs, reused {reused} of {s['runs']} runs; "
+          f"{s['points']} points, {s['transients']} transients made now "
+          f"in {s['wall_seconds']:.1f} s wall on {s['workers']} worker(s); "
           f"ngspice {s['ngspice_seconds']:.1f} s; "
-          f"{s['transients_per_second_per_core']:.2f} transients/s/core "
-          f"({s['points_per_second_per_core']:.2f} points/s/core); overhead "
-          f"{s['overhead']:.3f} x ngspice time / workers")
+          f"{fig(s['transients_per_second_per_core'], '.2f')} transients/s/core "
+          f"({fig(s['points_per_second_per_core'], '.2f')} points/s/core); overhead "
+          f"{fig(s['overhead'], '.3f')} x ngspice time / workers"
+          + (" (speed figures of the runs made now only)" if reused else ""))
     if res.verdicts and not all(v.ok for v in res.verdicts):
         missed = ", ".join(f"{v.kit} {v.cell}" for v in res.verdicts if not v.ok)
         print(f"nadro char: kit agreement missed by {missed}: left out of the written "

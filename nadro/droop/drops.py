@@ -11,11 +11,11 @@ import io
 import math
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Iterable, Mapping
+from typing import Iterable, Mapping, Sequence
 
 from ..errors import NadroError
 from ..fileio import read_text
-from ..supply import step_at_or_below, vround
+from ..supply import SupplyGrid, step_and_above, vround
 from .verilog import instance_name
 
 COLUMNS = ("instance", "vdd", "drop_mV")
@@ -76,18 +76,24 @@ def read_drops(path: str | Path, nominal: float) -> dict[str, Drop]:
     return drops
 
 
-def step_for(vdd: float, steps: list[float]) -> float:
+def step_for(vdd: float, steps: "SupplyGrid | Sequence[float]") -> float:
     """The supply step whose library an instance at local supply ``vdd`` takes.
 
-    The nearest step at or below ``vdd`` (section 7); the one place where that choice is made.
+    The nearest step at or below ``vdd``, the highest step above it (section 7): the one place
+    where that choice is made (SupplyGrid.step_for).
     """
-    return step_at_or_below(vdd, steps)
+    return _choose(vdd, steps)[0]
 
 
-def assign_steps(drops: Mapping[str, Drop], instances: Iterable[str], steps: list[float],
-                 drops_path: str | Path, netlist_path: str | Path) -> dict[str, float]:
-    """Each instance's step.  Every instance of the netlist must be in drops.csv and vice versa."""
-    names = list(instances)
+def _choose(vdd: float, steps: "SupplyGrid | Sequence[float]") -> tuple[float, bool]:
+    if isinstance(steps, SupplyGrid):
+        return steps.step_for(vdd)
+    return step_and_above(vdd, steps)
+
+
+def check_rows(drops: Mapping[str, Drop], names: list[str], drops_path: str | Path,
+               netlist_path: str | Path) -> None:
+    """Every row of drops.csv names an instance of the netlist, and every instance has a row."""
     known = set(names)
     for d in sorted(drops.values(), key=lambda d: d.line):
         if d.instance not in known:
@@ -96,11 +102,42 @@ def assign_steps(drops: Mapping[str, Drop], instances: Iterable[str], steps: lis
     if missing:
         shown = ", ".join(missing[:20]) + (f" and {len(missing) - 20} more" if len(missing) > 20 else "")
         raise NadroError(f"{drops_path}: {len(missing)} instance(s) of {netlist_path} missing: {shown}")
+
+
+@dataclass(frozen=True)
+class Assignment:
+    step: dict[str, float]      # instance -> the step whose library it takes (V)
+    above: list[str]            # instances whose supply is above their highest step (section 7)
+
+
+def assign(drops: Mapping[str, Drop], instances: Iterable[str],
+           grids: "SupplyGrid | Sequence[float] | Mapping[str, SupplyGrid]",
+           drops_path: str | Path, netlist_path: str | Path) -> Assignment:
+    """Each instance's step, and the instances above the highest step of their grid.
+
+    ``grids`` is one grid (or list of steps) for every instance, or a grid per instance (each
+    instance's kit has its own).  Every instance of the netlist must be in drops.csv and vice
+    versa; a supply below the lowest step is an error naming the row.
+    """
+    names = list(instances)
+    check_rows(drops, names, drops_path, netlist_path)
+    per_instance = isinstance(grids, Mapping)
     out: dict[str, float] = {}
+    above: list[str] = []
     for name in names:
         d = drops[name]
         try:
-            out[name] = vround(step_for(d.vdd, steps))
+            v, high = _choose(d.vdd, grids[name] if per_instance else grids)
         except NadroError as exc:
             raise NadroError(f"{drops_path}:{d.line}: instance {name}: {exc}") from None
-    return out
+        out[name] = vround(v)
+        if high:
+            above.append(name)
+    return Assignment(out, above)
+
+
+def assign_steps(drops: Mapping[str, Drop], instances: Iterable[str],
+                 steps: "SupplyGrid | Sequence[float] | Mapping[str, SupplyGrid]",
+                 drops_path: str | Path, netlist_path: str | Path) -> dict[str, float]:
+    """Each instance's step (``assign`` without the count of supplies above the highest)."""
+    return assign(drops, instances, steps, drops_path, netlist_path).step

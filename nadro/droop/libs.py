@@ -2,9 +2,11 @@
 
 Characterised libraries are one file per kit, corner and step, named after the library
 (section 5): ``<libs>/sky130_fd_sc_hd__tt_025C_1v76.lib`` (or ``.lib.gz``), cells under the kit's
-own names.  For a session that mixes supplies, each library is copied into the run folder with
-its cells suffixed by the step (``sky130_fd_sc_hd__nand3_4_1v76``), and one library is copied
-under the name ``nadro_link_<kit>`` to link the netlist, which uses the kit's names.
+own names.  The steps are those of the libraries found there (nadro.supply.SupplyGrid.
+from_libraries, section 7), never assumed.  For a session that mixes supplies, each library is
+copied into the run folder with its cells suffixed by the step (``sky130_fd_sc_hd__nand3_4_1v76``),
+and one library is copied under the name ``nadro_link_<kit>`` to link the netlist, which uses the
+kit's names.
 """
 from __future__ import annotations
 
@@ -17,7 +19,7 @@ from ..liberty import edit
 from ..liberty.header import read_header
 from ..liberty.parser import parse_file
 from ..liberty.writer import write_file
-from ..supply import cell_suffix, library_name, steps, vround
+from ..supply import SupplyGrid, cell_suffix, library_name, vround
 
 
 @dataclass(frozen=True)
@@ -45,18 +47,9 @@ def nominal_voltage(kit: Kit, corner: str) -> float:
     return vround(read_header(kit, corner).nom_voltage)
 
 
-def corner_steps(kit: Kit, corner: str, step: float = 0.040) -> list[float]:
-    return steps(nominal_voltage(kit, corner), step)
-
-
-def find_step_library(libs_dir: str | Path, kit: Kit, corner: str, v: float) -> StepLibrary:
-    libs_dir = Path(libs_dir)
-    name = library_name(kit.library, corner, v)
-    for candidate in (libs_dir / f"{name}.lib", libs_dir / f"{name}.lib.gz"):
-        if candidate.is_file():
-            return StepLibrary(kit=kit, corner=corner, v=vround(v), path=candidate)
-    raise NadroError(f"{libs_dir / (name + '.lib')}: no such library "
-                     f"(kit {kit.name}, corner {corner}, step {v:.4f} V)")
+def step_library(grid: SupplyGrid, kit: Kit, v: float) -> StepLibrary:
+    """The library of step ``v`` of a grid read from a --libs folder (SupplyGrid.from_libraries)."""
+    return StepLibrary(kit=kit, corner=grid.corner, v=vround(v), path=grid.library(v))
 
 
 def write_suffixed(lib: StepLibrary, out_dir: Path) -> Path:

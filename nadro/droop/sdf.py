@@ -1,7 +1,9 @@
 """nadro droop: per-instance SDF, each instance's delays from the library of its supply step.
 
 Method (section 7):
-1. drops.csv gives each instance's local supply; ``drops.step_for`` picks the step at or below.
+1. drops.csv gives each instance's local supply; the steps are those of the libraries in --libs
+   (nadro.supply.SupplyGrid.from_libraries, per kit); ``drops.assign`` picks the step at or
+   below each supply, the highest step for a supply above it (counted, section 7).
 2. One OpenSTA session loads every needed step library with its cells suffixed by the step
    (``sky130_fd_sc_hd__nand3_4_1v76``), links top.v with a kit-named copy, swaps each instance
    onto its step's suffixed cell (replace_cell), reads the SDC and SPEF, computes the delays,
@@ -17,6 +19,10 @@ Method (section 7):
 4. Check: the result is read with read_sdf onto the original top.v linked to a kit-named library;
    report_annotated_delay and an arc-by-arc look must find every cell arc annotated.
 5. The SDF is written atomically under the output name only after the check passed.
+6. The run folder (``<sdf stem>.droop/`` beside the SDF unless --run-dir) keeps a copy of
+   drops.csv and the record ``droop.json`` (RECORD_NAME): the netlist, drops file, libs folder,
+   corner, SDF, SDC and SPEF of the run, each resolved.  ``nadro correlate`` finds it from the
+   netlist's name when no --drops is given (nadro.sta.correlate.find_droop_record).
 """
 from __future__ import annotations
 
@@ -25,13 +31,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import NadroError
-from ..fileio import atomic_write_text
+from ..fileio import atomic_write_text, check_output, read_text
 from ..kits import Kit, kit_of_cell
 from ..sta.runner import run_sta
 from . import sdfio
-from .drops import Drop, assign_steps, read_drops
-from .libs import StepLibrary, corner_steps, find_step_library, nominal_voltage, write_link, \
-    write_suffixed
+from ..supply import SupplyGrid, volts
+from .drops import Drop, assign, check_rows, read_drops
+from .libs import StepLibrary, nominal_voltage, step_library, write_link, write_suffixed
 from .verilog import Netlist, read_netlist
 
 IOPATH_ROLES = ("combinational", "tristate enable", "tristate disable", "Reg Clk to Q",
@@ -52,9 +58,10 @@ class DroopPlan:
     drops: dict[str, Drop]
     corner: str
     nominal: float
-    steps: list[float]
+    grids: dict[str, SupplyGrid]                # kit name -> its steps, read from --libs
     step: dict[str, float]                      # instance -> supply step (V)
     kit: dict[str, Kit]                         # instance -> kit
+    above: list[str] = field(default_factory=list)  # instances above their highest step
     libraries: dict[tuple[str, float], StepLibrary] = field(default_factory=dict)
 
     def library(self, instance: str) -> StepLibrary:
@@ -68,11 +75,21 @@ class DroopPlan:
                 best[kit] = lib
         return [best[k] for k in sorted(best)]
 
+    def grid_text(self) -> str:
+        """One line per kit: its steps and where they came from."""
+        return "; ".join(f"{k} {', '.join(volts(v) for v in g.steps)} V ({g.source})"
+                         for k, g in sorted(self.grids.items()))
+
 
 def plan_droop(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
-               corner: str = "tt_025C_1v80", step: float = 0.040,
-               top: str | None = None) -> DroopPlan:
-    """Read top.v and drops.csv and pick each instance's library in ``libs_dir``."""
+               corner: str = "tt_025C_1v80", top: str | None = None) -> DroopPlan:
+    """Read top.v and drops.csv and pick each instance's library in ``libs_dir``.
+
+    The steps are those of the libraries of each kit in ``libs_dir`` (SupplyGrid.
+    from_libraries: their names and nom_voltage, section 7), never rebuilt from a default.
+    The netlist and drops.csv are checked first, so that an error in them is named before
+    one in the libraries.
+    """
     netlist = read_netlist(top_v, top)
     if not netlist.instances:
         raise NadroError(f"{top_v}: module {netlist.top} has no instances")
@@ -88,15 +105,18 @@ def plan_droop(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
         raise NadroError(f"kits {', '.join(nominals)} have different nominal supplies at {corner}: "
                          f"{nominals}; drop_mV would be ambiguous")
     nominal = next(iter(nominals.values()))
-    steps = corner_steps(next(iter(kits.values())), corner, step)
     drops = read_drops(drops_csv, nominal)
-    chosen = assign_steps(drops, [i.name for i in netlist.instances], steps, drops_csv, top_v)
+    names = [i.name for i in netlist.instances]
+    # every row names an instance of top.v and every instance has a row (no grid needed yet)
+    check_rows(drops, names, drops_csv, top_v)
+    grids = {name: SupplyGrid.from_libraries(libs_dir, k, corner) for name, k in sorted(kits.items())}
+    chosen = assign(drops, names, {n: grids[kit[n].name] for n in names}, drops_csv, top_v)
     plan = DroopPlan(netlist=netlist, drops_path=Path(drops_csv), drops=drops, corner=corner,
-                     nominal=nominal, steps=steps, step=chosen, kit=kit)
-    for name, v in chosen.items():
+                     nominal=nominal, grids=grids, step=chosen.step, kit=kit, above=chosen.above)
+    for name, v in chosen.step.items():
         key = (kit[name].name, v)
         if key not in plan.libraries:
-            plan.libraries[key] = find_step_library(libs_dir, kit[name], corner, v)
+            plan.libraries[key] = step_library(grids[kit[name].name], kit[name], v)
     return plan
 
 
@@ -453,6 +473,20 @@ def _instance_of(line: str) -> str:
 # ---------------------------------------------------------------------------------------------
 # The command.
 
+def make_folder(folder: Path, what: str) -> Path:
+    """mkdir -p ``folder``; a failure is a NadroError naming it."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as exc:
+        raise NadroError(f"{folder}: cannot make {what}: {exc.strerror or exc}") from None
+    return folder
+
+
+RECORD_NAME = "droop.json"
+RECORD_FORMAT = "nadro droop record 1"
+DROPS_COPY = "drops.csv"
+
+
 @dataclass
 class DroopResult:
     sdf: Path
@@ -462,23 +496,67 @@ class DroopResult:
     link_libs: list[Path]       # the session's libraries, for later runs in the same setup
     step_libs: list[Path]
     assign: Path
+    record: Path | None = None  # droop.json in run_dir (None when not asked for)
+
+
+def _resolved(p: str | Path | None) -> str | None:
+    return str(Path(p).resolve()) if p else None
+
+
+def write_record(result: "DroopResult", libs_dir: str | Path, sdc: str | Path | None,
+                 spef: str | Path | None) -> Path:
+    """The run's record and a copy of its drops file, in the run folder (atomic writes)."""
+    import datetime
+    import hashlib
+    import json
+
+    plan = result.plan
+    text = read_text(plan.drops_path)
+    copy = atomic_write_text(result.run_dir / DROPS_COPY, text)
+    record = {
+        "format": RECORD_FORMAT,
+        "command": "droop",
+        "written": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="microseconds"),
+        "netlist": _resolved(plan.netlist.path),
+        "top": plan.netlist.top,
+        "drops": _resolved(plan.drops_path),
+        "drops_copy": _resolved(copy),
+        "drops_sha256": hashlib.sha256(text.encode("utf-8")).hexdigest(),
+        "libs": _resolved(libs_dir),
+        "corner": plan.corner,
+        "sdf": _resolved(result.sdf),
+        "sdc": _resolved(sdc),
+        "spef": _resolved(spef),
+        "steps": {k: list(g.steps) for k, g in sorted(plan.grids.items())},
+        "above_highest_step": plan.above,
+    }
+    return atomic_write_text(result.run_dir / RECORD_NAME, json.dumps(record, indent=1) + "\n")
 
 
 def write_droop_sdf(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
                     out: str | Path, *, sdc: str | Path | None = None,
                     spef: str | Path | None = None, corner: str = "tt_025C_1v80",
-                    step: float = 0.040, top: str | None = None,
-                    run_dir: str | Path | None = None) -> DroopResult:
-    """``nadro droop top.v drops.csv --libs DIR -o top.sdf``: write the checked droop SDF."""
+                    top: str | None = None, run_dir: str | Path | None = None,
+                    record: bool = True) -> DroopResult:
+    """``nadro droop top.v drops.csv --libs DIR -o top.sdf``: write the checked droop SDF.
+
+    With ``record`` (the command's own run), the run folder also gets droop.json and a copy of
+    drops.csv, written after the SDF, for ``nadro correlate`` to find.
+    """
     out = Path(out)
-    plan = plan_droop(top_v, drops_csv, libs_dir, corner, step, top)
+    for given, what in ((sdc, "SDC"), (spef, "SPEF")):
+        if given is not None and not Path(given).is_file():
+            raise NadroError(f"{given}: no such file (the {what} of the design)")
+    check_output(out)
     run_dir = Path(run_dir) if run_dir else out.parent / f"{out.stem}.droop"
-    run_dir.mkdir(parents=True, exist_ok=True)
+    check_output(run_dir, folder=True)
+    plan = plan_droop(top_v, drops_csv, libs_dir, corner, top)
+    make_folder(run_dir, "the run folder")
     lib_dir = run_dir / "libs"
     step_libs = [write_suffixed(lib, lib_dir) for lib in plan.libraries.values()]
     link_libs = [write_link(lib, lib_dir)[0] for lib in plan.top_libraries()]
-    assign = run_dir / "assign.tsv"
-    assign.write_text(assignment_text(plan), encoding="utf-8")
+    assign_file = run_dir / "assign.tsv"
+    assign_file.write_text(assignment_text(plan), encoding="utf-8")
     raw = run_dir / "opensta.sdf"
     dump = run_dir / "arcs.tsv"
     for stale in (raw, dump):
@@ -488,7 +566,7 @@ def write_droop_sdf(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Pa
         "nadro_step_libs": [p.resolve() for p in step_libs],
         "nadro_netlist": plan.netlist.path.resolve(),
         "nadro_top": plan.netlist.top,
-        "nadro_assign": assign.resolve(),
+        "nadro_assign": assign_file.resolve(),
         "nadro_sdc": Path(sdc).resolve() if sdc else "",
         "nadro_spef": Path(spef).resolve() if spef else "",
         "nadro_sdf_raw": raw.resolve(),
@@ -514,5 +592,8 @@ def write_droop_sdf(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Pa
     compare_annotated(arcs, report.arcs, timescale_of(sdfio.parse_sdf(text, str(candidate)),
                                                        str(candidate)), str(candidate))
     atomic_write_text(out, text)
-    return DroopResult(sdf=out, plan=plan, check=report, run_dir=run_dir, link_libs=link_libs,
-                       step_libs=step_libs, assign=assign)
+    result = DroopResult(sdf=out, plan=plan, check=report, run_dir=run_dir, link_libs=link_libs,
+                         step_libs=step_libs, assign=assign_file)
+    if record:
+        result.record = write_record(result, libs_dir, sdc, spef)
+    return result

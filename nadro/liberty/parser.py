@@ -3,6 +3,7 @@ methods are named after the grammar's rules and build the :mod:`model` tree dire
 from __future__ import annotations
 
 import os
+import re
 from functools import lru_cache
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from lark import Lark, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
 
 from ..errors import NadroError
-from ..fileio import read_text
+from ..fileio import Note, read_text_from
 from .model import Attribute, Complex, Group, Value
 
 GRAMMAR = Path(__file__).with_name("liberty.lark")
@@ -122,27 +123,65 @@ def _unclosed_group(text: str) -> tuple[int, str] | None:
     return opened, head
 
 
+# Strings and comments as the lexer sees them, to find a string left open (see _open_string).
+_SCAN = re.compile(r'/\*.*?(?:\*/|\Z)|//[^\n]*|"(?:\\.|[^"\\])*("?)', re.S)
+_BARE_NEWLINE = re.compile(r'(?<!\\)\n')
+
+
+def _open_string(text: str, stop: int) -> NadroError | None:
+    """The error for a quote left open before ``stop`` (where the parse failed), or None.
+
+    A string in the kits' libraries never holds a newline that is not escaped; when a closing
+    quote is missing, the lexer takes the text up to the next quote for the string and fails
+    further on.  The first string opened before ``stop`` that runs over a bare newline (or to
+    the end of the file) is the one left open: the error names the line where it starts.
+    """
+    for m in _SCAN.finditer(text):
+        if m.start() >= stop:
+            return None
+        if not m.group(0).startswith('"'):
+            continue
+        closed = m.group(1) == '"'
+        if closed and not _BARE_NEWLINE.search(m.group(0)):
+            continue
+        line = text.count("\n", 0, m.start()) + 1
+        if closed:
+            end = text.count("\n", 0, m.end()) + 1
+            how = f"the quote opened here is closed only on line {end}"
+        else:
+            how = "the quote opened here is never closed"
+        return NadroError(f"{line}: unterminated string: {how} "
+                          f"(the parse stopped at line {text.count(chr(10), 0, stop) + 1})")
+    return None
+
+
 def parse_text(text: str, source: str = "<string>") -> Group:
     """Parse Liberty text into a :class:`Group` (the library).  Errors name source and line."""
     parser = _parser()
     _TRANSFORMER.source = source
     try:
         lib = parser.parse(text)
-    except UnexpectedEOF:
-        raise _eof_error(text, source) from None
-    except UnexpectedToken as e:
-        if e.token.type == "$END":
-            raise _eof_error(text, source) from None
-        raise NadroError(f"{source}:{e.line}: unexpected {e.token!s:.40} "
-                         f"(expected one of {', '.join(sorted(e.expected))})") from None
-    except UnexpectedCharacters as e:
-        if text[e.pos_in_stream] == '"':
-            raise NadroError(f"{source}:{e.line}: unterminated string") from None
-        raise NadroError(f"{source}:{e.line}:{e.column}: unexpected character "
-                         f"{text[e.pos_in_stream]!r}") from None
-    except UnexpectedInput as e:  # pragma: no cover - lark's other input errors
-        raise NadroError(f"{source}:{getattr(e, 'line', '?')}: {e.__class__.__name__}") from None
+    except UnexpectedInput as e:
+        raise _syntax_error(e, text, source) from None
     return lib
+
+
+def _syntax_error(e: UnexpectedInput, text: str, source: str) -> NadroError:
+    stop = getattr(e, "pos_in_stream", None)
+    if stop is None or stop < 0:
+        stop = len(text)
+    opened = _open_string(text, stop + 1)
+    if opened is not None:
+        return NadroError(f"{source}:{opened}")
+    if isinstance(e, UnexpectedEOF) or (isinstance(e, UnexpectedToken) and e.token.type == "$END"):
+        return _eof_error(text, source)
+    if isinstance(e, UnexpectedToken):
+        return NadroError(f"{source}:{e.line}: unexpected {e.token!s:.40} "
+                          f"(expected one of {', '.join(sorted(e.expected))})")
+    if isinstance(e, UnexpectedCharacters):
+        return NadroError(f"{source}:{e.line}:{e.column}: unexpected character "
+                          f"{text[e.pos_in_stream]!r}")
+    return NadroError(f"{source}:{getattr(e, 'line', '?')}: {e.__class__.__name__}")  # pragma: no cover
 
 
 def _eof_error(text: str, source: str) -> NadroError:
@@ -155,21 +194,39 @@ def _eof_error(text: str, source: str) -> NadroError:
     return NadroError(f"{source}:{last}: unexpected end of file")
 
 
-def parse_file(path: str | os.PathLike) -> Group:
-    """Parse a Liberty file, plain or .gz."""
-    return parse_text(read_text(path), str(path))
+def _text_not_binary(text: str, source: str) -> str:
+    """Liberty is text: NUL bytes or many bytes that are not UTF-8 near the start mean that the
+    file (or what its gzip stream held) is binary data."""
+    head = text[:65536]
+    if "\x00" in head or head.count("\ufffd") > 16:
+        raise NadroError(f"{source}: binary data, not a Liberty text file")
+    return text
 
 
-def parse_header_file(path: str | os.PathLike) -> Group:
+def _library(tree: Group, source: str) -> Group:
+    if tree.type != "library":
+        raise NadroError(f"{source}:{tree.line}: not a Liberty library: the top group is "
+                         f"{tree.type}, not library")
+    return tree
+
+
+def parse_file(path: str | os.PathLike, note: Note | None = None) -> Group:
+    """Parse a Liberty file, plain or .gz (or ``<path>.gz`` when only that exists; ``note``
+    or the handler of :func:`nadro.fileio.set_note_handler` is told so).  Messages and the
+    tree's ``source`` name the file read."""
+    real, text = read_text_from(path, note)
+    return _library(parse_text(_text_not_binary(text, str(real)), str(real)), str(real))
+
+
+def parse_header_file(path: str | os.PathLike, note: Note | None = None) -> Group:
     """Parse only the library header: the text before the first ``cell`` group, closed.
 
     For reading thresholds, units and operating conditions without parsing every cell.
     """
-    import re
-
-    text = read_text(path)
+    real, text = read_text_from(path, note)
+    _text_not_binary(text, str(real))
     m = re.search(r"^\s*cell\s*\(", text, re.M)
     head = text[: m.start()] if m else text
     if m:
         head += "\n}\n"
-    return parse_text(head, f"{path} (header)")
+    return _library(parse_text(head, f"{real} (header)"), f"{real} (header)")

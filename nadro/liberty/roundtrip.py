@@ -10,7 +10,6 @@
 from __future__ import annotations
 
 import difflib
-import gzip
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -19,7 +18,7 @@ from string import Template
 from typing import Iterable
 
 from ..errors import NadroError
-from ..fileio import atomic_write_text
+from ..fileio import atomic_write_text, read_bytes
 from ..sta.runner import run_sta
 from .model import Attribute, Complex, Group
 from .parser import parse_file, parse_text
@@ -72,8 +71,7 @@ def _plain_copy(path: Path, folder: Path) -> Path:
     if path.suffix != ".gz":
         return path
     out = folder / path.name[:-3]
-    with gzip.open(path, "rb") as src, open(out, "wb") as dst:
-        shutil.copyfileobj(src, dst)
+    out.write_bytes(read_bytes(path)[1])  # a corrupt or truncated .gz: an error naming it
     return out
 
 

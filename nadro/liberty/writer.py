@@ -3,8 +3,11 @@ from __future__ import annotations
 
 import io
 import json
+import math
 import os
+import re
 
+from ..errors import NadroError
 from ..fileio import atomic_write_text
 from .model import Attribute, Complex, Group, Value
 
@@ -46,14 +49,48 @@ def write_file(lib: Group, path: str | os.PathLike) -> None:
 
 
 def to_jsonable(item) -> dict:
-    """The tree as plain JSON data: groups, attributes and complex attributes keep their order."""
+    """The tree as plain JSON data: groups, attributes and complex attributes keep their order.
+
+    * group: ``{"group": type, "args": [...], "items": [...]}``;
+    * simple attribute: ``{"attribute": name, "value": v}``;
+    * complex attribute: ``{"complex": name, "values": [...]}``.
+
+    A value is its text, or ``{"text": ..., "quoted": true}`` when it was quoted, exactly as
+    written (simple attributes stay text even when numeric: "-40.000000000", "1ns").  Tables
+    are numbers: the ``values`` of a complex ``values`` are its rows, each a list of JSON
+    numbers, always a list of rows (a one-row table is ``[[...]]``, a scalar ``values ("0")``
+    is ``[[0.0]]``); the ``values`` of a complex ``index_1``, ``index_2``, ... (``index_N``) are
+    one flat list of numbers.  A table whose text is not all finite numbers keeps the text form.
+    """
     if isinstance(item, Group):
         return {"group": item.type,
                 "args": [_jv(a) for a in item.args],
                 "items": [to_jsonable(i) for i in item.items]}
     if isinstance(item, Attribute):
         return {"attribute": item.name, "value": _jv(item.value)}
+    numbers = _table_numbers(item)
+    if numbers is not None:
+        return {"complex": item.name, "values": numbers}
     return {"complex": item.name, "values": [_jv(v) for v in item.values]}
+
+
+_INDEX = re.compile(r"index_\d+")
+
+
+def _table_numbers(c: Complex) -> list | None:
+    """Rows of a ``values`` table, or the flat list of an ``index_N``; None if not numbers."""
+    index = _INDEX.fullmatch(c.name) is not None
+    if c.name != "values" and not index:
+        return None
+    try:
+        rows = [v.numbers() for v in c.values]
+    except NadroError:
+        return None
+    if not all(math.isfinite(x) for row in rows for x in row):
+        return None
+    if index:
+        return [x for row in rows for x in row]
+    return rows
 
 
 def _jv(v: Value):
@@ -61,4 +98,5 @@ def _jv(v: Value):
 
 
 def to_json(lib: Group, indent: int | None = 1) -> str:
-    return json.dumps(to_jsonable(lib), indent=indent)
+    """The tree as JSON text (see :func:`to_jsonable`)."""
+    return json.dumps(to_jsonable(lib), indent=indent, allow_nan=False)

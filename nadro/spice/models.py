@@ -100,6 +100,21 @@ def _subckt_blocks(fet_text: str, devices: list[str], source: Path) -> list[str]
     return [blocks[d] for d in devices]
 
 
+@lru_cache(maxsize=None)
+def modelled_devices() -> frozenset[str]:
+    """The devices that a derived model file can carry: the ``.subckt`` names of the kit's
+    ``continuous/models_fet.spice`` (the one file whose device blocks :func:`model_text` keeps)."""
+    path = combined_dir() / _FET_FILE
+    if not path.is_file():
+        raise NadroError(f"{path}: no such file (the kit's FET models)")
+    names = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1])
+    return frozenset(names)
+
+
 def model_text(corner: str, devices: Iterable[str]) -> str:
     """The text of the derived model file for ``corner`` and ``devices`` (full sky130_fd_pr__
     names or bare names such as ``nfet_01v8``)."""

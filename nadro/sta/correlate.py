@@ -1,6 +1,12 @@
 """nadro correlate: SDF-annotated STA of the drooped design against ngspice (sections 8 and 9).
 
-``nadro correlate top.v top.sdc --libs DIR --paths N`` (with drops.csv and the SPEF):
+``nadro correlate top.v top.sdc --libs DIR --paths N`` (with drops.csv and the SPEF).  Typed
+as shown, right after ``nadro droop top.v drops.csv --libs DIR -o top.sdf``, it takes the local
+supplies from the record that droop run left beside its SDF (``find_droop_record``: the
+record whose netlist is this netlist, in the current folder or the netlist's; the newest when
+there are several, and it says so) and writes under ``<netlist stem>.correlate/`` in the
+current folder (``correlate_inputs``); ``--drops FILE`` and ``-o DIR`` override.  A run without
+--spef says in its report that wire parasitics are left out (section 8).
 (a) report_dcalc -digits 6 for every cell arc, each instance at the library of its step
     (the multi-supply session), saved as a report;
 (b) the N worst setup paths of the SDF-annotated STA (original netlist, kit-named library,
@@ -15,20 +21,19 @@ from __future__ import annotations
 import math
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Sequence
 
 from ..errors import NadroError
-from ..fileio import atomic_write_text
+from ..fileio import atomic_write_text, check_output
 from ..liberty.header import Header
 from ..liberty.parser import parse_header_file
 from ..limits import PATH_REL
-from ..droop.sdf import DroopResult, write_droop_sdf
+from ..droop.sdf import DroopResult, make_folder, write_droop_sdf
 from ..spice.measures import parse_points
 from ..spice.models import model_file
-from ..spice.runner import NgspiceRunner
+from ..spice.runner import NgspiceRunner, RunPool
 from .pathspice import PreparedDeck, prepare_deck, unescape, write_cell_subckts
 from .runner import run_sta
 
@@ -87,15 +92,17 @@ def require_paths_pass(judgements: Sequence[Judgement], limit: float = DROOPED_P
 
 
 # ---------------------------------------------------------------------------------------------
-# ngspice (nadro.spice.runner: one thread, one run folder per deck).
+# ngspice (nadro.spice.runner: one thread a run, one run folder per worker).
 
-def run_ngspice(deck: Path, labels: Sequence[str], what: str) -> dict[str, float]:
-    """Run the prepared ``deck`` in its own folder; return the measurements ``labels`` (s).
+def run_ngspice(deck: Path, labels: Sequence[str], what: str,
+                runner: NgspiceRunner | None = None) -> dict[str, float]:
+    """Run the prepared ``deck`` (in ``runner``'s folder; default: a runner in the deck's own
+    folder); return the measurements ``labels`` (s).
 
     ``what`` names the run in errors (the path); a failed run or a missing measurement is an
     error naming it and the deck.
     """
-    runner = NgspiceRunner(deck.parent)
+    runner = runner or NgspiceRunner(deck.parent)
     point = re.search(r'^echo "@nadro begin (\S+)"', deck.read_text(encoding="utf-8"), re.M)
     if point is None:
         raise NadroError(f"{deck}: no '@nadro begin' marker in the deck")
@@ -103,6 +110,23 @@ def run_ngspice(deck: Path, labels: Sequence[str], what: str) -> dict[str, float
     values = parse_points(result.stdout, {point.group(1): list(labels)}, f"{what} (deck {deck})",
                           source=str(result.out))
     return {label: values[point.group(1)].values[label.lower()] for label in labels}
+
+
+@dataclass
+class PathJob:
+    """One deck of a path (or of its half-time-step check), a job of :class:`RunPool`."""
+    path: "StaPath"
+    variant: str
+    deck: Path
+    labels: list[str]
+
+    @property
+    def label(self) -> str:
+        return (f"correlate path {self.path.index} ({self.path.start} -> {self.path.end})"
+                + (", half time step" if self.variant else ""))
+
+    def run(self, runner: NgspiceRunner) -> dict[str, float]:
+        return run_ngspice(self.deck, self.labels, self.label, runner)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -179,12 +203,169 @@ def _edge_name(e: str) -> str:
     return {"^": "rise", "v": "fall", "rise": "rise", "fall": "fall"}.get(e, e)
 
 
+# ---------------------------------------------------------------------------------------------
+# What a run typed without --drops or -o uses: the droop record, the default output folder.
+
+@dataclass
+class CorrelateInputs:
+    drops: Path                 # the drops file this run reads
+    output: Path                # the run folder
+    drops_line: str             # for the report: which drops file, and how it was chosen
+    lines: list[str]            # printed before the run (drops, output folder, notes)
+    record: Path | None = None  # the droop record used, if any
+
+
+def _read_record(path: Path) -> dict | None:
+    import json
+    from ..droop.sdf import RECORD_FORMAT
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, ValueError):
+        return None
+    if not isinstance(data, dict) or data.get("format") != RECORD_FORMAT \
+            or data.get("command") != "droop" or not isinstance(data.get("netlist"), str) \
+            or not isinstance(data.get("written"), str):
+        return None
+    return data
+
+
+def find_droop_record(netlist: str | Path, folders: Sequence[Path] | None = None
+                      ) -> tuple[Path, dict, list[str]]:
+    """The record (path, contents, messages) of the ``nadro droop`` run of ``netlist``.
+
+    Looked for as ``droop.json`` in the run folders (``*/droop.json``) of the current folder
+    and of the netlist's folder, and in those folders themselves; a record counts when its
+    netlist is this netlist (resolved paths compared).  Of several, the newest (the time the
+    record was written) is used and the messages say so and name the others: a later
+    ``nadro droop`` of the same netlist is the one the user ran last.  None is an error telling
+    the user to run nadro droop first or give --drops.
+    """
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise NadroError(f"{netlist}: no such file (the netlist)")
+    from ..droop.sdf import RECORD_NAME
+    want = str(netlist.resolve())
+    if folders is None:
+        folders = [Path.cwd(), netlist.resolve().parent]
+    seen: set[Path] = set()
+    found: list[tuple[str, Path, dict]] = []
+    for folder in folders:
+        for cand in [folder / RECORD_NAME] + sorted(folder.glob(f"*/{RECORD_NAME}")):
+            key = cand.resolve()
+            if key in seen or not cand.is_file():
+                continue
+            seen.add(key)
+            data = _read_record(cand)
+            if data is not None and data["netlist"] == want:
+                found.append((data["written"], cand, data))
+    if not found:
+        where = " and ".join(dict.fromkeys(str(f) for f in folders))
+        raise NadroError(
+            f"{netlist}: no nadro droop run of this netlist found (no {RECORD_NAME} naming it in "
+            f"the run folders of {where}): run `nadro droop {netlist} drops.csv --libs DIR "
+            f"-o {netlist.stem}.sdf` first, or give --drops FILE")
+    found.sort(key=lambda t: t[0], reverse=True)
+    written, path, data = found[0]
+    msgs = []
+    if len(found) > 1:
+        msgs.append(f"{len(found)} nadro droop runs of {netlist} found; using the newest, {path} "
+                    f"(written {written}); not used: "
+                    + ", ".join(f"{p} (written {w})" for w, p, _ in found[1:]))
+    return path, data, msgs
+
+
+def _show(p: str | Path) -> str:
+    """A path as the user reads it best: relative when under the current folder."""
+    p = Path(p)
+    try:
+        return str(p.resolve().relative_to(Path.cwd().resolve()))
+    except (ValueError, OSError):
+        return str(p)
+
+
+def correlate_inputs(netlist: str | Path, drops: str | Path | None, output: str | Path | None,
+                     *, libs: str | Path, corner: str, sdc: str | Path,
+                     spef: str | Path | None) -> CorrelateInputs:
+    """The drops file and run folder of ``nadro correlate``, and what to say about them.
+
+    ``drops`` None: the drops file of the droop run of this netlist (find_droop_record): the
+    copy that run kept beside its SDF, which is what its SDF was made from (if the original has
+    changed since, the messages say so).  ``output`` None: ``<netlist stem>.correlate/`` in
+    the current folder.
+    """
+    import hashlib
+    from ..fileio import read_text
+
+    netlist = Path(netlist)
+    lines: list[str] = []
+    record = None
+    if drops is not None:
+        used = Path(drops)
+        drops_line = f"drops: {used} (--drops)"
+        lines.append(drops_line)
+    else:
+        record, data, msgs = find_droop_record(netlist)
+        lines += msgs
+        original = Path(data.get("drops") or "")
+        copy = Path(data.get("drops_copy") or "")
+        if data.get("drops_copy") and copy.is_file():
+            used = copy
+            drops_line = (f"drops: {_show(used)} (the copy of {_show(original)} kept by the "
+                          f"nadro droop run recorded in {_show(record)}, which wrote "
+                          f"{_show(data.get('sdf') or '?')})")
+        elif data.get("drops") and original.is_file():
+            used = original
+            drops_line = (f"drops: {_show(used)} (from the nadro droop run recorded in "
+                          f"{_show(record)}; its copy {_show(copy)} is missing)")
+        else:
+            raise NadroError(f"{record}: the drops file of that nadro droop run is gone ({original}, "
+                             f"copy {copy}): run nadro droop again or give --drops FILE")
+        lines.append(drops_line)
+        if used == copy and original.is_file() and data.get("drops_sha256"):
+            now = hashlib.sha256(read_text(original).encode("utf-8")).hexdigest()
+            if now != data["drops_sha256"]:
+                lines.append(f"note: {original} has changed since that droop run; the copy it "
+                             "kept is used, as its SDF was made from it (give --drops to use "
+                             "the file as it is now)")
+        for key, ours, what in (("libs", libs, "--libs"), ("sdc", sdc, "SDC")):
+            theirs = data.get(key)
+            if theirs and str(Path(ours).resolve()) != theirs:
+                lines.append(f"note: that droop run used {what} {theirs}; this run uses {ours}")
+        if data.get("corner") and data["corner"] != corner:
+            lines.append(f"note: that droop run was at corner {data['corner']}; this run is at "
+                         f"{corner}")
+        if data.get("spef") and spef is None:
+            lines.append(f"note: that droop run read the SPEF {data['spef']}; this run has no "
+                         f"--spef and leaves wire parasitics out (give --spef {data['spef']})")
+    if output is None:
+        out = Path(f"{netlist.stem}.correlate")
+        lines.append(f"output folder: {out}/ (named after the netlist; -o DIR to choose)")
+    else:
+        out = Path(output)
+        lines.append(f"output folder: {out}/")
+    return CorrelateInputs(drops=used, output=out, drops_line=drops_line, lines=lines,
+                           record=record)
+
+
+def parasitics_line(spef: str | Path | None) -> str:
+    """The report's sentence on wire parasitics (section 8)."""
+    if spef is None:
+        return ("wire parasitics: left out. No SPEF was given (--spef), so the STA and the "
+                "ngspice decks have no wire resistance or capacitance, only pin loads "
+                "(specification, section 8)")
+    return f"wire parasitics: from the SPEF {spef}"
+
+
 def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
                   libs_dir: str | Path, *, paths: int, spef: str | Path | None = None,
-                  corner: str = "tt_025C_1v80", step: float = 0.040, top: str | None = None,
+                  corner: str = "tt_025C_1v80", top: str | None = None,
                   run_dir: str | Path, workers: int = 3, tmax: float = 1e-12,
-                  step_check: bool = True, limit: float = DROOPED_PATH_LIMIT) -> CorrelationResult:
+                  step_check: bool = True, limit: float = DROOPED_PATH_LIMIT,
+                  drops_line: str | None = None) -> CorrelationResult:
     """Run the correlation; the table and report are written under ``run_dir``.
+
+    ``drops_line`` says in the report which drops file was used and how it was chosen
+    (correlate_inputs); by default the file's name.
 
     Raises NadroError on any failed run or missing measurement; a path beyond the limit is
     not an exception but ``passed=False`` with the failing rows marked in the table.
@@ -194,16 +375,17 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
     if not 1 <= workers <= 8:
         raise NadroError(f"workers {workers}: between 1 and 8")
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    check_output(run_dir, folder=True)
     sdc = Path(sdc)
     if not sdc.is_file():
         raise NadroError(f"{sdc}: no such file")
     if spef is not None and not Path(spef).is_file():
         raise NadroError(f"{spef}: no such file")
 
+    make_folder(run_dir, "the output folder")
     droop = write_droop_sdf(top_v, drops_csv, libs_dir, run_dir / "droop" / "droop.sdf", sdc=sdc,
-                            spef=spef, corner=corner, step=step, top=top,
-                            run_dir=run_dir / "droop")
+                            spef=spef, corner=corner, top=top, run_dir=run_dir / "droop",
+                            record=False)
     plan = droop.plan
     session = {
         "nadro_link_libs": [p.resolve() for p in droop.link_libs],
@@ -305,14 +487,11 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
             deck.write_text(prepared.text, encoding="utf-8")
             jobs.append((sp, variant, deck, ["path_delay"] + [m[0] for m in measure], gates))
 
-    def work(job) -> dict[str, float]:
-        sp, variant = job[0], job[1]
-        what = (f"correlate path {sp.index} ({sp.start} -> {sp.end})"
-                + (", half time step" if variant else ""))
-        return run_ngspice(job[2], job[3], what)
-
-    with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        measured = list(pool.map(work, jobs))
+    # One RunPool (nadro.spice.runner): at most ``workers`` ngspice runs at a time, one run
+    # folder per worker (spice/runs/wNN), and an interrupt stops the running ones (section 2).
+    # Every deck is run anew (no reuse across correlate runs).
+    pool = RunPool(spice_dir / "runs", min(workers, len(jobs)), reuse=False)
+    measured = pool.map([PathJob(*job[:4]) for job in jobs])
 
     results: list[PathResult] = []
     by_path: dict[int, dict[str, tuple]] = {}
@@ -336,7 +515,9 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
                                  f"{diff * 1e12:.3f} ps (more than 0.1 ps, section 6)")
         results.append(PathResult(sp, job[2], meas["path_delay"], points, j, diff))
     passed = gate_passes(judgements)
-    table = format_table(results, plan, limit, requested=paths)
+    inputs = [drops_line or f"drops: {drops_csv}", parasitics_line(spef), above_line(plan),
+              f"steps: {plan.grid_text()}"]
+    table = format_table(results, plan, limit, requested=paths, inputs=inputs)
     report = run_dir / "correlate.txt"
     atomic_write_text(report, table)
     return CorrelationResult(results, passed, table, dcalc, report, droop, run_dir)
@@ -384,13 +565,23 @@ def _check_dcalc(report: Path, droop: DroopResult) -> None:
                              f"printed no arc of library {lib.name}")
 
 
+def above_line(plan) -> str:
+    """The count of instances above their highest step (section 7), for the reports."""
+    n = len(plan.above)
+    names = ", ".join(plan.above[:10]) + (f" and {n - 10} more" if n > 10 else "")
+    return (f"supplies above the highest step: {n} instance(s)"
+            + (f" ({names}), each at its kit's highest step (section 7)" if n else ""))
+
+
 def format_table(results: Sequence[PathResult], plan, limit: float = DROOPED_PATH_LIMIT,
-                 requested: int | None = None) -> str:
-    """The plain-text table: per path its stages (instance, cell, local supply, step, STA and
-    SPICE arrival) and the path's STA and SPICE delay, error and verdict."""
+                 requested: int | None = None, inputs: Sequence[str] = ()) -> str:
+    """The plain-text table: the run's inputs (``inputs``: drops file, wire parasitics, ...),
+    then per path its stages (instance, cell, local supply, step, STA and SPICE arrival) and
+    the path's STA and SPICE delay, error and verdict."""
     out = ["nadro correlate: SDF-annotated STA against ngspice at the drooped supplies",
            f"error = (sta - spice) / spice; limit |error| <= {limit * 100:.0f} % per path "
            "(specification, section 9)"]
+    out += list(inputs)
     if requested is not None:
         out.append(f"setup paths: the {len(results)} worst ({requested} requested"
                    + (")" if len(results) == requested else "; the design has no more)"))

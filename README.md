@@ -34,15 +34,40 @@ venv `.venv` with nadro installed in it.  CI runs `bash .ci/run`: the test comma
 | `nadro subset cells.txt in.lib -o DIR/` | one Liberty file per listed cell, each with the full header |
 | `nadro merge DIR/*.lib -o out.lib` | merge one-cell files into one library (`mk/libsplit.mk` drives subset and merge with make) |
 | `nadro edit LIB --suffix _1v76 ... -o out.lib` | rename cells or the library, add a supply suffix, set attributes |
-| `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV -o build/vdd/` | characterise with ngspice: one Liberty per kit, corner and step |
+| `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV -o build/vdd/` | characterise with ngspice: one Liberty per kit, corner and step (the step needs its unit: 40mV or 0.04V); its kit-agreement verdicts go under `build/vdd/results/` |
 | `nadro cap --kit hdll,hd --cells cells.txt --vdd-steps 40mV` | pin capacitance from charge, rise and fall, Miller part, hdll beside hd |
-| `nadro scale v1.lib v2.lib --vdd V -o vt.lib` | interpolate between two supply libraries |
+| `nadro scale v1.lib v2.lib --vdd V -o vt.lib` | interpolate between two supply libraries (`--vdd 1.78`, `1.78V` or `1780mV`) |
 | `nadro droop top.v drops.csv --libs build/vdd/ -o top.sdf` | per-instance SDF from each instance's local supply |
-| `nadro correlate top.v top.sdc --libs build/vdd/ --drops drops.csv --paths N -o DIR/` | report_dcalc of every arc, the N worst paths in ngspice against SDF-annotated STA |
-| `nadro unmet` | the list of unmet figures |
+| `nadro correlate top.v top.sdc --libs build/vdd/ --paths N` | report_dcalc of every arc, the N worst paths in ngspice against SDF-annotated STA; typed right after `nadro droop`, it takes the local supplies that droop kept beside its SDF (`top.droop/`) and writes `top.correlate/`; `--drops FILE`, `-o DIR` and `--spef FILE` override |
+| `nadro unmet` | the list of unmet figures (`--results DIR` reads the verdicts of another `nadro char -o DIR` run) |
 
 Every command exits non-zero with a message naming the file, line, cell or instance on bad
-input, and writes its outputs through temporary files, so an earlier output stays intact.
+input (exit 2, never a traceback), and writes its outputs through temporary files with the
+user's umask, so an earlier output stays intact.  `nadro char` and `nadro cap` check the whole
+cell list before any run and name every cell, arc and device that is not built in one message.
+
+Interrupt and resume: Ctrl-C (or SIGINT or SIGTERM to nadro) stops the ngspice runs, prints one
+line saying how many finished, and exits 130.  Typed again, `nadro char` and `nadro cap` reuse
+every finished run whose deck, included model file, spinit and ngspice version are unchanged
+(kept under `<output>/runs/done/`; for `nadro cap -o X.json` under `X.json.runs/done/`, without
+`-o` under the repository's `build/runs/cap/done/`) and say how many they reused; a change of
+supply, corner, cell, arc, point, deck template or model file changes the deck or its model
+file, and so is run anew.
+
+### Reading the JSON
+
+`nadro parse LIB --json` prints the tree: a group is `{"group", "args", "items"}`, a simple
+attribute `{"attribute", "value"}`, a complex one `{"complex", "values"}`; a quoted value is
+`{"text", "quoted": true}`. Tables are JSON numbers: each `index_N` a flat list, `values` a
+list of rows (always, even one row or one number); other values stay text as written.
+When LIB is missing but LIB.gz exists (the hdll kit ships only .lib.gz), nadro reads that and
+says so on stderr. The table cell_rise of hdll nand3_4, pin Y from A, with jq and with pandas:
+
+    nadro parse sky130_fd_sc_hdll__tt_025C_1v80.lib --json > hdll.json
+    jq -c 'def sub(t; f): .items[] | select(.group == t and f); sub("cell"; .args[0].text == "sky130_fd_sc_hdll__nand3_4") | sub("pin"; .args[0].text == "Y") | sub("timing"; any(.items[]; .attribute == "related_pin" and .value.text == "A")) | sub("cell_rise"; true) | [.items[] | select(.complex) | {(.complex): .values}] | add' hdll.json
+    python3 -c 'import json, pandas as pd; sub = lambda n, t, f: next(i for i in n["items"] if i.get("group") == t and f(i)); named = lambda s: lambda i: i["args"][0]["text"] == s; t = sub(sub(sub(sub(json.load(open("hdll.json")), "cell", named("sky130_fd_sc_hdll__nand3_4")), "pin", named("Y")), "timing", lambda i: {"attribute": "related_pin", "value": {"text": "A", "quoted": True}} in i["items"]), "cell_rise", lambda i: True); c = {i["complex"]: i["values"] for i in t["items"] if "complex" in i}; print(pd.DataFrame(c["values"], index=c["index_1"], columns=c["index_2"]))'
+
+(rows: input transition `index_1` in ns; columns: load `index_2` in pF; values in ns).
 
 ## Layout
 
