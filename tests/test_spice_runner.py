@@ -146,8 +146,10 @@ echo "@nadro done"
 .endc
 .end
 """
-# a transient that runs for minutes: only ever stopped
-LONG = TINY.replace("tran 10p 20n", "tran 1p 1m")
+# A run of some minutes (400 transients of 200k steps each, about 0.7 s apiece here; the memory
+# stays small, each transient destroyed before the next): only ever stopped.  Bounded, so that a
+# stop that fails ends the test with a failure instead of hanging it.
+LONG = TINY.replace("tran 10p 20n", "repeat 400\n  tran 1p 200n\n  destroy all\nend")
 
 
 @dataclass
@@ -297,7 +299,16 @@ def ngspice_under(folder: Path) -> list[int]:
     return found
 
 
-def test_interrupt_stops_the_running_ngspice(tmp_path):
+@pytest.fixture
+def sigint_raises():
+    """SIGINT raises KeyboardInterrupt in this process while the test runs, also when pytest was
+    started with SIGINT ignored (a background job of a shell): the test sends itself SIGINT."""
+    old = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, old)
+
+
+def test_interrupt_stops_the_running_ngspice(tmp_path, sigint_raises):
     # SIGINT to this process while two long runs are running: RunsInterrupted, the runs stopped
     # and killed within STOP_S, nothing of them kept, no job started after.
     jobs = [DeckJob("quick", TINY.format(tag="q", v=1))] + \
@@ -325,9 +336,11 @@ def test_interrupt_stops_the_running_ngspice(tmp_path):
     assert started == ["long0", "long1", "quick"]
 
 
-def test_ngspice_stopped_by_a_signal_is_an_interrupt(tmp_path):
+def test_ngspice_stopped_by_a_signal_is_an_interrupt(tmp_path, sigint_raises):
     # Ctrl-C to the process group reaches ngspice too: a run ended by SIGINT is an interrupt,
-    # never a failed run; the pool stops the other run as well.
+    # never a failed run; the pool stops the other run as well.  (With a Python handler for
+    # SIGINT in this process, as nadro's command line sets one, ngspice starts with SIGINT at its
+    # default: a signal ignored here would stay ignored in it.)
     jobs = [DeckJob(f"long{i}", LONG.format(tag=i, v=1)) for i in range(3)]
     pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
 

@@ -110,16 +110,20 @@ def _raise_interrupted(signum, frame):
 @contextlib.contextmanager
 def sigterm_as_interrupt() -> Iterator[None]:
     """Within the block, SIGTERM raises :class:`Interrupted` (a KeyboardInterrupt) in the main
-    thread, as SIGINT does; the earlier handler is put back after.  Outside the main thread it
-    does nothing (a handler can only be set there)."""
+    thread, and SIGINT raises KeyboardInterrupt even when nadro was started with SIGINT ignored
+    (a shell starts a background job, ``nadro ... &``, with SIGINT ignored, and Python then keeps
+    it ignored); the earlier handlers are put back after.  Outside the main thread it does
+    nothing (a handler can only be set there)."""
     if threading.current_thread() is not threading.main_thread():
         yield
         return
-    old = signal.signal(signal.SIGTERM, _raise_interrupted)
+    old_term = signal.signal(signal.SIGTERM, _raise_interrupted)
+    old_int = signal.signal(signal.SIGINT, signal.default_int_handler)
     try:
         yield
     finally:
-        signal.signal(signal.SIGTERM, old)
+        signal.signal(signal.SIGTERM, old_term)
+        signal.signal(signal.SIGINT, old_int)
 
 
 def _ignore(signum, frame):
