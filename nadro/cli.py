@@ -90,7 +90,7 @@ def _cmd_scale(a) -> int:
 
 
 def _cmd_droop(a) -> int:
-    from .droop.sdf import write_droop_sdf
+    from .droop.sdf import missing_arcs_text, write_droop_sdf
     from .supply import volts
     r = write_droop_sdf(a.netlist, a.drops, a.libs, a.output, sdc=a.sdc, spef=a.spef,
                         corner=a.corner, run_dir=a.run_dir)
@@ -98,6 +98,7 @@ def _cmd_droop(a) -> int:
     print(f"{r.sdf}: {len(r.plan.step)} instances, every cell arc annotated; steps used: "
           f"{', '.join(volts(v) for v in used)} V; above the highest step (each took it): "
           f"{len(r.plan.above)} instance(s)")
+    print(missing_arcs_text(r.missing))
     print(f"supply steps read: {r.plan.grid_text()}\nrecord for nadro correlate: {r.record}")
     return 0
 

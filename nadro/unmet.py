@@ -295,6 +295,11 @@ class CharOutput:
     libraries: dict[str, list[str]]                    # kit -> names of its supply libraries
     written: dict[tuple[str, str, str], dict[str, set[str]]]  # (kit, corner, cell) -> {library: arc classes}
     resistor_ohm: float | None
+    # (kit, corner, cell) -> {timing group label: (written, timing_type)}: written True, or
+    # False when left out; from the per-timing-group kit agreement of the run record
+    groups: dict[tuple[str, str, str], dict[str, tuple[bool, str]]] = field(default_factory=dict)
+    # (kit, corner, cell) -> {library: timing group labels written}
+    written_groups: dict[tuple[str, str, str], dict[str, set[str]]] = field(default_factory=dict)
 
     @property
     def characterised(self) -> set[tuple[str, str, str]]:
@@ -383,24 +388,42 @@ def read_char_output(folder: Path | None = None) -> CharOutput:
             except NadroError as e:
                 raise Unreadable(f"kit_agreement: {e}") from None
             verdicts[(v["kit"], corner, base)] = v
+        groups: dict[tuple[str, str, str], dict[str, tuple[bool, str]]] = {}
+        if not isinstance(data.get("kit_agreement_groups"), list):
+            raise Unreadable(f"kit_agreement_groups is {data.get('kit_agreement_groups')!r}, not "
+                             "a list: the run did not judge the kit agreement per timing group")
+        for g in data["kit_agreement_groups"]:
+            if (not isinstance(g, dict) or g.get("kit") not in kits or g.get("corner") != corner
+                    or not isinstance(g.get("cell"), str) or not isinstance(g.get("group"), str)
+                    or not isinstance(g.get("written"), bool)
+                    or not isinstance(g.get("timing_type"), str)):
+                raise Unreadable(f"kit_agreement_groups entry {g!r} is not a group verdict of "
+                                 f"this run's kits at {corner}")
+            try:
+                base = kits[g["kit"]].base(g["cell"])
+            except NadroError as e:
+                raise Unreadable(f"kit_agreement_groups: {e}") from None
+            groups.setdefault((g["kit"], corner, base), {})[g["group"]] = (g["written"],
+                                                                           g["timing_type"])
         resistor = data.get(RESISTOR_KEY)
         if resistor is not None and (isinstance(resistor, bool) or not isinstance(
                 resistor, (int, float)) or not math.isfinite(resistor) or resistor <= 0):
             raise Unreadable(f"{RESISTOR_KEY} is {resistor!r}, not a resistance")
     except Unreadable as e:
         raise Unreadable(f"unreadable {where}: {e}") from None
-    written = _read_libraries(folder, kits, corner, libraries)
+    written, written_groups = _read_libraries(folder, kits, corner, libraries)
     return CharOutput(folder, corner, kit_names, cells, verdicts, libraries, written,
-                      float(resistor) if resistor is not None else None)
+                      float(resistor) if resistor is not None else None, groups, written_groups)
 
 
-def _read_libraries(folder: Path, kits: dict, corner: str,
-                    libraries: dict[str, list[str]]) -> dict[tuple[str, str, str], dict[str, set[str]]]:
-    from .char.arcs import ARC_CLASSES
+def _read_libraries(folder: Path, kits: dict, corner: str, libraries: dict[str, list[str]]):
+    """(kit, corner, cell) -> {library: arc classes}, and -> {library: timing group labels}."""
+    from .char.arcs import ARC_CLASSES, GroupId
     from .errors import NadroError
     from .liberty.parser import parse_file
 
     written: dict[tuple[str, str, str], dict[str, set[str]]] = {}
+    labels: dict[tuple[str, str, str], dict[str, set[str]]] = {}
     for n, names in libraries.items():
         prefix = kits[n].library + "__"
         for name in names:
@@ -416,7 +439,10 @@ def _read_libraries(folder: Path, kits: dict, corner: str,
                 classes = {ARC_CLASSES.get(t.attr("timing_type") or "combinational", "unknown")
                            for t in cell.walk() if t.type == "timing"}
                 written.setdefault((n, corner, base), {})[name] = classes
-    return written
+                labels.setdefault((n, corner, base), {})[name] = {
+                    GroupId.of_timing(p.name, t).label() for p in cell.groups("pin")
+                    for t in p.groups("timing")}
+    return written, labels
 
 
 def declared_cells(declared: frozenset | None = None) -> set[tuple[str, str, str]]:
@@ -445,7 +471,12 @@ def compare_built(out: CharOutput, declared: frozenset | None = None) -> Built:
       (the miss stands on the list through the recorded results: agreement.record_misses);
     - otherwise a ``disagreement`` row: declared but not characterised, characterised but not
       declared, written with other arc classes, written although it missed (or has no) kit
-      agreement, absent from a library although it passed, or written but not characterised."""
+      agreement, absent from a library although it passed, or written but not characterised;
+      and for a kept cell, a timing group written although it missed the kit agreement per
+      timing group, or absent although it passed (a class whose every group was left out alone
+      is not expected).  The arc classes counted built are those written."""
+    from .char.arcs import ARC_CLASSES
+
     declared = DECLARED if declared is None else declared
     want: dict[tuple[str, str, str], set[str]] = {}
     for k, c, cell, cls in declared:
@@ -477,16 +508,37 @@ def compare_built(out: CharOutput, declared: frozenset | None = None) -> Built:
                                     f"libraries {', '.join(missing)}")
             elif libs:
                 problems.append(f"missed its kit agreement but is written in {', '.join(sorted(libs))}")
+            groups = out.groups.get(key, {})
+            if not groups:
+                problems.append(f"no kit agreement per timing group in {out.run_json()}")
+            if v is not None and v["ok"]:
+                # a kept cell: every group left out (section 9) absent, every other one there
+                for lib_name, labels in sorted(out.written_groups.get(key, {}).items()):
+                    left = sorted(g for g, (w, _) in groups.items() if not w and g in labels)
+                    absent = sorted(g for g, (w, _) in groups.items() if w and g not in labels)
+                    if left:
+                        problems.append(f"{lib_name} holds timing group(s) {'; '.join(left)} "
+                                        "that missed the kit agreement per timing group")
+                    if absent:
+                        problems.append(f"{lib_name} lacks timing group(s) {'; '.join(absent)} "
+                                        "that passed the kit agreement per timing group")
             classes = set().union(*libs.values()) if libs else set()
-            if libs and key in want and classes != want[key]:
+            # a class whose every timing group was left out alone is not written
+            gone = ({ARC_CLASSES.get(t, "unknown") for w, t in groups.values()}
+                    - {ARC_CLASSES.get(t, "unknown") for w, t in groups.values() if w}
+                    if v is not None and v["ok"] else set())
+            if libs and key in want and classes != want[key] - gone:
                 problems.append(f"written with arc classes {', '.join(sorted(classes))}; declared "
-                                f"{', '.join(sorted(want[key]))}")
+                                f"{', '.join(sorted(want[key]))}"
+                                + (f" (less {', '.join(sorted(gone))}, whose every timing group "
+                                   "was left out)" if gone else ""))
         if problems:
             built.disagreements[key] = Row("disagreement", f"{kit} {cell} {corner}",
                                            "; ".join(problems))
         elif out.verdicts[key]["ok"]:
             built.cells.add(key)
-            built.classes |= {(kit, corner, cell, cls) for cls in want[key]}
+            written = set().union(*out.written.get(key, {}).values())
+            built.classes |= {(kit, corner, cell, cls) for cls in want[key] & written}
         else:
             built.left_out[key] = out.verdicts[key]
     return built

@@ -195,6 +195,46 @@ def missing_library(path: Path) -> str:
             "--corner tt_025C_1v80 writes it)")
 
 
+def left_out_by_report(report: Path, kit: str) -> tuple[set[str], set[tuple[str, str]]]:
+    """What the written libraries' report (nadro char's report.txt) says was left out of the
+    libraries of ``kit``: (cells, (cell, timing group name)), base cell names.  Read from its
+    lines ``  <library>.lib: written; cells ...; left out (kit agreement missed): a, b`` and,
+    under ``timing groups left out of every written library ...``, ``  <kit> <cell> <group>:
+    median |error| ...``.  A missing report, or one without the group section, fails."""
+    assert report.is_file(), f"{report}: the report of nadro char is missing"
+    text = report.read_text()
+    cells: set[str] = set()
+    for m in re.finditer(rf"^  sky130_fd_sc_{kit}__\S+\.lib: .*; left out \(kit agreement "
+                         r"missed\): (.+)$", text, re.M):
+        cells |= {c.strip() for c in m.group(1).split(",")}
+    head = re.search(r"^timing groups left out of every written library[^\n]*:\n((?:  .*\n)*)",
+                     text, re.M)
+    assert head, f"{report}: no section of the timing groups left out"
+    groups: set[tuple[str, str]] = set()
+    for line in head.group(1).splitlines():
+        if line.strip() == "none":
+            continue
+        m = re.match(r"^  (\w+) (\w+) (.+?): median \|error\|", line)
+        assert m, f"{report}: unparsed line {line!r}"
+        if m.group(1) == kit:
+            groups.add((m.group(2), m.group(3)))
+    return cells, groups
+
+
+def raw_tables(raw: Path, cell: str, group: str) -> dict[str, "Table"]:
+    """The tables that nadro char measured for one timing group (named as TimingGroup.name
+    makes it) of ``cell`` (full name), read from its raw results file (JSON, read here with the
+    json module), for a group or cell that the written library left out."""
+    import json
+    assert raw.is_file(), f"{raw}: the raw results of nadro char are missing"
+    arcs = json.loads(raw.read_text())["cells"].get(cell)
+    assert arcs is not None, f"{raw}: no cell {cell}"
+    found = [a for a in arcs if a["label"] == group]
+    assert len(found) == 1, f"{raw}: cell {cell} has {len(found)} arcs {group}"
+    return {k: Table(list(t["index_1"]), list(t["index_2"]), np.array(t["values"], float))
+            for k, t in found[0]["tables"].items()}
+
+
 def read_written(path: Path, cell: str, text: str | None = None) -> WrittenCell:
     """Pin capacitances and combinational timing tables of ``cell`` in a Liberty file (``text``:
     its text when it is already read, e.g. a kit Liberty from its .gz)."""
@@ -377,13 +417,49 @@ CAP_OPTIONS = ".option method=gear reltol=1e-4"
 
 @dataclass(frozen=True)
 class CapInstance:
+    """One driven input of the capacitance deck.  ``side`` empty: nand3's way, every other input
+    at the supply; otherwise every other input at 0 or the supply as ``side`` gives it, and
+    ``output`` the pin that carries the load."""
     pin: str
     input_rises: bool
     label: str
+    side: tuple[tuple[str, int], ...] = ()
+    output: str = "Y"
+    output_final: int | None = None     # the output's value after the edge (None: nand's, the
+                                        # opposite of the input's)
+
+
+def side_instance(kit: str, cell: str, vdd: float, hv: dict[str, float], x: CapInstance,
+                  slew: float, load: float, t_edge: float) -> list[str]:
+    """One instance of any cell: ``x.pin`` driven by a rail-to-rail linear ramp from ``t_edge``,
+    the other inputs at ``x.side``, power and well pins at ``vdd`` (nodes ``vdd``), ground pins
+    at 0, ``load`` pF on ``x.output``; nodes in_<label> and out_<label>."""
+    ports = subckt_ports(kit, cell)
+    side = dict(x.side)
+    v0, v1 = (0.0, vdd) if x.input_rises else (vdd, 0.0)
+    full = ramp_full(slew, hv, x.input_rises)
+    conn = {}
+    for p in ports:
+        if p == x.pin:
+            conn[p] = f"in_{x.label}"
+        elif p == x.output:
+            conn[p] = f"out_{x.label}"
+        elif p in side:
+            conn[p] = "vdd" if side[p] else "0"
+        elif p in POWER_PORTS:
+            conn[p] = "vdd"
+        elif p in GROUND_PORTS:
+            conn[p] = "0"
+        else:
+            raise AssertionError(f"{kit} {cell}: port {p} has no value in {x.label}")
+    return [f"vin_{x.label} in_{x.label} 0 pwl(0 {v0} {t_edge:.6g} {v0} "
+            f"{t_edge + full:.10g} {v1})",
+            f"x_{x.label} " + " ".join(conn[p] for p in ports) + f" sky130_fd_sc_{kit}__{cell}",
+            f"cl_{x.label} out_{x.label} 0 {load * 1e-12:.10g}"]
 
 
 def cap_deck(kit: str, cell: str, vdd: float, hv: dict[str, float], slew: float, load: float,
-             instances: list[CapInstance]) -> str:
+             instances: list[CapInstance], tstop: float = CAP_TSTOP) -> str:
     """Each instance: ``pin`` driven by an ideal linear ramp (rail to rail, the slew of the
     capacitance runs times the derate), the other inputs at the supply (the output switches),
     ``load`` pF on the output, and a charge meter: a current-controlled current source copying
@@ -395,14 +471,17 @@ def cap_deck(kit: str, cell: str, vdd: float, hv: dict[str, float], slew: float,
              f'.lib "{model_library()}" {MODEL_SECTION}', subckt(kit, cell),
              f".temp {hv['nom_temperature']}", f"vdd vdd 0 {vdd}"]
     for x in instances:
-        lines += driven_instance(kit, cell, vdd, hv, x.label, x.pin, x.input_rises, slew, load,
-                                 T_CAP)
+        if x.side:
+            lines += side_instance(kit, cell, vdd, hv, x, slew, load, T_CAP)
+        else:
+            lines += driven_instance(kit, cell, vdd, hv, x.label, x.pin, x.input_rises, slew,
+                                     load, T_CAP)
         lines.append(f"f_{x.label} 0 q_{x.label} vin_{x.label} 1")
         lines.append(f"cq_{x.label} q_{x.label} 0 {CAP_METER:.6g}")
         lines.append(f"rq_{x.label} q_{x.label} 0 1e18")
     step = ramp_full(slew, hv, True) / 20
     lines += [".control", "set num_threads=1", "set wr_vecnames=0",
-              f"tran {step:.6g} {CAP_TSTOP:.6g} 0 {CAP_TMAX:.6g}",
+              f"tran {step:.6g} {tstop:.6g} 0 {CAP_TMAX * tstop / CAP_TSTOP:.6g}",
               "wrdata charge.txt " + " ".join(f"v(q_{x.label}) v(out_{x.label})"
                                               for x in instances),
               ".endc", ".end"]
@@ -422,7 +501,8 @@ class CapReading:
     t_out_ns: float             # window at which the output has settled
 
 
-def cap_results(folder: Path, vdd: float, instances: list[CapInstance]) -> dict[str, CapReading]:
+def cap_results(folder: Path, vdd: float, instances: list[CapInstance],
+                tstop: float = CAP_TSTOP) -> dict[str, CapReading]:
     """The capacitance of each instance from its own waveforms.  The admissible windows run from
     the edge's start to any time between (a) the first time after which the output stays within
     OUT_SETTLED of the supply from its final rail (the switching is over) and (b) the end of the
@@ -436,12 +516,13 @@ def cap_results(folder: Path, vdd: float, instances: list[CapInstance]) -> dict[
         q = w[:, 2 * k] * CAP_METER * (-1.0 if x.input_rises else 1.0)
         c = q / vdd * 1e12                   # pF
         vout = w[:, 2 * k + 1]
-        final = 0.0 if x.input_rises else vdd
+        final = ((0.0 if x.input_rises else vdd) if x.output_final is None
+                 else vdd * x.output_final)
         off = np.nonzero(np.abs(vout - final) > OUT_SETTLED * vdd)[0]
         assert len(off) and off[-1] + 1 < len(t), f"{where}: the output never settles"
         a = off[-1] + 1
         end = t[-1] - T_CAP
-        assert end >= CAP_TSTOP * 0.99 - T_CAP, f"{where}: the run stopped at {t[-1]} s"
+        assert end >= tstop * 0.99 - T_CAP, f"{where}: the run stopped at {t[-1]} s"
         c_decade = float(np.interp(T_CAP + end / 10, t, c))
         assert abs(c[-1] - c_decade) < CHARGE_SETTLED * abs(c[-1]), (
             f"{where}: the charge has not settled: {c_decade * 1e3:.5f} fF at {end / 10:.3g} s, "
@@ -704,8 +785,10 @@ def read_groups(path: Path, cell: str, text: str | None = None) -> WrittenGroups
 SWITCH, ENABLE, DISABLE = "switch", "enable", "disable"
 # three_state_disable (specification, section 6): the delay ends "when the output, released
 # toward the opposite rail through a resistive load, has moved 10 % of the supply from its driven
-# level".  The resistor is nadro's choice, stated in the written libraries' report.txt; the
-# independent test reads that statement and requires this value.
+# level", measured "with no load capacitor on the output", the value of each input transition
+# standing for every load of the table's load axis.  The resistor is nadro's choice, stated in
+# the written libraries' report.txt; the independent test reads that statement and requires
+# this value.
 DISABLE_MOVE = 0.10
 DISABLE_RESISTOR_OHM = 100e3
 
@@ -718,7 +801,7 @@ class Drive:
     ``start``: SWITCH (the output driven before and after), ENABLE (the output at high impedance
     before the edge, held at the rail opposite to its final one by ``.ic`` during the operating
     point, then released) or DISABLE (driven before the edge; a resistor of
-    DISABLE_RESISTOR_OHM to the rail it moves toward)."""
+    DISABLE_RESISTOR_OHM to the rail it moves toward, and no load capacitor: ``load`` 0)."""
     cell: str
     pin: str
     input_rises: bool
@@ -759,8 +842,12 @@ def drive_lines(kit: str, hv: dict[str, float], x: Drive) -> list[str]:
     assert set(side) | {x.pin, x.output} <= set(ports), (kit, x.cell, x)
     lines = [f"vin_{x.label} in_{x.label} 0 pwl(0 {v0} {T_EDGE:.6g} {v0} "
              f"{T_EDGE + full:.10g} {v1})",
-             f"x_{x.label} " + " ".join(conn[p] for p in ports) + f" sky130_fd_sc_{kit}__{x.cell}",
-             f"cl_{x.label} out_{x.label} 0 {x.load * 1e-12:.10g}"]
+             f"x_{x.label} " + " ".join(conn[p] for p in ports) + f" sky130_fd_sc_{kit}__{x.cell}"]
+    if x.start == DISABLE:
+        # section 6: the disable delay is the driver letting go; no load capacitor
+        assert x.load == 0.0, f"{x.label}: a disable instance carries no load ({x.load} pF)"
+    else:
+        lines.append(f"cl_{x.label} out_{x.label} 0 {x.load * 1e-12:.10g}")
     if x.start == ENABLE:
         lines.append(f".ic v(out_{x.label})={0.0 if x.output_rises else vdd}")
     elif x.start == DISABLE:

@@ -162,15 +162,15 @@ def test_entry_of_a_pin_that_cannot_hold():
     s = dataclasses.replace(s, held=None, outputs_held={})
     r = cap.EdgeResult(0.0090, 1.6e-14, 1e-10, 3)
     f = cap.EdgeResult(0.0080, 1.4e-14, 1e-10, 3)
-    e = cap.entry_from(r, f, None, None, s)
+    e = cap.entry_from([(s, r, f)], None, None)
     assert e["held"] == "cannot hold" and e["miller"] is None and e["miller_rise"] is None
     assert (e["rise"], e["fall"], e["capacitance"]) == (0.0090, 0.0080, pytest.approx(0.0085))
 
 
 def test_entry_miller_parts():
     s = cap.pin_setups(get_kit("hd"), "nand3_4", CORNER)[0]
-    e = cap.entry_from(cap.EdgeResult(0.0090, 0, 0, 0), cap.EdgeResult(0.0080, 0, 0, 0),
-                       cap.EdgeResult(0.0060, 0, 0, 0), cap.EdgeResult(0.0055, 0, 0, 0), s)
+    e = cap.entry_from([(s, cap.EdgeResult(0.0090, 0, 0, 0), cap.EdgeResult(0.0080, 0, 0, 0))],
+                       cap.EdgeResult(0.0060, 0, 0, 0), cap.EdgeResult(0.0055, 0, 0, 0))
     assert e["miller_rise"] == pytest.approx(0.0030) and e["miller_fall"] == pytest.approx(0.0025)
     assert e["miller"] == pytest.approx(0.00275)
     assert e["held"] == "B=0 C=1" and e["switching"] == "B=1 C=1"
@@ -195,15 +195,22 @@ def test_slew_and_load_choice_in_any_order(axis):
 
 @pytest.mark.parametrize("kit", ["hd", "hdll"])
 def test_three_state_enable_pin_te(kit):
-    # einvp_1 TE has no combinational arc: it is driven as its three_state_enable arc's first
-    # stimulus (A=0, Z rises when TE rises), Z starting at high impedance held at 0 V on the
-    # enabling (rising) edge and released, keeping its level, on the falling edge.  Every TE edge
-    # drives or releases Z, so TE cannot hold its output (no Miller part).
-    setups = {s.pin: s for s in cap.pin_setups(get_kit(kit), "einvp_1", CORNER)}
-    te, a = setups["TE"], setups["A"]
+    # einvp_1 TE has no combinational arc: it switches in both states of A under which its edge
+    # enables Z (section 6: each is run, the greatest taken): A=0 (Z rises when TE rises, from
+    # high impedance held at 0 V) and A=1 (Z falls, from Z held at the supply); on the falling
+    # edge Z is released, keeping its level.  Every TE edge drives or releases Z, so TE cannot
+    # hold its output (no Miller part).
+    setups: dict[str, list] = {}
+    for x in cap.pin_setups(get_kit(kit), "einvp_1", CORNER):
+        setups.setdefault(x.pin, []).append(x)
+    (a,) = setups["A"]
+    te, te1 = setups["TE"]
+    assert (te.state_index, te.state_count, te1.state_index) == (0, 2, 1)
     assert te.switching == (("A", 0),) and te.output == "Z" and te.enable_ic == (True, 0)
+    assert te1.switching == (("A", 1),) and te1.enable_ic == (True, 1)
     assert te.held is None and a.held is None and a.enable_ic is None
     assert a.switching == (("TE", 1),)
+    assert ".ic v(Z)=1.72" in cap.CapRun(te1, 1.72, cap.SWITCHING, True).deck_text()
     rise = cap.CapRun(te, 1.72, cap.SWITCHING, True).deck_text()
     fall = cap.CapRun(te, 1.72, cap.SWITCHING, False).deck_text()
     assert ".ic v(Z)=0.0" in rise and ".ic" not in fall
@@ -211,3 +218,58 @@ def test_three_state_enable_pin_te(kit):
     assert "released to high impedance, keeping its level" in fall
     assert {(j.mode, j.edge) for j in cap.cap_jobs([te], [1.8])} == {
         (cap.SWITCHING, "rise"), (cap.SWITCHING, "fall")}
+
+
+# --- several switching states: rise and fall each the greatest (section 6) ---------------------
+@pytest.mark.parametrize("kit,cell,pin,states", [
+    ("hd", "a21oi_2", "B1", [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]),
+    ("hdll", "mux2i_1", "S", [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]),
+    ("hdll", "xor2_1", "A", [{"B": 0}, {"B": 1}]),
+    ("hd", "nand3_4", "A", [{"B": 1, "C": 1}])])
+def test_switching_states_from_the_function(kit, cell, pin, states):
+    # Expected: the states under which the pin's edge moves the output, from the cell's function
+    # (a21oi: Y = !((A1&A2) | B1); mux2i: Y = !(S ? A1 : A0); xor2: X = A ^ B; nand3), in pin
+    # order, 0 before 1.  Held runs belong to the first state only.
+    mine = [x for x in cap.pin_setups(get_kit(kit), cell, CORNER) if x.pin == pin]
+    assert [dict(x.switching) for x in mine] == states
+    assert [x.state_index for x in mine] == list(range(len(states)))
+    jobs = cap.cap_jobs(mine, [1.8])
+    held = [j for j in jobs if j.mode == cap.HELD]
+    assert all(j.setup.state_index == 0 for j in held)
+    names = [j.name for j in jobs]
+    assert len(set(names)) == len(names)            # one run folder name per state and edge
+
+
+def _two_states(rise_first, rise_second, fall_first, fall_second):
+    a, b = [x for x in cap.pin_setups(get_kit("hdll"), "mux2i_1", CORNER) if x.pin == "S"]
+    return [(a, cap.EdgeResult(rise_first, 0, 1e-10, 0), cap.EdgeResult(fall_first, 0, 1e-10, 0)),
+            (b, cap.EdgeResult(rise_second, 0, 1e-10, 0), cap.EdgeResult(fall_second, 0, 1e-10, 0))]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_entry_takes_the_greatest_of_each_edge_in_either_order(order):
+    # rise: the second state's 0.0031 over the first's 0.0027; fall: the first's 0.0029 over the
+    # second's 0.0022 -- unequal, so that the least (or one state for both) would show.
+    sw = _two_states(0.0027, 0.0031, 0.0029, 0.0022)
+    if order:
+        sw = sw[::-1]
+    e = cap.entry_from(sw, None, None, miller=False)
+    assert (e["rise"], e["fall"]) == (0.0031, 0.0029), \
+        f"rise {e['rise']}, fall {e['fall']}: not the greatest over the states (0.0031, 0.0029)"
+    assert e["rise_state"] == "A0=1 A1=0" and e["fall_state"] == "A0=0 A1=1"
+    assert e["capacitance"] == pytest.approx(0.0030)
+    assert e["by_state"]["A0=0 A1=1"] == {"rise": 0.0027, "fall": 0.0029}
+    assert e["states"] == [cap._assignment_text(x.switching) for x, _, _ in sw]
+
+
+def test_collect_takes_the_greatest_over_the_states_runs():
+    sw = _two_states(0.0027, 0.0031, 0.0029, 0.0022)
+    jobs, results = [], []
+    for s, r, f in sw:
+        jobs += [cap.CapRun(s, 1.8, cap.SWITCHING, True), cap.CapRun(s, 1.8, cap.SWITCHING, False)]
+        results += [r, f]
+    e = cap.collect(jobs, results, miller=False)["hdll"]["mux2i_1"]["S"]["1.8000"]
+    assert (e["rise"], e["fall"]) == (0.0031, 0.0029), \
+        f"rise {e['rise']}, fall {e['fall']}: not the greatest over the states (0.0031, 0.0029)"
+    with pytest.raises(NadroError, match="runs of 1 of its 2 switching states"):
+        cap.collect(jobs[:2], results[:2], miller=False)

@@ -203,7 +203,9 @@ def test_side_inputs_satisfy_each_groups_when():
 def test_combinational_stimuli_move_the_output_as_the_function_says(kit_name):
     """Every combinational arc of every listed cell: under its side inputs the related pin's edge
     moves the output to the value the function gives, in the direction of timing_sense, with
-    the output driven (three_state false) throughout."""
+    the output driven (three_state false) throughout; and the arc is measured in every state
+    of the side inputs that does so and satisfies its when (section 6: without a when there may
+    be several, each measured), both input edges in each."""
     bad = []
     for base, cell, arcs in kit_cells(kit_name):
         for a in arcs:
@@ -212,8 +214,27 @@ def test_combinational_stimuli_move_the_output_as_the_function_says(kit_name):
             name = f"{kit_name} {base} {a.label()}"
             func = pin_attr(cell, a.pin, "function")
             tri = pin_attr(cell, a.pin, "three_state")
-            if len(a.stimuli) != 2 or {s.input_rises for s in a.stimuli} != {True, False}:
-                bad.append(f"{name}: stimuli {[s.label() for s in a.stimuli]}")
+            sides = [p.name for p in cell.groups("pin")
+                     if p.attr("direction") == "input" and p.name != a.related_pin]
+            want = []
+            for bits in itertools.product((0, 1), repeat=len(sides)):
+                v = dict(zip(sides, bits))
+                if a.when and not ind.logic_value(a.when, v):
+                    continue
+                lo, hi = (ind.logic_value(func, {**v, a.related_pin: x}) for x in (0, 1))
+                if lo == hi or (tri and any(ind.logic_value(tri, {**v, a.related_pin: x})
+                                            for x in (0, 1))):
+                    continue
+                if a.timing_sense != "non_unate" and (hi == 1) != (a.timing_sense == "positive_unate"):
+                    continue
+                want.append(tuple(sorted(v.items())))
+            got = sorted({tuple(sorted(s.side)) for s in a.stimuli})
+            if got != sorted(want):
+                bad.append(f"{name}: measured in states {got}, the function gives {sorted(want)}")
+            for st in got:
+                edges = sorted(s.input_rises for s in a.stimuli if tuple(sorted(s.side)) == st)
+                if edges != [False, True]:
+                    bad.append(f"{name}: state {st}: input edges {edges}")
             for s in a.stimuli:
                 v = dict(s.side)
                 before = ind.logic_value(func, {**v, a.related_pin: int(not s.input_rises)})
@@ -284,7 +305,9 @@ def test_three_state_decks_start_the_output_as_section_6_says(kit_name, tmp_path
     ``.ic`` at the rail opposite to its final one (cell_rise: 0), no pull resistor, the delay
     and slew measures of a combinational arc.  Disable: no ``.ic``; a resistor from the output to
     a source at the rail it moves toward (cell_rise: the supply); the driven level read at time 0
-    and the end level 10 % of the supply from it (section 6); no slew measure."""
+    and the end level 10 % of the supply from it (section 6); no slew measure and no load
+    capacitor (section 6: the disable delay belongs to the driver letting go); a disable point
+    that carries a load is refused."""
     from nadro.char.tables import Sweep
     from nadro.liberty.header import Header
     from nadro.spice.netlist import cell_netlist
@@ -308,9 +331,12 @@ def test_three_state_decks_start_the_output_as_section_6_says(kit_name, tmp_path
         for s in a.stimuli:
             seen += 1
             t = a.table("cell_rise" if s.output_rises else "cell_fall")
+            # a disable run has no load capacitor (section 6): its point's load is 0
             sweep = Sweep(kit, CORNER, header, cell, net, a, s, supply,
-                          [(t.index_1[3], t.index_2[1])], tmp_path / "models.lib")
+                          [(t.index_1[3], t.index_2[1] if enable else 0.0)],
+                          tmp_path / "models.lib")
             text = sweep.deck_text()
+            cload = re.search(rf"^cload {a.pin} 0 ", text, re.M) is not None
             where = f"{kit_name} einvp_1 {a.label()}, {s.label()}"
             ic = number(rf"^\.ic v\({a.pin}\)=([-+0-9.eE]+)", text)
             pull = re.search(rf"^r_pull {a.pin} (\w+) ([-+0-9.eE]+)", text, re.M)
@@ -320,17 +346,18 @@ def test_three_state_decks_start_the_output_as_section_6_says(kit_name, tmp_path
                 if ic is None or abs(ic - opposite) > 1e-9:
                     bad.append(f"{where}: enable: .ic v({a.pin}) is {ic}, the opposite rail "
                                f"{opposite}")
-                if pull or not slew_measured:
-                    bad.append(f"{where}: enable: a pull resistor ({bool(pull)}) or no slew "
-                               f"measure ({not slew_measured})")
+                if pull or not slew_measured or not cload:
+                    bad.append(f"{where}: enable: a pull resistor ({bool(pull)}), no slew "
+                               f"measure ({not slew_measured}) or no load capacitor "
+                               f"({not cload})")
             else:
                 toward = supply if s.output_rises else 0.0
                 src = pull and number(rf"^v\w* {pull.group(1)} 0 ([-+0-9.eE]+)", text)
                 move = number(r"let v_target = v_drv \+ ([-+0-9.eE]+)", text)
                 want = (0.1 if s.output_rises else -0.1) * supply
-                if ic is not None or slew_measured:
-                    bad.append(f"{where}: disable: .ic ({ic}) or a slew measure "
-                               f"({slew_measured})")
+                if ic is not None or slew_measured or cload:
+                    bad.append(f"{where}: disable: .ic ({ic}), a slew measure "
+                               f"({slew_measured}) or a load capacitor ({cload})")
                 if not pull or src is None or abs(src - toward) > 1e-9:
                     bad.append(f"{where}: disable: the output's resistor goes to "
                                f"{src if pull else 'nothing'}, not to {toward} V")
@@ -340,3 +367,10 @@ def test_three_state_decks_start_the_output_as_section_6_says(kit_name, tmp_path
     # two kinds of group (enable, disable), one stimulus per output edge
     assert seen == 4, f"{kit_name}: {seen} three-state stimuli of einvp_1, 4 expected"
     assert not bad, "\n".join(bad)
+    disable = [(a, s) for a in cell_arcs(lib, cell.name) for s in a.stimuli
+               if a.timing_type.startswith("three_state_disable")]
+    a, s = disable[0]
+    t = a.table("cell_rise" if s.output_rises else "cell_fall")
+    with pytest.raises(NadroError, match="a three_state_disable run has no load capacitor"):
+        Sweep(kit, CORNER, header, cell, net, a, s, supply, [(t.index_1[3], t.index_2[1])],
+              tmp_path / "models.lib").deck_text()

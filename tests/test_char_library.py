@@ -245,6 +245,9 @@ def plan_of(kit_name: str, cells: list[str], supplies: list[float]):
             for i, a in enumerate(arcs[n]):
                 vals = {}
                 for k, t in enumerate(a.tables):
+                    if t.kind not in charrun.measured_kinds(a, t.kind in ("cell_rise",
+                                                                         "rise_transition")):
+                        continue        # a disable group's transition: not measured
                     shape = (len(t.index_1), len(t.index_2))
                     vals[t.kind] = (v + 10 * i + k) + np.arange(np.prod(shape)).reshape(shape) / 100
                 tables[n].append(charrun.ArcTables(a, vals))
@@ -281,8 +284,9 @@ def test_one_cell_of_two_past_the_limit_is_left_out_of_every_written_library(tmp
     assert written_cells(paths) == {
         "sky130_fd_sc_hd__tt_025C_1v80.lib": ["sky130_fd_sc_hd__nand3_4"],
         "sky130_fd_sc_hd__tt_025C_1v70.lib": ["sky130_fd_sc_hd__nand3_4"]}
-    (row,) = d.rows()[("hd", CORNER)]
-    assert row["item"] == "hd a21oi_2 tt_025C_1v80 kit agreement" and "31.00 %" in row["reason"]
+    group, cell = d.rows()[("hd", CORNER)]
+    assert group["item"] == "hd a21oi_2 tt_025C_1v80 timing group A->Y#0 kit agreement"
+    assert cell["item"] == "hd a21oi_2 tt_025C_1v80 kit agreement" and "31.00 %" in cell["reason"]
     assert charrun.exit_status(d) == (0, [])
     # with no decision (no supply at the corner's own voltage) both cells are written
     again = charrun.write_libraries(built, None, caps, CORNER, tmp_path / "all", lines.append)
@@ -337,3 +341,63 @@ def test_char_command_exit_status_follows_the_per_kit_gate(tmp_path, monkeypatch
         assert "per-kit kit agreement missed: kit hd, corner tt_025C_1v80: median |error| 35.00 %" in err
     else:
         assert code == 0 and err == ""
+
+
+# --- section 9, per timing group: a group that misses, in the written libraries ------------------
+def group_comparisons(kit_name: str, cell: str, errors: dict[str, float]):
+    """Made-up comparisons of every timing group of ``cell`` in the kit: the group labelled as
+    nadro.char.arcs.GroupId.label makes it gets errors.get(label, 0.10) in every entry of each
+    of its tables."""
+    kit = get_kit(kit_name)
+    lib = kit_library(kit, CORNER, [cell])
+    out = []
+    for a in cell_arcs(lib, kit.cell(cell)):
+        label = a.group_id().label()
+        for t in a.tables:
+            if a.timing_type.startswith("three_state_disable") and t.kind.endswith("transition"):
+                continue            # not measured, not judged (a scalar in the kit)
+            ref = np.linspace(0.02, 1.2, 49).reshape(7, 7)
+            out.append(agreement.Comparison(kit.name, CORNER, kit.cell(cell), label,
+                                            a.timing_type, t.kind,
+                                            ref * (1 + errors.get(label, 0.10)), ref))
+    return out
+
+
+def timing_labels(path, cell):
+    from nadro.char.arcs import GroupId
+    c = parse_file(path).cell(cell)
+    return sorted(GroupId.of_timing(p.name, t).label() for p in c.groups("pin")
+                  for t in p.groups("timing"))
+
+
+@pytest.mark.parametrize("kit_name,disable", [
+    ("hd", "TE->Z three_state_disable negative_unate"),
+    ("hdll", "TE->Z three_state_disable_rise negative_unate when (A)")])
+def test_a_disable_group_that_misses_is_left_out_alone_and_readers_stay_quiet(tmp_path, kit_name,
+                                                                             disable):
+    # einvp_1's disable group at 75 %, every other group at 10 %: the cell is kept in both
+    # supplies' libraries without that group; OpenSTA and Yosys read them with no warning.
+    plan, built, caps = plan_of(kit_name, ["einvp_1"], [1.80, 1.70])
+    d = agreement.decide(group_comparisons(kit_name, "einvp_1", {disable: 0.75}),
+                         characterised=[(kit_name, CORNER, c) for c in plan.cells])
+    assert d.kept == {(kit_name, CORNER, plan.cells[0])}
+    paths = charrun.write_libraries(built, d, caps, CORNER, tmp_path, lambda s: None)
+    assert len(paths) == 2
+    kit_labels = sorted(a.group_id().label() for a in plan.arcs[plan.cells[0]])
+    for p in paths:
+        assert timing_labels(p, plan.cells[0]) == [l for l in kit_labels if l != disable]
+        readers_quiet(p)
+    (row,) = d.rows()[(kit_name, CORNER)]
+    assert disable in row["item"] and "alone, the cell kept" in row["reason"]
+
+
+def test_a_combinational_group_that_misses_takes_its_cell_out(tmp_path):
+    plan, built, caps = plan_of("hd", ["einvp_1", "nand3_4"], [1.80])
+    comps = (group_comparisons("hd", "einvp_1", {"A->Z combinational negative_unate": 0.2501})
+             + group_comparisons("hd", "nand3_4", {}))
+    d = agreement.decide(comps, characterised=[("hd", CORNER, c) for c in plan.cells])
+    paths = charrun.write_libraries(built, d, caps, CORNER, tmp_path, lambda s: None)
+    assert written_cells(paths) == {"sky130_fd_sc_hd__tt_025C_1v80.lib": ["sky130_fd_sc_hd__nand3_4"]}
+    items = [r["item"] for r in d.rows()[("hd", CORNER)]]
+    assert items == ["hd einvp_1 tt_025C_1v80 timing group A->Z combinational negative_unate "
+                     "kit agreement", "hd einvp_1 tt_025C_1v80 kit agreement"]

@@ -6,7 +6,9 @@ group (einvp_1), in both kits, every stimulus of each (both input edges of a com
 both output edges of a three-state one): once with the step rule as it is, once with every
 maximum step halved (step_scale 0.5).  Reference: the same run at half the step.  Delay and
 transition are both held to the 0.1 ps (a three_state_disable arc has no transition).  Other
-timing groups, points and supplies are not run at the halved step."""
+timing groups, points and supplies are not run at the halved step.  A three_state_disable group
+runs without a load capacitor (section 6): its points are the first, middle and last input
+slew."""
 from __future__ import annotations
 
 import math
@@ -49,6 +51,9 @@ def sweeps(kit_name: str, scale: float) -> list[Sweep]:
                       (s[0], c[-1]),       # sharp input, largest load
                       (s[-1], c[0]),       # slowest input, smallest load
                       (s[3], c[3])]
+            if arc.timing_type.startswith("three_state_disable"):
+                # no load capacitor (section 6): the first, middle and last input slew
+                points = [(s[0], 0.0), (s[3], 0.0), (s[-1], 0.0)]
             out += [Sweep(kit, CORNER, h, cell, net, arc, st, 1.8, points, models, scale)
                     for st in arc.stimuli]
     return out
@@ -68,10 +73,14 @@ def test_halving_the_step_moves_nothing_by_more_than_0p1_ps(results):
     assert TIMESTEP_DELAY_NS == pytest.approx(0.1e-3)
     full = [r for r in results if r.sweep.step_scale == 1.0]
     half = {(r.sweep.name, r.sweep.arc.cell): r for r in results if r.sweep.step_scale == 0.5}
-    # per kit: one timing group per cell (two stimuli each) and einvp_1's three-state groups
-    # (hd: enable and disable, two output edges each; hdll: four groups, one edge each)
+    # per kit: one timing group per cell (two stimuli per side-input state: hd's mux2i_1 A0->Y
+    # has two states and o22ai_1 A1->Y three, every other first group one) and einvp_1's
+    # three-state groups (hd: enable and disable, two output edges each; hdll: four groups, one
+    # edge each)
     per_kit = {k: sum(1 for r in full if r.sweep.kit.name == k) for k in ("hd", "hdll")}
-    assert per_kit == {"hd": 2 * len(CELLS) + 4, "hdll": 2 * len(CELLS) + 4}, per_kit
+    extra = {"hd": 2 * (1 + 2) if {"mux2i_1", "o22ai_1"} <= set(CELLS) else None, "hdll": 0}
+    assert per_kit == {"hd": 2 * len(CELLS) + extra["hd"] + 4,
+                       "hdll": 2 * len(CELLS) + 4}, per_kit
     worst = 0.0
     for r1 in full:
         r2 = half[(r1.sweep.name, r1.sweep.arc.cell)]

@@ -188,13 +188,29 @@ def step_library(v: float) -> Path:
                 f"annotated without them")
 
 
+def left_out_groups() -> set[tuple[str, tuple[str, str, str, str]]]:
+    """(cell, (related pin, output pin, timing_type, timing_sense)) of every hd timing group that
+    the written libraries' report names as left out (section 9: a three_state_disable group that
+    missed the kit agreement per timing group, its cell kept)."""
+    from independent_decks import left_out_by_report
+    _, groups = left_out_by_report(LIBS / "report.txt", "hd")
+    out = set()
+    for cell, label in groups:
+        arc, ttype, sense = label.split()[:3]
+        rp, pin = arc.split("->")
+        out.add((f"{KIT}__{cell}", (rp, pin, ttype, sense)))
+    return out
+
+
 @pytest.fixture(scope="module")
 def vdd_libs(kit_groups) -> Path:
-    """build/vdd/, every step library holding the seven cells with the kit's timing groups."""
+    """build/vdd/, every step library holding the seven cells with the kit's timing groups, but
+    those that the report names as left out."""
     if not LIBS.is_dir():
         pytest.fail(f"{LIBS} is missing: the characterised step libraries are made by "
                     f"`make char` (nadro char on cells.txt)")
     problems = []
+    left = left_out_groups()
     for v in STEPS:
         path = step_library(v)
         got = timing_groups(read_liberty_text(path), str(path))
@@ -204,7 +220,7 @@ def vdd_libs(kit_groups) -> Path:
         for cell in CELLS:
             if cell not in got:
                 continue
-            want = Counter(g[:4] for g in kit_groups[cell])
+            want = Counter(g[:4] for g in kit_groups[cell] if (cell, g[:4]) not in left)
             have = Counter(g[:4] for g in got[cell])
             if want != have:
                 problems.append(f"{path.name}: {cell} timing groups differ from the kit's: "
@@ -217,9 +233,13 @@ def vdd_libs(kit_groups) -> Path:
 
 @pytest.fixture(scope="module")
 def expected(kit_groups) -> tuple[int, int]:
-    """(timing edges, timing arcs) of mix7 from the kit's timing groups and mix7.v's cells."""
-    edges = sum(len(kit_groups[f"{KIT}__{c}"]) for c in CELL_OF.values())
-    arcs = sum(g[4] for c in CELL_OF.values() for g in kit_groups[f"{KIT}__{c}"])
+    """(timing edges, timing arcs) of mix7 from the kit's timing groups and mix7.v's cells, less
+    the groups that the report names as left out of the libraries."""
+    left = left_out_groups()
+    keep = {c: [g for g in kit_groups[f"{KIT}__{c}"] if (f"{KIT}__{c}", g[:4]) not in left]
+            for c in set(CELL_OF.values())}
+    edges = sum(len(keep[c]) for c in CELL_OF.values())
+    arcs = sum(g[4] for c in CELL_OF.values() for g in keep[c])
     return edges, arcs
 
 
@@ -416,3 +436,70 @@ def test_supply_below_lowest_step_is_refused(tmp_path):
     with pytest.raises(NadroError, match=r"instance ub_einvp: supply 1\.6150 V is below"):
         write_droop_sdf(NETLIST, DROPS_BELOW, LIBS, out, sdc=SDC, run_dir=tmp_path / "run")
     assert out.read_text() == "earlier\n"
+
+
+# ---------------------------------------------------------------------------------------------
+# A timing group left out of the libraries (section 9): droop annotates what the libraries hold
+# and names what the kit has beyond it.
+
+DISABLE = ("TE", "Z", "three_state_disable", "negative_unate")
+
+
+def _without_disable(src: Path, dest: Path) -> Path:
+    """A copy of the hd step libraries of ``src`` with einvp_1's three_state_disable group cut
+    out (brace matching on the text), as nadro char writes them when that group misses the kit
+    agreement per timing group."""
+    dest.mkdir(parents=True, exist_ok=True)
+    for v in STEPS:
+        text = read_liberty_text(step_library(v))
+        m = re.search(rf'cell\s*\(\s*"?{KIT}__einvp_1"?\s*\)\s*\{{', text)
+        assert m, f"{lib_name(v)}: no einvp_1"
+        body_start = m.end()
+        end = _group_at(text, _HEAD.search(text, m.start()))[3]
+        body = text[body_start:end]
+        cut = None
+        for t in re.finditer(r"\btiming\s*\(\s*\)\s*\{", body):
+            _, _, tbody, tend = _group_at(body, t)
+            if _attr(tbody, "timing_type") == "three_state_disable":
+                cut = (t.start(), tend)
+        assert cut, f"{lib_name(v)}: einvp_1 has no three_state_disable group to cut"
+        body = body[:cut[0]] + body[cut[1]:]
+        (dest / f"{lib_name(v)}.lib").write_text(text[:body_start] + body + text[end:])
+    return dest
+
+
+def test_droop_names_the_kit_arcs_the_libraries_lack(vdd_libs, expected, tmp_path, capsys):
+    # (when the main job's libraries already left the group out, they are used as they are)
+    left = {g for _, g in left_out_groups()}
+    libs = vdd_libs if DISABLE in left else _without_disable(vdd_libs, tmp_path / "libs")
+    out = tmp_path / "mix7.sdf"
+    r = write_droop_sdf(NETLIST, DROPS, libs, out, sdc=SDC, run_dir=tmp_path / "run")
+    # every arc the libraries hold is annotated: the kit's count less one group per einvp_1
+    edges, _ = expected
+    lacking = sum(1 for c in CELL_OF.values() if c == "einvp_1")
+    assert r.check.cell_arcs == edges - (0 if DISABLE in left else lacking)
+    assert r.check.annotated == r.check.cell_arcs and not r.check.unannotated
+    (m,) = r.missing
+    assert (m.cell, m.group) == (f"{KIT}__einvp_1", "TE->Z three_state_disable negative_unate")
+    assert m.instances == ["ua_einvp", "ub_einvp"]
+    # the libraries of the steps the two instances take (1.68 V and 1.72 V, STEP_OF)
+    assert sorted(m.libraries) == sorted({lib_name(STEP_OF[i]) for i in m.instances})
+    from nadro.droop.sdf import missing_arcs_text
+    text = missing_arcs_text(r.missing)
+    assert "1 timing group(s) of 1 cell(s), used by 2 instance(s)" in text
+    assert "sky130_fd_sc_hd__einvp_1 TE->Z three_state_disable negative_unate" in text
+    # and the command prints it
+    from nadro.cli import main
+    code = main(["droop", str(NETLIST), str(DROPS), "--libs", str(libs), "--sdc", str(SDC),
+                 "-o", str(tmp_path / "cli.sdf")])
+    assert code == 0 and text in capsys.readouterr().out
+
+
+def test_droop_says_when_the_libraries_lack_nothing(droop):
+    from nadro.droop.sdf import missing_arcs_text
+    if left_out_groups():
+        assert droop.missing, "the report names groups left out, droop names none"
+    else:
+        assert droop.missing == []
+        assert missing_arcs_text(droop.missing).endswith(": 0 (every timing group of the kit is "
+                                                         "in the libraries)")

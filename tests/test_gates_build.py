@@ -5,6 +5,9 @@ runs wrote under build/ (the Makefile makes them before pytest runs):
 - readers: OpenSTA and Yosys read every written library with no error and no warning;
 - kit agreement per cell: every cell of the 1.80 V libraries within its own median of 25 % of
   the kits' shipped tt tables, every cell left out of them past it and on the unmet list;
+- kit agreement per timing group: every timing group of every characterised cell judged on its
+  own median; every written group within 25 %, every group past it absent from the libraries
+  (alone for three_state_disable, with its cell otherwise) and on the unmet list;
 - kit agreement per kit: the median over every entry of every characterised cell (the written
   1.80 V library, and the raw results of build/vdd/raw/ for the cells left out of it) <= 25 %;
 - scaled delay: nadro scale between adjacent steps at each unseen supply against nadro's own
@@ -110,20 +113,16 @@ def _raw_path(kit):
 
 def _kit_agreement_inputs(kit):
     """Comparisons of every cell characterised for ``kit`` at 1.80 V with the kit's tt tables:
-    the written library's tables for the cells it holds, and the raw results (which hold every
-    characterised cell) for the cells left out of it.  Returns (comparisons, written cells,
-    characterised cells)."""
+    the written library's tables for the cells and timing groups it holds, and the raw results
+    (which hold every characterised cell and group) for those left out of it
+    (agreement.compare_written).  Returns (comparisons, written cells, characterised cells)."""
     lib = lib_path(BUILD / "vdd", kit, 1.80)
     raw_path = _raw_path(kit)
     raw = agreement.load_raw(raw_path)
     written = {c.name for c in parse_file(lib).cells()}
     characterised = set(raw["cells"])
     assert written <= characterised, f"{lib}: cells {sorted(written - characterised)} not characterised"
-    comps = agreement.compare_library(lib)
-    left = sorted(characterised - written)
-    if left:
-        comps += agreement.compare_raw(dict(raw, cells={c: raw["cells"][c] for c in left}),
-                                       str(raw_path))
+    comps = agreement.compare_written(lib, raw, str(raw_path))
     return comps, written, characterised
 
 
@@ -137,22 +136,77 @@ def test_gate_kit_agreement(kit, capsys):
     # Per cell: every written cell within its own median; every cell left out of the written
     # library past it (from the raw results) and on the unmet list of the main job's run.
     comps, written, characterised = _kit_agreement_inputs(kit)
-    verdicts = agreement.judge(comps)
-    print(agreement.report(verdicts, comps))
-    write_report(f"gate_kit_agreement_{kit}", agreement.report(verdicts, comps))
+    d = agreement.decide(comps, characterised=[(kit, CORNER, c) for c in characterised])
+    verdicts = d.verdicts
+    text = agreement.report(verdicts, comps, group_verdicts=d.group_verdicts)
+    print(text)
+    write_report(f"gate_kit_agreement_{kit}", text)
     assert verdicts, "nothing was judged"
     assert characterised == {get_kit(kit).cell(c) for c in CELLS}
     assert {v.cell for v in verdicts} == characterised
-    listed = json.loads((BUILD / "vdd" / "results" / f"kit_agreement_{kit}_{CORNER}.json").read_text())
-    listed_items = [m["item"] for m in listed["misses"]]
+    listed_items = _listed(kit)
     for v in verdicts:
         if v.cell in written:
             assert v.ok, f"written although it misses its kit agreement: {v.line()}"
             assert v.median_abs <= limits.KIT_MEDIAN_REL
+            assert d.keeps(kit, CORNER, v.cell), (
+                f"{v.cell} written although a timing group of it missed: "
+                + "; ".join(g.line() for g in d.groups_missed(kit, CORNER, v.cell)))
         else:
-            assert not v.ok, f"left out although it passes its kit agreement: {v.line()}"
+            assert not d.keeps(kit, CORNER, v.cell), (
+                f"left out although it and its groups pass the kit agreement: {v.line()}")
             item = f"{kit} {get_kit(kit).base(v.cell)} {CORNER} kit agreement"
             assert item in listed_items, f"{v.cell} left out but not on the unmet list"
+
+
+def _listed(kit):
+    """The items that the main job's nadro char recorded on the unmet list for ``kit``."""
+    path = BUILD / "vdd" / "results" / f"kit_agreement_{kit}_{CORNER}.json"
+    assert path.is_file(), f"{path} is missing: run make test (nadro char records it)"
+    return [m["item"] for m in json.loads(path.read_text())["misses"]]
+
+
+def _kit_groups(kit, cells):
+    """The labels (GroupId) of every timing group of ``cells`` in the kit's tt Liberty."""
+    from nadro.char.arcs import GroupId
+    from nadro.char.kitlib import kit_library
+    lib = kit_library(get_kit(kit), CORNER, sorted(cells))
+    return {(c, GroupId.of_timing(p.name, t).label()) for c in cells
+            for p in lib.cell(c).groups("pin") for t in p.groups("timing")}
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_gate_kit_agreement_per_group(kit):
+    # Section 9, "kit agreement per timing group": every timing group of every characterised
+    # cell is judged on its own median over its entries; a group written in the 1.80 V library
+    # passed it; a group that missed is absent from the library (alone, its cell kept, for a
+    # three_state_disable group; with its cell otherwise) and stands on the unmet list.
+    comps, written, characterised = _kit_agreement_inputs(kit)
+    d = agreement.decide(comps, characterised=[(kit, CORNER, c) for c in characterised])
+    groups = {(g.cell, g.group): g for g in d.group_verdicts}
+    assert set(groups) == _kit_groups(kit, characterised), (
+        f"judged groups {sorted(set(groups) ^ _kit_groups(kit, characterised))} differ from the kit's")
+    lib = parse_file(lib_path(BUILD / "vdd", kit, 1.80))
+    from nadro.char.arcs import GroupId
+    in_lib = {(c.name, GroupId.of_timing(p.name, t).label()) for c in lib.cells()
+              for p in c.groups("pin") for t in p.groups("timing")}
+    listed = _listed(kit)
+    text = agreement.report([], comps, group_verdicts=d.group_verdicts)
+    write_report(f"gate_kit_agreement_groups_{kit}", text)
+    bad = []
+    for key, g in groups.items():
+        cell = get_kit(kit).base(g.cell)
+        if key in in_lib and not g.ok:
+            bad.append(f"written although it missed: {g.line()}")
+        if not g.ok:
+            item = f"{kit} {cell} {CORNER} timing group {g.group} kit agreement"
+            if item not in listed:
+                bad.append(f"left out but not on the unmet list: {g.line()}")
+            if g.alone and g.cell in written and key in in_lib:
+                bad.append(f"a disable group that missed is still in the library: {g.line()}")
+        elif g.cell in written and key not in in_lib:
+            bad.append(f"passed but absent from the written library of its kept cell: {g.line()}")
+    assert not bad, "\n".join(bad)
 
 
 def _kit_entries(kit, cells):
@@ -183,7 +237,8 @@ def test_gate_kit_agreement_per_kit(kit):
     comps, written, characterised = _kit_agreement_inputs(kit)
     assert characterised == {get_kit(kit).cell(c) for c in CELLS}, (
         f"{name}: characterised {sorted(characterised)}, cells.txt {CELLS}")
-    verdicts = agreement.judge_kits(comps, characterised=[(kit, CORNER, c) for c in characterised])
+    verdicts = agreement.decide(comps, characterised=[(kit, CORNER, c)
+                                                      for c in characterised]).kit_verdicts
     assert [(v.kit, v.corner) for v in verdicts] == [(kit, CORNER)], f"{name}: {verdicts}"
     (kv,) = verdicts
     write_report(f"gate_kit_agreement_per_kit_{kit}",
@@ -207,9 +262,11 @@ def test_gate_kit_agreement_per_kit(kit):
     assert median <= limits.KIT_MEDIAN_REL, f"{name}: median {median * 100:.2f} % > 25 %"
 
 
-def _kit_table_count(kit: str, cells) -> int:
+def _kit_table_count(kit: str, cells, left_groups=frozenset()) -> int:
     """Two-axis timing tables of ``cells`` in the kit's tt Liberty (the scalar transitions of
-    three_state_disable groups are not written: nadro/char/tables.py)."""
+    three_state_disable groups are not written: nadro/char/tables.py), but those of the timing
+    groups ``left_groups`` ((base cell, group label))."""
+    from nadro.char.arcs import GroupId
     from nadro.char.kitlib import kit_library
     from nadro.liberty.tables import TIMING_TABLES
     k = get_kit(kit)
@@ -218,6 +275,8 @@ def _kit_table_count(kit: str, cells) -> int:
     for c in cells:
         for pin in lib.cell(k.cell(c)).groups("pin"):
             for t in pin.groups("timing"):
+                if (c, GroupId.of_timing(pin.name, t).label()) in left_groups:
+                    continue
                 n += sum(1 for g in t.groups() if g.type in TIMING_TABLES and g.name != "scalar")
     return n
 
@@ -230,6 +289,9 @@ def test_gate_scaled_delay_at_unseen_supplies(kit):
     comps = []
     left = {get_kit(kit).base(c) for c in _left_out(kit)}
     kept = [c for c in CELLS if c not in left]
+    # the timing groups left out alone (their cells kept) are not in the step libraries
+    import independent_decks as ind
+    _, left_groups = ind.left_out_by_report(BUILD / "vdd" / "report.txt", kit)
     for u in UNSEEN:
         hi, lo = pair_for(u, STEPS)
         assert (hi, lo) == (STEPS[UNSEEN.index(u)], STEPS[UNSEEN.index(u) + 1])
@@ -241,9 +303,11 @@ def test_gate_scaled_delay_at_unseen_supplies(kit):
         assert sorted(get_kit(kit).base(c.name) for c in scaled.cells()) == sorted(kept)
         assert sorted(get_kit(kit).base(c.name) for c in unseen.cells()) == sorted(CELLS)
         comps += compare_tables(scaled, unseen, f"{kit} ")
-    # every two-axis table of every timing group of every kept cell (the kit's count), at the
-    # 3 x 3 positions of the proof run, at each of the five unseen supplies
-    assert len(comps) == _kit_table_count(kit, kept) * UNSEEN_POSITIONS ** 2 * len(UNSEEN)
+    # every two-axis table of every timing group of every kept cell (the kit's count, less the
+    # groups that the report names as left out), at the 3 x 3 positions of the proof run, at
+    # each of the five unseen supplies
+    assert len(comps) == (_kit_table_count(kit, kept, left_groups) * UNSEEN_POSITIONS ** 2
+                          * len(UNSEEN))
     res = run_gate(f"scaled delay {kit}", comps, limits.SCALE_REL, limits.SCALE_ABS_NS)
     text = format_result(res, "5 % or 2 ps") + (
         f"  judged at positions 0, 3, 6 of each table's index_1 and index_2 (9 of 49 entries: "
@@ -428,3 +492,69 @@ def test_per_kit_gate_fails_without_or_with_garbled_raw_results(tmp_path, monkey
     bad.write_text(raw.read_text()[:3000])
     with pytest.raises(NadroError, match=f"{bad.name}: not a raw results file"):
         agreement.load_raw(bad)
+
+
+def _plant_group_case(tmp_path, monkeypatch, mode: str):
+    """A build folder under tmp_path with the main job's hd 1.80 V library, raw results, report
+    and recorded misses, cut to nand3_4, with one change to its B->Y timing group: ``absent``
+    removes it from the library (the report not naming it left out); ``off`` multiplies its
+    tables by 1.5 in both the library and the raw results (error +50 % at every entry: past the
+    group's limit; the group is still written).  The recorded misses are empty."""
+    import conftest
+    import test_gates_build as me
+    from nadro.char.arcs import GroupId
+    from nadro.liberty.model import Group
+    from nadro.liberty.tables import TIMING_TABLES, Table
+    from nadro.liberty.writer import write_file
+    kit = get_kit("hd")
+    cell = kit.cell("nand3_4")
+    name = supply.library_name(kit.library, CORNER, 1.80)
+    (tmp_path / "vdd" / "raw").mkdir(parents=True)
+    (tmp_path / "vdd" / "results").mkdir()
+    lib = parse_file(lib_path(BUILD / "vdd", "hd", 1.80))
+    lib.items = [it for it in lib.items if not (isinstance(it, Group) and it.type == "cell"
+                                                and it.name != cell)]
+    pin = lib.cell(cell).group("pin", "Y")
+    target = [t for t in pin.groups("timing") if t.attr("related_pin") == "B"][0]
+    label = GroupId.of_timing("Y", target).label()
+    raw = agreement.load_raw(_raw_path("hd"))
+    raw["cells"] = {cell: raw["cells"][cell]}
+    if mode == "absent":
+        pin.items.remove(target)
+    else:
+        for g in target.groups():
+            if g.type in TIMING_TABLES and g.name != "scalar":
+                t = Table.from_group(g)
+                t.values = t.values * 1.5
+                target.items[target.items.index(g)] = t.to_group()
+        for arc in raw["cells"][cell]:
+            if arc["label"] == label:
+                for t in arc["tables"].values():
+                    t["values"] = (np.asarray(t["values"]) * 1.5).tolist()
+    write_file(lib, tmp_path / "vdd" / f"{name}.lib")
+    (tmp_path / "vdd" / "raw" / f"{name}.json").write_text(json.dumps(raw))
+    (tmp_path / "vdd" / "report.txt").write_text((BUILD / "vdd" / "report.txt").read_text())
+    (tmp_path / "vdd" / "results" / f"kit_agreement_hd_{CORNER}.json").write_text(
+        json.dumps({"misses": []}))
+    monkeypatch.setattr(conftest, "BUILD", tmp_path)
+    monkeypatch.setattr(me, "BUILD", tmp_path)
+    monkeypatch.setattr(me, "CELLS", ["nand3_4"])
+    return me, label
+
+
+def test_group_gate_fails_on_a_group_removed_from_the_library(tmp_path, monkeypatch):
+    me, label = _plant_group_case(tmp_path, monkeypatch, "absent")
+    with pytest.raises(AssertionError, match=r"passed but absent from the written library of its "
+                                             r"kept cell: .*nand3_4 +B->Y"):
+        me.test_gate_kit_agreement_per_group("hd")
+
+
+def test_group_gate_fails_on_one_group_off_while_the_rest_pass(tmp_path, monkeypatch):
+    # nand3_4's B->Y at +50 % (past 25 %) while A->Y and C->Y stay as measured: the one group
+    # fails, written although it missed and not listed; nothing else is named.
+    me, label = _plant_group_case(tmp_path, monkeypatch, "off")
+    with pytest.raises(AssertionError) as e:
+        me.test_gate_kit_agreement_per_group("hd")
+    text = str(e.value)
+    assert "written although it missed" in text and "B->Y" in text
+    assert "A->Y" not in text and "C->Y" not in text

@@ -30,6 +30,7 @@ creep over about the same range).
 """
 from __future__ import annotations
 
+import itertools
 from pathlib import Path
 
 import pytest
@@ -99,3 +100,96 @@ def test_the_tolerance_catches_swaps(kit, reference):
         assert 0.007 < v.settled < 0.010, f"{kit}: {v.settled * 1e3:.4f} fF"
     missed = ind.cap_swaps_missed(readings, PINS, FLOATING_FALL)
     assert not missed, f"{kit} {CELL} at {VDD:.2f} V: the tolerance misses:\n" + "\n".join(missed)
+
+
+# --- the greatest over the switching states (section 6) ------------------------------------------
+# hdll mux2i_1 pin S switches Y in two states of A0 and A1 (A0=0 A1=1: Y falls as S rises;
+# A0=1 A1=0: Y rises), found here from the kit's function string by the test tree's own
+# evaluator.  The reference of rise_capacitance and fall_capacitance is the greatest over the two
+# states: settled the greatest of the settled values, its range from the greatest of the lows to
+# the greatest of the highs.  Slew and load as for nand3_4: the smallest index_1 and the middle
+# index_2 of the kit table of S's first timing group.
+WORST = ("hdll", "mux2i_1", "S")
+# The run's end: at 1 ms the charge of S rising with A0=1 A1=0 still moved by 0.043 % over the
+# last decade (4.20951 fF at 0.1 ms, 4.21132 fF at 1 ms; run of 2026-12-18), more than the
+# deck's 0.01 % settle rule, so this deck runs ten times longer.
+WORST_TSTOP = 10e-3
+
+
+def _states(kit, cell, pin):
+    text = ind.kit_liberty_text(kit)
+    kg = ind.read_groups(Path(f"{kit} kit Liberty"), f"sky130_fd_sc_{kit}__{cell}", text)
+    (out,) = [p for p, a in kg.pins.items() if a.get("direction") == "output"]
+    func = kg.pins[out]["function"]
+    others = [p for p, a in kg.pins.items() if a.get("direction") == "input" and p != pin]
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        lo, hi = (ind.logic_value(func, {**side, pin: v}) for v in (0, 1))
+        if lo != hi:
+            states.append((tuple(side.items()), hi))
+    g = [x for x in kg.groups if x.related_pin == pin][0]
+    t = g.tables["cell_rise"]
+    return text, out, states, min(t.index_1), sorted(t.index_2)[len(t.index_2) // 2]
+
+
+@pytest.fixture(scope="module")
+def worst_reference(tmp_path_factory):
+    kit, cell, pin = WORST
+    text, out, states, slew, load = _states(kit, cell, pin)
+    hv = ind.header_values(text)
+    inst = []
+    for k, (side, hi) in enumerate(states):
+        for rises in (True, False):
+            inst.append(ind.CapInstance(pin, rises, f"s{k}_{'r' if rises else 'f'}", side, out,
+                                        hi if rises else 1 - hi))
+    root = tmp_path_factory.mktemp("independent_cap_worst")
+    folders = ind.run_decks({"worst": (root / "worst", ind.cap_deck(
+        kit, cell, VDD, hv, slew, load, inst, WORST_TSTOP))}, 1)
+    res = ind.cap_results(folders["worst"], VDD, inst, WORST_TSTOP)
+    by = {}
+    for x in inst:
+        by.setdefault(x.side, {})["rise" if x.input_rises else "fall"] = res[x.label]
+    return {"states": by, "slew": slew, "load": load}
+
+
+def _state_text(side):
+    return " ".join(f"{p}={v}" for p, v in side)
+
+
+def test_the_greatest_over_the_states_agrees_with_an_independent_deck(worst_reference, tmp_path):
+    kit, cell, pin = WORST
+    e = measure_kit(kit, [cell], ind.CORNER, [VDD], workers=2, root=tmp_path / "nadro",
+                    miller=False)[cell][pin][supply_key(VDD)]
+    ref = worst_reference
+    assert (e["slew"], e["load"]) == (ref["slew"], ref["load"])
+    assert sorted(e["states"]) == sorted(_state_text(s) for s in ref["states"])
+    bad = []
+    for edge, kind in (("rise", "rise_capacitance"), ("fall", "fall_capacitance")):
+        readings = {s: r[edge] for s, r in ref["states"].items()}
+        r = (max(x.settled for x in readings.values()), max(x.low for x in readings.values()),
+             max(x.high for x in readings.values()))
+        got = e[edge]
+        if not ind.cap_accepts(r, got):
+            bad.append(f"kit {kit}, supply {VDD:.2f} V, cell {cell}, pin {pin}, {kind} (the "
+                       f"greatest over the states): {got * 1e3:.5f} fF disagrees with the "
+                       f"independent deck: settled {r[0] * 1e3:.5f} fF, {r[1] * 1e3:.5f} to "
+                       f"{r[2] * 1e3:.5f} fF over the admissible windows")
+        top = max(readings, key=lambda s: readings[s].settled)
+        if e[f"{edge}_state"] != _state_text(top):
+            bad.append(f"{cell} {pin} {kind}: nadro names {e[f'{edge}_state']} as the greatest, "
+                       f"the independent deck {_state_text(top)}")
+    assert not bad, "\n".join(bad)
+
+
+def test_the_tolerance_tells_the_states_apart(worst_reference):
+    # The least in place of the greatest must show: on each edge the two states' ranges lie
+    # apart by more than the tolerance (independent numbers only).
+    missed = []
+    for edge in ("rise", "fall"):
+        (a, ra), (b, rb) = [(s, r[edge]) for s, r in worst_reference["states"].items()]
+        hi, lo = (ra, rb) if ra.settled > rb.settled else (rb, ra)
+        if not hi.low > lo.high * (1 + 2 * ind.CAP_REL):
+            missed.append(f"{edge}: the states' ranges {lo.low * 1e3:.5f}..{lo.high * 1e3:.5f} fF "
+                          f"and {hi.low * 1e3:.5f}..{hi.high * 1e3:.5f} fF are not apart")
+    assert not missed, "\n".join(missed)

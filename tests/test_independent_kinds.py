@@ -1,5 +1,6 @@
 """The new kinds of arc in the written Liberty against independent decks (specification, sections
-4 and 6): a when-split arc, a non-unate arc and the three-state arcs.
+4 and 6): a when-split arc, a non-unate arc, the worst case over side-input states of an arc
+without when, and the three-state arcs.
 
 What is compared
     The libraries that ``nadro char`` wrote (``build/vdd/``: hd and hdll, tt, at 1.80 V and
@@ -20,6 +21,11 @@ What is compared
       what the Boolean difference alone gives first: the group (!A1&A2) measured with it (its
       pull-up then has two PMOS in parallel instead of one) is the "when ignored" bug
       (tests/planted/when_ignored_first_sensitising_assignment.patch).
+    * worst case over states (hd a21oi_2 B1->Y, no when: A1 A2 = 00, 01 and 10 sensitise it;
+      hd mux2i_1 A0->Y, no when: A1 = 0 and 1): every state that moves the output in the
+      direction of timing_sense is run, and the reference of each entry is the greatest over
+      them, delay and transition each on its own (section 6).  The report lists each state's
+      value under the entry.
     * non-unate (xor2_1 A->X in both kits, its positive_unate and its negative_unate groups):
       cell_rise, cell_fall and both transitions of each, i.e. X rising made by A rising with
       B=0 and by A falling with B=1, and so on.  hdll's groups carry when (!B) and (B); hd's
@@ -32,19 +38,27 @@ What is compared
       Z to the edge's final rail (cell_rise: A=0), Z held at the opposite rail by ``.ic``
       during the operating point and released in the transient; delay and transition as for a
       combinational arc.  Disable: TE's edge into high impedance (it falls), A the value that
-      drives Z to the rail the edge leaves (cell_rise, 0 -> Z: A=1); Z carries the index_2
-      capacitance and 100 kOhm to the rail it moves toward (the value that the written
+      drives Z to the rail the edge leaves (cell_rise, 0 -> Z: A=1); Z carries no load
+      capacitor, only 100 kOhm to the rail it moves toward (the value that the written
       libraries' report.txt states: ``test_the_disable_resistor_is_the_reports``); the driven
       level is Z at time 0 (the operating point) and the delay ends when Z has moved 10 % of
-      the supply from it (section 6).  No transition.
+      the supply from it (section 6).  No transition.  The written value at both points (load
+      index 0 and 1) is compared with the one run of its input transition, and every written
+      disable table must be one value per input transition across its load axis.
 
-    Supplies: every arc above at 1.80 V; at 1.62 V einvp_1's arcs only (its .ic level, the
-    rail of its resistor and its 10 % move are what follow the supply under test; the when and
-    non-unate logic does not, and nand3_4's combinational arcs are compared at 1.62 V by
-    tests/test_independent_liberty.py).  Points: (index_1[6], index_2[0]) and
+    Groups left out: a cell or timing group that the written libraries' report names as left
+    out of them (section 9) is compared as its raw results hold it (build/vdd/raw/*.json, read
+    with the json module), so that what nadro measured is compared whether it was written or
+    not; everything else is read from the written library, and a group missing from it that
+    the report does not name fails.
+
+    Supplies: every arc above at 1.80 V; at 1.62 V einvp_1's arcs and hd mux2i_1's worst case
+    (its .ic level, the rail of its resistor and its 10 % move are what follow the supply under
+    test; the when and non-unate logic does not, and nand3_4's combinational arcs are compared
+    at 1.62 V by tests/test_independent_liberty.py).  Points: (index_1[6], index_2[0]) and
     (index_1[3], index_2[1]) of each written table (the positions test_independent_liberty
     uses).  One deck per kit and point, holding the instances of both supplies (each on a
-    supply node of its own: reading the model library costs some 8 s per deck): hd 12
+    supply node of its own: reading the model library costs some 8 s per deck): hd 26
     instances, hdll 18; four ngspice runs, two at a time.
 
 Tolerance
@@ -64,7 +78,10 @@ alone, each by more than four times the tolerance)
       einvp_1 delay, enable and disable swapped (the disable group's value of the same edge);
     * a wrong side input: each a21oi_2 B1->Y when group, and each xor2_1 timing_sense group,
       measured with another group's side inputs moves at least one of its entries (the largest
-      move is in the report, with its entry and point).
+      move is in the report, with its entry and point);
+    * the least for the greatest: each group measured in several states (hd a21oi_2 B1->Y, hd
+      mux2i_1 A0->Y) written with the least over its states moves at least one of its entries
+      (tests/planted/worst_case_least_for_greatest.patch plants it in nadro).
 
 Cost: four ngspice runs, two at a time (the wall time of each is in the reports
 build/reports/independent_kinds_<kit>_<supply>.txt).
@@ -77,6 +94,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import independent_decks as ind
@@ -91,18 +109,24 @@ STEP = 0.2e-12          # s: the decks' fixed step
 MARGIN = 0.3e-9         # s: the decks run this long after the slowest ramp's end
 WORKERS = 2
 
-WHEN_CELL, WHEN_PIN = "a21oi_2", "B1"      # hdll only: its B1->Y groups are split by when
+# hdll: a21oi_2's B1->Y groups are split by when; hd: one B1->Y group without when, which three
+# states of A1 and A2 sensitise (worst case, section 6)
+WHEN_CELL, WHEN_PIN = "a21oi_2", "B1"
 XOR_CELL, XOR_PIN = "xor2_1", "A"
+MUX_CELL, MUX_PIN = "mux2i_1", "A0"        # hd: no when, two states of A1 (worst case)
 TRI_CELL = "einvp_1"
-CELLS = {"hd": (XOR_CELL, TRI_CELL), "hdll": (WHEN_CELL, XOR_CELL, TRI_CELL)}
-# At 1.62 V only the three-state cell (module docstring: the cost; and its .ic level, disable
-# resistor rail and 10 % move are the quantities that follow the supply under test)
-LOW_SUPPLY_CELLS = (TRI_CELL,)
+CELLS = {"hd": (WHEN_CELL, MUX_CELL, XOR_CELL, TRI_CELL), "hdll": (WHEN_CELL, XOR_CELL, TRI_CELL)}
+MEASURED = {WHEN_CELL: WHEN_PIN, XOR_CELL: XOR_PIN, MUX_CELL: MUX_PIN}
+# At 1.62 V the three-state cell (module docstring: the cost; and its .ic level, disable
+# resistor rail and 10 % move are the quantities that follow the supply under test) and hd's
+# mux2i_1 (a worst case over states at a second supply)
+LOW_SUPPLY_CELLS = {"hd": (MUX_CELL, TRI_CELL), "hdll": (TRI_CELL,)}
+REPORT = LIBS / "report.txt"
 
 
 def cells_at(kit: str, supply: float) -> tuple[str, ...]:
     return CELLS[kit] if supply == SUPPLIES[0] else tuple(
-        c for c in CELLS[kit] if c in LOW_SUPPLY_CELLS)
+        c for c in CELLS[kit] if c in LOW_SUPPLY_CELLS[kit])
 
 
 ENABLE_TYPES = ("three_state_enable", "three_state_enable_rise", "three_state_enable_fall")
@@ -131,7 +155,9 @@ class Entry:
 @dataclass
 class Plan:
     """What one timing group is measured with: a :class:`independent_decks.Drive` per output
-    edge that the group has tables of (without slew, load and label: set per point)."""
+    edge that the group has tables of and per side-input state that sensitises it (without
+    slew, load and label: set per point).  Where several states make one output edge, each entry
+    of the reference is the greatest over them (section 6)."""
     cell: str
     group: ind.TimingGroup
     drives: list[dict] = field(default_factory=list)     # keyword arguments of Drive
@@ -149,7 +175,7 @@ def assignments(pins: list[str]):
 
 def combinational_plan(cell: str, kit_groups: ind.WrittenGroups, g: ind.TimingGroup) -> Plan:
     """Side inputs from the group's when (the one assignment that makes it true), or, without a
-    when, the assignment under which the output follows (positive_unate) or opposes
+    when, every assignment under which the output follows (positive_unate) or opposes
     (negative_unate) the related pin; the output edge of each input edge from the function."""
     func = kit_groups.pins[g.pin]["function"]
     side = side_pins(kit_groups, g.related_pin, g.pin)
@@ -167,13 +193,13 @@ def combinational_plan(cell: str, kit_groups: ind.WrittenGroups, g: ind.TimingGr
         assert len(moving) == 1, f"{cell} {g.name()}: {len(moving)} side assignments satisfy " \
                                  f"the when and move the output: {moving}"
     assert moving, f"{cell} {g.name()}: no side assignment moves the output"
-    a, hi = moving[0]
     plan = Plan(cell, g)
-    for rises in (True, False):
-        out_rises = bool(hi) == rises
-        plan.drives.append(dict(cell=cell, pin=g.related_pin, input_rises=rises, output=g.pin,
-                                output_rises=out_rises, side=tuple(sorted(a.items())),
-                                start=ind.SWITCH))
+    for a, hi in moving:
+        for rises in (True, False):
+            out_rises = bool(hi) == rises
+            plan.drives.append(dict(cell=cell, pin=g.related_pin, input_rises=rises,
+                                    output=g.pin, output_rises=out_rises,
+                                    side=tuple(sorted(a.items())), start=ind.SWITCH))
     return plan
 
 
@@ -218,9 +244,10 @@ def plans_of(kit: str, cells: tuple[str, ...]) -> list[Plan]:
         kg = ind.read_groups(Path(f"{kit} kit Liberty"), full(kit, cell), text)
         for g in kg.groups:
             if cell == WHEN_CELL and g.related_pin == WHEN_PIN:
-                assert g.when, f"{kit} {cell} {g.name()}: expected a when-split group"
+                assert bool(g.when) == (kit == "hdll"), \
+                    f"{kit} {cell} {g.name()}: expected {'a' if kit == 'hdll' else 'no'} when"
                 out.append(combinational_plan(cell, kg, g))
-            elif cell == XOR_CELL and g.related_pin == XOR_PIN:
+            elif cell in (XOR_CELL, MUX_CELL) and g.related_pin == MEASURED[cell]:
                 out.append(combinational_plan(cell, kg, g))
             elif cell == TRI_CELL and g.timing_type != "combinational":
                 out.append(three_state_plan(cell, kg, g))
@@ -234,8 +261,14 @@ class Case:
     supply: float
     missing: str = ""
     written: dict[str, ind.WrittenGroups] = field(default_factory=dict)    # cell -> groups
-    # (entry, point name) -> ns, and the (slew ns, load pF) of the point
+    # (cell, group name) -> kind -> table: the written library's, or for a cell or group that
+    # the report names as left out, the raw results' (source says which)
+    tables: dict[tuple[str, str], dict[str, ind.Table]] = field(default_factory=dict)
+    source: dict[tuple[str, str], str] = field(default_factory=dict)
+    # (entry, point name) -> ns (the greatest over the group's states), and the (slew ns,
+    # load pF) of the point; (entry, point name) -> state -> ns
     ref: dict[tuple[Entry, str], float] = field(default_factory=dict)
+    by_state: dict[tuple[Entry, str], dict[tuple, float]] = field(default_factory=dict)
     points: dict[tuple[Entry, str], tuple[float, float]] = field(default_factory=dict)
     plans: list[Plan] = field(default_factory=list)
     deck_seconds: dict[str, float] = field(default_factory=dict)     # deck -> ngspice s
@@ -245,17 +278,29 @@ class Case:
         return f"kit {self.kit}, supply {self.supply:.2f} V"
 
     def table(self, e: Entry) -> ind.Table | None:
-        for g in self.written[e.cell].groups:
-            if g.name() == e.group:
-                return g.tables.get(e.kind)
-        return None
+        return self.tables.get((e.cell, e.group), {}).get(e.kind)
 
 
-def _written_group(case: Case, cell: str, g: ind.TimingGroup) -> ind.TimingGroup:
+def raw_path(kit: str, supply: float) -> Path:
+    return LIBS / "raw" / (library_path(kit, supply).stem + ".json")
+
+
+def _group_tables(case: Case, cell: str, g: ind.TimingGroup, left_cells: set[str],
+                  left_groups: set[tuple[str, str]]) -> tuple[dict[str, ind.Table], str]:
+    """The tables of ``g`` as nadro char wrote them; for a cell or group that the report names
+    as left out (section 9), as its raw results hold them."""
+    path = library_path(case.kit, case.supply)
+    if cell in left_cells or (cell, g.name()) in left_groups:
+        assert cell not in case.written or not [w for w in case.written[cell].groups
+                                                if w.name() == g.name()], \
+            f"{path}: cell {full(case.kit, cell)}, {g.name()} is written although the report names it left out"
+        return (ind.raw_tables(raw_path(case.kit, case.supply), full(case.kit, cell), g.name()),
+                "raw results (left out, named in report.txt)")
+    assert cell in case.written, f"{path}: no cell {full(case.kit, cell)} and the report does not name it left out"
     same = [w for w in case.written[cell].groups if w.name() == g.name()]
-    assert len(same) == 1, (f"{library_path(case.kit, case.supply)}: cell {full(case.kit, cell)} "
-                            f"has {len(same)} timing groups {g.name()} (the kit has one)")
-    return same[0]
+    assert len(same) == 1, (f"{path}: cell {full(case.kit, cell)} has {len(same)} timing groups "
+                            f"{g.name()} (the kit has one; the report names it not left out)")
+    return same[0].tables, "written library"
 
 
 def build_cases(root: Path, step: float = STEP, kits=KITS, supplies=SUPPLIES,
@@ -279,26 +324,35 @@ def build_cases(root: Path, step: float = STEP, kits=KITS, supplies=SUPPLIES,
                 continue
             try:
                 text = path.read_text()
+                left_cells, left_groups = ind.left_out_by_report(REPORT, kit)
                 for cell in cells_at(kit, v):
-                    case.written[cell] = ind.read_groups(path, full(kit, cell), text)
-                groups = [_written_group(case, p.cell, p.group) for p in plans]
+                    if cell not in left_cells:
+                        case.written[cell] = ind.read_groups(path, full(kit, cell), text)
+                for p in plans:
+                    key = (p.cell, p.group.name())
+                    case.tables[key], case.source[key] = _group_tables(
+                        case, p.cell, p.group, left_cells, left_groups)
             except AssertionError as e:          # no such cell or group, a garbled table
                 case.missing = str(e)
                 continue
             mine = {n: [] for n in points}
-            for n, (p, w) in enumerate(zip(plans, groups)):
+            for n, p in enumerate(plans):
+                tabs = case.tables[(p.cell, p.group.name())]
                 for d in p.drives:
-                    t = w.tables.get(DELAY[d["output_rises"]])
+                    t = tabs.get(DELAY[d["output_rises"]])
                     if t is None:
-                        case.missing = (f"{path}: cell {full(kit, p.cell)}, {w.name()}: "
+                        case.missing = (f"{path}: cell {full(kit, p.cell)}, {p.group.name()}: "
                                         f"no {DELAY[d['output_rises']]}")
                         break
+                    state = "".join(f"{q}{x}" for q, x in d["side"])
                     for name, (i, j) in points.items():
-                        label = (f"{p.cell}_{n}_{'r' if d['input_rises'] else 'f'}"
+                        label = (f"{p.cell}_{n}_{state}_{'r' if d['input_rises'] else 'f'}"
                                  f"{'r' if d['output_rises'] else 'f'}_"
                                  + f"{v:.2f}".replace(".", "v"))
+                        # a disable instance has no load capacitor (section 6)
+                        load = 0.0 if d["start"] == ind.DISABLE else t.index_2[j]
                         mine[name].append((case, p, ind.Drive(
-                            slew=t.index_1[i], load=t.index_2[j], supply=v, label=label, **d)))
+                            slew=t.index_1[i], load=load, supply=v, label=label, **d)))
             if not case.missing:
                 for name in points:
                     members[name] += mine[name]
@@ -322,11 +376,17 @@ def build_cases(root: Path, step: float = STEP, kits=KITS, supplies=SUPPLIES,
         for case, p, x in mem:
             case.deck_seconds[key] = seconds
             d, tr = res[x.label]
-            e = Entry(p.cell, p.group.name(), DELAY[x.output_rises])
-            case.ref[(e, name)], case.points[(e, name)] = d, (x.slew, x.load)
-            if not math.isnan(tr):
-                e = Entry(p.cell, p.group.name(), TRANSITION[x.output_rises])
-                case.ref[(e, name)], case.points[(e, name)] = tr, (x.slew, x.load)
+            i, j = points[name]
+            t = case.tables[(p.cell, p.group.name())][DELAY[x.output_rises]]
+            at = (x.slew, t.index_2[j])
+            for kind, value in ((DELAY[x.output_rises], d), (TRANSITION[x.output_rises], tr)):
+                if math.isnan(value):
+                    continue
+                e = Entry(p.cell, p.group.name(), kind)
+                case.by_state.setdefault((e, name), {})[x.side] = value
+                # the greatest over the states that make this output edge (section 6)
+                case.ref[(e, name)] = max(case.by_state[(e, name)].values())
+                case.points[(e, name)] = at
     return out
 
 
@@ -351,7 +411,10 @@ def test_written_tables_agree_with_independent_decks(kit, supply, cases):
             "its instances (with those of the other supply): "
             + ", ".join(f"{n} {t:.1f} s" for n, t in c.deck_seconds.items()),
             f"  {'cell':<8} {'timing group':<52} {'kind':<16} {'point':<6} {'written ps':>11} "
-            f"{'deck ps':>11} {'diff ps':>8}"]
+            f"{'deck ps':>11} {'diff ps':>8}  (deck: the greatest over the states; per state "
+            "below it where there are several)"]
+    rows += [f"  tables of {cell} {group}: {src}" for (cell, group), src in sorted(c.source.items())
+             if not src.startswith("written")]
     bad = []
     for (e, name), ref in sorted(c.ref.items(), key=lambda kv: (kv[0][0].cell, kv[0][0].group,
                                                                  kv[0][0].kind, kv[0][1])):
@@ -363,6 +426,10 @@ def test_written_tables_agree_with_independent_decks(kit, supply, cases):
         got = float(t.values[i, j])
         rows.append(f"  {e.cell:<8} {e.group:<52} {e.kind:<16} {name:<6} {got * 1e3:11.4f} "
                     f"{ref * 1e3:11.4f} {(got - ref) * 1e3:+8.4f}")
+        states = c.by_state[(e, name)]
+        if len(states) > 1:
+            rows += [f"  {'':<8} {'  state ' + ' '.join(f'{q}={x}' for q, x in st):<52} "
+                     f"{'':<16} {'':<6} {'':>11} {val * 1e3:11.4f}" for st, val in states.items()]
         if abs(got - ref) > ind.TIMING_ABS_NS:
             slew, load = c.points[(e, name)]
             bad.append(f"{c.name}, cell {full(kit, e.cell)}, {e.group}, {e.kind} at point {name} "
@@ -370,9 +437,17 @@ def test_written_tables_agree_with_independent_decks(kit, supply, cases):
                        f"{got * 1e3:.4f} ps disagrees with the independent deck "
                        f"{ref * 1e3:.4f} ps ({(got - ref) * 1e3:+.4f} ps; tolerance "
                        f"{ind.TIMING_ABS_NS * 1e3:.2f} ps)")
-    # every entry this module measures must be there (a group without one is named above)
-    want = sum(len(p.drives) for p in c.plans) * len(POINTS)
+    # every entry this module measures must be there (a group without one is named above): one
+    # per group and output edge at each point, whatever the number of states
+    want = len({(p.cell, p.group.name(), d["output_rises"]) for p in c.plans
+                for d in p.drives}) * len(POINTS)
     assert len([k for k in c.ref if k[0].kind.startswith("cell_")]) == want
+    several = {(p.cell, p.group.name()) for p in c.plans
+               if len({d["side"] for d in p.drives}) > len({d["output_rises"] for d in p.drives})}
+    if kit == "hd":
+        # the worst cases of section 6 are among what is compared: a21oi_2 B1 (three states)
+        # at 1.80 V, mux2i_1 A0 (two) at both supplies
+        assert {cell for cell, _ in several} == set(cells_at(kit, supply)) & {WHEN_CELL, MUX_CELL}
     write_report(f"independent_kinds_{kit}_{supply:.2f}", "\n".join(rows))
     assert not bad, f"{path}:\n" + "\n".join(bad)
 
@@ -380,20 +455,34 @@ def test_written_tables_agree_with_independent_decks(kit, supply, cases):
 @pytest.mark.parametrize("kit, supply", CASES)
 def test_written_groups_are_the_kits(kit, supply, cases):
     """Every timing group of the kit's cell is written once, with the kit's related_pin,
-    timing_type, timing_sense and when; a disable group carries no transition table."""
+    timing_type, timing_sense and when, but the groups that the report names as left out
+    (section 9); a disable group carries no transition table, and its delay is one value per
+    input transition, the same at every load (section 6: measured without a load capacitor)."""
     c = _case(cases, kit, supply)
     text = ind.kit_liberty_text(kit)
+    left_cells, left_groups = ind.left_out_by_report(REPORT, kit)
     bad = []
     for cell in cells_at(kit, supply):
+        if cell in left_cells:
+            assert cell not in c.written
+            continue
         kg = ind.read_groups(Path(f"{kit} kit Liberty"), full(kit, cell), text)
         got = [g.name() for g in c.written[cell].groups]
-        want = [g.name() for g in kg.groups]
+        want = [g.name() for g in kg.groups if (cell, g.name()) not in left_groups]
         if sorted(got) != sorted(want):
-            bad.append(f"cell {full(kit, cell)}: timing groups {got}, the kit's {want}")
+            bad.append(f"cell {full(kit, cell)}: timing groups {got}, the kit's but those left "
+                       f"out {want}")
         for g in c.written[cell].groups:
             if g.timing_type in DISABLE_TYPES and set(g.tables) - {"cell_rise", "cell_fall"}:
                 bad.append(f"cell {full(kit, cell)}, {g.name()}: a transition table is written "
                            f"for a disable arc ({sorted(g.tables)})")
+            if g.timing_type in DISABLE_TYPES:
+                for kind, t in g.tables.items():
+                    spread = np.ptp(t.values, axis=1)
+                    if len(t.index_2) < 2 or spread.max() != 0.0:
+                        bad.append(f"cell {full(kit, cell)}, {g.name()}, {kind}: not one value "
+                                   f"per input transition across the load axis {t.index_2} "
+                                   f"(spread {spread.max():g} ns)")
     assert not bad, f"{library_path(kit, supply)}: " + "; ".join(bad)
 
 
@@ -478,6 +567,20 @@ def test_the_tolerance_catches_the_bugs(kit, supply, cases):
             if dist <= CAUGHT:
                 missed.append(f"{e.cell} {e.group} {e.kind}: {what} moves it by only "
                               f"{dist * 1e3:.3f} ps at one point")
+    rows.append(f"{c.name}: the least over the states written in place of the greatest "
+                "(largest move over the group's entries and both points, ps)")
+    for p in c.plans:
+        moves = [(max(st.values()) - min(st.values()), e.kind, n)
+                 for (e, n), st in c.by_state.items()
+                 if (e.cell, e.group) == (p.cell, p.group.name()) and len(st) > 1]
+        if not moves:
+            continue
+        big = max(moves)
+        rows.append(f"  {p.cell:<8} {p.group.name():<52} least for greatest: "
+                    f"{big[0] * 1e3:.3f} ({big[1]}, {big[2]})")
+        if big[0] <= CAUGHT:
+            missed.append(f"{p.cell} {p.group.name()}: the least over its states moves no entry "
+                          f"by more than {big[0] * 1e3:.3f} ps")
     sides = side_bugs(c)
     if not sides and {WHEN_CELL, XOR_CELL} & set(cells_at(kit, supply)):
         missed.append("no wrong-side-input case")

@@ -46,7 +46,7 @@ The capacitance reading and its window (this deck's own rule, on its own wavefor
     deck).  Any window from (a) to (b) is a reading "until it settles"; the reference of an
     entry is the range the reading spans over those windows (narrow where nothing floats, about
     1.2 % wide on the falling edges of B and C).  nadro's rule (nadro/char/capacitance.py: the
-    output within 0.1 % of its rail and the first doubling that moves the charge by less than
+    output within 0.01 % of its rail and the first doubling that moves the charge by less than
     0.1 %) stops inside the creep on those falling edges, so its written fall_capacitance of B
     and C sits below the settled charge, inside the range; docs/independent-checks.md gives by
     how much, from the CI run's reports (build/reports/independent_liberty_*.txt).

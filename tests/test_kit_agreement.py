@@ -174,8 +174,10 @@ def test_planted_one_cell_of_two_past_the_limit(order):
     assert d.left_out == {("hd", CORNER, "a21oi_2")}
     assert d.keeps("hd", CORNER, "nand3_4") and not d.keeps("hd", CORNER, "a21oi_2")
     rows = d.rows()[("hd", CORNER)]
-    assert [r["item"] for r in rows] == ["hd a21oi_2 tt_025C_1v80 kit agreement"]
-    assert "31.00 % > 25 %" in rows[0]["reason"]
+    # its one timing group missed too: listed with it (section 9, per timing group)
+    assert [r["item"] for r in rows] == ["hd a21oi_2 tt_025C_1v80 timing group A->Y#0 kit agreement",
+                                         "hd a21oi_2 tt_025C_1v80 kit agreement"]
+    assert all("31.00 % > 25 %" in r["reason"] for r in rows)
     k = kit_verdict(d, "hd")
     assert k.ok and k.entries == 392 and k.cells == ["a21oi_2", "nand3_4"], k.line()
     assert k.left_out == ["a21oi_2"]
@@ -196,7 +198,10 @@ def test_planted_a_kit_whose_cells_all_miss():
     assert not k.ok and k.median_abs == pytest.approx(0.35, abs=1e-9), k.line()
     rows = d.rows()[("hdll", CORNER)]
     assert sorted(r["item"] for r in rows) == [
-        "hdll a21oi_2 tt_025C_1v80 kit agreement", "hdll nand3_4 tt_025C_1v80 kit agreement",
+        "hdll a21oi_2 tt_025C_1v80 kit agreement",
+        "hdll a21oi_2 tt_025C_1v80 timing group A->Y#0 kit agreement",
+        "hdll nand3_4 tt_025C_1v80 kit agreement",
+        "hdll nand3_4 tt_025C_1v80 timing group A->Y#0 kit agreement",
         "hdll tt_025C_1v80 per-kit kit agreement"]
     per_kit = [r for r in rows if "per-kit" in r["item"]][0]
     assert "35.00 % > 25 %" in per_kit["reason"] and "392 entries of 2 cell(s)" in per_kit["reason"]
@@ -316,3 +321,178 @@ def test_per_kit_row_is_recorded_with_the_cells(tmp_path):
 def test_no_supply_at_the_corner_voltage_exits_zero():
     # nadro char away from the corner's own voltage (the unseen supplies) judges no agreement.
     assert exit_status(None) == (0, [])
+
+
+# --- section 9, kit agreement per timing group -----------------------------------------------
+# Made-up cells of several timing groups (arc labels as nadro.char.arcs.GroupId.label makes
+# them), each group of four 7 x 7 tables whose errors are set exactly: nadro = kit * (1 + e).
+
+GROUP_KINDS = {"combinational": KINDS, "three_state_disable": ("cell_rise", "cell_fall"),
+               "three_state_enable": KINDS}
+
+
+def group_cases(kit: str, cell: str, groups: list[tuple[str, str, float]]) -> list[Comparison]:
+    """``groups``: (label, timing_type, error) per timing group, every entry of it at that error."""
+    ref = np.linspace(0.01, 1.5, 49).reshape(7, 7)
+    return [Comparison(kit, CORNER, cell, label, ttype, kind, ref * (1 + e), ref)
+            for label, ttype, e in groups for kind in GROUP_KINDS[ttype]]
+
+
+def groups_of(d, cell):
+    return {g.group: g for g in d.group_verdicts if g.cell == cell}
+
+
+MANY = [("A1->Y combinational negative_unate", "combinational", 0.08),
+        ("A2->Y combinational negative_unate", "combinational", 0.09),
+        ("B1->Y combinational negative_unate", "combinational", 0.11),
+        ("B2->Y combinational negative_unate", "combinational", 0.07)]
+
+
+@pytest.mark.parametrize("e,ok", [(0.2501, False), (0.2499, True), (-0.2501, False), (-0.2499, True)])
+def test_group_each_side_of_the_limit(e, ok):
+    # One group at |e| just past or just under 25 %, the other at 10 %: the cell's own median,
+    # (0.10 + |e|) / 2, passes either way, so the group alone decides whether the cell is kept.
+    label = "B1->Y combinational negative_unate"
+    d = agreement.decide(group_cases("hd", "a21oi_2", [
+        ("A1->Y combinational negative_unate", "combinational", 0.10),
+        (label, "combinational", e)]))
+    (v,) = d.verdicts
+    assert v.ok and v.median_abs == pytest.approx((0.10 + abs(e)) / 2, abs=1e-9)
+    g = groups_of(d, "a21oi_2")[label]
+    assert g.ok is ok and g.median_abs == pytest.approx(abs(e), abs=1e-9) and g.entries == 196
+    assert d.keeps("hd", CORNER, "a21oi_2") is ok
+    items = [r["item"] for r in d.rows()[("hd", CORNER)]]
+    if ok:
+        assert items == []
+    else:
+        assert items == [f"hd a21oi_2 {CORNER} timing group {label} kit agreement",
+                         f"hd a21oi_2 {CORNER} kit agreement"]
+        rows = d.rows()[("hd", CORNER)]
+        assert "25.01 % > 25 %" in rows[0]["reason"] and "with its cell" in rows[0]["reason"]
+        assert "its timing group(s) " + label in rows[1]["reason"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_one_combinational_group_of_many_fails_and_takes_its_cell_out(order, sign):
+    groups = MANY + [("A1->Y combinational negative_unate when (B1)", "combinational", sign * 0.40)]
+    groups = groups if order == 0 else groups[::-1]
+    d = agreement.decide(group_cases("hd", "o22ai_1", groups)
+                         + group_cases("hd", "nand3_4", MANY[:1]))
+    g = groups_of(d, "o22ai_1")
+    assert [x.group for x in g.values() if not x.ok] == ["A1->Y combinational negative_unate when (B1)"]
+    assert sum(x.ok for x in g.values()) == 4
+    (v,) = [v for v in d.verdicts if v.cell == "o22ai_1"]
+    assert v.ok                                 # its own median (over 5 groups) is 9 %
+    assert d.left_out == {("hd", CORNER, "o22ai_1")} and d.keeps("hd", CORNER, "nand3_4")
+    assert not d.keeps_group("hd", CORNER, "o22ai_1", MANY[0][0])   # with its cell
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("e", [0.2501, -0.75])
+def test_one_disable_group_of_many_fails_alone_and_the_cell_is_kept(order, e):
+    disable = "TE->Z three_state_disable negative_unate"
+    groups = [("A->Z combinational negative_unate", "combinational", 0.10),
+              ("TE->Z three_state_enable positive_unate", "three_state_enable", 0.05),
+              (disable, "three_state_disable", e)]
+    groups = groups if order == 0 else groups[::-1]
+    d = agreement.decide(group_cases("hdll", "einvp_1", groups))
+    assert d.keeps("hdll", CORNER, "einvp_1") and d.left_out == set()
+    assert not d.keeps_group("hdll", CORNER, "einvp_1", disable)
+    assert d.keeps_group("hdll", CORNER, "einvp_1", groups[1][0])
+    assert [g.group for g in d.groups_left_out] == [disable]
+    (row,) = d.rows()[("hdll", CORNER)]
+    assert row["item"] == f"hdll einvp_1 {CORNER} timing group {disable} kit agreement"
+    assert f"{abs(e) * 100:.2f} % > 25 %" in row["reason"]
+    assert "left out of the written libraries alone, the cell kept" in row["reason"]
+    # the per-kit median counts the left-out group's entries (196 + 196 + 98 entries)
+    (k,) = d.kit_verdicts
+    assert k.entries == 490 and k.left_out == []
+
+
+def test_a_disable_group_just_under_the_limit_stays():
+    d = agreement.decide(group_cases("hd", "einvp_1", [
+        ("A->Z combinational negative_unate", "combinational", 0.10),
+        ("TE->Z three_state_disable negative_unate", "three_state_disable", -0.2499)]))
+    assert d.groups_left_out == [] and d.rows()[("hd", CORNER)] == []
+
+
+def test_a_disable_group_in_a_cell_that_misses_goes_out_with_it():
+    d = agreement.decide(group_cases("hd", "einvp_1", [
+        ("A->Z combinational negative_unate", "combinational", 0.40),
+        ("TE->Z three_state_disable negative_unate", "three_state_disable", 0.50)]))
+    assert d.left_out == {("hd", CORNER, "einvp_1")}
+    rows = d.rows()[("hd", CORNER)]
+    assert all("with its cell" in r["reason"] for r in rows if "timing group" in r["item"])
+
+
+def test_no_group_judged_fails():
+    comps = group_cases("hd", "a21oi_2", MANY)
+    for c in comps:
+        if c.arc == MANY[2][0]:
+            c.reference = None
+    d = agreement.decide(comps)
+    g = groups_of(d, "a21oi_2")[MANY[2][0]]
+    assert not g.ok and math.isnan(g.median_abs) and "no entries to judge" in g.problems
+    assert d.left_out == {("hd", CORNER, "a21oi_2")}
+    (row,) = [r for r in d.rows()[("hd", CORNER)] if "timing group" in r["item"]]
+    assert "not judged" in row["reason"]
+
+
+@pytest.mark.parametrize("garble", ["axes", "nan", "nadro side missing"])
+def test_a_garbled_group_input_fails(garble):
+    comps = group_cases("hd", "a21oi_2", MANY)
+    bad = [c for c in comps if c.arc == MANY[1][0]]
+    if garble == "axes":
+        bad[0].axes_match = False
+    elif garble == "nan":
+        bad[0].nadro = bad[0].nadro.copy()
+        bad[0].nadro[2, 3] = float("nan")
+    else:
+        bad[0].nadro = None
+    d = agreement.decide(comps)
+    g = groups_of(d, "a21oi_2")
+    assert not g[MANY[1][0]].ok and all(g[l].ok for l, _, _ in MANY if l != MANY[1][0])
+    assert d.left_out == {("hd", CORNER, "a21oi_2")}
+
+
+def test_a_garbled_raw_results_file_fails_naming_it():
+    from nadro.errors import NadroError
+    raw = {"kit": "hd", "corner": CORNER, "supply": 1.8,
+           "cells": {"sky130_fd_sc_hd__nand3_4": [{"pin": "Y", "related_pin": "A",
+                                                   "timing_type": "combinational",
+                                                   "tables": {}}]}}
+    with pytest.raises(NadroError, match="garbled.json: cell sky130_fd_sc_hd__nand3_4: an arc "
+                                         "without 'timing_sense'"):
+        agreement.compare_raw(raw, "garbled.json")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_report_sorts_groups_worst_first(order):
+    groups = [("A1->Y combinational negative_unate", "combinational", 0.05),
+              ("B1->Y combinational negative_unate", "combinational", -0.30),
+              ("A2->Y combinational negative_unate", "combinational", 0.12)]
+    groups = groups if order == 0 else groups[::-1]
+    d = agreement.decide(group_cases("hd", "a21oi_2", groups))
+    text = agreement.report(d.verdicts, group_cases("hd", "a21oi_2", groups), d.kit_verdicts,
+                            d.group_verdicts)
+    lines = [l for l in text.splitlines() if "a21oi_2   " in l and "->Y" in l]
+    assert [l.split()[3] for l in lines] == ["B1->Y", "A2->Y", "A1->Y"], lines
+    assert "30.00 %" in lines[0] and "5.00 %" in lines[-1]
+    assert [g.group.split()[0] for g in agreement.worst_first(d.group_verdicts)] == [
+        "B1->Y", "A2->Y", "A1->Y"]
+    assert "per-group median |error|, arc class combinational, kit hd: 3 groups" in text
+
+
+def test_group_misses_are_recorded(tmp_path):
+    import json
+    disable = "TE->Z three_state_disable_rise negative_unate when (A)"
+    d = agreement.decide(group_cases("hdll", "sky130_fd_sc_hdll__einvp_1", [
+        ("A->Z combinational negative_unate when (TE)", "combinational", 0.10),
+        (disable, "three_state_disable", 0.75)]))
+    (path,) = agreement.record_misses(d, tmp_path)
+    (row,) = json.loads(path.read_text())["misses"]
+    assert row["item"] == f"hdll einvp_1 {CORNER} timing group {disable} kit agreement"
+    from nadro import unmet
+    assert (f"miss (kit_agreement_hdll_{CORNER})", row["item"]) in [
+        (r.kind, r.item) for r in unmet.measured_rows(tmp_path)]

@@ -80,6 +80,14 @@ def test_section9_limits_match_the_code():
     assert _pct(_limit("drooped path")) == limits.PATH_REL
     assert _pct(_limit("kit agreement")) == limits.KIT_MEDIAN_REL
     assert "median" in _limit("kit agreement")
+    group = _limit("kit agreement per timing group")
+    assert _pct(group) == limits.KIT_MEDIAN_REL and "median" in group
+    # the one kind of group left out alone, its cell kept (nadro.char.agreement.GroupVerdict)
+    assert "unless the group is three_state_disable" in group
+    from nadro.char.arcs import DISABLE_TYPES
+    assert DISABLE_TYPES[0] == "three_state_disable"
+    per_kit = _limit("kit agreement per kit")
+    assert _pct(per_kit) == limits.KIT_MEDIAN_REL and "nothing was judged" in per_kit
 
 
 def test_a_missing_section_fails():

@@ -47,11 +47,19 @@ def lib_name(kit, v, corner=TT):
     return f"{LIBRARY[kit]}__{corner[:-4]}{int(v)}v{round(v * 100) % 100:02d}"
 
 
-def _lib_text(kit, v, cells):
+def group_label(kit, cls):
+    """The label (nadro.char.arcs.GroupId.label) of the timing group that _lib_text writes for
+    an arc class: related_pin A, pin Y, Liberty's default timing_sense non_unate."""
+    return f"A->Y {TIMING_TYPE.get((kit, cls), TIMING_TYPE.get(cls)) or 'combinational'} non_unate"
+
+
+def _lib_text(kit, v, cells, left=frozenset()):
     out = [f"library ({lib_name(kit, v)}) {{"]
     for cell, classes in cells.items():
         out.append(f"  cell ({LIBRARY[kit]}__{cell}) {{\n    pin (Y) {{\n      direction : output;")
         for cls in classes:
+            if (cell, cls) in left:
+                continue
             tt = TIMING_TYPE.get((kit, cls), TIMING_TYPE.get(cls))
             out.append('      timing () { related_pin : "A";'
                        + (f" timing_type : {tt};" if tt else "") + " }")
@@ -61,19 +69,24 @@ def _lib_text(kit, v, cells):
 
 
 def plant(folder, cells=None, kits=("hd", "hdll"), verdicts=None, in_libs=None, classes=None,
-          stray=None, resistor=100e3, edit=None):
+          stray=None, resistor=100e3, edit=None, groups_out=None, groups_in_libs=None):
     """Write a nadro char output folder: ``cells`` (cell -> arc classes, default CHAR_WROTE)
     characterised in ``kits`` at tt and its six steps; ``verdicts`` (kit, cell) -> (ok, median)
     or None for no verdict (default passed, 12 %); ``in_libs`` (kit, cell) -> indices of SIX of
     the libraries that hold it (default all when passed, none when missed); ``classes`` (kit,
     cell) -> the arc classes written instead; ``stray`` kit -> {cell: classes} written in every
-    library without being in the run; ``edit`` changes the run record before it is written."""
+    library without being in the run; ``edit`` changes the run record before it is written.
+    Each arc class is one timing group (:func:`group_label`), recorded in kit_agreement_groups
+    as written; ``groups_out`` (kit, cell) -> arc classes whose group missed the kit agreement
+    per timing group (recorded as not written, and left out of the libraries unless
+    ``groups_in_libs`` (kit, cell) names them too)."""
     cells = dict(CHAR_WROTE if cells is None else cells)
     verdicts, in_libs, classes = verdicts or {}, in_libs or {}, classes or {}
+    groups_out, groups_in_libs = groups_out or {}, groups_in_libs or {}
     folder.mkdir(parents=True, exist_ok=True)
     run = {"kits": list(kits), "cells": list(cells), "corner": TT,
            "supplies": {k: SIX for k in kits}, "workers": 8, "wall_seconds": 100.0,
-           "kit_agreement": []}
+           "kit_agreement": [], "kit_agreement_groups": []}
     if resistor is not None:
         run[unmet.RESISTOR_KEY] = resistor
     for k in kits:
@@ -82,15 +95,25 @@ def plant(folder, cells=None, kits=("hd", "hdll"), verdicts=None, in_libs=None, 
             if ok is not None:
                 run["kit_agreement"].append({"kit": k, "cell": f"{LIBRARY[k]}__{c}", "corner": TT,
                                              "ok": ok, "median_abs": median, "problems": []})
+                for cls in cells[c]:
+                    out = cls in groups_out.get((k, c), ())
+                    run["kit_agreement_groups"].append({
+                        "kit": k, "cell": f"{LIBRARY[k]}__{c}", "corner": TT,
+                        "group": group_label(k, cls), "ok": not out,
+                        "timing_type": TIMING_TYPE.get((k, cls), TIMING_TYPE.get(cls))
+                        or "combinational",
+                        "median_abs": 0.40 if out else 0.12, "written": bool(ok) and not out})
         def missed(c):
             return (verdicts.get((k, c), (True,)) or (None,))[0] is False
 
+        left = {(c, cls) for (kk, c), clss in groups_out.items() if kk == k for cls in clss
+                if cls not in groups_in_libs.get((k, c), ())}
         for i, v in enumerate(SIX):
             held = {c: classes.get((k, c), cls) for c, cls in cells.items()
                     if i in in_libs.get((k, c), () if missed(c) else range(6))}
             held |= (stray or {}).get(k, {})
             if held:
-                (folder / f"{lib_name(k, v)}.lib").write_text(_lib_text(k, v, held))
+                (folder / f"{lib_name(k, v)}.lib").write_text(_lib_text(k, v, held, left))
     if edit:
         edit(run)
     (folder / "raw").mkdir(parents=True, exist_ok=True)
@@ -230,8 +253,8 @@ def test_characterised_but_not_declared(tmp_path, extra):
 def test_written_with_other_arc_classes(tmp_path):
     b = built(tmp_path, classes={("hd", "einvp_1"): ("combinational",)})
     assert set(b.disagreements) == {("hd", TT, "einvp_1")}
-    assert _disagreement(b, ("hd", TT, "einvp_1")) == (
-        "written with arc classes combinational; declared combinational, three-state")
+    assert "written with arc classes combinational; declared combinational, three-state" in (
+        _disagreement(b, ("hd", TT, "einvp_1")))
     rows = by_item(unmet.static_rows(b))
     assert rows["three-state (three_state_enable, three_state_disable)"].reason == (
         f"built at {TT} for hdll einvp_1 only; not for hd einvp_1")
@@ -261,6 +284,35 @@ def test_missed_but_written(tmp_path):
 def test_no_verdict(tmp_path):
     b = built(tmp_path, verdicts={("hd", "o22ai_1"): None})
     assert _disagreement(b, ("hd", TT, "o22ai_1")).startswith("no kit-agreement verdict in ")
+
+
+def test_a_group_left_out_alone_is_no_disagreement(tmp_path):
+    # hdll einvp_1's three-state group missed the kit agreement per timing group and was left
+    # out alone: absent from every library, the cell kept with its other groups.
+    b = built(tmp_path, groups_out={("hdll", "einvp_1"): ("three-state",)},
+              classes={("hdll", "einvp_1"): ("combinational",)})
+    assert b.disagreements == {} and ("hdll", TT, "einvp_1") in b.cells
+
+
+def test_a_group_that_missed_but_is_written_is_a_disagreement(tmp_path):
+    b = built(tmp_path, groups_out={("hdll", "einvp_1"): ("three-state",)},
+              groups_in_libs={("hdll", "einvp_1"): ("three-state",)})
+    label = group_label("hdll", "three-state")
+    assert f"holds timing group(s) {label} that missed the kit agreement per timing group" in (
+        _disagreement(b, ("hdll", TT, "einvp_1")))
+
+
+def test_a_group_that_passed_but_is_absent_is_a_disagreement(tmp_path):
+    # the library lacks the three-state group although the run record says it was written
+    b = built(tmp_path, classes={("hd", "einvp_1"): ("combinational",)})
+    reason = _disagreement(b, ("hd", TT, "einvp_1"))
+    assert (f"lacks timing group(s) {group_label('hd', 'three-state')} that passed the kit "
+            "agreement per timing group") in reason
+
+
+def test_a_run_record_without_group_verdicts_is_unreadable(tmp_path):
+    b = built(tmp_path, edit=lambda r: r.pop("kit_agreement_groups"))
+    assert b.unreadable is not None and "kit_agreement_groups" in b.unreadable.reason
 
 
 def test_written_but_not_characterised(tmp_path):

@@ -3,14 +3,17 @@
 Each ``timing`` group of each output pin is one arc: its related_pin, timing_type,
 timing_sense and when, and each of its tables with the table's kind and its own axes
 (index_1/index_2 of the table, or of its lu_table_template when the table has none).  The side
-inputs that sensitise the arc come from the arc's ``when`` where it has one; otherwise from the
-output pin's ``function`` by Boolean difference (:func:`nadro.char.function.sensitising`),
-keeping the assignments whose direction matches timing_sense, the first in pin order with 0
-before 1.
+inputs that sensitise the arc come from the output pin's ``function`` by Boolean difference
+(:func:`nadro.char.function.sensitising`), keeping the assignments that satisfy the arc's
+``when`` where it has one and whose direction matches timing_sense.  With a ``when`` that is one
+state (the kits' when strings name every side input); without one there may be several
+(hd a21oi_2 B1->Y: A1 A2 = 00, 01 and 10): every such state is measured and each table entry is
+the greatest over them (the worst case, section 6), delay and transition each on its own
+(:func:`nadro.char.run.arc_tables`).  ``Arc.states`` holds them in pin order, 0 before 1.
 
 Each arc is measured by its :class:`Stimulus` list: one input edge, the output edge it makes,
-the side inputs and how the output starts (section 6).  A combinational arc has two, one per
-input edge, with the same side inputs.  A three-state arc has one per output edge it has a table
+the side inputs and how the output starts (section 6).  A combinational arc has two per state,
+one per input edge, with that state's side inputs.  A three-state arc has one per output edge it has a table
 for, each with its own side inputs (:func:`nadro.char.function.three_state_sides`): the related
 pin's edge is the one that enables the output (three_state_enable: the output starts at high
 impedance, held at the opposite rail) or disables it (three_state_disable: the output is released
@@ -107,6 +110,41 @@ class TableSpec:
 
 
 @dataclass(frozen=True)
+class GroupId:
+    """What a timing group is: the pin it sits in and its related_pin, timing_type,
+    timing_sense and when.  Groups of nadro's results, of a written library and of the kit are
+    matched by it."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str | None = None
+
+    def label(self) -> str:
+        when = f" when {self.when}" if self.when else ""
+        return f"{self.related_pin}->{self.pin} {self.timing_type} {self.timing_sense}{when}"
+
+    @classmethod
+    def of_timing(cls, pin: str, timing) -> "GroupId":
+        """The id of a ``timing`` group (nadro.liberty.model.Group) of ``pin``, with Liberty's
+        defaults (combinational, non_unate)."""
+        return cls(pin, timing.attr("related_pin") or "",
+                   timing.attr("timing_type", "combinational"),
+                   timing.attr("timing_sense", "non_unate"), timing.attr("when"))
+
+    @classmethod
+    def of_record(cls, arc: dict) -> "GroupId":
+        """The id of an arc of a raw results file (:func:`nadro.char.run.raw_record`)."""
+        return cls(arc["pin"], arc["related_pin"], arc["timing_type"], arc["timing_sense"],
+                   arc.get("when"))
+
+
+def state_text(side: tuple[tuple[str, int], ...]) -> str:
+    """``A1=0 A2=1`` (``none`` for no side input)."""
+    return " ".join(f"{p}={v}" for p, v in side) or "none"
+
+
+@dataclass(frozen=True)
 class Stimulus:
     """One input edge of an arc, the output edge it makes, the side inputs and the output's start:
     SWITCH (driven before and after), ENABLE (from high impedance, held at the opposite rail) or
@@ -115,6 +153,9 @@ class Stimulus:
     output_rises: bool
     side: tuple[tuple[str, int], ...]
     kind: str = SWITCH
+
+    def side_text(self) -> str:
+        return state_text(self.side)
 
     def label(self) -> str:
         i = "rise" if self.input_rises else "fall"
@@ -132,9 +173,12 @@ class Arc:
     when: str | None
     position: int              # index of this timing group among the pin's timing groups
     tables: tuple[TableSpec, ...]
-    side: tuple[tuple[str, int], ...] = field(default=())
+    side: tuple[tuple[str, int], ...] = field(default=())    # the first of ``states``
     output_rises_with_input: bool | None = None   # None until the side inputs are known
     stimuli: tuple[Stimulus, ...] = ()             # () until the side inputs are known
+    # every side-input state that sensitises a combinational arc (one with a when; possibly
+    # several without), each measured; () until the side inputs are known
+    states: tuple[tuple[tuple[str, int], ...], ...] = ()
 
     @property
     def arc_class(self) -> str:
@@ -143,6 +187,11 @@ class Arc:
     def label(self) -> str:
         when = f" when {self.when}" if self.when else ""
         return f"{self.related_pin}->{self.pin} {self.timing_type} {self.timing_sense}{when}"
+
+    def group_id(self) -> GroupId:
+        """What this timing group is."""
+        return GroupId(self.pin, self.related_pin, self.timing_type, self.timing_sense,
+                       self.when)
 
     def key(self) -> str:
         """A name safe for files: A_Y_0 (related, pin, position)."""
@@ -232,12 +281,16 @@ def sensitised(arc: Arc, func: str | None, inputs: list[str], where: str,
     if not options:
         raise NadroError(f"{where}: no side-input values sensitise {arc.label()} "
                          f"(function {func!r})")
-    side = options[0]
-    hi = bool(function.evaluate(function.parse(func), {**side, arc.related_pin: 1}))
-    items = tuple(side.items())
-    stimuli = (Stimulus(True, hi, items, SWITCH), Stimulus(False, not hi, items, SWITCH))
+    expr = function.parse(func)
+    states = tuple(tuple(side.items()) for side in options)
+    stimuli = []
+    for side in options:
+        hi = bool(function.evaluate(expr, {**side, arc.related_pin: 1}))
+        items = tuple(side.items())
+        stimuli += [Stimulus(True, hi, items, SWITCH), Stimulus(False, not hi, items, SWITCH)]
+    first_hi = stimuli[0].output_rises
     return Arc(arc.cell, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when,
-               arc.position, arc.tables, items, hi, stimuli)
+               arc.position, arc.tables, states[0], first_hi, tuple(stimuli), states)
 
 
 def three_state_sensitised(arc: Arc, func: str | None, three_state: str | None,
@@ -258,15 +311,19 @@ def three_state_sensitised(arc: Arc, func: str | None, three_state: str | None,
             raise NadroError(f"{where}: no side-input values make {arc.label()} "
                              f"{'enable' if enable else 'disable'} the output for its {kind} "
                              f"(function {func!r}, three_state {three_state!r})")
-        side, input_rises = found[0]
-        want = "positive_unate" if input_rises else "negative_unate"
-        if arc.timing_sense != want:
-            raise NadroError(f"{where}: {arc.label()}: the related pin's {('rise' if input_rises else 'fall')} "
-                             f"is what {'enables' if enable else 'disables'} the output "
-                             f"(three_state {three_state!r}), but timing_sense is {arc.timing_sense}")
-        stimuli.append(Stimulus(input_rises, out_rise, tuple(side.items()),
-                                ENABLE if enable else DISABLE))
+        # every state that does it is measured; the written entry is the greatest (section 6)
+        for side, input_rises in found:
+            want = "positive_unate" if input_rises else "negative_unate"
+            if arc.timing_sense != want:
+                raise NadroError(f"{where}: {arc.label()}: the related pin's "
+                                 f"{('rise' if input_rises else 'fall')} is what "
+                                 f"{'enables' if enable else 'disables'} the output "
+                                 f"(three_state {three_state!r}), but timing_sense is "
+                                 f"{arc.timing_sense}")
+            stimuli.append(Stimulus(input_rises, out_rise, tuple(side.items()),
+                                    ENABLE if enable else DISABLE))
     if not stimuli:
         raise NadroError(f"{where}: {arc.label()} has neither a cell_rise nor a cell_fall table")
+    states = tuple(dict.fromkeys(s.side for s in stimuli))
     return Arc(arc.cell, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when,
-               arc.position, arc.tables, (), None, tuple(stimuli))
+               arc.position, arc.tables, (), None, tuple(stimuli), states)

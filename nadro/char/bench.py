@@ -103,11 +103,20 @@ def bench_whole_list(cells_file: Path | None = None, cores: int | None = None) -
         st = _fresh(res.stats)
     except NadroError as e:
         return head | {"error": str(e)}
-    left_out = sorted(f"{v.kit} {v.cell}" for v in res.verdicts if not v.ok)
+    d = res.decision
+    left_out = sorted(f"{k} {c}" for k, _, c in d.left_out) if d is not None else []
+    groups_out = ([f"{g.kit} {g.cell} {g.group}" for g in d.groups_left_out
+                   if (g.kit, g.corner, g.cell) not in d.left_out] if d is not None else [])
     return head | {"supplies": st["supplies"], "wall_seconds": st["wall_seconds"],
                    "ngspice_seconds": st["ngspice_seconds"], "runs": st["runs"],
+                   "delay_runs": st["delay_runs"], "capacitance_runs": st["capacitance_runs"],
                    "transients": st["transients"], "overhead": st["overhead"],
-                   "kit_agreement_left_out": left_out}
+                   "delay_transients": st["delay_transients"],
+                   "delay_table_entries": st["delay_table_entries"],
+                   "transients_per_entry": st["transients_per_entry"],
+                   "runs_per_cell": st["runs_per_cell"],
+                   "kit_agreement_left_out": left_out,
+                   "kit_agreement_groups_left_out": groups_out}
 
 
 def format_whole_list(w: dict) -> str:
@@ -127,7 +136,23 @@ def format_whole_list(w: dict) -> str:
              f"{limits.WHOLE_LIST_CORES} cores, not rescaled)",
              f"  {w['runs']} ngspice runs, {w['transients']} transients, ngspice time "
              f"{w['ngspice_seconds']:.1f} s, overhead {w['overhead']:.3f}"]
+    if "transients_per_entry" in w:
+        lines.append(f"  {w['delay_transients']} transients of the delay runs for "
+                     f"{w['delay_table_entries']} delay-table entries: "
+                     f"{w['transients_per_entry']:.3f} per entry (limit "
+                     f"{limits.TRANSIENTS_PER_ENTRY:g})")
+    if w.get("runs_per_cell"):
+        lines.append("  runs per cell (delay runs, one per arc, output edge, side-input state "
+                     "and step; capacitance runs; transients of the delay runs):")
+        lines.append(f"    {'kit':<5} {'cell':<9} {'delay':>6} {'cap':>5} {'transients':>10}")
+        for kit, cells in sorted(w["runs_per_cell"].items()):
+            for cell, n in sorted(cells.items()):
+                lines.append(f"    {kit:<5} {cell:<9} {n['delay']:6d} {n['capacitance']:5d} "
+                             f"{n['transients']:10d}")
     if w.get("kit_agreement_left_out"):
         lines.append("  left out for missing their kit agreement: "
                      + ", ".join(w["kit_agreement_left_out"]))
+    if w.get("kit_agreement_groups_left_out"):
+        lines.append("  timing groups left out alone (kit agreement per timing group): "
+                     + "; ".join(w["kit_agreement_groups_left_out"]))
     return "\n".join(lines) + "\n"

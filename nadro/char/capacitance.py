@@ -7,20 +7,27 @@ What is measured
     falling input, ``capacitance`` is their mean.  Values are in the kit's capacitive_load_unit.
 
 Output switching and output held
-    With the output switching, the side inputs sensitise the pin's first combinational arc in the
-    kit Liberty, as the delay characterisation does (:func:`nadro.char.arcs.cell_arcs`: the arc's
-    ``when``, or the Boolean difference of the output function).  With the output held, the side
-    inputs are chosen so that no output can move whatever the pin does: among the side-input
-    assignments under which every output function gives the same value for both values of the pin,
-    the one that differs from the switching assignment in the fewest pins (ties: pins in Liberty
-    order, 0 before 1).  For nand3 pin A (switching with B=1 C=1) that is B=0 C=1, which holds Y
-    at 1.  The Miller part is switching minus held, per edge (``miller_rise``, ``miller_fall``) and
-    for the mean (``miller``).  A pin for which no such assignment exists (an inverter or buffer
-    input, every pin of xor2_1, einvp_1's A) reports ``held: "cannot hold"`` and no Miller number.
+    With the output switching, the side inputs take every state under which the pin's edge
+    switches the output of the pin's first combinational arc in the kit Liberty: every
+    assignment of the other inputs under which the output function's Boolean difference with
+    respect to the pin is 1 and the output is driven (:func:`switching_states`; in pin order, 0
+    before 1).  Where there are several (a21oi_2 B1: A1 A2 = 00, 01, 10; mux2i_1 A0, A1 and S;
+    xor2_1 A and B; every pin of o22ai_1), each is run, and rise_capacitance and
+    fall_capacitance are each the greatest over them (section 6); the results name the state
+    each came from (``rise_state``, ``fall_state``) and keep every state's values (``by_state``).
+    With the output held, the side inputs are chosen so that no output can move whatever the pin
+    does: among the side-input assignments under which every output function gives the same
+    value for both values of the pin, the one that differs from the first switching state in the
+    fewest pins (ties: pins in Liberty order, 0 before 1).  For nand3 pin A (switching with B=1
+    C=1) that is B=0 C=1, which holds Y at 1.  The Miller part is switching (the greatest over
+    the states) minus held, per edge (``miller_rise``, ``miller_fall``) and for the mean
+    (``miller``).  A pin for which no such assignment exists (an inverter or buffer input, every
+    pin of xor2_1, einvp_1's A) reports ``held: "cannot hold"`` and no Miller number.
 
 Three-state enable pins
-    A pin with no combinational arc but a three_state_enable arc (einvp_1 TE) switches as that
-    arc's first stimulus does (hd and hdll einvp_1: A=0, so Z rises when TE rises): on the
+    A pin with no combinational arc but a three_state_enable arc (einvp_1 TE) switches in every
+    state of the other inputs under which its edge enables the output (einvp_1: A=0, so that Z
+    rises when enabled, and A=1, Z falls), each state run and the greatest taken as above: on the
     enabling edge the output starts at high impedance held at the opposite rail (``.ic``, as the
     delay runs of section 6) and is driven to its value; on the other edge it is released and
     keeps its level.  Every edge of such a pin drives or releases the output, so it cannot hold
@@ -44,7 +51,7 @@ Integration and settling
     ngspice integrates the source current (``meas tran q integ i(vin)``) from the start of the
     edge t0 to the checkpoints t0 + ramp * 2^k, k = 0 .. :data:`DOUBLINGS`, in one transient.  The
     settle window is the first checkpoint at which the output is within
-    :data:`OUTPUT_SETTLED_REL` (0.1 % of the supply) of its final rail, so that the whole output
+    :data:`OUTPUT_SETTLED_REL` (0.01 % of the supply) of its final rail, so that the whole output
     swing and its Miller charge are in, and doubling the window changes the charge by less than
     :data:`SETTLE_REL` (0.1 %); the value reported is the charge at that checkpoint.  No such
     checkpoint is an error naming the run.  Once every node has settled the charge is a
@@ -130,7 +137,7 @@ GROWTH = 1.1            # ratio of the breakpoint grid after the edge
 DOUBLINGS = 32          # checkpoints t0 + ramp * 2^k, k = 0 .. DOUBLINGS (a count; 2^32 ramps is
                         # some 50 ms: past the slowest leakage settling seen, 0.14 ms)
 SETTLE_REL = 1e-3       # doubling the window changes the charge by less than 0.1 %
-OUTPUT_SETTLED_REL = 1e-3   # the output within 0.1 % of the supply from its final rail
+OUTPUT_SETTLED_REL = 1e-4   # the output within 0.01 % of the supply from its final rail
 TMAX_DIVISIONS = 50     # ngspice's largest step, window / 50: the breakpoints set the step
 
 SWITCHING, HELD = "switching", "held"
@@ -202,10 +209,18 @@ class PinSetup:
     # a three-state enable pin: (the enabling edge rises, the output's value at high impedance
     # before that edge, held by .ic); None for a pin of a combinational arc
     enable_ic: tuple[bool, int] | None = None
+    # the pin's switching states (section 6): this setup is state ``state_index`` of
+    # ``state_count``; held runs belong to the first only
+    state_index: int = 0
+    state_count: int = 1
 
     @property
     def base(self) -> str:
         return self.kit.base(self.cell)
+
+    @property
+    def several_states(self) -> bool:
+        return self.state_count > 1
 
 
 def pin_setups(kit: Kit, cell: str, corner: str) -> list[PinSetup]:
@@ -226,27 +241,20 @@ def pin_setups(kit: Kit, cell: str, corner: str) -> list[PinSetup]:
     net = cell_netlist(kit, full)
     models = model_file(corner, net.devices)
     setups = []
+    exprs = {o: function.parse(f) for o, f in functions.items()}
     for pin in inputs:
         where = f"kit {kit.name}, cell {full}, pin {pin}"
         arc = next((a for a in arcs if a.related_pin == pin), None)
-        enable_ic: tuple[bool, int] | None = None
         if arc is None:
-            # A three-state enable pin (einvp_1 TE): switching is its enable arc's first
-            # stimulus, the output enabled from high impedance held at the opposite rail on
-            # the enabling edge, and released (keeping its level) on the other edge.
+            # A three-state enable pin (einvp_1 TE): the output enabled from high impedance held
+            # at the opposite rail on the enabling edge, and released (keeping its level) on
+            # the other edge.
             arc = next((a for a in enables if a.related_pin == pin), None)
             if arc is None:
                 raise NadroError(f"{where}: no combinational or three_state_enable arc in the kit "
                                  "Liberty to sensitise the pin")
-            st = arc.stimuli[0]
-            enable_ic = (st.input_rises, 0 if st.output_rises else 1)
-            sw = dict(st.side)
-        else:
-            sw = dict(arc.side)
-        held = held_assignment(functions, pin, inputs, sw, three, where)
-        exprs = {o: function.parse(f) for o, f in functions.items()}
-        o_sw = {o: (function.evaluate(e, {**sw, pin: 0}), function.evaluate(e, {**sw, pin: 1}))
-                for o, e in exprs.items()}
+        states = switching_states(arc, functions[arc.pin], three.get(arc.pin), inputs, where)
+        held = held_assignment(functions, pin, inputs, dict(states[0][0]), three, where)
         o_held = {} if held is None else {o: function.evaluate(e, {**held, pin: 0})
                                           for o, e in exprs.items()}
         kinds = [t.kind for t in arc.tables]
@@ -254,10 +262,40 @@ def pin_setups(kit: Kit, cell: str, corner: str) -> list[PinSetup]:
             raise NadroError(f"{where}: arc {arc.label()} has no table to take slew and load from")
         slew, load = _slew_load(arc.table("cell_rise" if "cell_rise" in kinds else kinds[0]),
                                 f"{where}, arc {arc.label()}")
-        setups.append(PinSetup(kit, corner, full, pin, arc.pin, tuple(sw.items()),
-                               None if held is None else tuple(held.items()), o_sw, o_held,
-                               slew, load, header, group, net, models, enable_ic))
+        for k, (side, enable_ic) in enumerate(states):
+            sw = dict(side)
+            o_sw = {o: (function.evaluate(e, {**sw, pin: 0}), function.evaluate(e, {**sw, pin: 1}))
+                    for o, e in exprs.items()}
+            setups.append(PinSetup(kit, corner, full, pin, arc.pin, side,
+                                   None if held is None else tuple(held.items()), o_sw, o_held,
+                                   slew, load, header, group, net, models, enable_ic,
+                                   k, len(states)))
     return setups
+
+
+def switching_states(arc, func: str, three_state: str | None, inputs: list[str], where: str
+                     ) -> list[tuple[tuple[tuple[str, int], ...], tuple[bool, int] | None]]:
+    """Every side-input state under which an edge of ``arc``'s related pin switches its output
+    (section 6), in pin order, 0 before 1, each with its enable set-up (None for a
+    combinational arc; for a three_state_enable arc: the enabling edge rises, and the output's
+    value at high impedance before it).  A combinational arc: every assignment whose Boolean
+    difference is 1 with the output driven (no ``when``, either direction).  A
+    three_state_enable arc: every assignment under which the pin's edge enables the output."""
+    pin = arc.related_pin
+    if arc.timing_type in ENABLE_TYPES:
+        out = []
+        for rises in (True, False):
+            for side, input_rises in function.three_state_sides(
+                    func, three_state, pin, inputs, None, True, rises, where=where):
+                out.append((tuple(side.items()), (input_rises, 0 if rises else 1)))
+        out.sort(key=lambda s: tuple(v for _, v in s[0]))
+    else:
+        out = [(tuple(side.items()), None) for side in function.sensitising(
+            func, pin, inputs, None, "non_unate", where=where, three_state=three_state)]
+    if not out:
+        raise NadroError(f"{where}: no side-input state makes the pin's edge switch output "
+                         f"{arc.pin} (function {func!r})")
+    return out
 
 
 # --- one edge: the deck and its run ---------------------------------------------------------
@@ -334,7 +372,9 @@ class CapRun:
     @property
     def label(self) -> str:
         s = self.setup
-        return (f"cap {s.kit.name} {s.base} {s.pin} {self.mode} in-{self.edge} "
+        state = (f" ({_assignment_text(self.side)})"
+                 if s.several_states and self.mode == SWITCHING else "")
+        return (f"cap {s.kit.name} {s.base} {s.pin} {self.mode}{state} in-{self.edge} "
                 f"{self.supply:.4f} V")
 
     @property
@@ -342,7 +382,9 @@ class CapRun:
         s = self.setup
         extra = "" if (self.edge_points, self.growth) == (EDGE_POINTS, GROWTH) else \
             f"__n{self.edge_points}g{self.growth:g}"
-        return (f"cap__{s.kit.name}__{s.base}__{s.pin}__{self.mode}__in{self.edge}__"
+        state = ("_" + "_".join(f"{p}{v}" for p, v in self.side)
+                 if s.several_states and self.mode == SWITCHING else "")
+        return (f"cap__{s.kit.name}__{s.base}__{s.pin}__{self.mode}{state}__in{self.edge}__"
                 f"{tag(self.supply)}{extra}")
 
     @property
@@ -418,8 +460,9 @@ class CapRun:
         k = settle_index(delivered, ok)
         if k is None:
             raise NadroError(f"{self.what}: the charge did not settle (doubling the window "
-                             f"changed it by 0.1 % or more, or the output did not come within "
-                             f"0.1 % of its rail) within {DOUBLINGS} doublings ({source})")
+                             f"changed it by {SETTLE_REL * 100:g} % or more, or the output did "
+                             f"not come within {OUTPUT_SETTLED_REL * 100:g} % of its rail) within "
+                             f"{DOUBLINGS} doublings ({source})")
         if delivered[k] <= 0.0:
             raise NadroError(f"{self.what}: the source delivered {delivered[k]:.4g} C: a "
                              f"pin capacitance must be positive ({source})")
@@ -434,7 +477,8 @@ def cap_jobs(setups: list[PinSetup], supplies: list[float], miller: bool = True)
     jobs = []
     for s in setups:
         for v in supplies:
-            modes = [SWITCHING] + ([HELD] if miller and s.held is not None else [])
+            held = miller and s.held is not None and s.state_index == 0
+            modes = [SWITCHING] + ([HELD] if held else [])
             for mode in modes:
                 for rising in (True, False):
                     jobs.append(CapRun(s, vround(v), mode, rising))
@@ -443,40 +487,84 @@ def cap_jobs(setups: list[PinSetup], supplies: list[float], miller: bool = True)
 
 def collect(jobs: list[CapRun], results: list[EdgeResult],
             miller: bool = True) -> dict[str, dict[str, dict[str, dict[str, dict]]]]:
-    """{kit: {cell: {pin: {supply_key: entry}}}} from the runs of :func:`cap_jobs`."""
+    """{kit: {cell: {pin: {supply_key: entry}}}} from the runs of :func:`cap_jobs`: per pin
+    and supply, rise and fall are each the greatest over the pin's switching states."""
     by: dict[tuple, EdgeResult] = {}
-    setups: dict[tuple, PinSetup] = {}
+    setups: dict[tuple, list[PinSetup]] = {}
     for j, r in zip(jobs, results):
         key = (j.setup.kit.name, j.setup.base, j.setup.pin, supply_key(j.supply))
-        by[key + (j.mode, j.edge)] = r
-        setups[key] = j.setup
+        state = j.setup.state_index if j.mode == SWITCHING else 0
+        by[key + (j.mode, state, j.edge)] = r
+        mine = setups.setdefault(key, [])
+        if not any(x is j.setup for x in mine):
+            mine.append(j.setup)
     out: dict[str, dict] = {}
-    for key, s in setups.items():
+    for key, ss in setups.items():
         kit, cell, pin, vk = key
-        entry = entry_from(by[key + (SWITCHING, "rise")], by[key + (SWITCHING, "fall")],
-                           by.get(key + (HELD, "rise")), by.get(key + (HELD, "fall")), s, miller)
+        ss = sorted(ss, key=lambda s: s.state_index)
+        if [s.state_index for s in ss] != list(range(ss[0].state_count)):
+            raise NadroError(f"kit {kit}, cell {cell}, pin {pin}, supply {vk} V: runs of "
+                             f"{len(ss)} of its {ss[0].state_count} switching states")
+        switching = []
+        for s in ss:
+            try:
+                switching.append((s, by[key + (SWITCHING, s.state_index, "rise")],
+                                  by[key + (SWITCHING, s.state_index, "fall")]))
+            except KeyError:
+                raise NadroError(f"kit {kit}, cell {cell}, pin {pin}, supply {vk} V: no "
+                                 f"switching run with {_assignment_text(s.switching)}") from None
+        entry = entry_from(switching, by.get(key + (HELD, 0, "rise")),
+                           by.get(key + (HELD, 0, "fall")), miller)
         out.setdefault(kit, {}).setdefault(cell, {}).setdefault(pin, {})[vk] = entry
     return out
 
 
-def entry_from(rise: EdgeResult, fall: EdgeResult, held_rise: EdgeResult | None,
-               held_fall: EdgeResult | None, s: PinSetup, miller: bool = True) -> dict:
-    """One JSON-able result entry of one pin at one supply."""
-    cap = (rise.capacitance + fall.capacitance) / 2.0
+def greatest(values: list[tuple[str, float]]) -> tuple[str, float]:
+    """(state, value) of the greatest value; ties go to the first state given."""
+    if not values:
+        raise NadroError("greatest: no values")
+    best = values[0]
+    for v in values[1:]:
+        if v[1] > best[1]:
+            best = v
+    return best
+
+
+def entry_from(switching: list[tuple[PinSetup, EdgeResult, EdgeResult]],
+               held_rise: EdgeResult | None, held_fall: EdgeResult | None,
+               miller: bool = True) -> dict:
+    """One JSON-able result entry of one pin at one supply: ``switching`` holds each switching
+    state's setup and its rise and fall runs; rise and fall are each the greatest over them
+    (section 6), with the state each came from."""
+    s = switching[0][0]
+    names = [_assignment_text(st.switching) or "none" for st, _, _ in switching]
+    rise_state, rise_c = greatest([(n, r.capacitance) for n, (_, r, _) in zip(names, switching)])
+    fall_state, fall_c = greatest([(n, f.capacitance) for n, (_, _, f) in zip(names, switching)])
+    rise = dict(zip(names, (r for _, r, _ in switching)))[rise_state]
+    fall = dict(zip(names, (f for _, _, f in switching)))[fall_state]
+    cap = (rise_c + fall_c) / 2.0
     e: dict[str, Any] = {
-        "rise": rise.capacitance, "fall": fall.capacitance, "capacitance": cap,
+        "rise": rise_c, "fall": fall_c, "capacitance": cap,
         "miller": None, "miller_rise": None, "miller_fall": None,
         "held_rise": None, "held_fall": None,
-        "switching": _assignment_text(s.switching),
+        "switching": "; ".join(names),
+        "states": names, "rise_state": rise_state, "fall_state": fall_state,
+        "by_state": {n: {"rise": r.capacitance, "fall": f.capacitance}
+                     for n, (_, r, f) in zip(names, switching)},
         "held": CANNOT_HOLD if s.held is None else _assignment_text(s.held),
         "output": s.output, "slew": s.slew, "load": s.load,
         "settle_ns": {"rise": rise.settle_s * 1e9, "fall": fall.settle_s * 1e9},
     }
-    if s.enable_ic is not None:
-        edge, start = ("rising", "falling") if s.enable_ic[0] else ("falling", "rising")
-        e["enable"] = (f"the {edge} edge enables {s.output} from high impedance (held at the "
-                       f"{'low' if s.enable_ic[1] == 0 else 'high'} rail), the {start} edge "
-                       "releases it")
+    enables = []
+    for st, _, _ in switching:
+        if st.enable_ic is not None:
+            edge, start = ("rising", "falling") if st.enable_ic[0] else ("falling", "rising")
+            enables.append(f"with {_assignment_text(st.switching) or 'no side input'} the {edge} "
+                           f"edge enables {st.output} from high impedance (held at the "
+                           f"{'low' if st.enable_ic[1] == 0 else 'high'} rail), the {start} "
+                           "edge releases it")
+    if enables:
+        e["enable"] = "; ".join(enables)
     if s.held is not None and miller:
         if held_rise is None or held_fall is None:
             raise NadroError(f"kit {s.kit.name}, cell {s.cell}, pin {s.pin}: a held run is "

@@ -40,9 +40,11 @@ def check_doc(doc: Any, source: str = "results") -> dict:
                          "time_unit": "1ns", "supplies": [1.8, ...],
                          "cells": {"nand3_4": {"A": {"1.8000": entry}}}}}}
 
-    entry: rise, fall, capacitance (numbers, capacitive_load_unit); miller, miller_rise,
-    miller_fall, held_rise, held_fall (numbers, or null when the pin cannot hold its output);
-    held ("B=0 C=1" or "cannot hold"), switching, output, slew, load, settle_ns."""
+    entry: rise, fall, capacitance (numbers, capacitive_load_unit; rise and fall each the
+    greatest over the switching states); miller, miller_rise, miller_fall, held_rise, held_fall
+    (numbers, or null when the pin cannot hold its output); held ("B=0 C=1" or "cannot hold"),
+    switching (the states, "; "-separated), states, rise_state, fall_state, by_state, output,
+    slew, load, settle_ns."""
     if not isinstance(doc, dict):
         raise NadroError(f"{source}: not a nadro cap document (top level is not an object)")
     if doc.get("format") != FORMAT:
@@ -148,7 +150,15 @@ def format_table(doc: dict) -> str:
                         f"cannot hold {e['output']} (no side-input values keep it still and "
                         "driven while the pin toggles): no Miller part ('no hold')")
                 enable = f" ({e['enable']})" if e.get("enable") else ""
-                lines.append(f"{kn} {cn} {pn}: switching with {e['switching'] or 'no side input'}"
+                states = e.get("states") or [e["switching"]]
+                if len(states) > 1:
+                    switching = (f"switching in {len(states)} side-input states "
+                                 f"({'; '.join(states)}), each the greatest over them: "
+                                 f"rise_capacitance from {e['rise_state']}, fall_capacitance "
+                                 f"from {e['fall_state']} (at {next(iter(by))} V)")
+                else:
+                    switching = f"switching with {e['switching'] or 'no side input'}"
+                lines.append(f"{kn} {cn} {pn}: {switching}"
                              f"{enable}, {held}; output {e['output']}, input slew "
                              f"{e['slew']:g} ({kd.get('time_unit', '')}), load {e['load']:g} "
                              f"({kd.get('capacitive_load_unit', '')})")

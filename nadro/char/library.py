@@ -15,6 +15,8 @@ A supply library is:
 * left out because nadro does not measure them, so that no kit table is copied:
   ``internal_power`` and ``leakage_power`` groups, ``cell_leakage_power``, and any other table
   group inside a timing group;
+* a timing group that missed the kit agreement per timing group and is left out alone (a
+  three_state_disable group, section 9: ``left_out``) is not written;
 * the transitions of a three_state_disable arc (not measured: a released output makes no driven
   edge) as one scalar :data:`DISABLE_TRANSITION` (0), which Liberty readers need;
 * pin capacitance (``capacitance``, ``rise_capacitance``, ``fall_capacitance``): written from
@@ -24,7 +26,7 @@ A supply library is:
 from __future__ import annotations
 
 import copy
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -33,7 +35,7 @@ from ..liberty import edit
 from ..liberty.model import Attribute, Group, Value
 from ..liberty.tables import TIMING_TABLES, Table
 from ..supply import corner_at, library_name
-from .arcs import DISABLE_TYPES, Arc
+from .arcs import DISABLE_TYPES, Arc, GroupId
 
 CAP_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 DROPPED_GROUPS = ("internal_power", "leakage_power")
@@ -42,9 +44,12 @@ DROPPED_ATTRIBUTES = ("cell_leakage_power",)
 
 @dataclass
 class ArcTables:
-    """nadro's measured tables of one arc: kind -> values (shape of the arc's own axes)."""
+    """nadro's measured tables of one arc: kind -> values (shape of the arc's own axes), the
+    values written; and kind -> side-input state -> that state's own table (one state for most
+    arcs; several where the written entry is the greatest over them, section 6)."""
     arc: Arc
     values: dict[str, np.ndarray]
+    states: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)
 
 
 # The transition written for a three_state_disable arc (time_unit): zero, the transition of an
@@ -63,7 +68,7 @@ def _fmt(x: float) -> str:
 
 
 def _cell(kit_cell: Group, arcs: list[ArcTables], caps: dict[str, tuple[float, float]] | None,
-          where: str) -> Group:
+          where: str, left_out: set | frozenset = frozenset()) -> Group:
     cell = copy.deepcopy(kit_cell)
     cell.items = [it for it in cell.items
                   if not (isinstance(it, Group) and it.type in DROPPED_GROUPS)
@@ -81,8 +86,14 @@ def _cell(kit_cell: Group, arcs: list[ArcTables], caps: dict[str, tuple[float, f
             pin.items.append(Attribute("capacitance", Value(_fmt((rise + fall) / 2))))
             pin.items.append(Attribute("rise_capacitance", Value(_fmt(rise))))
             pin.items.append(Attribute("fall_capacitance", Value(_fmt(fall))))
+        dropped = []
         for pos, timing in enumerate(pin.groups("timing")):
             key = (pin.name, pos)
+            if GroupId.of_timing(pin.name, timing) in left_out:
+                # missed the kit agreement per timing group and left out alone (section 9)
+                dropped.append(timing)
+                used.add(key)
+                continue
             if key not in by_pos:
                 raise NadroError(f"{where}: pin {pin.name} timing #{pos} "
                                  f"(related_pin {timing.attr('related_pin')}) has no measured "
@@ -117,6 +128,13 @@ def _cell(kit_cell: Group, arcs: list[ArcTables], caps: dict[str, tuple[float, f
                     continue
                 new_items.append(it)
             timing.items = new_items
+        if dropped:
+            pin.items = [it for it in pin.items if not any(it is d for d in dropped)]
+    found = {GroupId.of_timing(p.name, t) for p in kit_cell.groups("pin") for t in p.groups("timing")}
+    unknown = set(left_out) - found
+    if unknown:
+        raise NadroError(f"{where}: timing groups to leave out that the cell does not have: "
+                         + "; ".join(sorted(g.label() for g in unknown)))
     extra = set(by_pos) - used
     if extra:
         raise NadroError(f"{where}: measured arcs not in the kit cell: {sorted(extra)}")
@@ -125,10 +143,13 @@ def _cell(kit_cell: Group, arcs: list[ArcTables], caps: dict[str, tuple[float, f
 
 def supply_library(kit_lib: Group, kit_library_prefix: str, corner: str, supply: float,
                    cells: dict[str, list[ArcTables]],
-                   caps: dict[str, dict[str, tuple[float, float]]] | None = None) -> Group:
+                   caps: dict[str, dict[str, tuple[float, float]]] | None = None,
+                   left_out: dict[str, set] | None = None) -> Group:
     """The supply library of ``supply`` V: the kit header retargeted, and each cell of
     ``cells`` (full kit names, in that order) with nadro's tables.  ``caps`` maps cell -> pin
-    -> (rise_capacitance, fall_capacitance); without it the pin capacitances are left out."""
+    -> (rise_capacitance, fall_capacitance); without it the pin capacitances are left out.
+    ``left_out`` maps a cell to the timing groups (:class:`nadro.char.arcs.GroupId`) that
+    are not written (a three_state_disable group that missed the kit agreement, section 9)."""
     name = library_name(kit_library_prefix, corner, supply)
     lib = Group(kit_lib.type, copy.deepcopy(kit_lib.args), copy.deepcopy(edit.header(kit_lib)),
                 kit_lib.line, kit_lib.source)
@@ -140,5 +161,6 @@ def supply_library(kit_lib: Group, kit_library_prefix: str, corner: str, supply:
             if cell_name not in caps:
                 raise NadroError(f"library {name}: no pin capacitances for {cell_name}")
             cell_caps = caps[cell_name]
-        lib.items.append(_cell(kit_cell, arcs, cell_caps, f"library {name}, cell {cell_name}"))
+        lib.items.append(_cell(kit_cell, arcs, cell_caps, f"library {name}, cell {cell_name}",
+                               (left_out or {}).get(cell_name, frozenset())))
     return lib

@@ -54,7 +54,8 @@ from .arcs import DISABLE_TYPES, Arc, cell_arcs
 from ..liberty.header import Header
 from .kitlib import kit_library
 from .library import ArcTables, supply_library
-from .tables import DELAY_KIND, DISABLE_RESISTOR_OHM, TRANSITION_KIND, Sweep, SweepResult
+from .tables import (DELAY_KIND, DISABLE_LOAD, DISABLE_RESISTOR_OHM, TRANSITION_KIND, Sweep,
+                     SweepResult)
 from ..limits import DISABLE_MOVE_PCT
 
 
@@ -122,13 +123,7 @@ def sweeps_for(plan: KitPlan, corner: str, models_folder: Path | None = None,
             cell = plan.lib.cell(cname)
             for arc in plan.arcs[cname]:
                 for stim in arc.stimuli:
-                    kinds = measured_kinds(arc, stim.output_rises)
-                    pts: list[tuple[float, float]] = []
-                    for t in arc.tables:
-                        if t.kind in kinds:
-                            for p in t.points():
-                                if p not in pts:
-                                    pts.append(p)
+                    pts = stimulus_points(arc, stim.output_rises)
                     if pts:
                         out.append(Sweep(plan.kit, corner, plan.header, cell, nets[cname], arc,
                                          stim, v, pts, models, step_scale))
@@ -143,24 +138,70 @@ def measured_kinds(arc: Arc, output_rises: bool) -> tuple[str, ...]:
     return (DELAY_KIND[output_rises], TRANSITION_KIND[output_rises])
 
 
+def stimulus_points(arc: Arc, output_rises: bool) -> list[tuple[float, float]]:
+    """The (input slew, output load) points that a stimulus of ``arc`` with that output edge
+    runs: every entry of the tables it measures, each once.  A three_state_disable arc runs
+    one point per input slew with no load capacitor (load :data:`DISABLE_LOAD`, section 6)."""
+    disable = arc.timing_type in DISABLE_TYPES
+    pts: list[tuple[float, float]] = []
+    for t in arc.tables:
+        if t.kind in measured_kinds(arc, output_rises):
+            for slew, load in t.points():
+                p = (slew, DISABLE_LOAD) if disable else (slew, load)
+                if p not in pts:
+                    pts.append(p)
+    return pts
+
+
 def arc_tables(arc: Arc, results: list[SweepResult]) -> ArcTables:
-    """The measured tables of ``arc`` from its sweeps (one per output edge)."""
-    by_out: dict[bool, SweepResult] = {r.sweep.output_rises: r for r in results}
+    """The measured tables of ``arc`` from its sweeps: one per stimulus, i.e. per output edge
+    and side-input state.  Where several states make an output edge (an arc without ``when``
+    that several states sensitise), each entry is the greatest over them (section 6), delay and
+    transition each on its own; ``ArcTables.states`` keeps every state's own table.  A
+    three_state_disable arc's value of each input slew stands for every load of the table's
+    load axis (its sweep ran one point per slew without a load capacitor, section 6)."""
+    by_out: dict[bool, list[SweepResult]] = {}
+    for r in results:
+        by_out.setdefault(r.sweep.output_rises, []).append(r)
+    disable = arc.timing_type in DISABLE_TYPES
     values: dict[str, np.ndarray] = {}
+    states: dict[str, dict[str, np.ndarray]] = {}
     for t in arc.tables:
         out_rise = t.kind in ("cell_rise", "rise_transition")
         if t.kind not in measured_kinds(arc, out_rise):
             continue
-        r = by_out.get(out_rise)
-        if r is None:
-            raise NadroError(f"{arc.cell} {arc.label()}: no sweep for {t.kind}")
-        grid = np.empty((len(t.index_1), len(t.index_2)))
-        for i, a in enumerate(t.index_1):
-            for j, b in enumerate(t.index_2):
-                m = r.values[t.slew_load(a, b)]
-                grid[i, j] = m.delay if t.kind.startswith("cell_") else m.transition
-        values[t.kind] = grid
-    return ArcTables(arc, values)
+        want = [st for st in arc.stimuli if st.output_rises == out_rise]
+        got = by_out.get(out_rise, [])
+        missing = [st for st in want if st not in {r.sweep.stimulus for r in got}]
+        if not got or missing:
+            raise NadroError(f"{arc.cell} {arc.label()}: no sweep for {t.kind}"
+                             + (" with side inputs " + "; ".join(st.side_text() for st in missing)
+                                if missing else ""))
+        grids: dict[str, np.ndarray] = {}
+        for r in got:
+            grid = np.empty((len(t.index_1), len(t.index_2)))
+            for i, a in enumerate(t.index_1):
+                for j, b in enumerate(t.index_2):
+                    slew, load = t.slew_load(a, b)
+                    m = r.values[(slew, DISABLE_LOAD) if disable else (slew, load)]
+                    grid[i, j] = m.delay if t.kind.startswith("cell_") else m.transition
+            grids[r.sweep.stimulus.side_text()] = grid
+        values[t.kind] = np.stack(list(grids.values())).max(axis=0)
+        states[t.kind] = grids
+    return ArcTables(arc, values, states)
+
+
+def greatest_from(at: ArcTables) -> dict[str, dict[str, int]]:
+    """Per table kind of an arc measured in several side-input states: how many entries of the
+    written (greatest) table each state gave (ties go to the first state in pin order)."""
+    out: dict[str, dict[str, int]] = {}
+    for kind, grids in at.states.items():
+        if len(grids) < 2:
+            continue
+        names = list(grids)
+        winner = np.stack([grids[n] for n in names]).argmax(axis=0)
+        out[kind] = {n: int((winner == k).sum()) for k, n in enumerate(names)}
+    return out
 
 
 def raw_record(plan: KitPlan, corner: str, supply: float, tables: dict[str, list[ArcTables]],
@@ -174,6 +215,8 @@ def raw_record(plan: KitPlan, corner: str, supply: float, tables: dict[str, list
                 "pin": a.pin, "position": a.position, "related_pin": a.related_pin,
                 "timing_type": a.timing_type, "timing_sense": a.timing_sense, "when": a.when,
                 "side": dict(a.side), "label": a.label(),
+                "states": [dict(st) for st in a.states],
+                "greatest_from": greatest_from(at),
                 "stimuli": [{"input_rises": st.input_rises, "output_rises": st.output_rises,
                              "side": dict(st.side), "kind": st.kind} for st in a.stimuli],
                 "tables": {k: {"template": a.table(k).template,
@@ -216,7 +259,10 @@ def write_libraries(built: list[tuple[KitPlan, float, dict[str, list[ArcTables]]
         key = capacitance.supply_key(v)
         caps = {c: {pin: (by[key]["rise"], by[key]["fall"])
                     for pin, by in measured[plan.kit.base(c)].items()} for c in kept}
-        lib = supply_library(plan.lib, plan.kit.library, corner, v, kept, caps)
+        groups = {c: {a.group_id() for a in plan.arcs[c]
+                      if not decision.keeps_group(plan.kit.name, corner, c, a.group_id().label())}
+                  for c in kept} if decision is not None else None
+        lib = supply_library(plan.lib, plan.kit.library, corner, v, kept, caps, groups)
         written.append(atomic_write_text(Path(output) / f"{name}.lib", to_text(lib)))
     return written
 
@@ -315,10 +361,23 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
                   for p in plans for _ in p.supplies for c in p.cells for a in p.arcs[c]
                   for t in a.tables if t.kind in DELAY_KIND.values())
     st = pool.stats
+    per_cell: dict[str, dict[str, dict[str, int]]] = {}
+    for r in results:
+        c = per_cell.setdefault(r.sweep.kit.name, {}).setdefault(
+            r.sweep.kit.base(r.sweep.arc.cell), {"delay": 0, "capacitance": 0, "transients": 0})
+        c["delay"] += 1
+        c["transients"] += r.transients
+    for j in cap_runs:
+        c = per_cell.setdefault(j.setup.kit.name, {}).setdefault(
+            j.setup.base, {"delay": 0, "capacitance": 0, "transients": 0})
+        c["capacitance"] += 1
     out.stats = {
         "kits": [k.name for k in kits], "cells": cells, "corner": corner,
         "supplies": {p.kit.name: p.supplies for p in plans}, "workers": workers,
         "runs": len(done), "delay_runs": len(results), "capacitance_runs": len(cap_runs),
+        # per kit and cell: ngspice runs (delay, capacitance) and the delay runs' transients,
+        # reused runs included (the cost of the side-input states, section 6)
+        "runs_per_cell": per_cell,
         "points": npoints, "transients": transients,
         "delay_transients": delay_transients, "delay_table_entries": entries,
         "transients_per_entry": ((delay_transients + reused_delay_transients) / entries
@@ -339,12 +398,22 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
         out.decision = decision
         out.verdicts = decision.verdicts
         out.kit_verdicts = decision.kit_verdicts
-        echo(agreement.report(decision.verdicts, comparisons, decision.kit_verdicts).rstrip())
+        echo(agreement.report(decision.verdicts, comparisons, decision.kit_verdicts,
+                              decision.group_verdicts).rstrip())
+        # "ok": the cell is written (its own median and every group not left out alone passed)
         out.stats["kit_agreement"] = [
-            {"kit": v.kit, "cell": v.cell, "corner": v.corner, "ok": v.ok,
+            {"kit": v.kit, "cell": v.cell, "corner": v.corner,
+             "ok": decision.keeps(v.kit, v.corner, v.cell), "median_ok": v.ok,
              "median_abs": v.median_abs, "by_kind": v.by_kind,
-             "signed_by_kind": v.signed_by_kind, "problems": v.problems}
+             "signed_by_kind": v.signed_by_kind, "problems": v.problems,
+             "groups_missed": [g.group for g in decision.groups_missed(v.kit, v.corner, v.cell)]}
             for v in decision.verdicts]
+        out.stats["kit_agreement_groups"] = [
+            {"kit": g.kit, "cell": g.cell, "corner": g.corner, "group": g.group,
+             "timing_type": g.timing_type, "ok": g.ok, "median_abs": g.median_abs,
+             "entries": g.entries, "by_kind": g.by_kind, "problems": g.problems,
+             "written": decision.keeps_group(g.kit, g.corner, g.cell, g.group)}
+            for g in decision.group_verdicts]
         out.stats["kit_agreement_per_kit"] = [
             {"kit": k.kit, "corner": k.corner, "ok": k.ok, "median_abs": k.median_abs,
              "entries": k.entries, "cells": k.cells, "left_out": k.left_out,
@@ -352,20 +421,68 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
         if record_unmet:
             # Section 10: the verdicts stay with their run, under <output>/results/, where
             # nadro unmet reads them (nadro unmet --results <output>).
-            agreement.record_misses(decision.verdicts, results=output / "results",
-                                    kit_verdicts=decision.kit_verdicts)
+            agreement.record_misses(decision, results=output / "results")
     atomic_write_text(output / "raw" / "char_run.json", json.dumps(out.stats, indent=1))
-    agreement_text = (agreement.report(decision.verdicts, comparisons, decision.kit_verdicts)
+    agreement_text = (agreement.report(decision.verdicts, comparisons, decision.kit_verdicts,
+                                       decision.group_verdicts)
                       if decision is not None else "")
     atomic_write_text(output / "report.txt",
-                      char_report(plans, corner, out, agreement_text, output))
+                      char_report(plans, corner, out, agreement_text, output,
+                                  states_text(built, caps_doc)))
     return out
 
 
+def states_text(built: list, caps_doc: dict) -> str:
+    """The side-input states of the report (section 6): per kit, every timing group measured in
+    several states, with how many entries of each written table each state gave; and every pin
+    whose capacitance was measured in several states, with the state of each written value.
+    Read at each kit's highest supply."""
+    lines = ["side-input states (section 6): a timing group without when that several states "
+             "sensitise is measured in each, and each entry written is the greatest over them "
+             "(delay and transition each on its own); entries of each table per state, at the "
+             "highest supply:"]
+    top: dict[str, tuple] = {}
+    for plan, v, tables, raw in built:
+        if plan.kit.name not in top or v > top[plan.kit.name][1]:
+            top[plan.kit.name] = (plan, v, raw)
+    any_group = False
+    for kit, (plan, v, raw) in sorted(top.items()):
+        for cell, arcs in raw["cells"].items():
+            for arc in arcs:
+                if not arc.get("greatest_from"):
+                    continue        # one state per output edge
+                any_group = True
+                states = "; ".join(" ".join(f"{p}={x}" for p, x in st.items())
+                                   for st in arc["states"])
+                per = ", ".join(f"{kind}: " + ", ".join(f"{n} {c}" for n, c in by.items())
+                                for kind, by in sorted(arc["greatest_from"].items()))
+                lines.append(f"  {kit} {plan.kit.base(cell)} {arc['label']}: states {states}; "
+                             f"greatest from {per} (at {v:.2f} V)")
+    if not any_group:
+        lines.append("  (no timing group has several)")
+    lines.append("pin capacitance (section 6): rise_capacitance and fall_capacitance each the "
+                 "greatest over the states in which the pin's edge switches the output:")
+    any_pin = False
+    for kit, (plan, v, raw) in sorted(top.items()):
+        for cell, pins in caps_doc.get(kit, {}).items():
+            for pin, by in pins.items():
+                e = by.get(capacitance.supply_key(v))
+                if e is None or len(e.get("states", [])) < 2:
+                    continue
+                any_pin = True
+                lines.append(f"  {kit} {cell} {pin}: states {'; '.join(e['states'])}; "
+                             f"rise_capacitance from {e['rise_state']}, fall_capacitance from "
+                             f"{e['fall_state']} (at {v:.2f} V)")
+    if not any_pin:
+        lines.append("  (no pin has several)")
+    return "\n".join(lines)
+
+
 def char_report(plans: list[KitPlan], corner: str, res: CharResult, agreement_text: str,
-                output: Path) -> str:
+                output: Path, states: str = "") -> str:
     """The written libraries' report (``<output>/report.txt``): what was run, what each library
-    holds, the netlist variant, the three_state_disable resistor, the kit agreement."""
+    holds (and the timing groups left out), the netlist variant, the three_state_disable
+    resistor, the side-input states, the kit agreement."""
     s = res.stats
     lines = [f"nadro char report: {output}",
              f"corner {corner}; kits {', '.join(p.kit.name for p in plans)}; "
@@ -375,11 +492,12 @@ def char_report(plans: list[KitPlan], corner: str, res: CharResult, agreement_te
               "index_1 and index_2 only"),
              "netlist variant: plain (the kit netlists of the specification, section 3; "
              "the extracted variant of section 13 is not built)",
-             f"three_state_disable (section 6): the output carries the index_2 capacitance and a "
+             f"three_state_disable (section 6): the output carries no load capacitor, only a "
              f"{DISABLE_RESISTOR_OHM / 1e3:g} kOhm resistor ({DISABLE_RESISTOR_OHM:g} ohm) to "
              f"the opposite rail; the delay ends when it has moved {DISABLE_MOVE_PCT:g} % of the "
-             "supply from its driven level; its transitions are not measured (a released output "
-             "makes no driven edge) and are written as one scalar 0",
+             "supply from its driven level; one run point per input transition, its value "
+             "written for every load of the kit table's load axis; its transitions are not "
+             "measured (a released output makes no driven edge) and are written as one scalar 0",
              f"runs: {s['runs']} ngspice runs ({s['delay_runs']} delay, {s['capacitance_runs']} "
              f"capacitance), {s['reused_runs']} of them reused (finished in an earlier run of "
              f"the same definition), {s['transients']} transients made now, "
@@ -396,6 +514,20 @@ def char_report(plans: list[KitPlan], corner: str, res: CharResult, agreement_te
             lines.append(f"  {name}.lib: {'written' if name in written else 'not written'}; "
                          f"cells {', '.join(kept) or 'none'}"
                          + (f"; left out (kit agreement missed): {', '.join(left)}" if left else ""))
+    d = res.decision
+    if d is not None:
+        lines.append("timing groups left out of every written library of their kit (kit "
+                     "agreement per timing group, section 9):")
+        for g in d.groups_left_out:
+            alone = g.alone and (g.kit, g.corner, g.cell) not in d.left_out
+            lines.append(f"  {g.kit} {g.cell.split('__', 1)[-1]} {g.group}: median |error| "
+                         f"{g.median_text()}; "
+                         + ("left out alone, the cell kept" if alone else
+                            "left out with its cell"))
+        if not d.groups_left_out:
+            lines.append("  none")
+    if states:
+        lines.append(states)
     if agreement_text:
         lines.append(agreement_text.rstrip())
     else:
@@ -452,10 +584,17 @@ def char_command(args) -> int:
           f"({fig(s['points_per_second_per_core'], '.2f')} points/s/core); overhead "
           f"{fig(s['overhead'], '.3f')} x ngspice time / workers"
           + (" (speed figures of the runs made now only)" if reused else ""))
-    if res.verdicts and not all(v.ok for v in res.verdicts):
-        missed = ", ".join(f"{v.kit} {v.cell}" for v in res.verdicts if not v.ok)
+    d = res.decision
+    if d is not None and d.left_out:
+        missed = ", ".join(f"{k} {c}" for k, _, c in sorted(d.left_out))
         print(f"nadro char: kit agreement missed by {missed}: left out of the written "
               "libraries and recorded on the unmet list")
+    alone = [g for g in (d.groups_left_out if d is not None else [])
+             if (g.kit, g.corner, g.cell) not in d.left_out]
+    if alone:
+        print("nadro char: timing groups left out alone, their cells kept (kit agreement per "
+              "timing group): " + "; ".join(f"{g.kit} {g.cell} {g.group} ({g.median_text()})"
+                                            for g in alone))
     code, msgs = exit_status(res.decision)
     for m in msgs:
         print(m, file=sys.stderr)

@@ -34,16 +34,20 @@ Three-state arcs (section 6):
 * three_state_enable is measured as above from the enable's threshold, the output starting at
   high impedance held at the opposite rail (``.ic`` on the output node: the operating point
   holds it there, the transient releases it);
-* three_state_disable: the output carries the index_2 capacitance and, to the opposite rail, the
-  resistor :data:`DISABLE_RESISTOR_OHM`; its driven level is the operating point's output
-  voltage (the driver against the resistor); the delay ends when the output has moved
+* three_state_disable: the disable delay belongs to the driver letting go, not to the net, so
+  the output carries no load capacitor, only the resistor :data:`DISABLE_RESISTOR_OHM` to the
+  opposite rail; one point per input transition (its load written 0: :data:`DISABLE_LOAD`), and
+  its value stands for every load of the table's load axis (:func:`nadro.char.run.arc_tables`;
+  the kit table's axes are kept).  The driven level is the operating point's output voltage
+  (the driver against the resistor); the delay ends when the output has moved
   :data:`nadro.limits.DISABLE_MOVE_PCT` of the supply from that level.  The window doubles until
   the output has moved twice that.  No transition is measured: a released output has no
   driven edge, and the kit's scalar transition of a disable arc is not written (no kit table is
   copied).  Why 100 kOhm: the weakest driver of the listed three-state cells, einvp_1's pull-up
   at 1.80 V, has some 9.5 kOhm of on-resistance (operating point with the output 0.09 V off
   its rail), so that 100 kOhm keeps the driven level within 9 % of its rail, while the output,
-  once released, still moves with a time constant of the resistor and the load.
+  once released, still moves with a time constant of the resistor and the cell's own
+  capacitance at its output.
 
 Values are in the kit's time_unit.
 """
@@ -75,6 +79,7 @@ MAX_TRIES = 12         # window search: at most this many doublings (a count, no
 MEASURES = ("t_in", "t_out", "t_lo", "t_hi")
 DISABLE_MEASURES = ("t_in", "t_out", "v_drv")
 DISABLE_RESISTOR_OHM = 100e3    # three_state_disable: the resistor to the opposite rail
+DISABLE_LOAD = 0.0              # three_state_disable: no load capacitor (the point's load)
 
 
 DELAY_KIND = {True: "cell_rise", False: "cell_fall"}
@@ -117,24 +122,33 @@ class Sweep:
         return self.stimulus.kind == DISABLE
 
     @property
+    def several_states(self) -> bool:
+        """Whether the arc has other stimuli of this input and output edge (other side-input
+        states, each measured: section 6)."""
+        return sum(1 for s in self.arc.stimuli if s.input_rises == self.input_rises
+                   and s.output_rises == self.output_rises) > 1
+
+    @property
     def what(self) -> str:
-        side = " ".join(f"{p}={v}" for p, v in self.stimulus.side) or "none"
         return (f"kit {self.kit.name}, cell {self.arc.cell}, arc {self.arc.label()}, "
-                f"{self.stimulus.label()} (side inputs {side}), supply {self.supply:.4f} V, "
-                f"corner {self.corner}")
+                f"{self.stimulus.label()} (side inputs {self.stimulus.side_text()}), supply "
+                f"{self.supply:.4f} V, corner {self.corner}")
 
     @property
     def label(self) -> str:
+        state = f" ({self.stimulus.side_text()})" if self.several_states else ""
         return (f"{self.kit.name} {self.kit.base(self.arc.cell)} {self.arc.related_pin}->"
-                f"{self.arc.pin}#{self.arc.position} {self.stimulus.label()} "
+                f"{self.arc.pin}#{self.arc.position} {self.stimulus.label()}{state} "
                 f"{self.supply:.4f} V")
 
     @property
     def name(self) -> str:
         i = "rise" if self.input_rises else "fall"
         o = "rise" if self.output_rises else "fall"
+        state = ("__" + "_".join(f"{p}{v}" for p, v in self.stimulus.side)
+                 if self.several_states else "")
         return (f"delay__{self.kit.name}__{self.kit.base(self.arc.cell)}__{self.arc.key()}__"
-                f"in{i}_out{o}__{tag(self.supply)}")
+                f"in{i}_out{o}{state}__{tag(self.supply)}")
 
     def point_ids(self) -> dict[str, str]:
         unit = self.header.time_unit
@@ -186,11 +200,23 @@ class Sweep:
         instance = f"xdut {' '.join(self.netlist.ports)} {self.netlist.name}"
         return lines, instance
 
+    def load_element(self, load: float) -> str:
+        """The output's load capacitor (altered per point), or for a disable run the line that
+        says there is none (section 6)."""
+        if self.disable:
+            return ("* no load capacitor: three_state_disable is measured with the output "
+                    "carrying only the resistor (section 6)")
+        return f"cload {self.arc.pin} 0 {deck.number(load * self.header.cap_unit_f)}"
+
     def deck_text(self) -> str:
         h = self.header
         levels = self._levels()
         blocks = []
         ids = self.point_ids()
+        if self.disable and any(load != DISABLE_LOAD for _, load in self.points):
+            raise NadroError(f"{self.what}: a three_state_disable run has no load capacitor; "
+                             f"its points must carry load {DISABLE_LOAD:g}, not "
+                             f"{sorted({c for _, c in self.points})}")
         previous_slew = None
         for (pid, desc), (slew, load) in zip(ids.items(), self.points):
             row_start = 1 if slew != previous_slew else 0
@@ -214,7 +240,7 @@ class Sweep:
             rel_net=self.arc.related_pin, out_net=self.arc.pin,
             t0=deck.number(T0), t1=deck.number(T0 + h.ramp_time(slew0, self.input_rises)),
             v_start=levels["v_start"], v_end=levels["v_end"], instance=instance,
-            load=deck.number(load0 * h.cap_unit_f), points="\n".join(blocks))
+            load_element=self.load_element(load0), points="\n".join(blocks))
 
     # -- running -----------------------------------------------------------------------------
     def run(self, runner: NgspiceRunner) -> "SweepResult":

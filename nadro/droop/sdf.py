@@ -37,6 +37,7 @@ from ..sta.runner import run_sta
 from . import sdfio
 from ..supply import SupplyGrid, volts
 from .drops import Drop, assign, check_rows, read_drops
+from ..liberty.parser import parse_file
 from .libs import StepLibrary, nominal_voltage, step_library, write_link, write_suffixed
 from .verilog import Netlist, read_netlist
 
@@ -316,6 +317,72 @@ def build_sdf(raw_text: str, arcs: list[InstanceArcs], kit_cell: dict[str, str],
 
 
 # ---------------------------------------------------------------------------------------------
+# Arcs of the kit that nadro's libraries do not hold.
+
+@dataclass
+class MissingArc:
+    """A timing group that a cell of the netlist has in the kit's Liberty but not in the
+    libraries of --libs (left out by the kit agreement per timing group, section 9)."""
+    cell: str                   # kit cell name
+    group: str                  # GroupId.label
+    libraries: list[str]        # the step libraries that lack it
+    instances: list[str]
+
+
+def kit_arcs_missing(plan: DroopPlan) -> list[MissingArc]:
+    """Every timing group of a cell used in the netlist that the kit has and one of the step
+    libraries the instances use does not, with the instances of that cell.  Nothing is copied:
+    the kit's groups are only counted, and no delay of theirs enters the SDF."""
+    from ..char.arcs import GroupId
+    from ..char.kitlib import kit_library
+
+    cells = plan.netlist.cells()
+    users: dict[str, list[str]] = {}
+    for inst, cell in cells.items():
+        users.setdefault(cell, []).append(inst)
+    out: dict[tuple[str, str], MissingArc] = {}
+    by_kit: dict[str, list[StepLibrary]] = {}
+    for (kit_name, _), lib in sorted(plan.libraries.items()):
+        by_kit.setdefault(kit_name, []).append(lib)
+    for kit_name, libs in by_kit.items():
+        kit = libs[0].kit
+        mine = sorted(c for c in users if kit_of_cell(c).name == kit_name)
+        if not mine:
+            continue
+        base = [kit.base(c) for c in mine]
+        ref = kit_library(kit, plan.corner, base)
+        for lib in libs:
+            tree = parse_file(lib.path)
+            for cell in mine:
+                have = {GroupId.of_timing(p.name, t) for c in tree.cells() if c.name == cell
+                        for p in c.groups("pin") for t in p.groups("timing")}
+                for p in ref.cell(cell).groups("pin"):
+                    for t in p.groups("timing"):
+                        gid = GroupId.of_timing(p.name, t)
+                        if gid in have:
+                            continue
+                        m = out.setdefault((cell, gid.label()), MissingArc(
+                            cell, gid.label(), [], sorted(users[cell])))
+                        m.libraries.append(lib.name)
+    return [out[k] for k in sorted(out)]
+
+
+def missing_arcs_text(missing: list[MissingArc]) -> str:
+    """The droop report's line on the kit's arcs that the libraries do not hold."""
+    if not missing:
+        return ("arcs of the netlist's cells in the kit but not in nadro's libraries: 0 (every "
+                "timing group of the kit is in the libraries)")
+    cells = {m.cell for m in missing}
+    insts = {i for m in missing for i in m.instances}
+    parts = [f"{m.cell} {m.group} (instances {', '.join(m.instances)}; not in "
+             f"{len(m.libraries)} step librar{'y' if len(m.libraries) == 1 else 'ies'})"
+             for m in missing]
+    return (f"arcs of the netlist's cells in the kit but not in nadro's libraries (left out by "
+            f"the kit agreement; not annotated): {len(missing)} timing group(s) of {len(cells)} "
+            f"cell(s), used by {len(insts)} instance(s): " + "; ".join(parts))
+
+
+# ---------------------------------------------------------------------------------------------
 # Annotation check.
 
 @dataclass
@@ -497,6 +564,7 @@ class DroopResult:
     step_libs: list[Path]
     assign: Path
     record: Path | None = None  # droop.json in run_dir (None when not asked for)
+    missing: list[MissingArc] = field(default_factory=list)   # kit arcs the libraries lack
 
 
 def _resolved(p: str | Path | None) -> str | None:
@@ -529,6 +597,9 @@ def write_record(result: "DroopResult", libs_dir: str | Path, sdc: str | Path | 
         "spef": _resolved(spef),
         "steps": {k: list(g.steps) for k, g in sorted(plan.grids.items())},
         "above_highest_step": plan.above,
+        "kit_arcs_not_in_libraries": [
+            {"cell": m.cell, "group": m.group, "libraries": m.libraries,
+             "instances": m.instances} for m in result.missing],
     }
     return atomic_write_text(result.run_dir / RECORD_NAME, json.dumps(record, indent=1) + "\n")
 
@@ -593,7 +664,7 @@ def write_droop_sdf(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Pa
                                                        str(candidate)), str(candidate))
     atomic_write_text(out, text)
     result = DroopResult(sdf=out, plan=plan, check=report, run_dir=run_dir, link_libs=link_libs,
-                         step_libs=step_libs, assign=assign_file)
+                         step_libs=step_libs, assign=assign_file, missing=kit_arcs_missing(plan))
     if record:
         result.record = write_record(result, libs_dir, sdc, spef)
     return result

@@ -9,7 +9,7 @@ ${sources}
 * the input under test: a linear ramp, altered per point
 vstim ${rel_net} 0 pwl(0 ${v_start} ${t0} ${v_start} ${t1} ${v_end})
 ${instance}
-cload ${out_net} 0 ${load}
+${load_element}
 .control
 set num_threads=1
 save v(${rel_net}) v(${out_net})

@@ -1,6 +1,6 @@
 * ---- point ${id}: ${what}  (three_state_disable)
 echo "@nadro begin ${id}"
-alter cload = ${load}
+* no load capacitor on the output (section 6): only the resistor of the circuit
 alter @vstim[pwl] = [ 0 ${v_start} ${t0} ${v_start} ${t1} ${v_end} ]
 * window search: coarse transients (window / ${coarse_steps} steps) with ngspice's own step control,
 * the window doubling from ${tstop0} s x 2^k until the output has moved ${v_move_settle} V from its
