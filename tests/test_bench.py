@@ -141,10 +141,17 @@ def fake_characterise(calls, wall=312.4, left_out=()):
                       "record_unmet": record_unmet, "output": output})
         stats = {"supplies": {k.name: SIX for k in kits}, "wall_seconds": wall,
                  "ngspice_seconds": wall * workers * 0.98, "runs": 1260, "transients": 81000,
-                 "overhead": 1.02}
-        verdicts = [SimpleNamespace(kit=k.name, cell=f"sky130_fd_sc_{k.name}__{c}",
-                                    ok=(k.name, c) not in left_out) for k in kits for c in cells]
-        return SimpleNamespace(stats=stats, verdicts=verdicts)
+                 "overhead": 1.02, "delay_runs": 816, "capacitance_runs": 444,
+                 "delay_transients": 80556, "delay_table_entries": 39984,
+                 "transients_per_entry": 80556 / 39984,
+                 "runs_per_cell": {k.name: {c: {"delay": 48, "capacitance": 36,
+                                                "transients": 4739} for c in cells}
+                                   for k in kits}}
+        decision = SimpleNamespace(
+            left_out={(k.name, corner, f"sky130_fd_sc_{k.name}__{c}") for k in kits
+                      for c in cells if (k.name, c) in left_out},
+            groups_left_out=[])
+        return SimpleNamespace(stats=stats, decision=decision)
     return run
 
 
@@ -180,6 +187,9 @@ def test_whole_list_text_names_the_core_count_and_does_not_rescale(tmp_path, mon
     assert "kits hd,hdll, tt_025C_1v80, 6 steps" in text
     assert ("4 workers on this machine's 4 cores:    312.4 s wall "
             "(5.21 min; limit 10 min on 8 cores, not rescaled)") in text
+    # the cost of the side-input states (section 6): transients per entry and runs per cell
+    assert "80556 transients of the delay runs for 39984 delay-table entries: 2.015 per entry" in text
+    assert "    hd    a21oi_2       48    36       4739" in text
 
 
 @pytest.mark.parametrize("case", ["bad cell list", "char fails"])

@@ -458,7 +458,9 @@ def _without_disable(src: Path, dest: Path) -> Path:
         end = _group_at(text, _HEAD.search(text, m.start()))[3]
         body = text[body_start:end]
         cut = None
-        for t in re.finditer(r"\btiming\s*\(\s*\)\s*\{", body):
+        for t in _HEAD.finditer(body):
+            if t.group(1) != "timing":
+                continue
             _, _, tbody, tend = _group_at(body, t)
             if _attr(tbody, "timing_type") == "three_state_disable":
                 cut = (t.start(), tend)

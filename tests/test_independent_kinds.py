@@ -443,7 +443,8 @@ def test_written_tables_agree_with_independent_decks(kit, supply, cases):
                 for d in p.drives}) * len(POINTS)
     assert len([k for k in c.ref if k[0].kind.startswith("cell_")]) == want
     several = {(p.cell, p.group.name()) for p in c.plans
-               if len({d["side"] for d in p.drives}) > len({d["output_rises"] for d in p.drives})}
+               if any(len({d["side"] for d in p.drives if d["output_rises"] == o}) > 1
+                      for o in (True, False))}
     if kit == "hd":
         # the worst cases of section 6 are among what is compared: a21oi_2 B1 (three states)
         # at 1.80 V, mux2i_1 A0 (two) at both supplies

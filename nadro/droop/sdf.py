@@ -19,7 +19,11 @@ Method (section 7):
 4. Check: the result is read with read_sdf onto the original top.v linked to a kit-named library;
    report_annotated_delay and an arc-by-arc look must find every cell arc annotated.
 5. The SDF is written atomically under the output name only after the check passed.
-6. The run folder (``<sdf stem>.droop/`` beside the SDF unless --run-dir) keeps a copy of
+6. The kit's timing groups of the netlist's cells that the step libraries the instances take
+   do not hold (left out by the kit agreement per timing group, section 9) are counted and named
+   with their instances (``kit_arcs_missing``); they are not annotated, since no library holds
+   them, and the command and the record say so.
+7. The run folder (``<sdf stem>.droop/`` beside the SDF unless --run-dir) keeps a copy of
    drops.csv and the record ``droop.json`` (RECORD_NAME): the netlist, drops file, libs folder,
    corner, SDF, SDC and SPEF of the run, each resolved.  ``nadro correlate`` finds it from the
    netlist's name when no --drops is given (nadro.sta.correlate.find_droop_record).
@@ -341,29 +345,29 @@ def kit_arcs_missing(plan: DroopPlan) -> list[MissingArc]:
     for inst, cell in cells.items():
         users.setdefault(cell, []).append(inst)
     out: dict[tuple[str, str], MissingArc] = {}
-    by_kit: dict[str, list[StepLibrary]] = {}
-    for (kit_name, _), lib in sorted(plan.libraries.items()):
-        by_kit.setdefault(kit_name, []).append(lib)
-    for kit_name, libs in by_kit.items():
-        kit = libs[0].kit
-        mine = sorted(c for c in users if kit_of_cell(c).name == kit_name)
-        if not mine:
-            continue
-        base = [kit.base(c) for c in mine]
-        ref = kit_library(kit, plan.corner, base)
+    trees: dict[Path, object] = {}
+    refs: dict[str, object] = {}
+    for cell in sorted(users):
+        kit = plan.kit[users[cell][0]]
+        if kit.name not in refs:
+            refs[kit.name] = kit_library(kit, plan.corner, sorted(
+                kit.base(c) for c in users if plan.kit[users[c][0]].name == kit.name))
+        ref = refs[kit.name]
+        # the step libraries that the instances of this cell take
+        libs = sorted({plan.library(i).path: plan.library(i) for i in users[cell]}.values(),
+                      key=lambda lib: -lib.v)
         for lib in libs:
-            tree = parse_file(lib.path)
-            for cell in mine:
-                have = {GroupId.of_timing(p.name, t) for c in tree.cells() if c.name == cell
-                        for p in c.groups("pin") for t in p.groups("timing")}
-                for p in ref.cell(cell).groups("pin"):
-                    for t in p.groups("timing"):
-                        gid = GroupId.of_timing(p.name, t)
-                        if gid in have:
-                            continue
-                        m = out.setdefault((cell, gid.label()), MissingArc(
-                            cell, gid.label(), [], sorted(users[cell])))
-                        m.libraries.append(lib.name)
+            tree = trees.setdefault(lib.path, parse_file(lib.path))
+            have = {GroupId.of_timing(p.name, t) for c in tree.cells() if c.name == cell
+                    for p in c.groups("pin") for t in p.groups("timing")}
+            for p in ref.cell(cell).groups("pin"):
+                for t in p.groups("timing"):
+                    gid = GroupId.of_timing(p.name, t)
+                    if gid in have:
+                        continue
+                    m = out.setdefault((cell, gid.label()), MissingArc(
+                        cell, gid.label(), [], sorted(users[cell])))
+                    m.libraries.append(lib.name)
     return [out[k] for k in sorted(out)]
 
 

@@ -34,10 +34,10 @@ venv `.venv` with nadro installed in it.  CI runs `bash .ci/run`: the test comma
 | `nadro subset cells.txt in.lib -o DIR/` | one Liberty file per listed cell, each with the full header |
 | `nadro merge DIR/*.lib -o out.lib` | merge one-cell files into one library (`mk/libsplit.mk` drives subset and merge with make) |
 | `nadro edit LIB --suffix _1v76 ... -o out.lib` | rename cells or the library, add a supply suffix, set attributes |
-| `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV -o build/vdd/` | characterise with ngspice: one Liberty per kit, corner and step (the step needs its unit: 40mV or 0.04V); its kit-agreement verdicts go under `build/vdd/results/` |
+| `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV -o build/vdd/` | characterise with ngspice: one Liberty per kit, corner and step (the step needs its unit: 40mV or 0.04V); a timing group without `when` that several side-input states sensitise is measured in each and written as the greatest; its kit-agreement verdicts (per cell, per timing group, per kit) go under `build/vdd/results/`, and `build/vdd/report.txt` names every cell and timing group left out |
 | `nadro cap --kit hdll,hd --cells cells.txt --vdd-steps 40mV` | pin capacitance from charge, rise and fall, Miller part, hdll beside hd |
 | `nadro scale v1.lib v2.lib --vdd V -o vt.lib` | interpolate between two supply libraries (`--vdd 1.78`, `1.78V` or `1780mV`) |
-| `nadro droop top.v drops.csv --libs build/vdd/ -o top.sdf` | per-instance SDF from each instance's local supply |
+| `nadro droop top.v drops.csv --libs build/vdd/ -o top.sdf` | per-instance SDF from each instance's local supply; names the kit's timing groups of the netlist's cells that the libraries do not hold (left out by the kit agreement) |
 | `nadro correlate top.v top.sdc --libs build/vdd/ --paths N` | report_dcalc of every arc, the N worst paths in ngspice against SDF-annotated STA; typed right after `nadro droop`, it takes the local supplies that droop kept beside its SDF (`top.droop/`) and writes `top.correlate/`; `--drops FILE`, `-o DIR` and `--spef FILE` override |
 | `nadro unmet` | the list of unmet figures (`--results DIR` reads the verdicts of another `nadro char -o DIR` run) |
 

@@ -12,9 +12,9 @@ are read from each kit Liberty's header there.
 | test | what nadro side | points | tolerance |
 |---|---|---|---|
 | `tests/test_independent_liberty.py` | the libraries `nadro char` wrote (`build/vdd/`, hd and hdll, 1.80 V and 1.62 V) | cell_rise, cell_fall, rise_transition, fall_transition of A->Y, B->Y, C->Y of nand3_4 at the table corner (index_1[6], index_2[0]) and at (index_1[3], index_2[1]); rise_capacitance, fall_capacitance, capacitance of A, B, C | 0.25 ps; capacitance 0.05 % outside the reference range |
-| `tests/test_independent_kinds.py` | the libraries `nadro char` wrote (`build/vdd/`, 1.80 V; einvp_1 also 1.62 V) | the new kinds of arc: hdll a21oi_2 B1->Y, its three when-split groups, each measured with the side inputs the test reads from the group's `when`; xor2_1 A->X positive_unate and negative_unate (both output edges of the non-unate pair) in both kits; einvp_1 three_state_enable and three_state_disable (hd) and their `_rise`/`_fall` groups (hdll), measured as section 6 says, at (index_1[6], index_2[0]) and (index_1[3], index_2[1]) | 0.25 ps |
+| `tests/test_independent_kinds.py` | the libraries `nadro char` wrote (`build/vdd/`, 1.80 V; einvp_1 and hd mux2i_1 also 1.62 V); a cell or group that the libraries' report names as left out is read from the raw results instead | the new kinds of arc: hdll a21oi_2 B1->Y, its three when-split groups, each measured with the side inputs the test reads from the group's `when`; the worst case over states of a group without `when` (hd a21oi_2 B1->Y in three states of A1 A2, hd mux2i_1 A0->Y in two of A1: each entry the greatest over the states); xor2_1 A->X positive_unate and negative_unate (both output edges of the non-unate pair) in both kits; einvp_1 three_state_enable and three_state_disable (hd) and their `_rise`/`_fall` groups (hdll), measured as section 6 says (disable without a load capacitor, its written value the same at every load), at (index_1[6], index_2[0]) and (index_1[3], index_2[1]) | 0.25 ps |
 | `tests/test_independent_delay.py` | nadro's sweep (`nadro.char.tables.Sweep`) before any table is built | hd (3, 3) pin A, hdll (2, 4) pin C, 1.80 V, both edges | 0.25 ps |
-| `tests/test_independent_cap.py` | `nadro cap`'s own results (`measure_kit`, `collect`, `entry_from`) | pins A, B, C at 1.80 V, both kits | 0.05 % outside the reference range |
+| `tests/test_independent_cap.py` | `nadro cap`'s own results (`measure_kit`, `collect`, `entry_from`) | nand3_4 pins A, B, C at 1.80 V, both kits; hdll mux2i_1 pin S at 1.80 V, the greatest of rise_capacitance and fall_capacitance over its two switching states (A0 A1 = 01 and 10), and the state it came from | 0.05 % outside the reference range |
 | `tests/test_correlate_run.py` | the write_path_spice decks of `nadro correlate` on the chains fixture | two paths, each instance at its local supply | 0.1 ps (nadro's ngspice against the test's own deck); SDF-annotated STA within 10 % |
 
 Why these tolerances (`tests/independent_decks.py` keeps the reasons beside the numbers): two
@@ -46,9 +46,14 @@ the falling edge (both creep over about the same range).  The planted bug
 
 `tests/test_independent_kinds.py` asserts in the same way, on its own decks, that a factor of 2,
 a swapped output edge, enable and disable swapped, and the side inputs of another `when` group
-(or of the other timing_sense of xor2_1) move the compared values by more than 1 ps (four times
-the tolerance); a21oi_2 B1's cell_fall barely depends on A1/A2 (0.5 ps between the groups), so
-the wrong side input is judged per group, over its entries.  The planted bugs
+(or of the other timing_sense of xor2_1), and the least over a group's states in place of the
+greatest, move the compared values by more than 1 ps (four times the tolerance); a21oi_2 B1's
+cell_fall barely depends on A1/A2 (0.5 ps between the groups), so the wrong side input is judged
+per group, over its entries.  The planted bug `tests/planted/worst_case_least_for_greatest.patch`
+is caught there (its Prepare command writes the libraries with the patched code) and by the
+unit tests of `tests/test_char_worst_case.py`; `tests/planted/cap_least_for_greatest.patch` by
+the independent check of hdll mux2i_1 S and the unit tests of `tests/test_cap_rules.py`, whose
+made-up inputs are unequal and given in both orders.  The planted bugs
 `tests/planted/when_ignored_first_sensitising_assignment.patch` and
 `tests/planted/three_state_enable_disable_swapped.patch` are caught by the unit tests of
 `tests/test_char_arcs.py` that read the side inputs of every timing group against its `when`,
