@@ -13,48 +13,53 @@ settle window the rule chose (`settle_ns`), rising / falling input, output switc
 
 | kit | pin | supply | rise | fall | capacitance | Miller part | fall against rise | window (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hd | A | 1.80 | 8.225 | 8.226 | 8.225 | 2.531 | +0.01 % | 0.267 / 0.267 |
-| hd | B | 1.80 | 8.086 | 8.019 | 8.052 | 0.766 | -0.83 % | 0.267 / 8.53 |
-| hd | C | 1.80 | 8.069 | 8.014 | 8.042 | 0.792 | -0.68 % | 0.267 / 34.1 |
-| hd | A | 1.62 | 7.999 | 7.999 | 7.999 | 2.437 | +0.01 % | 0.267 / 0.267 |
-| hd | B | 1.62 | 7.851 | 7.826 | 7.839 | 0.774 | -0.31 % | 0.267 / 546 |
+| hd | A | 1.80 | 8.226 | 8.226 | 8.226 | 2.532 | +0.00 % | 0.533 / 0.533 |
+| hd | B | 1.80 | 8.086 | 8.019 | 8.053 | 0.766 | -0.83 % | 0.533 / 8.53 |
+| hd | C | 1.80 | 8.070 | 8.014 | 8.042 | 0.792 | -0.68 % | 0.533 / 34.1 |
+| hd | A | 1.62 | 8.001 | 8.002 | 8.001 | 2.439 | +0.00 % | 0.533 / 0.533 |
+| hd | B | 1.62 | 7.853 | 7.826 | 7.840 | 0.776 | -0.34 % | 0.533 / 546 |
 | hd | C | 1.62 | 7.835 | 7.814 | 7.824 | 0.801 | -0.27 % | 0.533 / 1090 |
 | hdll | A | 1.80 | 8.893 | 8.893 | 8.893 | 2.531 | +0.00 % | 0.4 / 0.4 |
 | hdll | B | 1.80 | 8.753 | 8.674 | 8.714 | 0.783 | -0.91 % | 0.4 / 3.2 |
-| hdll | C | 1.80 | 8.736 | 8.661 | 8.699 | 0.786 | -0.86 % | 0.4 / 6.4 |
-| hdll | A | 1.62 | 8.639 | 8.639 | 8.639 | 2.439 | +0.00 % | 0.4 / 0.4 |
+| hdll | C | 1.80 | 8.736 | 8.661 | 8.699 | 0.785 | -0.86 % | 0.4 / 6.4 |
+| hdll | A | 1.62 | 8.639 | 8.639 | 8.639 | 2.438 | +0.00 % | 0.4 / 0.4 |
 | hdll | B | 1.62 | 8.491 | 8.437 | 8.464 | 0.765 | -0.64 % | 0.4 / 51.2 |
-| hdll | C | 1.62 | 8.473 | 8.433 | 8.453 | 0.796 | -0.48 % | 0.4 / 205 |
+| hdll | C | 1.62 | 8.473 | 8.433 | 8.453 | 0.795 | -0.48 % | 0.4 / 205 |
 
 ### Every input pin of the seven cells at 1.80 V
 
 From the same run: rise_capacitance, fall_capacitance and the Miller part (output switching
-minus output held) in fF, and the side inputs of the held runs.  "no hold": the pin cannot hold
-its output (every value of the other inputs lets the pin move the output, or, for einvp_1 TE,
-drive or release it), so there is no Miller part; `nadro cap` says so in its table.  einvp_1 TE
-switches as its three_state_enable arc: A=0, the rising edge enables Z from high impedance held
-at 0 V, the falling edge releases it.
+minus output held) in fF, the side inputs of the held runs, and the switching states.  Where a
+pin's edge switches the output in several states of the other inputs, each is run and
+rise_capacitance and fall_capacitance are each the greatest over them (section 6); the last
+column names the state each came from (rise; fall), "one" a pin with a single state.  "no hold":
+the pin cannot hold its output (every value of the other inputs lets the pin move the output, or,
+for einvp_1 TE, drive or release it), so there is no Miller part; `nadro cap` says so in its
+table.  einvp_1 TE switches as its three_state_enable arcs do, in both states of A (A=0: the
+rising edge enables Z from high impedance held at 0 V; A=1: from Z held at the supply); the
+falling edge releases it.  The held runs take the side inputs nearest to the first switching
+state, and the Miller part is the greatest switching value minus the held one.
 
-| cell | pin | hd rise | hd fall | hd Miller | hdll rise | hdll fall | hdll Miller | held with (hd; hdll) |
-|---|---|---|---|---|---|---|---|---|
-| a21oi_2 | A1 | 4.043 | 4.073 | 1.211 | 4.369 | 4.402 | 1.205 | A2=0 B1=0; A2=0 B1=0 |
-| a21oi_2 | A2 | 3.974 | 3.973 | 0.331 | 4.300 | 4.292 | 0.331 | A1=0 B1=0; A1=0 B1=0 |
-| a21oi_2 | B1 | 4.113 | 4.113 | 1.567 | 4.446 | 4.446 | 1.711 | A1=1 A2=1; A1=1 A2=1 |
-| mux2i_1 | A0 | 2.056 | 2.056 | 0.639 | 2.223 | 2.223 | 0.636 | A1=0 S=1; A1=0 S=1 |
-| mux2i_1 | A1 | 2.056 | 2.056 | 0.638 | 2.223 | 2.222 | 0.646 | A0=0 S=0; A0=0 S=0 |
-| mux2i_1 | S | 4.042 | 4.034 | 0.179 | 4.373 | 4.364 | 0.179 | A0=0 A1=0; A0=0 A1=0 |
-| xor2_1 | A | 3.846 | 3.815 | no hold | 4.175 | 4.147 | no hold | cannot hold; cannot hold |
-| xor2_1 | B | 3.304 | 3.351 | no hold | 3.639 | 3.687 | no hold | cannot hold; cannot hold |
-| o22ai_1 | A1 | 1.986 | 1.985 | 0.178 | 2.149 | 2.147 | 0.175 | A2=0 B1=0 B2=0; A2=0 B1=0 B2=0 |
-| o22ai_1 | A2 | 2.020 | 2.005 | 0.205 | 2.187 | 2.169 | 0.205 | A1=0 B1=0 B2=0; A1=0 B1=0 B2=0 |
-| o22ai_1 | B1 | 2.022 | 2.037 | 0.593 | 2.185 | 2.201 | 0.589 | A1=0 A2=0 B2=0; A1=0 A2=0 B2=0 |
-| o22ai_1 | B2 | 2.056 | 2.056 | 0.620 | 2.223 | 2.223 | 0.619 | A1=0 A2=0 B1=0; A1=0 A2=0 B1=0 |
-| nand3_4 | A | 8.225 | 8.226 | 2.531 | 8.893 | 8.893 | 2.531 | B=0 C=1; B=0 C=1 |
-| nand3_4 | B | 8.086 | 8.019 | 0.766 | 8.753 | 8.674 | 0.783 | A=0 C=1; A=0 C=1 |
-| nand3_4 | C | 8.069 | 8.014 | 0.792 | 8.736 | 8.661 | 0.786 | A=0 B=1; A=0 B=1 |
-| buf_8 | A | 6.169 | 6.168 | no hold | 6.669 | 6.670 | no hold | cannot hold; cannot hold |
-| einvp_1 | A | 2.056 | 2.056 | no hold | 2.223 | 2.223 | no hold | cannot hold; cannot hold |
-| einvp_1 | TE | 1.909 | 1.867 | no hold | 1.974 | 1.966 | no hold | cannot hold; cannot hold |
+| cell | pin | hd rise | hd fall | hd Miller | hdll rise | hdll fall | hdll Miller | held with (hd; hdll) | states: greatest from (rise; fall) |
+|---|---|---|---|---|---|---|---|---|---|
+| a21oi_2 | A1 | 4.047 | 4.073 | 1.213 | 4.376 | 4.402 | 1.208 | A2=0 B1=0; A2=0 B1=0 | one (A2=1 B1=0) |
+| a21oi_2 | A2 | 3.977 | 3.973 | 0.333 | 4.307 | 4.292 | 0.335 | A1=0 B1=0; A1=0 B1=0 | one (A1=1 B1=0) |
+| a21oi_2 | B1 | 4.113 | 4.113 | 1.567 | 4.446 | 4.446 | 1.711 | A1=1 A2=1; A1=1 A2=1 | three: hd A1=0 A2=1; A1=0 A2=1. hdll A1=0 A2=0; A1=0 A2=1 |
+| mux2i_1 | A0 | 2.056 | 2.056 | 0.639 | 2.223 | 2.223 | 0.637 | A1=0 S=1; A1=0 S=1 | two: A1=1 S=0; A1=0 S=0 (both kits) |
+| mux2i_1 | A1 | 2.056 | 2.056 | 0.638 | 2.223 | 2.223 | 0.647 | A0=0 S=0; A0=0 S=0 | two: hd A0=1 S=1; A0=0 S=1. hdll A0=0 S=1; A0=0 S=1 |
+| mux2i_1 | S | 4.046 | 4.034 | 0.182 | 4.375 | 4.367 | 0.181 | A0=0 A1=0; A0=0 A1=0 | two: A0=0 A1=1; A0=0 A1=1 (both kits) |
+| xor2_1 | A | 3.846 | 3.819 | no hold | 4.175 | 4.147 | no hold | cannot hold; cannot hold | two: B=0; B=0 (both kits) |
+| xor2_1 | B | 3.314 | 3.351 | no hold | 3.639 | 3.687 | no hold | cannot hold; cannot hold | two: hd A=1; A=0. hdll A=0; A=0 |
+| o22ai_1 | A1 | 1.989 | 1.987 | 0.180 | 2.152 | 2.149 | 0.178 | A2=0 B1=0 B2=0; A2=0 B1=0 B2=0 | three: A2=0 B1=1 B2=1; A2=0 B1=1 B2=1 (both kits) |
+| o22ai_1 | A2 | 2.022 | 2.007 | 0.207 | 2.188 | 2.170 | 0.206 | A1=0 B1=0 B2=0; A1=0 B1=0 B2=0 | three: A1=0 B1=1 B2=1; A1=0 B1=1 B2=1 (both kits) |
+| o22ai_1 | B1 | 2.026 | 2.037 | 0.595 | 2.189 | 2.201 | 0.591 | A1=0 A2=0 B2=0; A1=0 A2=0 B2=0 | three: hd A1=1 A2=0 B2=0; A1=1 A2=1 B2=0. hdll A1=0 A2=1 B2=0; A1=1 A2=0 B2=0 |
+| o22ai_1 | B2 | 2.056 | 2.056 | 0.620 | 2.223 | 2.223 | 0.619 | A1=0 A2=0 B1=0; A1=0 A2=0 B1=0 | three: hd A1=1 A2=1 B1=0; A1=0 A2=1 B1=0. hdll A1=0 A2=1 B1=0; A1=1 A2=0 B1=0 |
+| nand3_4 | A | 8.226 | 8.226 | 2.532 | 8.893 | 8.893 | 2.531 | B=0 C=1; B=0 C=1 | one (B=1 C=1) |
+| nand3_4 | B | 8.086 | 8.019 | 0.766 | 8.753 | 8.674 | 0.783 | A=0 C=1; A=0 C=1 | one (A=1 C=1) |
+| nand3_4 | C | 8.070 | 8.014 | 0.792 | 8.736 | 8.661 | 0.785 | A=0 B=1; A=0 B=1 | one (A=1 B=1) |
+| buf_8 | A | 6.169 | 6.168 | no hold | 6.669 | 6.670 | no hold | cannot hold; cannot hold | one (no side input) |
+| einvp_1 | A | 2.056 | 2.056 | no hold | 2.223 | 2.223 | no hold | cannot hold; cannot hold | one (TE=1) |
+| einvp_1 | TE | 2.034 | 1.903 | no hold | 2.099 | 1.968 | no hold | cannot hold; cannot hold | two: A=1; A=1 (both kits) |
 
 The kits' own tt values (shown for comparison only) are 8.5 to 9.5 fF, with rise 4 to 12 % above
 fall; that gap is not reproduced by the charge method of section 6.
@@ -73,7 +78,8 @@ output's settling and the fully settled charge.  The independent deck of
 (within 0.01 % of the supply) to 1 ms, where the charge has settled; in the CI run (its reports
 `build/reports/independent_liberty_capacitance_*.txt`) the written fall_capacitance of B and C
 lay 0.27 to 0.91 % below the fully settled charge, inside that range, and every edge where nothing
-floats lay within 0.031 % of the settled charge.  Which window section 6 means for such an edge
+floats lay within 0.004 % of the settled charge (14 of the 36 values just outside their narrow
+ranges, by at most 0.0032 %, inside the check's 0.05 %).  Which window section 6 means for such an edge
 (the switching event, or full settling, where rise and fall become equal) is not decided by the
 specification; nadro reads the rule above and says so.
 

@@ -3,49 +3,98 @@
 nadro's tables at 1.80 V (tt_025C_1v80) against the tt tables each kit ships; error =
 (nadro - kit) / kit over every entry of cell_rise, cell_fall, rise_transition and
 fall_transition of every timing group of the cell (the scalar transitions of three_state_disable
-groups are not measured and not judged: nadro/char/library.py).  Section 9 has two rows: per
-cell (a cell whose own median |error| is past 25 % is left out of the written libraries and
-listed on `nadro unmet` with its error) and per kit (the median over every entry of every
-characterised cell of that kit and corner, left-out cells included, is a gate: past 25 %, or
-nothing judged, and `nadro char` exits 1 and CI fails).
+groups are not measured and not judged: nadro/char/library.py).  Timing groups are matched by
+what they are (pin, related_pin, timing_type, timing_sense, when), not by their place in the pin.
+Section 9 has three rows:
+
+- per cell: a cell whose own median |error| is past 25 % is left out of the written libraries
+  and listed on `nadro unmet` with its error;
+- per timing group: the median |error| over one group's entries; a group past 25 % is left out
+  of the written libraries and listed with its error, and so is its cell, unless the group is
+  three_state_disable, which is left out alone and the cell kept; the libraries' report
+  (`build/vdd/report.txt`) names every group left out;
+- per kit: the median over every entry of every characterised cell of that kit and corner,
+  left-out cells and groups included, is a gate: past 25 %, or nothing judged, and `nadro char`
+  exits 1 and CI fails.
+
+Two rules of section 6 shape what is compared: a timing group without `when` that several
+side-input states sensitise is measured in every such state and each entry is the greatest over
+them, delay and transition each on its own; three_state_disable is measured with no load
+capacitor on the output, one run point per input transition, its value written for every load
+of the kit table's load axis.
 
 ## Figures
 
-From the CI run named in docs/results.md (`nadro char --kit hd,hdll --cells cells.txt
+"After" is the CI run named in docs/results.md (`nadro char --kit hd,hdll --cells cells.txt
 --vdd-steps 40mV -o build/vdd/`), printed by `nadro char` (and in `build/vdd/report.txt`) and by
-the gates `tests/test_gates_build.py::test_gate_kit_agreement` (per cell) and
-`tests/test_gates_build.py::test_gate_kit_agreement_per_kit` (per kit).  Median |error| per cell,
-then per table kind the median |error| and, in brackets, the median signed error:
+the gates `tests/test_gates_build.py::test_gate_kit_agreement` (per cell),
+`::test_gate_kit_agreement_per_group` and `::test_gate_kit_agreement_per_kit`.  "Before" is the
+raw results of the CI run of commit 503cb53 (`build/vdd/raw/*_1v80.json` of
+`HOME=$(mktemp -d) bash .ci/run` on a clean clone, 2026-12-18), judged by the same per-group
+code (`nadro.char.agreement.decide` on `compare_raw` of each file).
 
-| kit | cell | median abs error | cell_rise | cell_fall | rise_transition | fall_transition |
+Median |error| per cell, then per table kind the median |error| and, in brackets, the median
+signed error (after):
+
+| kit | cell | median abs error (before) | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| hd | a21oi_2 | 11.40 % | 19.1 % (-19.1 %) | 6.8 % (-3.7 %) | 17.6 % (-17.6 %) | 9.4 % (-6.8 %) |
-| hd | mux2i_1 | 9.97 % | 11.1 % (-11.1 %) | 12.5 % (-12.5 %) | 5.2 % (+1.0 %) | 11.1 % (-11.1 %) |
-| hd | xor2_1 | 10.56 % | 9.5 % (-9.2 %) | 12.4 % (-12.4 %) | 10.1 % (-6.2 %) | 11.0 % (-11.0 %) |
-| hd | o22ai_1 | 11.68 % | 7.2 % (-5.3 %) | 20.8 % (-20.8 %) | 10.2 % (-8.2 %) | 11.8 % (-11.8 %) |
-| hd | nand3_4 | 16.46 % | 12.0 % (-12.0 %) | 19.8 % (-19.8 %) | 15.5 % (-15.5 %) | 18.1 % (-18.1 %) |
-| hd | buf_8 | 16.68 % | 16.8 % (-16.8 %) | 12.5 % (-12.5 %) | 15.7 % (-15.7 %) | 17.5 % (-17.5 %) |
-| hd | einvp_1 | 14.79 % | 20.5 % (+16.6 %) | 9.3 % (+9.0 %) | 19.1 % (+19.1 %) | 10.7 % (+10.7 %) |
-| hdll | a21oi_2 | 9.28 % | 10.6 % (-10.6 %) | 6.2 % (-4.2 %) | 14.0 % (-14.0 %) | 7.7 % (-6.5 %) |
-| hdll | mux2i_1 | 9.91 % | 5.9 % (-4.0 %) | 12.4 % (-12.4 %) | 7.0 % (-7.0 %) | 14.2 % (-14.2 %) |
-| hdll | xor2_1 | 12.91 % | 12.5 % (-12.5 %) | 12.4 % (-12.4 %) | 12.9 % (-12.9 %) | 15.3 % (-15.3 %) |
-| hdll | o22ai_1 | 9.81 % | 7.1 % (-6.0 %) | 11.8 % (-11.8 %) | 10.0 % (-10.0 %) | 10.6 % (-10.6 %) |
-| hdll | nand3_4 | 19.36 % | 13.3 % (-13.3 %) | 23.7 % (-23.7 %) | 20.1 % (-20.1 %) | 24.1 % (-24.1 %) |
-| hdll | buf_8 | 19.60 % | 16.9 % (-16.9 %) | 14.8 % (-14.8 %) | 24.8 % (-24.8 %) | 23.8 % (-23.8 %) |
-| hdll | einvp_1 | 15.75 % | 20.7 % (+17.2 %) | 9.5 % (+9.5 %) | 20.2 % (+20.2 %) | 11.6 % (+11.6 %) |
+| hd | a21oi_2 | 8.43 % (11.40 %) | 10.5 % (-10.5 %) | 6.6 % (-3.4 %) | 9.5 % (-9.5 %) | 6.8 % (-4.6 %) |
+| hd | mux2i_1 | 8.46 % (9.97 %) | 6.5 % (-6.5 %) | 12.5 % (-12.5 %) | 5.2 % (+1.0 %) | 10.2 % (-9.6 %) |
+| hd | xor2_1 | 10.56 % (10.56 %) | 9.5 % (-9.2 %) | 12.4 % (-12.4 %) | 10.1 % (-6.2 %) | 11.0 % (-11.0 %) |
+| hd | o22ai_1 | 7.31 % (11.68 %) | 5.9 % (-2.8 %) | 10.5 % (-10.5 %) | 6.5 % (+3.8 %) | 8.2 % (-8.2 %) |
+| hd | nand3_4 | 16.46 % (16.46 %) | 12.0 % (-12.0 %) | 19.8 % (-19.8 %) | 15.5 % (-15.5 %) | 18.1 % (-18.1 %) |
+| hd | buf_8 | 16.68 % (16.68 %) | 16.8 % (-16.8 %) | 12.5 % (-12.5 %) | 15.7 % (-15.7 %) | 17.5 % (-17.5 %) |
+| hd | einvp_1 | 14.22 % (14.79 %) | 18.7 % (+13.0 %) | 6.9 % (+4.5 %) | 19.1 % (+19.1 %) | 10.7 % (+10.7 %) |
+| hdll | a21oi_2 | 9.28 % (9.28 %) | 10.6 % (-10.6 %) | 6.2 % (-4.2 %) | 14.0 % (-14.0 %) | 7.7 % (-6.5 %) |
+| hdll | mux2i_1 | 9.91 % (9.91 %) | 5.9 % (-4.0 %) | 12.4 % (-12.4 %) | 7.0 % (-7.0 %) | 14.2 % (-14.2 %) |
+| hdll | xor2_1 | 12.91 % (12.91 %) | 12.5 % (-12.5 %) | 12.4 % (-12.4 %) | 12.9 % (-12.9 %) | 15.3 % (-15.3 %) |
+| hdll | o22ai_1 | 9.81 % (9.81 %) | 7.1 % (-6.0 %) | 11.8 % (-11.8 %) | 10.0 % (-10.0 %) | 10.6 % (-10.6 %) |
+| hdll | nand3_4 | 19.36 % (19.36 %) | 13.3 % (-13.3 %) | 23.7 % (-23.7 %) | 20.1 % (-20.1 %) | 24.1 % (-24.1 %) |
+| hdll | buf_8 | 19.60 % (19.60 %) | 16.9 % (-16.9 %) | 14.8 % (-14.8 %) | 24.8 % (-24.8 %) | 23.8 % (-23.8 %) |
+| hdll | einvp_1 | 13.05 % (15.75 %) | 17.1 % (+13.5 %) | 5.3 % (+3.5 %) | 20.2 % (+20.2 %) | 11.6 % (+11.6 %) |
 
-Per kit: hd 13.17 % over 4214 entries of 7 cells, hdll 11.83 % over 6566 entries of 7 cells; no
-cell left out (limit 25 %).  `nadro char` prints the error histograms per kit and per arc class
-and kit (combinational, three-state).
+Per kit: hd 10.82 % (before 13.17 %) over 4214 entries of 7 cells, hdll 11.65 % (before
+11.83 %) over 6566 entries of 7 cells, left-out groups included (limit 25 %).  No cell is left
+out.
+
+Per timing group, the 58 groups of the 14 cells; those whose median moved (before -> after):
+
+| kit | cell | timing group | before | after |
+|---|---|---|---|---|
+| hdll | einvp_1 | TE->Z three_state_disable_rise negative_unate when (A) | 522.02 % | 75.46 %: left out alone, the cell kept |
+| hd | einvp_1 | TE->Z three_state_disable negative_unate | 250.69 % | 17.66 % |
+| hdll | einvp_1 | TE->Z three_state_disable_fall negative_unate when (!A) | 53.78 % | 2.60 % |
+| hd | a21oi_2 | B1->Y combinational negative_unate | 26.85 % | 6.04 % |
+| hd | o22ai_1 | B1->Y combinational negative_unate | 13.20 % | 7.62 % |
+| hd | o22ai_1 | A1->Y combinational negative_unate | 12.02 % | 8.11 % |
+| hd | o22ai_1 | A2->Y combinational negative_unate | 10.90 % | 7.35 % |
+| hd | o22ai_1 | B2->Y combinational negative_unate | 10.54 % | 5.52 % |
+| hd | mux2i_1 | A1->Y combinational negative_unate | 10.47 % | 8.32 % |
+| hd | mux2i_1 | A0->Y combinational negative_unate | 7.51 % | 6.40 % |
+
+Every other group's median is unchanged to 0.005 %.  The worst groups after, past the one left
+out: hdll buf_8 A->X 19.60 %, hdll nand3_4 B->Y when (A&C) 19.59 %, C->Y 19.43 %, A->Y 19.07 %,
+hd einvp_1 TE->Z three_state_disable 17.66 % (the whole list, worst first, with histograms per
+arc class and kit, is printed by `nadro char` and in `build/reports/gate_kit_agreement_*.txt`).
+
+Groups left out: hdll einvp_1 TE->Z three_state_disable_rise when (A) (0 -> Z, cell_rise), at
+75.46 %; it stands on `nadro unmet` with that error, the cell is written without it, and
+`nadro droop` names it as a kit arc the libraries lack.
+
+What the side-input states did: before, a group without `when` was measured in the first state
+in pin order; hd a21oi_2 B1->Y took A1 A2 = 00 and missed the kit by 26.85 %, where the greatest
+over 00, 01 and 10 (10 is the greatest at every entry) is 6.04 %.  hd o22ai_1 and mux2i_1 moved
+the same way.  What the disable rule did: with the table's load capacitor and the 100 kOhm
+resistor, nadro's disable delay grew with the load (the RC of the two) where the kits' tables
+are flat along it; without the capacitor the table is flat, and 1 -> Z (cell_fall) agrees within
+2.6 % (hdll) to 10.2 % (hd), while 0 -> Z (cell_rise) stays 70 to 76 % off in both kits.  hd's
+disable group holds both edges, so its median over the 98 entries (17.66 %) lies between the two
+and passes; hdll splits them into two groups, and the 0 -> Z one misses.
 
 nadro is faster than the kits at nearly every entry of the combinational cells, in both kits.
 The plain netlists carry no diffusion geometry (no as, ad, ps, pd), so the models see no
 junction capacitance (the `hd-geometry` run below shows what geometry does to nand3_4).
-einvp_1 is the exception, slower than the kits: its three-state groups are measured as section 6
-says (enable from high impedance held at the opposite rail; disable through a 100 kOhm resistor
-to the opposite rail, ending at a 10 % move from the driven level, with the table's load
-capacitance on the output), and the disable delay grows with the load through the resistor and
-the load capacitance, where the kits' disable tables hardly change along the load axis.  The
+einvp_1 is the exception, slower than the kits in its enable and combinational groups.  The
 method is not tuned to the kit: the resistor's value is chosen from the cell (nadro/char/tables.py
 says why) and stands in every written library's report (`build/vdd/report.txt`).
 

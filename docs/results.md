@@ -1,51 +1,54 @@
 # Results
 
 Each figure names the run that made it.  "The CI run" is `HOME=$(mktemp -d) bash .ci/run` on a
-clean clone of commit 48e2e5e (issue 6: the seven cells), with `../shared` beside it, run on
-2026-12-17 on the 8-core development machine (the Makefile's JOBS is the core count): 1152 s
-wall, 771 tests passed; the closing note of issue 6 gives the wall time of the same run under
-`taskset -c 0,1`.  Its gate reports are the files that `make test` prints from
-`build/reports/`; the figures below are copied from that printout.  (The CI run of commit
-5629a27, the same day, printed the same gate reports, but for the ngspice wall times of the
-independent decks.)  The later commits of issue 6 change `bench/` and these pages only.
+clean clone of commit a702cd6 (issue 18: worst case over side-input states, three_state_disable
+without a load capacitor, kit agreement per timing group), with `../shared` beside it, run on
+2026-12-18 on the 8-core development machine (the Makefile's JOBS is the core count): 1184 s
+wall, 1020 tests passed; the closing note of issue 18 gives the wall time of the same commit
+under `taskset -c 0,1`.  Its gate reports are the files that `make test` prints from
+`build/reports/`; the figures below are copied from that printout.  The later commits of issue
+18 change `bench/` and these pages only.
 
 ## Characterisation (nadro char, both kits, seven cells, tt_025C_1v80)
 
 | run | what | figure |
 |---|---|---|
-| the CI run, `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV --jobs 8 -o build/vdd/` | 12 libraries (6 steps x 2 kits), a21oi_2, mux2i_1, xor2_1, o22ai_1, nand3_4, buf_8, einvp_1 | 1104 ngspice runs (672 delay sweeps of 49 points, 432 capacitance runs), 309.1 s wall on 8 workers, ngspice 2451.9 s, 31.4 transients/s/core, overhead 1.008 x ngspice time / workers |
-| the CI run, kit agreement at 1.80 V per cell and per kit (section 9) | median abs error | per kit: hd 13.17 % over 4214 entries, hdll 11.83 % over 6566 entries (limit 25 %); per cell 9.28 % (hdll a21oi_2) to 19.60 % (hdll buf_8), every table kind in docs/kit-agreement.md; no cell left out |
-| the CI run, `nadro char ... --supplies 1.78,1.74,1.70,1.66,1.63 --table-indices 0,3,-1 -o build/unseen/` | 10 proof libraries, every timing group at positions 0, 3, 6 of each table's index_1 and index_2 | 920 ngspice runs, 67.7 s wall on 8 workers |
+| the CI run, `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV --jobs 8 -o build/vdd/` | 12 libraries (6 steps x 2 kits), a21oi_2, mux2i_1, xor2_1, o22ai_1, nand3_4, buf_8, einvp_1 | 1632 ngspice runs (816 delay sweeps, one per arc, output edge, side-input state and step; 816 capacitance runs, one per pin, switching state, edge and step), 255.8 s wall on 8 workers, ngspice 2027.4 s, 45.1 transients/s/core, overhead 1.009 x ngspice time / workers |
+| the CI run, kit agreement at 1.80 V per cell, per timing group and per kit (section 9) | median abs error | per kit: hd 10.82 % over 4214 entries, hdll 11.65 % over 6566 entries (limit 25 %); per cell 7.31 % (hd o22ai_1) to 19.60 % (hdll buf_8); per group 2.60 % to 19.60 % but one: hdll einvp_1 TE->Z three_state_disable_rise when (A), 75.46 %, left out alone (the cell kept); every figure in docs/kit-agreement.md |
+| the CI run, `nadro char ... --supplies 1.78,1.74,1.70,1.66,1.63 --table-indices 0,3,-1 -o build/unseen/` | 10 proof libraries, every timing group at positions 0, 3, 6 of each table's index_1 and index_2 | 1360 ngspice runs, 51.7 s wall on 8 workers |
 
 The three-state groups of einvp_1 are measured as section 6 says; the disable resistor is
-100 kOhm to the opposite rail (nadro/char/tables.py says why), stated in `build/vdd/report.txt`.
+100 kOhm to the opposite rail, with no load capacitor (nadro/char/tables.py says why), stated in
+`build/vdd/report.txt`, which also lists every timing group measured in several side-input states
+and the states each written pin capacitance came from.
 
 ## Gates at the unseen supplies (1.78, 1.74, 1.70, 1.66, 1.63 V)
 
-The scaled-delay gate judges every table kind of every timing group of every cell at positions
-0, 3 and 6 of each table's index_1 and index_2 (9 of the 49 entries of a 7 x 7 table): the proof
-runs at the unseen supplies are made on those positions only (`--table-indices 0,3,-1`), so that
-the whole test run fits the CI budget of a 2-core machine.  The other 40 entries of each table
-are not judged at the unseen supplies.
+The scaled-delay gate judges every table kind of every timing group written in the step
+libraries, at positions 0, 3 and 6 of each table's index_1 and index_2 (9 of the 49 entries of a
+7 x 7 table): the proof runs at the unseen supplies are made on those positions only
+(`--table-indices 0,3,-1`), so that the whole test run fits the CI budget of a 2-core machine.
+The other 40 entries of each table are not judged at the unseen supplies, nor the group left out
+of the step libraries (hdll einvp_1 three_state_disable_rise).
 
 | run | gate | judged | worst item |
 |---|---|---|---|
 | the CI run | scaled delay, hd (5 % or 2 ps) | 3870 entries, 0 miss | buf_8 A->X cell_rise[6, 0] at 1.78 V: -4.098 ps scaled, -4.936 ps characterised (0.84 ps, 42 % of the 2 ps allowance) |
-| the CI run | scaled delay, hdll | 6030 entries, 0 miss | nand3_4 B->Y cell_fall[6, 0] at 1.78 V: 30.460 ps, 30.188 ps, +0.90 % |
-| the CI run | capacitance, both kits, every input pin (5 % or 0.1 fF) | 670 values, 0 miss | hd einvp_1 pin TE fall_capacitance at 1.78 V: 1.8822 fF interpolated, 1.9007 fF measured, -0.97 % |
+| the CI run | scaled delay, hdll | 5985 entries, 0 miss | nand3_4 B->Y cell_fall[6, 0] at 1.78 V: 30.460 ps, 30.188 ps, +0.90 % |
+| the CI run | capacitance, both kits, every input pin (5 % or 0.1 fF) | 670 values, 0 miss | hdll nand3_4 pin B Miller part at 1.78 V: 0.7734 fF interpolated, 0.7656 fF measured, +1.03 % |
 
 ## The written libraries against independent decks
 
-`tests/test_independent_liberty.py` and `tests/test_independent_kinds.py` compare the written
-libraries with decks written out in full in `tests/independent_decks.py`
-(docs/independent-checks.md says how they are made and what their tolerances catch).  In the CI
-run:
+`tests/test_independent_liberty.py`, `tests/test_independent_kinds.py` and
+`tests/test_independent_cap.py` compare the written libraries and `nadro cap`'s results with
+decks written out in full in `tests/independent_decks.py` (docs/independent-checks.md says how
+they are made and what their tolerances catch).  In the CI run:
 
 | entries | compared | largest difference | tolerance |
 |---|---|---|---|
 | nand3_4: cell_rise, cell_fall, rise_transition, fall_transition of A->Y, B->Y, C->Y, at (index_1[6], index_2[0]) and (index_1[3], index_2[1]), hd and hdll, 1.80 V and 1.62 V | 96 | 0.076 ps (hd 1.62 V, C->Y cell_rise at the corner: 464.276 ps written, 464.352 ps independent) | 0.25 ps |
-| hdll a21oi_2 B1->Y (three when-split groups), xor2_1 A->X positive and negative unate (both kits), einvp_1 enable and disable groups (both kits, 1.80 V and 1.62 V) | 104 | 0.064 ps (hdll xor2_1 A->X when (!B) rise_transition at the corner: 57.519 ps written, 57.455 ps independent) | 0.25 ps |
-| nand3_4: rise_capacitance, fall_capacitance, capacitance of A, B and C | 36 | every value inside its reference range; where nothing floats, at most 0.031 % from the settled charge (hd 1.62 V, pin B rise) | 0.05 % outside the range |
+| hdll a21oi_2 B1->Y (three when-split groups), hd a21oi_2 B1->Y and mux2i_1 A0->Y (the greatest over three and two states), xor2_1 A->X positive and negative unate (both kits), einvp_1 enable and disable groups (both kits, 1.80 V and 1.62 V; disable without a load capacitor), hd mux2i_1 also at 1.62 V | 128 | 0.064 ps (hdll xor2_1 A->X when (!B) rise_transition at the corner: 57.519 ps written, 57.455 ps independent) | 0.25 ps |
+| nand3_4: rise_capacitance, fall_capacitance, capacitance of A, B and C | 36 | where nothing floats, at most 0.004 % from the settled charge (hd 1.80 V, pin A fall), 14 values just outside their narrow ranges by at most 0.0032 %; the falling edges of B and C inside their ranges | 0.05 % outside the range |
 
 ## Pin capacitance (nadro cap, fF)
 
@@ -59,8 +62,9 @@ nand3_4 at 1.80 V and 1.62 V with the settle windows, from the CI run's
 |---|---|---|
 | the CI run, `make -C flow chain5` | OpenROAD flow, sky130hd, netlist fed, no port buffers | 25 nand3_4 kept by name and type (tests/test_flow_chain5.py) |
 | the CI run, `nadro droop ... flow/chain5/drops.csv` | per-instance SDF | 75 of 75 cell arcs annotated (read_sdf, report_annotated_delay; tests/test_gates_build.py) |
-| the CI run, `nadro droop flow/mix7/mix7.v flow/mix7/drops.csv --libs build/vdd/` (no layout, no SPEF) | per-instance SDF of 14 hd instances, each of the seven cells twice, on all six steps | 44 of 44 cell arcs annotated; xor2_1 and mux2i_1 S edge-qualified, einvp_1 TE->Z one IOPATH with six triples (tests/test_droop_mix7.py) |
-| the CI run, `nadro correlate ... --paths 5` | SDF-annotated STA against ngspice (limit 10 %) | in4->out4 -0.24 %, in3->out3 +3.87 %, in2->out2 +5.21 %, in1->out1 +3.48 %, in0->out0 +6.76 % |
+| the CI run, `nadro droop flow/mix7/mix7.v flow/mix7/drops.csv --libs build/vdd/` (no layout, no SPEF) | per-instance SDF of 14 hd instances, each of the seven cells twice, on all six steps | 44 of 44 cell arcs annotated; xor2_1 and mux2i_1 S edge-qualified, einvp_1 TE->Z one IOPATH with six triples; the report names no kit arc that the libraries lack (tests/test_droop_mix7.py) |
+| the CI run, the same with einvp_1's three_state_disable group cut out of every step library (tests/test_droop_mix7.py) | what droop annotates and names after a group is left out | 42 of 42 cell arcs the libraries hold annotated; "1 timing group(s) of 1 cell(s), used by 2 instance(s): sky130_fd_sc_hd__einvp_1 TE->Z three_state_disable negative_unate (instances ua_einvp, ub_einvp ...)" |
+| the CI run, `nadro correlate ... --paths 5` | SDF-annotated STA against ngspice (limit 10 %) | in4->out4 -0.23 %, in3->out3 +3.88 %, in2->out2 +5.22 %, in1->out1 +3.49 %, in0->out0 +6.76 % |
 
 STA is pessimistic on the drooped paths, as expected: each instance takes the library of the
 step at or below its local supply, while ngspice runs it at the local supply itself.
@@ -76,7 +80,7 @@ step at or below its local supply, while ngspice runs it at the local supply its
 
 ## Planted bugs
 
-`tests/test_planted_bugs.py` in the CI run: each of the 10 patches under `tests/planted/` was
+`tests/test_planted_bugs.py` in the CI run: each of the 12 patches under `tests/planted/` was
 caught (exactly the tests its header names failed, each with its phrase, and the same tests
 passed on an unpatched copy).  docs/ARCHITECTURE.md says how the harness works; each patch's
 header names its tests.
