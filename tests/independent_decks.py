@@ -429,29 +429,37 @@ class CapInstance:
                                         # opposite of the input's)
 
 
+def connections(kit: str, cell: str, ports: list[str], pin: str, output: str,
+                side: dict[str, int], node: str, label: str) -> dict[str, str]:
+    """The node of each port of one instance: ``pin`` on in_<label>, ``output`` on
+    out_<label>, each side input at ``node`` (1) or 0, power and well pins at ``node``, ground
+    pins at 0; a port with none of these fails, named."""
+    conn = {}
+    for p in ports:
+        if p == pin:
+            conn[p] = f"in_{label}"
+        elif p == output:
+            conn[p] = f"out_{label}"
+        elif p in side:
+            conn[p] = node if side[p] else "0"
+        elif p in POWER_PORTS:
+            conn[p] = node
+        elif p in GROUND_PORTS:
+            conn[p] = "0"
+        else:
+            raise AssertionError(f"{kit} {cell}: port {p} has no value in {label}")
+    return conn
+
+
 def side_instance(kit: str, cell: str, vdd: float, hv: dict[str, float], x: CapInstance,
                   slew: float, load: float, t_edge: float) -> list[str]:
     """One instance of any cell: ``x.pin`` driven by a rail-to-rail linear ramp from ``t_edge``,
     the other inputs at ``x.side``, power and well pins at ``vdd`` (nodes ``vdd``), ground pins
     at 0, ``load`` pF on ``x.output``; nodes in_<label> and out_<label>."""
     ports = subckt_ports(kit, cell)
-    side = dict(x.side)
     v0, v1 = (0.0, vdd) if x.input_rises else (vdd, 0.0)
     full = ramp_full(slew, hv, x.input_rises)
-    conn = {}
-    for p in ports:
-        if p == x.pin:
-            conn[p] = f"in_{x.label}"
-        elif p == x.output:
-            conn[p] = f"out_{x.label}"
-        elif p in side:
-            conn[p] = "vdd" if side[p] else "0"
-        elif p in POWER_PORTS:
-            conn[p] = "vdd"
-        elif p in GROUND_PORTS:
-            conn[p] = "0"
-        else:
-            raise AssertionError(f"{kit} {cell}: port {p} has no value in {x.label}")
+    conn = connections(kit, cell, ports, x.pin, x.output, dict(x.side), "vdd", x.label)
     return [f"vin_{x.label} in_{x.label} 0 pwl(0 {v0} {t_edge:.6g} {v0} "
             f"{t_edge + full:.10g} {v1})",
             f"x_{x.label} " + " ".join(conn[p] for p in ports) + f" sky130_fd_sc_{kit}__{cell}",
@@ -825,20 +833,7 @@ def drive_lines(kit: str, hv: dict[str, float], x: Drive) -> list[str]:
     v0, v1 = (0.0, vdd) if x.input_rises else (vdd, 0.0)
     full = ramp_full(x.slew, hv, x.input_rises)
     side = dict(x.side)
-    conn = {}
-    for p in ports:
-        if p == x.pin:
-            conn[p] = f"in_{x.label}"
-        elif p == x.output:
-            conn[p] = f"out_{x.label}"
-        elif p in side:
-            conn[p] = node if side[p] else "0"
-        elif p in POWER_PORTS:
-            conn[p] = node
-        elif p in GROUND_PORTS:
-            conn[p] = "0"
-        else:
-            raise AssertionError(f"{kit} {x.cell}: port {p} has no value in {x.label}")
+    conn = connections(kit, x.cell, ports, x.pin, x.output, side, node, x.label)
     assert set(side) | {x.pin, x.output} <= set(ports), (kit, x.cell, x)
     lines = [f"vin_{x.label} in_{x.label} 0 pwl(0 {v0} {T_EDGE:.6g} {v0} "
              f"{T_EDGE + full:.10g} {v1})",

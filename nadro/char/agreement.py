@@ -112,6 +112,29 @@ def _judgeable(c: Comparison) -> str | None:
     return None
 
 
+def _errors_of(comps: list[Comparison]) -> tuple[list[float], dict[str, list[float]], list[str]]:
+    """Every error of the judgeable tables of ``comps``, the same per table kind, and why the
+    others could not be judged; "no entries to judge" when none could."""
+    problems: list[str] = []
+    errs: list[float] = []
+    per_kind: dict[str, list[float]] = defaultdict(list)
+    for c in comps:
+        why = _judgeable(c)
+        if why:
+            problems.append(why)
+            continue
+        e = c.errors().tolist()
+        errs.extend(e)
+        per_kind[c.kind].extend(e)
+    if not errs:
+        problems.append("no entries to judge")
+    return errs, per_kind, problems
+
+
+def _median_abs(errs: list[float]) -> float:
+    return float(np.median(np.abs(errs))) if errs else math.nan
+
+
 def judge(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL,
           characterised: Iterable[tuple[str, str, str]] = ()) -> list[Verdict]:
     """One verdict per (cell, kit, corner): pass when every table is on both sides with the
@@ -126,22 +149,8 @@ def judge(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL,
         groups[(c.kit, c.corner, c.cell)].append(c)
     verdicts = []
     for (kit, corner, cell), comps in sorted(groups.items()):
-        problems = []
-        errs: list[float] = []
-        per_kind: dict[str, list[float]] = defaultdict(list)
-        for c in comps:
-            why = _judgeable(c)
-            if why:
-                problems.append(why)
-                continue
-            e = c.errors()
-            errs.extend(e.tolist())
-            per_kind[c.kind].extend(e.tolist())
-        if errs:
-            med = float(np.median(np.abs(errs)))
-        else:
-            med = math.nan
-            problems.append("no entries to judge")
+        errs, per_kind, problems = _errors_of(comps)
+        med = _median_abs(errs)
         ok = not problems and med <= limit
         verdicts.append(Verdict(
             kit, corner, cell, ok, med, len(errs),
@@ -197,22 +206,8 @@ def judge_groups(comparisons: list[Comparison], limit: float = KIT_MEDIAN_REL) -
         groups[(c.kit, c.corner, c.cell, c.arc)].append(c)
     out = []
     for (kit, corner, cell, group), comps in sorted(groups.items()):
-        problems: list[str] = []
-        errs: list[float] = []
-        per_kind: dict[str, list[float]] = defaultdict(list)
-        for c in comps:
-            why = _judgeable(c)
-            if why:
-                problems.append(why)
-                continue
-            e = c.errors()
-            errs.extend(e.tolist())
-            per_kind[c.kind].extend(e.tolist())
-        if errs:
-            med = float(np.median(np.abs(errs)))
-        else:
-            med = math.nan
-            problems.append("no entries to judge")
+        errs, per_kind, problems = _errors_of(comps)
+        med = _median_abs(errs)
         ttypes = {c.timing_type for c in comps}
         if len(ttypes) != 1:
             problems.append(f"tables of several timing types {sorted(ttypes)} under one label")
