@@ -7,7 +7,9 @@ without a load capacitor, kit agreement per timing group), with `../shared` besi
 wall, 1020 tests passed; the closing note of issue 18 gives the wall time of the same commit
 under `taskset -c 0,1`.  Its gate reports are the files that `make test` prints from
 `build/reports/`; the figures below are copied from that printout.  The later commits of issue
-18 change `bench/` and these pages only.
+18 are a review commit (70fa029: one error collection for the kit-agreement rows, one port
+helper for the independent decks; no behaviour changed) and `bench/` and these pages; the
+closing note of issue 18 gives the wall times of `.ci/run` on the last of them.
 
 ## Characterisation (nadro char, both kits, seven cells, tt_025C_1v80)
 
@@ -87,25 +89,27 @@ header names its tests.
 
 ## Benchmarks (section 12)
 
-`make bench`, 2026-12-17 18:47 UTC, 8 cores, on the code of commit 48e2e5e, the machine running
+`make bench`, 2026-12-18 06:27 UTC, 8 cores, on a clean clone of commit 70fa029 (issue 18, the
+code of the CI run's commit a702cd6 with the review commit's refactors), the machine running
 nothing else of this project (bench/report.txt):
 
 | figure | measured | limit |
 |---|---|---|
-| parse the hd tt library (12.8 MB), best of 3 | nadro 7.47 s, liberty-parser 9.24 s, OpenSTA read_liberty 0.60 s (including its 0.04 s start-up): nadro at 12.5x OpenSTA | at most 2x: missed, on `nadro unmet` |
+| parse the hd tt library (12.8 MB), best of 3 | nadro 3.80 s, liberty-parser 5.45 s, OpenSTA read_liberty 0.37 s (including its 0.05 s start-up): nadro at 10.2x OpenSTA | at most 2x: missed, on `nadro unmet` |
 | parse peak memory, the greatest of the 3 runs | nadro 90 MiB (OpenSTA 49 MiB) | at most 1 GiB |
-| characterisation overhead (nand3_4, both kits, six steps) | 1.007 (8 workers), 1.005 (one worker) | at most 1.1 |
-| parallel efficiency, 1 to 8 workers | 80.6 % (351.4 s on one worker, 54.5 s on eight) | at least 90 %: missed, on `nadro unmet` |
-| transients per delay-table entry | 2.41 (8495 transients of the delay sweeps for 3528 cell_rise and cell_fall entries) | at most 1.5: missed, on `nadro unmet` |
-| characterisation throughput | 19.6 transients/s/core | (reported) |
-| the seven built cells, both kits, tt, six steps (`nadro char` of cells.txt) | 316.3 s (5.27 min) on 8 workers, 1104 ngspice runs | the whole list (with sdfrtp_1) in 10 min on 8 cores: not measurable until sdfrtp_1 is built, on `nadro unmet` |
+| characterisation overhead (nand3_4, both kits, six steps) | 1.007 (8 workers), 1.007 (one worker) | at most 1.1 |
+| parallel efficiency, 1 to 8 workers | 94.2 % (261.3 s on one worker, 34.7 s on eight) | at least 90 % |
+| transients per delay-table entry | 2.41 on the nand3_4 job (8495 transients of the delay sweeps for 3528 cell_rise and cell_fall entries); 2.78 on the whole list (91370 for 32928: every side-input state of a group without `when` is a sweep of its own, section 6) | at most 1.5: missed, on `nadro unmet` |
+| characterisation throughput | 30.9 transients/s/core | (reported) |
+| the seven built cells, both kits, tt, six steps (`nadro char` of cells.txt) | 220.2 s (3.67 min) on 8 workers, 1632 ngspice runs (816 delay, 816 capacitance) | the whole list (with sdfrtp_1) in 10 min on 8 cores: not measurable until sdfrtp_1 is built, on `nadro unmet` |
 
-The job control is not what lost the parallel efficiency: the overhead is 1.007 on 8 workers,
-while ngspice's own time for the same 144 decks grew from 349.6 s (one at a time) to 433.3 s
-(eight at once), 24 % more per run.  The benchmark of 13:28 the same day (code of e2a474c)
-measured 99.9 % on the same machine (568.4 s and 567.9 s of ngspice); what makes the decks slower
-when eight run at once in this run was not investigated (top showed 17 to 28 % steal time on this
-virtual machine earlier in the session).  The window search of issue 6 (the search carried along
-a table row, the measured window 1.2 x the settling time) brought the transients per entry of
-the same job from 2.85 to 2.41 (a count; the wall times of the two benchmarks are not compared,
-since the machine's speed varied during the day).
+Runs per cell of that whole-list run (delay sweeps, one per arc, output edge, side-input state
+and step; capacitance runs, one per pin, switching state, edge and step): hd o22ai_1 144 and 144
+(four pins, three states each), hd mux2i_1 72 and 72, hd a21oi_2 60 and 60, hd xor2_1 48 and 48;
+the same counts in hdll, whose when-split groups are one sweep per group (bench/report.txt lists
+every cell).  Before issue 18 (bench of 2026-12-17, code of 48e2e5e) the same list took 1104 runs
+(672 delay, 432 capacitance) and 316.3 s on the same machine; the machine's speed varied between
+the two days (the nand3_4 job's ngspice time with one worker: 349.6 s then, 259.4 s now), so the
+wall times are not compared, only the counts.  The parallel efficiency passed now (94.2 %) where
+the benchmark of 2026-12-17 18:47 measured 80.6 % on the same job with the same job control; what
+made the decks slower with eight at once then was not investigated.
