@@ -1,7 +1,7 @@
 # nadro: the main job and the tests.  See README.md.
 #
 #   make main    characterise the cells of cells.txt (hd, hdll, tt, six steps), lay out chain5,
-#                droop, correlate
+#                droop, correlate chain5 and mix7
 #   make test    the main job, the proof runs (unseen supplies, capacitance), then pytest
 #   make bench   the benchmarks of the specification, section 12 (not a test)
 #   make unmet   print the list of unmet figures
@@ -27,10 +27,15 @@ JOBS ?= $(shell nproc)
 FLOW_CORES ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 CHAIN5 := $(B)/flow/chain5/out
 DESIGN := flow/chain5
+MIX7 := flow/mix7
+# mix7's paths in ngspice: every pair of start and end pins that has a path which can be
+# correlated (20: each of i0..i7 and s0 to out0 and out1, te0 to out0, te1 to out1; te1's worst
+# path goes through einvp_1's disable arc, so its enable path is taken: nadro/sta/correlate.py)
+MIX7_PATHS := 20
 
 SRC := $(shell find nadro -name '*.py' -o -name '*.sp' -o -name '*.tcl' -o -name '*.lark' -o -name '*.ys') pyproject.toml
 
-.PHONY: setup main test char unseen cap flow droop correlate unmet bench clean
+.PHONY: setup main test char unseen cap flow droop correlate correlate-mix7 unmet bench clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -71,7 +76,13 @@ $(B)/correlate/.done: $(B)/droop/chain5.sdf
 	$(NADRO) correlate $(CHAIN5)/chain5.v $(DESIGN)/constraint.sdc --libs $(B)/vdd/ --drops $(DESIGN)/drops.csv --spef $(CHAIN5)/chain5.spef --paths 5 --corner $(CORNER) --jobs $(JOBS) -o $(B)/correlate/
 	touch $@
 
-main: char droop correlate
+# mix7: the seven cells on drooped paths in ngspice, no layout (no SPEF)
+correlate-mix7: $(B)/correlate-mix7/.done
+$(B)/correlate-mix7/.done: $(B)/vdd/.done $(MIX7)/mix7.v $(MIX7)/constraint.sdc $(MIX7)/drops.csv
+	$(NADRO) correlate $(MIX7)/mix7.v $(MIX7)/constraint.sdc --libs $(B)/vdd/ --drops $(MIX7)/drops.csv --paths $(MIX7_PATHS) --corner $(CORNER) --jobs $(JOBS) -o $(B)/correlate-mix7/
+	touch $@
+
+main: char droop correlate correlate-mix7
 
 # --- tests ----------------------------------------------------------------------------------
 test: main unseen cap

@@ -645,14 +645,16 @@ def results_folders(results: Path | None = None, built: Path | None = None) -> l
     """Where the recorded results are read.  ``results`` given: that folder, or, when it is a
     ``nadro char`` output folder (it holds raw/char_run.json), its ``results/`` subfolder, where
     nadro char records its kit-agreement verdicts.  Not given: the repository's build/results
-    (the gates of the tests) and the ``results/`` of the main job's char output (``built``,
-    default build/vdd)."""
+    (the gates of the tests), the ``results/`` of the main job's char output (``built``,
+    default build/vdd) and the ``results/`` of the main job's correlation runs
+    (build/correlate*/results: the paths that missed or could not be correlated)."""
     if results is not None:
         folder = Path(results)
         if (folder / "raw" / "char_run.json").is_file():
             folder = folder / "results"
         return [folder]
-    return [RESULTS, (Path(built) if built else CHAR_OUTPUT) / "results"]
+    return ([RESULTS, (Path(built) if built else CHAR_OUTPUT) / "results"]
+            + sorted(RESULTS.parent.glob("correlate*/results")))
 
 
 def measured_rows(results: Path | list[Path] | None = None) -> list[Row]:

@@ -4,8 +4,10 @@ device of every kit is named in one message (exit 2, nothing run, nothing writte
 
 The commands run as a user types them, from a folder other than the repository's root.  The
 expected arcs are those of the kits' own Liberty (sdfrtp_1's timing groups, labelled by reading
-each group of the two shipped tt files); the device is the one hd's own netlist gives sdfrtp_1
-(sky130_fd_pr__special_nfet_01v8), which the kit's continuous/models_fet.spice does not define.
+each group of the two shipped tt files).  sdfrtp_1's narrow nfets are
+sky130_fd_pr__special_nfet_01v8 in both kits (section 3), which the derived model file carries
+from the corner's legacy model files; a device gap is planted by a stand-in of the modelled
+device set (``test_a_device_gap_is_named_in_both_kits``).
 """
 from __future__ import annotations
 
@@ -61,8 +63,9 @@ def test_char_names_every_problem_of_the_list_in_one_message(tmp_path):
             assert any(f"kit {kit}: cell {cell}: arc" in line and ttype in line
                        for line in err.splitlines()), (kit, ttype)
         assert f"kit {kit}: cell sky130_fd_sc_{kit}__nosuchcell_2 is not in" in err
-    assert ("kit hd: cell sky130_fd_sc_hd__sdfrtp_1: device sky130_fd_pr__special_nfet_01v8 "
-            "has no model") in err
+    # sdfrtp_1's narrow nfets are sky130_fd_pr__special_nfet_01v8 in both kits (hd's netlist,
+    # hdll's CDL converted: section 3), which the derived model file carries: no device gap
+    assert "has no model" not in err
     assert ("kit hdll: cell sky130_fd_sc_hd__buf_8 is a cell of kit hd, not of kit hdll") in err
     # the built cells are not named as problems
     assert "nand3_4" not in err and "kit hd: cell sky130_fd_sc_hd__buf_8" not in err
@@ -79,8 +82,6 @@ def test_cap_names_the_cell_not_a_model_file(tmp_path):
     assert "nadro cap: error: not built yet in nadro cap" in r.stderr
     for kit in ("hd", "hdll"):
         assert f"kit {kit}: cell sky130_fd_sc_{kit}__sdfrtp_1: arc CLK->Q rising_edge" in r.stderr
-    assert "kit hd: cell sky130_fd_sc_hd__sdfrtp_1: device sky130_fd_pr__special_nfet_01v8" \
-        in r.stderr
     assert not any(line.strip().startswith("/") and "models_fet.spice: no .subckt" in line
                    for line in r.stderr.splitlines())
     no_run(tmp_path)
@@ -128,3 +129,21 @@ def test_one_bad_cell_among_good_ones_is_the_only_one_named():
     msg = str(e.value)
     assert "1 problem(s)" in msg and "sky130_fd_sc_hd__nosuchcell_2" in msg
     assert "buf_8" not in msg and "einvp_1" not in msg and "nand3_4" not in msg
+
+
+def test_a_device_gap_is_named_in_both_kits(monkeypatch):
+    # With a derived model file that could not carry sky130_fd_pr__special_nfet_01v8 (a stand-in
+    # for nadro.spice.models.modelled_devices without it), the whole-list check names sdfrtp_1's
+    # device in hd (its own netlist writes the device) and in hdll (the converted CDL writes it
+    # for the nfets narrower than nfet_01v8's smallest bin), in one message, before any run.
+    from nadro.spice import models
+    real = models.modelled_devices(TT)
+    monkeypatch.setattr(cellcheck, "modelled_devices",
+                        lambda corner: real - {"sky130_fd_pr__special_nfet_01v8"})
+    with pytest.raises(NadroError) as e:
+        cellcheck.check_cell_list([get_kit("hd"), get_kit("hdll")], ["nand3_4", "sdfrtp_1"], TT,
+                                  "char")
+    for kit in ("hd", "hdll"):
+        assert (f"kit {kit}: cell sky130_fd_sc_{kit}__sdfrtp_1: device "
+                "sky130_fd_pr__special_nfet_01v8 has no model") in str(e.value)
+    assert "nand3_4: device" not in str(e.value)

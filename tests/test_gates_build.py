@@ -558,3 +558,61 @@ def test_group_gate_fails_on_one_group_off_while_the_rest_pass(tmp_path, monkeyp
     text = str(e.value)
     assert "written although it missed" in text and "B->Y" in text
     assert "A->Y" not in text and "C->Y" not in text
+
+
+# --- drooped paths through every built cell: mix7 (issue 19) -------------------------------------
+MIX7_CELLS = {"a21oi_2", "mux2i_1", "xor2_1", "o22ai_1", "nand3_4", "buf_8", "einvp_1"}
+
+
+def _mix7():
+    path = BUILD / "correlate-mix7" / "correlate.json"
+    assert path.is_file(), f"{path} is missing: run make test (make correlate-mix7)"
+    return json.loads(path.read_text())
+
+
+def test_gate_drooped_paths_mix7():
+    # Section 9, "drooped path", every path of mix7 that `make correlate-mix7` ran: SDF-annotated
+    # STA against ngspice within 10 %, each path judged (none dropped).  The paths go through
+    # every one of the seven cells; among them a three_state_enable path of einvp_1 and a select
+    # path of mux2i_1; each stage's side inputs are those that sensitise its arc.
+    from nadro.sta.correlate import judge_paths, require_paths_pass
+    data = _mix7()
+    rows = data["paths"]
+    assert data["limit"] == limits.PATH_REL
+    assert len(rows) == 20, [(r["start"], r["end"]) for r in rows]
+    assert len({(r["start"], r["end"]) for r in rows}) == len(rows)
+    judged = judge_paths([(r["path"], r["sta"], r["spice"]) for r in rows], limits.PATH_REL)
+    lines = ["drooped paths of mix7 (SDF-annotated STA against ngspice, limit 10 %):"]
+    for r, j in zip(rows, judged):
+        cells = " ".join(s["cell"].split("__")[-1] + ":" + s["input_pin"] for s in r["stages"])
+        lines.append(f"  {r['start']:>4} {r['start_edge']:<4} -> {r['end']:<5} STA "
+                     f"{j.sta * 1e9:8.4f} ns  ngspice {j.spice * 1e9:8.4f} ns  error "
+                     f"{j.error * 100:+6.2f} %  {'PASS' if j.passed else 'FAIL'}  {cells}")
+    for s in data["skipped"]:
+        lines.append(f"  not run: {s['start']} -> {s['end']}: {s['reason']}")
+    write_report("gate_drooped_paths_mix7", "\n".join(lines))
+    stages = [s for r in rows for s in r["stages"]]
+    assert {s["cell"].split("__")[-1] for s in stages} == MIX7_CELLS
+    assert any(s["kind"] == "enable" for s in stages), "no three_state_enable stage"
+    assert any(s["cell"].endswith("mux2i_1") and s["input_pin"] == "S" for s in stages), \
+        "no mux2i_1 select stage"
+    for s in stages:
+        assert s["side"] is not None and s["how"], s
+    require_paths_pass(judged, limits.PATH_REL)
+
+
+def test_mix7_paths_not_correlated_stand_on_the_unmet_list():
+    # A candidate path of mix7 that is not run (through einvp_1's three_state_disable arc) is
+    # recorded by nadro correlate as a miss, so that nadro unmet lists it with the cell and arc.
+    from nadro import unmet
+    data = _mix7()
+    path = BUILD / "correlate-mix7" / "results" / "correlate_mix7.json"
+    assert path.is_file(), f"{path} is missing: nadro correlate records its misses there"
+    listed = {m["item"]: m["reason"] for m in json.loads(path.read_text())["misses"]}
+    assert len(listed) == len(data["skipped"]) + sum(not r["passed"] for r in data["paths"])
+    for s in data["skipped"]:
+        assert "three_state_disable" in s["reason"] and "einvp_1" in s["reason"], s
+        assert any(s["start"] in item and s["end"] in item for item in listed), s
+    rows = {(r.kind, r.item) for r in unmet.measured_rows()}
+    for item in listed:
+        assert ("miss (correlate_mix7)", item) in rows, item

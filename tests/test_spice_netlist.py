@@ -1,4 +1,5 @@
-"""Kit netlists as ngspice subckts: hd extraction, hdll CDL conversion (nadro.spice.netlist), and
+"""Kit netlists as ngspice subckts: hd extraction, hdll CDL conversion (nadro.spice.netlist), the
+hdll nfets narrower than nfet_01v8's smallest bin written as special_nfet_01v8 (section 3), and
 ngspice's subcircuit multiplier m."""
 from __future__ import annotations
 
@@ -10,9 +11,9 @@ from pathlib import Path
 import pytest
 
 from nadro.errors import NadroError
-from nadro.kits import get_kit
-from nadro.spice.models import model_file, spinit_text
-from nadro.spice.netlist import cell_netlist, convert_cdl_text
+from nadro.kits import CORNERS, get_kit
+from nadro.spice.models import combined_dir, model_file, smallest_bin_width, spinit_text
+from nadro.spice.netlist import _blocks, cell_netlist, convert_cdl, convert_cdl_text
 
 FIX = Path(__file__).resolve().parent / "fixtures" / "char"
 _SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
@@ -140,3 +141,109 @@ print i(vd1) i(vd2) i(vd3)
     assert abs(i3) > 1e-5                          # one device conducts (about 0.3 mA)
     assert i1 == pytest.approx(i2, rel=1e-6)
     assert i1 == pytest.approx(4 * i3, rel=1e-6)
+
+
+SPECIAL = "sky130_fd_pr__special_nfet_01v8"
+
+
+def nfet_smallest_wmin() -> float:
+    """The least wmin (m) of the .model bins of .subckt sky130_fd_pr__nfet_01v8 in the kit's
+    continuous/models_fet.spice, read here on its own (a regex over the block's text)."""
+    text = (combined_dir() / "continuous" / "models_fet.spice").read_text()
+    m = re.search(r"^\.subckt\s+sky130_fd_pr__nfet_01v8\s.*?^\.ends", text, re.M | re.S)
+    assert m
+    return min(float(v) for v in re.findall(r"[\s+]wmin\s*=\s*([0-9.eE+-]+)", m.group(0)))
+
+
+def test_smallest_nfet_bin_is_read_from_the_kit():
+    wmin, where = smallest_bin_width("nfet_01v8")
+    assert wmin == nfet_smallest_wmin()
+    assert wmin == pytest.approx(0.42e-6, rel=1e-9)  # the installed kit's value (read above)
+    assert where.startswith("continuous/models_fet.spice:")
+
+
+def test_narrow_hdll_nfets_are_written_as_special_nfet_over_the_whole_cdl():
+    # Reference count made from the CDL text directly (each nfet_01v8 line whose w is below the
+    # bin read above); the specification, section 3, gives 92 devices, all w = 0.36 um.
+    kit = get_kit("hdll")
+    path = kit.netlist()
+    wmin_um = nfet_smallest_wmin() * 1e6
+    raw = [(m.group(1), float(m.group(2))) for m in re.finditer(
+        r"^(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+nfet_01v8\s.*?\bw=([0-9.]+)",
+        path.read_text(), re.M)]
+    narrow = [w for _, w in raw if w < wmin_um - 1e-9]
+    assert len(narrow) == 92 and set(narrow) == {0.36}
+    converted = 0
+    not_mos = []
+    for cell in _blocks(str(path)):
+        try:
+            n = convert_cdl(path, cell)
+        except NadroError as e:           # a cell with a resistor or diode (conb, diode_*, probe)
+            assert "is not a MOSFET" in str(e), str(e)
+            not_mos.append(cell)
+            continue
+        lines = n.text.splitlines()
+        converted += len(n.converted)
+        for inst in n.converted:
+            i = next(k for k, l in enumerate(lines) if l.startswith(inst + " "))
+            assert f" {SPECIAL} " in lines[i] and " w=0.36 " in lines[i] + " "
+            assert lines[i - 1].startswith(f"* nadro: {inst} nfet_01v8 w=0.36 um is narrower")
+            assert SPECIAL in lines[i - 1]
+        assert sum(f" {SPECIAL} " in l for l in lines) == len(n.converted)
+    assert converted == 92
+    assert len(not_mos) == 7
+
+
+def test_hdll_sdfrtp_1_transmission_gates_match_hd():
+    # hd's own netlist writes sdfrtp_1's four clocked transmission-gate nfets as the special
+    # nfet, w=0.36 l=0.15; the converted hdll CDL gives the same four.
+    hd = cell_netlist(get_kit("hd"), "sdfrtp_1")
+    hdll = cell_netlist(get_kit("hdll"), "sdfrtp_1")
+    assert hdll.converted == ("XMI42", "XMI4", "XMI655", "XMI649")
+
+    def special(text: str) -> list[tuple[float, float]]:
+        out = []
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) > 5 and words[0][0] in "Xx" and words[5] == SPECIAL:
+                p = dict(w.split("=", 1) for w in words[6:])
+                out.append((_num(p["w"]), _num(p["l"])))
+        return sorted(out)
+
+    assert special(hd.text) == special(hdll.text) == [(0.36, 0.15)] * 4
+    assert hd.devices == hdll.devices
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_converted_devices_fit_a_special_nfet_bin(corner):
+    # The corner's own special nfet model (libs.ref/sky130_fd_pr/spice/<device>__<section>.pm3.spice)
+    # has a bin holding w=0.36, l=0.15 um.
+    section = CORNERS[corner]
+    pm3 = (combined_dir().parents[1] / "libs.ref" / "sky130_fd_pr" / "spice"
+           / f"{SPECIAL}__{section}.pm3.spice")
+    bins = [tuple(float(x) for x in m) for m in re.findall(
+        r"lmin\s*=\s*([0-9.eE+-]+)\s+lmax\s*=\s*([0-9.eE+-]+)\s+wmin\s*=\s*([0-9.eE+-]+)"
+        r"\s+wmax\s*=\s*([0-9.eE+-]+)", pm3.read_text())]
+    assert bins
+    w, l = 0.36e-6, 0.15e-6
+    assert any(lmin <= l < lmax and wmin <= w < wmax for lmin, lmax, wmin, wmax in bins), bins
+
+
+def test_narrow_rule_boundary_in_a_tiny_cdl():
+    # Below the bin: written as the special nfet with its comment line; at the bin: kept;
+    # pfets are never converted.
+    text = (".SUBCKT tiny A Y VGND VNB VPB VPWR\n"
+            "MN1 Y A n1 VNB nfet_01v8 m=1 w=0.36 l=0.15 mult=1\n"
+            "MN2 n1 A VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1\n"
+            "MP1 Y A VPWR VPB pfet_01v8_hvt m=1 w=0.36 l=0.15 mult=1\n"
+            ".ENDS\n")
+    n = convert_cdl_text(text, "tiny", "tiny.cdl")
+    body = n.text.splitlines()
+    assert n.converted == ("XMN1",)
+    assert body[1].startswith("* nadro: XMN1 nfet_01v8 w=0.36 um is narrower than the smallest "
+                              "bin of sky130_fd_pr__nfet_01v8 (wmin=0.42 um, "
+                              "continuous/models_fet.spice:")
+    assert body[2] == f"XMN1 Y A n1 VNB {SPECIAL} m=1 w=0.36 l=0.15"
+    assert body[3] == "XMN2 n1 A VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15"
+    assert body[4] == "XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.36 l=0.15"
+    assert n.devices == {SPECIAL, "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}

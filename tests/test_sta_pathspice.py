@@ -106,3 +106,47 @@ def test_thresholds_come_from_the_caller():
     # e.g. a library with input_threshold_pct_fall 40 and output_threshold_pct_rise 60
     d = prep("chain5_path_5.sp", CHAIN5, thresholds={"input_fall": 0.40, "output_rise": 0.60})
     assert ("TRIG v(in0) VAL=0.710000 FALL=1 TARG v(out0) VAL=1.047000 RISE=1") in d.text
+
+
+# --- side inputs chosen by nadro (nadro.sta.sensitise; issue 19) -------------------------------
+def _stage(inst, side, kind="switch", start=None):
+    from nadro.sta.sensitise import StageArc
+    return StageArc(inst, "sky130_fd_sc_hd__nand3_4", "lib", "A", "fall", "Y", "rise",
+                    "A->Y combinational negative_unate", kind, dict(side), "made up here", start)
+
+
+def test_side_inputs_take_the_chosen_values_and_the_deck_says_which():
+    # B at 0 and C at 1 on c0_s2 (values a nand3 arc would not take, set here only to show that
+    # the chosen values, not write_path_spice's, are written), the others B = C = 1.
+    stages = {i: _stage(i, {"B": 1, "C": 1}) for i in CHAIN5}
+    stages["c0_s2"] = _stage("c0_s2", {"B": 0, "C": 1})
+    t = prep("chain5_path_5.sp", CHAIN5, stages=stages).text
+    assert re.search(r"^v\d+ c0_s2_B 0 0\.000000$", t, re.M)
+    assert re.search(rf"^v\d+ c0_s2_C 0 {CHAIN5['c0_s2']:.6f}$", t, re.M)
+    assert re.search(rf"^v\d+ c0_s1_B 0 {CHAIN5['c0_s1']:.6f}$", t, re.M)
+    assert re.search(r"^\* nadro: stage \d+: c0_s2 \(sky130_fd_sc_hd__nand3_4, lib\): A fall -> "
+                     r"Y rise", t, re.M)
+    assert "side inputs B=0 C=1 (made up here)" in t
+
+
+def test_a_side_input_without_a_chosen_value_is_named():
+    stages = {i: _stage(i, {"B": 1, "C": 1}) for i in CHAIN5}
+    stages["c0_s3"] = _stage("c0_s3", {"B": 1})
+    with pytest.raises(NadroError, match=r"side input c0_s3/C of instance c0_s3: no value chosen"):
+        prep("chain5_path_5.sp", CHAIN5, stages=stages)
+
+
+def test_a_chosen_side_input_without_a_source_is_named():
+    stages = {i: _stage(i, {"B": 1, "C": 1}) for i in CHAIN5}
+    stages["c0_s1"] = _stage("c0_s1", {"B": 1, "C": 1, "D": 0})
+    with pytest.raises(NadroError, match=r"c0_s1: write_path_spice wrote no source for side "
+                                         r"input\(s\) D"):
+        prep("chain5_path_5.sp", CHAIN5, stages=stages)
+
+
+def test_an_enabled_output_starts_at_the_opposite_rail():
+    stages = {i: _stage(i, {"B": 1, "C": 1}) for i in CHAIN5}
+    stages["c0_s2"] = _stage("c0_s2", {"B": 1, "C": 1}, "enable", 1)
+    t = prep("chain5_path_5.sp", CHAIN5, stages=stages).text
+    assert f".ic v(c0_s2_Y)={CHAIN5['c0_s2']:.6f}" in t
+    assert t.count(".ic ") == 1

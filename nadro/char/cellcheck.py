@@ -77,7 +77,7 @@ def cell_problems(kit: Kit, corner: str, cells: list[str], command: str) -> tupl
     if not present:
         return [], problems
     lib = kit_library(kit, corner, present)
-    modelled = modelled_devices()
+    modelled = modelled_devices(corner)
     ok: list[str] = []
     for c in present:
         mine: list[str] = []
@@ -88,7 +88,8 @@ def cell_problems(kit: Kit, corner: str, cells: list[str], command: str) -> tupl
                  for a in arcs if a.arc_class not in BUILT_CLASSES]
         net = cell_netlist(kit, c)
         mine += [f"kit {kit.name}: cell {c}: device {d} has no model in the derived model file "
-                 "(only the devices of the kit's continuous/models_fet.spice)"
+                 "(only the devices of the kit's continuous/models_fet.spice and of the "
+                 "corner's own legacy model files)"
                  for d in sorted(net.devices) if d not in modelled]
         if mine:
             problems += mine

@@ -11,13 +11,27 @@ kept
     parameters, resistor and capacitor parameters), ``continuous/models_global.spice``, and from
     ``continuous/models_fet.spice`` only the ``.subckt sky130_fd_pr__<device> ... .ends`` blocks of
     the devices asked for.
+kept from the legacy include, for a device that ``models_fet.spice`` does not define
+    The section's legacy include ``corners/<section>.spice`` itself includes, per special device,
+    the corner's own model file ``sky130_fd_pr__<device>__<section>.pm3.spice`` (the device's
+    ``.subckt`` with its ``.model`` bins, e.g. ``sky130_fd_pr__special_nfet_01v8``, which the hd
+    netlist gives the flip-flops' narrow transmission-gate nfets) and its mismatch parameters
+    ``sky130_fd_pr__<device>__mismatch.corner.spice`` (``.param ..._slope`` lines that the model's
+    expressions name, multiplied by MC_MM_SWITCH=0).  For such a device asked for, the derived
+    file carries the whole text of each of those files of that device, in the order the corner
+    file includes them; each must hold nothing but comments, ``.param`` lines and (the pm3 file)
+    the one ``.subckt`` of its device.  Such a file reaches no other file: the derived file stays
+    self-contained.
 dropped
-    every other include of the section: bipolar, diode, resistor and capacitor models and the
-    legacy discrete models (``corners/...``, ``rescap/...``), which define no device that a
-    standard-cell netlist names.
+    every other include of the section: bipolar, diode, resistor and capacitor models, the rest
+    of the legacy discrete models (``corners/all.spice``, ``corners/<section>/...``, the other
+    special devices' files, ``rescap/...``), which define no device that a standard-cell netlist
+    names.
 
-A device that ``models_fet.spice`` does not define is an error naming it.  The file name holds the
-corner, the device set and a digest of the text, so a changed kit gives a new file.
+A device that neither ``models_fet.spice`` nor the corner's legacy include defines is an error
+naming it (:func:`modelled_devices` gives the devices that can be carried; the whole-list check of
+nadro/char/cellcheck.py names each cell that uses another one).  The file name holds the corner,
+the device set and a digest of the text, so a changed kit gives a new file.
 """
 from __future__ import annotations
 
@@ -37,6 +51,9 @@ DEVICE_PREFIX = "sky130_fd_pr__"
 
 _KEEP_INLINE = re.compile(r"continuous/(parameters_[a-z_]+|models_global)\.spice$")
 _FET_FILE = "continuous/models_fet.spice"
+# The section's legacy include (corners/tt.spice ...) and, inside it, a device's corner model.
+_LEGACY_FILE = re.compile(r"corners/[a-z]+\.spice$")
+_LEGACY_MODEL = re.compile(r"^(sky130_fd_pr__[a-z0-9]+(?:_[a-z0-9]+)*)__[a-z0-9_]+\.pm3\.spice$")
 
 
 def combined_dir() -> Path:
@@ -100,10 +117,13 @@ def _subckt_blocks(fet_text: str, devices: list[str], source: Path) -> list[str]
     return [blocks[d] for d in devices]
 
 
+def _full(device: str) -> str:
+    return device if device.startswith(DEVICE_PREFIX) else DEVICE_PREFIX + device
+
+
 @lru_cache(maxsize=None)
-def modelled_devices() -> frozenset[str]:
-    """The devices that a derived model file can carry: the ``.subckt`` names of the kit's
-    ``continuous/models_fet.spice`` (the one file whose device blocks :func:`model_text` keeps)."""
+def fet_devices() -> frozenset[str]:
+    """The ``.subckt`` names of the kit's ``continuous/models_fet.spice``."""
     path = combined_dir() / _FET_FILE
     if not path.is_file():
         raise NadroError(f"{path}: no such file (the kit's FET models)")
@@ -115,19 +135,146 @@ def modelled_devices() -> frozenset[str]:
     return frozenset(names)
 
 
+def _legacy_include(section: str) -> tuple[int, str]:
+    """(line number in sky130.lib.spice, relative path) of the section's legacy include."""
+    found = [(no, line.split()[1].strip("\"'")) for no, line in lib_section(section)
+             if len(line.split()) >= 2 and line.split()[0].lower() == ".include"
+             and _LEGACY_FILE.fullmatch(line.split()[1].strip("\"'"))]
+    if len(found) != 1:
+        raise NadroError(f"sky130.lib.spice: .lib {section} has {len(found)} corners/<name>.spice "
+                         "includes, not one")
+    return found[0]
+
+
+def _check_model_file(path: Path, device: str, pm3: bool) -> str:
+    """The text of one legacy file of ``device``: comments, ``.param`` lines and (``pm3``) the one
+    ``.subckt device ... .ends`` block; anything else (an include, another subckt) is an error."""
+    if not path.is_file():
+        raise NadroError(f"{path}: no such file (legacy model of {device})")
+    text = path.read_text()
+    subckts: list[str] = []
+    inside = False
+    for no, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if inside:
+            if key == ".ends":
+                inside = False
+            elif key in (".include", ".inc", ".lib", ".subckt"):
+                raise NadroError(f"{path}:{no}: {words[0]} inside .subckt {device}")
+            continue
+        if key == ".subckt" and pm3 and len(words) >= 2:
+            subckts.append(words[1])
+            inside = True
+        elif key == ".param" or key.startswith("+"):
+            continue
+        else:
+            raise NadroError(f"{path}:{no}: unexpected line outside a .subckt for the derived "
+                             f"model file: {line.strip()[:60]!r}")
+    if inside:
+        raise NadroError(f"{path}: .subckt {device} has no .ends")
+    if pm3 and subckts != [device]:
+        raise NadroError(f"{path}: defines .subckt {', '.join(subckts) or 'none'}, not just "
+                         f"{device}")
+    return text
+
+
+@lru_cache(maxsize=None)
+def legacy_devices(section: str) -> dict[str, tuple[tuple[str, Path], ...]]:
+    """{device: ((relative name, path), ...)}: the devices whose corner model the section's
+    legacy include ``corners/<section>.spice`` includes (a ``sky130_fd_pr__<device>__*.pm3.spice``
+    file), each with every file of that device that the corner file includes, in its order (the
+    pm3 file and its ``__mismatch.corner.spice``)."""
+    _, rel = _legacy_include(section)
+    corner_file = combined_dir() / rel
+    if not corner_file.is_file():
+        raise NadroError(f"{corner_file}: no such file (the legacy include of .lib {section})")
+    includes: list[tuple[str, Path]] = []
+    for line in corner_file.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            name = words[1].strip("\"'")
+            includes.append((name, (corner_file.parent / name).resolve()))
+    out: dict[str, tuple[tuple[str, Path], ...]] = {}
+    for name, path in includes:
+        m = _LEGACY_MODEL.match(path.name)
+        if m:
+            device = m.group(1)
+            files = tuple((n, p) for n, p in includes if p.name.startswith(device + "__"))
+            out[device] = files
+    return out
+
+
+@lru_cache(maxsize=None)
+def modelled_devices(corner: str) -> frozenset[str]:
+    """The devices that the derived model file of ``corner`` can carry: the ``.subckt`` names of
+    the kit's ``continuous/models_fet.spice`` and the devices whose corner model the section's
+    legacy include ``corners/<section>.spice`` includes (sky130_fd_pr__special_nfet_01v8 ...)."""
+    check_corner(corner)
+    return fet_devices() | frozenset(legacy_devices(CORNERS[corner]))
+
+
+@lru_cache(maxsize=None)
+def smallest_bin_width(device: str) -> tuple[float, str]:
+    """(the smallest ``wmin`` in metres of the ``.model`` bins of ``device``'s ``.subckt`` in
+    ``continuous/models_fet.spice``, where: that file's name in the kit's combined folder and
+    the line of the subckt)."""
+    device = _full(device)
+    path = combined_dir() / _FET_FILE
+    if not path.is_file():
+        raise NadroError(f"{path}: no such file (the kit's FET models)")
+    lines = path.read_text().splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"
+                  and line.split()[1] == device), None)
+    if start is None:
+        raise NadroError(f"{path}: no .subckt {device}")
+    statements: list[str] = []           # the block's lines, + continuations joined
+    for line in lines[start + 1:]:
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if statements:
+                statements[-1] += " " + text[1:]
+            continue
+        if text.split()[0].lower() == ".ends":
+            break
+        statements.append(text)
+    widths = [float(v) for st in statements if st.split()[0].lower() == ".model"
+              for v in re.findall(r"(?<![a-z0-9_])wmin\s*=\s*([-+0-9.eE]+)", st, re.I)]
+    if not widths:
+        raise NadroError(f"{path}:{start + 1}: .subckt {device} has no .model with wmin")
+    return min(widths), f"{_FET_FILE}:{start + 1}"
+
+
 def model_text(corner: str, devices: Iterable[str]) -> str:
     """The text of the derived model file for ``corner`` and ``devices`` (full sky130_fd_pr__
     names or bare names such as ``nfet_01v8``)."""
     check_corner(corner)
     section = CORNERS[corner]
-    devs = sorted({d if d.startswith(DEVICE_PREFIX) else DEVICE_PREFIX + d for d in devices})
+    devs = sorted({_full(d) for d in devices})
     if not devs:
         raise NadroError(f"derived models for {corner}: no device given")
+    fet_all = fet_devices()
+    legacy_all = legacy_devices(section)
+    fet = [d for d in devs if d in fet_all]
+    legacy = [d for d in devs if d not in fet_all and d in legacy_all]
+    missing = [d for d in devs if d not in fet_all and d not in legacy_all]
+    _, legacy_rel = _legacy_include(section)
+    if missing:
+        raise NadroError(f"derived models for {corner}: no model for device(s) "
+                         f"{', '.join(missing)} (neither {_FET_FILE} nor the legacy include "
+                         f"{legacy_rel} of .lib {section} defines it)")
     base = combined_dir()
     out = [f"* nadro derived model file: corner {corner}, model section {section}",
            f"* from sky130.lib.spice .lib {section}; devices: {' '.join(devs)}",
-           "* kept: the section's .param lines, its parameters_* files, models_global.spice and",
-           "* the listed device subckts of models_fet.spice; dropped: every other include"]
+           "* kept: the section's .param lines, its parameters_* files, models_global.spice,",
+           "* the listed device subckts of models_fet.spice and, for a listed device that",
+           f"* models_fet.spice lacks, its model files included by {legacy_rel};",
+           "* dropped: every other include"]
     fet_seen = False
     for no, line in lib_section(section):
         words = line.split()
@@ -146,8 +293,14 @@ def model_text(corner: str, devices: Iterable[str]) -> str:
                 out.append(path.read_text())
             elif rel == _FET_FILE:
                 fet_seen = True
-                out.append(f"* ---- {rel}: {' '.join(devs)}")
-                out.extend(_subckt_blocks(path.read_text(), devs, path))
+                out.append(f"* ---- {rel}: {' '.join(fet) or 'no device'}")
+                out.extend(_subckt_blocks(path.read_text(), fet, path) if fet else [])
+            elif rel == legacy_rel and legacy:
+                out.append(f"* ---- {rel}: {' '.join(legacy)} (the rest of it dropped)")
+                for dev in legacy:
+                    for name, file in legacy_all[dev]:
+                        out.append(f"* ---- {rel}: {name}")
+                        out.append(_check_model_file(file, dev, file.name.endswith(".pm3.spice")))
             else:
                 out.append(f"* dropped: {rel}")
         else:
@@ -171,6 +324,5 @@ def _build(corner: str, devs: tuple[str, ...], folder: str) -> Path:
 
 def model_file(corner: str, devices: Iterable[str], folder: str | Path | None = None) -> Path:
     """Build (once) and return the derived model file for ``corner`` and ``devices``."""
-    devs = tuple(sorted({d if d.startswith(DEVICE_PREFIX) else DEVICE_PREFIX + d
-                         for d in devices}))
+    devs = tuple(sorted({_full(d) for d in devices}))
     return _build(corner, devs, str(Path(folder) if folder else DEFAULT_FOLDER))

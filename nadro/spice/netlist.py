@@ -28,6 +28,17 @@ hdll (``sky130_fd_sc_hdll.cdl``, CDL)
       that does to the devices' drive and to the kit agreement, with the commands that repeat
       those runs. Layout effects belong to the layout-extracted variant of the specification,
       section 13.
+    * Narrow nfets (the specification, section 3): an ``nfet_01v8`` device narrower than the
+      smallest bin of that model has no model bin, and ngspice cannot simulate it ("could not
+      find a valid modelname"). The smallest bin is the least ``wmin`` of the ``.model`` bins of
+      ``.subckt sky130_fd_pr__nfet_01v8`` in the kit's ``continuous/models_fet.spice``, read
+      there (0.42 um in the installed kit); the CDL gives no nf, so w is the device's one
+      finger. The CDL has 92 such devices, all w=0.36 um, among them the flip-flops' clocked
+      transmission gates (sdfrtp_1: MI42, MI4, MI655, MI649). hd's own netlist writes the same
+      devices of the same cells as ``sky130_fd_pr__special_nfet_01v8`` (w=0.36 um), whose corner
+      model has bins from 0.36 um; the conversion writes them as that device too, each after a
+      comment line (``* nadro: ...``) naming the device, its width and the bin, and lists them
+      in :attr:`CellNetlist.converted`.
     * Any other element (diode, resistor, subcircuit call) is an error naming its line: the
       conversion keeps only MOSFETs.
 """
@@ -39,12 +50,15 @@ from pathlib import Path
 
 from ..errors import NadroError
 from ..kits import Kit
-from .models import DEVICE_PREFIX
+from .models import DEVICE_PREFIX, smallest_bin_width
 
 # CDL MOSFET parameters: kept as they are, kept in metres, dropped.
 CDL_KEEP = ("w", "l", "m", "nf")
 CDL_KEEP_METRES: tuple[str, ...] = ()
 CDL_DROP = ("topography", "area", "perim", "sa", "sb", "sd")
+# A CDL model whose devices narrower than its smallest bin are written as another kit device
+# (section 3): nfet_01v8 -> special_nfet_01v8, as hd's netlist writes them.
+CDL_NARROW = {"nfet_01v8": "special_nfet_01v8"}
 
 
 @dataclass(frozen=True)
@@ -55,6 +69,9 @@ class CellNetlist:
     text: str
     devices: frozenset[str] = field(default_factory=frozenset)
     source: str = ""
+    # CDL devices written as another model because they are narrower than their model's
+    # smallest bin (instance names as written, e.g. XMI42)
+    converted: tuple[str, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -179,6 +196,7 @@ def convert_cdl_lines(lines: list[_Line], source: str) -> CellNetlist:
     ports = tuple(head[2:])
     out = [".subckt " + " ".join(head[1:])]
     devices: set[str] = set()
+    converted: list[str] = []
     for ln in lines[1:-1]:
         where = f"{source}:{ln.no}"
         words = ln.text.split()
@@ -211,6 +229,25 @@ def convert_cdl_lines(lines: list[_Line], source: str) -> CellNetlist:
             else:
                 raise NadroError(f"{where}: {name}: unknown MOSFET parameter {key}")
         full = model if model.startswith(DEVICE_PREFIX) else DEVICE_PREFIX + model
+        bare = full[len(DEVICE_PREFIX):]
+        if bare in CDL_NARROW:
+            params = dict(kv.split("=", 1) for kv in kept)
+            if "w" not in params:
+                raise NadroError(f"{where}: {name}: {inst} ({model}) has no w")
+            try:
+                w_um = float(params["w"])
+            except ValueError:
+                raise NadroError(f"{where}: {name}: {inst}: w is not a number of micrometres: "
+                                 f"{params['w']!r}") from None
+            wmin, at = smallest_bin_width(full)
+            if w_um * 1e-6 < wmin * (1 - 1e-9):
+                new = DEVICE_PREFIX + CDL_NARROW[bare]
+                out.append(f"* nadro: X{inst} {model} w={params['w']} um is narrower than the "
+                           f"smallest bin of {full} (wmin={wmin * 1e6:g} um, {at}): written as "
+                           f"{new}, as hd's netlist writes the same devices (specification, "
+                           "section 3)")
+                converted.append(f"X{inst}")
+                full = new
         devices.add(full)
         out.append(f"X{inst} {d} {g} {s} {b} {full} " + " ".join(kept))
     tail = lines[-1].text.split()
@@ -218,7 +255,7 @@ def convert_cdl_lines(lines: list[_Line], source: str) -> CellNetlist:
         raise NadroError(f"{source}:{lines[-1].no}: {name}: block does not end in .ends")
     out.append(".ends " + name)
     return CellNetlist(name, ports, "\n".join(out) + "\n", frozenset(devices),
-                       f"{source}:{lines[0].no}")
+                       f"{source}:{lines[0].no}", tuple(converted))
 
 
 def convert_cdl_text(text: str, cell: str, source: str = "<cdl>") -> CellNetlist:

@@ -34,8 +34,10 @@ from ..droop.sdf import DroopResult, make_folder, write_droop_sdf
 from ..spice.measures import parse_points
 from ..spice.models import model_file
 from ..spice.runner import NgspiceRunner, RunPool
+from ..droop.sdf import read_arc_dump
 from .pathspice import PreparedDeck, prepare_deck, unescape, write_cell_subckts
 from .runner import run_sta
+from .sensitise import Sensitiser, StageArc
 
 # Section 9, "drooped path": whole-path delay of SDF-annotated STA against ngspice, 10 %.
 DROOPED_PATH_LIMIT = PATH_REL  # section 9: drooped path, 10 %
@@ -149,23 +151,37 @@ class StaPath:
     start_arrival: float
     end_arrival: float
     end_load: float           # F, or -1 when the path ends on no port
+    start_edge: str = ""
     points: list[Point] = field(default_factory=list)
+    # instance -> input pin -> its constant value ('0', '1' or 'X': OpenSTA's sim value)
+    constants: dict[str, dict[str, str]] = field(default_factory=dict)
 
     @property
     def delay(self) -> float:
         return self.end_arrival - self.start_arrival
 
+    def stages(self) -> list[tuple[Point, Point]]:
+        """(input point, output point) of each gate of the path, in order."""
+        out = []
+        for k, pt in enumerate(self.points):
+            if k and pt.instance and self.points[k - 1].instance == pt.instance:
+                out.append((self.points[k - 1], pt))
+        return out
+
 
 def read_path_listing(path: Path) -> list[StaPath]:
+    """The paths of a listing of sta_paths.tcl or path_spice.tcl: P, T and S lines."""
     out: list[StaPath] = []
     for lineno, raw in enumerate(path.read_text(encoding="utf-8").splitlines(), 1):
         f = raw.split("\t")
         try:
-            if f[0] == "P" and len(f) == 8:
+            if f[0] == "P" and len(f) == 9:
                 out.append(StaPath(int(f[1]), f[2], f[3], f[4], float(f[5]), float(f[6]),
-                                   float(f[7])))
+                                   float(f[7]), f[8]))
             elif f[0] == "T" and len(f) == 5 and out:
                 out[-1].points.append(Point(f[1], f[2], float(f[3]), f[4]))
+            elif f[0] == "S" and len(f) == 4 and out and f[3] in ("0", "1", "X"):
+                out[-1].constants.setdefault(f[1], {})[f[2]] = f[3]
             else:
                 raise ValueError
         except ValueError:
@@ -173,6 +189,58 @@ def read_path_listing(path: Path) -> list[StaPath]:
     if not out:
         raise NadroError(f"{path}: no paths listed")
     return out
+
+
+# Candidates listed for --paths N: every path to every endpoint, one per start pin and edge, at
+# most this many (a count): enough for N worst paths of distinct start and end pins.
+def candidates_for(paths: int) -> int:
+    return max(100, 20 * paths)
+
+
+def stage_arcs(sp: StaPath, sensitiser: Sensitiser) -> list[StageArc]:
+    """The arc and side inputs of every stage of ``sp`` (nadro.sta.sensitise)."""
+    out = []
+    for a, b in sp.stages():
+        out.append(sensitiser.stage(b.instance, unescape(a.pin).rsplit("/", 1)[-1], a.edge,
+                                    unescape(b.pin).rsplit("/", 1)[-1], b.edge,
+                                    sp.constants.get(b.instance, {})))
+    return out
+
+
+@dataclass
+class Skipped:
+    """A candidate path not run in ngspice, and why."""
+    path: StaPath
+    reason: str
+
+
+def choose_paths(candidates: list[StaPath], paths: int, sensitiser: Sensitiser
+                 ) -> tuple[list[tuple[StaPath, list[StageArc]]], list[Skipped]]:
+    """The ``paths`` worst candidates (the listing's order, worst first) of distinct start and
+    end pins, with their stages' arcs; and the candidates passed over because a stage cannot be
+    correlated (a three_state_disable arc: the released output makes no driven edge), each
+    with its reason, among those as bad as the last one chosen."""
+    chosen: list[tuple[StaPath, list[StageArc]]] = []
+    skipped: list[Skipped] = []
+    pairs: set[tuple[str, str]] = set()
+    for sp in candidates:
+        if len(chosen) == paths:
+            break
+        if (sp.start, sp.end) in pairs:
+            continue
+        arcs = stage_arcs(sp, sensitiser)
+        bad = [a for a in arcs if not a.correlatable]
+        if bad:
+            skipped.append(Skipped(sp, "through a three_state_disable arc, which makes no driven "
+                                       "edge to measure: " + "; ".join(a.text() for a in bad)))
+            continue
+        pairs.add((sp.start, sp.end))
+        chosen.append((sp, arcs))
+    if not chosen:
+        raise NadroError("no setup path of the design can be correlated: "
+                         + "; ".join(f"{s.path.start} -> {s.path.end}: {s.reason}"
+                                     for s in skipped[:5]))
+    return chosen, skipped
 
 
 # ---------------------------------------------------------------------------------------------
@@ -186,6 +254,7 @@ class PathResult:
     points: list[tuple[Point, float]]         # gate outputs: (STA point, SPICE arrival s)
     judgement: Judgement
     step_check: float | None = None           # |delay(tmax) - delay(tmax/2)| in s
+    stages: list[StageArc] = field(default_factory=list)    # each stage's arc and side inputs
 
 
 @dataclass
@@ -197,6 +266,7 @@ class CorrelationResult:
     report: Path
     droop: DroopResult
     run_dir: Path
+    skipped: list[Skipped] = field(default_factory=list)    # candidates not run, and why
 
 
 def _edge_name(e: str) -> str:
@@ -433,24 +503,51 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
         shutil.rmtree(raw_dir)
     raw_dir.mkdir(parents=True)
     listing.unlink(missing_ok=True)
-    run = run_sta("sta_paths", {
+    sta_vars = {
         "nadro_libs": [lib.path.resolve() for lib in plan.top_libraries()],
         "nadro_netlist": plan.netlist.path.resolve(),
         "nadro_top": plan.netlist.top,
         "nadro_sdc": sdc.resolve(),
         "nadro_spef": Path(spef).resolve() if spef else "",
         "nadro_sdf": droop.sdf.resolve(),
-        "nadro_paths": paths,
-        "nadro_paths_out": listing.resolve(),
-        "nadro_spice_prefix": (raw_dir / "path").resolve(),
-        "nadro_lib_subckts": lib_subckts.resolve(),
-        "nadro_model_file": placeholder.resolve(),
-        "nadro_power": "VPWR",
-        "nadro_ground": "VGND",
-    }, spice_dir, warnings=False)
+    }
+    run = run_sta("sta_paths", dict(sta_vars, nadro_candidates=candidates_for(paths),
+                                     nadro_paths_out=listing.resolve()),
+                  spice_dir, warnings=False)
+    if "nadro: setup paths listed:" not in run.stdout:
+        raise NadroError(f"{run.log}: the setup paths were not listed")
+    candidates = read_path_listing(listing)
+    sensitiser = Sensitiser(
+        plan.netlist.cells(),
+        {i: (plan.library(i).name, plan.library(i).path) for i in plan.netlist.cells()},
+        read_arc_dump(droop.run_dir / "arcs.tsv"), Path(libs_dir) / "raw")
+    chosen, skipped = choose_paths(candidates, paths, sensitiser)
+
+    # write_path_spice of each chosen path: the worst from its start pin and edge to its end
+    # pin and edge, listed again and checked against the candidate chosen
+    written = spice_dir / "paths_written.tsv"
+    written.unlink(missing_ok=True)
+    run = run_sta("path_spice", dict(
+        sta_vars,
+        nadro_chosen=[[k, sp.start, _edge_name(sp.start_edge), sp.end, _edge_name(sp.end_edge)]
+                      for k, (sp, _) in enumerate(chosen, 1)],
+        nadro_paths_out=written.resolve(),
+        nadro_spice_prefix=(raw_dir / "path").resolve(),
+        nadro_lib_subckts=lib_subckts.resolve(),
+        nadro_model_file=placeholder.resolve(),
+        nadro_power="VPWR", nadro_ground="VGND"), spice_dir, warnings=False)
     if "nadro: write_path_spice done" not in run.stdout:
         raise NadroError(f"{run.log}: write_path_spice did not finish")
-    sta_paths = read_path_listing(listing)
+    sta_paths = read_path_listing(written)
+    if len(sta_paths) != len(chosen):
+        raise NadroError(f"{written}: {len(sta_paths)} paths written, {len(chosen)} chosen")
+    for sp, (cand, _) in zip(sta_paths, chosen):
+        got = [(pt.pin, pt.edge) for pt in sp.points]
+        want = [(pt.pin, pt.edge) for pt in cand.points]
+        if got != want:
+            raise NadroError(f"{written}: path {sp.index} ({sp.start} -> {sp.end}) is not the "
+                             f"path chosen: {got} against {want}")
+        sp.end_load = cand.end_load
 
     models = model_file(corner, devices)
     top_lib = plan.top_libraries()[0].path
@@ -462,9 +559,11 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
     supplies = {name: d.vdd for name, d in plan.drops.items()}
 
     jobs = []
-    for sp in sta_paths:
-        raw_deck = raw_dir / f"path_{sp.index}.sp"
-        raw_subckt = raw_dir / f"path_{sp.index}.subckt"
+    arcs_of: dict[int, list[StageArc]] = {}
+    for sp, (_, stage_arcs) in zip(sta_paths, chosen):
+        arcs_of[sp.index] = stage_arcs
+        raw_deck = raw_dir / f"path_{sp.index}_1.sp"
+        raw_subckt = raw_dir / f"path_{sp.index}_1.subckt"
         if not raw_deck.is_file() or not raw_subckt.is_file():
             raise NadroError(f"{raw_deck}: write_path_spice wrote no deck for path {sp.index} "
                              f"({sp.start} -> {sp.end})")
@@ -481,7 +580,8 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
                 subckts=raw_subckt.resolve(), cells=cell_file.resolve(), models=models,
                 corner=corner, temperature=temperature, end_load=max(sp.end_load, 0.0),
                 tstep=1e-12, tstop=_tstop(text, sp.delay), tmax=t, measure_nodes=measure,
-                need_parasitics=spef is not None, thresholds=thresholds)
+                need_parasitics=spef is not None, thresholds=thresholds,
+                stages={a.instance: a for a in stage_arcs})
             _check_deck_matches(prepared, sp, raw_deck)
             deck = folder / f"path_{sp.index}.sp"
             deck.write_text(prepared.text, encoding="utf-8")
@@ -513,14 +613,34 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
             if diff > 0.1e-12:
                 raise NadroError(f"{job[2]}: halving the time step moved the path delay by "
                                  f"{diff * 1e12:.3f} ps (more than 0.1 ps, section 6)")
-        results.append(PathResult(sp, job[2], meas["path_delay"], points, j, diff))
+        results.append(PathResult(sp, job[2], meas["path_delay"], points, j, diff,
+                                  arcs_of[sp.index]))
     passed = gate_passes(judgements)
     inputs = [drops_line or f"drops: {drops_csv}", parasitics_line(spef), above_line(plan),
               f"steps: {plan.grid_text()}"]
-    table = format_table(results, plan, limit, requested=paths, inputs=inputs)
+    table = format_table(results, plan, limit, requested=paths, inputs=inputs, skipped=skipped)
     report = run_dir / "correlate.txt"
     atomic_write_text(report, table)
-    return CorrelationResult(results, passed, table, dcalc, report, droop, run_dir)
+    record_misses(plan.netlist.top, results, skipped, limit, run_dir / "results")
+    return CorrelationResult(results, passed, table, dcalc, report, droop, run_dir, skipped)
+
+
+def record_misses(design: str, results: Sequence[PathResult], skipped: Sequence[Skipped],
+                  limit: float, folder: Path) -> Path:
+    """The run's measured misses for ``nadro unmet`` (section 10), under ``folder``
+    (``<output>/results/correlate_<design>.json``, an empty list when none): each path past the
+    limit with its error, and each candidate path not run, with the cells and arcs that kept it
+    out."""
+    from ..unmet import record
+    rows = [{"item": f"{design} drooped path {r.path.start} -> {r.path.end}",
+             "reason": f"STA {r.judgement.sta * 1e9:.4f} ns against ngspice "
+                       f"{r.judgement.spice * 1e9:.4f} ns: error {r.judgement.error * 100:+.2f} % "
+                       f"past {limit * 100:g} %"}
+            for r in results if not r.judgement.passed]
+    rows += [{"item": f"{design} path {s.path.start} {_edge_name(s.path.start_edge)} -> "
+                      f"{s.path.end} not correlated",
+              "reason": s.reason} for s in skipped]
+    return record(f"correlate_{design}", rows, folder)
 
 
 def _is_output(pt: Point, sp: StaPath) -> bool:
@@ -574,17 +694,24 @@ def above_line(plan) -> str:
 
 
 def format_table(results: Sequence[PathResult], plan, limit: float = DROOPED_PATH_LIMIT,
-                 requested: int | None = None, inputs: Sequence[str] = ()) -> str:
+                 requested: int | None = None, inputs: Sequence[str] = (),
+                 skipped: Sequence[Skipped] = ()) -> str:
     """The plain-text table: the run's inputs (``inputs``: drops file, wire parasitics, ...),
-    then per path its stages (instance, cell, local supply, step, STA and SPICE arrival) and
-    the path's STA and SPICE delay, error and verdict."""
+    then per path its stages (instance, cell, local supply, step, STA and SPICE arrival), each
+    stage's arc (related pin, edges, timing group) and side inputs, and the path's STA and SPICE
+    delay, error and verdict; and the candidate paths not run (``skipped``), with why."""
     out = ["nadro correlate: SDF-annotated STA against ngspice at the drooped supplies",
            f"error = (sta - spice) / spice; limit |error| <= {limit * 100:.0f} % per path "
            "(specification, section 9)"]
     out += list(inputs)
     if requested is not None:
-        out.append(f"setup paths: the {len(results)} worst ({requested} requested"
+        out.append(f"setup paths: the {len(results)} worst of distinct start and end pins "
+                   f"({requested} requested"
                    + (")" if len(results) == requested else "; the design has no more)"))
+    for sk in skipped:
+        out.append(f"not run: {sk.path.start} {_edge_name(sk.path.start_edge)} -> {sk.path.end} "
+                   f"{_edge_name(sk.path.end_edge)} (STA {sk.path.delay * 1e9:.4f} ns): "
+                   f"{sk.reason}")
     out.append("")
     for r in results:
         sp = r.path
@@ -600,6 +727,8 @@ def format_table(results: Sequence[PathResult], plan, limit: float = DROOPED_PAT
             out.append(f"  {pt.pin:<24} {pt.instance:<16} {cell:<28} {d.vdd:7.4f} "
                        f"{plan.step[pt.instance]:7.2f} {sta_t * 1e9:9.4f} {t * 1e9:9.4f} "
                        f"{err:+7.2f}%")
+        for k, a in enumerate(r.stages, 1):
+            out.append(f"  stage {k}: {a.text()}")
         j = r.judgement
         out.append(f"  {'path ' + sp.end:<24} {'':<16} {'':<28} {'':>7} {'':>7} "
                    f"{j.sta * 1e9:9.4f} {j.spice * 1e9:9.4f} {j.error * 100:+7.2f}%  "
@@ -618,8 +747,16 @@ def write_json(result: CorrelationResult, path: str | Path) -> Path:
     """The judged paths as JSON (for the drooped-path gate test): delays in seconds."""
     import json
     rows = [{"path": r.judgement.path, "start": r.path.start, "end": r.path.end,
+             "start_edge": _edge_name(r.path.start_edge), "end_edge": _edge_name(r.path.end_edge),
              "sta": r.judgement.sta, "spice": r.judgement.spice, "error": r.judgement.error,
-             "passed": r.judgement.passed, "deck": str(r.deck), "step_check": r.step_check}
+             "passed": r.judgement.passed, "deck": str(r.deck), "step_check": r.step_check,
+             "stages": [{"instance": a.instance, "cell": a.cell, "library": a.library,
+                         "input_pin": a.input_pin, "input_edge": a.input_edge,
+                         "output_pin": a.output_pin, "output_edge": a.output_edge,
+                         "group": a.group, "kind": a.kind, "side": a.side, "how": a.how}
+                        for a in r.stages]}
             for r in result.paths]
+    skipped = [{"start": s.path.start, "end": s.path.end, "reason": s.reason}
+               for s in result.skipped]
     return atomic_write_text(path, json.dumps({"limit": DROOPED_PATH_LIMIT, "passed": result.passed,
-                                               "paths": rows}, indent=1))
+                                               "paths": rows, "skipped": skipped}, indent=1))

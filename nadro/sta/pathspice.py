@@ -22,11 +22,14 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
-from typing import Mapping
+from typing import TYPE_CHECKING, Mapping
 
 from ..errors import NadroError
 from ..kits import Kit
 from ..spice.netlist import cell_netlist
+
+if TYPE_CHECKING:
+    from .sensitise import StageArc
 
 DECK_TEMPLATE = Path(__file__).resolve().parent / "spice" / "path_deck.sp"
 POWER_PINS = ("VPWR", "VPB")
@@ -135,8 +138,16 @@ def prepare_deck(raw: str, source: str, *, index: int, supplies: Mapping[str, fl
                  subckts: Path, cells: Path, models: Path, corner: str, temperature: float,
                  end_load: float, tstep: float, tstop: float, tmax: float,
                  measure_nodes: list[tuple[str, str, str]], need_parasitics: bool,
-                 thresholds: Mapping[str, float] | None = None) -> PreparedDeck:
+                 thresholds: Mapping[str, float] | None = None,
+                 stages: Mapping[str, "StageArc"] | None = None) -> PreparedDeck:
     """Rewrite a write_path_spice deck for ngspice at the drooped supplies.
+
+    ``stages`` maps each gate instance of the path to its arc and side inputs
+    (nadro.sta.sensitise.StageArc): every side-input source of the stage is set to the value it
+    gives (1: the instance's local supply, 0: 0 V) instead of write_path_spice's own, a side input
+    it names that has no source is an error, the deck says which arc and why in a comment, and a
+    three_state_enable stage's output starts at the rail opposite to its final one (``.ic``).
+    Without ``stages`` the sources keep write_path_spice's levels (0 or the local supply).
 
     ``supplies`` maps instance names (unescaped) to their local supply in V.  ``measure_nodes``
     lists (name, OpenSTA pin, edge) of the points to measure besides the path's end; each is
@@ -152,7 +163,8 @@ def prepare_deck(raw: str, source: str, *, index: int, supplies: Mapping[str, fl
     name = _Namer()
     lines = raw.splitlines()
     body: list[str] = []
-    stages: dict[str, Stage] = {}
+    stages_seen: dict[str, Stage] = {}
+    held: dict[str, set[str]] = {}
     current: Stage | None = None
     source_lines: list[tuple[int, str]] = []
     in_source = False
@@ -185,9 +197,9 @@ def prepare_deck(raw: str, source: str, *, index: int, supplies: Mapping[str, fl
             continue
         tok = s.split()
         if low.startswith(".subckt"):
-            if len(tok) < 3 or tok[1] not in stages:
+            if len(tok) < 3 or tok[1] not in stages_seen:
                 raise NadroError(f"{source}:{lineno}: unexpected subckt {s!r}")
-            current = stages[tok[1]]
+            current = stages_seen[tok[1]]
             body.append(" ".join([".subckt", tok[1]] + [name(t) for t in tok[2:]]))
             continue
         if low.startswith(".ends"):
@@ -208,7 +220,7 @@ def prepare_deck(raw: str, source: str, *, index: int, supplies: Mapping[str, fl
                     st.input_pin, st.driver_pin, st.load_pin = tok[1], tok[2], tok[3]
                 else:
                     raise NadroError(f"{source}:{lineno}: unparsed stage line {s!r}")
-                stages[tok[-1]] = st
+                stages_seen[tok[-1]] = st
                 body.append(" ".join([name(tok[0])] + [name(t) for t in tok[1:-1]] + [tok[-1]]))
                 continue
             raise NadroError(f"{source}:{lineno}: unparsed deck line {s!r}")
@@ -238,12 +250,20 @@ def prepare_deck(raw: str, source: str, *, index: int, supplies: Mapping[str, fl
                 new = vdd
             elif pin in GROUND_PINS:
                 new = 0.0
+            elif stages is not None:
+                arc = stages.get(inst_part)
+                if arc is None or pin not in arc.side:
+                    raise NadroError(f"{source}:{lineno}: side input {node} of instance "
+                                     f"{inst_part}: no value chosen for it"
+                                     + (f" (the stage's arc: {arc.text()})" if arc else ""))
+                new = vdd if arc.side[pin] else 0.0
+                held.setdefault(inst_part, set()).add(pin)
             else:
                 new = vdd if value > 0.0 else 0.0     # side input held high or low
             body.append(f"{name(tok[0])} {name(node)} 0 {new:.6f}")
         else:
             raise NadroError(f"{source}:{lineno}: unparsed deck line in a stage subckt {s!r}")
-    ordered = sorted(stages.values(), key=lambda st: st.index)
+    ordered = sorted(stages_seen.values(), key=lambda st: st.index)
     if not ordered or not source_lines:
         raise NadroError(f"{source}: no stages or no input source")
     gates = [st for st in ordered if st.cell]
@@ -252,6 +272,23 @@ def prepare_deck(raw: str, source: str, *, index: int, supplies: Mapping[str, fl
     for st in gates:
         if st.instance not in supplies:
             raise NadroError(f"{source}: stage {st.index} instance {st.instance} has no local supply")
+    notes: list[str] = []
+    ics: list[str] = []
+    if stages is not None:
+        for st in gates:
+            arc = stages.get(st.instance)
+            if arc is None:
+                raise NadroError(f"{source}: stage {st.index} instance {st.instance}: no arc "
+                                 "chosen for it")
+            unset = sorted(set(arc.side) - held.get(st.instance, set()))
+            if unset:
+                raise NadroError(f"{source}: stage {st.index} instance {st.instance}: "
+                                 f"write_path_spice wrote no source for side input(s) "
+                                 f"{', '.join(unset)}, which the arc needs ({arc.text()})")
+            notes.append(f"* nadro: stage {st.index}: {arc.text()}")
+            if arc.start_level is not None:
+                v = supplies[st.instance] * arc.start_level
+                ics.append(f".ic v({name(st.driver_pin)})={v:.6f}")
     if need_parasitics:
         bare = [st.net or f"stage{st.index}" for st in ordered if not st.has_parasitics]
         if bare:
@@ -279,6 +316,7 @@ def prepare_deck(raw: str, source: str, *, index: int, supplies: Mapping[str, fl
     pwl.append("+ )")
     if raised:
         body.insert(0, f"* nadro: {raised} resistor(s) below {R_MIN:g} Ohm written at {R_MIN:g} Ohm")
+    body = notes + body + ics
     load = ""
     if end_load > 0.0:
         load = f"cnadro_load {name(end)} 0 {end_load:.6e}"

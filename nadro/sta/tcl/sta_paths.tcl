@@ -1,9 +1,9 @@
-# nadro correlate (b, c): SDF-annotated STA of the original netlist (kit-named libraries, the
-# droop SDF, SDC and SPEF), the N worst setup paths listed point by point, and each path written
-# with write_path_spice.
-# Variables: nadro_libs, nadro_netlist, nadro_top, nadro_sdc, nadro_spef, nadro_sdf, nadro_paths,
-#   nadro_paths_out (output: path listing), nadro_spice_prefix, nadro_lib_subckts,
-#   nadro_model_file, nadro_power, nadro_ground.
+# nadro correlate (b): SDF-annotated STA of the original netlist (kit-named libraries, the droop
+# SDF, SDC and SPEF) and the candidate setup paths, listed point by point, worst first, with the
+# constant value of every input pin of every instance on them (case analysis, tie-offs), so that
+# nadro can choose the N worst paths and each stage's side inputs (nadro.sta.sensitise).
+# Variables: nadro_libs, nadro_netlist, nadro_top, nadro_sdc, nadro_spef, nadro_sdf,
+#   nadro_candidates (how many paths to list at most), nadro_paths_out (output: path listing).
 
 set sta_preset_clear_arcs_enabled 1
 foreach lib $nadro_libs { read_liberty $lib }
@@ -13,16 +13,16 @@ read_sdc $nadro_sdc
 if {$nadro_spef ne ""} { read_spef $nadro_spef }
 read_sdf $nadro_sdf
 
-set path_args [list -path_delay max -group_path_count $nadro_paths -endpoint_path_count 1 \
-  -sort_by_slack]
-# -group_path_count is per path group: keep the N worst overall (write_path_spice numbers its
-# decks in the same order, path_1 the worst).
-set path_ends [lrange [find_timing_paths {*}$path_args] 0 [expr {$nadro_paths - 1}]]
+# Every path to every endpoint, one per start point and start edge (-unique_paths_to_endpoint),
+# at most nadro_candidates, worst first.
+set path_ends [find_timing_paths -path_delay max -group_path_count $nadro_candidates \
+  -endpoint_path_count $nadro_candidates -unique_paths_to_endpoint -sort_by_slack]
 if {[llength $path_ends] == 0} { error "nadro: no setup paths found" }
 
 #   P <tab> index <tab> start pin <tab> end pin <tab> end edge <tab> start arrival <tab> end arrival
-#     <tab> end port load (F; -1 when the end is no port)
+#     <tab> end port load (F; -1 when the end is no port) <tab> start edge
 #   T <tab> pin <tab> edge <tab> arrival (s) <tab> instance ('' for ports)
+#   S <tab> instance <tab> input pin <tab> constant value (0, 1 or X)
 set fh [open $nadro_paths_out w]
 set k 0
 foreach pe $path_ends {
@@ -36,17 +36,19 @@ foreach pe $path_ends {
     set load [expr {[sta::port_ext_pin_cap $port max] + [sta::port_ext_wire_cap $port max]}]
   }
   puts $fh [join [list P $k [get_full_name [$start pin]] [get_full_name $end_pin] \
-    [$pe end_transition] [$start arrival] [$pe data_arrival_time] $load] "\t"]
+    [$pe end_transition] [$start arrival] [$pe data_arrival_time] $load [$start edge]] "\t"]
+  set seen {}
   foreach pt [get_property $pe points] {
     set pin [$pt pin]
     set iname [expr {[$pin is_top_level_port] ? "" : [get_full_name [$pin instance]]}]
     puts $fh [join [list T [get_full_name $pin] [$pt edge] [$pt arrival] $iname] "\t"]
+    if {$iname ne "" && [lsearch -exact $seen $iname] < 0} {
+      lappend seen $iname
+      foreach ip [get_pins -of_objects [$pin instance] -filter "direction == input"] {
+        puts $fh [join [list S $iname [get_name $ip] [sta::pin_sim_logic_value $ip]] "\t"]
+      }
+    }
   }
 }
 close $fh
 puts "nadro: setup paths listed: $k"
-
-write_path_spice -path_args $path_args -spice_file $nadro_spice_prefix \
-  -lib_subckt_file $nadro_lib_subckts -model_file $nadro_model_file \
-  -power $nadro_power -ground $nadro_ground -simulator ngspice
-puts "nadro: write_path_spice done"
