@@ -229,6 +229,15 @@ def test_correlate_chains(nadro_libs, tmp_path):
             f"against the independent deck {want * 1e9:.4f} ns: {err * 100:+.2f} % "
             f"(drooped-path limit {limit * 100:.0f} %)")
     assert r.passed == all(p.judgement.passed for p in r.paths)
+    # each gate's side inputs: B and C tied to en, which the SDC's case analysis holds at 1
+    # (chains.sdc: set_case_analysis 1 [get_ports en]); the deck and the report say so
+    for p in r.paths:
+        assert len(p.stages) == len(p.points)
+        for a in p.stages:
+            assert (a.input_pin, a.side) == ("A", {"B": 1, "C": 1}), a.text()
+            assert "constant inputs B=1, C=1" in a.how, a.how
+            assert f"stage {p.stages.index(a) + 1}: {a.text()}" in table
+        assert p.deck.read_text().count("* nadro: stage ") == len(p.stages)
 
 
 def test_failed_measurement_names_the_deck(tmp_path):
@@ -240,7 +249,8 @@ def test_failed_measurement_names_the_deck(tmp_path):
                     "run\necho \"@nadro begin path3\"\n"
                     "meas tran path_delay TRIG v(a) VAL=0.5 RISE=1 TARG v(b) VAL=5 RISE=1\n"
                     "echo \"@nadro end path3\"\necho \"@nadro done\"\n.endc\n.end\n")
-    with pytest.raises(NadroError, match=r"correlate path 3 \(deck .*path_3\.sp\).*ngspice run failed"):
+    with pytest.raises(NadroError, match=r"correlate path 3 \(deck .*path_3\.sp\).*ngspice run "
+                                         r"failed: .*measure +path_delay"):
         run_ngspice(deck, ["path_delay"], "correlate path 3")
 
 

@@ -97,7 +97,8 @@ def test_droop_then_correlate_as_typed(tmp_path, nadro_hd_libs):
     assert used in report.splitlines() and NO_SPEF in report.splitlines(), report
     assert NO_SPEF in lines, c.stdout
     assert "supplies above the highest step: 0 instance(s)" in report
-    assert "setup paths: the 2 worst (5 requested; the design has no more)" in report
+    assert ("setup paths: the 2 worst of distinct start and end pins (5 requested; the design "
+            "has no more)") in report
     assert report.rstrip().splitlines()[-1] == "gate: 2 of 2 paths within 10 %: PASS", report
     assert (work / "top.correlate" / "correlate.json").is_file()
     assert Path(json.loads((work / "top.droop" / "droop.json").read_text())["drops_copy"]) \

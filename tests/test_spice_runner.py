@@ -359,3 +359,22 @@ def test_ngspice_stopped_by_a_signal_is_an_interrupt(tmp_path, sigint_raises):
     assert time.monotonic() - t0 < 30
     assert ngspice_under(tmp_path) == []
     assert not (tmp_path / "runs" / "done").exists()
+
+
+@pytest.mark.parametrize("stream", ["stdout", "stderr"])
+def test_an_error_after_empty_lines_is_reported_with_its_text(tmp_path, stream):
+    # ngspice writes a failed measurement as "\nError: measure  path_delay  trig(TARG) : out of
+    # interval" (a mix7 path deck with a wrong side input, 2026-12-18); the message once came
+    # out empty because the error pattern took the empty line before the word.
+    from nadro.spice.runner import NgspiceRunner, RunResult
+    text = ("\nError: measure  path_delay  trig(TARG) : out of interval\n\n"
+            "Error: measure  arr5  trig(TARG) : out of interval\n")
+    r = RunResult("x", tmp_path / "x.sp", tmp_path / "x.out", tmp_path / "x.log",
+                  text if stream == "stdout" else "", text if stream == "stderr" else "", 0.0)
+    runner = NgspiceRunner(tmp_path / "w")
+    with pytest.raises(NadroError) as e:
+        runner._check(r, 0, "path 5 (s0 -> out1)", {})
+    msg = str(e.value)
+    assert ("ngspice run failed: Error: measure  path_delay  trig(TARG) : out of interval | "
+            "Error: measure  arr5  trig(TARG) : out of interval") in msg
+    assert str(tmp_path / "x.sp") in msg and "path 5 (s0 -> out1)" in msg

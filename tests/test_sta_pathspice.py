@@ -121,7 +121,8 @@ def test_side_inputs_take_the_chosen_values_and_the_deck_says_which():
     stages = {i: _stage(i, {"B": 1, "C": 1}) for i in CHAIN5}
     stages["c0_s2"] = _stage("c0_s2", {"B": 0, "C": 1})
     t = prep("chain5_path_5.sp", CHAIN5, stages=stages).text
-    assert re.search(r"^v\d+ c0_s2_B 0 0\.000000$", t, re.M)
+    assert re.search(r"^v\d+ c0_s2_B 0 0\.000000$", t, re.M), \
+        "c0_s2 B: the chosen side input value 0 is not in the deck"
     assert re.search(rf"^v\d+ c0_s2_C 0 {CHAIN5['c0_s2']:.6f}$", t, re.M)
     assert re.search(rf"^v\d+ c0_s1_B 0 {CHAIN5['c0_s1']:.6f}$", t, re.M)
     assert re.search(r"^\* nadro: stage \d+: c0_s2 \(sky130_fd_sc_hd__nand3_4, lib\): A fall -> "
@@ -133,6 +134,12 @@ def test_a_side_input_without_a_chosen_value_is_named():
     stages = {i: _stage(i, {"B": 1, "C": 1}) for i in CHAIN5}
     stages["c0_s3"] = _stage("c0_s3", {"B": 1})
     with pytest.raises(NadroError, match=r"side input c0_s3/C of instance c0_s3: no value chosen"):
+        prep("chain5_path_5.sp", CHAIN5, stages=stages)
+
+
+def test_a_gate_without_a_chosen_arc_is_named():
+    stages = {i: _stage(i, {"B": 1, "C": 1}) for i in CHAIN5 if i != "c0_s2"}
+    with pytest.raises(NadroError, match=r"instance c0_s2: no arc chosen for it"):
         prep("chain5_path_5.sp", CHAIN5, stages=stages)
 
 

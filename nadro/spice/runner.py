@@ -55,7 +55,12 @@ from ..errors import NadroError
 from ..fileio import atomic_write_text
 from .models import spinit_text
 
-_ERROR = re.compile(r"^\s*error\b|\berror:|timestep too small|time step too small", re.I | re.M)
+# An ngspice error line.  ``[ \t]*``, not ``\s*``: the latter also takes the empty lines before
+# the word, and the message read from the match's start was then empty (a failed measurement of a
+# mix7 path deck, "Error: measure  path_delay  trig(TARG) : out of interval", reported as
+# "ngspice run failed: " with no reason).
+_ERROR = re.compile(r"^[ \t]*error\b|\berror:|timestep too small|time step too small",
+                    re.I | re.M)
 _BEGIN = re.compile(r"^@nadro begin (\S+)", re.M)
 # .include FILE, .inc FILE, .lib FILE SECTION (a .lib with one word opens a section: no file)
 _INCLUDE = re.compile(r"""^[ \t]*\.(?:include|inc|lib)[ \t]+(?:"([^"\n]+)"|'([^'\n]+)'|(\S+))"""
@@ -441,12 +446,11 @@ class NgspiceRunner:
         pos = -1
         m = _ERROR.search(r.stdout)
         if m:
-            problem, pos = r.stdout[m.start():r.stdout.find("\n", m.start())].strip(), m.start()
+            problem, pos = _error_lines(r.stdout, m), m.start()
         else:
             m = _ERROR.search(r.stderr)
             if m:
-                end = r.stderr.find("\n", m.start())
-                problem = r.stderr[m.start():end if end >= 0 else None].strip()
+                problem = _error_lines(r.stderr, m)
         if problem is None and code != 0:
             tail = (r.stderr.strip() or r.stdout.strip()).splitlines()[-1:] or ["no output"]
             problem = f"ngspice exited with status {code}: {tail[0]}"
@@ -457,6 +461,21 @@ class NgspiceRunner:
             f"point {point}" if point else "before the first point (the circuit did not load)")
         raise NadroError(f"{what}, {where}: ngspice run failed: {problem} "
                          f"(deck {r.deck}, output {r.out}, log {r.log})")
+
+
+def _error_lines(text: str, first: re.Match, most: int = 3) -> str:
+    """ngspice's own message: the line of ``first`` and the next error lines, at most ``most``,
+    joined by ' | '."""
+    lines = []
+    for m in _ERROR.finditer(text, first.start()):
+        start = text.rfind("\n", 0, m.start()) + 1
+        end = text.find("\n", m.start())
+        line = text[start:end if end >= 0 else None].strip()
+        if line and line not in lines:
+            lines.append(line)
+        if len(lines) == most:
+            break
+    return " | ".join(lines) or "(an empty error line)"
 
 
 class Job(Protocol):

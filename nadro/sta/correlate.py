@@ -35,7 +35,8 @@ from ..spice.measures import parse_points
 from ..spice.models import model_file
 from ..spice.runner import NgspiceRunner, RunPool
 from ..droop.sdf import read_arc_dump
-from .pathspice import PreparedDeck, prepare_deck, unescape, write_cell_subckts
+from .pathspice import (PreparedDeck, prepare_deck, unescape, write_cell_subckts,
+                        write_path_spice_libraries)
 from .runner import run_sta
 from .sensitise import Sensitiser, StageArc
 
@@ -527,8 +528,11 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
     # pin and edge, listed again and checked against the candidate chosen
     written = spice_dir / "paths_written.tsv"
     written.unlink(missing_ok=True)
+    wps_libs = write_path_spice_libraries([lib.path for lib in plan.top_libraries()],
+                                          spice_dir / "write_path_spice_libs")
     run = run_sta("path_spice", dict(
         sta_vars,
+        nadro_libs=[p.resolve() for p in wps_libs],
         nadro_chosen=[[k, sp.start, _edge_name(sp.start_edge), sp.end, _edge_name(sp.end_edge)]
                       for k, (sp, _) in enumerate(chosen, 1)],
         nadro_paths_out=written.resolve(),
@@ -649,12 +653,20 @@ def _is_output(pt: Point, sp: StaPath) -> bool:
     return idx > 0 and sp.points[idx - 1].instance == pt.instance
 
 
+# The transient's end is a whole number of these (s): ngspice 45 stopped a mix7 path deck
+# (path 17 of the run of 2026-12-18, i6 -> out0) with "Timestep too small; time = 3.5475e-09"
+# at its end time 3.5475 ns, which is not a whole number of its 1 ps step; the same deck ended
+# at 3.6 ns ran through with the same measurements.
+TSTOP_GRID = 10e-12
+
+
 def _tstop(deck: str, sta_delay: float) -> float:
-    """Long enough for the ramp and five times the STA path delay, plus 0.5 ns."""
+    """Long enough for the ramp and five times the STA path delay, plus 0.5 ns, rounded up to a
+    whole number of :data:`TSTOP_GRID`."""
     ramp_end = 0.0
     for m in re.finditer(r"^\+\s*([-+0-9.eE]+)\s+[-+0-9.eE]+\s*$", deck, re.M):
         ramp_end = max(ramp_end, float(m.group(1)))
-    return ramp_end + 5.0 * sta_delay + 0.5e-9
+    return math.ceil((ramp_end + 5.0 * sta_delay + 0.5e-9) / TSTOP_GRID - 1e-9) * TSTOP_GRID
 
 
 def _check_deck_matches(deck: PreparedDeck, sp: StaPath, source: Path) -> None:

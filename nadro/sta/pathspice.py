@@ -65,6 +65,35 @@ def write_cell_subckts(kit: Kit, cells: list[str], out_dir: Path) -> tuple[Path,
     return w, c, devices
 
 
+def write_path_spice_libraries(libraries: list[Path], out_dir: Path) -> list[Path]:
+    """Copies of ``libraries`` for write_path_spice alone, in which every output pin with a
+    ``three_state`` condition has the function ``(<function>)&!(<three_state>)``.
+
+    OpenSTA 3.1.0's write_path_spice chooses a stage's side inputs from the Boolean difference of
+    the output's function with respect to the stage's input pin (WriteSpice::gatePortValues);
+    on a three-state enable stage (einvp_1 TE -> Z) the input pin is not in the function
+    (Z = !A), and the session ends in a segmentation fault, with no deck.  In the copies the
+    enable takes part in the function, the deck is written, and nadro sets every side input
+    itself (:func:`prepare_deck`'s ``stages``), so write_path_spice's own choice is not used.
+    The copies change no timing group, hence no arc and no delay of the session: the path
+    written is checked against the one chosen, point by point (nadro.sta.correlate)."""
+    from ..liberty.parser import parse_file
+    from ..liberty.writer import write_file
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = []
+    for path in libraries:
+        lib = parse_file(path)
+        for cell in lib.cells():
+            for pin in cell.groups("pin"):
+                tri, func = pin.attr("three_state"), pin.attr("function")
+                if tri and func:
+                    pin.set_attr("function", f"({func})&!({tri})")
+        dest = out_dir / Path(path).name
+        write_file(lib, dest)
+        out.append(dest)
+    return out
+
+
 def unescape(name: str) -> str:
     """An OpenSTA path name without its escapes: ``c1_s3\\[0\\]`` -> ``c1_s3[0]``."""
     return re.sub(r"\\(.)", r"\1", name)
@@ -250,16 +279,18 @@ def prepare_deck(raw: str, source: str, *, index: int, supplies: Mapping[str, fl
                 new = vdd
             elif pin in GROUND_PINS:
                 new = 0.0
-            elif stages is not None:
-                arc = stages.get(inst_part)
-                if arc is None or pin not in arc.side:
+            elif stages is not None and inst_part in stages:
+                # a gate of the path: the side inputs that sensitise its arc
+                arc = stages[inst_part]
+                if pin not in arc.side:
                     raise NadroError(f"{source}:{lineno}: side input {node} of instance "
-                                     f"{inst_part}: no value chosen for it"
-                                     + (f" (the stage's arc: {arc.text()})" if arc else ""))
+                                     f"{inst_part}: no value chosen for it (the stage's arc: "
+                                     f"{arc.text()})")
                 new = vdd if arc.side[pin] else 0.0
                 held.setdefault(inst_part, set()).add(pin)
             else:
-                new = vdd if value > 0.0 else 0.0     # side input held high or low
+                # a load of a path net (or no stages given): held high or low as written
+                new = vdd if value > 0.0 else 0.0
             body.append(f"{name(tok[0])} {name(node)} 0 {new:.6f}")
         else:
             raise NadroError(f"{source}:{lineno}: unparsed deck line in a stage subckt {s!r}")

@@ -152,23 +152,23 @@ class Sensitiser:
                 held_out.append(f"{a.label()} (its states {', '.join(s.side_text() for s in stims)} "
                                 "disagree with the constants)")
                 continue
-            candidates.append((a, ok))
+            candidates.append((a, ok, len(stims)))
         if not candidates:
             consts = ", ".join(f"{p}={v}" for p, v in sorted(fixed.items())) or "none"
             raise NadroError(f"{where}: no timing group of the library sensitises this stage "
                              f"(constant inputs: {consts}"
                              + (f"; {'; '.join(held_out)}" if held_out else "") + ")")
-        arc, stims = candidates[0]
+        arc, stims, before = candidates[0]
         how = []
         if len(candidates) > 1:
-            arc, stims, delay = self._slowest(instance, candidates, ie, oe, where)
+            arc, stims, before, delay = self._slowest(instance, candidates, ie, oe, where)
             how.append(f"of {len(candidates)} timing groups the one whose delay the STA took "
                        f"({delay * 1e9:.6f} ns, the greatest)")
         if len(stims) == 1:
             st = stims[0]
             how.append(f"its when {arc.when}" if arc.when else
-                       "the only state that sensitises it" if len(arc.states) <= 1 else
-                       "the one state left by the constant inputs")
+                       "the only state that sensitises it" if before == 1 else
+                       f"the one state of its {before} left by the constant inputs")
         else:
             st, why = self._worst_state(instance, arc, stims, oe)
             how.append(why)
@@ -187,7 +187,7 @@ class Sensitiser:
         if inst is None:
             raise NadroError(f"{where}: the droop run's arc dump has no instance {instance}")
         best = None
-        for arc, stims in candidates:
+        for arc, stims, before in candidates:
             cond = self._sdf_cond(instance, arc)
             role = ROLE[stims[0].kind]
             found = [d for e in inst.edges
@@ -197,8 +197,8 @@ class Sensitiser:
             if len(found) != 1:
                 raise NadroError(f"{where}: timing group {arc.label()} (sdf_cond {cond!r}) has "
                                  f"{len(found)} arcs in the droop run's arc dump, not one")
-            if best is None or found[0] > best[2]:
-                best = (arc, stims, found[0])
+            if best is None or found[0] > best[3]:
+                best = (arc, stims, before, found[0])
         return best
 
     def _worst_state(self, instance: str, arc: Arc, stims, oe: str):
