@@ -110,9 +110,9 @@ def test_the_tolerance_catches_swaps(kit, reference):
 # the greatest of the highs.  Slew and load as for nand3_4: the smallest index_1 and the middle
 # index_2 of the kit table of S's first timing group.
 WORST = ("hdll", "mux2i_1", "S")
-# The run's end: at 1 ms the charge of S rising with A0=1 A1=0 still moved by 0.043 % over the
-# last decade (4.20951 fF at 0.1 ms, 4.21132 fF at 1 ms; run of 2026-12-18), more than the
-# deck's 0.01 % settle rule, so this deck runs ten times longer.
+# The run's end: at 1 ms the charge of S rising with A0=1 A1=0 still moved by more than the
+# deck's 0.01 % settle rule over the last decade (docs/independent-checks.md gives the run), so
+# this deck runs ten times longer.
 WORST_TSTOP = 10e-3
 
 

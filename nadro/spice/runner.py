@@ -56,9 +56,8 @@ from ..fileio import atomic_write_text
 from .models import spinit_text
 
 # An ngspice error line.  ``[ \t]*``, not ``\s*``: the latter also takes the empty lines before
-# the word, and the message read from the match's start was then empty (a failed measurement of a
-# mix7 path deck, "Error: measure  path_delay  trig(TARG) : out of interval", reported as
-# "ngspice run failed: " with no reason).
+# the word, and the message read from the match's start was then empty (ngspice writes a failed
+# measurement as "\nError: measure  path_delay  trig(TARG) : out of interval").
 _ERROR = re.compile(r"^[ \t]*error\b|\berror:|timestep too small|time step too small",
                     re.I | re.M)
 _BEGIN = re.compile(r"^@nadro begin (\S+)", re.M)

@@ -653,10 +653,9 @@ def _is_output(pt: Point, sp: StaPath) -> bool:
     return idx > 0 and sp.points[idx - 1].instance == pt.instance
 
 
-# The transient's end is a whole number of these (s): ngspice 45 stopped a mix7 path deck
-# (path 17 of the run of 2026-12-18, i6 -> out0) with "Timestep too small; time = 3.5475e-09"
-# at its end time 3.5475 ns, which is not a whole number of its 1 ps step; the same deck ended
-# at 3.6 ns ran through with the same measurements.
+# The transient's end is a whole number of these (s): ngspice 45 can stop a path deck with
+# "Timestep too small" at an end time that is not a whole number of its step (docs/results.md,
+# "Correlation decks", gives the deck and run where it was seen).
 TSTOP_GRID = 10e-12
 
 

@@ -60,6 +60,14 @@ made-up inputs are unequal and given in both orders.  The planted bugs
 function and three_state (evaluated by the test tree's own evaluator in
 `tests/independent_decks.py`).
 
+## Choices made from runs
+
+- The independent capacitance deck of hdll mux2i_1 pin S (`tests/test_independent_cap.py`,
+  `WORST_TSTOP`) runs to 10 ms, not 1 ms: in a run on 2026-12-18 (the issue-18 working tree),
+  the charge of S rising with A0=1 A1=0 moved by 0.043 % over the last decade of a 1 ms run
+  (4.20951 fF at 0.1 ms, 4.21132 fF at 1 ms), more than the deck's 0.01 % settle rule; at 10 ms
+  it settles within it.
+
 ## Figures
 
 From the CI run named in docs/results.md (its reports `build/reports/independent_liberty_*.txt`):
