@@ -71,6 +71,64 @@ nand3_4 at 1.80 V and 1.62 V with the settle windows, from the CI run's
 STA is pessimistic on the drooped paths, as expected: each instance takes the library of the
 step at or below its local supply, while ngspice runs it at the local supply itself.
 
+### mix7's drooped paths in ngspice (issue 19)
+
+The CI run of commit 49c161d on a clean clone (issue 19; `HOME=$(mktemp -d) taskset -c 2-7 bash
+.ci/run`, 2026-12-18: 1298 s wall, 1061 tests passed), `make correlate-mix7`: `nadro correlate
+flow/mix7/mix7.v flow/mix7/constraint.sdc --libs build/vdd/ --drops flow/mix7/drops.csv --paths
+20` (no layout, no SPEF).  The 20 worst paths of distinct start and end pins, every gate's side
+inputs chosen by nadro (nadro/sta/sensitise.py) and named in its deck and in
+`build/correlate-mix7/correlate.txt`; SDF-annotated STA against ngspice (limit 10 %), from
+`build/reports/gate_drooped_paths_mix7.txt`:
+
+| path | STA ns | ngspice ns | error | stages (cell:input pin) |
+|---|---|---|---|---|
+| i0 fall -> out1 | 0.9388 | 0.9019 | +4.09 % | buf_8:A xor2_1:A mux2i_1:A0 mux2i_1:S xor2_1:B buf_8:A einvp_1:A |
+| i0 fall -> out0 | 0.9044 | 0.8727 | +3.63 % | buf_8:A xor2_1:A mux2i_1:A0 a21oi_2:A1 o22ai_1:A1 nand3_4:A einvp_1:A |
+| i1 fall -> out1 | 0.8456 | 0.8094 | +4.47 % | xor2_1:B mux2i_1:A0 mux2i_1:S xor2_1:B buf_8:A einvp_1:A |
+| i1 fall -> out0 | 0.8112 | 0.7802 | +3.98 % | xor2_1:B mux2i_1:A0 a21oi_2:A1 o22ai_1:A1 nand3_4:A einvp_1:A |
+| s0 rise -> out1 | 0.7737 | 0.7425 | +4.21 % | mux2i_1:S mux2i_1:S xor2_1:B buf_8:A einvp_1:A |
+| i6 rise -> out1 | 0.7604 | 0.7520 | +1.11 % | nand3_4:C o22ai_1:A1 a21oi_2:B1 mux2i_1:A1 xor2_1:B buf_8:A einvp_1:A |
+| i5 rise -> out1 | 0.7576 | 0.7491 | +1.13 % | nand3_4:B o22ai_1:A1 a21oi_2:B1 mux2i_1:A1 xor2_1:B buf_8:A einvp_1:A |
+| i2 fall -> out1 | 0.7501 | 0.7187 | +4.38 % | mux2i_1:A1 mux2i_1:S xor2_1:B buf_8:A einvp_1:A |
+| i4 rise -> out1 | 0.7495 | 0.7406 | +1.20 % | nand3_4:A o22ai_1:A1 a21oi_2:B1 mux2i_1:A1 xor2_1:B buf_8:A einvp_1:A |
+| s0 rise -> out0 | 0.7393 | 0.7132 | +3.66 % | mux2i_1:S a21oi_2:A1 o22ai_1:A1 nand3_4:A einvp_1:A |
+| i2 fall -> out0 | 0.7158 | 0.6895 | +3.81 % | mux2i_1:A1 a21oi_2:A1 o22ai_1:A1 nand3_4:A einvp_1:A |
+| i7 fall -> out1 | 0.7074 | 0.6948 | +1.83 % | o22ai_1:A2 a21oi_2:B1 mux2i_1:A1 xor2_1:B buf_8:A einvp_1:A |
+| i3 rise -> out1 | 0.5298 | 0.5234 | +1.24 % | a21oi_2:A2 mux2i_1:A1 xor2_1:B buf_8:A einvp_1:A |
+| i3 rise -> out0 | 0.4859 | 0.4614 | +5.31 % | a21oi_2:A2 o22ai_1:A1 nand3_4:A einvp_1:A |
+| i4 rise -> out0 | 0.4682 | 0.4438 | +5.49 % | a21oi_2:B1 o22ai_1:A1 nand3_4:A einvp_1:A |
+| i5 fall -> out0 | 0.4290 | 0.4152 | +3.33 % | o22ai_1:A2 nand3_4:A einvp_1:A |
+| i6 fall -> out0 | 0.4053 | 0.3915 | +3.53 % | o22ai_1:B1 nand3_4:A einvp_1:A |
+| i7 fall -> out0 | 0.3908 | 0.3769 | +3.69 % | o22ai_1:B2 nand3_4:A einvp_1:A |
+| te0 rise -> out0 | 0.1502 | 0.1504 | -0.11 % | einvp_1:TE (three_state_enable) |
+| te1 rise -> out1 | 0.0552 | 0.0543 | +1.70 % | einvp_1:TE (three_state_enable) |
+
+Every path within 10 %; STA is pessimistic by 1.1 to 5.5 % on every path but te0 -> out0
+(-0.11 %).  Not run, and on `nadro unmet`: te1 fall -> out1 (STA 0.1103 ns), te1's worst path,
+through einvp_1's three_state_disable arc, whose released output makes no driven edge to measure;
+te1's enable path (rise) is run in its place.
+
+### Correlation decks: what was seen making them
+
+From runs made during the work of issue 19 on 2026-12-18, on the 1.80 to 1.62 V libraries of the
+CI run of commit a702cd6:
+
+- OpenSTA 3.1.0's write_path_spice ended in a segmentation fault, writing an empty deck, on every
+  path whose gate is a three-state enable (a one-gate design, port te -> einvp_1 TE -> Z, gave
+  the same); its side-input choice takes the Boolean difference of the output's function with
+  respect to the gate's input, and einvp_1's TE is not in Z = !A.  nadro writes those decks from
+  copies of the libraries in which each three-state output's function also holds its enable
+  (`write_path_spice_libraries` in nadro/sta/pathspice.py); the side inputs are nadro's own.
+- ngspice 45 stopped mix7's path i6 fall -> out0 with "Timestep too small; time = 3.5475e-09" at
+  its end time, 3.5475 ns, not a whole number of its 1 ps step; the same deck ended at 3.6 ns ran
+  through with the same measurements (0.3914753 ns).  The end time is now rounded up to a whole
+  10 ps (`TSTOP_GRID` in nadro/sta/correlate.py).
+- A failed measurement came out as "ngspice run failed: " with no reason: ngspice writes it as
+  "\nError: measure  path_delay  trig(TARG) : out of interval", and the error pattern took the
+  empty line before the word.  Now the error lines are read whole (nadro/spice/runner.py) and
+  `tests/test_correlate_mix7.py` checks them on decks with a wrong side input.
+
 ## Round trips and readers
 
 | run | gate | figure |
