@@ -9,7 +9,10 @@ under `taskset -c 0,1`.  Its gate reports are the files that `make test` prints 
 `build/reports/`; the figures below are copied from that printout.  The later commits of issue
 18 are a review commit (70fa029: one error collection for the kit-agreement rows, one port
 helper for the independent decks; no behaviour changed) and `bench/` and these pages; the
-closing note of issue 18 gives the wall times of `.ci/run` on the last of them.
+closing note of issue 18 gives the wall times of `.ci/run` on the last of them.  Issue 19 changed
+nadro correlate (each gate's side inputs, the paths of distinct start and end pins) and the hdll
+netlist conversion (narrow nfets written as special_nfet_01v8, which none of the seven cells
+has); its figures, mix7's paths below, name their own run.
 
 ## Characterisation (nadro char, both kits, seven cells, tt_025C_1v80)
 
