@@ -52,7 +52,6 @@ def _cmd_edit(a) -> int:
     from .fileio import check_output
     from .liberty import edit
     from .liberty.parser import parse_file
-    from .liberty.writer import write_file
     check_output(a.output)
     lib = parse_file(a.lib)
     for rename in a.rename_cell or []:
@@ -69,7 +68,17 @@ def _cmd_edit(a) -> int:
         if not _:
             raise NadroError(f"--set {setting!r}: use NAME=VALUE")
         edit.set_attribute(lib, name, value)
-    write_file(lib, a.output)
+    # a written library is always one that nadro parses back: checked before it is written
+    from .liberty.parser import parse_text
+    from .liberty.writer import to_text
+    text = to_text(lib)
+    try:
+        parse_text(text, f"{a.output} (as it would be written)")
+    except NadroError as e:
+        raise NadroError(f"{a.output}: not written: the edited library does not parse back: "
+                         f"{e}") from None
+    from .fileio import atomic_write_text
+    atomic_write_text(a.output, text)
     print(a.output)
     return 0
 

@@ -161,6 +161,23 @@ def parse_supplies(text: str) -> list[float]:
     return out
 
 
+# The supplies that nadro char and nadro cap run: from this fraction of the corner's nom_voltage
+# V0 up to this fraction of it.  Below half of V0 the cells barely switch (a run at 0.4 V of
+# the 1.80 V corner printed nothing for minutes); above 110 % the models leave their range of
+# use.  A choice of nadro's (the specification names the steps and unseen supplies, all within).
+SUPPLY_RANGE = (0.5, 1.1)
+
+
+def check_supply_range(supplies: list[float], v0: float, where: str) -> None:
+    """Every supply within :data:`SUPPLY_RANGE` of ``v0``; otherwise one error naming each."""
+    lo, hi = SUPPLY_RANGE[0] * v0, SUPPLY_RANGE[1] * v0
+    bad = [v for v in supplies if v < lo - 1e-9 or v > hi + 1e-9]
+    if bad:
+        raise NadroError(f"{where}: supply {', '.join(volts(v) for v in bad)} V outside "
+                         f"{volts(lo)} .. {volts(hi)} V (half the corner's nom_voltage "
+                         f"{volts(v0)} V up to 10 % above it)")
+
+
 # ---------------------------------------------------------------------------------------------
 # The supply grid: the steps of one kit and corner, from section 5 or read from the libraries.
 

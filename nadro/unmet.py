@@ -677,13 +677,31 @@ def measured_rows(results: Path | list[Path] | None = None) -> list[Row]:
     return rows
 
 
+def given_results_rows(results: Path) -> list[Row]:
+    """The rows of a results folder the user named (``nadro unmet --results DIR``): a folder
+    that does not exist, or holds no results file, is ``unreadable`` (a check that cannot be
+    read is never taken as met); otherwise its recorded misses."""
+    folders = results_folders(results)
+    shown = " or ".join(_shown(f) for f in folders)
+    missing = [f for f in folders if not f.is_dir()]
+    if missing:
+        return [Row("unreadable", "all measured checks",
+                    f"--results {results}: no such folder ({shown})")]
+    if not any(p for f in folders for p in f.glob("*.json")):
+        return [Row("unreadable", "all measured checks",
+                    f"--results {results}: {shown} holds no results file (*.json): nothing "
+                    "was recorded there")]
+    return measured_rows(folders)
+
+
 def all_rows(results: Path | None = None, bench: Path | None = None,
              built: Path | None = None) -> list[Row]:
     """Every row: ``results`` the results folder (default build/results), ``bench`` the
     benchmark report (default bench/report.json), ``built`` the main job's nadro char output
     (default build/vdd)."""
     state = built_state(built)
-    measured = measured_rows(results_folders(results, built))
+    measured = (given_results_rows(results) if results is not None
+                else measured_rows(results_folders(None, built)))
     return static_rows(state) + bench_rows(bench) + left_out_rows(state, measured) + measured
 
 

@@ -73,8 +73,39 @@ def test_unmet_reads_them_from_there(run):
 
 
 def test_unmet_says_when_the_run_recorded_nothing(tmp_path):
-    # A char output folder without results/ is a row saying so, never an empty (met) list part.
+    # A char output folder without results/ is an unreadable row and exit 1, never an empty
+    # (met) list part.
     (tmp_path / "mine" / "raw").mkdir(parents=True)
     (tmp_path / "mine" / "raw" / "char_run.json").write_text("{}")
     r = nadro(tmp_path, "unmet", "--results", "mine")
-    assert "no results under" in r.stdout and "mine/results" in r.stdout
+    assert r.returncode == 1
+    assert "no such folder" in r.stdout and "mine/results" in r.stdout
+
+
+def test_a_folder_holds_the_libraries_of_one_run(tmp_path):
+    # Issue 20, item 1: characterise into a folder at 1.80, 1.76 and 1.72 V, then again into the
+    # same folder at 1.80 and 1.76 V: the 1.72 V library and its raw results of the first run
+    # are gone, the second run says so, and nadro droop on that folder reads its two steps only.
+    (tmp_path / "cells.txt").write_text("buf_8\n")
+    first = nadro(tmp_path, "char", "--kit", "hd", "--cells", "cells.txt", "--supplies",
+                  "1.80,1.76,1.72", "--jobs", "3", "-o", "out/")
+    assert first.returncode == 0, first.stderr
+    libs = sorted(p.name for p in (tmp_path / "out").glob("*.lib"))
+    assert libs == [f"sky130_fd_sc_hd__tt_025C_{t}.lib" for t in ("1v72", "1v76", "1v80")]
+    (tmp_path / "out" / "notes.txt").write_text("a file of the user's\n")
+    second = nadro(tmp_path, "char", "--kit", "hd", "--cells", "cells.txt", "--supplies",
+                   "1.80,1.76", "--jobs", "3", "-o", "out/")
+    assert second.returncode == 0, second.stderr
+    assert ("removed 2 file(s) of an earlier run that this run did not write: "
+            "sky130_fd_sc_hd__tt_025C_1v72.lib, sky130_fd_sc_hd__tt_025C_1v72.json") in second.stdout
+    assert sorted(p.name for p in (tmp_path / "out").glob("*.lib")) == [
+        f"sky130_fd_sc_hd__tt_025C_{t}.lib" for t in ("1v76", "1v80")]
+    assert not (tmp_path / "out" / "raw" / "sky130_fd_sc_hd__tt_025C_1v72.json").exists()
+    assert (tmp_path / "out" / "notes.txt").is_file()          # not a library: kept
+    (tmp_path / "top.v").write_text("module top (a, y);\n  input a;\n  output y;\n"
+                                    "  sky130_fd_sc_hd__buf_8 u1 (.A(a), .X(y));\nendmodule\n")
+    (tmp_path / "drops.csv").write_text("instance,vdd\nu1,1.73\n")
+    d = nadro(tmp_path, "droop", "top.v", "drops.csv", "--libs", "out/", "-o", "top.sdf")
+    # 1.73 V lies below the lowest step the folder holds now (1.76 V): refused, naming both;
+    # with the first run's 1.72 V library still there it would have taken that one
+    assert d.returncode == 2 and "1.73" in d.stderr and "1.76" in d.stderr, d.stderr

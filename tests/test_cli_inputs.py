@@ -131,16 +131,17 @@ def readme_json_lines() -> list[str]:
 
 @pytest.fixture(scope="module")
 def hdll_json(tmp_path_factory):
-    """The README's first line, typed in a folder that holds only the kit's .lib.gz (a link)."""
+    """The README's first line, typed as written in a fresh folder, with the venv active (its
+    bin first on PATH, as `source .venv/bin/activate` makes it)."""
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set: the kit's hdll Liberty cannot be found"
     kit_gz = Path(pdk) / "sky130_fd_sc_hdll" / "nldm" / f"{HDLL}.gz"
     assert kit_gz.is_file(), f"{kit_gz}: no such file"
     folder = tmp_path_factory.mktemp("hdll")
-    (folder / f"{HDLL}.gz").symlink_to(kit_gz)
     line = readme_json_lines()[0]
-    assert line == f"nadro parse {HDLL} --json > hdll.json"
-    env = dict(os.environ, PATH=f"{NADRO.parent}{os.pathsep}{os.environ['PATH']}")
+    assert line == f'nadro parse "$PDK_ROOT"/sky130_fd_sc_hdll/nldm/{HDLL} --json > hdll.json'
+    env = dict(os.environ, PATH=f"{NADRO.parent}{os.pathsep}{os.environ['PATH']}",
+               VIRTUAL_ENV=str(NADRO.parent.parent))
     out = subprocess.run(["bash", "-c", line], cwd=folder, capture_output=True, text=True,
                          env=env, timeout=600)
     return folder, out, env
@@ -150,7 +151,8 @@ def test_parse_of_a_kit_library_shipped_only_as_gz(hdll_json):
     folder, out, _ = hdll_json
     assert out.returncode == 0, out.stderr
     # One note on stderr naming the file read; stdout (hdll.json) is pure JSON.
-    assert out.stderr == (f"nadro parse: note: {HDLL}: no such file; read {HDLL}.gz instead\n")
+    lib = Path(os.environ["PDK_ROOT"]) / "sky130_fd_sc_hdll" / "nldm" / HDLL
+    assert out.stderr == f"nadro parse: note: {lib}: no such file; read {lib}.gz instead\n"
     data = json.loads((folder / "hdll.json").read_text())
     assert data["group"] == "library" and data["args"][0]["text"] == HDLL[:-4]
     assert sum(1 for i in data["items"] if i.get("group") == "cell") > 300
@@ -184,37 +186,24 @@ def test_readme_jq_line_reads_one_table(hdll_json):
     assert len(values) == 7 and all(len(row) == 7 for row in values)
 
 
-STUB_PANDAS = '''
-"""Stand-in for pandas (not installed in the venv): DataFrame checks the shape of what it is
-given and prints it as JSON."""
-import json
-
-
-class DataFrame:
-    def __init__(self, data, index=None, columns=None):
-        assert len(data) == len(index), (len(data), len(index))
-        assert all(len(row) == len(columns) for row in data)
-        self.data, self.index, self.columns = data, index, columns
-
-    def __str__(self):
-        return json.dumps({"index_1": self.index, "index_2": self.columns, "values": self.data})
-'''
-
-
-def test_readme_pandas_line_reads_one_table(hdll_json, tmp_path):
-    # pandas is not in the venv (nothing is pip-installed for this check): the README's line
-    # runs unchanged with a stand-in module `pandas` whose DataFrame checks the shape of its
-    # data, index and columns and prints them; the walk through the JSON tree (the json module
-    # on the same file) is the part checked, not pandas' own display.
+def test_readme_pandas_line_reads_one_table(hdll_json):
+    # The README's line as written, with the venv's pandas (a test dependency, pyproject.toml):
+    # the DataFrame it prints holds the kit's table, rows index_1 and columns index_2, each
+    # number as pandas prints it (six decimals: within half of 1e-6 of the kit's value, a
+    # further 1e-12 for a half that binary floating point rounds up).
     folder, out, env = hdll_json
     assert out.returncode == 0, out.stderr
-    (tmp_path / "pandas.py").write_text(STUB_PANDAS)
     line = readme_json_lines()[2]
     run = subprocess.run(["bash", "-c", line], cwd=folder, capture_output=True, text=True,
-                         env=dict(env, PYTHONPATH=str(tmp_path)), timeout=300)
+                         env=env, timeout=300)
     assert run.returncode == 0, run.stderr
     index_1, index_2, values = _kit_table()
-    assert json.loads(run.stdout) == {"index_1": index_1, "index_2": index_2, "values": values}
+    rows = [r.split() for r in run.stdout.strip().splitlines()]
+    assert len(rows) == 1 + len(index_1), run.stdout
+    assert [float(x) for x in rows[0]] == pytest.approx(index_2, abs=0.5e-6 + 1e-12)
+    for row, i1, want in zip(rows[1:], index_1, values):
+        assert float(row[0]) == pytest.approx(i1, abs=0.5e-6 + 1e-12)
+        assert [float(x) for x in row[1:]] == pytest.approx(want, abs=0.5e-6 + 1e-12)
 
 
 def test_parse_missing_path_without_gz_names_it(tmp_path):
@@ -426,3 +415,40 @@ def test_missing_path_reads_the_gz_in_every_liberty_command(work, line, written)
     command = line.split()[0]
     assert out.stderr == f"nadro {command}: note: {LIB80}: no such file; read {LIB80}.gz instead\n"
     assert NAND in (work / written).read_text()
+
+
+# --- issue 20, item 2: an instance of a cell that the libraries do not hold ------------------------
+
+@pytest.mark.parametrize("command", ["droop", "correlate"])
+def test_an_unknown_cell_is_named_before_any_tool_runs(work, command):
+    # two instances turned into cells the step libraries lack (nand3_9, a made-up size, and
+    # nor2_1, which nadro did not characterise): both named with the netlist's file and line
+    text = (work / "top.v").read_text().splitlines()
+    hits = [k for k, line in enumerate(text) if "sky130_fd_sc_hd__nand3_4" in line
+            and "c1_s1" in line or "sky130_fd_sc_hd__nand3_4" in line and "c0_s0" in line]
+    assert len(hits) == 2, hits
+    text[hits[0]] = text[hits[0]].replace("nand3_4", "nand3_9")
+    text[hits[1]] = text[hits[1]].replace("nand3_4", "nor2_1")
+    (work / "top.v").write_text("\n".join(text) + "\n")
+    before = listing(work)
+    line = ("droop top.v drops.csv --libs vdd/ -o top.sdf" if command == "droop" else
+            "correlate top.v top.sdc --libs vdd/ --drops drops.csv --paths 1 -o out/")
+    out = nadro(line, work)
+    assert_refused(out, "2 instance(s) of cells that the libraries do not hold")
+    for k, cell in ((hits[0], "sky130_fd_sc_hd__nand3_9"), (hits[1], "sky130_fd_sc_hd__nor2_1")):
+        assert f"top.v:{k + 1}: instance " in out.stderr and f"cell {cell} is not in" in out.stderr
+    # nothing ran: no run folder, no output folder (correlate leaves none behind)
+    assert listing(work) == before, sorted(set(listing(work)) - set(before))
+
+
+# --- issue 20, item 6: supplies outside half to 110 % of the corner's nom_voltage ----------------
+
+@pytest.mark.parametrize("command", ["char --kit hd,hdll --cells cells.txt -o out/",
+                                     "cap --kit hd --cells cells.txt"])
+def test_supplies_far_from_the_corner_are_refused(work, command):
+    # tt's nom_voltage is 1.80 V (read from each kit): 0.90 to 1.98 V are run, 0.4 and 2.1 V
+    # are refused, both named, before any run
+    before = listing(work)
+    out = nadro(f"{command} --supplies 0.4,1.62,2.1", work)
+    assert_refused(out, "supply 0.40, 2.10 V outside 0.90 .. 1.98 V")
+    assert listing(work) == before

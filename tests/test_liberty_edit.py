@@ -1,6 +1,8 @@
 """Liberty edits: subset, merge (through make), cell suffix, library rename, supply header."""
 from __future__ import annotations
 
+import re
+
 import shutil
 import subprocess
 import sys
@@ -52,6 +54,15 @@ def test_subset_one_cell_per_file_with_full_header(mini):
 def test_subset_missing_cell_names_it(mini):
     with pytest.raises(NadroError, match="sky130_fd_sc_hd__xor2_1"):
         edit.subset(parse_file(mini), ["xor2_1"])
+
+
+def test_subset_names_every_missing_cell_in_one_message(mini):
+    # two unknown cells among known ones, given in either place of the list: both named
+    with pytest.raises(NadroError) as e:
+        edit.subset(parse_file(mini), ["nokit_9", "nand3_4", "xor2_1"])
+    msg = str(e.value)
+    assert "2 of the 3 listed cell(s) not in library" in msg
+    assert "sky130_fd_sc_hd__nokit_9, sky130_fd_sc_hd__xor2_1" in msg
 
 
 def test_merge_keeps_order_and_rejects_duplicates_and_other_headers(mini, tmp_path):
@@ -127,3 +138,61 @@ def test_failed_write_leaves_earlier_file_intact(tmp_path):
         atomic_write_text(out, ["library (x) {", 42])  # not a str: fails inside the write
     assert out.read_text() == "earlier result\n"
     assert sorted(p.name for p in tmp_path.iterdir()) == ["out.lib"]
+
+
+@pytest.mark.parametrize("name,value,message", [
+    ("nom_voltage", "1.7;}", "holds Liberty punctuation"),
+    ("nom_voltage", "abc", "nom_voltage takes a number, not 'abc'"),
+    ("nom_voltage", "nan", "nom_voltage takes a number"),
+    ("slew_derate_from_library", "0.75x", "takes a number"),
+    ("comment", 'a "quoted" word', "holds Liberty punctuation"),
+    ("comment", "two\nlines", "holds Liberty punctuation"),
+    ("nom voltage", "1.7", "is not a Liberty attribute name"),
+    ("nom_voltage", " ", "the value is empty")])
+def test_set_refuses_a_value_that_does_not_fit(mini, name, value, message):
+    lib = parse_file(mini)
+    with pytest.raises(NadroError, match=re.escape(message) if "'" in message else message):
+        edit.set_attribute(lib, name, value)
+
+
+def test_set_keeps_a_number_a_number_and_text_text(mini):
+    lib = parse_file(mini)
+    edit.set_attribute(lib, "nom_voltage", "1.7")
+    edit.set_attribute(lib, "comment", "made by a test")
+    assert lib.attr("nom_voltage") == "1.7" and lib.attr("comment") == "made by a test"
+
+
+def test_edit_command_writes_only_what_parses_back(mini, tmp_path):
+    # the command as a user types it: a good edit is written and parses back; a bad one is an
+    # error (exit 2, no traceback) and leaves the earlier output intact
+    import subprocess
+    import sys
+    out = tmp_path / "out.lib"
+    ok = subprocess.run([sys.executable, "-m", "nadro.cli", "edit", str(mini), "--set",
+                         "nom_voltage=1.7", "-o", str(out)], capture_output=True, text=True,
+                        cwd=tmp_path)
+    assert ok.returncode == 0, ok.stderr
+    assert parse_file(out).attr("nom_voltage") == "1.7"
+    before = out.read_text()
+    bad = subprocess.run([sys.executable, "-m", "nadro.cli", "edit", str(mini), "--set",
+                          "nom_voltage=1.7;}", "-o", str(out)], capture_output=True, text=True,
+                         cwd=tmp_path)
+    assert bad.returncode == 2 and "Traceback" not in bad.stderr
+    assert "holds Liberty punctuation" in bad.stderr
+    assert out.read_text() == before
+
+
+def test_edit_checks_the_written_text_parses_back(mini, tmp_path, monkeypatch, capsys):
+    # The last guard: were a value to slip past set_attribute's checks (here a stand-in that
+    # sets it unchecked), the command refuses to write what would not parse back.
+    from nadro.cli import main
+    from nadro.liberty.model import Group
+
+    def unchecked(group: Group, name: str, text: str) -> Group:
+        group.set_attr(name, text, False)
+        return group
+    monkeypatch.setattr(edit, "set_attribute", unchecked)
+    out = tmp_path / "out.lib"
+    code = main(["edit", str(mini), "--set", "nom_voltage=1.7;}", "-o", str(out)])
+    assert code == 2 and not out.exists()
+    assert "does not parse back" in capsys.readouterr().err

@@ -1,6 +1,7 @@
 """ngspice runner, measurement parsing and failed runs (nadro.spice.runner, nadro.spice.measures)."""
 from __future__ import annotations
 
+import re
 import os
 import signal
 import threading
@@ -378,3 +379,20 @@ def test_an_error_after_empty_lines_is_reported_with_its_text(tmp_path, stream):
     assert ("ngspice run failed: Error: measure  path_delay  trig(TARG) : out of interval | "
             "Error: measure  arr5  trig(TARG) : out of interval") in msg
     assert str(tmp_path / "x.sp") in msg and "path 5 (s0 -> out1)" in msg
+
+
+def test_a_measurement_past_the_step_bound_is_a_named_error(tmp_path, monkeypatch):
+    # Issue 20, item 6: every ngspice run is bounded by count.  With the bound lowered to 10
+    # steps (the measured transient of this point takes some hundreds: its window over its
+    # maximum step), the point is not run and the error names it and the count; a point within
+    # the bound runs as before.
+    from nadro.char import tables
+    ok = _sweep([(0.01, 0.0005)]).run(NgspiceRunner(tmp_path / "ok"))
+    assert ok.values[(0.01, 0.0005)].delay > 0
+    monkeypatch.setattr(tables, "MAX_STEPS", 10)
+    with pytest.raises(NadroError) as e:
+        _sweep([(0.01, 0.0005)]).run(NgspiceRunner(tmp_path / "w00"))
+    msg = str(e.value)
+    assert "point p000 (slew 0.01 [1ns], load 0.0005 [1 pf])" in msg, msg
+    assert "time steps, more than the bound of the deck (a count)" in msg, msg
+    assert int(float(re.search(r"would take ([0-9.e+]+) time steps", msg).group(1))) > 10

@@ -856,3 +856,21 @@ def test_unmet_exits_zero_on_a_readable_report(tmp_path, capsys):
 def test_unmet_reads_the_repository_report_and_char_output_by_default(tmp_path):
     assert unmet.BENCH == REPO / "bench" / "report.json"
     assert unmet.CHAR_OUTPUT == REPO / "build" / "vdd"
+
+
+@pytest.mark.parametrize("case", ["no such folder", "empty folder"])
+def test_a_given_results_folder_without_results_fails(tmp_path, case, capsys):
+    # nadro unmet --results DIR: a folder that does not exist or holds no results file is an
+    # unreadable row and exit 1 (it once exited 0 and dropped every measured row).
+    folder = tmp_path / "nosuch"
+    if case == "empty folder":
+        folder.mkdir()
+    plant(tmp_path / "vdd")
+    bench = tmp_path / "report.json"
+    bench.write_text(json.dumps(report()))
+    code = unmet.unmet_command(argparse.Namespace(results=str(folder), bench=str(bench),
+                                                  built=str(tmp_path / "vdd")))
+    out = capsys.readouterr().out
+    assert code == 1
+    assert ("no such folder" if case == "no such folder" else "holds no results file") in out
+    assert "unreadable" in out

@@ -108,7 +108,7 @@ from ..spice.measures import parse_points
 from ..spice.models import model_file
 from ..spice.netlist import CellNetlist, cell_netlist
 from ..spice.runner import NgspiceRunner, RunPool, available_cores
-from ..supply import SupplyGrid, parse_supplies, parse_step, tag, vround
+from ..supply import SupplyGrid, check_supply_range, parse_supplies, parse_step, tag, vround
 from . import function
 from .arcs import ENABLE_TYPES, LOAD_VARIABLES, SLEW_VARIABLES, TableSpec, cell_arcs, input_pins
 from .cellcheck import check_cell_list
@@ -705,6 +705,8 @@ def cap_command(args) -> int:
     for kit in kits:
         if getattr(args, "supplies", None):
             supplies[kit.name] = parse_supplies(args.supplies)
+            check_supply_range(supplies[kit.name], read_header(kit, corner).nom_voltage,
+                               f"--supplies {args.supplies} (kit {kit.name}, corner {corner})")
         else:
             v0 = read_header(kit, corner).nom_voltage
             supplies[kit.name] = list(SupplyGrid.from_spec(

@@ -44,14 +44,15 @@ from ..errors import NadroError
 from ..fileio import atomic_write_text, check_output, read_cell_list
 from ..kits import Kit, check_corner, parse_kits
 from ..liberty.writer import to_text
-from ..supply import SupplyGrid, parse_supplies, library_name, parse_step, vround
+from ..supply import (SupplyGrid, check_supply_range, parse_supplies, library_name, parse_step,
+                      vround)
 from ..spice.models import model_file
 from ..spice.netlist import cell_netlist
 from ..spice.runner import RunPool, available_cores
 from . import agreement, capacitance
 from .cellcheck import BUILT_CLASSES, check_cell_list
 from .arcs import DISABLE_TYPES, Arc, cell_arcs
-from ..liberty.header import Header
+from ..liberty.header import Header, read_header
 from .kitlib import kit_library
 from .library import ArcTables, supply_library
 from .tables import (DELAY_KIND, DISABLE_LOAD, DISABLE_RESISTOR_OHM, TRANSITION_KIND, Sweep,
@@ -74,6 +75,7 @@ class KitPlan:
 class CharResult:
     libraries: list[Path] = field(default_factory=list)
     raw: list[Path] = field(default_factory=list)
+    removed: list[Path] = field(default_factory=list)   # an earlier run's files, removed
     verdicts: list = field(default_factory=list)        # per cell (agreement.Verdict)
     kit_verdicts: list = field(default_factory=list)    # per kit (agreement.KitVerdict)
     decision: agreement.Decision | None = None          # None when no kit agreement was judged
@@ -267,6 +269,25 @@ def write_libraries(built: list[tuple[KitPlan, float, dict[str, list[ArcTables]]
     return written
 
 
+def remove_stale(output: Path, libraries: list[Path], raw: list[Path]) -> list[Path]:
+    """Remove from ``output`` the supply libraries (``<kit library>__<corner>.lib`` of any kit)
+    and their raw results (``raw/<library>.json``) that this run did not write; every other
+    file stays.  Returns what was removed."""
+    from ..kits import KITS
+    keep = {Path(p).resolve() for p in list(libraries) + list(raw)}
+    prefixes = tuple(f"{k.library}__" for k in KITS.values())
+    removed = []
+    for folder, suffix in ((Path(output), ".lib"), (Path(output) / "raw", ".json")):
+        if not folder.is_dir():
+            continue
+        for p in sorted(folder.iterdir()):
+            if (p.is_file() and p.name.startswith(prefixes) and p.name.endswith(suffix)
+                    and p.resolve() not in keep):
+                p.unlink()
+                removed.append(p)
+    return removed
+
+
 def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
                  workers: int, supplies: list[float] | None = None, step: float = 0.040,
                  echo=None, record_unmet: bool = True,
@@ -345,6 +366,13 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
     decision = agreement.decide(comparisons, characterised=at_nominal) if at_nominal else None
     out.libraries = write_libraries([(p, v, t) for p, v, t, _ in built], decision, caps_doc,
                                     corner, output, echo)
+    # A folder holds the libraries of one run: those of an earlier run that this one did not
+    # write (another step, kit or corner) go, so that droop and correlate, which read every
+    # library of the folder, read this run's only.
+    out.removed = remove_stale(output, out.libraries, out.raw)
+    if out.removed:
+        echo(f"nadro char: removed {len(out.removed)} file(s) of an earlier run that this run did "
+             f"not write: {', '.join(p.name for p in out.removed)}")
     # Reused runs (finished in an earlier invocation) take no ngspice time now: the speed figures
     # of section 12 count only the runs made now; the transients per entry count every delay run.
     flags = pool.reused_jobs
@@ -564,6 +592,10 @@ def char_command(args) -> int:
     corner = check_corner(args.corner)
     step = parse_step(args.vdd_steps)
     supplies = parse_supplies(args.supplies) if getattr(args, "supplies", None) else None
+    if supplies is not None:
+        for kit in kits:
+            check_supply_range(supplies, read_header(kit, corner).nom_voltage,
+                               f"--supplies {args.supplies} (kit {kit.name}, corner {corner})")
     workers = args.jobs if args.jobs and args.jobs > 0 else available_cores()
     indices = parse_table_indices(args.table_indices) \
         if getattr(args, "table_indices", None) else None

@@ -76,6 +76,8 @@ SPAN_STEPS = 25        # ... and at most the coarse run's output slew span / SPA
 RAMP_STEPS = 20        # ... and at most ramp / RAMP_STEPS
 COARSE_STEPS = 100     # window search: step = window / COARSE_STEPS
 MAX_TRIES = 12         # window search: at most this many doublings (a count, not seconds)
+MAX_STEPS = 200000     # a measured transient of more steps (window / maximum step) is not run:
+                       # the point is an error naming the count (a bound by count, never time)
 MEASURES = ("t_in", "t_out", "t_lo", "t_hi")
 DISABLE_MEASURES = ("t_in", "t_out", "v_drv")
 DISABLE_RESISTOR_OHM = 100e3    # three_state_disable: the resistor to the opposite rail
@@ -227,6 +229,7 @@ class Sweep:
                 "delay_point_disable" if self.disable else "delay_point", id=pid, what=desc, load=deck.number(load * h.cap_unit_f),
                 t0=deck.number(T0), t1=deck.number(t1), tstop0=deck.number(2 * t1 + 20e-12),
                 coarse_steps=COARSE_STEPS, max_tries=MAX_TRIES, window_steps=WINDOW_STEPS,
+                max_steps=MAX_STEPS,
                 window_margin=deck.number(WINDOW_MARGIN), row_start=row_start,
                 span_steps=SPAN_STEPS,
                 ramp_steps=RAMP_STEPS, tmax_ramp=deck.number(ramp / RAMP_STEPS),

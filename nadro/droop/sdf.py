@@ -122,7 +122,33 @@ def plan_droop(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
         key = (kit[name].name, v)
         if key not in plan.libraries:
             plan.libraries[key] = step_library(grids[kit[name].name], kit[name], v)
+    check_cells(plan, top_v)
     return plan
+
+
+_CELL_HEAD = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)
+
+
+def library_cells(path: Path) -> set[str]:
+    """The cell names of a Liberty file (plain or .gz), read from its ``cell (...)`` heads."""
+    return set(_CELL_HEAD.findall(read_text(path)))
+
+
+def check_cells(plan: DroopPlan, top_v: str | Path) -> None:
+    """Every instance's cell is in the step library it takes; otherwise one error naming each
+    instance (netlist file, line, instance, cell and library), before any tool runs."""
+    cells: dict[Path, set[str]] = {}
+    bad = []
+    for inst in plan.netlist.instances:
+        lib = plan.library(inst.name)
+        if lib.path not in cells:
+            cells[lib.path] = library_cells(lib.path)
+        if inst.cell not in cells[lib.path]:
+            bad.append(f"{top_v}:{inst.line}: instance {inst.name}: cell {inst.cell} is not in "
+                       f"{lib.path} (the library of its step, {lib.v:.2f} V)")
+    if bad:
+        raise NadroError(f"{len(bad)} instance(s) of cells that the libraries do not hold:\n  "
+                         + "\n  ".join(bad))
 
 
 def assignment_text(plan: DroopPlan) -> str:

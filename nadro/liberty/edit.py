@@ -6,6 +6,7 @@ CLI writes (atomically).
 from __future__ import annotations
 
 import copy
+import math
 import re
 
 from ..errors import NadroError
@@ -35,13 +36,16 @@ def full_cell_name(lib: Group, cell: str) -> str:
 
 def subset(lib: Group, cells: list[str]) -> dict[str, Group]:
     """One library per listed cell, each with the full library header.  Cells may be given by
-    base name (nand3_4) or full name; a cell missing from the library is an error naming it."""
+    base name (nand3_4) or full name; cells missing from the library are one error naming every
+    one of them."""
     by_name = {c.name: c for c in lib.cells()}
+    missing = [full_cell_name(lib, c) for c in cells if full_cell_name(lib, c) not in by_name]
+    if missing:
+        raise NadroError(f"{lib.source or lib.name}: {len(missing)} of the {len(cells)} listed "
+                         f"cell(s) not in library {lib.name}: {', '.join(missing)}")
     out: dict[str, Group] = {}
     for cell in cells:
         full = full_cell_name(lib, cell)
-        if full not in by_name:
-            raise NadroError(f"{lib.source or lib.name}: cell {full} is not in library {lib.name}")
         one = Group(lib.type, copy.deepcopy(lib.args), copy.deepcopy(header(lib)), lib.line,
                     lib.source)
         one.items.append(copy.deepcopy(by_name[full]))
@@ -88,9 +92,35 @@ def rename_library(lib: Group, name: str) -> Group:
     return lib
 
 
+# Simple attributes of a library header whose value is a number (Liberty's library group).
+NUMERIC_ATTRIBUTES = frozenset({
+    "nom_voltage", "nom_temperature", "nom_process", "slew_derate_from_library",
+    "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+    "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "default_cell_leakage_power",
+    "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+    "default_output_pin_cap", "default_leakage_power_density", "default_max_transition",
+    "default_max_capacitance", "default_max_fanout", "default_wire_load_area",
+    "default_wire_load_capacitance", "default_wire_load_resistance"})
+# Characters that end or open a Liberty statement: a value holding one would not parse back.
+_PUNCTUATION = re.compile(r'[;{}"\\\n\r]')
+
+
 def set_attribute(group: Group, name: str, text: str) -> Group:
-    """Set a simple attribute of ``group`` (quoted as it was, or by guess when new)."""
+    """Set a simple attribute of ``group`` (quoted as it was, or by guess when new).  A name that
+    is not a Liberty identifier, a value holding Liberty punctuation (; { } " \\ or a line
+    break), and a value that is not a number for a numeric attribute (:data:`NUMERIC_ATTRIBUTES`,
+    or one whose present value is an unquoted number) are errors naming them."""
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise NadroError(f"--set {name}={text}: {name!r} is not a Liberty attribute name")
+    if _PUNCTUATION.search(text) or not text.strip():
+        raise NadroError(f"--set {name}={text!r}: the value is empty or holds Liberty punctuation "
+                         "(; { } \" \\ or a line break), which would end the statement")
     existing = group.attr(name)
+    numeric = name in NUMERIC_ATTRIBUTES or (
+        existing is not None and _is_number(existing) and not _quoted(group, name))
+    if numeric and not _is_number(text):
+        raise NadroError(f"--set {name}={text}: {name} takes a number, not {text!r}")
     if existing is None:
         quoted = not _is_number(text)
         group.set_attr(name, text, quoted)
@@ -99,10 +129,17 @@ def set_attribute(group: Group, name: str, text: str) -> Group:
     return group
 
 
+def _quoted(group: Group, name: str) -> bool:
+    from .model import Attribute
+    for it in group.items:
+        if isinstance(it, Attribute) and it.name == name:
+            return it.value.quoted
+    return False
+
+
 def _is_number(text: str) -> bool:
     try:
-        float(text)
-        return True
+        return math.isfinite(float(text))
     except ValueError:
         return False
 

@@ -15,7 +15,7 @@ from typing import Mapping, Sequence
 
 from ..errors import NadroError
 
-_MARK = re.compile(r"^@nadro (begin|end|window|nosettle|done)\b\s*(.*)$")
+_MARK = re.compile(r"^@nadro (begin|end|window|nosettle|toolong|done)\b\s*(.*)$")
 _MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*(?:targ=.*)?$")
 
 
@@ -59,6 +59,13 @@ def parse_points(stdout: str, expected: Mapping[str, Sequence[str]], what: str,
                 except (IndexError, ValueError):
                     raise NadroError(f"{what}: {source}:{lineno}: unreadable line "
                                      f"{line.strip()!r}") from None
+            elif kind == "toolong":
+                desc = f" ({points[pid]})" if pid in points else ""
+                n = rest[1] if len(rest) > 1 else "?"
+                raise NadroError(f"{what}, point {pid}{desc}: the measurement would take {n} "
+                                 f"time steps, more than the bound of the deck (a count): the "
+                                 f"output is too slow for its window at this supply "
+                                 f"({source}:{lineno})")
             elif kind == "nosettle":
                 desc = f" ({points[pid]})" if pid in points else ""
                 raise NadroError(f"{what}, point {pid}{desc}: the output did not settle within "

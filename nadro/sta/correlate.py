@@ -452,7 +452,23 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
         raise NadroError(f"{sdc}: no such file")
     if spef is not None and not Path(spef).is_file():
         raise NadroError(f"{spef}: no such file")
+    made = not run_dir.exists()
+    try:
+        return _run_correlate(top_v, sdc, drops_csv, libs_dir, paths=paths, spef=spef,
+                              corner=corner, top=top, run_dir=run_dir, workers=workers,
+                              tmax=tmax, step_check=step_check, limit=limit,
+                              drops_line=drops_line)
+    except BaseException:
+        # a run that fails leaves no empty output folder (what it wrote stays, for the error's
+        # deck and log)
+        if made and run_dir.is_dir() and not any(p.is_file() for p in run_dir.rglob("*")):
+            shutil.rmtree(run_dir, ignore_errors=True)
+        raise
 
+
+def _run_correlate(top_v, sdc: Path, drops_csv, libs_dir, *, paths: int, spef, corner: str,
+                   top, run_dir: Path, workers: int, tmax: float, step_check: bool,
+                   limit: float, drops_line) -> CorrelationResult:
     make_folder(run_dir, "the output folder")
     droop = write_droop_sdf(top_v, drops_csv, libs_dir, run_dir / "droop" / "droop.sdf", sdc=sdc,
                             spef=spef, corner=corner, top=top, run_dir=run_dir / "droop",

@@ -49,13 +49,22 @@ if settled eq 1
   end
   let tmax = tmax * ${step_scale}
   echo "@nadro window ${id} $$&tstop $$&tries"
+* a bound by count: a measurement that would take more than ${max_steps} steps is not run
+  let nsteps = tstop / tmax
+  if nsteps gt ${max_steps}
+    echo "@nadro toolong ${id} $$&nsteps"
+    let settled = 3
+  end
+end
+if settled eq 1
   tran $$&tmax $$&tstop 0 $$&tmax
   meas tran v_drv find v(${out_net}) at=0
   let v_target = v_drv + ${v_move}
   meas tran t_in when v(${rel_net})=${v_in} ${in_edge}=1
   meas tran t_out when v(${out_net})=$$&v_target ${out_edge}=1
   destroy all
-else
+end
+if settled eq 2
   echo "@nadro nosettle ${id}"
 end
 echo "@nadro end ${id}"

@@ -61,9 +61,12 @@ attribute `{"attribute", "value"}`, a complex one `{"complex", "values"}`; a quo
 `{"text", "quoted": true}`. Tables are JSON numbers: each `index_N` a flat list, `values` a
 list of rows (always, even one row or one number); other values stay text as written.
 When LIB is missing but LIB.gz exists (the hdll kit ships only .lib.gz), nadro reads that and
-says so on stderr. The table cell_rise of hdll nand3_4, pin Y from A, with jq and with pandas:
+says so on stderr. The table cell_rise of hdll nand3_4, pin Y from A, with jq and with pandas,
+typed in any folder once the venv that `bash .ci/setup` made is active
+(`source .venv/bin/activate` in the repository; it holds nadro and pandas; jq is the Debian
+package that `.ci/setup` installs):
 
-    nadro parse sky130_fd_sc_hdll__tt_025C_1v80.lib --json > hdll.json
+    nadro parse "$PDK_ROOT"/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib --json > hdll.json
     jq -c 'def sub(t; f): .items[] | select(.group == t and f); sub("cell"; .args[0].text == "sky130_fd_sc_hdll__nand3_4") | sub("pin"; .args[0].text == "Y") | sub("timing"; any(.items[]; .attribute == "related_pin" and .value.text == "A")) | sub("cell_rise"; true) | [.items[] | select(.complex) | {(.complex): .values}] | add' hdll.json
     python3 -c 'import json, pandas as pd; sub = lambda n, t, f: next(i for i in n["items"] if i.get("group") == t and f(i)); named = lambda s: lambda i: i["args"][0]["text"] == s; t = sub(sub(sub(sub(json.load(open("hdll.json")), "cell", named("sky130_fd_sc_hdll__nand3_4")), "pin", named("Y")), "timing", lambda i: {"attribute": "related_pin", "value": {"text": "A", "quoted": True}} in i["items"]), "cell_rise", lambda i: True); c = {i["complex"]: i["values"] for i in t["items"] if "complex" in i}; print(pd.DataFrame(c["values"], index=c["index_1"], columns=c["index_2"]))'
 
