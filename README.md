@@ -33,18 +33,23 @@ venv `.venv` with nadro installed in it.  CI runs `bash .ci/run`: the test comma
 | `nadro parse LIB --json` | parse a Liberty file (plain or .gz), print its tree as JSON |
 | `nadro subset cells.txt in.lib -o DIR/` | one Liberty file per listed cell, each with the full header |
 | `nadro merge DIR/*.lib -o out.lib` | merge one-cell files into one library (`mk/libsplit.mk` drives subset and merge with make) |
-| `nadro edit LIB --suffix _1v76 ... -o out.lib` | rename cells or the library, add a supply suffix, set attributes |
-| `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV -o build/vdd/` | characterise with ngspice: one Liberty per kit, corner and step (the step needs its unit: 40mV or 0.04V); a timing group without `when` that several side-input states sensitise is measured in each and written as the greatest; its kit-agreement verdicts (per cell, per timing group, per kit) go under `build/vdd/results/`, and `build/vdd/report.txt` names every cell and timing group left out |
+| `nadro edit LIB --suffix _1v76 ... -o out.lib` | rename cells or the library, add a supply suffix, set attributes (`--set NAME=VALUE`: a number for a numeric attribute, no Liberty punctuation; what is written always parses back) |
+| `nadro char --kit hd,hdll --cells cells.txt --vdd-steps 40mV -o build/vdd/` | characterise with ngspice: one Liberty per kit, corner and step (the step needs its unit: 40mV or 0.04V); a timing group without `when` that several side-input states sensitise is measured in each and written as the greatest; its kit-agreement verdicts (per cell, per timing group, per kit) go under `build/vdd/results/`, and `build/vdd/report.txt` names every cell and timing group left out; a folder holds the libraries of one run (those of an earlier run that this one does not write are removed, and said so); `--supplies` from half the corner's nom_voltage to 10 % above it |
 | `nadro cap --kit hdll,hd --cells cells.txt --vdd-steps 40mV` | pin capacitance from charge, rise and fall, Miller part, hdll beside hd |
 | `nadro scale v1.lib v2.lib --vdd V -o vt.lib` | interpolate between two supply libraries (`--vdd 1.78`, `1.78V` or `1780mV`) |
 | `nadro droop top.v drops.csv --libs build/vdd/ -o top.sdf` | per-instance SDF from each instance's local supply; names the kit's timing groups of the netlist's cells that the libraries do not hold (left out by the kit agreement) |
 | `nadro correlate top.v top.sdc --libs build/vdd/ --paths N` | report_dcalc of every arc, the N worst paths of distinct start and end pins in ngspice against SDF-annotated STA, each gate's side inputs at the values that sensitise its arc (its `when`, the enable of a three-state cell, the SDC's case analysis), named in the deck and the report with each stage's arc and step; a path through a three_state_disable arc cannot be measured and is listed, not run; typed right after `nadro droop`, it takes the local supplies that droop kept beside its SDF (`top.droop/`) and writes `top.correlate/`; `--drops FILE`, `-o DIR` and `--spef FILE` override |
-| `nadro unmet` | the list of unmet figures (`--results DIR` reads the verdicts of another `nadro char -o DIR` run) |
+| `nadro unmet` | the list of unmet figures (`--results DIR` reads the verdicts of another `nadro char -o DIR` run; a folder that does not exist or holds none is an unreadable row and exit 1) |
 
 Every command exits non-zero with a message naming the file, line, cell or instance on bad
 input (exit 2, never a traceback), and writes its outputs through temporary files with the
 user's umask, so an earlier output stays intact.  `nadro char` and `nadro cap` check the whole
-cell list before any run and name every cell, arc and device that is not built in one message.
+cell list before any run and name every cell, arc and device that is not built in one message;
+`nadro subset` names every listed cell its library lacks; `nadro droop` and `nadro correlate`
+name every instance whose cell its step library lacks (file, line, instance, cell) before any
+tool runs, and a correlate that fails leaves no empty output folder.  Every ngspice run is
+bounded by count: a measurement that would take more time steps than its deck allows is not
+run, and the point is an error naming the count.
 
 Interrupt and resume: Ctrl-C (or SIGINT or SIGTERM to nadro) stops the ngspice runs, prints one
 line saying how many finished, and exits 130.  Typed again, `nadro char` and `nadro cap` reuse
