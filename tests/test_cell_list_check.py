@@ -31,8 +31,7 @@ SEQUENTIAL_TYPES = ("rising_edge", "clear", "setup_rising", "hold_rising", "reco
 
 def nadro(cwd: Path, *args: str) -> subprocess.CompletedProcess:
     assert NADRO.is_file(), f"{NADRO}: no nadro in the venv (run bash .ci/setup)"
-    return subprocess.run([str(NADRO), *args], cwd=cwd, capture_output=True, text=True,
-                          timeout=300)
+    return subprocess.run([str(NADRO), *args], cwd=cwd, capture_output=True, text=True)
 
 
 def cells_file(folder: Path, *names: str) -> Path:

@@ -21,10 +21,9 @@ NADRO = REPO / ".venv" / "bin" / "nadro"
 TT = "tt_025C_1v80"
 
 
-def nadro(cwd: Path, *args: str, timeout: int = 900) -> subprocess.CompletedProcess:
+def nadro(cwd: Path, *args: str) -> subprocess.CompletedProcess:
     assert NADRO.is_file(), f"{NADRO}: no nadro in the venv (run bash .ci/setup)"
-    return subprocess.run([str(NADRO), *args], cwd=cwd, capture_output=True, text=True,
-                          timeout=timeout)
+    return subprocess.run([str(NADRO), *args], cwd=cwd, capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")

@@ -63,8 +63,7 @@ def typed(*args, cwd):
     exe = Path(sys.executable).parent / "nadro"
     assert exe.is_file(), f"{exe} is missing: the nadro command is installed by make setup"
     assert Path(cwd).resolve() != REPO
-    return subprocess.run([str(exe), *map(str, args)], capture_output=True, text=True, cwd=cwd,
-                          timeout=600)
+    return subprocess.run([str(exe), *map(str, args)], capture_output=True, text=True, cwd=cwd)
 
 
 @pytest.fixture(scope="module")

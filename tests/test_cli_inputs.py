@@ -43,8 +43,8 @@ NOBODY = 65534
 
 # --- running nadro as typed ----------------------------------------------------------------------
 
-def nadro(line: str, cwd: Path, umask: int | None = None, as_nobody: bool = False,
-          timeout: float = 600) -> subprocess.CompletedProcess:
+def nadro(line: str, cwd: Path, umask: int | None = None,
+          as_nobody: bool = False) -> subprocess.CompletedProcess:
     """Run ``nadro <line>`` (split on blanks, as a shell would here) in ``cwd``."""
     argv = [str(NADRO), *line.split()]
     if as_nobody:
@@ -52,7 +52,7 @@ def nadro(line: str, cwd: Path, umask: int | None = None, as_nobody: bool = Fals
         assert setpriv, "setpriv is not on PATH: the unwritable-folder check cannot run as root"
         argv = [setpriv, f"--reuid={NOBODY}", f"--regid={NOBODY}", "--clear-groups", *argv]
     kw = {} if umask is None else {"umask": umask}
-    return subprocess.run(argv, cwd=cwd, capture_output=True, text=True, timeout=timeout, **kw)
+    return subprocess.run(argv, cwd=cwd, capture_output=True, text=True, **kw)
 
 
 def assert_refused(out: subprocess.CompletedProcess, names: str) -> None:
@@ -143,7 +143,7 @@ def hdll_json(tmp_path_factory):
     env = dict(os.environ, PATH=f"{NADRO.parent}{os.pathsep}{os.environ['PATH']}",
                VIRTUAL_ENV=str(NADRO.parent.parent))
     out = subprocess.run(["bash", "-c", line], cwd=folder, capture_output=True, text=True,
-                         env=env, timeout=600)
+                         env=env)
     return folder, out, env
 
 
@@ -178,7 +178,7 @@ def test_readme_jq_line_reads_one_table(hdll_json):
     assert shutil.which("jq"), "jq is not on PATH: the README's jq line cannot be checked"
     line = readme_json_lines()[1]
     run = subprocess.run(["bash", "-c", line], cwd=folder, capture_output=True, text=True,
-                         env=env, timeout=300)
+                         env=env)
     assert run.returncode == 0, run.stderr
     got = json.loads(run.stdout)
     index_1, index_2, values = _kit_table()
@@ -195,7 +195,7 @@ def test_readme_pandas_line_reads_one_table(hdll_json):
     assert out.returncode == 0, out.stderr
     line = readme_json_lines()[2]
     run = subprocess.run(["bash", "-c", line], cwd=folder, capture_output=True, text=True,
-                         env=env, timeout=300)
+                         env=env)
     assert run.returncode == 0, run.stderr
     index_1, index_2, values = _kit_table()
     rows = [r.split() for r in run.stdout.strip().splitlines()]

@@ -42,7 +42,7 @@ def typed(*args: str, cwd: Path) -> subprocess.CompletedProcess:
     exe = Path(sys.executable).parent / "nadro"
     assert exe.is_file(), f"{exe} is missing: the nadro command is installed by make setup"
     assert cwd.resolve() != REPO
-    return subprocess.run([str(exe), *args], cwd=cwd, capture_output=True, text=True, timeout=900)
+    return subprocess.run([str(exe), *args], cwd=cwd, capture_output=True, text=True)
 
 
 def design_folder(folder: Path, libs: list[Path]) -> Path:

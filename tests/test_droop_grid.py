@@ -110,7 +110,7 @@ def test_droop_as_typed_with_50mV_libraries(grid_libs, tmp_path):
     (tmp_path / "drops.csv").write_text(text)
     exe = Path(sys.executable).parent / "nadro"
     p = subprocess.run([str(exe), "droop", "top.v", "drops.csv", "--libs", "build/vdd/", "-o",
-                        "top.sdf"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+                        "top.sdf"], cwd=tmp_path, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     assert "no such library" not in p.stdout + p.stderr
     assert p.stdout.splitlines()[0] == (

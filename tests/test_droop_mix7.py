@@ -308,7 +308,7 @@ def test_every_arc_lies_on_a_path(vdd_libs, expected, tmp_path):
             f"set mix7_netlist {{{NETLIST}}}\nset mix7_sdc {{{sdc}}}\n"
             f"source {{{MIX7 / 'arc_paths.tcl'}}}\n")
         p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
-                           capture_output=True, text=True, timeout=300)
+                           capture_output=True, text=True)
         out = p.stdout + p.stderr
         assert p.returncode == 0 and not re.search(r"^Error", out, re.M), out
         return out
@@ -427,7 +427,7 @@ def test_supply_below_lowest_step_is_refused(tmp_path):
     out.write_text("earlier\n")
     p = subprocess.run([sys.executable, "-m", "nadro.cli", "droop", str(NETLIST),
                         str(DROPS_BELOW), "--libs", str(LIBS), "--sdc", str(SDC), "-o", str(out)],
-                       cwd=tmp_path, capture_output=True, text=True, timeout=300)
+                       cwd=tmp_path, capture_output=True, text=True)
     assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
     assert re.search(r"drops_below\.csv:\d+: instance ub_einvp: supply 1\.6150 V is below the "
                      r"lowest step 1\.6200 V", p.stderr), p.stderr

@@ -209,7 +209,7 @@ meas tran q_rise_tr trig v(q) val=0.36 rise=1 targ v(q) val=1.44 rise=1
     (run / ".spiceinit").write_text(spinit_text())
     (run / "sdfrtp.sp").write_text(deck)
     p = subprocess.run(["ngspice", "-b", "sdfrtp.sp"], cwd=run, capture_output=True, text=True,
-                       env=dict(os.environ, HOME=str(run), OMP_NUM_THREADS="1"), timeout=300)
+                       env=dict(os.environ, HOME=str(run), OMP_NUM_THREADS="1"))
     assert p.returncode == 0, p.stderr[-2000:]
     got = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s+targ", p.stdout, re.M))
     assert set(got) == set(SDFRTP_MEASURES), p.stdout[-2000:]

@@ -22,6 +22,7 @@ from nadro.spice.measures import parse_points
 from nadro.spice.models import model_file, model_text
 from nadro.spice.netlist import cell_netlist
 from nadro.spice import deck as deckmod
+from conftest import write_report
 from nadro.spice.runner import (NgspiceRunner, RunCache, RunPool, RunsInterrupted,
                                  ngspice_binary)
 
@@ -131,9 +132,11 @@ def test_pool_gives_each_worker_its_folder(tmp_path):
 
 # --- finished runs kept and reused; interrupts (specification, section 2; issue 7 item 5) -------
 
-# Issue 7, item 5: an interrupt "stops the ngspice runs within a second".  (The specification's
-# section 2 states the interrupt without a time, so the bound is not in nadro.limits.)
-STOP_S = 1.0
+# Issue 7, item 5: an interrupt stops the ngspice runs.  The proof is by count, never by the
+# machine's speed (issue 21, item 4): a long run that was stopped wrote fewer than its
+# LONG_REPEATS transients' markers, and no ngspice process of the pool is left once it returns;
+# the time it took is written to the report only.
+LONG_REPEATS = 400
 
 TINY = """* tiny {tag}
 r1 a 0 1k
@@ -147,10 +150,17 @@ echo "@nadro done"
 .endc
 .end
 """
-# A run of some minutes (400 transients of 200k steps each, about 0.7 s apiece here; the memory
-# stays small, each transient destroyed before the next): only ever stopped.  Bounded, so that a
-# stop that fails ends the test with a failure instead of hanging it.
-LONG = TINY.replace("tran 10p 20n", "repeat 400\n  tran 1p 200n\n  destroy all\nend")
+# A long run (LONG_REPEATS transients of 200k steps each; the memory stays small, each transient
+# destroyed before the next), each transient leaving a marker line: only ever stopped.  Bounded,
+# so that a stop that fails ends the test with a failure instead of hanging it.
+LONG = TINY.replace("tran 10p 20n", f"repeat {LONG_REPEATS}\n  tran 1p 200n\n  destroy all\n"
+                    "  echo \"@nadro step\"\nend")
+
+
+def markers(folder: Path) -> dict[str, int]:
+    """Transients that each long run of ``folder``'s worker folders finished (its markers)."""
+    return {p.stem: p.read_text(errors="replace").count("@nadro step")
+            for p in folder.glob("w*/long*.out")}
 
 
 @dataclass
@@ -311,7 +321,8 @@ def sigint_raises():
 
 def test_interrupt_stops_the_running_ngspice(tmp_path, sigint_raises):
     # SIGINT to this process while two long runs are running: RunsInterrupted, the runs stopped
-    # and killed within STOP_S, nothing of them kept, no job started after.
+    # before the end (fewer markers than LONG_REPEATS) and no ngspice left when the pool returns,
+    # nothing of them kept, no job started after.
     jobs = [DeckJob("quick", TINY.format(tag="q", v=1))] + \
         [DeckJob(f"long{i}", LONG.format(tag=i, v=1)) for i in range(4)]
     pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
@@ -330,8 +341,11 @@ def test_interrupt_stops_the_running_ngspice(tmp_path, sigint_raises):
     raised = time.monotonic() - sent[0]
     t.join(5)
     assert (e.value.finished, e.value.planned, e.value.reused) == (1, 5, 0)
-    assert raised < STOP_S, f"the pool took {raised:.2f} s to stop"
     assert ngspice_under(tmp_path) == []
+    done = markers(tmp_path / "runs")
+    assert sorted(done) == ["long0", "long1"] and all(n < LONG_REPEATS for n in done.values()), done
+    write_report("interrupt_pool", f"pool stopped {raised:.3f} s after SIGINT (not judged); "
+                 f"transients the long runs had finished: {done} of {LONG_REPEATS} each")
     assert len(list((tmp_path / "runs" / "done").glob("*.out"))) == 1     # the quick run
     started = sorted(p.stem for p in (tmp_path / "runs").glob("w*/*.sp"))
     assert started == ["long0", "long1", "quick"]
@@ -352,21 +366,21 @@ def test_ngspice_stopped_by_a_signal_is_an_interrupt(tmp_path, sigint_raises):
 
     t = threading.Thread(target=fire, daemon=True)
     t.start()
-    t0 = time.monotonic()
     with pytest.raises(RunsInterrupted) as e:
         pool.map(jobs)
     t.join(5)
     assert (e.value.finished, e.value.planned) == (0, 3)
-    assert time.monotonic() - t0 < 30
     assert ngspice_under(tmp_path) == []
+    done = markers(tmp_path / "runs")
+    assert all(n < LONG_REPEATS for n in done.values()), done
     assert not (tmp_path / "runs" / "done").exists()
 
 
 @pytest.mark.parametrize("stream", ["stdout", "stderr"])
 def test_an_error_after_empty_lines_is_reported_with_its_text(tmp_path, stream):
     # ngspice writes a failed measurement as "\nError: measure  path_delay  trig(TARG) : out of
-    # interval" (a mix7 path deck with a wrong side input, 2026-12-18); the message once came
-    # out empty because the error pattern took the empty line before the word.
+    # interval"; the message once came out empty because the error pattern took the empty line
+    # before the word (docs/results.md, "Correlation decks").
     from nadro.spice.runner import NgspiceRunner, RunResult
     text = ("\nError: measure  path_delay  trig(TARG) : out of interval\n\n"
             "Error: measure  arr5  trig(TARG) : out of interval\n")

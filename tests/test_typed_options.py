@@ -26,8 +26,7 @@ NADRO = REPO / ".venv" / "bin" / "nadro"
 def nadro(cwd: Path, *args: str) -> subprocess.CompletedProcess:
     assert NADRO.is_file(), f"{NADRO}: no nadro in the venv (run bash .ci/setup)"
     assert cwd.resolve() != REPO
-    return subprocess.run([str(NADRO), *args], cwd=cwd, capture_output=True, text=True,
-                          timeout=600)
+    return subprocess.run([str(NADRO), *args], cwd=cwd, capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")

@@ -186,9 +186,9 @@ def ngspice_binary() -> str:
 def ngspice_version(binary: str) -> str:
     """What ``ngspice -v`` prints (part of every run's key)."""
     try:
-        p = subprocess.run([binary, "-v"], capture_output=True, text=True, timeout=60,
+        p = subprocess.run([binary, "-v"], capture_output=True, text=True,
                            stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired) as e:
+    except OSError as e:
         raise NadroError(f"{binary} -v: {e}") from None
     text = (p.stdout + p.stderr).strip()
     if p.returncode != 0 or "ngspice" not in text:
