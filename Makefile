@@ -87,7 +87,7 @@ main: char droop correlate correlate-mix7
 # --- tests ----------------------------------------------------------------------------------
 test: main unseen cap
 	rm -rf $(B)/reports
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(PY) -m pytest -q -p no:cacheprovider --durations=30 tests
 	@for f in $(B)/reports/*.txt; do echo "=== $$f"; cat "$$f"; done
 
 unmet: $(VENV)/.done

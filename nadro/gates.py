@@ -17,6 +17,8 @@ class Comparison:
     item: str          # names kit, cell, arc, entry, point and supply (or path)
     nadro: float
     reference: float
+    kit: str = ""      # the kit of the item, for the histograms per kit (section 9)
+    kind: str = ""     # its arc class (timing gates) or quantity (capacitance), for the same
 
 
 @dataclass
@@ -84,6 +86,26 @@ def histogram(errors: list[float], edges: list[float] | None = None, width: int 
         bar = "#" * max(1 if n else 0, round(n / top * width))
         out.append(f"  [{lo_s:>6}, {hi_s:>6})  {n:6d}  {bar}")
     return "\n".join(out) + "\n"
+
+
+def histograms(res: GateResult, kind_name: str = "arc class") -> str:
+    """Error histograms of a gate's judged items per kit (every kind together) and per kind and
+    kit (specification, section 9: "per arc class and per kit"); an item without a kit or kind
+    is an error naming it, so that no item drops out of the histograms unseen."""
+    by_kit: dict[str, list[float]] = {}
+    by_kind: dict[tuple[str, str], list[float]] = {}
+    for c, v in res.judged:
+        if not c.kit or not c.kind:
+            raise NadroError(f"gate {res.name}: {c.item}: no kit or {kind_name} for the histograms")
+        by_kit.setdefault(c.kit, []).append(v.error)
+        by_kind.setdefault((c.kind, c.kit), []).append(v.error)
+    if not by_kit:
+        raise NadroError(f"gate {res.name}: nothing was judged: no histogram")
+    parts = [f"kit {k}, every {kind_name}, error (nadro - reference) / reference: "
+             f"{len(e)} entries\n" + histogram(e) for k, e in sorted(by_kit.items())]
+    parts += [f"{kind_name} {a}, kit {k}: {len(e)} entries\n" + histogram(e)
+              for (a, k), e in sorted(by_kind.items())]
+    return "\n".join(parts)
 
 
 def format_result(res: GateResult, limit_text: str) -> str:

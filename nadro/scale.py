@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import copy
 
+from .char.arcs import ARC_CLASSES
 from .errors import NadroError
 from .gates import Comparison
 from .liberty.edit import library_prefix, retarget_supply
@@ -129,8 +130,10 @@ def _scale_cell(cell: Group, other: Group, v1: float, v2: float, v: float) -> No
             t.items[i] = a.to_group()
 
 
-def compare_tables(scaled: Group, reference: Group, label: str = "") -> list[Comparison]:
-    """Every timing table entry of ``scaled`` against the same entry of ``reference``."""
+def compare_tables(scaled: Group, reference: Group, label: str = "",
+                   kit: str = "") -> list[Comparison]:
+    """Every timing table entry of ``scaled`` against the same entry of ``reference``; each
+    comparison carries ``kit`` and its timing group's arc class (for the histograms)."""
     out: list[Comparison] = []
     v = library_voltage(reference)
     refcells = {c.name: c for c in reference.cells()}
@@ -157,7 +160,7 @@ def compare_tables(scaled: Group, reference: Group, label: str = "") -> list[Com
                     at = tuple(p[i] for p, i in zip(pos, idx))
                     out.append(Comparison(
                         f"{label}{cell.name} {key[1]}->{key[0]} {g.type}{list(at)} @{v:.4g}V",
-                        float(a.values[at]), float(x)))
+                        float(a.values[at]), float(x), kit, ARC_CLASSES.get(key[2], "unknown")))
     return out
 
 

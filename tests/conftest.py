@@ -10,6 +10,15 @@ REPO = Path(__file__).resolve().parents[1]
 FIXTURES = REPO / "tests" / "fixtures"
 BUILD = REPO / "build"
 
+# The supply steps and unseen supplies of tt_025C_1v80 (specification, section 5), made by the code
+# that reads section 5 (nadro.supply.SupplyGrid from the kit's nom_voltage and the 40 mV step;
+# tests/test_spec_values.py holds them to the section's text): every test takes them from here.
+from nadro import supply as _supply  # noqa: E402
+
+TT_GRID = _supply.SupplyGrid.from_kit("hd", "tt_025C_1v80")
+TT_STEPS = list(TT_GRID.steps)          # 1.80 ... 1.62 V
+TT_UNSEEN = list(TT_GRID.unseen())      # 1.78 ... 1.63 V
+
 
 @pytest.fixture(scope="session")
 def repo() -> Path:

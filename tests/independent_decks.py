@@ -572,6 +572,24 @@ def cap_accepts(ref: tuple[float, float, float], value: float, rel: float = CAP_
     return lo * (1 - rel) <= value <= hi * (1 + rel)
 
 
+def cap_range_widths(readings: dict[tuple[str, str], CapReading]) -> tuple[str, float]:
+    """A plain table of every reference range's width ((greatest - least) / settled, %) and the
+    acceptance it gives (the range widened by CAP_REL each side), per pin and edge; and the
+    widest acceptance as a ratio greatest / least (a factor of 2 needs it under 2)."""
+    rows = [f"{'pin':4s} {'edge':5s} {'settled fF':>11s} {'least fF':>9s} {'greatest fF':>11s} "
+            f"{'width %':>8s} {'accepts fF':>19s}"]
+    widest = 1.0
+    for (pin, edge), r in sorted(readings.items()):
+        lo, hi = r.low * (1 - CAP_REL), r.high * (1 + CAP_REL)
+        widest = max(widest, hi / lo)
+        rows.append(f"{pin:4s} {edge:5s} {r.settled * 1e3:11.5f} {r.low * 1e3:9.5f} "
+                    f"{r.high * 1e3:11.5f} {(r.high - r.low) / r.settled * 100:8.3f} "
+                    f"{lo * 1e3:9.5f}..{hi * 1e3:9.5f}")
+    rows.append(f"widest acceptance: greatest/least = {widest:.5f} (a factor of 2 is 2; the "
+                f"tolerance adds {CAP_REL * 100:.2f} % each side)")
+    return "\n".join(rows) + "\n", widest
+
+
 def cap_swaps_missed(readings: dict[tuple[str, str], CapReading], pins: tuple[str, ...],
                      floating_fall: tuple[str, ...], rel: float = CAP_REL) -> list[str]:
     """What the capacitance tolerance would fail to catch, on the independent numbers alone:

@@ -21,6 +21,8 @@ from nadro.bench import best_run, format_parse, peak_of
 from nadro.char import bench as char_bench
 from nadro.errors import NadroError
 
+from conftest import TT_STEPS
+
 # wall s, peak KiB: the least wall time (4.38 s, run "b") is not the least memory, and the
 # greatest memory (95 000 KiB, run "c") is not the greatest wall time (run "a").
 RUNS = [{"name": "a", "wall": 5.20, "maxrss_kib": 91_000, "cells": 428},
@@ -129,7 +131,7 @@ def test_bench_parse_reports_the_least_wall_and_the_greatest_peak(tmp_path, monk
 # No ngspice is run: nadro.char.bench.characterise is replaced by a stand-in that records how it
 # was called and returns made-up run figures (the wall time 312.4 s is made up).
 
-SIX = [1.8, 1.76, 1.72, 1.68, 1.64, 1.62]
+SIX = TT_STEPS                  # the tt steps of section 5 (conftest)
 SEVEN = ["a21oi_2", "mux2i_1", "xor2_1", "o22ai_1", "nand3_4", "buf_8", "einvp_1"]
 
 

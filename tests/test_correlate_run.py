@@ -50,7 +50,7 @@ from nadro.errors import NadroError
 from nadro.sta.correlate import run_correlate, run_ngspice
 
 import independent_decks as ind
-from conftest import BUILD
+from conftest import BUILD, TT_STEPS
 
 FIX = Path(__file__).resolve().parent / "fixtures"
 DROOP = FIX / "droop"
@@ -65,7 +65,7 @@ def standin_libs(tmp_path_factory) -> Path:
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     folder = tmp_path_factory.mktemp("vdd")
-    mod.make_steps(folder, [CELL], [1.80, 1.76, 1.72, 1.68, 1.64, 1.62])
+    mod.make_steps(folder, [CELL], TT_STEPS)
     return folder
 
 
@@ -205,7 +205,7 @@ def test_correlate_chains(nadro_libs, tmp_path):
     assert "wire parasitics: left out. No SPEF was given (--spef)" in table, table
     assert f"drops: {DROOP / 'chains_drops.csv'}" in table.splitlines()
     assert "supplies above the highest step: 0 instance(s)" in table.splitlines()
-    assert f"steps: hd 1.80, 1.76, 1.72, 1.68, 1.64, 1.62 V (the libraries of {nadro_libs})" \
+    assert f"steps: hd {', '.join(f'{v:.2f}' for v in TT_STEPS)} V (the libraries of {nadro_libs})" \
         in table.splitlines(), table
 
     # The independent deck of the same two paths, each started with the edge STA starts it with.

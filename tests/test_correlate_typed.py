@@ -29,7 +29,7 @@ from nadro.droop.sdf import write_droop_sdf
 from nadro.errors import NadroError
 from nadro.sta.correlate import correlate_inputs, find_droop_record, parasitics_line
 
-from conftest import BUILD, REPO
+from conftest import BUILD, REPO, TT_STEPS
 
 FIX = Path(__file__).resolve().parent / "fixtures"
 DROOP = FIX / "droop"
@@ -74,7 +74,7 @@ def standins(tmp_path_factory) -> list[Path]:
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod.make_steps(tmp_path_factory.mktemp("vdd"), [NAND],
-                          [1.80, 1.76, 1.72, 1.68, 1.64, 1.62])
+                          TT_STEPS)
 
 
 def test_droop_then_correlate_as_typed(tmp_path, nadro_hd_libs):

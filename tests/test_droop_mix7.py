@@ -40,6 +40,7 @@ from nadro.droop.sdf import check_annotation, write_droop_sdf
 from nadro.errors import NadroError
 
 from independent_decks import kit_liberty_text
+from conftest import TT_STEPS
 
 REPO = Path(__file__).resolve().parents[1]
 MIX7 = REPO / "flow" / "mix7"
@@ -52,7 +53,7 @@ LIBS = REPO / "build" / "vdd"
 KIT = "sky130_fd_sc_hd"
 CELLS = [f"{KIT}__{c}" for c in
          "a21oi_2 mux2i_1 xor2_1 o22ai_1 nand3_4 buf_8 einvp_1".split()]
-STEPS = [1.80, 1.76, 1.72, 1.68, 1.64, 1.62]
+STEPS = TT_STEPS                # section 5's tt steps (conftest)
 # Labelled by reading each record of drops.csv: supply (V) -> the step at or below it.
 STEP_OF = {
     "ua_buf": 1.80,     # 1.8000, on the step

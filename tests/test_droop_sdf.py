@@ -44,13 +44,13 @@ from nadro.errors import NadroError
 from nadro.kits import get_kit
 from nadro.supply import SupplyGrid
 
-from conftest import require_env
+from conftest import TT_STEPS, require_env
 
 FIX = Path(__file__).resolve().parent / "fixtures"
 DROOP = FIX / "droop"
 CELLS = ["sky130_fd_sc_hd__" + c for c in
          "a21oi_2 mux2i_1 xor2_1 o22ai_1 nand3_4 buf_8 einvp_1 sdfrtp_1".split()]
-STEPS = [1.80, 1.76, 1.72, 1.68, 1.64, 1.62]
+STEPS = TT_STEPS                # section 5's tt steps (conftest)
 # Which shipped kit corner each stand-in step copies: 1.62 V copies the slow cold corner so
 # that its delays stand apart from the others.
 SOURCES = {1.76: "tt_100C_1v80", 1.62: "ss_n40C_1v60"}

@@ -13,7 +13,9 @@ it); where a case sets values itself they are constants, so that its interpolati
 """
 from __future__ import annotations
 
+import itertools
 import json
+from pathlib import Path
 
 import pytest
 
@@ -26,9 +28,10 @@ from nadro.char.kitlib import kit_library
 from nadro.errors import NadroError
 from nadro.fileio import read_cell_list
 from nadro.kits import get_kit
-from nadro.gates import format_result, histogram, require_pass
+from nadro.gates import format_result, histograms, require_pass
 
 
+import independent_decks as ind
 from conftest import BUILD, FIXTURES, REPO, write_report
 
 # Section 5's grid of tt_025C_1v80 from the kit's V0 and the default step (the Makefile's 40mV)
@@ -52,8 +55,9 @@ def test_gate_capacitance_at_unseen_supplies():
     cells = read_cell_list(REPO / "cells.txt")
     # Every input pin of every listed cell in both kits (the kit Liberty's input pins, TE of
     # einvp_1 included): capacitance, rise and fall at each unseen supply, and the Miller part
-    # where the pin can hold its output ("cannot hold": buf_8 A, xor2_1 A and B, einvp_1 A and
-    # TE -- the table says so).
+    # where the pin can hold its output.  Which pins cannot is derived here from the kit's own
+    # function and three_state strings (:func:`cannot_hold`), never read from nadro's "held"
+    # field: the field must say "cannot hold" on exactly those pins.
     expected = 0
     for kit in ("hd", "hdll"):
         k = get_kit(kit)
@@ -63,21 +67,109 @@ def test_gate_capacitance_at_unseen_supplies():
             assert sorted(got) == sorted(cells), (kit, sorted(got))
             for c in cells:
                 assert sorted(got[c]) == sorted(input_pins(lib.cell(k.cell(c)))), (kit, c)
-        for c, pins in steps_doc["kits"][kit]["cells"].items():
-            for pin, by in pins.items():
-                held = {e["held"] for e in by.values()}
-                assert len(held) == 1, (kit, c, pin, held)
-                expected += (3 + (held != {CANNOT_HOLD})) * len(UNSEEN)
+        problems, n = held_problems(steps_doc, kit)
+        assert not problems, "\n".join(problems)
+        expected += n * len(UNSEEN)
     assert len(res.judged) == expected
-    text = format_result(res, "5 % or 0.1 fF")
+    text = format_result(res, "5 % or 0.1 fF") + "\n" + histograms(res, "quantity")
     for kit in ("hd", "hdll"):
-        errs = [v.error for c, v in res.judged if c.item.startswith(f"{kit} ")]
-        text += f"capacitance errors, {kit}, every input pin ({len(errs)}):\n"
-        text += histogram(errs)
+        for name, _ in QUANTITIES:
+            assert f"quantity {name}, kit {kit}: " in text, (name, kit)
     print(text, end="")
     write_report("gate_capacitance", text)
     # A gate: a miss fails CI (it is never put on the unmet list).
     require_pass(res)
+
+
+def cannot_hold(kit: str, cell: str) -> set[str]:
+    """The input pins of the kit cell that cannot hold its output, from the kit Liberty's own
+    strings read and evaluated by the test tree (tests/independent_decks.py: read_groups,
+    logic_value; nothing of nadro): a pin named in an output's three_state (it drives or
+    releases the output on every edge), or one for which no assignment of the other inputs gives
+    every output function the same value for both values of the pin (section 6's held state)."""
+    if kit not in _KIT_TEXT:
+        _KIT_TEXT[kit] = ind.kit_liberty_text(kit)
+    cg = ind.read_groups(Path(f"{kit} kit Liberty"), f"sky130_fd_sc_{kit}__{cell}", _KIT_TEXT[kit])
+    outputs = {p: a for p, a in cg.pins.items() if a.get("direction") == "output"}
+    inputs = [p for p, a in cg.pins.items() if a.get("direction") == "input"]
+    assert outputs and inputs, f"{kit} {cell}: no input or output pin in the kit Liberty"
+    enables = set().union(*(ind.logic_pins(a["three_state"]) for a in outputs.values()
+                            if "three_state" in a))
+    out = set()
+    for pin in inputs:
+        if pin in enables:
+            out.add(pin)
+            continue
+        others = [p for p in inputs if p != pin]
+        holds = False
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            if all(ind.logic_value(a["function"], {**side, pin: 0})
+                   == ind.logic_value(a["function"], {**side, pin: 1})
+                   for a in outputs.values()):
+                holds = True
+                break
+        if not holds:
+            out.add(pin)
+    return out
+
+
+_KIT_TEXT: dict[str, str] = {}
+
+
+def held_problems(doc: dict, kit: str) -> tuple[list[str], int]:
+    """(what disagrees, quantities judged per unseen supply) for the "held" field of every pin
+    of ``kit`` in a cap document against :func:`cannot_hold`: 4 quantities on a pin that can
+    hold its output, 3 (no Miller part) on one that cannot."""
+    problems, n = [], 0
+    for c, pins in doc["kits"][kit]["cells"].items():
+        derived = cannot_hold(kit, c)
+        for pin, by in pins.items():
+            held = {e["held"] for e in by.values()}
+            if len(held) != 1:
+                problems.append(f"{kit} {c} pin {pin}: held differs between supplies: {held}")
+            elif pin in derived and held != {CANNOT_HOLD}:
+                problems.append(f"{kit} {c} pin {pin}: the kit's strings leave no state that "
+                                f"holds the output, but nadro reports held {sorted(held)}")
+            elif pin not in derived and held == {CANNOT_HOLD}:
+                problems.append(f"{kit} {c} pin {pin}: the kit's strings give a state that "
+                                f"holds the output, but nadro reports {CANNOT_HOLD!r}")
+            n += 3 + (pin not in derived)
+    return problems, n
+
+
+def test_cannot_hold_is_derived_from_the_kit_strings():
+    # The derivation on the list's cells, against what their functions plainly say: a buffer
+    # (X = A) and an exclusive-or can never hold; einvp_1's A cannot (Z = !A whenever driven)
+    # and TE is its enable; the NAND, AOI, OAI and mux inputs each have a holding state.
+    got = {(kit, c): cannot_hold(kit, c) for kit in ("hd", "hdll")
+           for c in read_cell_list(REPO / "cells.txt")}
+    for kit in ("hd", "hdll"):
+        assert got[(kit, "buf_8")] == {"A"}
+        assert got[(kit, "xor2_1")] == {"A", "B"}
+        assert got[(kit, "einvp_1")] == {"A", "TE"}
+        for c in ("nand3_4", "a21oi_2", "o22ai_1", "mux2i_1"):
+            assert got[(kit, c)] == set(), (kit, c)
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+def test_a_pin_wrongly_marked_fails(kit):
+    # Planted documents (nand3_4 pins A, B, C, each with a holding state): as built they pass;
+    # one pin marked "cannot hold" fails, named, while the others pass; and a pin that cannot
+    # hold (buf_8 A, a copy of nand3_4 A's entries with its held state kept) fails too.
+    doc = make_doc(STEPS)
+    assert held_problems(doc, kit) == ([], 3 * 4)
+    bad = json.loads(json.dumps(doc))
+    for e in bad["kits"][kit]["cells"]["nand3_4"]["B"].values():
+        e["held"] = CANNOT_HOLD
+    problems, _ = held_problems(bad, kit)
+    assert problems == [f"{kit} nand3_4 pin B: the kit's strings give a state that holds the "
+                        f"output, but nadro reports {CANNOT_HOLD!r}"]
+    bad = json.loads(json.dumps(doc))
+    bad["kits"][kit]["cells"]["buf_8"] = {"A": bad["kits"][kit]["cells"]["nand3_4"]["A"]}
+    problems, _ = held_problems(bad, kit)
+    assert problems == [f"{kit} buf_8 pin A: the kit's strings leave no state that holds the "
+                        "output, but nadro reports held ['B=0 C=1']"]
 
 
 # --- documents with planted numbers -----------------------------------------------------------
@@ -214,14 +306,18 @@ def _set(steps_doc, unseen_doc, kit, pin, key, v, interp, ref):
 
 
 # --- (b) just past the limit on each side, each term ------------------------------------------
-# relative term: reference 10 fF, nadro off by 5.01 % (fails) or 4.99 % (passes);
-# absolute term: reference 1 fF (5 % of it is 0.05 fF, so 0.1 fF rules), off by 0.1001 fF
-# (fails) or 0.0999 fF (passes).
+# The limit is nadro.limits (CAP_REL, CAP_ABS_PF), which tests/test_spec_values.py compares with
+# the specification's section 9 (5 % or 0.1 fF); the cases are set from it, 0.01 % (relative)
+# or 0.0001 fF (absolute) past or inside.  Relative term: reference 10 fF, nadro off by
+# REL_PAST (fails) or REL_INSIDE (passes); absolute term: reference 1 fF (CAP_REL of it is under
+# CAP_ABS_PF, so CAP_ABS_PF rules), off by ABS_PAST (fails) or ABS_INSIDE (passes).
+REL_PAST, REL_INSIDE = CAP_REL + 1e-4, CAP_REL - 1e-4
+ABS_PAST, ABS_INSIDE = CAP_ABS_PF + 1e-4 * FF, CAP_ABS_PF - 1e-4 * FF
 CASES_B = [
-    ("relative", 10 * FF, +0.0501 * 10 * FF, False), ("relative", 10 * FF, -0.0501 * 10 * FF, False),
-    ("relative", 10 * FF, +0.0499 * 10 * FF, True), ("relative", 10 * FF, -0.0499 * 10 * FF, True),
-    ("absolute", 1 * FF, +0.1001 * FF, False), ("absolute", 1 * FF, -0.1001 * FF, False),
-    ("absolute", 1 * FF, +0.0999 * FF, True), ("absolute", 1 * FF, -0.0999 * FF, True),
+    ("relative", 10 * FF, +REL_PAST * 10 * FF, False), ("relative", 10 * FF, -REL_PAST * 10 * FF, False),
+    ("relative", 10 * FF, +REL_INSIDE * 10 * FF, True), ("relative", 10 * FF, -REL_INSIDE * 10 * FF, True),
+    ("absolute", 1 * FF, +ABS_PAST, False), ("absolute", 1 * FF, -ABS_PAST, False),
+    ("absolute", 1 * FF, +ABS_INSIDE, True), ("absolute", 1 * FF, -ABS_INSIDE, True),
 ]
 
 
@@ -239,10 +335,12 @@ def test_just_past_the_limit(key, term, ref, delta, passes):
             require_pass(res)
 
 
-def test_gate_limits_are_the_specifications():
-    assert (limits.CAP_REL, limits.CAP_ABS_PF) == (0.05, 0.1e-3)
+def test_gate_uses_the_limits_of_nadro_limits():
+    # nadro.limits holds the specification's values (tests/test_spec_values.py reads section 9);
+    # the gate must judge with them, and the cases above straddle them
     res = cap_gate(*docs())
-    assert (res.rel, res.abs_) == (0.05, 0.1e-3)
+    assert (res.rel, res.abs_) == (limits.CAP_REL, limits.CAP_ABS_PF)
+    assert 1 * FF * CAP_REL < CAP_ABS_PF < 10 * FF * CAP_REL
 
 
 # --- (b') one item at 1.63 V, the last and unequal interval (1.64 .. 1.62 V, 20 mV) ------------
@@ -273,11 +371,11 @@ def test_one_item_at_1v63_just_past_the_limit(term, kit, pin, key, side, fails):
     s, u = docs()
     interp = line(kit, pin, key, 1.64, 1.62, LAST)
     if term == "relative":
-        err = 0.0501 if fails else 0.0499
+        err = REL_PAST if fails else REL_INSIDE
         ref = interp / (1 + side * err)          # (interp - ref) / ref = side * err
         assert CAP_REL * ref > CAP_ABS_PF        # the relative term rules
     else:
-        d = (0.1001 if fails else 0.0999) * FF
+        d = ABS_PAST if fails else ABS_INSIDE
         ref = interp - side * d                  # interp - ref = side * d
         assert CAP_REL * ref < CAP_ABS_PF        # the absolute term rules
     u["kits"][kit]["cells"]["nand3_4"][pin][supply_key(LAST)][key] = ref
@@ -290,9 +388,9 @@ def test_one_item_at_1v63_just_past_the_limit(term, kit, pin, key, side, fails):
     [(c, v)] = res.failures
     assert c.nadro == pytest.approx(interp, rel=1e-12, abs=0)
     if term == "relative":
-        assert v.error == pytest.approx(side * 0.0501, rel=1e-9)
+        assert v.error == pytest.approx(side * REL_PAST, rel=1e-9)
     else:
-        assert v.abs_error == pytest.approx(side * 0.1001 * FF, rel=1e-9)
+        assert v.abs_error == pytest.approx(side * ABS_PAST, rel=1e-9)
     assert len(res.judged) == 2 * 3 * 4 * len(UNSEEN)
     with pytest.raises(NadroError, match=f"1 of {len(res.judged)} miss the limit: {item}: ") as e:
         require_pass(res)
@@ -302,8 +400,8 @@ def test_one_item_at_1v63_just_past_the_limit(term, kit, pin, key, side, fails):
 # --- (c) one pin of one kit failing, the rest passing -----------------------------------------
 @pytest.mark.parametrize("kit,pin", [("hdll", "B"), ("hd", "C")])
 @pytest.mark.parametrize("term,key,factor_or_delta", [
-    ("relative", "capacitance", +0.06), ("relative", "capacitance", -0.06),
-    ("absolute", "miller", +0.12 * FF), ("absolute", "miller", -0.12 * FF),
+    ("relative", "capacitance", +1.2 * CAP_REL), ("relative", "capacitance", -1.2 * CAP_REL),
+    ("absolute", "miller", +1.2 * CAP_ABS_PF), ("absolute", "miller", -1.2 * CAP_ABS_PF),
 ])
 def test_one_pin_of_one_kit_fails(kit, pin, term, key, factor_or_delta):
     s, u = docs()

@@ -30,7 +30,7 @@ from nadro import limits, supply
 from nadro.char import agreement
 from nadro.errors import NadroError
 from nadro.fileio import read_cell_list
-from nadro.gates import format_result, require_pass, run_gate
+from nadro.gates import format_result, histograms, require_pass, run_gate
 from nadro.kits import get_kit
 from nadro.liberty.header import Header, read_header
 from nadro.liberty.parser import parse_file
@@ -98,11 +98,12 @@ def test_round_trip_tree_every_written_library():
     # Section 9's round-trip tree, on what nadro wrote as well as on the kit files
     # (tests/test_roundtrip_gates.py): parse, write, parse of every supply library gives the
     # identical tree, every characterised cell in it.
-    from nadro.liberty.roundtrip import tree_roundtrip
-    for lib in _written():
-        r = tree_roundtrip(lib)
-        assert r.identical, f"{lib}: {r.difference}"
-        assert r.cells >= 1, lib
+    # Every library is judged, and every one that differs is named (no stop at the first).
+    from nadro.liberty.roundtrip import tree_roundtrip_all
+    libs = _written()
+    assert len(libs) == 2 * (len(STEPS) + len(UNSEEN))
+    results = tree_roundtrip_all(libs)
+    assert [r.source for r in results] == [str(p) for p in libs]
 
 
 def _raw_path(kit):
@@ -302,7 +303,7 @@ def test_gate_scaled_delay_at_unseen_supplies(kit):
         # cell, those left out of the step libraries (kit agreement missed) included
         assert sorted(get_kit(kit).base(c.name) for c in scaled.cells()) == sorted(kept)
         assert sorted(get_kit(kit).base(c.name) for c in unseen.cells()) == sorted(CELLS)
-        comps += compare_tables(scaled, unseen, f"{kit} ")
+        comps += compare_tables(scaled, unseen, f"{kit} ", kit)
     # every two-axis table of every timing group of every kept cell (the kit's count, less the
     # groups that the report names as left out), at the 3 x 3 positions of the proof run, at
     # each of the five unseen supplies
@@ -313,6 +314,10 @@ def test_gate_scaled_delay_at_unseen_supplies(kit):
         f"  judged at positions 0, 3, 6 of each table's index_1 and index_2 (9 of 49 entries: "
         f"nadro char --table-indices 0,3,-1), every table of every timing group of "
         f"{len(kept)} cell(s), five unseen supplies\n")
+    text += "\n" + histograms(res)
+    # every arc class of the kept cells has its histogram (section 9)
+    for cls in sorted({c.kind for c, _ in res.judged}):
+        assert f"arc class {cls}, kit {kit}: " in text, cls
     print(text)
     write_report(f"gate_scaled_delay_{kit}", text)
     require_pass(res)

@@ -36,6 +36,7 @@ from pathlib import Path
 import pytest
 
 import independent_decks as ind
+from conftest import write_report
 from nadro.char.capacitance import measure_kit, supply_key
 
 CELL = "nand3_4"
@@ -98,6 +99,10 @@ def test_the_tolerance_catches_swaps(kit, reference):
     readings = reference[kit]["readings"]
     for v in readings.values():          # plausible size: the kits list 8.3 to 9.5 fF
         assert 0.007 < v.settled < 0.010, f"{kit}: {v.settled * 1e3:.4f} fF"
+    # the reference ranges' widths, on these numbers (the docs quote this report)
+    text, widest = ind.cap_range_widths(readings)
+    write_report(f"independent_cap_ranges_{kit}", f"{kit} {CELL} at {VDD:.2f} V\n" + text)
+    assert widest < 1.5, f"{kit}: an acceptance spans a ratio {widest:.4f}"
     missed = ind.cap_swaps_missed(readings, PINS, FLOATING_FALL)
     assert not missed, f"{kit} {CELL} at {VDD:.2f} V: the tolerance misses:\n" + "\n".join(missed)
 

@@ -305,6 +305,9 @@ def test_the_tolerances_catch_swaps(kit, supply, cases):
                 if not any(abs(swapped(n) - t[(pin, kind, n)]) > ind.TIMING_ABS_NS
                            for n in POINTS):
                     missed.append(f"{kind}, related_pin {pin}: {what}")
+    text, widest = ind.cap_range_widths(c.caps)
+    write_report(f"independent_liberty_cap_ranges_{kit}_{supply:.2f}", f"{c.name}\n" + text)
+    assert widest < 1.5, f"{c.name}: an acceptance spans a ratio {widest:.4f}"
     missed += ind.cap_swaps_missed(c.caps, PINS, FLOATING_FALL)
     assert not missed, f"{c.name}: the tolerances miss:\n" + "\n".join(missed)
 

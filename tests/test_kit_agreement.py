@@ -36,21 +36,29 @@ def cell_cases(kit: str, cell: str, errors: list[float], drop: str | None = None
     return out
 
 
-def test_limit_is_the_specification_value():
-    assert KIT_MEDIAN_REL == 0.25
+# The limit is nadro.limits.KIT_MEDIAN_REL, which tests/test_spec_values.py compares with the
+# specification's section 9; every case below is set from it: just past (PAST) and just under
+# (UNDER) by 0.01 %, and the reasons' text from it (LIMIT_TEXT).
+L = KIT_MEDIAN_REL
+PAST, UNDER = L + 1e-4, L - 1e-4
+LIMIT_TEXT = f"{L * 100:.0f} %"
+
+
+def test_limit_cases_straddle_the_limit():
+    assert UNDER < L < PAST and PAST - UNDER < 1e-3
 
 
 def test_median_just_past_the_limit_fails():
-    (v,) = judge(cell_cases("hd", "nand3_4", [0.2501, -0.2502]))
+    (v,) = judge(cell_cases("hd", "nand3_4", [PAST, -(L + 2e-4)]))
     assert not v.ok
-    assert v.median_abs == pytest.approx(0.25015, abs=1e-9)
+    assert v.median_abs == pytest.approx((L + 1.5e-4), abs=1e-9)
     assert v.entries == 196
 
 
 def test_median_just_under_the_limit_passes():
-    (v,) = judge(cell_cases("hd", "nand3_4", [0.2499, -0.2498]))
+    (v,) = judge(cell_cases("hd", "nand3_4", [UNDER, -(L - 2e-4)]))
     assert v.ok
-    assert v.median_abs == pytest.approx(0.24985, abs=1e-9)
+    assert v.median_abs == pytest.approx((L - 1.5e-4), abs=1e-9)
 
 
 def test_median_not_mean():
@@ -114,12 +122,12 @@ def test_misses_are_recorded_per_kit(tmp_path):
     assert got["kit_agreement_hd_tt_025C_1v80.json"] == []
     (row,) = got["kit_agreement_hdll_tt_025C_1v80.json"]
     assert row["item"] == "hdll nand3_4 tt_025C_1v80 kit agreement"
-    assert "40.00 % > 25 %" in row["reason"]
+    assert f"40.00 % > {LIMIT_TEXT}" in row["reason"]
 
 
-@pytest.mark.parametrize("e,ok", [(0.2501, False), (0.2499, True), (-0.2501, False), (-0.2499, True)])
+@pytest.mark.parametrize("e,ok", [(PAST, False), (UNDER, True), (-PAST, False), (-UNDER, True)])
 def test_each_side_of_the_limit(e, ok):
-    # Every entry at the same signed error: the median |error| is |e|, on either side of 25 %.
+    # Every entry at the same signed error: the median |error| is |e|, on either side of the limit.
     (v,) = judge(cell_cases("hdll", "nand3_4", [e]))
     assert v.ok is ok and v.median_abs == pytest.approx(abs(e), abs=1e-9)
 
@@ -177,7 +185,7 @@ def test_planted_one_cell_of_two_past_the_limit(order):
     # its one timing group missed too: listed with it (section 9, per timing group)
     assert [r["item"] for r in rows] == ["hd a21oi_2 tt_025C_1v80 timing group A->Y#0 kit agreement",
                                          "hd a21oi_2 tt_025C_1v80 kit agreement"]
-    assert all("31.00 % > 25 %" in r["reason"] for r in rows)
+    assert all(f"31.00 % > {LIMIT_TEXT}" in r["reason"] for r in rows)
     k = kit_verdict(d, "hd")
     assert k.ok and k.entries == 392 and k.cells == ["a21oi_2", "nand3_4"], k.line()
     assert k.left_out == ["a21oi_2"]
@@ -204,7 +212,7 @@ def test_planted_a_kit_whose_cells_all_miss():
         "hdll nand3_4 tt_025C_1v80 timing group A->Y#0 kit agreement",
         "hdll tt_025C_1v80 per-kit kit agreement"]
     per_kit = [r for r in rows if "per-kit" in r["item"]][0]
-    assert "35.00 % > 25 %" in per_kit["reason"] and "392 entries of 2 cell(s)" in per_kit["reason"]
+    assert f"35.00 % > {LIMIT_TEXT}" in per_kit["reason"] and "392 entries of 2 cell(s)" in per_kit["reason"]
     code, msgs = exit_status(d)
     assert code == 1 and len(msgs) == 1
     assert "kit hdll" in msgs[0] and "corner tt_025C_1v80" in msgs[0] and "35.00 %" in msgs[0]
@@ -212,16 +220,16 @@ def test_planted_a_kit_whose_cells_all_miss():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_per_kit_just_past_the_limit_fails_with_the_left_out_cell(sign):
-    # Kept cell nand3_4: |errors| 0.10, 0.10, 0.2501 -> its median 10 % passes.  Left-out cell
-    # a21oi_2: 0.2501, 0.2501, 0.40 -> 25.01 %, out.  The kit: six entries, median of the 3rd
-    # and 4th = 25.01 %: fails.  Without the left-out cell the kit would pass at 10 %.
+    # Kept cell nand3_4: |errors| 0.10, 0.10, PAST -> its median 10 % passes.  Left-out cell
+    # a21oi_2: PAST, PAST, 0.40 -> PAST, out.  The kit: six entries, median of the 3rd and 4th
+    # = PAST: fails.  Without the left-out cell the kit would pass at 10 %.
     s = sign
-    comps = [entries("hd", "nand3_4", [s * 0.10, s * 0.10, s * 0.2501]),
-             entries("hd", "a21oi_2", [s * 0.2501, s * 0.2501, s * 0.40])]
+    comps = [entries("hd", "nand3_4", [s * 0.10, s * 0.10, s * PAST]),
+             entries("hd", "a21oi_2", [s * PAST, s * PAST, s * 0.40])]
     d = agreement.decide(comps)
     assert d.left_out == {("hd", CORNER, "a21oi_2")}
     k = kit_verdict(d, "hd")
-    assert not k.ok and k.median_abs == pytest.approx(0.2501, abs=1e-9) and k.entries == 6, k.line()
+    assert not k.ok and k.median_abs == pytest.approx(PAST, abs=1e-9) and k.entries == 6, k.line()
     assert exit_status(d)[0] == 1
     alone = kit_verdict(agreement.decide(comps[:1]), "hd")
     assert alone.ok, alone.line()
@@ -229,19 +237,19 @@ def test_per_kit_just_past_the_limit_fails_with_the_left_out_cell(sign):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_per_kit_just_under_the_limit_passes_with_the_left_out_cell(sign):
-    # Kept nand3_4: 0.10, 0.2499 x 3 -> 24.99 %; left-out a21oi_2: 0.2499, 0.30, 0.30 -> 30 %.
-    # The kit: seven entries, the 4th is 24.99 %: passes, with one cell left out.
+    # Kept nand3_4: 0.10, UNDER x 3 -> UNDER; left-out a21oi_2: UNDER, 0.30, 0.30 -> 30 %.
+    # The kit: seven entries, the 4th is UNDER: passes, with one cell left out.
     s = sign
-    comps = [entries("hd", "nand3_4", [s * 0.10, s * 0.2499, s * 0.2499, s * 0.2499]),
-             entries("hd", "a21oi_2", [s * 0.2499, s * 0.30, s * 0.30])]
+    comps = [entries("hd", "nand3_4", [s * 0.10, s * UNDER, s * UNDER, s * UNDER]),
+             entries("hd", "a21oi_2", [s * UNDER, s * 0.30, s * 0.30])]
     d = agreement.decide(comps)
     assert d.left_out == {("hd", CORNER, "a21oi_2")}
     k = kit_verdict(d, "hd")
-    assert k.ok and k.median_abs == pytest.approx(0.2499, abs=1e-9) and k.entries == 7, k.line()
+    assert k.ok and k.median_abs == pytest.approx(UNDER, abs=1e-9) and k.entries == 7, k.line()
     assert exit_status(d) == (0, [])
 
 
-@pytest.mark.parametrize("e,ok", [(0.2501, False), (0.2499, True), (-0.2501, False), (-0.2499, True)])
+@pytest.mark.parametrize("e,ok", [(PAST, False), (UNDER, True), (-PAST, False), (-UNDER, True)])
 def test_per_kit_each_side_of_the_limit_on_one_cell(e, ok):
     d = agreement.decide(cell_cases("hdll", "nand3_4", [e]))
     k = kit_verdict(d, "hdll")
@@ -348,9 +356,9 @@ MANY = [("A1->Y combinational negative_unate", "combinational", 0.08),
         ("B2->Y combinational negative_unate", "combinational", 0.07)]
 
 
-@pytest.mark.parametrize("e,ok", [(0.2501, False), (0.2499, True), (-0.2501, False), (-0.2499, True)])
+@pytest.mark.parametrize("e,ok", [(PAST, False), (UNDER, True), (-PAST, False), (-UNDER, True)])
 def test_group_each_side_of_the_limit(e, ok):
-    # One group at |e| just past or just under 25 %, the other at 10 %: the cell's own median,
+    # One group at |e| just past or just under the limit, the other at 10 %: the cell's own median,
     # (0.10 + |e|) / 2, passes either way, so the group alone decides whether the cell is kept.
     label = "B1->Y combinational negative_unate"
     d = agreement.decide(group_cases("hd", "a21oi_2", [
@@ -368,7 +376,7 @@ def test_group_each_side_of_the_limit(e, ok):
         assert items == [f"hd a21oi_2 {CORNER} timing group {label} kit agreement",
                          f"hd a21oi_2 {CORNER} kit agreement"]
         rows = d.rows()[("hd", CORNER)]
-        assert "25.01 % > 25 %" in rows[0]["reason"] and "with its cell" in rows[0]["reason"]
+        assert f"{PAST * 100:.2f} % > {LIMIT_TEXT}" in rows[0]["reason"] and "with its cell" in rows[0]["reason"]
         assert "its timing group(s) " + label in rows[1]["reason"]
 
 
@@ -389,7 +397,7 @@ def test_one_combinational_group_of_many_fails_and_takes_its_cell_out(order, sig
 
 
 @pytest.mark.parametrize("order", [0, 1])
-@pytest.mark.parametrize("e", [0.2501, -0.75])
+@pytest.mark.parametrize("e", [PAST, -0.75])
 def test_one_disable_group_of_many_fails_alone_and_the_cell_is_kept(order, e):
     disable = "TE->Z three_state_disable negative_unate"
     groups = [("A->Z combinational negative_unate", "combinational", 0.10),
@@ -403,7 +411,7 @@ def test_one_disable_group_of_many_fails_alone_and_the_cell_is_kept(order, e):
     assert [g.group for g in d.groups_left_out] == [disable]
     (row,) = d.rows()[("hdll", CORNER)]
     assert row["item"] == f"hdll einvp_1 {CORNER} timing group {disable} kit agreement"
-    assert f"{abs(e) * 100:.2f} % > 25 %" in row["reason"]
+    assert f"{abs(e) * 100:.2f} % > {LIMIT_TEXT}" in row["reason"]
     assert "left out of the written libraries alone, the cell kept" in row["reason"]
     # the per-kit median counts the left-out group's entries (196 + 196 + 98 entries)
     (k,) = d.kit_verdicts
@@ -413,7 +421,7 @@ def test_one_disable_group_of_many_fails_alone_and_the_cell_is_kept(order, e):
 def test_a_disable_group_just_under_the_limit_stays():
     d = agreement.decide(group_cases("hd", "einvp_1", [
         ("A->Z combinational negative_unate", "combinational", 0.10),
-        ("TE->Z three_state_disable negative_unate", "three_state_disable", -0.2499)]))
+        ("TE->Z three_state_disable negative_unate", "three_state_disable", -UNDER)]))
     assert d.groups_left_out == [] and d.rows()[("hd", CORNER)] == []
 
 

@@ -8,6 +8,7 @@ A patch's header (the lines before its first ``--- a/``) reads::
     Must fail: tests/test_x.py::test_y[p] -- <a phrase of its failure message>
     Must fail: ...
     Prepare: nadro char ... -o build/vdd/        (optional)
+    Prepare refuses: <a phrase of its error>     (optional, with Prepare)
 
 The harness runs every test module that a ``Must fail`` line names, whole, on the patched copy,
 with a probe plugin that records each test's outcome per phase (collection, setup, call,
@@ -23,6 +24,20 @@ the checkout's; and except the folder that a ``Prepare`` command writes: that co
 command, run with the copy's code) remakes it in the copy, so that a bug in what writes the
 libraries reaches the libraries the tests read. The control copy runs the same ``Prepare``
 command.
+
+``Prepare refuses``: the bug makes the Prepare command itself stop with an error (nadro refuses
+to write the library, naming what it cannot measure): that refusal is part of the catch.  The
+patched Prepare must then exit with status 2 (nadro's status for an error it names), print the
+phrase, and show no traceback (a crash is not a refusal); without that line a Prepare that fails on the patched copy is not a catch.
+The tests named by ``Must fail`` are run as always.
+
+The ngspice runs of a Prepare command: every copy lies at one path (one copy at a time, removed
+before the next), so that its decks name the same model files as the control's; the control's
+finished runs (``<-o folder>/runs/done``: each run kept under the sha256 of its deck, of every
+file the deck includes, of the spinit and of ``ngspice -v``) are given to each patched copy
+before its Prepare, which then reuses a run only where the patched code wrote the very same deck
+and included files, and runs every other deck anew.  Only the unpatched control's runs are kept
+for reuse; a patched copy's never are.
 """
 from __future__ import annotations
 
@@ -80,6 +95,7 @@ class Planted:
     what: str
     must_fail: dict[str, str]             # pytest node id -> phrase of its failure message
     prepare: tuple[str, ...] = ()         # a nadro command's arguments (after "nadro")
+    refuses: str | None = None            # the phrase of the patched Prepare's refusal
 
     @property
     def modules(self) -> list[str]:
@@ -108,6 +124,7 @@ def read_header(path: Path) -> Planted:
     what: list[str] = []
     must: dict[str, str] = {}
     prepare: tuple[str, ...] = ()
+    refuses: str | None = None
     for no, line in enumerate(lines, 1):
         if line.startswith(("--- a/", "diff --git ")):
             break
@@ -121,6 +138,10 @@ def read_header(path: Path) -> Planted:
             if node in must:
                 raise ValueError(f"{path.name}:{no}: {node} is named twice")
             must[node] = phrase
+        elif line.startswith("Prepare refuses:"):
+            refuses = line[len("Prepare refuses:"):].strip()
+            if not refuses:
+                raise ValueError(f"{path.name}:{no}: 'Prepare refuses: <phrase>' expected")
         elif line.startswith("Prepare:"):
             words = shlex.split(line[len("Prepare:"):])
             if not words or words[0] != "nadro":
@@ -132,7 +153,10 @@ def read_header(path: Path) -> Planted:
         raise ValueError(f"{path.name}: no '--- a/' line: the header has no patch after it")
     if not must:
         raise ValueError(f"{path.name}: no 'Must fail:' line: the patch names no test")
-    planted = Planted(path, " ".join(w.strip() for w in what if w.strip()), must, prepare)
+    if refuses is not None and not prepare:
+        raise ValueError(f"{path.name}: 'Prepare refuses' without a Prepare command")
+    planted = Planted(path, " ".join(w.strip() for w in what if w.strip()), must, prepare,
+                      refuses)
     planted.prepare_output          # raises on a Prepare without one build/ folder
     return planted
 
@@ -183,6 +207,18 @@ def patched_problems(o: Outcome, must_fail: dict[str, str]) -> list[str]:
     return problems
 
 
+def refusal_problems(code: int, text: str, phrase: str) -> list[str]:
+    """Why a patched Prepare's exit is not the refusal its header names (empty: it is)."""
+    problems = []
+    if code != 2:
+        problems.append(f"the Prepare command exited {code} (a refusal is exit status 2)")
+    if "Traceback" in text:
+        problems.append("the Prepare command crashed (a traceback is not a refusal)")
+    if phrase not in text:
+        problems.append(f"the Prepare command did not print {phrase!r}")
+    return problems
+
+
 def control_problems(o: Outcome, named: list[str]) -> list[str]:
     """Why an unpatched run does not stand as the control (an empty list: it passes)."""
     problems = []
@@ -204,6 +240,8 @@ def control_problems(o: Outcome, named: list[str]) -> list[str]:
 def make_copy(dest: Path, rebuilt: str | None = None) -> Path:
     ignore = shutil.ignore_patterns(".venv", "build", ".git", "__pycache__", "*.egg-info",
                                     ".pytest_cache")
+    if dest.exists():
+        shutil.rmtree(dest)
     shutil.copytree(REPO, dest, ignore=ignore)
     build = dest / "build"
     build.mkdir()
@@ -265,9 +303,29 @@ def test_there_are_planted_bugs_and_each_header_reads():
 
 
 _CONTROLS: dict[tuple[str, ...], tuple[Outcome, list[str], str]] = {}
+_CONTROL_RUNS: dict[tuple[str, ...], Path] = {}      # Prepare args -> the control's runs/done
 
 
-def control_for(prepare_args: tuple[str, ...], base: Path) -> tuple[Outcome, list[str], str]:
+def copy_path(tmp_path_factory) -> Path:
+    """The one path of every copy (see the module's docstring: the runs of a Prepare)."""
+    return tmp_path_factory.getbasetemp() / "planted_copy"
+
+
+def keep_control_runs(copy: Path, planted: Planted, store: Path) -> None:
+    done = copy / "build" / planted.prepare_output / "runs" / "done"
+    if done.is_dir():
+        shutil.copytree(done, store)
+        _CONTROL_RUNS[planted.prepare] = store
+
+
+def give_control_runs(copy: Path, planted: Planted) -> None:
+    store = _CONTROL_RUNS.get(planted.prepare)
+    if store is not None:
+        shutil.copytree(store, copy / "build" / planted.prepare_output / "runs" / "done")
+
+
+def control_for(prepare_args: tuple[str, ...], base: Path,
+                copy_at: Path | None = None) -> tuple[Outcome, list[str], str]:
     """One unpatched copy per Prepare command, running the modules of every patch that shares
     it (so that the control is run once, not once per patch)."""
     if prepare_args not in _CONTROLS:
@@ -275,7 +333,7 @@ def control_for(prepare_args: tuple[str, ...], base: Path) -> tuple[Outcome, lis
         group = [g for g in group if g.prepare == prepare_args]
         modules = sorted({m for g in group for m in g.modules})
         named = sorted({n for g in group for n in g.must_fail})
-        copy = make_copy(base / "copy", group[0].prepare_output)
+        copy = make_copy(copy_at or base / "copy", group[0].prepare_output)
         note = ""
         if prepare_args:
             r = prepare(copy, prepare_args)
@@ -283,6 +341,7 @@ def control_for(prepare_args: tuple[str, ...], base: Path) -> tuple[Outcome, lis
                 _CONTROLS[prepare_args] = (Outcome(r.returncode, [], r.stderr[-3000:]), named,
                                            "Prepare failed on the unpatched copy")
                 return _CONTROLS[prepare_args]
+            keep_control_runs(copy, group[0], base / "control_runs")
             note = f"Prepare: {shlex.join(prepare_args)}"
         _CONTROLS[prepare_args] = (run_modules(copy, modules, base / "run"), named, note)
     return _CONTROLS[prepare_args]
@@ -291,18 +350,26 @@ def control_for(prepare_args: tuple[str, ...], base: Path) -> tuple[Outcome, lis
 @pytest.mark.parametrize("patch", [p.name for p in PATCHES])
 def test_planted_bug_is_caught(patch, tmp_path_factory):
     planted = read_header(PLANTED / patch)
-    control, named, note = control_for(planted.prepare, tmp_path_factory.mktemp("control"))
+    control, named, note = control_for(planted.prepare, tmp_path_factory.mktemp("control"),
+                                       copy_path(tmp_path_factory))
     problems = control_problems(control, named)
     assert not problems, (f"{patch}: the unpatched control copy does not pass ({note}):\n"
                           + "\n".join(problems) + "\n" + control.log)
 
     work = tmp_path_factory.mktemp(Path(patch).stem)
-    copy = make_copy(work / "copy", planted.prepare_output)
+    copy = make_copy(copy_path(tmp_path_factory), planted.prepare_output)
     apply_patch(copy, planted.path)
     if planted.prepare:
+        give_control_runs(copy, planted)
         r = prepare(copy, planted.prepare)
-        assert r.returncode == 0, (f"{patch}: not caught: its Prepare command failed on the "
-                                   f"patched copy (a crash is not a catch):\n{r.stderr[-3000:]}")
+        if planted.refuses is None:
+            assert r.returncode == 0, (f"{patch}: not caught: its Prepare command failed on the "
+                                       f"patched copy (a crash is not a catch):\n"
+                                       f"{r.stderr[-3000:]}")
+        else:
+            problems = refusal_problems(r.returncode, r.stdout + r.stderr, planted.refuses)
+            assert not problems, (f"{patch}: not caught: " + "; ".join(problems) + "\n"
+                                  + r.stderr[-3000:])
     outcome = run_modules(copy, planted.modules, work / "run")
     problems = patched_problems(outcome, planted.must_fail)
     assert not problems, f"{patch}: not caught:\n" + "\n".join(problems) + "\n" + outcome.log
@@ -354,6 +421,22 @@ def test_verdict_not_caught(case, records, code, expect):
     assert any(expect in p for p in problems), (case, problems)
 
 
+@pytest.mark.parametrize("code, text, expect", [
+    (2, "nadro char: error: x: a three_state_disable run has no load capacitor", None),
+    (0, "a three_state_disable run has no load capacitor", "exited 0"),
+    (1, "a three_state_disable run has no load capacitor", "exited 1"),
+    (2, "Traceback (most recent call last):\n a three_state_disable run has no load capacitor",
+     "crashed"),
+    (2, "nadro char: error: something else", "did not print"),
+])
+def test_verdict_of_a_refusing_prepare(code, text, expect):
+    problems = refusal_problems(code, text, "a three_state_disable run has no load capacitor")
+    if expect is None:
+        assert problems == []
+    else:
+        assert any(expect in p for p in problems), problems
+
+
 def test_control_must_pass_whole():
     assert control_problems(Outcome(0, _passed(A) + _passed(B) + _passed(C)), [A, B]) == []
     assert control_problems(Outcome(1, _passed(A) + _passed(B) + _failed(C, "x")), [A, B])
@@ -370,6 +453,10 @@ def test_control_must_pass_whole():
      "Prepare must be a nadro command"),
     ("Deliberate test bug.\nMust fail: tests/test_a.py::t -- x\nPrepare: nadro char -o out/\n",
      "one folder under build/"),
+    ("Deliberate test bug.\nMust fail: tests/test_a.py::t -- x\nPrepare refuses: no load\n",
+     "without a Prepare command"),
+    ("Deliberate test bug.\nMust fail: tests/test_a.py::t -- x\n"
+     "Prepare: nadro char -o build/x/\nPrepare refuses:\n", "Prepare refuses: <phrase>"),
 ])
 def test_header_errors_name_the_line(tmp_path, header, error):
     p = tmp_path / "x.patch"

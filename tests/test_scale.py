@@ -19,6 +19,8 @@ from nadro.liberty.tables import Table
 from nadro.limits import SCALE_ABS_NS, SCALE_REL
 from nadro.scale import compare_tables, lerp, pair_for, scale_libraries
 
+from conftest import TT_STEPS
+
 I1 = [0.01, 0.05, 0.2]
 I2 = [0.001, 0.01, 0.1]
 
@@ -167,7 +169,7 @@ def test_scale_missing_cell_is_named(libs):
 
 
 def test_pair_for_unseen_supplies():
-    steps = [1.80, 1.76, 1.72, 1.68, 1.64, 1.62]
+    steps = TT_STEPS                # section 5's tt steps (conftest)
     assert pair_for(1.78, steps) == (1.80, 1.76)
     assert pair_for(1.74, steps) == (1.76, 1.72)
     assert pair_for(1.63, steps) == (1.64, 1.62)
@@ -380,3 +382,39 @@ def test_compare_tables_refuses_a_reference_off_the_axes(libs):
     with pytest.raises(NadroError, match=r"index_1 value 0.3 of the reference is not on the "
                                          r"scaled table's index_1"):
         compare_tables(scale_libraries(a, b, 1.76), ref)
+
+
+# --- histograms per arc class and per kit (section 9) -------------------------------------------
+def test_histograms_count_each_item_once_per_kit_and_class():
+    # Six items of two kits and two classes with errors +1 %, +3 %, -30 %, +0.5 %, +7 %, -1 %:
+    # each kit's histogram holds its three, each (class, kit) its own, each in its own bin.
+    from nadro.gates import histograms
+    items = [("hd", "combinational", 1.01), ("hd", "combinational", 1.03),
+             ("hd", "three-state", 0.70), ("hdll", "combinational", 1.005),
+             ("hdll", "three-state", 1.07), ("hdll", "three-state", 0.99)]
+    res = run_gate("g", [Comparison(f"i{k}", x, 1.0, kit, cls)
+                         for k, (kit, cls, x) in enumerate(items)], 0.05, 0.0)
+    text = histograms(res)
+    blocks = {b.splitlines()[0]: b for b in text.split("\n\n")}
+    assert sorted(blocks) == sorted([
+        "arc class combinational, kit hd: 2 entries", "arc class combinational, kit hdll: 1 entries",
+        "arc class three-state, kit hd: 1 entries", "arc class three-state, kit hdll: 2 entries",
+        "kit hd, every arc class, error (nadro - reference) / reference: 3 entries",
+        "kit hdll, every arc class, error (nadro - reference) / reference: 3 entries"])
+
+    def counts(block):
+        return {m.group(1): int(m.group(2)) for m in
+                re.finditer(r"\[\s*(\S+),\s*\S+\)\s+(\d+)", block) if int(m.group(2))}
+    hd = blocks["kit hd, every arc class, error (nadro - reference) / reference: 3 entries"]
+    assert counts(hd) == {"+0%": 1, "+2%": 1, "-50%": 1}
+    assert counts(blocks["arc class three-state, kit hdll: 2 entries"]) == {"+5%": 1, "-2%": 1}
+
+
+def test_histograms_refuse_an_item_without_kit_or_class():
+    from nadro.gates import histograms
+    res = run_gate("g", [Comparison("a", 1.0, 1.0, "hd", "combinational"),
+                         Comparison("b", 1.0, 1.0)], 0.05)
+    with pytest.raises(NadroError, match="gate g: b: no kit or arc class"):
+        histograms(res)
+    with pytest.raises(NadroError, match="nothing was judged"):
+        histograms(run_gate("g", [], 0.05))

@@ -125,6 +125,19 @@ def test_section6_constants_match_the_code():
                         "DISABLE_MOVE_PCT"}
 
 
+def test_independent_decks_keep_their_own_copy_of_section6():
+    # tests/independent_decks.py imports nothing of nadro (a reference that read nadro's
+    # constants would share their mistakes), so it types section 6's disable move itself; here
+    # that copy is held to the specification's text and to nadro.limits.  Its timing tolerance
+    # (TIMING_ABS_NS, 0.25 ps) is the independent checks' own, not a limit of section 9: it is
+    # held to twice section 6's delay timestep plus the crossing's interpolation (its comment).
+    import independent_decks as ind
+    got = measurement_constants()
+    assert ind.DISABLE_MOVE * 100 == pytest.approx(got["DISABLE_MOVE_PCT"], rel=1e-12)
+    assert ind.DISABLE_MOVE * 100 == pytest.approx(limits.DISABLE_MOVE_PCT, rel=1e-12)
+    assert 2 * got["TIMESTEP_DELAY_NS"] <= ind.TIMING_ABS_NS <= 3 * got["TIMESTEP_DELAY_NS"]
+
+
 def _changed_spec(tmp_path, old: str, new: str):
     text = spec_path().read_text()
     assert text.count(old) == 1, old

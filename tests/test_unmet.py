@@ -17,7 +17,7 @@ import pytest
 from nadro import limits, unmet
 from nadro.specdoc import plain, tables
 
-from conftest import BUILD, REPO, require_env
+from conftest import BUILD, REPO, TT_STEPS, require_env
 
 
 def _items(rows):
@@ -27,7 +27,7 @@ def _items(rows):
 # --- a planted nadro char output -----------------------------------------------------------------
 
 TT = "tt_025C_1v80"
-SIX = [1.80, 1.76, 1.72, 1.68, 1.64, 1.62]            # the tt steps of section 5
+SIX = TT_STEPS                  # the tt steps of section 5 (conftest)
 LIBRARY = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
 # What the main job's nadro char writes once issue 6 is done: cell -> arc classes of its timing groups.
 CHAR_WROTE = {"a21oi_2": ("combinational",), "mux2i_1": ("combinational",),

@@ -50,7 +50,7 @@ def cap_comparisons(steps_doc: dict, unseen_doc: dict, steps_name: str = "steps"
                             raise NadroError(f"{item}: a value is missing at one supply only "
                                              f"({hi} V, {lo} V, {v} V: {vals})")
                         interp = lerp(hi, a[key] * to_pf_s, lo, b[key] * to_pf_s, v)
-                        out.append(Comparison(item, interp, m[key] * to_pf_u))
+                        out.append(Comparison(item, interp, m[key] * to_pf_u, kn, qname))
     return out
 
 

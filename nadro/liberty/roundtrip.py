@@ -66,6 +66,34 @@ def tree_roundtrip(path: str | Path) -> TreeRoundTrip:
     return TreeRoundTrip(str(path), diff is None, diff, sum(1 for _ in first.cells()))
 
 
+def tree_roundtrip_all(paths: Iterable[str | Path]) -> list[TreeRoundTrip]:
+    """The round-trip tree gate over many libraries (section 9): :func:`tree_roundtrip` on every
+    one, with no stop at the first that differs or cannot be read.
+
+    Returns the results when every second parse is identical to the first and holds a cell.
+    Raises NadroError when no library was given, or naming every library that differs (with
+    where), holds no cell, or cannot be read (with the parser's error)."""
+    paths = [Path(p) for p in paths]
+    if not paths:
+        raise NadroError("round-trip tree gate: no library was given: the check did not run")
+    results, failed = [], []
+    for path in paths:
+        try:
+            r = tree_roundtrip(path)
+        except (NadroError, OSError) as exc:
+            failed.append(f"[{path}] {exc}")
+            continue
+        if not r.identical:
+            failed.append(f"[{path}] the second parse differs: {r.difference}")
+        elif r.cells < 1:
+            failed.append(f"[{path}] holds no cell")
+        results.append(r)
+    if failed:
+        raise NadroError(f"round-trip tree gate: {len(failed)} of {len(paths)} libraries "
+                         "failed: " + "; ".join(failed))
+    return results
+
+
 def _plain_copy(path: Path, folder: Path) -> Path:
     """A plain (uncompressed) copy of a Liberty file for tools that want one, under ``folder``."""
     if path.suffix != ".gz":

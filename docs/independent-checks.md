@@ -53,12 +53,29 @@ per group, over its entries.  The planted bug `tests/planted/worst_case_least_fo
 is caught there (its Prepare command writes the libraries with the patched code) and by the
 unit tests of `tests/test_char_worst_case.py`; `tests/planted/cap_least_for_greatest.patch` by
 the independent check of hdll mux2i_1 S and the unit tests of `tests/test_cap_rules.py`, whose
-made-up inputs are unequal and given in both orders.  The planted bugs
-`tests/planted/when_ignored_first_sensitising_assignment.patch` and
-`tests/planted/three_state_enable_disable_swapped.patch` are caught by the unit tests of
-`tests/test_char_arcs.py` that read the side inputs of every timing group against its `when`,
-function and three_state (evaluated by the test tree's own evaluator in
-`tests/independent_decks.py`).
+made-up inputs are unequal and given in both orders.
+
+The wrong-side-input and enable/disable cases above put another group's independent values in
+place; the planted bugs below put the real bug into nadro and let it reach what the tests read
+(each patch's Prepare command rewrites the 1.80 V and 1.62 V libraries of the cells of
+`tests/fixtures/cells_kinds.txt` with the patched code, in a copy):
+
+- `tests/planted/when_ignored_first_sensitising_assignment.patch` (a when ignored): caught by
+  the independent comparison of hdll a21oi_2's when groups
+  (`test_written_tables_agree_with_independent_decks[hdll-1.80]`) and by the unit tests of
+  `tests/test_char_arcs.py` that read the side inputs of every timing group against its `when`,
+  function and three_state (evaluated by the test tree's own evaluator in
+  `tests/independent_decks.py`);
+- `tests/planted/three_state_groups_swapped_in_library.patch` (each three-state group written
+  with the other kind's tables): caught by the independent comparison of einvp_1 in both kits at
+  both supplies and by `test_written_groups_are_the_kits` (a transition table in a disable
+  group);
+- `tests/planted/three_state_enable_disable_swapped.patch` (enable and disable swapped where the
+  stimuli are made): nadro char itself refuses to run it ("a three_state_disable run has no
+  load capacitor", exit status 2, no library written), which the harness requires of its
+  Prepare command; the unit tests of `tests/test_char_arcs.py` catch it too.  No library is
+  written, so the independent comparison has nothing to read: the swap that reaches a library
+  is the patch before.
 
 ## Choices made from runs
 
