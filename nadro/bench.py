@@ -30,7 +30,7 @@ from typing import Sequence
 from .errors import NadroError
 from .fileio import atomic_write_text
 from .kits import get_kit
-from .spice.runner import available_cores
+from .tools.ngspice import available_cores
 
 REPO = Path(__file__).resolve().parents[1]
 

@@ -265,7 +265,7 @@ def build_parser() -> argparse.ArgumentParser:
 
 def main(argv: list[str] | None = None) -> int:
     from .fileio import set_note_handler
-    from .spice.runner import interrupted_line, signals_held, sigterm_as_interrupt
+    from .tools.ngspice import interrupted_line, signals_held, sigterm_as_interrupt
     parser = build_parser()
     args = parser.parse_args(argv)
     # Notes of the readers (e.g. "X.lib: no such file; read X.lib.gz instead") go to stderr, for

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import NadroError
+from .kits import check_corner
+from .liberty.header import read_header
 
 # Voltages are kept to 0.1 mV; every comparison between supplies goes through this rounding.
 _DIGITS = 4
@@ -206,6 +208,12 @@ def step_and_above(v: float, available) -> tuple[float, bool]:
     return step_at_or_below(v, list(available)), False
 
 
+def nominal_voltage(kit, corner: str) -> float:
+    """nom_voltage of the kit's own Liberty for ``corner`` (read, never assumed)."""
+    check_corner(corner)
+    return vround(read_header(kit, corner).nom_voltage)
+
+
 @dataclass(frozen=True)
 class SupplyGrid:
     """The supply steps of one kit and corner (sections 5 and 7), highest first.
@@ -217,7 +225,7 @@ class SupplyGrid:
     The rules a grid read from libraries must meet (``from_libraries``):
 
     * the highest step is the kit corner's nom_voltage V0, read from the kit's own Liberty
-      (nadro.droop.libs.nominal_voltage): section 5's steps start at V0, and a folder whose
+      (:func:`nominal_voltage`): section 5's steps start at V0, and a folder whose
       highest library lies below V0 lacks the first step (a supply between it and V0 would
       silently take a library a whole step slower); one above V0 is not a step of section 5;
     * the step is the difference of the two highest steps, and every following difference
@@ -246,9 +254,8 @@ class SupplyGrid:
     @classmethod
     def from_kit(cls, kit, corner: str, step: float = DEFAULT_STEP) -> "SupplyGrid":
         """Section 5's steps from V0 = the kit corner's nom_voltage, read from the kit's own
-        Liberty (nadro.droop.libs.nominal_voltage), down by ``step``."""
+        Liberty (:func:`nominal_voltage`), down by ``step``."""
         from .kits import get_kit
-        from .droop.libs import nominal_voltage
         kit = get_kit(kit) if isinstance(kit, str) else kit
         return cls.from_spec(kit, corner, nominal_voltage(kit, corner), step)
 
@@ -262,7 +269,6 @@ class SupplyGrid:
         grid must meet the rules of the class docstring; each break is an error naming it.
         """
         from .kits import get_kit
-        from .droop.libs import nominal_voltage
         from .liberty.parser import parse_header_file
 
         kit = get_kit(kit) if isinstance(kit, str) else kit

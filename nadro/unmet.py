@@ -73,6 +73,25 @@ FEATURES = [
     "distributed characterisation on Dask distributed",
 ]
 
+# Section 14, the registered design reg8: one row per part, each until built.
+REG8_PARTS = [
+    "reg8 design: the structural Verilog of section 14 (two 8-bit sdfrtp_1 registers on one "
+    "scan chain, the logic cones of xor2_1, a21oi_2, o22ai_1, nand3_4 and mux2i_1, the buf_8 "
+    "select, the einvp_1 output drivers) and its SDC",
+    "reg8 flow: layout, corners and RC pairs as for chain5 (section 11)",
+    "reg8 drops: the drops of its instances",
+    "reg8 correlation through flip-flops: drooped register-to-register paths against ngspice",
+    "reg8 hdll twin: every cell swapped for its hdll twin, timed without layout (no SPEF)",
+]
+
+# Section 15, the droop report: one row per row of its table (the command as the table names it).
+REPORT_PARTS = [
+    "nadro report --libs build/vdd/ -o report/",
+    "nadro report --libs build/vdd/ --kfactors -o report/",
+    "nadro correlate (section 8): each path at the highest step, supplies.png, paths.png",
+    "nadro correlate ... --kfactors LIB",
+]
+
 # Rows for other parts not built yet: (item, reason).  Edited as parts land.
 NOT_BUILT: list[tuple[str, str]] = [
     # empty since issue 7 built the last of sections 2, 7 and 8's parts (correlate as typed,
@@ -595,6 +614,10 @@ def static_rows(built: Built | None = None, declared: frozenset | None = None) -
     rows += _resistor_rows(built)
     for feature in FEATURES:
         rows.append(Row("feature", feature, "section 13: not built yet"))
+    for part in REG8_PARTS:
+        rows.append(Row("part", part, "section 14: not built yet"))
+    for part in REPORT_PARTS:
+        rows.append(Row("part", part, "section 15: not built yet"))
     for item, reason in NOT_BUILT:
         rows.append(Row("part", item, reason))
     return rows

@@ -24,7 +24,8 @@ from nadro.kits import get_kit
 from nadro.limits import TIMESTEP_DELAY_NS
 from nadro.spice.models import model_file
 from nadro.spice.netlist import cell_netlist
-from nadro.spice.runner import RunPool, available_cores
+from nadro.spice.models import spinit_text
+from nadro.tools.ngspice import RunPool, available_cores
 
 from conftest import REPO
 
@@ -65,7 +66,7 @@ def results(tmp_path_factory):
     for kit in ("hd", "hdll"):
         jobs += sweeps(kit, 1.0) + sweeps(kit, 0.5)
     pool = RunPool(tmp_path_factory.mktemp("timestep") / "runs", available_cores(),
-                   echo=lambda s: None)
+                   echo=lambda s: None, spinit=spinit_text())
     return pool.map(jobs)
 
 

@@ -371,6 +371,75 @@ def test_written_files_take_the_umask(work, command, umask, mode):
     assert stat.S_IMODE((work / written).stat().st_mode) == mode
 
 
+# The commands that run ngspice write folders of results and runs; every file and folder they
+# make under their output (and cap's run folder beside its -o file) takes the umask.
+NGSPICE_WRITERS = {
+    "char": ("char --kit hd --cells cells.txt --supplies 1.70 --table-indices 0 --jobs 1 -o out/",
+             ["out"]),
+    "cap": ("cap --kit hd --cells cells.txt --supplies 1.80 --jobs 1 -o cap.json",
+            ["cap.json", "cap.json.runs"]),
+    "correlate": ("correlate top.v top.sdc --libs vdd/ --drops drops.csv --paths 1 --jobs 1 "
+                  "-o corr/", ["corr"]),
+}
+
+
+def modes_off(work: Path, names: list[str], umask: int) -> list[str]:
+    """Every file and folder at or under ``names`` whose mode is not what ``umask`` gives (files
+    0o666, folders 0o777, less the umask), with its mode; a missing name is listed too."""
+    off = []
+    for name in names:
+        top = work / name
+        if not top.exists():
+            off.append(f"{name}: not written")
+            continue
+        for q in [top, *top.rglob("*")]:
+            want = (0o777 if q.is_dir() else 0o666) & ~umask
+            got = stat.S_IMODE(q.lstat().st_mode)
+            if not q.is_symlink() and got != want:
+                off.append(f"{q.relative_to(work)}: {oct(got)}, not {oct(want)}")
+    return off
+
+
+def _finished(command: str, out: subprocess.CompletedProcess) -> None:
+    # correlate here reads stand-in libraries (made-up tables): its path misses the 10 % limit
+    # against ngspice and it exits 1 with its results written; any other failure fails the test
+    if command == "correlate" and out.returncode == 1:
+        assert "a drooped path misses the 10 % limit" in out.stderr, out.stderr[-3000:]
+        return
+    assert out.returncode == 0, out.stderr[-3000:]
+
+
+@pytest.mark.parametrize("umask", [0o022, 0o077])
+@pytest.mark.parametrize("command", list(NGSPICE_WRITERS))
+def test_ngspice_commands_write_with_the_umask(work, command, umask):
+    line, names = NGSPICE_WRITERS[command]
+    out = nadro(line, work, umask=umask)
+    _finished(command, out)
+    counted = sum(1 for n in names for q in (work / n).rglob("*") if q.is_file())
+    assert counted >= 3, f"{command}: only {counted} files written"
+    off = modes_off(work, names, umask)
+    assert not off, f"{command} under umask {oct(umask)}:\n" + "\n".join(off[:30])
+    # run again over its earlier output (finished runs reused): still the umask's modes
+    out = nadro(line, work, umask=umask)
+    _finished(command, out)
+    off = modes_off(work, names, umask)
+    assert not off, f"{command} (again) under umask {oct(umask)}:\n" + "\n".join(off[:30])
+
+
+def test_modes_off_sees_one_wrong_file(tmp_path):
+    # The check itself: one file of 0o644 among files of 0o600 under umask 077 is named alone.
+    (tmp_path / "o" / "raw").mkdir(parents=True)
+    for q in (tmp_path / "o", tmp_path / "o" / "raw"):
+        q.chmod(0o700)
+    for n in ("a.lib", "raw/b.json", "raw/c.json"):
+        (tmp_path / "o" / n).write_text("x")
+        (tmp_path / "o" / n).chmod(0o600)
+    assert modes_off(tmp_path, ["o"], 0o077) == []
+    (tmp_path / "o" / "raw" / "b.json").chmod(0o644)
+    assert modes_off(tmp_path, ["o"], 0o077) == ["o/raw/b.json: 0o644, not 0o600"]
+    assert modes_off(tmp_path, ["o", "gone"], 0o077)[-1] == "gone: not written"
+
+
 def test_atomic_write_mode_follows_umask_in_process(tmp_path):
     from nadro.fileio import atomic_write_text, current_umask
     old = os.umask(0o077)

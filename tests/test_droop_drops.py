@@ -10,7 +10,7 @@ from nadro.droop.drops import assign, assign_steps, read_drops, step_for
 from nadro.droop.verilog import read_netlist
 from nadro.errors import NadroError
 from nadro.kits import get_kit
-from nadro.droop.libs import nominal_voltage
+from nadro.supply import nominal_voltage
 from nadro.supply import SupplyGrid
 
 FIX = Path(__file__).resolve().parent / "fixtures" / "droop"

@@ -32,7 +32,8 @@ from nadro.kits import get_kit
 from nadro.liberty.header import Header
 from nadro.spice.models import model_file
 from nadro.spice.netlist import cell_netlist
-from nadro.spice.runner import RunPool
+from nadro.spice.models import spinit_text
+from nadro.tools.ngspice import RunPool
 
 CELL = "nand3_4"
 VDD = 1.80
@@ -83,7 +84,7 @@ def nadro_values(reference) -> dict:
                               VDD, [reference["point"][kit_name]],
                               model_file(ind.CORNER, net.devices)))
     with tempfile.TemporaryDirectory() as d:
-        results = RunPool(Path(d), 2, echo=lambda s: None).map(jobs)
+        results = RunPool(Path(d), 2, echo=lambda s: None, spinit=spinit_text()).map(jobs)
     return {(r.sweep.kit.name, r.sweep.input_rises): next(iter(r.values.values()))
             for r in results}
 

@@ -2,6 +2,12 @@
 product), and it counts as caught only when the tests it names fail on the patched copy, each
 with the phrase it names, and nothing else fails; and the same tests pass on an unpatched copy.
 
+A bug that is not caught stays in: it is recorded among the measured results
+(build/results/planted_<patch>.json) and stands on ``nadro unmet`` as a miss naming the patch
+and what happened instead; it does not fail the run (the unmet list keeps a release from being
+cut).  What keeps the harness from judging at all fails the run: a patch that no longer
+applies, a header without a Must-fail line, a control copy that does not pass.
+
 A patch's header (the lines before its first ``--- a/``) reads::
 
     Deliberate test bug.  <what the patch does, in plain words>
@@ -52,9 +58,10 @@ from pathlib import Path
 
 import pytest
 
+from nadro import unmet
 from nadro.specdoc import spec_path
 
-from conftest import REPO
+from conftest import REPO, write_report
 
 PLANTED = REPO / "tests" / "planted"
 FIRST_LINE = "deliberate test bug"
@@ -324,55 +331,127 @@ def give_control_runs(copy: Path, planted: Planted) -> None:
         shutil.copytree(store, copy / "build" / planted.prepare_output / "runs" / "done")
 
 
+def run_control(group: list[Planted], base: Path,
+                copy_at: Path | None = None) -> tuple[Outcome, list[str], str]:
+    """The unpatched copy of a group of patches that share one Prepare command: the Prepare,
+    then the modules of every patch of the group (so that the control is run once, not once per
+    patch)."""
+    prepare_args = group[0].prepare
+    modules = sorted({m for g in group for m in g.modules})
+    named = sorted({n for g in group for n in g.must_fail})
+    copy = make_copy(copy_at or base / "copy", group[0].prepare_output)
+    note = ""
+    if prepare_args:
+        r = prepare(copy, prepare_args)
+        if r.returncode != 0:
+            return (Outcome(r.returncode, [], r.stderr[-3000:]), named,
+                    "Prepare failed on the unpatched copy")
+        keep_control_runs(copy, group[0], base / "control_runs")
+        note = f"Prepare: {shlex.join(prepare_args)}"
+    return run_modules(copy, modules, base / "run"), named, note
+
+
 def control_for(prepare_args: tuple[str, ...], base: Path,
                 copy_at: Path | None = None) -> tuple[Outcome, list[str], str]:
-    """One unpatched copy per Prepare command, running the modules of every patch that shares
-    it (so that the control is run once, not once per patch)."""
+    """The control of the patches under tests/planted/ that share ``prepare_args`` (once)."""
     if prepare_args not in _CONTROLS:
-        group = [read_header(p) for p in PATCHES]
-        group = [g for g in group if g.prepare == prepare_args]
-        modules = sorted({m for g in group for m in g.modules})
-        named = sorted({n for g in group for n in g.must_fail})
-        copy = make_copy(copy_at or base / "copy", group[0].prepare_output)
-        note = ""
-        if prepare_args:
-            r = prepare(copy, prepare_args)
-            if r.returncode != 0:
-                _CONTROLS[prepare_args] = (Outcome(r.returncode, [], r.stderr[-3000:]), named,
-                                           "Prepare failed on the unpatched copy")
-                return _CONTROLS[prepare_args]
-            keep_control_runs(copy, group[0], base / "control_runs")
-            note = f"Prepare: {shlex.join(prepare_args)}"
-        _CONTROLS[prepare_args] = (run_modules(copy, modules, base / "run"), named, note)
+        group = [g for g in (read_header(p) for p in PATCHES) if g.prepare == prepare_args]
+        _CONTROLS[prepare_args] = run_control(group, base, copy_at)
     return _CONTROLS[prepare_args]
+
+
+def not_caught(planted: Planted, copy_at: Path, work: Path) -> list[str]:
+    """Apply the patch to a copy at ``copy_at``, run its Prepare and its modules: why the bug is
+    not caught (an empty list: caught).  What keeps the harness from judging at all (a patch that
+    no longer applies) raises AssertionError."""
+    copy = make_copy(copy_at, planted.prepare_output)
+    apply_patch(copy, planted.path)
+    if planted.prepare:
+        give_control_runs(copy, planted)
+        r = prepare(copy, planted.prepare)
+        if planted.refuses is None and r.returncode != 0:
+            return ["its Prepare command failed on the patched copy (a crash is not a catch): "
+                    + (r.stderr.strip().splitlines() or ["no message"])[-1][:500]]
+        if planted.refuses is not None:
+            problems = refusal_problems(r.returncode, r.stdout + r.stderr, planted.refuses)
+            if problems:
+                return problems
+    outcome = run_modules(copy, planted.modules, work / "run")
+    return patched_problems(outcome, planted.must_fail)
+
+
+def record_verdict(planted: Planted, problems: list[str], results: Path | None = None) -> Path:
+    """The patch's verdict among the measured results that nadro unmet lists: no row when it was
+    caught, else one miss naming the patch and what failed instead (section 10; it does not fail
+    CI, and the unmet list keeps a release from being cut)."""
+    rows = [] if not problems else [{
+        "item": f"planted bug {planted.path.name}",
+        "reason": "not caught: " + "; ".join(p.replace("\n", " ")[:300] for p in problems)}]
+    return unmet.record(f"planted_{planted.path.stem}", rows, results)
 
 
 @pytest.mark.parametrize("patch", [p.name for p in PATCHES])
 def test_planted_bug_is_caught(patch, tmp_path_factory):
+    # A bug that the named tests do not catch is a listed miss (nadro unmet), not a failure; a
+    # control copy that does not pass, a patch that does not apply or a header that cannot be
+    # read keeps the harness from judging at all, and fails.
     planted = read_header(PLANTED / patch)
     control, named, note = control_for(planted.prepare, tmp_path_factory.mktemp("control"),
                                        copy_path(tmp_path_factory))
     problems = control_problems(control, named)
     assert not problems, (f"{patch}: the unpatched control copy does not pass ({note}):\n"
                           + "\n".join(problems) + "\n" + control.log)
-
     work = tmp_path_factory.mktemp(Path(patch).stem)
-    copy = make_copy(copy_path(tmp_path_factory), planted.prepare_output)
-    apply_patch(copy, planted.path)
-    if planted.prepare:
-        give_control_runs(copy, planted)
-        r = prepare(copy, planted.prepare)
-        if planted.refuses is None:
-            assert r.returncode == 0, (f"{patch}: not caught: its Prepare command failed on the "
-                                       f"patched copy (a crash is not a catch):\n"
-                                       f"{r.stderr[-3000:]}")
-        else:
-            problems = refusal_problems(r.returncode, r.stdout + r.stderr, planted.refuses)
-            assert not problems, (f"{patch}: not caught: " + "; ".join(problems) + "\n"
-                                  + r.stderr[-3000:])
-    outcome = run_modules(copy, planted.modules, work / "run")
-    problems = patched_problems(outcome, planted.must_fail)
-    assert not problems, f"{patch}: not caught:\n" + "\n".join(problems) + "\n" + outcome.log
+    problems = not_caught(planted, copy_path(tmp_path_factory), work)
+    record_verdict(planted, problems)
+    write_report(f"planted_{planted.path.stem}",
+                 f"{patch}: " + ("caught" if not problems else "NOT CAUGHT (listed on nadro "
+                                 "unmet):\n" + "\n".join(problems)))
+
+
+# --- the harness on made-up patches: an uncaught one is a listed miss, a broken one fails -------
+MADE_UP_TEST = "tests/test_kit_agreement.py::test_limit_cases_straddle_the_limit"
+
+
+def _made_up(tmp_path: Path, old: str, new: str) -> Planted:
+    """A made-up patch of nadro/limits.py (``old`` line to ``new``, as ``diff -u`` writes it)
+    naming one fast test."""
+    import difflib
+    src = (REPO / "nadro" / "limits.py").read_text().splitlines(keepends=True)
+    dst = [new + "\n" if line.rstrip("\n") == old else line for line in src]
+    if old not in (line.rstrip("\n") for line in src):      # a patch that cannot apply
+        src, dst = [old + "\n"] + src, [new + "\n"] + src
+    body = "".join(difflib.unified_diff(src, dst, "a/nadro/limits.py", "b/nadro/limits.py"))
+    path = tmp_path / "made_up.patch"
+    path.write_text("Deliberate test bug.  A made-up patch of the harness's own tests: it changes "
+                    "only a docstring line, so the test it names cannot fail.\n"
+                    f"Must fail: {MADE_UP_TEST} -- straddle\n\n" + body)
+    return read_header(path)
+
+
+def test_an_uncaught_made_up_patch_is_a_listed_miss(tmp_path):
+    first = (REPO / "nadro" / "limits.py").read_text().splitlines()[0]
+    planted = _made_up(tmp_path, first, first + " [made-up]")
+    control, named, _ = run_control([planted], tmp_path / "control")
+    assert control_problems(control, named) == []
+    problems = not_caught(planted, tmp_path / "copy", tmp_path / "work")
+    assert problems == [f"{MADE_UP_TEST} passed: the bug was not caught there",
+                        "pytest exit 0 (1 is tests run and failed)"], problems
+    results = tmp_path / "results"
+    record_verdict(planted, problems, results)
+    rows = unmet.measured_rows(results)
+    assert [(r.kind, r.item) for r in rows] == [("miss (planted_made_up)",
+                                                 "planted bug made_up.patch")], rows
+    assert "not caught: " in rows[0].reason and "passed" in rows[0].reason
+    # caught: the record holds no row
+    record_verdict(planted, [], results)
+    assert unmet.measured_rows(results) == []
+
+
+def test_a_made_up_patch_that_does_not_apply_fails(tmp_path):
+    planted = _made_up(tmp_path, "a line that nadro/limits.py does not have", "x")
+    with pytest.raises(AssertionError, match="no longer applies"):
+        not_caught(planted, tmp_path / "copy", tmp_path / "work")
 
 
 # --- the verdict's own cases (made-up records) ------------------------------------------------

@@ -140,7 +140,7 @@ def _good_library(tmp_path):
 def test_readers_fail_when_only_opensta_warns(tmp_path):
     # The short values row: Yosys's -lib reader does not read tables and takes it clean (shown
     # here, with Yosys alone), OpenSTA warns: the gate must fail on OpenSTA's term alone.
-    from nadro.liberty.roundtrip import run_yosys
+    from nadro.tools.yosys import run_yosys
     bad = _short_row_library(tmp_path)
     (tmp_path / "yosys_alone").mkdir()
     log = run_yosys("yosys_read.ys", {"liberty": bad}, tmp_path / "yosys_alone", "yosys_read")
@@ -153,7 +153,7 @@ def test_readers_fail_when_only_yosys_refuses(tmp_path):
     # Pin A of nand3_4 without its direction: OpenSTA reads it without a word (shown here, with
     # OpenSTA alone and warnings as errors), Yosys stops ("Missing or invalid direction"): the
     # gate must fail on Yosys's exit status alone.
-    from nadro.sta.runner import run_sta
+    from nadro.tools.opensta import run_sta
     good = _good_library(tmp_path).read_text()
     i = good.index('pin ("A")')
     j = good.index('direction : "input";', i)

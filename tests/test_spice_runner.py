@@ -1,4 +1,4 @@
-"""ngspice runner, measurement parsing and failed runs (nadro.spice.runner, nadro.spice.measures)."""
+"""ngspice runner, measurement parsing and failed runs (nadro.tools.ngspice, nadro.spice.measures)."""
 from __future__ import annotations
 
 import re
@@ -19,14 +19,15 @@ from nadro.char.tables import Sweep
 from nadro.errors import NadroError
 from nadro.kits import get_kit
 from nadro.spice.measures import parse_points
-from nadro.spice.models import model_file, model_text
+from nadro.spice.models import model_file, model_text, spinit_text
 from nadro.spice.netlist import cell_netlist
 from nadro.spice import deck as deckmod
 from conftest import write_report
-from nadro.spice.runner import (NgspiceRunner, RunCache, RunPool, RunsInterrupted,
+from nadro.tools.ngspice import (NgspiceRunner, RunCache, RunPool, RunsInterrupted,
                                  ngspice_binary)
 
 CORNER = "tt_025C_1v80"
+SPINIT = spinit_text()       # the kit's ngspice init file, given to every runner
 
 GOOD = """@nadro begin p000
 t_in                =  1.833333e-11
@@ -78,7 +79,7 @@ def test_failed_point_is_named(tmp_path):
     # A negative load makes the transient fail at the second point only.
     sweep = _sweep([(0.01, 0.0005), (0.01, -50.0)])
     with pytest.raises(NadroError) as e:
-        sweep.run(NgspiceRunner(tmp_path / "w00"))
+        sweep.run(NgspiceRunner(tmp_path / "w00", spinit=SPINIT))
     msg = str(e.value)
     for w in ["kit hdll", "cell sky130_fd_sc_hdll__nand3_4", "arc A->Y", "supply 1.8000 V",
               "point p001", "slew 0.01", "load -50", "ngspice run failed"]:
@@ -90,7 +91,7 @@ def test_missing_model_is_named(tmp_path):
     bad.write_text(model_text(CORNER, ["nfet_01v8"]))
     sweep = _sweep([(0.01, 0.0005)], models=bad)
     with pytest.raises(NadroError) as e:
-        sweep.run(NgspiceRunner(tmp_path / "w00"))
+        sweep.run(NgspiceRunner(tmp_path / "w00", spinit=SPINIT))
     msg = str(e.value)
     for w in ["cell sky130_fd_sc_hdll__nand3_4", "arc A->Y", "supply 1.8000 V",
               "before the first point", "unknown subckt"]:
@@ -120,14 +121,14 @@ def test_failed_char_leaves_earlier_library_intact(tmp_path, monkeypatch):
 
 
 def test_pool_gives_each_worker_its_folder(tmp_path):
-    pool = RunPool(tmp_path / "runs", 3, echo=lambda s: None)
+    pool = RunPool(tmp_path / "runs", 3, echo=lambda s: None, spinit=SPINIT)
     folders = sorted(p.name for p in (tmp_path / "runs").iterdir())
     assert folders == ["w00", "w01", "w02"]
     for f in folders:
         init = (tmp_path / "runs" / f / ".spiceinit").read_text()
         assert "ngbehavior=hsa" in init
     with pytest.raises(NadroError, match="at least 1"):
-        RunPool(tmp_path / "none", 0)
+        RunPool(tmp_path / "none", 0, spinit=SPINIT)
 
 
 # --- finished runs kept and reused; interrupts (specification, section 2; issue 7 item 5) -------
@@ -165,7 +166,7 @@ def markers(folder: Path) -> dict[str, int]:
 
 @dataclass
 class DeckJob:
-    """A job of one ngspice run of ``text`` (a :class:`nadro.spice.runner.Job`)."""
+    """A job of one ngspice run of ``text`` (a :class:`nadro.tools.ngspice.Job`)."""
     label: str
     text: str
     fail_after: bool = False        # the run succeeds, then the job fails (a check of its own)
@@ -265,20 +266,20 @@ def test_key_changes_with_supply_corner_template_and_model_file(tmp_path, monkey
 
 def test_pool_keeps_finished_runs_and_reuses_them(tmp_path):
     jobs = [DeckJob(f"t{i}", TINY.format(tag=i, v=1 + i / 10)) for i in range(3)]
-    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
+    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None, spinit=SPINIT)
     first = pool.map(jobs)
     assert pool.stats.runs == 3 and pool.stats.reused == 0 and pool.stats.ngspice_seconds > 0
     assert len(list((tmp_path / "runs" / "done").glob("*.out"))) == 3
     assert pool.reusable(jobs) == 3
     lines = []
-    again = RunPool(tmp_path / "runs", 2, echo=lines.append)
+    again = RunPool(tmp_path / "runs", 2, echo=lines.append, spinit=SPINIT)
     second = again.map(jobs + [DeckJob("t9", TINY.format(tag=9, v=2))])
     assert second[:3] == first
     assert again.stats.reused == 3 and again.stats.runs == 1
     assert again.reused_jobs == [True, True, True, False]
     assert sum("reused" in s for s in lines) == 3
     # with reuse off nothing is looked up
-    off = RunPool(tmp_path / "runs", 2, echo=lambda s: None, reuse=False)
+    off = RunPool(tmp_path / "runs", 2, echo=lambda s: None, reuse=False, spinit=SPINIT)
     off.map(jobs[:1])
     assert off.stats.runs == 1 and off.stats.reused == 0
 
@@ -287,7 +288,7 @@ def test_failed_runs_are_never_kept(tmp_path):
     # An ngspice failure and a job that fails its own check after a good run: neither is kept.
     bad = DeckJob("bad", TINY.format(tag="bad", v=1).replace("r1 a 0 1k", "r1 a 0 -"))
     checked = DeckJob("checked", TINY.format(tag="chk", v=1), fail_after=True)
-    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
+    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None, spinit=SPINIT)
     with pytest.raises(NadroError, match="2 of 2 ngspice runs failed"):
         pool.map([bad, checked])
     assert not list((tmp_path / "runs").rglob("done/*"))
@@ -325,7 +326,7 @@ def test_interrupt_stops_the_running_ngspice(tmp_path, sigint_raises):
     # nothing of them kept, no job started after.
     jobs = [DeckJob("quick", TINY.format(tag="q", v=1))] + \
         [DeckJob(f"long{i}", LONG.format(tag=i, v=1)) for i in range(4)]
-    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
+    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None, spinit=SPINIT)
     sent = []
 
     def fire():
@@ -357,7 +358,7 @@ def test_ngspice_stopped_by_a_signal_is_an_interrupt(tmp_path, sigint_raises):
     # SIGINT in this process, as nadro's command line sets one, ngspice starts with SIGINT at its
     # default: a signal ignored here would stay ignored in it.)
     jobs = [DeckJob(f"long{i}", LONG.format(tag=i, v=1)) for i in range(3)]
-    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None)
+    pool = RunPool(tmp_path / "runs", 2, echo=lambda s: None, spinit=SPINIT)
 
     def fire():
         while len(ngspice_under(tmp_path)) < 2:
@@ -381,12 +382,12 @@ def test_an_error_after_empty_lines_is_reported_with_its_text(tmp_path, stream):
     # ngspice writes a failed measurement as "\nError: measure  path_delay  trig(TARG) : out of
     # interval"; the message once came out empty because the error pattern took the empty line
     # before the word (docs/results.md, "Correlation decks").
-    from nadro.spice.runner import NgspiceRunner, RunResult
+    from nadro.tools.ngspice import NgspiceRunner, RunResult
     text = ("\nError: measure  path_delay  trig(TARG) : out of interval\n\n"
             "Error: measure  arr5  trig(TARG) : out of interval\n")
     r = RunResult("x", tmp_path / "x.sp", tmp_path / "x.out", tmp_path / "x.log",
                   text if stream == "stdout" else "", text if stream == "stderr" else "", 0.0)
-    runner = NgspiceRunner(tmp_path / "w")
+    runner = NgspiceRunner(tmp_path / "w", spinit=SPINIT)
     with pytest.raises(NadroError) as e:
         runner._check(r, 0, "path 5 (s0 -> out1)", {})
     msg = str(e.value)
@@ -401,11 +402,11 @@ def test_a_measurement_past_the_step_bound_is_a_named_error(tmp_path, monkeypatc
     # maximum step), the point is not run and the error names it and the count; a point within
     # the bound runs as before.
     from nadro.char import tables
-    ok = _sweep([(0.01, 0.0005)]).run(NgspiceRunner(tmp_path / "ok"))
+    ok = _sweep([(0.01, 0.0005)]).run(NgspiceRunner(tmp_path / "ok", spinit=SPINIT))
     assert ok.values[(0.01, 0.0005)].delay > 0
     monkeypatch.setattr(tables, "MAX_STEPS", 10)
     with pytest.raises(NadroError) as e:
-        _sweep([(0.01, 0.0005)]).run(NgspiceRunner(tmp_path / "w00"))
+        _sweep([(0.01, 0.0005)]).run(NgspiceRunner(tmp_path / "w00", spinit=SPINIT))
     msg = str(e.value)
     assert "point p000 (slew 0.01 [1ns], load 0.0005 [1 pf])" in msg, msg
     assert "time steps, more than the bound of the deck (a count)" in msg, msg

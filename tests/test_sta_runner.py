@@ -1,10 +1,10 @@
-"""nadro.sta.runner: OpenSTA in batch mode on a package Tcl template."""
+"""nadro.tools.opensta: OpenSTA in batch mode on a package Tcl template."""
 from __future__ import annotations
 
 import pytest
 
 from nadro.errors import NadroError
-from nadro.sta.runner import header, run_sta, template_path
+from nadro.tools.opensta import header, run_sta, template_path
 
 
 def test_values_reach_tcl_literally(tmp_path):

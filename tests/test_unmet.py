@@ -191,7 +191,8 @@ def test_a_run_that_wrote_the_declared_set_agrees(tmp_path):
     assert unmet.RESISTOR_ITEM not in items          # the disable resistor is in the run record
     # the rows of sections 2, 7, 8 and 13 stay
     assert len([r for r in rows if r.kind == "feature"]) == len(unmet.FEATURES) == 7
-    assert [r.item for r in rows if r.kind == "part"] == [i for i, _ in unmet.NOT_BUILT]
+    assert [r.item for r in rows if r.kind == "part"] == (unmet.REG8_PARTS + unmet.REPORT_PARTS
+                                                         + [i for i, _ in unmet.NOT_BUILT])
     assert unmet.NOT_BUILT == []      # issue 7 built the last parts of sections 2, 7 and 8
 
 
@@ -518,6 +519,38 @@ def test_every_section13_feature_is_listed():
         words = [w for w in key.replace("-", " ").split() if len(w) > 3]
         assert any(w in listed for w in words), row["feature"]
     assert len(unmet.FEATURES) == len(rows)
+
+
+def test_every_section14_part_is_listed(tmp_path):
+    # Section 14's parts, from its text: the design (its bullets name the registers, the scan
+    # chain, the cones, the select buffer and the output drivers) and its SDC table; the flow
+    # ("Layout, corners and RC pairs as for chain5"); the hdll twin.  The drops and the
+    # correlation through flip-flops are what reg8 is for (section 14 with sections 7 and 8).
+    from nadro.specdoc import section_text
+    text = " ".join(section_text(14).split())
+    listed = {p.split(":")[0] for p in unmet.REG8_PARTS}
+    assert listed == {"reg8 design", "reg8 flow", "reg8 drops", "reg8 correlation through "
+                      "flip-flops", "reg8 hdll twin"}, listed
+    for phrase in ("sdfrtp_1", "scan chain", "buf_8", "einvp_1", "mux2i_1",
+                   "Layout, corners and RC pairs as for chain5", "hdll twin"):
+        assert phrase in text, phrase
+        assert any(phrase.split(",")[0].lower() in p.lower() for p in unmet.REG8_PARTS), phrase
+    sdc = [plain(r["SDC item"]) for r in tables(section=14)[0]]
+    assert sdc == ["clock", "input delay", "output delay", "input transition", "load",
+                   "case analysis", "timing derate"], sdc
+    rows = [r for r in unmet.static_rows(built(tmp_path)) if "section 14" in r.reason]
+    assert [r.item for r in rows] == unmet.REG8_PARTS
+
+
+def test_every_section15_row_is_listed(tmp_path):
+    # One part per row of section 15's table, named by its command (as typed there).
+    commands = [plain(r["command"]) for r in tables(section=15)[0]]
+    assert len(commands) == len(unmet.REPORT_PARTS) == 4
+    for command, part in zip(commands, unmet.REPORT_PARTS):
+        head = command.split(" (")[0]
+        assert part.startswith(head), (command, part)
+    rows = [r for r in unmet.static_rows(built(tmp_path)) if "section 15" in r.reason]
+    assert [r.item for r in rows] == unmet.REPORT_PARTS
 
 
 def test_arc_classes_are_section4s():

@@ -28,7 +28,7 @@ from .. import limits
 from ..errors import NadroError
 from ..fileio import read_cell_list
 from ..kits import parse_kits
-from ..spice.runner import available_cores
+from ..tools.ngspice import available_cores
 from .run import characterise
 
 JOB = {"kits": "hd,hdll", "cells": ["nand3_4"], "corner": "tt_025C_1v80"}
@@ -87,7 +87,7 @@ def format_char(c: dict) -> str:
 def bench_whole_list(cells_file: Path | None = None, cores: int | None = None) -> dict:
     """Wall time of one ``nadro char`` run of the cells of ``cells_file`` (default cells.txt) in
     hd and hdll at the six tt steps, with ``cores`` workers (default: this machine's cores,
-    :func:`nadro.spice.runner.available_cores`), in a temporary folder (nothing is recorded on
+    :func:`nadro.tools.ngspice.available_cores`), in a temporary folder (nothing is recorded on
     the unmet list).  A run that fails is recorded with its error, not a time."""
     cells_file = Path(cells_file) if cells_file else CELLS
     cores = cores or available_cores()

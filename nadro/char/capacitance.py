@@ -75,7 +75,7 @@ Time step
 
 Runs
     One ngspice run per kit, cell, pin, supply, mode (switching or held) and edge; one thread per
-    run; :class:`nadro.spice.runner.RunPool` with one run folder per worker.  A failed run is an
+    run; :class:`nadro.tools.ngspice.RunPool` with one run folder per worker.  A failed run is an
     error naming kit, cell, pin, edge and supply.  Finished runs are kept in the run folder of
     :func:`runs_folder` (``<-o file>.runs/done``, or build/runs/cap/done without ``-o``); run
     again, ``nadro cap`` reuses each one whose deck, included model file, spinit and ngspice
@@ -105,9 +105,9 @@ from ..liberty.header import Header, read_header
 from ..liberty.model import Group
 from ..spice import deck
 from ..spice.measures import parse_points
-from ..spice.models import model_file
+from ..spice.models import model_file, spinit_text
 from ..spice.netlist import CellNetlist, cell_netlist
-from ..spice.runner import NgspiceRunner, RunPool, available_cores
+from ..tools.ngspice import NgspiceRunner, RunPool, available_cores
 from ..supply import SupplyGrid, check_supply_range, parse_supplies, parse_step, tag, vround
 from . import function
 from .arcs import ENABLE_TYPES, LOAD_VARIABLES, SLEW_VARIABLES, TableSpec, cell_arcs, input_pins
@@ -350,7 +350,7 @@ class EdgeResult:
 
 @dataclass
 class CapRun:
-    """One ngspice run: one pin, supply, mode and edge (a :class:`nadro.spice.runner.Job`)."""
+    """One ngspice run: one pin, supply, mode and edge (a :class:`nadro.tools.ngspice.Job`)."""
     setup: PinSetup
     supply: float
     mode: str               # SWITCHING or HELD
@@ -584,7 +584,7 @@ def runs_folder(output: str | Path | None) -> Path:
     """The run folder of ``nadro cap``: ``<output>.runs`` beside its ``-o`` file (e.g.
     build/cap/steps.json.runs), and without ``-o`` the repository's build/runs/cap, beside the
     derived model files of build/models.  It holds ``done/``, the finished runs that a later
-    ``nadro cap`` reuses (:class:`nadro.spice.runner.RunPool`), and while it runs one
+    ``nadro cap`` reuses (:class:`nadro.tools.ngspice.RunPool`), and while it runs one
     ``cap-*`` folder of worker folders, removed when every run succeeded or the run was
     interrupted (kept when a run failed, for its deck and log)."""
     if output:
@@ -604,8 +604,8 @@ def _pool(jobs: int, root: Path | None, echo: Callable[[str], None] | None,
             root = Path(tempfile.mkdtemp(prefix="cap-", dir=runs))
         except OSError as e:
             raise NadroError(f"{runs}: cannot make the run folder of nadro cap: {e}") from None
-        return RunPool(root, workers, echo, done=runs / "done"), root, made
-    return RunPool(root, workers, echo), root, made
+        return RunPool(root, workers, echo, done=runs / "done", spinit=spinit_text()), root, made
+    return RunPool(root, workers, echo, spinit=spinit_text()), root, made
 
 
 def run_jobs(jobs: list[CapRun], workers: int = 1, root: Path | None = None,

@@ -18,7 +18,7 @@ Output folder layout::
     <output>/runs/wNN/              one run folder per worker: the deck (.sp), ngspice output
                                     (.out) and log (.log) of every run that worker made
     <output>/runs/done/             every finished run that passed its checks, by its key
-                                    (<key>.sp, .out, .log; nadro.spice.runner): run again,
+                                    (<key>.sp, .out, .log; nadro.tools.ngspice): run again,
                                     ``nadro char`` reuses each one whose definition is unchanged
                                     and says how many it reused
 
@@ -46,9 +46,9 @@ from ..kits import Kit, check_corner, parse_kits
 from ..liberty.writer import to_text
 from ..supply import (SupplyGrid, check_supply_range, parse_supplies, library_name, parse_step,
                       vround)
-from ..spice.models import model_file
+from ..spice.models import model_file, spinit_text
 from ..spice.netlist import cell_netlist
-from ..spice.runner import RunPool, available_cores
+from ..tools.ngspice import RunPool, available_cores
 from . import agreement, capacitance
 from .cellcheck import BUILT_CLASSES, check_cell_list
 from .arcs import DISABLE_TYPES, Arc, cell_arcs
@@ -298,7 +298,7 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
 
     With ``reuse`` (the default) every finished ngspice run kept under ``<output>/runs/done``
     whose definition is unchanged is taken from there instead of being run again
-    (:class:`nadro.spice.runner.RunPool`); the speed figures count only the runs made now.
+    (:class:`nadro.tools.ngspice.RunPool`); the speed figures count only the runs made now.
 
     The pin capacitance runs of :mod:`nadro.char.capacitance` (output switching, rise and fall)
     share the worker pool with the delay sweeps; each library carries capacitance,
@@ -324,7 +324,7 @@ def characterise(kits: list[Kit], cells: list[str], corner: str, output: Path,
         setups = [s for c in p.cells for s in capacitance.pin_setups(p.kit, c, corner)]
         cap_runs += capacitance.cap_jobs(setups, p.supplies, miller=False)
     npoints = sum(len(s.points) for s in sweeps)
-    pool = RunPool(output / "runs", workers, echo=echo, reuse=reuse)
+    pool = RunPool(output / "runs", workers, echo=echo, reuse=reuse, spinit=spinit_text())
     jobs = list(sweeps) + cap_runs
     stored = pool.reusable(jobs)
     echo(f"nadro char: {len(kits)} kit(s), {len(cells)} cell(s), corner {corner}, "

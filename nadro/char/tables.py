@@ -63,7 +63,7 @@ from ..liberty.model import Group
 from ..spice import deck
 from ..spice.measures import parse_points
 from ..spice.netlist import CellNetlist
-from ..spice.runner import NgspiceRunner
+from ..tools.ngspice import NgspiceRunner
 from ..supply import tag
 from .arcs import DISABLE, ENABLE, Arc, Stimulus
 from ..liberty.header import Header

@@ -14,12 +14,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import NadroError
-from ..kits import Kit, check_corner
+from ..kits import Kit
 from ..liberty import edit
-from ..liberty.header import read_header
 from ..liberty.parser import parse_file
 from ..liberty.writer import write_file
-from ..supply import SupplyGrid, cell_suffix, library_name, vround
+from ..supply import SupplyGrid, cell_suffix, library_name, nominal_voltage, vround
 
 
 @dataclass(frozen=True)
@@ -39,12 +38,6 @@ class StepLibrary:
 
     def suffixed_cell(self, cell: str) -> str:
         return cell + self.suffix
-
-
-def nominal_voltage(kit: Kit, corner: str) -> float:
-    """nom_voltage of the kit's own Liberty for ``corner`` (read, never assumed)."""
-    check_corner(corner)
-    return vround(read_header(kit, corner).nom_voltage)
 
 
 def step_library(grid: SupplyGrid, kit: Kit, v: float) -> StepLibrary:

@@ -37,12 +37,13 @@ from pathlib import Path
 from ..errors import NadroError
 from ..fileio import atomic_write_text, check_output, read_text
 from ..kits import Kit, kit_of_cell
-from ..sta.runner import run_sta
+from ..tools.opensta import run_sta
 from . import sdfio
 from ..supply import SupplyGrid, volts
 from .drops import Drop, assign, check_rows, read_drops
 from ..liberty.parser import parse_file
-from .libs import StepLibrary, nominal_voltage, step_library, write_link, write_suffixed
+from ..supply import nominal_voltage
+from .libs import StepLibrary, step_library, write_link, write_suffixed
 from .verilog import Netlist, read_netlist
 
 IOPATH_ROLES = ("combinational", "tristate enable", "tristate disable", "Reg Clk to Q",

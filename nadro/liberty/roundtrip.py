@@ -10,16 +10,14 @@
 from __future__ import annotations
 
 import difflib
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
-from string import Template
 from typing import Iterable
 
 from ..errors import NadroError
 from ..fileio import atomic_write_text, read_bytes
-from ..sta.runner import run_sta
+from ..tools.opensta import run_sta
+from ..tools.yosys import run_yosys
 from .model import Attribute, Complex, Group
 from .parser import parse_file, parse_text
 from .writer import to_text
@@ -101,33 +99,6 @@ def _plain_copy(path: Path, folder: Path) -> Path:
     out = folder / path.name[:-3]
     out.write_bytes(read_bytes(path)[1])  # a corrupt or truncated .gz: an error naming it
     return out
-
-
-def run_yosys(script_template: str, values: dict, workdir: Path, name: str) -> str:
-    """Run a package Yosys script template in ``workdir``; an error on failure or warning."""
-    exe = shutil.which("yosys")
-    if exe is None:
-        raise NadroError("yosys is not on PATH")
-    text = Template((HERE / script_template).read_text()).substitute(
-        {k: str(v) for k, v in values.items()})
-    script = workdir / f"{name}.ys"
-    script.write_text(text)
-    proc = subprocess.run([exe, "-q", "-l", f"{name}.log", "-s", script.name], cwd=workdir,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                          errors="replace", stdin=subprocess.DEVNULL,
-                          env=_yosys_env())
-    log = (workdir / f"{name}.log").read_text(errors="replace") if (workdir / f"{name}.log").is_file() else ""
-    if proc.returncode != 0:
-        raise NadroError(f"{script}: yosys failed (exit {proc.returncode}): "
-                         f"{proc.stdout.strip()[-400:] or log.strip()[-400:]}")
-    return log
-
-
-def _yosys_env() -> dict:
-    import os
-    env = dict(os.environ)
-    env["TMPDIR"] = "/tmp"  # yosys-abc hangs with a long TMPDIR
-    return env
 
 
 def map_small_design(liberty: Path, tiecell: str, workdir: Path) -> Path:

@@ -33,11 +33,12 @@ from ..limits import PATH_REL
 from ..droop.sdf import DroopResult, make_folder, write_droop_sdf
 from ..spice.measures import parse_points
 from ..spice.models import model_file
-from ..spice.runner import NgspiceRunner, RunPool
+from ..spice.models import spinit_text
+from ..tools.ngspice import NgspiceRunner, RunPool
 from ..droop.sdf import read_arc_dump
 from .pathspice import (PreparedDeck, prepare_deck, unescape, write_cell_subckts,
                         write_path_spice_libraries)
-from .runner import run_sta
+from ..tools.opensta import run_sta
 from .sensitise import Sensitiser, StageArc
 
 # Section 9, "drooped path": whole-path delay of SDF-annotated STA against ngspice, 10 %.
@@ -95,7 +96,7 @@ def require_paths_pass(judgements: Sequence[Judgement], limit: float = DROOPED_P
 
 
 # ---------------------------------------------------------------------------------------------
-# ngspice (nadro.spice.runner: one thread a run, one run folder per worker).
+# ngspice (nadro.tools.ngspice: one thread a run, one run folder per worker).
 
 def run_ngspice(deck: Path, labels: Sequence[str], what: str,
                 runner: NgspiceRunner | None = None) -> dict[str, float]:
@@ -105,7 +106,7 @@ def run_ngspice(deck: Path, labels: Sequence[str], what: str,
     ``what`` names the run in errors (the path); a failed run or a missing measurement is an
     error naming it and the deck.
     """
-    runner = runner or NgspiceRunner(deck.parent)
+    runner = runner or NgspiceRunner(deck.parent, spinit=spinit_text())
     point = re.search(r'^echo "@nadro begin (\S+)"', deck.read_text(encoding="utf-8"), re.M)
     if point is None:
         raise NadroError(f"{deck}: no '@nadro begin' marker in the deck")
@@ -607,10 +608,11 @@ def _run_correlate(top_v, sdc: Path, drops_csv, libs_dir, *, paths: int, spef, c
             deck.write_text(prepared.text, encoding="utf-8")
             jobs.append((sp, variant, deck, ["path_delay"] + [m[0] for m in measure], gates))
 
-    # One RunPool (nadro.spice.runner): at most ``workers`` ngspice runs at a time, one run
+    # One RunPool (nadro.tools.ngspice): at most ``workers`` ngspice runs at a time, one run
     # folder per worker (spice/runs/wNN), and an interrupt stops the running ones (section 2).
     # Every deck is run anew (no reuse across correlate runs).
-    pool = RunPool(spice_dir / "runs", min(workers, len(jobs)), reuse=False)
+    pool = RunPool(spice_dir / "runs", min(workers, len(jobs)), reuse=False,
+                   spinit=spinit_text())
     measured = pool.map([PathJob(*job[:4]) for job in jobs])
 
     results: list[PathResult] = []

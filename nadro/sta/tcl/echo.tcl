@@ -1,4 +1,4 @@
-# Prints the variables the runner set (a smoke test of nadro.sta.runner) and, on request, an
+# Prints the variables the runner set (a smoke test of nadro.tools.opensta) and, on request, an
 # OpenSTA warning or error.
 # Variables: nadro_values (a list), nadro_provoke ("", "warning" or "error").
 foreach v $nadro_values { puts "nadro value: <$v>" }

@@ -3,8 +3,9 @@
 A run writes ``<name>.sp`` into the runner's folder and runs ``ngspice -b <name>.sp`` there, with
 stdout kept in ``<name>.out`` and stderr in ``<name>.log``.  Every run has one thread: the deck
 sets ``set num_threads=1`` (the templates do) and the environment sets ``OMP_NUM_THREADS=1``.
-The folder holds a copy of the kit's ``spinit`` as ``.spiceinit`` and is also the run's HOME, so
-that no user setting leaks in.
+The folder holds a copy of the kit's ``spinit`` (its text given by the caller:
+:func:`nadro.spice.models.spinit_text`) as ``.spiceinit`` and is also the run's HOME, so that no
+user setting leaks in.
 
 A run fails with :class:`NadroError` when ngspice exits non-zero, prints an ``Error`` or
 ``error:`` line, reports a time step too small, or (checked by :mod:`nadro.spice.measures`) lacks
@@ -53,7 +54,6 @@ from typing import Any, Callable, Iterator, Mapping, Protocol, Sequence
 
 from ..errors import NadroError
 from ..fileio import atomic_write_text
-from .models import spinit_text
 
 # An ngspice error line.  ``[ \t]*``, not ``\s*``: the latter also takes the empty lines before
 # the word, and the message read from the match's start was then empty (ngspice writes a failed
@@ -367,10 +367,11 @@ class NgspiceRunner:
     """Runs decks in batch mode in one folder (one worker's folder)."""
 
     def __init__(self, folder: str | Path, binary: str | None = None,
-                 cache: RunCache | None = None, control: _Control | None = None):
+                 cache: RunCache | None = None, control: _Control | None = None, *,
+                 spinit: str):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.spinit = spinit_text()
+        self.spinit = spinit
         (self.folder / ".spiceinit").write_text(self.spinit)
         self.binary = binary or ngspice_binary()
         self.env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder.resolve()))
@@ -498,7 +499,8 @@ class RunPool:
     kept in and reused from ``done`` (default ``<root>/done``; ``reuse=False``: none)."""
 
     def __init__(self, root: str | Path, workers: int, echo: Callable[[str], None] | None = None,
-                 binary: str | None = None, reuse: bool = True, done: str | Path | None = None):
+                 binary: str | None = None, reuse: bool = True, done: str | Path | None = None,
+                 *, spinit: str):
         if workers < 1:
             raise NadroError(f"workers must be at least 1, not {workers}")
         self.root = Path(root)
@@ -508,7 +510,7 @@ class RunPool:
         self.control = _Control()
         try:
             self.runners = [NgspiceRunner(self.root / f"w{i:02d}", binary, self.cache,
-                                          self.control) for i in range(workers)]
+                                          self.control, spinit=spinit) for i in range(workers)]
         except OSError as e:
             raise NadroError(f"{self.root}: cannot make the run folders: {e}") from None
         self.echo = echo or (lambda s: print(s, file=sys.stderr, flush=True))

@@ -129,7 +129,7 @@ CI run of commit a702cd6:
   10 ps (`TSTOP_GRID` in nadro/sta/correlate.py).
 - A failed measurement came out as "ngspice run failed: " with no reason: ngspice writes it as
   "\nError: measure  path_delay  trig(TARG) : out of interval", and the error pattern took the
-  empty line before the word.  Now the error lines are read whole (nadro/spice/runner.py) and
+  empty line before the word.  Now the error lines are read whole (nadro/tools/ngspice.py) and
   `tests/test_correlate_mix7.py` checks them on decks with a wrong side input.
 
 ## Round trips and readers
