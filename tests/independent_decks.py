@@ -547,9 +547,8 @@ def cap_results(folder: Path, vdd: float, instances: list[CapInstance],
 # crossing's linear interpolation.
 TIMING_ABS_NS = 0.25e-3
 # Capacitance: 0.05 % outside the reference range of :func:`cap_reference` (the bound that
-# tests/test_independent_cap.py held before this deck chose its own window).  This deck's own
-# accuracy is far inside it (its settled values move by 0.0001 % and its driven-edge ranges by
-# 0.004 % with reltol 1e-5 and a 1 us largest step).
+# tests/test_independent_cap.py held before this deck chose its own window).  (This deck's own
+# accuracy against it: docs/measurements.md, 'accuracy of the capacitance deck'.)
 CAP_REL = 5e-4
 
 
@@ -871,11 +870,8 @@ def drive_lines(kit: str, hv: dict[str, float], x: Drive) -> list[str]:
     return lines
 
 
-# The Newton tolerance of :func:`cell_delay_deck`.  With ngspice's default reltol (1e-3) the
-# slow crossing of a disable run (the output moving through 100 kOhm) carried some 0.1 ps of
-# noise: hd einvp_1 disable cell_fall at (index_1[3], index_2[1]), 1.80 V, alone in a deck, gave
-# 173.497, 173.518 and 173.461 ps at fixed steps of 0.2, 0.1 and 0.05 ps; with reltol 1e-5,
-# 173.4005 ps at all three (runs of 2026-12-17).
+# The Newton tolerance of :func:`cell_delay_deck` (why 1e-5, not ngspice's default 1e-3:
+# docs/measurements.md, 'reltol of the delay decks').
 CELL_DELAY_OPTIONS = ".option reltol=1e-5"
 
 

@@ -58,17 +58,13 @@ What is compared
     at 1.62 V by tests/test_independent_liberty.py).  Points: (index_1[6], index_2[0]) and
     (index_1[3], index_2[1]) of each written table (the positions test_independent_liberty
     uses).  One deck per kit and point, holding the instances of both supplies (each on a
-    supply node of its own: reading the model library costs some 8 s per deck): hd 26
-    instances, hdll 18; four ngspice runs, two at a time.
+    supply node of its own; why one deck: docs/measurements.md, 'one deck per kit and point'):
+    hd 26 instances, hdll 18; four ngspice runs, two at a time.
 
 Tolerance
     0.25 ps (tests/independent_decks.py: TIMING_ABS_NS), the fixed step 0.2 ps of
-    tests/test_independent_liberty.py, and reltol 1e-5 (independent_decks.CELL_DELAY_OPTIONS:
-    with the default 1e-3 the slow crossing of a disable run carried 0.1 ps of noise).  Halving
-    the step (0.2 ps to 0.1 ps) moved no value of these decks by more than 0.0007 ps (runs of
-    2026-12-17, 1.80 V, both kits, both points, every entry); the tolerance is then nadro's
-    own accuracy (section 6 holds its decks to 0.1 ps) with room.  A step of 0.4 or 0.5 ps is
-    not usable: ngspice stops with "timestep too small" on the hdll decks.
+    tests/test_independent_liberty.py, and reltol 1e-5 (independent_decks.CELL_DELAY_OPTIONS).
+    (why this step and this reltol: docs/measurements.md, 'step and reltol of the kinds decks')
 
 What the tolerance catches (``test_the_tolerance_catches_the_bugs``, on the independent numbers
 alone, each by more than four times the tolerance)

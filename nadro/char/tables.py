@@ -43,11 +43,7 @@ Three-state arcs (section 6):
   :data:`nadro.limits.DISABLE_MOVE_PCT` of the supply from that level.  The window doubles until
   the output has moved twice that.  No transition is measured: a released output has no
   driven edge, and the kit's scalar transition of a disable arc is not written (no kit table is
-  copied).  Why 100 kOhm: the weakest driver of the listed three-state cells, einvp_1's pull-up
-  at 1.80 V, has some 9.5 kOhm of on-resistance (operating point with the output 0.09 V off
-  its rail), so that 100 kOhm keeps the driven level within 9 % of its rail, while the output,
-  once released, still moves with a time constant of the resistor and the cell's own
-  capacitance at its output.
+  copied).  (why 100 kOhm: docs/measurements.md, 'disable resistor')
 
 Values are in the kit's time_unit.
 """
@@ -80,6 +76,7 @@ MAX_STEPS = 200000     # a measured transient of more steps (window / maximum st
                        # the point is an error naming the count (a bound by count, never time)
 MEASURES = ("t_in", "t_out", "t_lo", "t_hi")
 DISABLE_MEASURES = ("t_in", "t_out", "v_drv")
+# why this value: docs/measurements.md, 'disable resistor'
 DISABLE_RESISTOR_OHM = 100e3    # three_state_disable: the resistor to the opposite rail
 DISABLE_LOAD = 0.0              # three_state_disable: no load capacitor (the point's load)
 

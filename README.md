@@ -15,8 +15,13 @@ steps, lay out chain5, write its drooped SDF and correlate its five paths with n
 
     bash .ci/setup && make main
 
-Set up a fresh machine and run the tests (the main job, the proof runs at the unseen supplies
-and of pin capacitance, then pytest):
+The tests run the main job, the proof runs at the unseen supplies and of pin capacitance, then
+pytest.  The scaled-delay proof judges 9 of the 49 entries of each 7 x 7 table, namely index_1
+and index_2 positions 0, 3 and 6 (`nadro char --table-indices 0,3,-1` at the unseen supplies:
+the Makefile's `unseen` target), at every unseen supply (1.78, 1.74, 1.70, 1.66, 1.63 V), in
+every table of every timing group that the step libraries hold, in both kits; the other 40
+entries of each table are not judged at the unseen supplies.  Set up a fresh machine and run the
+tests:
 
     bash .ci/setup && make test
 

@@ -87,20 +87,7 @@ place; the planted bugs below put the real bug into nadro and let it reach what 
 
 ## Figures
 
-From the CI run named in docs/results.md (its reports `build/reports/independent_liberty_*.txt`):
-
-- written timing against the decks, 96 values: largest difference 0.106 ps (hd 1.62 V, C->Y
-  cell_rise at the corner: 464.246 ps written, 464.352 ps independent);
-- written capacitance, 36 values: every value inside its range; where nothing floats, at most
-  0.031 % from the settled charge (hd 1.62 V, pin B rise); the falling edges of B and C 0.27 to
-  0.91 % below the settled charge, inside their ranges (about 1.2 % wide).
-
-From runs made during the work of issue 5 on 2026-12-17, before its last change (the capacitance
-window), which none of these depends on; they are not repeated in CI:
-
-- halving the step of the timing decks (0.2 ps to 0.1 ps, `STEP` of
-  tests/test_independent_liberty.py) moved none of the 96 values by more than 0.031 ps;
-- `tests/test_independent_delay.py`: nadro and the deck agreed within 0.013 ps at all eight
-  values;
-- `tests/test_correlate_run.py`: the test's own path decks gave 203.652 ps (in1 -> out1) and
-  144.580 ps (in0 -> out0); nadro's decks differed from them by 0.003 to 0.007 ps.
+The figures of these comparisons are the figures of the CI run named in docs/results.md: its
+reports `build/reports/independent_liberty_*.txt` (docs/results.md, "The written libraries
+against independent decks").  The runs of issue 5 behind the timing decks' step and tolerances
+(2026-12-17, not repeated in CI) are in docs/measurements.md, "runs of issue 5".
