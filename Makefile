@@ -73,13 +73,13 @@ $(B)/droop/chain5.sdf: $(B)/vdd/.done $(CHAIN5)/chain5.spef $(DESIGN)/drops.csv
 
 correlate: $(B)/correlate/.done
 $(B)/correlate/.done: $(B)/droop/chain5.sdf
-	$(NADRO) correlate $(CHAIN5)/chain5.v $(DESIGN)/constraint.sdc --libs $(B)/vdd/ --drops $(DESIGN)/drops.csv --spef $(CHAIN5)/chain5.spef --paths 5 --corner $(CORNER) --jobs $(JOBS) -o $(B)/correlate/
+	$(NADRO) correlate $(CHAIN5)/chain5.v $(DESIGN)/constraint.sdc --libs $(B)/vdd/ --drops $(DESIGN)/drops.csv --spef $(CHAIN5)/chain5.spef --paths 5 --interpolate --corner $(CORNER) --jobs $(JOBS) -o $(B)/correlate/
 	touch $@
 
 # mix7: the seven cells on drooped paths in ngspice, no layout (no SPEF)
 correlate-mix7: $(B)/correlate-mix7/.done
 $(B)/correlate-mix7/.done: $(B)/vdd/.done $(MIX7)/mix7.v $(MIX7)/constraint.sdc $(MIX7)/drops.csv
-	$(NADRO) correlate $(MIX7)/mix7.v $(MIX7)/constraint.sdc --libs $(B)/vdd/ --drops $(MIX7)/drops.csv --paths $(MIX7_PATHS) --corner $(CORNER) --jobs $(JOBS) -o $(B)/correlate-mix7/
+	$(NADRO) correlate $(MIX7)/mix7.v $(MIX7)/constraint.sdc --libs $(B)/vdd/ --drops $(MIX7)/drops.csv --paths $(MIX7_PATHS) --interpolate --corner $(CORNER) --jobs $(JOBS) -o $(B)/correlate-mix7/
 	touch $@
 
 main: char droop correlate correlate-mix7

@@ -102,11 +102,12 @@ def _cmd_droop(a) -> int:
     from .droop.sdf import missing_arcs_text, write_droop_sdf
     from .supply import volts
     r = write_droop_sdf(a.netlist, a.drops, a.libs, a.output, sdc=a.sdc, spef=a.spef,
-                        corner=a.corner, run_dir=a.run_dir)
-    used = sorted(set(r.plan.step.values()), reverse=True)
+                        corner=a.corner, run_dir=a.run_dir, interpolate=a.interpolate)
+    used = r.plan.steps_in_use()
     print(f"{r.sdf}: {len(r.plan.step)} instances, every cell arc annotated; steps used: "
           f"{', '.join(volts(v) for v in used)} V; above the highest step (each took it): "
           f"{len(r.plan.above)} instance(s)")
+    print(f"rule: {r.plan.rule}")
     print(missing_arcs_text(r.missing))
     print(f"supply steps read: {r.plan.grid_text()}\nrecord for nadro correlate: {r.record}")
     return 0
@@ -121,7 +122,7 @@ def _cmd_correlate(a) -> int:
     out = given.output
     r = run_correlate(a.netlist, a.sdc, given.drops, a.libs, paths=a.paths, spef=a.spef,
                       corner=a.corner, run_dir=out, workers=a.jobs or 3,
-                      drops_line=given.drops_line)
+                      drops_line=given.drops_line, interpolate=a.interpolate)
     write_json(r, out / "correlate.json")
     print(r.table, end="")
     print(f"report_dcalc: {r.dcalc_report}\nreport: {r.report}")
@@ -230,6 +231,10 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--run-dir", help="folder for the STA session, the record droop.json and a "
                                      "copy of drops.csv (default: <sdf stem>.droop/ beside the "
                                      "output)")
+    s.add_argument("--interpolate", action="store_true",
+                   help="each instance's delays and timing checks interpolated linearly in "
+                        "supply between the libraries of the two steps around its supply "
+                        "(default: the library of the step at or below it)")
     s.add_argument("-o", "--output", required=True)
     s.set_defaults(func=_cmd_droop)
 
@@ -246,6 +251,9 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--spef", help="SPEF of the design (without it the report says that wire "
                                    "parasitics are left out)")
     s.add_argument("--paths", type=int, default=5)
+    s.add_argument("--interpolate", action="store_true",
+                   help="also time the paths with the SDF of the interpolation rule (section 7) "
+                        "and judge both rules against the same ngspice runs")
     s.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default 3)")
     s.add_argument("--corner", default="tt_025C_1v80")
     s.add_argument("-o", "--output", help="output folder for reports and decks (default: "

@@ -208,6 +208,42 @@ def step_and_above(v: float, available) -> tuple[float, bool]:
     return step_at_or_below(v, list(available)), False
 
 
+@dataclass(frozen=True)
+class Bracket:
+    """The two steps around a local supply for the interpolation rule of section 7 (--interpolate):
+    ``lower`` at or below it, ``upper`` the next step above, and ``weight`` the upper step's share,
+    (v - lower) / (upper - lower).  On a step, or above the highest step (which it then takes), the
+    two steps are the same and the weight is 0."""
+    v: float
+    lower: float
+    upper: float
+    weight: float
+    above: bool = False
+
+    def value(self, at_lower: float, at_upper: float) -> float:
+        """The quantity at ``v``: its values with the lower and the upper step's library,
+        interpolated linearly in supply (section 7)."""
+        return at_lower + self.weight * (at_upper - at_lower)
+
+    def steps(self) -> tuple[float, ...]:
+        """The steps whose values it takes (one when on a step or above the highest)."""
+        return (self.lower,) if self.weight == 0.0 else (self.lower, self.upper)
+
+
+def bracket(v: float, available) -> Bracket:
+    """The :class:`Bracket` of a local supply ``v`` among the steps ``available`` (any order).
+    The local supply is not rounded (1.7599 V lies between 1.72 and 1.76 V, weight 0.9975); within
+    1 nV of a step it is on it.  Below the lowest step: an error (step_at_or_below)."""
+    steps = sorted({vround(s) for s in available})
+    lower, above = step_and_above(v, steps)
+    if above:
+        return Bracket(v, lower, lower, 0.0, True)
+    if abs(v - lower) <= 1e-9:
+        return Bracket(v, lower, lower, 0.0)
+    upper = min(s for s in steps if s > lower)
+    return Bracket(v, lower, upper, (v - lower) / (upper - lower))
+
+
 def nominal_voltage(kit, corner: str) -> float:
     """nom_voltage of the kit's own Liberty for ``corner`` (read, never assumed)."""
     check_corner(corner)
@@ -346,6 +382,14 @@ class SupplyGrid:
         above the highest step, the highest (section 7); below the lowest, an error."""
         try:
             return step_and_above(v, self.steps)
+        except NadroError as exc:
+            raise NadroError(f"{exc} ({self.describe()})") from None
+
+    def bracket(self, v: float) -> Bracket:
+        """The two steps around a local supply ``v`` and the upper one's weight (the
+        interpolation rule of section 7, :func:`bracket`); below the lowest step, an error."""
+        try:
+            return bracket(v, self.steps)
         except NadroError as exc:
             raise NadroError(f"{exc} ({self.describe()})") from None
 

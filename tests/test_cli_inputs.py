@@ -248,6 +248,8 @@ GZ_COMMANDS = {
     "edit": ("edit BAD --suffix _1v76 -o edited.lib", "edited.lib"),
     "scale": (f"scale BAD vdd/{LIB76} --vdd 1.78 -o vt.lib", "vt.lib"),
     "droop": ("droop top.v drops.csv --libs vdd/ -o top.sdf", "top.sdf"),
+    "droop --interpolate": ("droop top.v drops.csv --libs vdd/ --interpolate -o top.sdf",
+                            "top.sdf"),
 }
 
 

@@ -337,16 +337,33 @@ def test_gate_drooped_paths():
     assert sorted(r["start"] for r in rows) == [f"in{i}" for i in range(5)]
     assert data["limit"] == limits.PATH_REL
     judged = judge_paths([(r["path"], r["sta"], r["spice"]) for r in rows], limits.PATH_REL)
-    write_report("gate_drooped_paths", "drooped paths (SDF-annotated STA against ngspice, limit 10 %):\n"
-                 + "".join(f"  {r['start']:>4} -> {r['end']:<5} STA {j.sta * 1e9:8.4f} ns  "
-                           f"ngspice {j.spice * 1e9:8.4f} ns  error {j.error * 100:+6.2f} %  "
-                           f"{'PASS' if j.passed else 'FAIL'}\n" for r, j in zip(rows, judged)))
-    # Every path past the limit is named (no stop at the first).
+    # The interpolation rule (section 7, --interpolate) on the same paths and ngspice runs: each
+    # path judged under both rules (the main job runs correlate with --interpolate).
+    judged_i = _interpolated(rows)
+    write_report("gate_drooped_paths", "drooped paths (SDF-annotated STA against ngspice, limit "
+                 "10 %), step rule | interpolation rule:\n"
+                 + "".join(f"  {r['start']:>4} -> {r['end']:<5} ngspice {j.spice * 1e9:8.4f} ns  "
+                           f"step {j.sta * 1e9:8.4f} ns {j.error * 100:+6.2f} % "
+                           f"{'PASS' if j.passed else 'FAIL'} | interpolated "
+                           f"{ji.sta * 1e9:8.4f} ns {ji.error * 100:+6.2f} % "
+                           f"{'PASS' if ji.passed else 'FAIL'}\n"
+                           for r, j, ji in zip(rows, judged, judged_i)))
+    # Every path past the limit is named (no stop at the first), under each rule.
     require_paths_pass(judged, limits.PATH_REL)
+    require_paths_pass(judged_i, limits.PATH_REL)
     # Longer chains are slower in both STA and ngspice (a swapped path would show here).
     by_start = {r["start"]: r for r in rows}
     spice = [by_start[f"in{i}"]["spice"] for i in range(5)]
     assert spice == sorted(spice)
+
+
+def _interpolated(rows):
+    """The interpolation rule's judgement of every path (each must carry one)."""
+    from nadro.sta.correlate import judge_paths
+    missing = [r["path"] for r in rows if not r.get("interpolated")]
+    assert not missing, f"paths without the interpolation rule's delay: {missing}"
+    return judge_paths([(r["path"] + " (interpolation rule)", r["interpolated"]["sta"],
+                         r["spice"]) for r in rows], limits.PATH_REL)
 
 
 def test_droop_sdf_annotates_every_cell_arc(tmp_path):
@@ -587,12 +604,15 @@ def test_gate_drooped_paths_mix7():
     assert len(rows) == 20, [(r["start"], r["end"]) for r in rows]
     assert len({(r["start"], r["end"]) for r in rows}) == len(rows)
     judged = judge_paths([(r["path"], r["sta"], r["spice"]) for r in rows], limits.PATH_REL)
-    lines = ["drooped paths of mix7 (SDF-annotated STA against ngspice, limit 10 %):"]
-    for r, j in zip(rows, judged):
+    judged_i = _interpolated(rows)
+    lines = ["drooped paths of mix7 (SDF-annotated STA against ngspice, limit 10 %), step rule "
+             "| interpolation rule:"]
+    for r, j, ji in zip(rows, judged, judged_i):
         cells = " ".join(s["cell"].split("__")[-1] + ":" + s["input_pin"] for s in r["stages"])
-        lines.append(f"  {r['start']:>4} {r['start_edge']:<4} -> {r['end']:<5} STA "
-                     f"{j.sta * 1e9:8.4f} ns  ngspice {j.spice * 1e9:8.4f} ns  error "
-                     f"{j.error * 100:+6.2f} %  {'PASS' if j.passed else 'FAIL'}  {cells}")
+        lines.append(f"  {r['start']:>4} {r['start_edge']:<4} -> {r['end']:<5} ngspice "
+                     f"{j.spice * 1e9:8.4f} ns  step {j.sta * 1e9:8.4f} ns {j.error * 100:+6.2f} % "
+                     f"{'PASS' if j.passed else 'FAIL'} | interpolated {ji.sta * 1e9:8.4f} ns "
+                     f"{ji.error * 100:+6.2f} % {'PASS' if ji.passed else 'FAIL'}  {cells}")
     for s in data["skipped"]:
         lines.append(f"  not run: {s['start']} -> {s['end']}: {s['reason']}")
     write_report("gate_drooped_paths_mix7", "\n".join(lines))
@@ -604,6 +624,7 @@ def test_gate_drooped_paths_mix7():
     for s in stages:
         assert s["side"] is not None and s["how"], s
     require_paths_pass(judged, limits.PATH_REL)
+    require_paths_pass(judged_i, limits.PATH_REL)
 
 
 def test_mix7_paths_not_correlated_stand_on_the_unmet_list():
@@ -614,7 +635,8 @@ def test_mix7_paths_not_correlated_stand_on_the_unmet_list():
     path = BUILD / "correlate-mix7" / "results" / "correlate_mix7.json"
     assert path.is_file(), f"{path} is missing: nadro correlate records its misses there"
     listed = {m["item"]: m["reason"] for m in json.loads(path.read_text())["misses"]}
-    assert len(listed) == len(data["skipped"]) + sum(not r["passed"] for r in data["paths"])
+    assert len(listed) == len(data["skipped"]) + sum(not r["passed"] for r in data["paths"]) \
+        + sum(not r["interpolated"]["passed"] for r in data["paths"])
     for s in data["skipped"]:
         assert "three_state_disable" in s["reason"] and "einvp_1" in s["reason"], s
         assert any(s["start"] in item and s["end"] in item for item in listed), s

@@ -23,6 +23,16 @@ Method (section 7):
    do not hold (left out by the kit agreement per timing group, section 9) are counted and named
    with their instances (``kit_arcs_missing``); they are not annotated, since no library holds
    them, and the command and the record say so.
+Interpolation (section 7, ``--interpolate``): each instance's two steps around its local supply
+and the upper one's weight (nadro.supply.Bracket).  One OpenSTA session per step in use, every
+instance on that step's library (step 2 with one step), each writing its SDF and arc dump in
+``steps/<tag>/`` of the run folder; each IOPATH delay of an instance is then its lower step's
+value plus the weight times the difference to its upper step's, per arc, per edge and per
+min::max term (:func:`interpolate_arcs`), and so is each TIMINGCHECK value of the instance and
+each INTERCONNECT delay of a net, with the weights of the net's driver (of its load when a port
+drives it) (:func:`interpolate_raw`).  An instance on a step or above the highest takes that
+step's values.  The SDF's PROGRAM and the command's report name the rule.
+
 7. The run folder (``<sdf stem>.droop/`` beside the SDF unless --run-dir) keeps a copy of
    drops.csv and the record ``droop.json`` (RECORD_NAME): the netlist, drops file, libs folder,
    corner, SDF, SDC and SPEF of the run, each resolved.  ``nadro correlate`` finds it from the
@@ -39,7 +49,7 @@ from ..fileio import atomic_write_text, check_output, read_text
 from ..kits import Kit, kit_of_cell
 from ..tools.opensta import run_sta
 from . import sdfio
-from ..supply import SupplyGrid, volts
+from ..supply import Bracket, SupplyGrid, tag, volts
 from .drops import Drop, assign, check_rows, read_drops
 from ..liberty.parser import parse_file
 from ..supply import nominal_voltage
@@ -51,6 +61,10 @@ IOPATH_ROLES = ("combinational", "tristate enable", "tristate disable", "Reg Clk
 # Roles whose input edge is part of the arc's meaning: always written edge-qualified.
 EDGE_ROLES = ("Reg Clk to Q", "Reg Set/Clr", "Latch En to Q")
 SDF_EDGE = {"rise": "posedge", "fall": "negedge"}
+# The two rules of section 7, as the SDF's PROGRAM and the reports name them.
+STEP_RULE = "step rule: each instance from the library of the step at or below its supply"
+INTERPOLATE_RULE = ("interpolation rule (--interpolate): each instance linear in supply between "
+                    "the libraries of the two steps around its supply")
 TRIPLE_NAMES = ("01", "10", "0Z", "Z1", "1Z", "Z0")
 
 
@@ -69,9 +83,33 @@ class DroopPlan:
     kit: dict[str, Kit]                         # instance -> kit
     above: list[str] = field(default_factory=list)  # instances above their highest step
     libraries: dict[tuple[str, float], StepLibrary] = field(default_factory=dict)
+    brackets: dict[str, Bracket] = field(default_factory=dict)   # --interpolate only
+
+    @property
+    def interpolate(self) -> bool:
+        return bool(self.brackets)
+
+    @property
+    def rule(self) -> str:
+        return INTERPOLATE_RULE if self.interpolate else STEP_RULE
 
     def library(self, instance: str) -> StepLibrary:
         return self.libraries[(self.kit[instance].name, self.step[instance])]
+
+    def libraries_of(self, instance: str) -> list[StepLibrary]:
+        """Every library the instance takes values from: its step's, and with --interpolate
+        those of its two steps."""
+        kit = self.kit[instance].name
+        steps = {self.step[instance]}
+        if instance in self.brackets:
+            steps |= set(self.brackets[instance].steps())
+        return [self.libraries[(kit, v)] for v in sorted(steps, reverse=True)]
+
+    def steps_in_use(self) -> list[float]:
+        """The steps whose libraries the SDF's values come from, highest first."""
+        if self.interpolate:
+            return sorted({v for b in self.brackets.values() for v in b.steps()}, reverse=True)
+        return sorted(set(self.step.values()), reverse=True)
 
     def top_libraries(self) -> list[StepLibrary]:
         """Per kit, the library of the highest step: kit cell names, to link top.v with."""
@@ -88,7 +126,8 @@ class DroopPlan:
 
 
 def plan_droop(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
-               corner: str = "tt_025C_1v80", top: str | None = None) -> DroopPlan:
+               corner: str = "tt_025C_1v80", top: str | None = None,
+               interpolate: bool = False) -> DroopPlan:
     """Read top.v and drops.csv and pick each instance's library in ``libs_dir``.
 
     The steps are those of the libraries of each kit in ``libs_dir`` (SupplyGrid.
@@ -119,10 +158,14 @@ def plan_droop(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
     chosen = assign(drops, names, {n: grids[kit[n].name] for n in names}, drops_csv, top_v)
     plan = DroopPlan(netlist=netlist, drops_path=Path(drops_csv), drops=drops, corner=corner,
                      nominal=nominal, grids=grids, step=chosen.step, kit=kit, above=chosen.above)
-    for name, v in chosen.step.items():
-        key = (kit[name].name, v)
-        if key not in plan.libraries:
-            plan.libraries[key] = step_library(grids[kit[name].name], kit[name], v)
+    if interpolate:
+        plan.brackets = {n: grids[kit[n].name].bracket(drops[n].vdd) for n in names}
+    for name in names:
+        k = kit[name]
+        wanted = {chosen.step[name]} | (set(plan.brackets[name].steps()) if interpolate else set())
+        for v in wanted:
+            if (k.name, v) not in plan.libraries:
+                plan.libraries[(k.name, v)] = step_library(grids[k.name], k, v)
     check_cells(plan, top_v)
     return plan
 
@@ -141,23 +184,24 @@ def check_cells(plan: DroopPlan, top_v: str | Path) -> None:
     cells: dict[Path, set[str]] = {}
     bad = []
     for inst in plan.netlist.instances:
-        lib = plan.library(inst.name)
-        if lib.path not in cells:
-            cells[lib.path] = library_cells(lib.path)
-        if inst.cell not in cells[lib.path]:
-            bad.append(f"{top_v}:{inst.line}: instance {inst.name}: cell {inst.cell} is not in "
-                       f"{lib.path} (the library of its step, {lib.v:.2f} V)")
+        for lib in plan.libraries_of(inst.name):
+            if lib.path not in cells:
+                cells[lib.path] = library_cells(lib.path)
+            if inst.cell not in cells[lib.path]:
+                bad.append(f"{top_v}:{inst.line}: instance {inst.name}: cell {inst.cell} is not "
+                           f"in {lib.path} (the library of its step, {lib.v:.2f} V)")
     if bad:
         raise NadroError(f"{len(bad)} instance(s) of cells that the libraries do not hold:\n  "
                          + "\n  ".join(bad))
 
 
-def assignment_text(plan: DroopPlan) -> str:
-    """instance <tab> library <tab> suffixed cell, for the Tcl session."""
+def assignment_text(plan: DroopPlan, step: float | None = None) -> str:
+    """instance <tab> library <tab> suffixed cell, for the Tcl session: each instance on its own
+    step's library, or with ``step`` every instance on that step's library of its kit."""
     cells = plan.netlist.cells()
     lines = []
     for name in cells:
-        lib = plan.library(name)
+        lib = plan.library(name) if step is None else plan.libraries[(plan.kit[name].name, step)]
         lines.append(f"{name}\t{lib.name}\t{lib.suffixed_cell(cells[name])}")
     return "\n".join(lines) + "\n"
 
@@ -345,6 +389,151 @@ def build_sdf(raw_text: str, arcs: list[InstanceArcs], kit_cell: dict[str, str],
         out.append(" )")
     out.append(")")
     return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------------------------------------
+# Interpolation between the sessions of two steps (section 7, --interpolate).
+
+def interpolate_arcs(plan: DroopPlan, by_step: dict[float, list[InstanceArcs]]
+                     ) -> list[InstanceArcs]:
+    """Each instance's arcs from the sessions of its two steps (``by_step``: step -> the arc dump
+    of the session in which every instance took that step's library), each min and max delay
+    interpolated with the instance's weight.  The two sessions must give the instance the same
+    timing edges and arcs in the same order; anything else is an error naming the instance."""
+    index = {v: {i.name: i for i in arcs} for v, arcs in by_step.items()}
+    first = by_step[max(by_step)]
+    out: list[InstanceArcs] = []
+    for inst in first:
+        b = plan.brackets[inst.name]
+        lo, hi = index[b.lower].get(inst.name), index[b.upper].get(inst.name)
+        if lo is None or hi is None:
+            raise NadroError(f"instance {inst.name}: missing from the session of step "
+                             f"{b.lower if lo is None else b.upper:.2f} V")
+        if len(lo.edges) != len(hi.edges):
+            raise NadroError(f"instance {inst.name}: {len(lo.edges)} timing edges at "
+                             f"{b.lower:.2f} V, {len(hi.edges)} at {b.upper:.2f} V")
+        edges = []
+        for el, eh in zip(lo.edges, hi.edges):
+            head = (el.from_pin, el.to_pin, el.role, el.sense, el.cond)
+            if head != (eh.from_pin, eh.to_pin, eh.role, eh.sense, eh.cond) or \
+                    [a[:2] for a in el.arcs] != [a[:2] for a in eh.arcs]:
+                raise NadroError(f"instance {inst.name}: timing edge {el.from_pin} -> {el.to_pin} "
+                                 f"({el.role}) differs between the sessions of {b.lower:.2f} V "
+                                 f"and {b.upper:.2f} V")
+            arcs = [(fe, te, b.value(mn_l, mn_h), b.value(mx_l, mx_h))
+                    for (fe, te, mn_l, mx_l), (_, _, mn_h, mx_h) in zip(el.arcs, eh.arcs)]
+            edges.append(EdgeArcs(*head, arcs))
+        out.append(InstanceArcs(inst.name, lo.lib_cell, edges))
+    return out
+
+
+_NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+def _interp_atom(a: str, b: str, br: Bracket, where: str) -> str:
+    """One SDF atom of the two sessions: equal text stays; a value (``v``, ``min::max`` or
+    ``a:b:c``) is interpolated part by part; anything else differing is an error."""
+    if a == b:
+        return a
+    pa, pb = a.split(":"), b.split(":")
+    if len(pa) == len(pb) and all((x == "" and y == "") or (_NUMBER.match(x) and _NUMBER.match(y))
+                                  for x, y in zip(pa, pb)):
+        return ":".join("" if x == "" else _fmt(br.value(float(x), float(y)))
+                        for x, y in zip(pa, pb))
+    raise NadroError(f"{where}: {a!r} and {b!r} differ between the sessions of "
+                     f"{br.lower:.2f} V and {br.upper:.2f} V")
+
+
+def _interp_node(a, b, br: Bracket, where: str):
+    if isinstance(a, str) or isinstance(b, str):
+        if not (isinstance(a, str) and isinstance(b, str)):
+            raise NadroError(f"{where}: {sdfio.inline(a)} and {sdfio.inline(b)} differ in shape")
+        return _interp_atom(a, b, br, where)
+    if len(a) != len(b):
+        raise NadroError(f"{where}: {sdfio.inline(a)[:80]} and {sdfio.inline(b)[:80]} differ in "
+                         "length between the sessions")
+    return [_interp_node(x, y, br, where) for x, y in zip(a, b)]
+
+
+def interpolate_raw(plan: DroopPlan, by_step: dict[float, str]) -> str:
+    """OpenSTA's SDF of the sessions of each step (``by_step``: step -> write_sdf text) made into
+    one: every TIMINGCHECK value of an instance interpolated with its weights, every
+    INTERCONNECT delay with those of the net's driver instance (of its load instance when a port
+    drives the net), and the rest as the sessions wrote it (it must be the same in each)."""
+    trees = {v: sdfio.parse_sdf(text, f"OpenSTA's SDF of the session at {v:.2f} V")
+             for v, text in by_step.items()}
+    names = {sdfio.sdf_name(n): n for n in plan.brackets}
+    base_v = max(trees)
+    base = trees[base_v]
+
+    def cells_of(v: float) -> dict[str, sdfio.Node]:
+        return {sdfio.cell_instance(c): c for c in sdfio.cells(trees[v])}
+
+    by_v = {v: cells_of(v) for v in trees}
+    divider = (sdfio.child(base, "DIVIDER") or ["DIVIDER", "/"])[1]
+
+    def instance_of_pin(pin: str) -> str | None:
+        return names.get(pin.rsplit(divider, 1)[0]) if divider in pin else None
+
+    out = []
+    for item in base:
+        if not (isinstance(item, list) and item and item[0] == "CELL"):
+            out.append(item)
+            continue
+        inst = sdfio.cell_instance(item)
+        if inst not in names and inst != "":
+            raise NadroError(f"OpenSTA's SDF: CELL INSTANCE {inst} is no instance of the netlist")
+        if inst == "":
+            # design-level cell: each INTERCONNECT with its driver's (or load's) weights
+            delays = {v: [c for c in by_v[v][""] if isinstance(c, list) and c and c[0] == "DELAY"]
+                      for v in trees}
+            new_cell, di = [], 0
+            for part in item:
+                if not (isinstance(part, list) and part and part[0] == "DELAY"):
+                    new_cell.append(part)
+                    continue
+                new_delay = [part[0]]
+                for bi, block in enumerate(part[1:], 1):
+                    new_block = [block[0]]
+                    for ei, entry in enumerate(block[1:], 1):
+                        owner = None
+                        if isinstance(entry, list) and len(entry) > 2:
+                            owner = instance_of_pin(entry[1]) or instance_of_pin(entry[2])
+                        if owner is None:
+                            raise NadroError(f"OpenSTA's SDF: {sdfio.inline(entry)[:80]}: no "
+                                             "instance drives or loads this net")
+                        br = plan.brackets[owner]
+                        lo_e = delays[br.lower][di][bi][ei]
+                        hi_e = delays[br.upper][di][bi][ei]
+                        new_block.append(_interp_node(lo_e, hi_e, br,
+                                                      f"INTERCONNECT {entry[1]} {entry[2]}"))
+                    new_delay.append(new_block)
+                new_cell.append(new_delay)
+                di += 1
+            out.append(new_cell)
+            continue
+        br = plan.brackets[names[inst]]
+        lo, hi = by_v[br.lower].get(inst), by_v[br.upper].get(inst)
+        if lo is None or hi is None:
+            raise NadroError(f"OpenSTA's SDF: instance {names[inst]} missing from a session")
+        # its TIMINGCHECKs interpolated (the IOPATHs come from the arc dumps, the CELLTYPE from
+        # the netlist: build_sdf)
+        checks_lo, checks_hi = sdfio.children(lo, "TIMINGCHECK"), sdfio.children(hi, "TIMINGCHECK")
+        if len(checks_lo) != len(checks_hi):
+            raise NadroError(f"OpenSTA's SDF: instance {names[inst]}: TIMINGCHECK blocks differ "
+                             f"between the sessions of {br.lower:.2f} V and {br.upper:.2f} V")
+        cell = [c for c in lo if not (isinstance(c, list) and c and c[0] == "TIMINGCHECK")]
+        cell += [_interp_node(a, b, br, f"instance {names[inst]} TIMINGCHECK")
+                 for a, b in zip(checks_lo, checks_hi)]
+        out.append(cell)
+    return _write_tree(out)
+
+
+def _write_tree(node) -> str:
+    """An SDF tree as text, one CELL (and the header items) per line."""
+    lines = ["(" + node[0]]
+    lines += [" " + sdfio.inline(c) for c in node[1:]]
+    return "\n".join(lines) + "\n)\n"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -623,6 +812,7 @@ def write_record(result: "DroopResult", libs_dir: str | Path, sdc: str | Path | 
         "drops_sha256": hashlib.sha256(text.encode("utf-8")).hexdigest(),
         "libs": _resolved(libs_dir),
         "corner": plan.corner,
+        "rule": "interpolate" if plan.interpolate else "step",
         "sdf": _resolved(result.sdf),
         "sdc": _resolved(sdc),
         "spef": _resolved(spef),
@@ -635,30 +825,20 @@ def write_record(result: "DroopResult", libs_dir: str | Path, sdc: str | Path | 
     return atomic_write_text(result.run_dir / RECORD_NAME, json.dumps(record, indent=1) + "\n")
 
 
-def write_droop_sdf(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
-                    out: str | Path, *, sdc: str | Path | None = None,
-                    spef: str | Path | None = None, corner: str = "tt_025C_1v80",
-                    top: str | None = None, run_dir: str | Path | None = None,
-                    record: bool = True) -> DroopResult:
-    """``nadro droop top.v drops.csv --libs DIR -o top.sdf``: write the checked droop SDF.
-
-    With ``record`` (the command's own run), the run folder also gets droop.json and a copy of
-    drops.csv, written after the SDF, for ``nadro correlate`` to find.
-    """
-    out = Path(out)
-    for given, what in ((sdc, "SDC"), (spef, "SPEF")):
-        if given is not None and not Path(given).is_file():
-            raise NadroError(f"{given}: no such file (the {what} of the design)")
-    check_output(out)
-    run_dir = Path(run_dir) if run_dir else out.parent / f"{out.stem}.droop"
-    check_output(run_dir, folder=True)
-    plan = plan_droop(top_v, drops_csv, libs_dir, corner, top)
-    make_folder(run_dir, "the run folder")
+def _session(plan: DroopPlan, run_dir: Path, sdc: str | Path | None, spef: str | Path | None,
+             step: float | None = None
+             ) -> tuple[str, list[InstanceArcs], list[Path], list[Path], Path]:
+    """One OpenSTA session in ``run_dir``: every instance on its step's library (``step`` None)
+    or on ``step``'s library of its kit; returns (write_sdf text, arc dump, step libraries,
+    link libraries, assignment file)."""
+    make_folder(run_dir, "the STA session folder")
     lib_dir = run_dir / "libs"
-    step_libs = [write_suffixed(lib, lib_dir) for lib in plan.libraries.values()]
+    wanted = ({(plan.kit[n].name, plan.step[n]) for n in plan.step} if step is None
+              else {(plan.kit[n].name, step) for n in plan.step})
+    step_libs = [write_suffixed(plan.libraries[key], lib_dir) for key in sorted(wanted)]
     link_libs = [write_link(lib, lib_dir)[0] for lib in plan.top_libraries()]
     assign_file = run_dir / "assign.tsv"
-    assign_file.write_text(assignment_text(plan), encoding="utf-8")
+    assign_file.write_text(assignment_text(plan, step), encoding="utf-8")
     raw = run_dir / "opensta.sdf"
     dump = run_dir / "arcs.tsv"
     for stale in (raw, dump):
@@ -679,13 +859,53 @@ def write_droop_sdf(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Pa
     arcs = read_arc_dump(dump)
     cells = plan.netlist.cells()
     for inst in arcs:
-        want = plan.library(inst.name)
+        want = (plan.library(inst.name) if step is None
+                else plan.libraries[(plan.kit[inst.name].name, step)])
         expected = f"{want.name}/{want.suffixed_cell(cells[inst.name])}"
         if inst.lib_cell != expected:
             raise NadroError(f"instance {inst.name}: OpenSTA used {inst.lib_cell}, not {expected}")
     if {i.name for i in arcs} != set(cells):
-        raise NadroError(f"{dump}: the arc dump does not cover the instances of {top_v}")
-    text = build_sdf(raw.read_text(encoding="utf-8"), arcs, cells, str(raw))
+        raise NadroError(f"{dump}: the arc dump does not cover the instances of "
+                         f"{plan.netlist.path}")
+    return raw.read_text(encoding="utf-8"), arcs, step_libs, link_libs, assign_file
+
+
+def write_droop_sdf(top_v: str | Path, drops_csv: str | Path, libs_dir: str | Path,
+                    out: str | Path, *, sdc: str | Path | None = None,
+                    spef: str | Path | None = None, corner: str = "tt_025C_1v80",
+                    top: str | None = None, run_dir: str | Path | None = None,
+                    record: bool = True, interpolate: bool = False) -> DroopResult:
+    """``nadro droop top.v drops.csv --libs DIR -o top.sdf [--interpolate]``: write the checked
+    droop SDF, by the step rule or (``interpolate``) the interpolation rule of section 7.
+
+    With ``record`` (the command's own run), the run folder also gets droop.json and a copy of
+    drops.csv, written after the SDF, for ``nadro correlate`` to find.
+    """
+    out = Path(out)
+    for given, what in ((sdc, "SDC"), (spef, "SPEF")):
+        if given is not None and not Path(given).is_file():
+            raise NadroError(f"{given}: no such file (the {what} of the design)")
+    check_output(out)
+    run_dir = Path(run_dir) if run_dir else out.parent / f"{out.stem}.droop"
+    check_output(run_dir, folder=True)
+    plan = plan_droop(top_v, drops_csv, libs_dir, corner, top, interpolate=interpolate)
+    make_folder(run_dir, "the run folder")
+    if not interpolate:
+        raw_text, arcs, step_libs, link_libs, assign_file = _session(plan, run_dir, sdc, spef)
+        program = "nadro droop, step rule (section 7)"
+    else:
+        raws: dict[float, str] = {}
+        dumps: dict[float, list[InstanceArcs]] = {}
+        step_libs = []
+        for v in plan.steps_in_use():
+            raws[v], dumps[v], libs, link_libs, assign_file = _session(
+                plan, run_dir / "steps" / tag(v), sdc, spef, v)
+            step_libs += libs
+        arcs = interpolate_arcs(plan, dumps)
+        raw_text = interpolate_raw(plan, raws)
+        program = "nadro droop --interpolate, interpolation rule (section 7)"
+    cells = plan.netlist.cells()
+    text = build_sdf(raw_text, arcs, cells, "OpenSTA's SDF", program=program)
     candidate = run_dir / out.name
     candidate.write_text(text, encoding="utf-8")
     report = check_annotation(plan.netlist.path, plan.netlist.top, candidate,

@@ -257,6 +257,7 @@ class PathResult:
     judgement: Judgement
     step_check: float | None = None           # |delay(tmax) - delay(tmax/2)| in s
     stages: list[StageArc] = field(default_factory=list)    # each stage's arc and side inputs
+    interpolated: Judgement | None = None     # --interpolate: the same path, interpolated SDF
 
 
 @dataclass
@@ -269,6 +270,7 @@ class CorrelationResult:
     droop: DroopResult
     run_dir: Path
     skipped: list[Skipped] = field(default_factory=list)    # candidates not run, and why
+    interpolated: DroopResult | None = None   # --interpolate: the interpolated SDF's run
 
 
 def _edge_name(e: str) -> str:
@@ -433,11 +435,15 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
                   corner: str = "tt_025C_1v80", top: str | None = None,
                   run_dir: str | Path, workers: int = 3, tmax: float = 1e-12,
                   step_check: bool = True, limit: float = DROOPED_PATH_LIMIT,
-                  drops_line: str | None = None) -> CorrelationResult:
+                  drops_line: str | None = None, interpolate: bool = False) -> CorrelationResult:
     """Run the correlation; the table and report are written under ``run_dir``.
 
     ``drops_line`` says in the report which drops file was used and how it was chosen
     (correlate_inputs); by default the file's name.
+
+    ``interpolate`` (section 7, --interpolate): the same paths are also timed with the SDF of the
+    interpolation rule, each pinned to the route and edges run in ngspice, and judged against
+    the same ngspice delays; the limit holds for both rules.
 
     Raises NadroError on any failed run or missing measurement; a path beyond the limit is
     not an exception but ``passed=False`` with the failing rows marked in the table.
@@ -458,7 +464,7 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
         return _run_correlate(top_v, sdc, drops_csv, libs_dir, paths=paths, spef=spef,
                               corner=corner, top=top, run_dir=run_dir, workers=workers,
                               tmax=tmax, step_check=step_check, limit=limit,
-                              drops_line=drops_line)
+                              drops_line=drops_line, interpolate=interpolate)
     except BaseException:
         # a run that fails leaves no empty output folder (what it wrote stays, for the error's
         # deck and log)
@@ -469,11 +475,17 @@ def run_correlate(top_v: str | Path, sdc: str | Path, drops_csv: str | Path,
 
 def _run_correlate(top_v, sdc: Path, drops_csv, libs_dir, *, paths: int, spef, corner: str,
                    top, run_dir: Path, workers: int, tmax: float, step_check: bool,
-                   limit: float, drops_line) -> CorrelationResult:
+                   limit: float, drops_line, interpolate: bool = False) -> CorrelationResult:
     make_folder(run_dir, "the output folder")
     droop = write_droop_sdf(top_v, drops_csv, libs_dir, run_dir / "droop" / "droop.sdf", sdc=sdc,
                             spef=spef, corner=corner, top=top, run_dir=run_dir / "droop",
                             record=False)
+    interp = None
+    if interpolate:
+        interp = write_droop_sdf(top_v, drops_csv, libs_dir,
+                                 run_dir / "droop_interpolate" / "droop.sdf", sdc=sdc, spef=spef,
+                                 corner=corner, top=top, run_dir=run_dir / "droop_interpolate",
+                                 record=False, interpolate=True)
     plan = droop.plan
     session = {
         "nadro_link_libs": [p.resolve() for p in droop.link_libs],
@@ -625,6 +637,12 @@ def _run_correlate(top_v, sdc: Path, drops_csv, libs_dir, *, paths: int, spef, c
         spice = meas["path_delay"]
         rows.append((f"path {sp.index}", sp.delay, spice))
     judgements = judge_paths(rows, limit)
+    interp_judgements: list[Judgement | None] = [None] * len(sta_paths)
+    if interp is not None:
+        again = interpolated_delays(sta_paths, dict(sta_vars, nadro_sdf=interp.sdf.resolve()),
+                                    spice_dir / "interpolated")
+        interp_judgements = judge_paths([(name, again[sp.index], spice)
+                                         for (name, _, spice), sp in zip(rows, sta_paths)], limit)
     for sp, j in zip(sta_paths, judgements):
         (job, meas) = by_path[sp.index][""]
         points = [(pt, meas[f"arr{k}"]) for k, pt in enumerate(job[4], 1)]
@@ -636,15 +654,47 @@ def _run_correlate(top_v, sdc: Path, drops_csv, libs_dir, *, paths: int, spef, c
                 raise NadroError(f"{job[2]}: halving the time step moved the path delay by "
                                  f"{diff * 1e12:.3f} ps (more than 0.1 ps, section 6)")
         results.append(PathResult(sp, job[2], meas["path_delay"], points, j, diff,
-                                  arcs_of[sp.index]))
-    passed = gate_passes(judgements)
+                                  arcs_of[sp.index], interp_judgements[len(results)]))
+    passed = gate_passes(judgements) and (interp is None or gate_passes(interp_judgements))
     inputs = [drops_line or f"drops: {drops_csv}", parasitics_line(spef), above_line(plan),
-              f"steps: {plan.grid_text()}"]
+              f"steps: {plan.grid_text()}",
+              "rules: " + (f"{droop.plan.rule}; and {interp.plan.rule} (both judged)"
+                           if interp is not None else droop.plan.rule)]
     table = format_table(results, plan, limit, requested=paths, inputs=inputs, skipped=skipped)
     report = run_dir / "correlate.txt"
     atomic_write_text(report, table)
     record_misses(plan.netlist.top, results, skipped, limit, run_dir / "results")
-    return CorrelationResult(results, passed, table, dcalc, report, droop, run_dir, skipped)
+    return CorrelationResult(results, passed, table, dcalc, report, droop, run_dir, skipped,
+                             interp)
+
+
+def interpolated_delays(paths: Sequence[StaPath], sta_vars: dict, folder: Path) -> dict[int, float]:
+    """Each path's STA delay with another SDF (``sta_vars['nadro_sdf']``), the path pinned to
+    its own route and edges (path_delays.tcl); a path that comes back on another route or with
+    other edges is an error naming it."""
+    make_folder(folder, "the folder of the interpolated STA")
+    listing = folder / "paths.tsv"
+    listing.unlink(missing_ok=True)
+    chosen = []
+    for sp in paths:
+        through = [[pt.pin, _edge_name(pt.edge)] for pt in sp.points[1:-1]]
+        chosen.append([sp.index, sp.start, _edge_name(sp.start_edge), sp.end,
+                       _edge_name(sp.end_edge), through])
+    run = run_sta("path_delays", dict(sta_vars, nadro_chosen=chosen,
+                                      nadro_paths_out=listing.resolve()), folder, warnings=False)
+    if "nadro: path delays listed" not in run.stdout:
+        raise NadroError(f"{run.log}: the interpolated path delays were not listed")
+    again = {p.index: p for p in read_path_listing(listing)}
+    out = {}
+    for sp in paths:
+        got = again.get(sp.index)
+        if got is None:
+            raise NadroError(f"{listing}: path {sp.index} ({sp.start} -> {sp.end}) not listed")
+        if [(pt.pin, pt.edge) for pt in got.points] != [(pt.pin, pt.edge) for pt in sp.points]:
+            raise NadroError(f"{listing}: path {sp.index} ({sp.start} -> {sp.end}) came back on "
+                             "another route or with other edges under the interpolated SDF")
+        out[sp.index] = got.delay
+    return out
 
 
 def record_misses(design: str, results: Sequence[PathResult], skipped: Sequence[Skipped],
@@ -659,6 +709,12 @@ def record_misses(design: str, results: Sequence[PathResult], skipped: Sequence[
                        f"{r.judgement.spice * 1e9:.4f} ns: error {r.judgement.error * 100:+.2f} % "
                        f"past {limit * 100:g} %"}
             for r in results if not r.judgement.passed]
+    rows += [{"item": f"{design} drooped path {r.path.start} -> {r.path.end} (interpolation "
+                      "rule)",
+              "reason": f"STA {r.interpolated.sta * 1e9:.4f} ns against ngspice "
+                        f"{r.interpolated.spice * 1e9:.4f} ns: error "
+                        f"{r.interpolated.error * 100:+.2f} % past {limit * 100:g} %"}
+             for r in results if r.interpolated is not None and not r.interpolated.passed]
     rows += [{"item": f"{design} path {s.path.start} {_edge_name(s.path.start_edge)} -> "
                       f"{s.path.end} not correlated",
               "reason": s.reason} for s in skipped]
@@ -762,13 +818,34 @@ def format_table(results: Sequence[PathResult], plan, limit: float = DROOPED_PAT
         out.append(f"  {'path ' + sp.end:<24} {'':<16} {'':<28} {'':>7} {'':>7} "
                    f"{j.sta * 1e9:9.4f} {j.spice * 1e9:9.4f} {j.error * 100:+7.2f}%  "
                    f"{'PASS' if j.passed else 'FAIL'}")
+        if r.interpolated is not None:
+            ji = r.interpolated
+            out.append(f"  {'path, interpolated SDF':<24} {'':<16} {'':<28} {'':>7} {'':>7} "
+                       f"{ji.sta * 1e9:9.4f} {ji.spice * 1e9:9.4f} {ji.error * 100:+7.2f}%  "
+                       f"{'PASS' if ji.passed else 'FAIL'}")
         if r.step_check is not None:
             out.append(f"  time step check: halving the maximum step moved the path delay by "
                        f"{r.step_check * 1e12:.4f} ps")
         out.append("")
+    interpolated = [r.interpolated for r in results if r.interpolated is not None]
+    if interpolated:
+        out.append("both rules, per path (error = (sta - spice) / spice):")
+        out.append(f"  {'path':<8} {'SPICE ns':>9} {'step ns':>9} {'step err':>9} "
+                   f"{'interp ns':>9} {'interp err':>10}")
+        for r in results:
+            j, ji = r.judgement, r.interpolated
+            out.append(f"  {j.path:<8} {j.spice * 1e9:9.4f} {j.sta * 1e9:9.4f} "
+                       f"{j.error * 100:+8.2f}% {ji.sta * 1e9:9.4f} {ji.error * 100:+9.2f}%")
+        out.append("")
     n_pass = sum(r.judgement.passed for r in results)
     out.append(f"gate: {n_pass} of {len(results)} paths within {limit * 100:.0f} %: "
-               f"{'PASS' if n_pass == len(results) and results else 'FAIL'}")
+               f"{'PASS' if n_pass == len(results) and results else 'FAIL'}"
+               + (" (step rule)" if interpolated else ""))
+    if interpolated:
+        n_i = sum(j.passed for j in interpolated)
+        out.append(f"gate: {n_i} of {len(results)} paths within {limit * 100:.0f} %: "
+                   f"{'PASS' if n_i == len(results) == len(interpolated) else 'FAIL'} "
+                   "(interpolation rule)")
     return "\n".join(out) + "\n"
 
 
@@ -779,6 +856,9 @@ def write_json(result: CorrelationResult, path: str | Path) -> Path:
              "start_edge": _edge_name(r.path.start_edge), "end_edge": _edge_name(r.path.end_edge),
              "sta": r.judgement.sta, "spice": r.judgement.spice, "error": r.judgement.error,
              "passed": r.judgement.passed, "deck": str(r.deck), "step_check": r.step_check,
+             "interpolated": None if r.interpolated is None else {
+                 "sta": r.interpolated.sta, "error": r.interpolated.error,
+                 "passed": r.interpolated.passed},
              "stages": [{"instance": a.instance, "cell": a.cell, "library": a.library,
                          "input_pin": a.input_pin, "input_edge": a.input_edge,
                          "output_pin": a.output_pin, "output_edge": a.output_edge,

@@ -43,7 +43,8 @@ venv `.venv` with nadro installed in it.  CI runs `bash .ci/run`: the test comma
 | `nadro cap --kit hdll,hd --cells cells.txt --vdd-steps 40mV` | pin capacitance from charge, rise and fall, Miller part, hdll beside hd |
 | `nadro scale v1.lib v2.lib --vdd V -o vt.lib` | interpolate between two supply libraries (`--vdd 1.78`, `1.78V` or `1780mV`) |
 | `nadro droop top.v drops.csv --libs build/vdd/ -o top.sdf` | per-instance SDF from each instance's local supply; names the kit's timing groups of the netlist's cells that the libraries do not hold (left out by the kit agreement) |
-| `nadro correlate top.v top.sdc --libs build/vdd/ --paths N` | report_dcalc of every arc, the N worst paths of distinct start and end pins in ngspice against SDF-annotated STA, each gate's side inputs at the values that sensitise its arc (its `when`, the enable of a three-state cell, the SDC's case analysis), named in the deck and the report with each stage's arc and step; a path through a three_state_disable arc cannot be measured and is listed, not run; typed right after `nadro droop`, it takes the local supplies that droop kept beside its SDF (`top.droop/`) and writes `top.correlate/`; `--drops FILE`, `-o DIR` and `--spef FILE` override |
+| `nadro droop top.v drops.csv --libs build/vdd/ --interpolate -o top.sdf` | the same SDF by the interpolation rule (section 7): each instance's delays and timing checks linear in supply between the libraries of the two steps around its supply (one OpenSTA session per step in use); the SDF's PROGRAM and the command's report name the rule |
+| `nadro correlate top.v top.sdc --libs build/vdd/ --paths N` | report_dcalc of every arc, the N worst paths of distinct start and end pins in ngspice against SDF-annotated STA, each gate's side inputs at the values that sensitise its arc (its `when`, the enable of a three-state cell, the SDC's case analysis), named in the deck and the report with each stage's arc and step; a path through a three_state_disable arc cannot be measured and is listed, not run; typed right after `nadro droop`, it takes the local supplies that droop kept beside its SDF (`top.droop/`) and writes `top.correlate/`; `--drops FILE`, `-o DIR` and `--spef FILE` override; with `--interpolate` the same paths are also timed with the interpolated SDF and both rules are judged against the same ngspice runs, side by side per path |
 | `nadro unmet` | the list of unmet figures (`--results DIR` reads the verdicts of another `nadro char -o DIR` run; a folder that does not exist or holds none is an unreadable row and exit 1) |
 
 Every command exits non-zero with a message naming the file, line, cell or instance on bad

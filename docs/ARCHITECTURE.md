@@ -10,7 +10,7 @@ specification, section N").  This page says where each part lives.
 | `nadro/spice/` | `decks/*.sp` (deck templates), `deck.py` (rendering, cell sources), `measures.py`, `netlist.py` (hd spice and hdll CDL to ngspice subckts; says what it keeps and drops; hdll nfets narrower than nfet_01v8's smallest bin written as special_nfet_01v8, section 3), `models.py` (derived model file per corner, built at run time under `build/models/`, with the corner's legacy model files of a device that models_fet.spice lacks, such as special_nfet_01v8; `modelled_devices` says which devices it can carry) |
 | `nadro/char/` | `kitlib.py` (the kit Liberty cut to the cells asked for), `cellcheck.py` (the whole-list check of `nadro char` and `nadro cap` before any run: every cell of the other kit, cell missing from the kit, arc class not built and device without a model, in one message), `function.lark` / `function.py` (Liberty function strings; the side inputs of combinational arcs by Boolean difference and of three-state arcs from `three_state`), `arcs.py` (arcs from the kit Liberty, each with its stimuli: input edge, output edge, side inputs -- every side-input state that sensitises a group without `when` -- and how the output starts: switching, enabled from high impedance, or released through the disable resistor; `GroupId`, what a timing group is: pin, related_pin, timing_type, timing_sense, when), `tables.py` (delay and transition sweeps, one per stimulus; `decks/delay_point.sp` and `decks/delay_point_disable.sp` per point; a disable sweep has no load capacitor, one point per input slew), `capacitance.py` (pin capacitance from charge, `nadro cap`: side inputs, decks, runs), `capdoc.py` (the results document of `nadro cap`: layout check, reading, printed table), `capgate.py` (the capacitance gate of section 9), `library.py` (supply libraries, less the timing groups left out alone), `agreement.py` (kit agreement, the three rows of section 9: per cell, per timing group, and per kit over every characterised cell; `decide` says which cells and groups are written and what is listed; `compare_written` takes what a written library left out from the raw results), `run.py` (`nadro char`: sweeps, `arc_tables` -- each entry the greatest over a group's side-input states --, libraries, report), `bench.py` |
 | `nadro/scale.py` | interpolation in supply between two supply libraries (`nadro scale`) |
-| `nadro/droop/` | `drops.py` (drops.csv, step per instance), `verilog.py`, `libs.py` (step libraries and their suffixed copies), `sdf.py` / `sdfio.py` (per-instance SDF, annotation check, the kit's timing groups that the libraries lack; the record `<sdf stem>.droop/droop.json` and a copy of drops.csv, which `nadro correlate` typed without `--drops` reads) |
+| `nadro/droop/` | `drops.py` (drops.csv, step per instance), `verilog.py`, `libs.py` (step libraries and their suffixed copies), `sdf.py` / `sdfio.py` (per-instance SDF by the step rule or, with `--interpolate`, by the interpolation rule: one OpenSTA session per step in use, each instance's arcs, timing checks and its nets' interconnect interpolated with its weights (`interpolate_arcs`, `interpolate_raw`; the two steps and the weight: `nadro.supply.Bracket`), annotation check, the kit's timing groups that the libraries lack; the record `<sdf stem>.droop/droop.json` and a copy of drops.csv, which `nadro correlate` typed without `--drops` reads) |
 | `nadro/sta/` | `tcl/*.tcl` (OpenSTA templates: `sta_paths.tcl` lists the candidate paths with each gate's constant inputs, `path_spice.tcl` writes the chosen ones), `spice/*.sp`, `sensitise.py` (each stage's timing group and the side inputs that sensitise it), `pathspice.py` (write_path_spice decks prepared for ngspice, side inputs set by nadro; the library copies that keep write_path_spice from crashing on a three-state enable stage), `correlate.py` (`nadro correlate`: the N worst paths of distinct start and end pins, those through a three_state_disable arc listed and not run) |
 | `nadro/kits.py`, `nadro/supply.py`, `nadro/limits.py`, `nadro/gates.py` | kits and corners (section 3); supply steps, names and the step an instance takes (sections 5, 7), with the one supply-grid type `SupplyGrid` (section 5's steps from V0, or the steps read from the libraries of a `--libs` folder: gaps and mislabelled libraries are errors) and the parsing of supplies as typed (`1.78`, `1.78V`, `1780mV`; a step needs its unit); every limit and constant of sections 6, 9 and 12 in one place; judging many comparisons against one limit |
 | `nadro/unmet.py` | the list of unmet figures (section 10) |
