@@ -95,8 +95,9 @@ nadro is faster than the kits at nearly every entry of the combinational cells, 
 The plain netlists carry no diffusion geometry (no as, ad, ps, pd), so the models see no
 junction capacitance (the `hd-geometry` run below shows what geometry does to nand3_4).
 einvp_1 is the exception, slower than the kits in its enable and combinational groups.  The
-method is not tuned to the kit: the resistor's value is chosen from the cell (nadro/char/tables.py
-says why) and stands in every written library's report (`build/vdd/report.txt`).
+disable resistor's value is chosen from the cell, not fitted to the kits' tables (why this value:
+docs/measurements.md, 'disable resistor'), and stands in every written library's report
+(`build/vdd/report.txt`).
 
 ## The hdll sa, sb, sd rule (specification, section 3) and what was tried
 

@@ -23,7 +23,7 @@ has); its figures, mix7's paths below, name their own run.
 | the CI run, `nadro char ... --supplies 1.78,1.74,1.70,1.66,1.63 --table-indices 0,3,-1 -o build/unseen/` | 10 proof libraries, every timing group at positions 0, 3, 6 of each table's index_1 and index_2 | 1360 ngspice runs, 51.7 s wall on 8 workers |
 
 The three-state groups of einvp_1 are measured as section 6 says; the disable resistor is
-100 kOhm to the opposite rail, with no load capacitor (nadro/char/tables.py says why), stated in
+100 kOhm to the opposite rail, with no load capacitor (why this value: docs/measurements.md, 'disable resistor'), stated in
 `build/vdd/report.txt`, which also lists every timing group measured in several side-input states
 and the states each written pin capacitance came from.
 
@@ -71,8 +71,11 @@ nand3_4 at 1.80 V and 1.62 V with the settle windows, from the CI run's
 | the CI run, the same with einvp_1's three_state_disable group cut out of every step library (tests/test_droop_mix7.py) | what droop annotates and names after a group is left out | 42 of 42 cell arcs the libraries hold annotated; "1 timing group(s) of 1 cell(s), used by 2 instance(s): sky130_fd_sc_hd__einvp_1 TE->Z three_state_disable negative_unate (instances ua_einvp, ub_einvp ...)" |
 | the CI run, `nadro correlate ... --paths 5` | SDF-annotated STA against ngspice (limit 10 %) | in4->out4 -0.23 %, in3->out3 +3.88 %, in2->out2 +5.22 %, in1->out1 +3.49 %, in0->out0 +6.76 % |
 
-STA is pessimistic on the drooped paths, as expected: each instance takes the library of the
-step at or below its local supply, while ngspice runs it at the local supply itself.
+Under the step rule STA is slower than ngspice on four of the five paths (in0 to in3: +3.49 to
++6.76 %) and faster on in4 (-0.23 %).  The step rule takes for each instance the library of the
+step at or below its local supply, which is slower than the supply itself, while ngspice runs
+each instance at its own supply; what else moves the figures either way (the STA delay
+calculation against the transistor-level run) is not separated here.
 
 ### mix7's drooped paths in ngspice (issue 19)
 
