@@ -257,7 +257,7 @@ GZ_COMMANDS = {
 @pytest.mark.parametrize("command", list(GZ_COMMANDS))
 def test_bad_gz_input_is_named(work, command, kind):
     line, output = GZ_COMMANDS[command]
-    if command == "droop":
+    if command.startswith("droop"):
         # the 1.72 V step of --libs is the broken one
         bad = work / "vdd" / f"{LIB72}.gz"
         bad.write_bytes(bad_gz(kind, (work / "vdd" / LIB72).read_bytes()))
@@ -357,6 +357,8 @@ WRITERS = {
     "edit": ("edit vdd/{lib80} --suffix _1v76 -o edited.lib", "edited.lib"),
     "scale": ("scale vdd/{lib80} vdd/{lib76} --vdd 1.78 -o vt.lib", "vt.lib"),
     "droop": ("droop top.v drops.csv --libs vdd/ -o top.sdf", "top.sdf"),
+    "droop --interpolate": ("droop top.v drops.csv --libs vdd/ --interpolate -o top.sdf",
+                            "top.sdf"),
 }
 
 
